@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+# =============================================================================
+# loop_pm.py : loop gain and phase margin by Tian's method
+# =============================================================================
+"""Combine the two AC runs of the loop bench into the loop gain.
+
+Run 1 drives the series source at the break (voltage injection), run 2 the
+shunt source into the return side (current injection). With
+    Tv = -v(return) / v(forward)            from run 1
+    Ti = i(return) / i(forward)             from run 2
+the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2), exact for any loading at
+the break (Middlebrook's double injection, as Tian's method arranges it).
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CASES = {1: "low_5u", 2: "low_1m", 3: "high_50u", 4: "high_10m"}
+VOUT_NOMINAL = 1.2
+VOUT_TOLERANCE = 0.03
+
+
+class LoopDataError(RuntimeError):
+    pass
+
+
+# --- Reading wrdata files -----------------------------------------------------
+
+def read_columns(path, vectors, complex_values=True):
+    """Return (scale, [vector, ...]) from an ngspice wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopDataError(f"{path}: missing")
+    width = 3 if complex_values else 2
+    if not path.read_text().strip():
+        raise LoopDataError(f"{path}: empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise LoopDataError(f"{path}: not numeric ({error})") from None
+    if data.shape[1] != width * vectors:
+        raise LoopDataError(f"{path}: expected {width * vectors} columns, found {data.shape[1]}")
+    if not np.all(np.isfinite(data)):
+        raise LoopDataError(f"{path}: holds nan or inf")
+    scale = data[:, 0]
+    values = []
+    for index in range(vectors):
+        base = index * width
+        if complex_values:
+            values.append(data[:, base + 1] + 1j * data[:, base + 2])
+        else:
+            values.append(data[:, base + 1])
+    return scale, values
+
+
+# --- Loop gain ----------------------------------------------------------------
+
+def loop_gain(v_return, v_forward, i_source):
+    """Loop gain from run 1 voltages and run 2 source current.
+
+    i_source is ngspice's i(vinj): current into the source's + pin, which
+    faces the forward side, so the forward current is -i_source and the
+    return side takes the rest of the unit injection.
+    """
+    tv = -v_return / v_forward
+    i_forward = -i_source
+    i_return = 1.0 - i_forward
+    ti = i_return / i_forward
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin(frequency, gain):
+    """Worst phase margin over every unity-gain crossing, and its frequency.
+
+    Phase is unwrapped from the lowest frequency, where a stable negative
+    feedback loop has a phase near zero.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.size != gain.size or frequency.size < 2:
+        raise LoopDataError("frequency and gain must be equal 1-D arrays of two points or more")
+    if np.any(np.diff(frequency) <= 0):
+        raise LoopDataError("frequency must rise monotonically")
+    magnitude_db = 20.0 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude_db[0] <= 0.0:
+        raise LoopDataError("loop gain is below unity at the lowest frequency")
+    crossings = np.nonzero((magnitude_db[:-1] > 0.0) & (magnitude_db[1:] <= 0.0))[0]
+    if crossings.size == 0:
+        raise LoopDataError("loop gain never falls through unity in the swept range")
+    worst = None
+    for index in crossings:
+        share = magnitude_db[index] / (magnitude_db[index] - magnitude_db[index + 1])
+        log_f = math.log10(frequency[index]) + share * (math.log10(frequency[index + 1]) - math.log10(frequency[index]))
+        crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+        margin = 180.0 + crossing_phase
+        if worst is None or margin < worst[0]:
+            worst = (margin, 10.0 ** log_f)
+    return worst
+
+
+# --- Loop bench -----------------------------------------------------------------
+
+def check_operating_point(path):
+    scale, values = read_columns(path, 3 * len(CASES), complex_values=False)
+    for number, name in CASES.items():
+        vout, fb_return, fb_forward = (values[3 * (number - 1) + k][0] for k in range(3))
+        if abs(vout - VOUT_NOMINAL) > VOUT_TOLERANCE * VOUT_NOMINAL:
+            raise LoopDataError(f"{name}: operating point has VOUT = {vout:.4f} V, not regulating")
+        if abs(fb_return - fb_forward) > 1e-6:
+            raise LoopDataError(f"{name}: the break is not closed at DC")
+
+
+def main(folder="."):
+    folder = Path(folder)
+    check_operating_point(folder / "loop_op.txt")
+    figures = {}
+    for number, name in CASES.items():
+        frequency, (v_return, v_forward) = read_columns(folder / f"loop_v_{number}.txt", 2)
+        frequency_i, (i_source,) = read_columns(folder / f"loop_i_{number}.txt", 1)
+        if frequency.size != frequency_i.size or np.any(frequency != frequency_i):
+            raise LoopDataError(f"{name}: the two runs have different frequency points")
+        gain = loop_gain(v_return, v_forward, i_source)
+        margin, crossover = phase_margin(frequency, gain)
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"crossover_{name}_hz"] = crossover
+        if name == "high_10m":
+            figures["loop_gain_10m_db"] = 20.0 * math.log10(abs(gain[0]))
+    for name in (f"pm_{n}_deg" for n in CASES.values()):
+        print(f"{name} = {figures[name]:.3f}")
+    print(f"loop_gain_10m_db = {figures['loop_gain_10m_db']:.3f}")
+    for name in (f"crossover_{n}_hz" for n in CASES.values()):
+        print(f"{name} = {figures[name]:.6g}")
+    return figures
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else ".")
+    except LoopDataError as error:
+        print(f"loop_pm: {error}", file=sys.stderr)
+        sys.exit(1)

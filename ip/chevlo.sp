@@ -1,0 +1,21 @@
+* ============================================================================
+* chevlo.sp : capless 1.2 V regulator, top cell
+* ============================================================================
+* Wire loads are estimates for the floorplan of one 1600 um pass array beside
+* the amplifier: 0.3 pF on the gate line along the array, 20 fF on FB, and
+* 0.5 pF on VOUT for the output bus. They go when the blocks are drawn.
+
+.subckt chevlo VIN VSS VREF RANGE VOUT
+
+xbias  VIN VSS iea ibst iseq                          chevlo_bias
+xea    VIN VSS VREF FB GATE iea tailhi snst snsf      chevlo_ea
+xcomp  VIN VSS VOUT VOUT GATE ibst                    chevlo_comp
+xpass  VIN VSS GATE VOUT RANGE iseq snst snsf tailhi  chevlo_pass
+xdiv   VOUT FB VSS                                    chevlo_div
+
+* --- Estimated wire loads ----------------------------------------------------------
+cwgate GATE VSS 0.3p
+cwfb   FB   VSS 20f
+cwout  VOUT VSS 0.5p
+
+.ends chevlo

@@ -1,0 +1,128 @@
+# =============================================================================
+# test_loop_pm.py : loop-gain and phase-margin measurement
+# =============================================================================
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop_pm  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "loop"
+
+
+def two_pole_exact(frequency):
+    s = 2j * np.pi * frequency
+    first = 1e-3 * 1e6 / (1 + s * 1e6 * 159.155e-12)
+    second = 1e-3 * 1e3 / (1 + s * 1e3 * 53.0516e-12)
+    return_impedance = 100e3 + 1e3 / (1 + s * 1e3 * 53.0516e-12)
+    forward_impedance = 1 / (s * 1e-12)
+    return first * second * forward_impedance / (return_impedance + forward_impedance)
+
+
+def single_pole(frequency, dc_gain, pole):
+    return dc_gain / (1 + 1j * frequency / pole)
+
+
+# --- Known answers ----------------------------------------------------------------
+
+def test_two_pole_loop_with_capacitive_input(tmp_path):
+    subprocess.run(["ngspice", "-b", str(CASES / "two_pole.sp")], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=60)
+    frequency, (v_return, v_forward) = loop_pm.read_columns(tmp_path / "loop_v_1.txt", 2)
+    _, (i_source,) = loop_pm.read_columns(tmp_path / "loop_i_1.txt", 1)
+    measured, crossover = loop_pm.phase_margin(frequency, loop_pm.loop_gain(v_return, v_forward, i_source))
+    expected, expected_crossover = loop_pm.phase_margin(frequency, two_pole_exact(frequency))
+    assert expected == pytest.approx(46.1, abs=0.2)
+    assert measured == pytest.approx(expected, abs=0.3)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+
+    voltage_only, _ = loop_pm.phase_margin(frequency, -v_return / v_forward)
+    assert voltage_only > expected + 20
+
+
+def test_single_pole_margin_is_ninety():
+    frequency = np.logspace(1, 9, 801)
+    margin, crossover = loop_pm.phase_margin(frequency, single_pole(frequency, 1000.0, 1e3))
+    assert margin == pytest.approx(90.0, abs=0.2)
+    assert crossover == pytest.approx(1e6, rel=0.01)
+
+
+def test_sign_of_forward_current_matters():
+    frequency = np.logspace(1, 9, 401)
+    exact = two_pole_exact(frequency)
+    # loading terms of the model above, so that the sources can be rebuilt
+    s = 2j * np.pi * frequency
+    gain = 1e-3 * 1e6 / (1 + s * 1e6 * 159.155e-12) * (1e-3 * 1e3 / (1 + s * 1e3 * 53.0516e-12))
+    return_impedance = 100e3 + 1e3 / (1 + s * 1e3 * 53.0516e-12)
+    forward_impedance = 1 / (s * 1e-12)
+    v_forward = 1 / (1 + gain + return_impedance / forward_impedance)
+    v_return = v_forward - 1
+    node = 1 / (1 / forward_impedance + (1 + gain) / return_impedance)
+    i_source = -node / forward_impedance
+    assert np.allclose(loop_pm.loop_gain(v_return, v_forward, i_source), exact, rtol=1e-9)
+    assert not np.allclose(loop_pm.loop_gain(v_return, v_forward, -i_source), exact, rtol=0.1)
+
+
+# --- Worst of several crossings --------------------------------------------------------
+
+def double_crossing(first_margin, second_margin):
+    """|T| falls through unity at 1 kHz, rises again near 10 kHz, falls at 100 kHz."""
+    frequency = np.logspace(2, 6, 4001)
+    log_f = np.log10(frequency)
+    magnitude_db = np.interp(log_f, [2, 3, 3.5, 4, 4.01, 4.99, 5, 6], [20, 0, -5, 0, 5, 5, 0, -20])
+    phase = np.interp(log_f, [2, 3, 5, 6], [-90, first_margin - 180, second_margin - 180, -200])
+    return frequency, 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second", [(70.0, 40.0), (40.0, 70.0)])
+def test_worst_crossing_is_reported_in_either_order(first, second):
+    frequency, gain = double_crossing(first, second)
+    margin, crossover = loop_pm.phase_margin(frequency, gain)
+    assert margin == pytest.approx(min(first, second), abs=0.5)
+    assert crossover == pytest.approx(1e3 if first < second else 1e5, rel=0.02)
+
+
+def test_no_crossing_fails():
+    frequency = np.logspace(1, 3, 50)
+    with pytest.raises(loop_pm.LoopDataError, match="never falls through unity"):
+        loop_pm.phase_margin(frequency, single_pole(frequency, 1000.0, 1e6))
+
+
+def test_gain_below_unity_at_start_fails():
+    frequency = np.logspace(1, 3, 50)
+    with pytest.raises(loop_pm.LoopDataError, match="below unity"):
+        loop_pm.phase_margin(frequency, single_pole(frequency, 0.5, 1e6))
+
+
+# --- Bad input files -----------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(loop_pm.LoopDataError, match="missing"):
+        loop_pm.read_columns(tmp_path / "loop_v_1.txt", 2)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1 2 3 4 5\n", "columns"),
+    ("1 2 x 4 5 6\n", "not numeric"),
+    ("1 nan 3 1 5 6\n", "nan"),
+    ("", "empty"),
+])
+def test_garbled_file_fails(tmp_path, text, message):
+    path = tmp_path / "loop_v_1.txt"
+    path.write_text(text)
+    with pytest.raises(loop_pm.LoopDataError, match=message):
+        loop_pm.read_columns(path, 2)
+
+
+def test_operating_point_off_regulation_fails(tmp_path):
+    values = []
+    for vout in (1.2, 1.2, 0.9, 1.2):
+        values += [0, vout, 0, vout / 2, 0, vout / 2]
+    (tmp_path / "loop_op.txt").write_text(" ".join(str(value) for value in values) + "\n")
+    with pytest.raises(loop_pm.LoopDataError, match="high_50u: operating point"):
+        loop_pm.check_operating_point(tmp_path / "loop_op.txt")

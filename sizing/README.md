@@ -1,0 +1,216 @@
+# Chevlo sizing tool
+
+The sizing tool sets device sizes of the Chevlo cells by response-surface optimisation
+with ngspice. It is a Python package (numpy and scipy, no other third-party package) run
+as `python3 -m sizing`. A problem file names the sizes to vary, the testbenches and
+corners to run, and the limits to meet. The tool writes every batch it simulates under
+`sizing/runs/<run>/`, and a second command writes the final sizes back into the cells.
+
+## 1. Method
+
+The procedure follows *Optimisation of full-custom logic cells using response surface
+methodology* (Scotti, Malik, Cheung, Nelder), section "Optimisation problem". Each batch
+runs these steps:
+
+1. A two-level fractional-factorial design is simulated over the current region, with
+   its centre point repeated (three times by default). Up to four factors use the full
+   factorial. From five to eleven factors a standard fraction of resolution IV or better
+   is used (eight factors in 16 runs with E=ABC, F=BCD, G=ACD, H=ABD). A design below
+   the resolution asked for is refused.
+2. A polynomial is fitted by least squares to every figure at every corner. It holds the
+   mean, the main effects and each two-factor interaction whose column is clear. An
+   interaction aliased with a main effect or with another interaction is dropped. The
+   curvature (factorial mean less centre mean) and the scatter of the repeated centre
+   runs are recorded beside the fit but are not part of it, because a two-level design
+   cannot place the curvature on a factor.
+3. The cost is the sum over limits of softplus(s)^p, where s is the worst normalised
+   shortfall over the limit's corners. An optional secondary objective adds
+   weight x worst value / scale.
+4. Steepest descent on the fitted cost runs in coded units inside the current region.
+   The end of the path is simulated. While its cost is not below the best simulated
+   point of the batch, the step is halved and simulated again, three times at most.
+5. The best simulated point (the centre counts with the mean of its repeats) becomes the
+   new centre, and the region is halved.
+6. The run stops when every half-width has reached its floor and one batch has run
+   there, or when the predicted gain of the descent is below the standard deviation of
+   the centre-point costs. The best point is then simulated once more as verification.
+
+The normalised shortfall of a minimum limit is (limit - y) / |limit|, and of a maximum
+limit (y - limit) / |limit|. A limit of zero needs an explicit scale. Every trial size is
+snapped to its grid, clipped to its factor range and moved into the kit's model bins
+before it is simulated. The fit uses the coded positions after snapping.
+
+The numbers that govern a run are listed below.
+
+| Quantity | Value |
+|----------|-------|
+| Cost exponent p | 8 |
+| Softplus width | 0.01 of the normalised shortfall |
+| Centre points | 3 |
+| Half-width floor | 1 % of the size, at least two grid steps |
+| Step checks | full path, then 1/2, 1/4 and 1/8 of it |
+| Edge rule | a factor accepted at 0.75 of its half-width or more keeps its width |
+| Batches at most | 12 |
+| Size grid | 0.005 um (one count for m and nf) |
+
+The edge rule is an addition to the plain halving. A factor whose best point lies at the
+edge of the region, with room beyond it inside the factor range, keeps its half-width in
+the next batch. Without it, a factor with a weak effect had its region shrunk faster than
+the descent moved it, and the run stopped short of the optimum.
+
+## 2. Commands
+
+The package has two commands.
+
+| Command | Action |
+|---------|--------|
+| `python3 -m sizing run PROBLEM.toml` | Run the sizing loop and record it in `sizing/runs/<name>/` |
+| `python3 -m sizing run PROBLEM.toml --dry-run` | Check the problem, print the first batch and write its first deck |
+| `python3 -m sizing apply sizing/runs/<name>/final.json` | Write the final sizes into the cell files |
+| `python3 -m sizing apply FINAL.json --dry-run` | Print the changes only |
+
+`run` also takes `--scratch DIR` for the run folders (default `work/` inside the record
+folder, which git ignores), `--records DIR`, `--run NAME` for the record folder and
+`--workers N`. A faulty problem, netlist or simulation ends the command with one line on
+stderr and exit status 1.
+
+The `make size` target is expected to run the regulator problem and then apply it:
+
+```
+size:
+	$(PYTHON) -m sizing run sizing/chevlo.toml
+	$(PYTHON) -m sizing apply sizing/runs/chevlo/final.json
+```
+
+## 3. Problem file
+
+A problem is a TOML file. Relative paths in it are taken from `root`, which is itself
+relative to the problem file. An unknown key is an error. The top-level keys are these.
+
+| Key | Default | Meaning |
+|-----|---------|---------|
+| `name` | file name | Name of the record folder |
+| `root` | `"."` | Folder the other paths start from |
+| `kit` | `$PDK_ROOT/$PDK` | Kit folder, for the corner headers and the model bins |
+| `cells` | factor files | Cell files copied into every run, in include order |
+| `p` | 8 | Cost exponent |
+| `width` | 0.01 | Softplus width |
+| `centre_points` | 3 | Repeated centre runs a batch |
+| `workers` | 4 | ngspice processes at once |
+| `max_batches` | 12 | Batches at most |
+| `resolution` | 4 | Least design resolution accepted |
+| `generators` | standard | Design generators, for example `["E=ABC", "F=BCD"]` |
+| `shrinks` | 3 | Step halvings after the full step |
+| `scratch` | record folder `work/` | Folder of the run folders |
+
+Each `[[factor]]` names one size. Its value is written into the named instance and into
+every tie. A tie is an instance name in the same subcircuit, or a table with `file`,
+`subckt` and `instance`.
+
+| Key | Meaning |
+|-----|---------|
+| `name` | Factor name, used in the records |
+| `file`, `subckt`, `instance` | Instance whose parameter is set |
+| `parameter` | `w`, `l`, `m` or `nf` |
+| `low`, `high` | Range in um (or a count), snapped to the grid |
+| `grid` | Step, 0.005 um by default, 1 for `m` and `nf` |
+| `ties` | Further instances that take the same value |
+
+Each `[[bench]]` is a deck whose figures are printed as `name = number`. Its `.control`
+section must hold `set num_threads=1`. Figure names must be unique over all benches.
+
+| Key | Default | Meaning |
+|-----|---------|---------|
+| `name` | | Bench name |
+| `deck` | | Deck path |
+| `figures` | | Figures the deck prints |
+| `corners` | all | Corners the bench runs at |
+| `cpu_limit` | 600 | CPU seconds a run may take |
+| `wall_limit` | 3 x cpu_limit + 60 | Wall-clock guard in seconds |
+
+Each `[[corner]]` has `name`, `process` (tt, ss, ff, sf or fs), `vdd`, `temp`, and `res`
+and `cap` (typical, high or low, typical by default), as in the sign-off corners.
+
+`[limits]` gives each figure a minimum, a maximum or both, for example
+`idiv_ua = { min = 3.95, max = 4.05 }`, with optional `corners` and `scale`. The optional
+`[secondary]` table has `figure`, `weight`, `scale` and optional `corners`. Note that the
+power p makes the limit terms flat near zero shortfall, so a secondary weight must be
+small (well below 1e-6 for p = 8) or it will trade limits for the secondary figure.
+
+## 4. Simulation
+
+Every run gets a fresh folder `worker_<n>` under the scratch folder, one for each worker.
+It holds copies of the cells with the trial sizes written in, the deck and `.spiceinit`.
+The deck is the bench's title line, the corner header, one `.include` for each cell copy
+and the rest of the bench. The header is generated from the kit folder in the same form
+as the project's corner headers, with `.option seed=1`, `.temp` and `.param vdd`.
+
+`.spiceinit` sets the same options as the sign-off runs, in particular
+`ngbehavior=hsa`. In that mode ngspice picks a MOS model bin as min <= size < max on
+L and on the finger width W/nf, so the tool reads the bins of `pfet_01v8`, `nfet_01v8`
+and `pfet_01v8_lvt` from the kit's `models_fet.spice` and applies the same rule. A
+factor range is cut to the covered sizes, and a range that no bin reaches is refused. A
+width with nf fingers is snapped so that every finger lies on the grid. When a width or
+finger count changes, the instance's ad, as, pd and ps are recomputed from the project's
+junction formulas.
+
+ngspice runs as `ngspice -b` with one thread, and the usual threading variables are set
+to 1. A run is limited in CPU seconds, counted by the kernel so that a loaded machine
+does not trip the limit, and a wall-clock guard catches a hung process. A failed run
+folder is kept under `failed/`. A run is refused in these cases:
+
+| Fault | Seen as |
+|-------|---------|
+| Missing log | no `run.log` |
+| Error line | `Error:`, `Error on line`, a failed `meas`, `timestep too small`, no valid model name |
+| Non-zero exit | exit status, signal or the CPU limit |
+| Truncated log | last line is neither the end of the `.control` section nor `ngspice-45 done` |
+| Bad value | a figure that is not one finite number (`nan`, `1.2.3`, `--`) |
+| Duplicate | a figure printed twice with different values |
+| Missing figure | a figure of the bench not printed |
+
+## 5. Records
+
+A run writes its records into `sizing/runs/<run>/` as it goes, so a failed run leaves
+what it did.
+
+| File | Contents |
+|------|----------|
+| `batch_NN.csv` | Every run of a batch: kind, coded levels, sizes, figures at each corner, cost |
+| `summary.json` | Design and model terms, then for each batch the region, fit R^2, curvature, scatter, predicted and simulated cost, accepted point and time, and at the end the stop reason or the failure |
+| `verify.csv` | The verifying run at the final sizes |
+| `final.json` | Final sizes with their instances, figures, cost, batches and time |
+
+## 6. Divider test problem
+
+`tests/cases/sizing/divider.toml` sizes the unit length of a twelve-unit res_high_po
+divider (w = 0.69 um) at 1.2 V for a current between 3.95 uA and 4.05 uA at tt, ss_cold
+and ff_hot. The window is narrower than the resistor spread over the corners, so the
+optimum balances the shortfalls at ss_cold and ff_hot. The run recorded in
+`sizing/runs/divider/` gave the results below.
+
+| Quantity | Value |
+|----------|-------|
+| Unit length | 52.53 um |
+| Current at tt | 3.958 uA |
+| Current at ss_cold | 3.635 uA (8.0 % below 3.95 uA) |
+| Current at ff_hot | 4.366 uA (7.8 % above 4.05 uA) |
+| Stop | half-width floor, after 7 batches and 46 points, 33 s with two workers |
+
+A separate sweep of the unit length from 52.0 um to 53.0 um in 0.05 um steps, with the
+same deck and cost, had its lowest cost at 52.50 um to 52.55 um.
+
+## 7. Limitations
+
+ngspice is deterministic, so repeated centre runs agree exactly and their scatter is
+zero. The scatter rule then only stops a run whose predicted gain is zero (reported as
+`no gain`), and the half-width floor ends the others. The rule was tested with a noisy
+stand-in simulator.
+
+With steepest descent and a shrinking region, a factor whose effect in coded units is far
+weaker than the others converges slowly. On three-factor quadratic bowls the optimum was
+found to 1 % of each range when the curvatures in coded units differed by 2.4 to 1 (the
+unit tests). At 4 to 1, one case in eight missed by 1.5 % of the range, and in a random
+set reaching 250 to 1 about half the cases missed by more than 2 %. The edge rule helps,
+and a factor range should be chosen so that its effect is of the same order as the
+others.
