@@ -81,6 +81,9 @@ cwf4   fbd4  0 20f
 cwo4   vout4 0 0.5p
 vinj4  fbi4  fbd4 dc 0 ac 1
 iinj4  0      fbd4 dc 0 ac 0
+* start the operating point search near regulation
+.nodeset v(vout1)=1.2 v(fbd1)=0.6 v(vout2)=1.2 v(fbd2)=0.6 v(vout3)=1.2 v(fbd3)=0.6 v(vout4)=1.2 v(fbd4)=0.6
+
 .control
 set num_threads=1
 op

@@ -39,13 +39,14 @@ xns1  sa    TAILHI VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5 nf=1 ad=0
 xns2  sb    TAILHI VSS   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- Folding sinks, sensed part ------------------------------------------------
+* wide for 0.1 V of saturation at 60 uA
 * xnsc copies the input pair at the same current density with its gate on
 * VREF, so SNSF sits at the tail voltage and finger F sees the same drain
 * voltage as finger T
 xnsc  snsm  VREF   SNSF  SNSF sky130_fd_pr__pfet_01v8_lvt w=160   l=1.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-xnsd  snsm  snsm   VSS   VSS  sky130_fd_pr__nfet_01v8     w=16    l=1   nf=2  ad=2.32 as=4.64 pd=16.58 ps=33.16
-xn1s  fa    snsm   VSS   VSS  sky130_fd_pr__nfet_01v8     w=8.8   l=1   nf=2  ad=1.276 as=2.552 pd=9.38 ps=18.76
-xn2s  fbn   snsm   VSS   VSS  sky130_fd_pr__nfet_01v8     w=8.8   l=1   nf=2  ad=1.276 as=2.552 pd=9.38 ps=18.76
+xnsd  snsm  snsm   VSS   VSS  sky130_fd_pr__nfet_01v8     w=64    l=1   nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9
+xn1s  fa    snsm   VSS   VSS  sky130_fd_pr__nfet_01v8     w=35.2  l=1   nf=8  ad=5.104 as=6.38 pd=37.52 ps=46.9
+xn2s  fbn   snsm   VSS   VSS  sky130_fd_pr__nfet_01v8     w=35.2  l=1   nf=8  ad=5.104 as=6.38 pd=37.52 ps=46.9
 
 * --- Cascode biases ------------------------------------------------------------
 * vbnc puts the fold nodes near 0.3 V, vbpc leaves about 0.3 V across the mirror

@@ -284,15 +284,16 @@ xtgn7             GATE         close7       gate7        VSS  sky130_fd_pr__nfet
 xtgp7             GATE         closeb7      gate7        VIN  sky130_fd_pr__pfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
 
 * --- Pass segments -----------------------------------------------------------
-* 200 um each, about 2 mA a segment at ss -40 C, 1.3 V drive, 0.4 V across
-xseg0             VOUT         GATE         VIN          VIN  sky130_fd_pr__pfet_01v8  w=200    l=0.25  nf=40  ad=29      as=30.45   pd=211.6   ps=222.18
-xseg1             VOUT         gate1        VIN          VIN  sky130_fd_pr__pfet_01v8  w=200    l=0.25  nf=40  ad=29      as=30.45   pd=211.6   ps=222.18
-xseg2             VOUT         gate2        VIN          VIN  sky130_fd_pr__pfet_01v8  w=200    l=0.25  nf=40  ad=29      as=30.45   pd=211.6   ps=222.18
-xseg3             VOUT         gate3        VIN          VIN  sky130_fd_pr__pfet_01v8  w=200    l=0.25  nf=40  ad=29      as=30.45   pd=211.6   ps=222.18
-xseg4             VOUT         gate4        VIN          VIN  sky130_fd_pr__pfet_01v8  w=200    l=0.25  nf=40  ad=29      as=30.45   pd=211.6   ps=222.18
-xseg5             VOUT         gate5        VIN          VIN  sky130_fd_pr__pfet_01v8  w=200    l=0.25  nf=40  ad=29      as=30.45   pd=211.6   ps=222.18
-xseg6             VOUT         gate6        VIN          VIN  sky130_fd_pr__pfet_01v8  w=200    l=0.25  nf=40  ad=29      as=30.45   pd=211.6   ps=222.18
-xseg7             VOUT         gate7        VIN          VIN  sky130_fd_pr__pfet_01v8  w=200    l=0.25  nf=40  ad=29      as=30.45   pd=211.6   ps=222.18
+* 300 um each, 1.6 mA a segment at ss -40 C with the gate at 0.4 V and
+* 0.4 V across, as the kit bins 5 um fingers
+xseg0             VOUT         GATE         VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
+xseg1             VOUT         gate1        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
+xseg2             VOUT         gate2        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
+xseg3             VOUT         gate3        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
+xseg4             VOUT         gate4        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
+xseg5             VOUT         gate5        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
+xseg6             VOUT         gate6        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
+xseg7             VOUT         gate7        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
 
 * --- Sense fingers -----------------------------------------------------------
 * 1/150 of a segment each. The lone narrow finger carries more than its

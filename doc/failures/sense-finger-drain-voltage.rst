@@ -1,0 +1,31 @@
+=====================================================
+Folding sinks outran the input pair at 10 mA
+=====================================================
+
+Symptom
+=======
+
+At 10 mA in the high range at tt the output settled at 1.38 V, with the
+folding nodes and the mirror's diode node pulled to about 0.1 V.
+
+Cause
+=====
+
+Sense finger T drains into the tail node (about 1.2 V) and finger F drained
+into an nfet diode (about 0.7 V). At 10 mA finger F therefore had twice the
+drain voltage of finger T and of the pass segments, and channel-length
+modulation at L = 0.25 um gave it well over its share. The folding sinks,
+fed from finger F, then took several microamps more than the input pair
+delivered, the cascode branches had to carry the difference, and the pfet
+mirror could not.
+
+Fix
+===
+
+Finger F now drains into the source of an lvt pfet whose gate is on VREF
+(xnsc in chevlo_ea), a copy of the input pair at the same current density.
+SNSF then sits at the tail voltage (1.233 V against 1.229 V at 10 mA, tt), so
+both fingers see the same drain voltage. The sinks take 0.55 of finger F each
+against 0.5 of finger T into each input device, so the cascode branches gain
+10 % of the sensed current and can never starve on finger mismatch. The
+output is 1.2003 V at 10 mA, tt, in the same run.
