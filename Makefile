@@ -33,6 +33,7 @@ pending:
 # --- Sizing run, recorded under sizing/runs ------------------------------------------
 size:
 	$(PYTHON) -m sizing run sizing/chevlo.toml
+	$(PYTHON) -m sizing apply sizing/runs/chevlo/final.json
 
 clean:
 	rm -rf build .pytest_cache

@@ -13,6 +13,7 @@ the break (Middlebrook's double injection, as Tian's method arranges it).
 """
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -139,7 +140,7 @@ def main(folder="."):
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else ".")
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     except LoopDataError as error:
         print(f"loop_pm: {error}", file=sys.stderr)
         sys.exit(1)

@@ -39,7 +39,8 @@ def dry_run(problem, scratch):
     includes = simulator._write_cells(folder, centre)
     bench = problem.benches[0]
     corner = problem.corners[0]
-    deck = compose_deck(simulator.benches[bench.name], simulator.headers[corner.name], includes)
+    deck = compose_deck(simulator.benches[bench.name], simulator.headers[corner.name], includes,
+                        Path(bench.deck).parent, dict(zip(problem.cells, includes)))
     (folder / "run.sp").write_text(deck, encoding="utf-8")
     print(f"deck of bench {bench.name} at {corner.name}: {folder / 'run.sp'}")
 

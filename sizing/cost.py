@@ -76,10 +76,7 @@ def worst_shortfall(limit, figures):
 
 
 def terms(figures, limits, p=8.0, width=0.01, secondary=None):
-    """Each limit's worst shortfall and its share of the cost.
-
-    figures  {corner: {figure: value}}
-    """
+    """Each limit's worst shortfall and its share of the cost, from {corner: {figure: value}}."""
     rows = []
     for limit in limits:
         shortfall = worst_shortfall(limit, figures)

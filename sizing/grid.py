@@ -77,17 +77,19 @@ def read_bins(path, devices=tuple(MOS_MODELS)):
                 parts = head.split()
                 device = parts[1] if len(parts) > 1 and parts[1] in bins else None
                 model = None
-            elif head.startswith(".ends"):
+                continue
+            if head.startswith(".ends"):
                 device = model = None
-            elif head.startswith(".model") and device:
-                parts = head.split()
-                model = parts[1]
+                continue
+            if head.startswith(".model") and device:
+                model = head.split()[1]
                 found[(device, model)] = {}
-            elif head.startswith("+") and model:
-                for key, value in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", head):
-                    found[(device, model)][key] = float(value) / SCALE
-            elif head and not head.startswith("*"):
-                model = None
+            elif not (head.startswith("+") and model):
+                if head and not head.startswith("*"):
+                    model = None
+                continue
+            for key, value in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.e]+)", head):
+                found[(device, model)][key] = float(value) / SCALE
     for (device, model), limits in found.items():
         prefix = MOS_MODELS.get(device)
         if prefix and not model.startswith(prefix + "."):

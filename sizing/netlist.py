@@ -117,6 +117,15 @@ def junctions(width, fingers):
 
 # --- Editing -----------------------------------------------------------------
 
+def _aligned(new, old, rest):
+    """New value and the rest of the line, padded so later columns stay put."""
+    spaces = len(rest) - len(rest.lstrip(" "))
+    if spaces == 0 or spaces == len(rest.rstrip("\n")):
+        return new + rest
+    shift = len(new) - len(old)
+    keep = max(1, spaces - shift)
+    return new + " " * keep + rest[spaces:]
+
 def set_parameters(text, subckt, instance, values, where="netlist"):
     """Write new values of named parameters into one instance.
 
@@ -149,7 +158,8 @@ def set_parameters(text, subckt, instance, values, where="netlist"):
             match = pattern.search(code)
             if match:
                 start, end = match.span(4)
-                lines[index] = line[:start] + format_value(key, value) + line[end:]
+                lines[index] = line[:start] + _aligned(format_value(key, value), line[start:end],
+                                                       line[end:])
                 replaced += 1
         if replaced != 1:
             raise NetlistError(f"{where}: instance {instance} has {replaced} {key}= fields")

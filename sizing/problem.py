@@ -20,7 +20,7 @@ TOP_KEYS = {"name", "root", "kit", "p", "width", "centre_points", "workers", "ma
             "resolution", "generators", "scratch", "shrinks", "cells", "factor", "bench",
             "corner", "limits", "secondary"}
 FACTOR_KEYS = {"name", "file", "subckt", "instance", "parameter", "low", "high", "grid", "ties"}
-BENCH_KEYS = {"name", "deck", "figures", "corners", "cpu_limit", "wall_limit"}
+BENCH_KEYS = {"name", "deck", "figures", "corners", "cpu_limit", "wall_limit", "post"}
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
 LIMIT_KEYS = {"min", "max", "corners", "scale"}
 SECONDARY_KEYS = {"figure", "weight", "scale", "corners"}
@@ -59,6 +59,7 @@ class Bench:
     corners: tuple | None
     cpu_limit: int
     wall_limit: float
+    post: str | None = None
 
 
 @dataclass
@@ -142,6 +143,9 @@ class Problem:
                 width, width_index = self._instance_value(target, "w", sizes)
                 if length_index is None and width_index is None:
                     continue
+                if length is None or width is None:
+                    raise BinError(f"{target.instance} in {target.file} needs literal l= and w= "
+                                   f"for the bin check")
                 fingers, _ = self._instance_value(target, "nf", sizes)
                 if self.bins.covering(instance.device, length, width, fingers):
                     continue
@@ -266,9 +270,15 @@ def load(path, kit=None):
         if not deck.is_file():
             raise ProblemError(f"{where}: no deck {deck}")
         cpu = int(table.get("cpu_limit", 600))
+        post = None
+        if "post" in table:
+            post = _path(root, table["post"])
+            if not post.is_file():
+                raise ProblemError(f"{where}: no post script {post}")
         benches.append(Bench(_need(table, "name", where), str(deck), list(_need(table, "figures", where)),
                              tuple(table["corners"]) if "corners" in table else None,
-                             cpu, float(table.get("wall_limit", 3 * cpu + 60))))
+                             cpu, float(table.get("wall_limit", 3 * cpu + 60)),
+                             str(post) if post else None))
     if not benches:
         raise ProblemError(f"{source.name}: no [[bench]]")
     all_figures = [figure for bench in benches for figure in bench.figures]

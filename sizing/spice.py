@@ -9,6 +9,7 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
@@ -113,12 +114,34 @@ def check_bench(text, where):
         raise SimulationError(f"{where}: the bench's .control must set num_threads=1")
 
 
-def compose_deck(bench, header, includes):
-    """Title line of the bench, corner header, cell copies, rest of the bench."""
+INCLUDE = re.compile(r"(?i)^(\s*\.(?:include|inc|lib)\s+)([\"']?)([^\"'\s]+)([\"']?)(.*)$")
+
+
+def compose_deck(bench, header, includes, folder=None, copies=None):
+    """Title line of the bench, corner header, cell copies, rest of the bench.
+
+    The deck runs from another folder, so a relative include of the bench is
+    made absolute from the bench's own folder. An include of a sized cell is
+    dropped, because its copy is already included above.
+    """
+    copies = {Path(original).resolve(): copy for original, copy in (copies or {}).items()}
     title, _, rest = bench.partition("\n")
+    lines = []
+    for line in rest.rstrip("\n").split("\n"):
+        match = INCLUDE.match(line)
+        if match and folder is not None:
+            lead, quote, target, closing, tail = match.groups()
+            path = Path(target)
+            if not path.is_absolute():
+                path = (Path(folder) / path).resolve()
+            if path in copies:
+                line = f"* {line.strip()} (sized copy included above)"
+            else:
+                line = f"{lead}{quote}{path}{closing}{tail}"
+        lines.append(line)
     parts = [title, header.rstrip("\n")]
     parts += [f".include {path}" for path in includes]
-    parts.append(rest.rstrip("\n"))
+    parts += lines
     return "\n".join(parts) + "\n"
 
 
@@ -140,7 +163,11 @@ def parse_log(path, figures, returncode=0):
     ending = [line.strip() for line in lines if line.strip()]
     if not ending or not any(p.match(ending[-1]) for p in NORMAL_END):
         raise SimulationError(f"{path}: the log ends without ngspice's normal end")
+    return parse_figures(path, lines, figures)
 
+
+def parse_figures(path, lines, figures):
+    """Each named figure of a log's lines, printed once as one finite number."""
     wanted = {name.lower(): name for name in figures}
     values = {}
     for number, line in enumerate(lines, 1):
@@ -166,6 +193,19 @@ def parse_log(path, figures, returncode=0):
     return values
 
 
+def run_post(script, folder, figures, cpu):
+    """Run a bench's post script in its run folder and read the figures it prints."""
+    log = Path(folder) / "post.log"
+    with open(log, "w", encoding="utf-8") as handle:
+        process = subprocess.run([sys.executable, str(script)], cwd=folder, stdout=handle,
+                                 stderr=subprocess.STDOUT, timeout=3 * cpu + 60)
+    lines = log.read_text(encoding="utf-8", errors="replace").splitlines()
+    if process.returncode != 0:
+        last = lines[-1].strip() if lines else "no output"
+        raise SimulationError(f"{log}: post script exited with status {process.returncode}: {last}")
+    return parse_figures(log, lines, figures)
+
+
 # --- Runs --------------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -179,8 +219,7 @@ class Job:
 class Ngspice:
     """Runs every bench at every corner for a list of trial points.
 
-    problem  a loaded Problem (cells, edits, benches, corners, kit)
-    scratch  folder holding one run folder a worker
+    At most `workers` ngspice processes run at once, each in its own folder.
     """
 
     def __init__(self, problem, scratch, workers=None, program="ngspice"):
@@ -220,7 +259,8 @@ class Ngspice:
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
         includes = self._write_cells(folder, job.sizes)
-        deck = compose_deck(self.benches[job.bench.name], self.headers[job.corner.name], includes)
+        deck = compose_deck(self.benches[job.bench.name], self.headers[job.corner.name], includes,
+                            Path(job.bench.deck).parent, dict(zip(self.problem.cells, includes)))
         (folder / "run.sp").write_text(deck, encoding="utf-8")
         init = SPICEINIT + f"setcs sourcepath = ( $sourcepath '{self.problem.root}' )\n"
         (folder / ".spiceinit").write_text(init, encoding="utf-8")
@@ -249,7 +289,10 @@ class Ngspice:
             if returncode < 0:
                 raise SimulationError(f"{log}: ngspice killed by signal {-returncode}"
                                       + (" (CPU limit)" if -returncode in (9, 24) else ""))
-            return parse_log(log, job.bench.figures, returncode)
+            if not job.bench.post:
+                return parse_log(log, job.bench.figures, returncode)
+            parse_log(log, [], returncode)
+            return run_post(job.bench.post, folder, job.bench.figures, cpu)
         except SimulationError as error:
             kept = self.scratch / "failed" / f"p{job.point:03d}_{job.corner.name}_{job.bench.name}"
             if kept.exists():

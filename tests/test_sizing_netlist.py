@@ -41,6 +41,13 @@ def test_a_length_leaves_the_junctions_alone():
     assert "xld1  OUTN  OUTN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58" in text
 
 
+def test_later_columns_stay_aligned():
+    text = ".subckt c a b\nxm1 a b b b sky130_fd_pr__nfet_01v8 w=1    l=4   nf=1\n.ends c\n"
+    assert "w=1.5  l=4   nf=1\n" in set_parameters(text, "c", "xm1", {"w": 1.5})
+    assert "w=1    l=12  nf=1\n" in set_parameters(text, "c", "xm1", {"l": 12})
+    assert "w=1    l=4.125 nf=1\n" in set_parameters(text, "c", "xm1", {"l": 4.125})
+
+
 def test_junction_formulas():
     assert junctions(2.0, 1) == pytest.approx({"ad": 0.58, "as": 0.58, "pd": 4.58, "ps": 4.58})
     assert junctions(20.0, 4) == pytest.approx({"ad": 2.9, "as": 4.35, "pd": 21.16, "ps": 31.74})

@@ -150,6 +150,19 @@ def test_the_deck_is_title_header_cells_and_bench():
                                  "set num_threads=1", "op", ".endc", ".end"]
 
 
+def test_bench_includes_are_made_absolute_and_sized_cells_replaced(tmp_path):
+    bench = ("My bench\n.include ../ip/chevlo.sp\n.include '../ip/chevlo_div.sp'\n"
+             ".lib /opt/kit/models.lib tt\n.end\n")
+    folder = tmp_path / "benches"
+    copy = tmp_path / "work" / "chevlo_div.sp"
+    deck = compose_deck(bench, "* corner\n", [copy], folder,
+                        {tmp_path / "ip" / "chevlo_div.sp": copy}).splitlines()
+    assert deck[2] == f".include {copy}"
+    assert deck[3] == f".include {tmp_path / 'ip' / 'chevlo.sp'}"
+    assert deck[4] == "* .include '../ip/chevlo_div.sp' (sized copy included above)"
+    assert deck[5] == ".lib /opt/kit/models.lib tt"
+
+
 def test_a_bench_must_run_one_thread():
     check_bench("t\n.control\nset num_threads=1\nop\n.endc\n", "bench")
     with pytest.raises(SimulationError, match="bench's .control must set num_threads=1"):
@@ -205,4 +218,38 @@ def test_a_busy_run_meets_the_cpu_limit(tmp_path):
     runner = Ngspice(problem, tmp_path / "scratch", workers=1,
                      program=stand_in(tmp_path, "while :; do :; done\n"))
     with pytest.raises(SimulationError, match="killed by signal .*CPU limit"):
+        runner.evaluate([np.array([45.0])])
+
+
+# --- Post scripts --------------------------------------------------------------
+
+def post_script(tmp_path, body):
+    script = tmp_path / "post.py"
+    script.write_text(body)
+    return str(script)
+
+
+def test_a_post_script_gives_its_figures(tmp_path):
+    problem = load(CASES / "divider.toml")
+    problem.benches[0].post = post_script(tmp_path, 'print("idiv_ua = 4.25")\nprint("fb_ratio = 0.5")\n')
+    program = stand_in(tmp_path, 'echo "Note: Simulation executed from .control section"\n')
+    runner = Ngspice(problem, tmp_path / "scratch", workers=1, program=program)
+    results = runner.evaluate([np.array([45.0])])
+    assert results[0]["ss_cold"] == {"idiv_ua": 4.25, "fb_ratio": 0.5}
+
+
+def test_a_failing_post_script_fails_the_run(tmp_path):
+    problem = load(CASES / "divider.toml")
+    problem.benches[0].post = post_script(tmp_path, 'import sys\nprint("no data")\nsys.exit(1)\n')
+    program = stand_in(tmp_path, 'echo "Note: Simulation executed from .control section"\n')
+    runner = Ngspice(problem, tmp_path / "scratch", workers=1, program=program)
+    with pytest.raises(SimulationError, match="post script exited with status 1: no data"):
+        runner.evaluate([np.array([45.0])])
+
+
+def test_a_post_script_after_a_broken_log_is_not_read(tmp_path):
+    problem = load(CASES / "divider.toml")
+    problem.benches[0].post = post_script(tmp_path, 'print("idiv_ua = 4.25")\nprint("fb_ratio = 0.5")\n')
+    runner = Ngspice(problem, tmp_path / "scratch", workers=1, program=stand_in(tmp_path, 'echo "Error: no such vector"\n'))
+    with pytest.raises(SimulationError, match="ngspice error"):
         runner.evaluate([np.array([45.0])])

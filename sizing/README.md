@@ -33,7 +33,8 @@ runs these steps:
    new centre, and the region is halved.
 6. The run stops when every half-width has reached its floor and one batch has run
    there, or when the predicted gain of the descent is below the standard deviation of
-   the centre-point costs. The best point is then simulated once more as verification.
+   the centre-point costs, or when the descent predicts no gain at all. The best point
+   is then simulated once more as verification.
 
 The normalised shortfall of a minimum limit is (limit - y) / |limit|, and of a maximum
 limit (y - limit) / |limit|. A limit of zero needs an explicit scale. Every trial size is
@@ -116,6 +117,22 @@ every tie. A tie is an instance name in the same subcircuit, or a table with `fi
 | `grid` | Step, 0.005 um by default, 1 for `m` and `nf` |
 | `ties` | Further instances that take the same value |
 
+A factor on the amplifier's input pair of a problem kept in `sizing/` reads as follows.
+
+```
+root = ".."
+
+[[factor]]
+name      = "input_l"
+file      = "ip/chevlo_ea.sp"
+subckt    = "chevlo_ea"
+instance  = "xm1"
+parameter = "l"
+low       = 1.2
+high      = 1.8
+ties      = ["xm2"]
+```
+
 Each `[[bench]]` is a deck whose figures are printed as `name = number`. Its `.control`
 section must hold `set num_threads=1`. Figure names must be unique over all benches.
 
@@ -127,6 +144,7 @@ section must hold `set num_threads=1`. Figure names must be unique over all benc
 | `corners` | all | Corners the bench runs at |
 | `cpu_limit` | 600 | CPU seconds a run may take |
 | `wall_limit` | 3 x cpu_limit + 60 | Wall-clock guard in seconds |
+| `post` | none | Python script run in the run folder after a clean ngspice run, whose printed figures are read instead of the log's |
 
 Each `[[corner]]` has `name`, `process` (tt, ss, ff, sf or fs), `vdd`, `temp`, and `res`
 and `cap` (typical, high or low, typical by default), as in the sign-off corners.
@@ -142,7 +160,8 @@ small (well below 1e-6 for p = 8) or it will trade limits for the secondary figu
 Every run gets a fresh folder `worker_<n>` under the scratch folder, one for each worker.
 It holds copies of the cells with the trial sizes written in, the deck and `.spiceinit`.
 The deck is the bench's title line, the corner header, one `.include` for each cell copy
-and the rest of the bench. The header is generated from the kit folder in the same form
+and the rest of the bench. A relative include in the bench is made absolute from the
+bench's folder, and an include of a sized cell is dropped in favour of its copy. The header is generated from the kit folder in the same form
 as the project's corner headers, with `.option seed=1`, `.temp` and `.param vdd`.
 
 `.spiceinit` sets the same options as the sign-off runs, in particular
@@ -195,7 +214,7 @@ optimum balances the shortfalls at ss_cold and ff_hot. The run recorded in
 | Current at tt | 3.958 uA |
 | Current at ss_cold | 3.635 uA (8.0 % below 3.95 uA) |
 | Current at ff_hot | 4.366 uA (7.8 % above 4.05 uA) |
-| Stop | half-width floor, after 7 batches and 46 points, 33 s with two workers |
+| Stop | half-width floor, after 7 batches and 46 points, 35 s with two workers |
 
 A separate sweep of the unit length from 52.0 um to 53.0 um in 0.05 um steps, with the
 same deck and cost, had its lowest cost at 52.50 um to 52.55 um.
