@@ -25,7 +25,10 @@ Fix
 Finger F now drains into the source of an lvt pfet whose gate is on VREF
 (xnsc in chevlo_ea), a copy of the input pair at the same current density.
 SNSF then sits at the tail voltage (1.233 V against 1.229 V at 10 mA, tt), so
-both fingers see the same drain voltage. The sinks take 0.55 of finger F each
+both fingers see the same drain voltage. The sinks take 0.6 of finger F each
 against 0.5 of finger T into each input device, so the cascode branches gain
-10 % of the sensed current and can never starve on finger mismatch. The
-output is 1.2003 V at 10 mA, tt, in the same run.
+a share of the sensed current and cannot starve on finger mismatch. A ratio
+of 0.55 was tried first and was not enough at ss_cold, where the sinks run at
+0.38 V and channel-length modulation takes 12 % of their current. The output
+at 10 mA is then 1.2004 V at tt and 1.2002 V at ss_cold (schematic, sign-off
+run of the dc bench).
