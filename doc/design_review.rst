@@ -104,3 +104,14 @@ The findings are listed in the order they were raised.
        gain falls below the scatter of repeated centre points.
      - Sizing test on a noisy known function that must stop
        (``tests/test_sizing_run.py``), and ``make size`` records its batches.
+
+3. Findings not yet closed
+==========================
+
+Two fixes do not yet reach their figure on the schematic. The booster of DR-5
+leaves 175.9 mV of undershoot at ss_cold against 150 mV, and the row stays on
+the pending list (``doc/failures/booster-turn-on-delay.rst``). The start-up of
+DR-8 regulates from 1.47 V at ss_cold rather than 1.45 V, although the
+startup row itself is met at every corner
+(``doc/failures/start-up-threshold.rst``). Both figures come from the
+sign-off run of the schematic.

@@ -62,7 +62,33 @@ The figures below come from `signoff run signoff/chevlo.toml` on the schematic (
 block is drawn yet), with the worst corner named. The corners are tt (1.8 V, 27 C),
 ss_cold (1.6 V, -40 C), ss_hot (1.6 V, 105 C) and ff_hot (1.95 V, 105 C).
 
-RESULTS-TABLE
+| Row                | Figure                                           | Limit            | Worst     | Corner            | Status          |
+|--------------------|--------------------------------------------------|------------------|-----------|-------------------|-----------------|
+| `function_tt`      | settled error from 1.2 V, typical                | at most 36 mV    | 0.538 mV  | tt                | met             |
+| `vout_low`         | lowest settled output, both ranges               | at least 1.164 V | 1.2000 V  | ss_cold           | met             |
+| `vout_high`        | highest settled output, both ranges              | at most 1.236 V  | 1.2008 V  | ff_hot            | met             |
+| `vout_low_mc`      | lowest output, mean - 3 sigma, 30 samples        | at least 1.164 V | 1.1868 V  | tt                | met             |
+| `vout_high_mc`     | highest output, mean + 3 sigma, 30 samples       | at most 1.236 V  | 1.2139 V  | tt                | met             |
+| `load_reg`         | output change, 50 uA to 10 mA, high range        | at most 20 mV    | 0.454 mV  | ss_cold           | met             |
+| `iq_low`           | quiescent current, low range at 5 uA             | at most 30 uA    | 11.08 uA  | tt                | met             |
+| `iq_high`          | quiescent current, high range at 50 uA (stretch) | at most 100 uA   | 12.97 uA  | tt                | met             |
+| `range_glitch`     | range-switch excursion (stretch)                 | at most 50 mV    | 42.8 mV   | ss_cold           | met             |
+| `dropout`          | dropout at 10 mA                                 | at most 400 mV   | 161.9 mV  | ss_cold           | met             |
+| `undershoot`       | undershoot, 50 uA to 10 mA in 100 ns             | at most 150 mV   | 175.9 mV  | ss_cold, 1.6 V    | missed, pending |
+| `pm_low_5u`        | phase margin, low range, 5 uA                    | at least 45 deg  | 51.2 deg  | ff_hot            | met             |
+| `pm_low_1m`        | phase margin, low range, 1 mA                    | at least 45 deg  | 83.0 deg  | ff_hot            | met             |
+| `pm_high_50u`      | phase margin, high range, 50 uA                  | at least 45 deg  | 60.9 deg  | ff_hot            | met             |
+| `pm_high_10m`      | phase margin, high range, 10 mA                  | at least 45 deg  | 60.0 deg  | ss_cold           | met             |
+| `psr_10k`          | supply rejection at 10 kHz, 10 mA                | at least 40 dB   | 50.0 dB   | ss_hot, 1.6 V     | met             |
+| `startup`          | end of input ramp to settled within 3 %          | at most 100 us   | 16.9 us   | ff_hot, 1 us ramp | met             |
+| `leakage_hot`      | pass array leakage, gates at the input           | at most 500 nA   | 2.59 nA   | ff_hot            | met             |
+| `model_undershoot` | model undershoot against transistors             | at most 15 %     | not built | tt                | pending         |
+
+The loop bench also prints the DC loop gain at 10 mA, 82.8 dB at its lowest (ss_hot),
+and the crossover at 10 mA, 5.2 MHz to 6.8 MHz. Without the booster the step bench's
+diagnostic copy undershoots by 456 mV at ss_cold. The start bench's 100 us ramp
+settles before its end at every corner but ss_hot (1.4 us after it), and at ss_cold
+the output stays in its band from an input of 1.47 V.
 
 Rows not met, and parts of the specification not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints at the end of every run.
