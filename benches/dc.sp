@@ -2,18 +2,6 @@ Chevlo whole-circuit settled output, load and range sequence
 * ============================================================================
 * dc.sp : settled output, quiescent current and range glitch
 * ============================================================================
-* Every point is taken from one transient. The input ramps in 10 us, then the
-* load and RANGE walk through the sequence below, each point settled before
-* it is read. Quiescent current is input current less the load, averaged.
-*
-*   window   range  load    figure
-*   80-100   low    5 uA    iq_low, settled
-*   150-170  low    1 mA    settled
-*   240-250  high   1 mA    after the switch up, glitch 170-240
-*   320-340  high   50 uA   settled, load_reg reference
-*   380-400  high   10 mA   settled, load_reg
-*   460-480  high   50 uA   iq_high, settled
-*   570-590  low    50 uA   after the switch down, glitch 480-570
 
 * --- Supply and reference ---------------------------------------------------------
 vsup   vsup   0      pwl(0 0 10u {vdd})
@@ -38,7 +26,17 @@ set num_threads=1
 save v(vout) i(vimeas)
 tran 20n 590u 0 100n
 
-* settled windows
+* Measurement windows in us. Each point is settled before it is read, and
+* quiescent current is the input current less the load.
+*
+*   window   range  load    use
+*   80-100   low    5 uA    settled, iq_low
+*   150-170  low    1 mA    settled
+*   240-250  high   1 mA    settled after the switch up, glitch over 170-240
+*   320-340  high   50 uA   settled, load_reg reference
+*   380-400  high   10 mA   settled, load_reg
+*   460-480  high   50 uA   settled, iq_high
+*   570-590  low    50 uA   settled after the switch down, glitch over 480-570
 meas tran v1 avg v(vout) from=80u  to=100u
 meas tran v2 avg v(vout) from=150u to=170u
 meas tran v3 avg v(vout) from=240u to=250u

@@ -31,8 +31,9 @@ The findings are listed in the order they were raised.
      - Pass array sized hot, but pfet_01v8 carries least when cold (5.2 uA/um at
        -40 C against 15 uA/um at 105 C for L = 0.35 um), so 10 mA at 1.6 V is in
        dropout at ss -40 C.
-     - Eight segments of 200 um at L = 0.25 um (9.5 uA/um at -40 C), sized at
-       ss -40 C and 1.6 V.
+     - Eight segments at L = 0.25 um, sized at ss -40 C and 1.6 V. They are
+       300 um each, not 200 um, because the kit bins 5 um fingers at
+       6.2 uA/um there (``doc/failures/pass-width-at-ss-cold.rst``).
      - ``drop`` and ``dc`` at ss_cold.
    * - DR-2
      - high

@@ -1,7 +1,7 @@
 * ============================================================================
 * chevlo.sp : capless 1.2 V regulator, top cell
 * ============================================================================
-* Wire loads are estimates for the floorplan of one 1600 um pass array beside
+* Wire loads are estimates for the floorplan of one 2400 um pass array beside
 * the amplifier: 0.3 pF on the gate line along the array, 20 fF on FB, and
 * 0.5 pF on VOUT for the output bus. They go when the blocks are drawn.
 

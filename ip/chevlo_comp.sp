@@ -37,7 +37,7 @@ xd2   ydn   sdn   VIN   VIN  sky130_fd_pr__pfet_01v8  w=20   l=0.5   nf=2  m=4  
 * dead zone, 1.6 uA against the 0.8 uA idle of xd2
 xd3   ydn   vbb   VSS   VSS  sky130_fd_pr__nfet_01v8  w=16   l=4     nf=2  m=1  ad=2.32  as=4.64  pd=16.58  ps=33.16
 xd4   ydn   ydn   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.25  nf=1  m=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
-* x20 onto the gate line; idle leakage 0.2 nA at ff 105 C
+* x20 onto the gate line, 0.35 nA idle at ff 105 C
 xd5   GATE  ydn   VSS   VSS  sky130_fd_pr__nfet_01v8  w=20   l=0.25  nf=2  m=1  ad=2.9   as=5.8   pd=20.58  ps=41.16
 
 * --- Pull-up half, 1 pF sense ------------------------------------------------------------

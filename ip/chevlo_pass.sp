@@ -296,8 +296,9 @@ xseg6             VOUT         gate6        VIN          VIN  sky130_fd_pr__pfet
 xseg7             VOUT         gate7        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
 
 * --- Sense fingers -----------------------------------------------------------
-* 1/150 of a segment each. The lone narrow finger carries more than its
-* share at light load, so the measured ratio runs from about 55 to 140.
+* W = 1.335 um each. A lone narrow finger carries more than its share, so
+* against a 300 um segment the ratio is 148 to 181 near 10 mA and about 106
+* at 0.1 mA (block alone, tt, ss_cold and ff_hot near 10 mA, tt at 0.1 mA).
 xsenset0          SNST         GATE         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
 xsensef0          SNSF         GATE         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
 xsenset1          SNST         gate1        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25

@@ -7,7 +7,8 @@ Symptom
 
 At 10 mA in the high range at ss_cold the output settled at 1.178 V with the
 gate line at its lowest, about 0.36 V, and the dropout bench read 423 mV
-against the 400 mV limit.
+against the 400 mV limit (schematic, scratch runs with ideal current sinks
+in place of chevlo_bias).
 
 Cause
 =====
@@ -24,5 +25,5 @@ Fix
 
 Each segment is now 300 um (60 fingers of 5 um), so 10 mA needs the gate near
 0.39 V at ss_cold. The sensed sinks were widened for 0.1 V of saturation at
-60 uA. The dc bench at ss_cold then reads 1.2002 V at 10 mA, and the dropout
+60 uA. The dc bench at ss_cold then reads 1.2001 V at 10 mA, and the dropout
 bench 162 mV (schematic, sign-off run of the dc and drop benches).

@@ -5,6 +5,10 @@ Folding sinks outran the input pair at 10 mA
 Symptom
 =======
 
+The figures of this note come from scratch runs of the
+schematic in which ideal current sinks stood in for chevlo_bias, before that
+block existed, except where a sign-off run is named.
+
 At 10 mA in the high range at tt the output settled at 1.38 V, with the
 folding nodes and the mirror's diode node pulled to about 0.1 V.
 
@@ -30,5 +34,5 @@ against 0.5 of finger T into each input device, so the cascode branches gain
 a share of the sensed current and cannot starve on finger mismatch. A ratio
 of 0.55 was tried first and was not enough at ss_cold, where the sinks run at
 0.38 V and channel-length modulation takes 12 % of their current. The output
-at 10 mA is then 1.2004 V at tt and 1.2002 V at ss_cold (schematic, sign-off
+at 10 mA is then 1.2002 V at tt and 1.2001 V at ss_cold (schematic, sign-off
 run of the dc bench).

@@ -52,7 +52,7 @@ beside the device.
 |---------------|--------------------------------------------------------------------------------------------|
 | `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up; the amplifier's reference is PTAT plus CTAT, flat over temperature |
 | `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks, sensed current into tail and sinks |
-| `chevlo_comp` | 4 pF MIM Miller capacitor; class-B current-mode booster with a dead zone, x8 then x10 |
+| `chevlo_comp` | 4 pF MIM Miller capacitor; class-B current-mode booster with a dead zone, 4 pF sense and x4 then x20 pulling down, 1 pF and x2 then x10 pulling up |
 | `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um, two sense fingers a segment, transmission gates and pull-ups, current-starved sequencer of about 2 us a step |
 | `chevlo_div`  | two strings of six matched res_high_po units, 300 kOhm in all, with a 1 pF speed-up MIM |
 
