@@ -8,8 +8,9 @@ Chevlo loop gain by Tian's method at four loads
 * Run 1 drives the voltage source, run 2 the current source, and
 * loop_pm.py combines the two into the loop gain. Both inputs of the amplifier
 * are capacitive near 10 MHz, so a voltage injection alone would read high.
-* The operating point of every copy is written out and checked before any
-* figure is printed.
+* Each analysis solves its own operating point. The first is written out and
+* checked, and loop_pm.py refuses a log in which any of them failed to
+* converge and a run whose low-frequency loop gain has the wrong sign.
 
 vsup     vsup      0         {vdd}
 vref0    vref0     0         0.6
@@ -85,11 +86,6 @@ cwf4     fbd4      0         20f
 cwo4     vout4     0         0.5p
 vinj4    fbi4      fbd4      dc 0 ac 1
 iinj4    0         fbd4      dc 0 ac 0
-
-* Gmin stepping never converges on the sequencer's ramp nodes and source
-* stepping always does, so gmin stepping is skipped to halve each of the
-* three operating points.
-.options gminsteps=0
 
 * start the operating point search near regulation
 .nodeset v(vout1)=1.2 v(fbd1)=0.6 v(vout2)=1.2 v(fbd2)=0.6 v(vout3)=1.2 v(fbd3)=0.6 v(vout4)=1.2 v(fbd4)=0.6

@@ -19,6 +19,8 @@ from pathlib import Path
 
 import numpy as np
 
+from oplog import OperatingPointError, check_log
+
 CASES = {1: "low_5u", 2: "low_1m", 3: "high_50u", 4: "high_10m"}
 VOUT_NOMINAL = 1.2
 VOUT_TOLERANCE = 0.03
@@ -105,6 +107,14 @@ def phase_margin(frequency, gain):
 
 # --- Loop bench -----------------------------------------------------------------
 
+def check_regulating(name, v_return, v_forward, gain):
+    """Both runs must see the loop in regulation at the lowest frequency."""
+    if not (-v_return[0] / v_forward[0]).real > 1.0:
+        raise LoopDataError(f"{name}: voltage-injection run is not at a regulating operating point")
+    if not gain[0].real > 1.0:
+        raise LoopDataError(f"{name}: loop gain at the lowest frequency is not positive and above unity")
+
+
 def check_operating_point(path):
     scale, values = read_columns(path, 3 * len(CASES), complex_values=False)
     for number, name in CASES.items():
@@ -117,6 +127,7 @@ def check_operating_point(path):
 
 def main(folder="."):
     folder = Path(folder)
+    check_log(folder / "run.log")
     check_operating_point(folder / "loop_op.txt")
     figures = {}
     for number, name in CASES.items():
@@ -125,6 +136,7 @@ def main(folder="."):
         if frequency.size != frequency_i.size or np.any(frequency != frequency_i):
             raise LoopDataError(f"{name}: the two runs have different frequency points")
         gain = loop_gain(v_return, v_forward, i_source)
+        check_regulating(name, v_return, v_forward, gain)
         margin, crossover = phase_margin(frequency, gain)
         figures[f"pm_{name}_deg"] = margin
         figures[f"crossover_{name}_hz"] = crossover
@@ -141,6 +153,6 @@ def main(folder="."):
 if __name__ == "__main__":
     try:
         main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    except LoopDataError as error:
+    except (LoopDataError, OperatingPointError) as error:
         print(f"loop_pm: {error}", file=sys.stderr)
         sys.exit(1)

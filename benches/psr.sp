@@ -2,6 +2,8 @@ Chevlo supply rejection at 10 kHz, 10 mA, high range
 * ============================================================================
 * psr.sp : supply rejection, 10 mA load
 * ============================================================================
+* The AC run solves its own operating point, so oplog.py checks the log for
+* one that failed to converge after the run.
 
 * --- Supply with the AC source in series ------------------------------------------------
 vsup   vsup   0      dc {vdd} ac 1
