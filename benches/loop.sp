@@ -10,7 +10,7 @@ Chevlo loop gain by Tian's method at four loads
 * are capacitive near 10 MHz, so a voltage injection alone would read high.
 * Each analysis solves its own operating point. The first is written out and
 * checked, and loop_pm.py refuses a log in which any of them failed to
-* converge and a run whose low-frequency loop gain has the wrong sign.
+* converge.
 
 vsup     vsup      0         {vdd}
 vref0    vref0     0         0.6

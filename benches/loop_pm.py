@@ -107,14 +107,6 @@ def phase_margin(frequency, gain):
 
 # --- Loop bench -----------------------------------------------------------------
 
-def check_regulating(name, v_return, v_forward, gain):
-    """Both runs must see the loop in regulation at the lowest frequency."""
-    if not (-v_return[0] / v_forward[0]).real > 1.0:
-        raise LoopDataError(f"{name}: voltage-injection run is not at a regulating operating point")
-    if not gain[0].real > 1.0:
-        raise LoopDataError(f"{name}: loop gain at the lowest frequency is not positive and above unity")
-
-
 def check_operating_point(path):
     scale, values = read_columns(path, 3 * len(CASES), complex_values=False)
     for number, name in CASES.items():
@@ -136,7 +128,6 @@ def main(folder="."):
         if frequency.size != frequency_i.size or np.any(frequency != frequency_i):
             raise LoopDataError(f"{name}: the two runs have different frequency points")
         gain = loop_gain(v_return, v_forward, i_source)
-        check_regulating(name, v_return, v_forward, gain)
         margin, crossover = phase_margin(frequency, gain)
         figures[f"pm_{name}_deg"] = margin
         figures[f"crossover_{name}_hz"] = crossover

@@ -148,20 +148,3 @@ def test_stepping_that_completes_passes(tmp_path):
 def test_a_missing_log_fails(tmp_path):
     with pytest.raises(oplog.OperatingPointError, match="missing"):
         oplog.check_log(tmp_path / "run.log")
-
-
-def test_a_run_off_regulation_is_refused():
-    # values read from an AC run whose operating point had not converged
-    v_return = np.array([-1.0006357 + 8.38e-5j])
-    v_forward = np.array([-6.357e-4 + 8.38e-5j])
-    gain = loop_pm.loop_gain(v_return, v_forward, np.array([7.0e-11 - 2.6e-8j]))
-    with pytest.raises(loop_pm.LoopDataError, match="not at a regulating operating point"):
-        loop_pm.check_regulating("low_5u", v_return, v_forward, gain)
-
-
-def test_a_regulating_run_passes():
-    frequency = np.array([10.0])
-    gain = two_pole_exact(frequency)
-    v_forward = np.array([1.0 / (1.0 + gain[0])])
-    v_return = v_forward - 1.0
-    loop_pm.check_regulating("low_5u", v_return, v_forward, gain)

@@ -23,7 +23,9 @@ Fix
 
 The loop bench keeps ngspice's default stepping, under which all three
 operating points converge at every corner. loop_pm.py now refuses a log with
-a failed source stepping, an iteration limit or no convergence, and a run
-whose low-frequency loop gain is not positive and above unity. The psr bench,
+a failed source stepping, an iteration limit or no convergence. A check on
+the sign of the loop gain at 10 Hz was tried as well and dropped, because at
+10 mA the load-tracking path puts a pole and a zero between 10 Hz and 100 Hz,
+so a good run also starts near -180 degrees there. The psr bench,
 which also solves a second operating point for its AC run, gets the same log
 check through oplog.py.
