@@ -87,7 +87,7 @@ ss_cold (1.6 V, -40 C), ss_hot (1.6 V, 105 C) and ff_hot (1.95 V, 105 C).
 The loop bench also prints the DC loop gain at 10 mA, 82.8 dB at its lowest (ss_hot),
 and the crossover at 10 mA, 5.2 MHz to 6.8 MHz. At 10 mA the load-tracking path
 adds a pole and a zero between 10 Hz and 100 Hz (95 dB of loop gain at 10 Hz, tt),
-which is far below the crossover but leaves a slow settling tail. Without the booster the step bench's
+far below the crossover. Its effect on settling has not been measured yet. Without the booster the step bench's
 diagnostic copy undershoots by 456 mV at ss_cold. The start bench's 100 us ramp
 settles before its end at every corner but ss_hot (1.4 us after it), and at ss_cold
 the output stays in its band from an input of 1.47 V.
