@@ -15,6 +15,18 @@ Chevlo loop gain by Tian's method at four loads
 vsup     vsup      0         {vdd}
 vref0    vref0     0         0.6
 
+* --- The five blocks as the top cell wires them, loop open at FBI/FBD --------------
+.subckt loop_copy VIN VREF RANGE VOUT FBI FBD
+xbias    VIN 0 iea ibst iseq                                       chevlo_bias
+xea      VIN 0 VREF FBI gate iea tailhi snst snsf                  chevlo_ea
+xcomp    VIN 0 VOUT VOUT gate ibst                                 chevlo_comp
+xpass    VIN 0 gate VOUT RANGE iseq snst snsf tailhi               chevlo_pass
+xdiv     VOUT FBD 0                                                chevlo_div
+cwg      gate      0         0.3p
+cwf      FBD       0         20f
+cwo      VOUT      0         0.5p
+.ends loop_copy
+
 * --- Copy 1, low range, 5 uA ----------------------------------------------------------
 rsup1    vsup      vin1      0.5
 rref1    vref0     vref1     1k
@@ -22,14 +34,7 @@ vrng1    rng1      0         0
 rrng1    rng1      range1    1k
 cload1   vout1     0         200p
 iload1   vout1     0         5u
-xbias1   vin1 0 iea1 ibst1 iseq1                                       chevlo_bias
-xea1     vin1 0 vref1 fbi1 gate1 iea1 tailhi1 snst1 snsf1              chevlo_ea
-xcomp1   vin1 0 vout1 vout1 gate1 ibst1                                chevlo_comp
-xpass1   vin1 0 gate1 vout1 range1 iseq1 snst1 snsf1 tailhi1           chevlo_pass
-xdiv1    vout1 fbd1 0                                                  chevlo_div
-cwg1     gate1     0         0.3p
-cwf1     fbd1      0         20f
-cwo1     vout1     0         0.5p
+xloop1   vin1 vref1 range1 vout1 fbi1 fbd1                             loop_copy
 vinj1    fbi1      fbd1      dc 0 ac 1
 iinj1    0         fbd1      dc 0 ac 0
 
@@ -40,14 +45,7 @@ vrng2    rng2      0         0
 rrng2    rng2      range2    1k
 cload2   vout2     0         200p
 iload2   vout2     0         1m
-xbias2   vin2 0 iea2 ibst2 iseq2                                       chevlo_bias
-xea2     vin2 0 vref2 fbi2 gate2 iea2 tailhi2 snst2 snsf2              chevlo_ea
-xcomp2   vin2 0 vout2 vout2 gate2 ibst2                                chevlo_comp
-xpass2   vin2 0 gate2 vout2 range2 iseq2 snst2 snsf2 tailhi2           chevlo_pass
-xdiv2    vout2 fbd2 0                                                  chevlo_div
-cwg2     gate2     0         0.3p
-cwf2     fbd2      0         20f
-cwo2     vout2     0         0.5p
+xloop2   vin2 vref2 range2 vout2 fbi2 fbd2                             loop_copy
 vinj2    fbi2      fbd2      dc 0 ac 1
 iinj2    0         fbd2      dc 0 ac 0
 
@@ -58,14 +56,7 @@ vrng3    rng3      0         {vdd}
 rrng3    rng3      range3    1k
 cload3   vout3     0         200p
 iload3   vout3     0         50u
-xbias3   vin3 0 iea3 ibst3 iseq3                                       chevlo_bias
-xea3     vin3 0 vref3 fbi3 gate3 iea3 tailhi3 snst3 snsf3              chevlo_ea
-xcomp3   vin3 0 vout3 vout3 gate3 ibst3                                chevlo_comp
-xpass3   vin3 0 gate3 vout3 range3 iseq3 snst3 snsf3 tailhi3           chevlo_pass
-xdiv3    vout3 fbd3 0                                                  chevlo_div
-cwg3     gate3     0         0.3p
-cwf3     fbd3      0         20f
-cwo3     vout3     0         0.5p
+xloop3   vin3 vref3 range3 vout3 fbi3 fbd3                             loop_copy
 vinj3    fbi3      fbd3      dc 0 ac 1
 iinj3    0         fbd3      dc 0 ac 0
 
@@ -76,14 +67,7 @@ vrng4    rng4      0         {vdd}
 rrng4    rng4      range4    1k
 cload4   vout4     0         200p
 iload4   vout4     0         10m
-xbias4   vin4 0 iea4 ibst4 iseq4                                       chevlo_bias
-xea4     vin4 0 vref4 fbi4 gate4 iea4 tailhi4 snst4 snsf4              chevlo_ea
-xcomp4   vin4 0 vout4 vout4 gate4 ibst4                                chevlo_comp
-xpass4   vin4 0 gate4 vout4 range4 iseq4 snst4 snsf4 tailhi4           chevlo_pass
-xdiv4    vout4 fbd4 0                                                  chevlo_div
-cwg4     gate4     0         0.3p
-cwf4     fbd4      0         20f
-cwo4     vout4     0         0.5p
+xloop4   vin4 vref4 range4 vout4 fbi4 fbd4                             loop_copy
 vinj4    fbi4      fbd4      dc 0 ac 1
 iinj4    0         fbd4      dc 0 ac 0
 
