@@ -10,7 +10,11 @@ import os
 import sys
 from pathlib import Path
 
-FAILED_OPERATING_POINT = ("source stepping failed", "iteration limit reached", "no convergence")
+# The sizing tool refuses the same messages, so the list is read from its
+# package and the project root goes on the path for a run from benches/.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sizing.convergence import first_unconverged  # noqa: E402
 
 
 class OperatingPointError(RuntimeError):
@@ -21,9 +25,10 @@ def check_log(path):
     path = Path(path)
     if not path.is_file():
         raise OperatingPointError(f"{path}: missing")
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if any(text in line.lower() for text in FAILED_OPERATING_POINT):
-            raise OperatingPointError(f"{path}: line {number}: {line.strip()}")
+    found = first_unconverged(path.read_text(errors="replace").splitlines())
+    if found:
+        number, line = found
+        raise OperatingPointError(f"{path}: line {number}: {line}")
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
+from .convergence import first_unconverged
 from .netlist import set_parameters
 
 RESCAP_FILES = {"typical": "nom", "high": "high", "low": "low"}
@@ -158,6 +159,9 @@ def parse_log(path, figures, returncode=0):
     for number, line in enumerate(lines, 1):
         if any(pattern.search(line) for pattern in ERROR_LINES):
             raise SimulationError(f"{path}: ngspice error at line {number}: {line.strip()}")
+    found = first_unconverged(lines)
+    if found:
+        raise SimulationError(f"{path}: operating point not converged at line {found[0]}: {found[1]}")
     if returncode != 0:
         raise SimulationError(f"{path}: ngspice exited with status {returncode}")
     ending = [line.strip() for line in lines if line.strip()]
@@ -193,12 +197,16 @@ def parse_figures(path, lines, figures):
     return values
 
 
-def run_post(script, folder, figures, cpu):
+def run_post(script, folder, figures, wall_limit):
     """Run a bench's post script in its run folder and read the figures it prints."""
     log = Path(folder) / "post.log"
     with open(log, "w", encoding="utf-8") as handle:
-        process = subprocess.run([sys.executable, str(script)], cwd=folder, stdout=handle,
-                                 stderr=subprocess.STDOUT, timeout=3 * cpu + 60)
+        try:
+            process = subprocess.run([sys.executable, str(script)], cwd=folder, stdout=handle,
+                                     stderr=subprocess.STDOUT, timeout=wall_limit)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(
+                f"{log}: post script had no end after {wall_limit:g} s of wall clock") from None
     lines = log.read_text(encoding="utf-8", errors="replace").splitlines()
     if process.returncode != 0:
         last = lines[-1].strip() if lines else "no output"
@@ -292,7 +300,7 @@ class Ngspice:
             if not job.bench.post:
                 return parse_log(log, job.bench.figures, returncode)
             parse_log(log, [], returncode)
-            return run_post(job.bench.post, folder, job.bench.figures, cpu)
+            return run_post(job.bench.post, folder, job.bench.figures, job.bench.wall_limit)
         except SimulationError as error:
             kept = self.scratch / "failed" / f"p{job.point:03d}_{job.corner.name}_{job.bench.name}"
             if kept.exists():

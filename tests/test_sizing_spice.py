@@ -208,8 +208,9 @@ def test_a_hung_run_meets_the_wall_clock_guard(tmp_path):
     problem = load(CASES / "divider.toml")
     problem.benches[0].wall_limit = 0.5
     runner = Ngspice(problem, tmp_path / "scratch", workers=1, program=stand_in(tmp_path, "sleep 5\n"))
-    with pytest.raises(SimulationError, match="no end after 0.5 s of wall clock"):
+    with pytest.raises(SimulationError, match="point 0, corner tt, bench div: .*no end after 0.5 s of wall clock"):
         runner.evaluate([np.array([45.0])])
+    assert (tmp_path / "scratch" / "failed" / "p000_tt_div" / "run.log").is_file()
 
 
 def test_a_busy_run_meets_the_cpu_limit(tmp_path):
@@ -245,6 +246,17 @@ def test_a_failing_post_script_fails_the_run(tmp_path):
     runner = Ngspice(problem, tmp_path / "scratch", workers=1, program=program)
     with pytest.raises(SimulationError, match="post script exited with status 1: no data"):
         runner.evaluate([np.array([45.0])])
+
+
+def test_a_hung_post_script_meets_the_wall_clock_guard(tmp_path):
+    problem = load(CASES / "divider.toml")
+    problem.benches[0].wall_limit = 0.5
+    problem.benches[0].post = post_script(tmp_path, "import time\ntime.sleep(5)\n")
+    program = stand_in(tmp_path, 'echo "Note: Simulation executed from .control section"\n')
+    runner = Ngspice(problem, tmp_path / "scratch", workers=1, program=program)
+    with pytest.raises(SimulationError, match="point 0, corner tt, bench div: .*post script had no end after 0.5 s"):
+        runner.evaluate([np.array([45.0])])
+    assert (tmp_path / "scratch" / "failed" / "p000_tt_div" / "post.log").is_file()
 
 
 def test_a_post_script_after_a_broken_log_is_not_read(tmp_path):

@@ -143,7 +143,7 @@ section must hold `set num_threads=1`. Figure names must be unique over all benc
 | `figures` | | Figures the deck prints |
 | `corners` | all | Corners the bench runs at |
 | `cpu_limit` | 600 | CPU seconds a run may take |
-| `wall_limit` | 3 x cpu_limit + 60 | Wall-clock guard in seconds |
+| `wall_limit` | 3 x cpu_limit + 60 | Wall-clock guard in seconds, for the ngspice run and for the post script |
 | `post` | none | Python script run in the run folder after a clean ngspice run, whose printed figures are read instead of the log's |
 
 Each `[[corner]]` has `name`, `process` (tt, ss, ff, sf or fs), `vdd`, `temp`, and `res`
@@ -175,13 +175,16 @@ junction formulas.
 
 ngspice runs as `ngspice -b` with one thread, and the usual threading variables are set
 to 1. A run is limited in CPU seconds, counted by the kernel so that a loaded machine
-does not trip the limit, and a wall-clock guard catches a hung process. A failed run
-folder is kept under `failed/`. A run is refused in these cases:
+does not trip the limit, and a wall-clock guard catches a hung process. The post script
+has the same wall-clock guard. A failed run folder is kept under `failed/`. A run is
+refused in these cases:
 
 | Fault | Seen as |
 |-------|---------|
 | Missing log | no `run.log` |
 | Error line | `Error:`, `Error on line`, a failed `meas`, `timestep too small`, no valid model name |
+| Unconverged operating point | a line with a message of `sizing/convergence.py` (for example `source stepping failed`), the list that `benches/oplog.py` also reads |
+| Time-out | no end of ngspice or of the post script within the wall-clock guard |
 | Non-zero exit | exit status, signal or the CPU limit |
 | Truncated log | last line is neither the end of the `.control` section nor `ngspice-45 done` |
 | Bad value | a figure that is not one finite number (`nan`, `1.2.3`, `--`) |
