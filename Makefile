@@ -4,14 +4,29 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+CONFIG  := signoff/chevlo.toml
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff pending size clean
+BENCH   ?= dc
+CORNER  ?= tt
 
-# --- Main job: whole circuit at typical ---------------------------------------------
-sim:
-	$(SIGNOFF) sim signoff/chevlo.toml dc --corner tt --samples 0
+# sim and mc default to different sample counts, so SAMPLES is set per
+# target only when neither the command line nor the environment gives it
+ifeq ($(origin SAMPLES),undefined)
+sim: SAMPLES = 0
+mc:  SAMPLES = 30
+endif
+
+.PHONY: sim mc layout test pytest signoff pending size clean
+
+# --- One bench at one corner, the dc bench at typical by default ----------------------
+sim mc:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# --- Layout -------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/chevlo_layout.py
 
 # --- Tests and sign-off ------------------------------------------------------------------
 test: pytest signoff pending
