@@ -1,57 +1,104 @@
-Chevlo load step, 50 uA to 10 mA in 100 ns, high range
+Chevlo load step, 50 uA to 10 mA and back in 100 ns, high range
 * ============================================================================
-* step.sp : load-step undershoot with and without the booster
+* step.sp : load-step undershoot, peak, release and settling
 * ============================================================================
-* Two copies run side by side. xdut is the top cell. The second copy is the
-* same five blocks wired as the top cell wires them, except that the booster
-* senses a quiet node, which gives the diagnostic figure undershoot_noboost_mv.
+* The run starts from its operating point, which ngspice keeps even when it
+* did not converge, so oplog.py reads the log after the run.
 
-* --- Supplies and reference ----------------------------------------------------------
-vsup   vsup   0      pwl(0 0 10u {vdd})
+.param trise = 3u
+.param tfall = 8u
+.param tend  = 14u
+
+* --- Supply and reference ----------------------------------------------------------
+vsup   vsup   0      {vdd}
 rsup   vsup   vin    0.5
-vsupb  vsupb  0      pwl(0 0 10u {vdd})
-rsupb  vsupb  vinb   0.5
 vref0  vref0  0      0.6
 rref   vref0  vref   1k
-rrefb  vref0  vrefb  1k
 
-* --- RANGE high from the start ---------------------------------------------------------
-vrng   rng0   0      pwl(0 0 10u {vdd})
+* --- RANGE high from the start -------------------------------------------------------
+vrng   rng0   0      {vdd}
 rrng   rng0   range  1k
-rrngb  rng0   rangeb 1k
 
-* --- Loads: 200 pF, 50 uA then 10 mA with a 100 ns edge ----------------------------------
+* --- Load: 200 pF, 50 uA to 10 mA and back, 100 ns edges ------------------------------
 cload  vout   0      200p
-iload  vout   0      pwl(0 0 10u 50u 100u 50u 100.1u 10m)
-cloadb voutb  0      200p
-iloadb voutb  0      pwl(0 0 10u 50u 100u 50u 100.1u 10m)
+iload  vout   0      pwl(0 50u {trise} 50u {trise+100n} 10m {tfall} 10m {tfall+100n} 50u)
 
-* --- Top cell --------------------------------------------------------------------------
+* --- Time step under 1 ns while the edges act -------------------------------------------
+* The undershoot is a dip about 10 ns wide, and 5 ns steps read it 15 mV
+* low. These sources only place a breakpoint every nanosecond from 10 ns
+* before each edge to 300 ns after it, and the rest of the run keeps a
+* 10 ns step.
+vtickr tickr  0      pulse(0 1 {trise-10n} 1n 1n 1n 3n 104)
+rtickr tickr  0      1k
+vtickf tickf  0      pulse(0 1 {tfall-10n} 1n 1n 1n 3n 104)
+rtickf tickf  0      1k
+
 .include ../ip/chevlo.sp
 xdut   vin 0 vref range vout chevlo
 
-* --- Same blocks, booster quiet ------------------------------------------------------------
-xbias  vinb 0 ieab ibstb iseqb                                  chevlo_bias
-xea    vinb 0 vrefb fbb gateb ieab tailhib snstb snsfb          chevlo_ea
-xcomp  vinb 0 voutb 0 gateb ibstb                               chevlo_comp
-xpass  vinb 0 gateb voutb rangeb iseqb snstb snsfb tailhib      chevlo_pass
-xdiv   voutb fbb 0                                              chevlo_div
-cwgate gateb 0 0.3p
-cwfb   fbb   0 20f
-cwout  voutb 0 0.5p
+.csparam trise = {trise}
+.csparam tfall = {tfall}
+.csparam tend  = {tend}
 
 .control
 set num_threads=1
-save v(vout) v(voutb)
-tran 1n 104u 0 5n
+save v(vout)
+tran 1n $&tend 0 10n
 
-meas tran vpre  avg v(vout)  from=90u to=100u
-meas tran vlow  min v(vout)  from=100u to=104u
-meas tran vpreb avg v(voutb) from=90u to=100u
-meas tran vlowb min v(voutb) from=100u to=104u
-let under  = 1000 * (vpre - vlow)
-let underb = 1000 * (vpreb - vlowb)
-echo "undershoot_mv = $&under"
-echo "undershoot_noboost_mv = $&underb"
+* --- Before the edge ------------------------------------------------------------------
+* A failed meas keeps the value held before it, so every measure starts
+* from a sentinel of -1 and is checked before any figure is printed.
+let vpre = -1
+let prelow = -1
+let prehigh = -1
+meas tran vpre    avg v(vout) from=1u to=$&trise
+meas tran prelow  min v(vout) from=1u to=$&trise
+meas tran prehigh max v(vout) from=1u to=$&trise
+
+* --- Rising step and its settling --------------------------------------------------------
+let vlow = -1
+let vpeak = -1
+let vhigh = -1
+meas tran vlow  min v(vout) from=$&trise to=$&tfall
+meas tran vpeak max v(vout) from=$&trise to=$&tfall
+let tsettled = tfall - 1u
+meas tran vhigh avg v(vout) from=$&tsettled to=$&tfall
+let outside = (abs(v(vout) - vhigh) gt 0.01 * vhigh) * (time ge trise) * (time lt tfall)
+let tlast = max(vecmax(time * outside), trise)
+
+* --- Falling step ----------------------------------------------------------------------------
+let vrelease = -1
+let vfinal = -1
+meas tran vrelease max v(vout) from=$&tfall to=$&tend
+let tquiet = tend - 1u
+meas tran vfinal avg v(vout) from=$&tquiet to=$&tend
+let outside = (abs(v(vout) - vfinal) gt 0.01 * vfinal) * (time ge tfall)
+let tlastfall = max(vecmax(time * outside), tfall)
+
+* --- Figures ----------------------------------------------------------------------------------
+let finished = time[length(time) - 1] ge tend - 1n
+let before = finished and vpre gt 0 and prelow gt 0 and prehigh gt 0
+let flat = before and abs(vpre - 1.2) lt 0.036 and prehigh - prelow lt 1m
+let rising = flat and vlow gt 0 and vpeak gt 0 and vhigh gt 0 and tlast lt tsettled
+let falling = rising and vrelease gt 0 and vfinal gt 0 and tlastfall lt tquiet
+
+if rising
+  let under = 1000 * (vpre - vlow)
+  let settle = 1e6 * (tlast - trise)
+  echo "undershoot_mv = $&under"
+  echo "step_peak_v = $&vpeak"
+  echo "settle_us = $&settle"
+else
+  echo "step: regulating and flat before the edge $&flat, rising step measured and settled $&rising"
+end
+
+if falling
+  let overshoot = 1000 * (vrelease - vhigh)
+  let settlefall = 1e6 * (tlastfall - tfall)
+  echo "release_overshoot_mv = $&overshoot"
+  echo "release_settle_us = $&settlefall"
+else
+  echo "step: falling step not measured or not settled by the end of the run"
+end
 .endc
 .end
