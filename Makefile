@@ -18,24 +18,28 @@ sim: SAMPLES = 0
 mc:  SAMPLES = 30
 endif
 
-.PHONY: sim mc layout test pytest signoff pending size clean
+.PHONY: sim mc quiet layout test pytest signoff pending size clean
 
 # --- One bench at one corner, the dc bench at typical by default ----------------------
 sim mc:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# --- Step with the booster quiet, a diagnostic recorded in the README ---------------
+quiet:
+	$(SIGNOFF) sim $(CONFIG) step_quiet --corner $(CORNER) --samples 0
 
 # --- Layout -------------------------------------------------------------------------
 layout:
 	$(PYTHON) layout/chevlo_layout.py
 
 # --- Tests and sign-off ------------------------------------------------------------------
-test: pytest signoff pending
+test: pytest signoff
 
 # pytest exits 5 when it collects nothing, which must fail too
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

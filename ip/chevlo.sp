@@ -9,7 +9,7 @@
 
 xbias  VIN VSS iea ibst iseq                          chevlo_bias
 xea    VIN VSS VREF FB GATE iea tailhi snst snsf      chevlo_ea
-xcomp  VIN VSS VOUT VOUT GATE ibst                    chevlo_comp
+xcomp  VIN VSS VOUT VOUT GATE ibst tailhi             chevlo_comp
 xpass  VIN VSS GATE VOUT RANGE iseq snst snsf tailhi  chevlo_pass
 xdiv   VOUT FB VSS                                    chevlo_div
 
