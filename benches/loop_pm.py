@@ -107,10 +107,15 @@ def phase_margin(frequency, gain):
 
 # --- Loop bench -----------------------------------------------------------------
 
-def check_operating_point(path):
-    scale, values = read_columns(path, 3 * len(CASES), complex_values=False)
-    for number, name in CASES.items():
-        vout, fb_return, fb_forward = (values[3 * (number - 1) + k][0] for k in range(3))
+def check_operating_point(path, names=tuple(CASES.values())):
+    """Each copy's VOUT regulates and its break is closed at DC.
+
+    The file holds vout, the return side and the forward side of each copy
+    in the order of names.
+    """
+    scale, values = read_columns(path, 3 * len(names), complex_values=False)
+    for index, name in enumerate(names):
+        vout, fb_return, fb_forward = (values[3 * index + k][0] for k in range(3))
         if abs(vout - VOUT_NOMINAL) > VOUT_TOLERANCE * VOUT_NOMINAL:
             raise LoopDataError(f"{name}: operating point has VOUT = {vout:.4f} V, not regulating")
         if abs(fb_return - fb_forward) > 1e-6:

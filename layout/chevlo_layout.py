@@ -636,6 +636,27 @@ def draw_mims(canvas, devices, columns, top, channels, tracks, routing):
         for y0 in (top - MIM_DUMMY, bottom_dummy):
             dummy(x0, y0, x0 + MIM_DUMMY, y0 + MIM_DUMMY, "l")
 
+    # The ring's plates are joined on met3 across its gaps and tied to VSS
+    # at the lower left corner. A dummy left floating has no DC path, which
+    # makes the operating point of the extracted cell singular.
+    ring_x = [(0, MIM_DUMMY)] + [(x0, x0 + w) for x0, w in zip(lefts, widths)] + [(x_last + MIM_GAP, right)]
+    for y0 in (top - MIM_DUMMY, bottom_dummy):
+        for (_, x1), (x2, _) in zip(ring_x, ring_x[1:]):
+            canvas.box("met3", x1, y0 + 1000, x2, y0 + MIM_DUMMY - 1000)
+    ring_y = [top - MIM_DUMMY] + [y_first - r * y_step for r in range(rows)] + [bottom_dummy]
+    for x0, x1 in (ring_x[0], ring_x[-1]):
+        for y_upper, y_lower in zip(ring_y, ring_y[1:]):
+            lower_top = y_lower + (MIM_DUMMY if y_lower == bottom_dummy else l)
+            canvas.box("met3", x0 + 1000, lower_top, x1 - 1000, y_upper)
+    tie = MIM_DUMMY // 2
+    canvas.box("met3", tie - 700, bottom_dummy - MIM_EXIT, tie + 700, bottom_dummy)
+    for offset in (-350, 150):
+        canvas.box("via2", tie + offset, bottom_dummy - 800, tie + offset + 200, bottom_dummy - 600)
+    canvas.box("met2", tie - 550, bottom_dummy - 1400, tie + 550, bottom_dummy - 400)
+    strap = routing.strap("VSS")
+    canvas.cuts("via", tie - strap // 2, bottom_dummy - 1225, tie + strap // 2, bottom_dummy - 1075, VIA, VIA_PITCH, 55, 0)
+    tied = [(tie, "VSS", bottom_dummy - 1150 + 75 + 90, strap)]
+
     # active columns
     landing = bottom_dummy - MIM_LANDING
     below = []
@@ -686,6 +707,7 @@ def draw_mims(canvas, devices, columns, top, channels, tracks, routing):
                     VIA, VIA_PITCH, 55, 0)
         below.append((at(w - 2000), top_net, landing - 350 + 75 + 90, strap))
 
+    below += tied
     found = list(dict.fromkeys(net for _, net, _, _ in sorted(below, key=lambda strap: -strap[2])))
     nets = [net for net in tracks if net in found] + [net for net in found if net not in tracks]
     channel = Channel(landing - MIM_CHANNEL, nets, routing)

@@ -1,0 +1,32 @@
+Chevlo loop gain, high range, 50 uA
+* ============================================================================
+* loop_50u.sp : one load of the loop bench, one regulator
+* ============================================================================
+
+vsup     vsup      0         {vdd}
+vref0    vref0     0         0.6
+rsup     vsup      vin       0.5
+rref     vref0     vref      1k
+vrng     rng       0         {vdd}
+rrng     rng       range     1k
+cload    vout      0         200p
+iload    vout      0         50u
+xloop    vin vref range vout fbi fbd                               loop_copy
+vinj     fbi       fbd       dc 0 ac 1
+iinj     0         fbd       dc 0 ac 0
+
+.include loop_copy.sp
+.nodeset v(vout)=1.2 v(fbd)=0.6
+
+.control
+set num_threads=1
+op
+wrdata loop_op.txt v(vout) v(fbd) v(fbi)
+ac dec 20 100 1g
+wrdata loop_v_high_50u.txt v(fbd) v(fbi)
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 100 1g
+wrdata loop_i_high_50u.txt i(vinj)
+.endc
+.end
