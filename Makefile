@@ -21,11 +21,11 @@ endif
 .PHONY: sim mc quiet layout test pytest signoff pending size clean
 
 # --- One bench at one corner, the dc bench at typical by default ----------------------
-sim mc:
+sim mc: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # --- Step with the booster quiet, a diagnostic recorded in the README ---------------
-quiet:
+quiet: layout
 	$(SIGNOFF) sim $(CONFIG) step_quiet --corner $(CORNER) --samples 0
 
 # --- Layout -------------------------------------------------------------------------

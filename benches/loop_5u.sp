@@ -18,6 +18,10 @@ iinj     0         fbd       dc 0 ac 0
 .include loop_copy.sp
 .nodeset v(vout)=1.2 v(fbd)=0.6
 
+* A sized trial at ss_cold needed more than the default 100 iterations a
+* stepping point to converge, and fell back to a transient operating point.
+.options itl1=1000
+
 .control
 set num_threads=1
 op

@@ -266,7 +266,9 @@ class Ngspice:
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        includes = self._write_cells(folder, job.sizes)
+        # Cell copies are included by paths relative to the run folder, so that
+        # a failed run kept under failed/ still runs on its own cells.
+        includes = [path.relative_to(folder.resolve()) for path in self._write_cells(folder, job.sizes)]
         deck = compose_deck(self.benches[job.bench.name], self.headers[job.corner.name], includes,
                             Path(job.bench.deck).parent, dict(zip(self.problem.cells, includes)))
         (folder / "run.sp").write_text(deck, encoding="utf-8")

@@ -204,6 +204,19 @@ def test_a_failed_run_is_kept_and_named(tmp_path):
     assert (tmp_path / "scratch" / "failed" / "p000_tt_div" / "run.log").is_file()
 
 
+def test_a_kept_run_includes_its_own_cell_copies(tmp_path):
+    problem = load(CASES / "divider.toml")
+    program = stand_in(tmp_path, 'exit 3\n')
+    runner = Ngspice(problem, tmp_path / "scratch", workers=1, program=program)
+    with pytest.raises(SimulationError):
+        runner.evaluate([np.array([45.0])])
+    kept = tmp_path / "scratch" / "failed" / "p000_tt_div"
+    includes = [line.split(None, 1)[1] for line in (kept / "run.sp").read_text().splitlines()
+                if line.startswith(".include") and "divider_cell" in line]
+    assert includes == ["cells/divider_cell.sp"]
+    assert "l=45" in (kept / includes[0]).read_text()
+
+
 def test_a_hung_run_meets_the_wall_clock_guard(tmp_path):
     problem = load(CASES / "divider.toml")
     problem.benches[0].wall_limit = 0.5

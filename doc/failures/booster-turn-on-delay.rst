@@ -73,6 +73,16 @@ another corner is named. The last rows are sign-off runs.
        threshold of 1, 0.5 and 0.2 mV/ns
      - 131, 90 and 67 mV
      - the threshold, not the lag, sets the undershoot
+   * - pull-down copy x4 against 20 uA, output x8 (same total gain)
+     - 141 mV
+     - 164 mV at ss_hot, against 135 mV and 156 mV with x2 and x16
+   * - pull-down dead zone of 1.125 instead of 1.25
+     - 118 mV
+     - 137 mV at ss_hot, but 951 nA into the gate line at ff_hot and 9.9 uA
+       at worst over 30 mismatch samples at tt
+   * - the same with a 40 um by 1 um pfet sense pair
+     - 142 mV
+     - 164 mV at ss_hot, and still 615 nA over 30 mismatch samples
    * - committed before sizing: 4 uA diodes, 2 pF and 4 pF senses, x2 copies
        against a dead zone of 1.25, x16 and x10 outputs, L = 0.5 um and 1 um
        sense pairs (``signoff sim`` of the step bench)
