@@ -18,8 +18,11 @@ iinj     0         fbd       dc 0 ac 0
 .include loop_copy.sp
 .nodeset v(vout)=1.2 v(fbd)=0.6
 
-* A sized trial at ss_cold needed more than the default 100 iterations a
-* stepping point to converge, and fell back to a transient operating point.
+* Sized trials at ss_cold fell back to a transient operating point from the
+* default start. A guess of the gate line one pass-device Vsg below the input,
+* the tail near 1.2 V and the tail select at its level let source stepping
+* converge, and more iterations a stepping point help too.
+.nodeset v(xloop.gate)={vdd-0.65} v(xloop.snst)=1.2 v(xloop.tailhi)={vdd}
 .options itl1=1000
 
 .control

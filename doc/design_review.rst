@@ -106,13 +106,159 @@ The findings are listed in the order they were raised.
      - Sizing test on a noisy known function that must stop
        (``tests/test_sizing_run.py``), and ``make size`` records its batches.
 
-3. Findings not yet closed
+
+3. Second review of the plan
+============================
+
+A second reading of the plan and the specification, with no simulation,
+raised the cases below. Each was checked by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR-1
+     - high
+     - No rule said when the load may change after a RANGE edge. With
+       RANGE raised at 5 uA at ss -40 C and 10 mA drawn 1 us later, only
+       segment 0 is on and VOUT collapses; going idle, 5 uA is below the
+       high range's minimum until the sequence ends. The dc bench switched
+       only at 1 mA and 50 uA and waited for settling.
+     - RANGE has a switching time t_RANGE of 20 us, the longest sequence over
+       the corners (19.2 us at ss_cold) rounded up, stated in the port table.
+       The load must stay between 50 uA and 1 mA until then. The dc bench
+       moves the load to 10 mA exactly t_RANGE after the rise and to 5 uA
+       exactly t_RANGE after the fall.
+     - ``dc`` at every corner (rows vout_low, vout_high, and the rows
+       range_up_time and range_down_time on the measured sequence).
+   * - SR-2
+     - high
+     - At 10 mA each folding sink carries the sensed tail current plus a
+       small fixed cascode current, the difference of two large tracking
+       currents fed through different mirrors, so a few percent of error
+       could starve the cascodes, and the phase-margin rows had no
+       mismatch samples.
+     - Already in the first cut: each sink takes 0.6 of finger F against the
+       0.5 of finger T that its input device delivers, so the cascode and
+       mirror branches carry a tenth of the sensed current. The 10 mA phase
+       margin gets a row of its own with mismatch samples.
+     - ``loop_10m`` with 10 mismatch samples (row pm_high_10m_mc), and the
+       amplifier's gain row at the 10 mA sense bias (``ea_gain``).
+   * - SR-3
+     - high
+     - The booster's own loop was never checked while it conducts. The loop
+       bench linearises at rest, inside the dead zone, and the step row
+       records only the lowest point at ss_cold, so ringing could pass.
+     - The dc bench applies the 50 uA to 10 mA step with a 100 ns edge at
+       every corner, and vout_min_v and vout_max_v are extremes over windows
+       that start one settling time after it. The step bench reads the peak
+       on the rising load and the overshoot on the falling load at every
+       corner, over a window that runs to the end of settling.
+     - ``dc`` and ``step`` at every corner (rows vout_low, vout_high,
+       step_peak, release_overshoot, undershoot_corners).
+
+4. Review of the first cut
 ==========================
 
-Two fixes do not yet reach their figure on the schematic. The booster of DR-5
-leaves 175.9 mV of undershoot at ss_cold against 150 mV, and the row stays on
-the pending list (``doc/failures/booster-turn-on-delay.rst``). The start-up of
-DR-8 regulates from 1.47 V at ss_cold rather than 1.45 V, although the
-startup row itself is met at every corner
-(``doc/failures/start-up-threshold.rst``). Both figures come from the
-sign-off run of the schematic.
+The first cut was reviewed from its netlists, its sign-off run and step-bench
+waveforms at tt, ss_cold and ff_hot. Section 8 of the plan was revised from
+these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FC-1
+     - high
+     - The booster conducts about 30 ns into the ramp at every corner, so the
+       undershoot is 176 mV at ss_cold, 212 mV at tt and 226 mV at ff_hot.
+     - New current-mode booster with 4 uA sense diodes in the high range,
+       sized by the sizing run. Its turn-on delay is 17 to 19 ns on the
+       schematic, short of the 10 ns asked for
+       (``doc/failures/booster-turn-on-delay.rst``).
+     - ``step`` at ss_cold extracted (row undershoot), at tt, ss_hot and
+       ff_hot (row undershoot_corners); ``boost`` on the drawn cell (row
+       boost_delay).
+   * - FC-2
+     - high
+     - Once on, the booster overdrives the gate line, so VOUT rises to
+       1.31 V during the rising load at ff_hot.
+     - The booster's gain is bounded by its mirror ratios and its sense
+       capacitors, which the sizing run sets against a peak target.
+     - ``step`` at every corner (row step_peak).
+   * - FC-3
+     - medium
+     - The step deck held two regulators and its window ended 4 us after
+       the edge.
+     - One regulator in the step deck, which starts from its operating point
+       and runs to the end of settling after both edges. The booster-quiet
+       diagnostic has its own deck and make target.
+     - ``step``; ``step_quiet`` through ``make quiet``.
+   * - FC-4
+     - high
+     - A sizing batch took 35 to 45 minutes.
+     - Short sizing decks: the step from its operating point with a 1.6 V
+       input, one load a loop deck, and the dc bench, whose run fell to
+       about 16 s.
+     - ``make size``, with its time recorded in the README.
+   * - FC-5
+     - high
+     - A booster output gate idling just below threshold sinks microamps at
+       ff 105 C.
+     - True dead zone with both output gates clamped off at rest; every
+       copied current is a finger count of one device width.
+     - ``boost`` at every corner and over 30 mismatch samples (rows
+       boost_idle and boost_idle_mc), ``dc`` at ff_hot.
+   * - FC-6
+     - medium
+     - A follower cannot drive the gate line over its range.
+     - No follower and no gate-line buffer is used.
+     - Not applicable.
+   * - FC-7
+     - medium
+     - Added output capacitance costs phase margin at light load.
+     - No output capacitance was added; a study with a behavioural booster
+       showed that the undershoot of a derivative booster does not fall
+       with the output capacitance.
+     - ``loop`` at every corner.
+   * - FC-8
+     - medium
+     - The dc figures that gate CI were read in settled windows, so a slow
+       sequencer or a ringing booster showed only in the stretch glitch row.
+     - As SR-1 and SR-3.
+     - ``dc`` at every corner.
+   * - FC-9
+     - low
+     - The plan let the layout script place the kit's PCells, and its layout
+       fault was one of the general faults.
+     - Devices are drawn as plain shapes. The planted layout fault ties the
+       input pair's n-well to VIN instead of its common source.
+     - ``lvs`` of ``signoff/chevlo_ea.toml``, and its fault layout_ea_well.
+   * - FC-10
+     - high
+     - The load falling from 10 mA to 50 uA lifts VOUT 223 to 298 mV.
+     - The pull-up half has a 4 pF sense into its own 4 uA diode, sized with
+       the pull-down half.
+     - ``step`` at every corner with a 1.6 V input (row release_overshoot).
+
+5. Findings not yet closed
+==========================
+
+FC-1 is not closed. The booster's turn-on delay on the droop of a load step is
+about 18 ns on the schematic and 19 ns to 21 ns extracted, against the 10 ns
+that the plan asked for, and the undershoot rows at ss_hot and at the other
+corners are listed with their best figures in ``signoff/pending``. The
+attempts and their figures are in ``doc/failures/booster-turn-on-delay.rst``
+and ``doc/failures/booster-wiring-on-ydn.rst``. The start-up of DR-8 regulates
+from 1.47 V at ss_cold rather than 1.45 V, although the startup row itself is
+met at every corner (``doc/failures/start-up-threshold.rst``).

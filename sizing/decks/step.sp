@@ -30,6 +30,7 @@ rtickf tickf  0      1k
 xdut   vin 0 vref range vout chevlo
 
 * as the loop decks, so that no trial falls back to a transient operating point
+.nodeset v(xdut.gate)=0.95 v(xdut.snst)=1.2 v(xdut.tailhi)=1.6
 .options itl1=1000
 
 .csparam trise = {trise}
