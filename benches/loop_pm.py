@@ -125,9 +125,9 @@ def check_operating_point(path, names=tuple(CASES.values())):
 def main(folder="."):
     folder = Path(folder)
     check_log(folder / "run.log")
-    check_operating_point(folder / "loop_op.txt")
     figures = {}
     for number, name in CASES.items():
+        check_operating_point(folder / f"loop_op_{number}.txt", (name,))
         frequency, (v_return, v_forward) = read_columns(folder / f"loop_v_{number}.txt", 2)
         frequency_i, (i_source,) = read_columns(folder / f"loop_i_{number}.txt", 1)
         if frequency.size != frequency_i.size or np.any(frequency != frequency_i):

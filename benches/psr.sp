@@ -15,7 +15,8 @@ rrng   rng0   range  1k
 
 * --- Load ------------------------------------------------------------------------------
 cload  vout   0      200p
-iload  vout   0      10m
+* the lane's current source, its compliance ending below 0.6 V
+bload  vout   0      i = 10m * (1 + tanh((v(vout) - 0.6) / 0.05)) / 2
 
 .include ../ip/chevlo.sp
 xdut   vin 0 vref range vout chevlo

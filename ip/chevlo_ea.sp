@@ -5,8 +5,11 @@
 * tail node itself: the sense fingers of the pass array source the sensed
 * load current straight into it. SNSF is a second sense current, mirrored into
 * the folding sinks at 0.6 of itself a sink, so each sink carries 20 % more
-* sensed current than its input device delivers and the cascode branches can
-* never starve on sense mismatch.
+* sensed current than its input device delivers. In the low range only the
+* first segment's two sense fingers carry the load, and their ratio spreads
+* by 13 % (one sigma) over mismatch, so the low range adds 0.2 of SNSF to
+* each sink: the cascodes keep current up to a ratio of 1.6
+* (doc/failures/ea-low-range-sense-mismatch.rst).
 
 .subckt chevlo_ea VIN VSS VREF FB GATE IEA TAILHI SNST SNSF
 
@@ -14,10 +17,11 @@
 xpr   IEA    IEA    VIN    VIN    sky130_fd_pr__pfet_01v8      w=1     l=4    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * --- Tail ----------------------------------------------------------------------
-* low range 0.4 uA, high range another 0.8 uA, sensed current on top
-xpt0  SNST   IEA    VIN    VIN    sky130_fd_pr__pfet_01v8      w=0.8   l=4    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18
+* low range 0.44 uA, high range another 0.71 uA, sensed current on top;
+* both widths from the sizing run sizing/runs/chevlo
+xpt0  SNST   IEA    VIN    VIN    sky130_fd_pr__pfet_01v8      w=0.88  l=4    nf=1  ad=0.2552 as=0.2552 pd=2.34   ps=2.34
 xps1  ph     hib    VIN    VIN    sky130_fd_pr__pfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpt1  SNST   IEA    ph     VIN    sky130_fd_pr__pfet_01v8      w=1.6   l=4    nf=1  ad=0.464  as=0.464  pd=3.78   ps=3.78
+xpt1  SNST   IEA    ph     VIN    sky130_fd_pr__pfet_01v8      w=1.42  l=4    nf=1  ad=0.4118 as=0.4118 pd=3.42   ps=3.42
 
 * --- Input pair ----------------------------------------------------------------
 * 120 um2 each for offset; n-well on the sources so the pair keeps its
@@ -47,6 +51,14 @@ xnsc  snsm   VREF   SNSF   SNSF   sky130_fd_pr__pfet_01v8_lvt  w=160   l=1.5  nf
 xnsd  snsm   snsm   VSS    VSS    sky130_fd_pr__nfet_01v8      w=64    l=1    nf=8  ad=9.28   as=11.6   pd=66.32  ps=82.9
 xn1s  fa     snsm   VSS    VSS    sky130_fd_pr__nfet_01v8      w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=40.72  ps=50.9
 xn2s  fbn    snsm   VSS    VSS    sky130_fd_pr__nfet_01v8      w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=40.72  ps=50.9
+
+* --- Folding sinks, low-range sensed part ----------------------------------------
+* a third of xn1s on a switch that hib closes in the low range; in the high
+* range the eight finger pairs average and the 0.6 alone keeps 4 sigma
+xn1l  fa     snsm   sla    VSS    sky130_fd_pr__nfet_01v8      w=12.8  l=1    nf=4  ad=1.856  as=2.784  pd=13.96  ps=20.94
+xn2l  fbn    snsm   slb    VSS    sky130_fd_pr__nfet_01v8      w=12.8  l=1    nf=4  ad=1.856  as=2.784  pd=13.96  ps=20.94
+xnl1  sla    hib    VSS    VSS    sky130_fd_pr__nfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnl2  slb    hib    VSS    VSS    sky130_fd_pr__nfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * --- Cascode biases ------------------------------------------------------------
 * vbnc puts the fold nodes near 0.3 V, vbpc leaves about 0.4 V across the mirror

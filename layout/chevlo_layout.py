@@ -740,8 +740,10 @@ EA_GROUPS = [
     ("sensed sinks",  ["dummy xn1s xn2s xn2s xn1s dummy",
                        "dummy xn2s xn1s xn1s xn2s dummy",
                        "dummy xnsd dummy"]),
+    ("low-range sinks", ["dummy xn1l xn2l xn2l xn1l dummy"]),
     ("sink bias",     ["xnc1",
-                       "xns1 xni xns2"]),
+                       "xns1 xni xns2",
+                       "xnl1 xnl2"]),
 ]
 
 # Booster: the pull-down half stacks on the left and the pull-up half on the

@@ -14,7 +14,7 @@ from .doe import DesignError, fractional_factorial
 from .grid import BinError
 from .netlist import NetlistError
 from .problem import ProblemError, load
-from .run import Recorder, optimise
+from .run import Recorder, ResumeError, optimise
 from .surface import SurfaceError
 from .spice import Ngspice, SimulationError, compose_deck
 
@@ -56,6 +56,8 @@ def main(argv=None):
     run.add_argument("--records", default=str(RUNS), help="folder for the records (default sizing/runs)")
     run.add_argument("--run", dest="label", help="name of the record folder (default: problem name)")
     run.add_argument("--workers", type=int, help="ngspice processes at once")
+    run.add_argument("--resume", action="store_true",
+                     help="go on after the last recorded batch of an interrupted run")
 
     put = commands.add_parser("apply", help="write final sizes into the cells")
     put.add_argument("final", help="final.json of a run")
@@ -76,15 +78,15 @@ def main(argv=None):
         if arguments.dry_run:
             dry_run(problem, scratch)
             return 0
-        recorder = Recorder(records, problem)
+        recorder = Recorder(records, problem, resume=arguments.resume)
         simulator = Ngspice(problem, scratch)
-        outcome = optimise(problem, simulator, recorder, echo=print)
+        outcome = optimise(problem, simulator, recorder, echo=print, resume=arguments.resume)
         for name, value in zip(problem.names, outcome.sizes):
             print(f"  {name:16s} {value:g}")
         print(f"records in {recorder.folder}")
         return 0
     except (ApplyError, BinError, CostError, DesignError, NetlistError, ProblemError,
-            SimulationError, SurfaceError) as error:
+            ResumeError, SimulationError, SurfaceError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
 

@@ -22,6 +22,10 @@ from .surface import centre_rows, fit, model_terms
 EDGE = 0.75
 
 
+class ResumeError(Exception):
+    pass
+
+
 @dataclass
 class Candidate:
     kind: str
@@ -44,13 +48,26 @@ class Outcome:
 # --- Records -----------------------------------------------------------------
 
 class Recorder:
-    def __init__(self, folder, problem):
+    def __init__(self, folder, problem, resume=False):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.problem = problem
+        if resume:
+            # An interrupted run goes on from its last recorded batch
+            path = self.folder / "summary.json"
+            if not path.is_file():
+                raise ResumeError(f"{path}: no summary to resume from")
+            self.summary = json.loads(path.read_text(encoding="utf-8"))
+            if "final" in self.summary:
+                raise ResumeError(f"{path}: the run has ended ({self.summary.get('stop')})")
+            if self.summary.get("factors") != problem.names or not self.summary.get("batches"):
+                raise ResumeError(f"{path}: not an interrupted run of these factors")
+            self.summary.pop("stop", None)
+            self.summary.setdefault("resumed", []).append(time.strftime("%Y-%m-%dT%H:%M:%S"))
+            return
         for stale in [*self.folder.glob("batch_*.csv"), *(self.folder / name for name in
                       ("summary.json", "final.json", "verify.csv"))]:
             stale.unlink(missing_ok=True)
-        self.problem = problem
         self.summary = {"problem": os.path.relpath(problem.source, self.folder),
                         "started": time.strftime("%Y-%m-%dT%H:%M:%S"), "batches": []}
 
@@ -117,8 +134,24 @@ def shrinkage(problem, centre, half, best):
     return np.where(beyond, 1.0, 0.5)
 
 
-def optimise(problem, simulator, recorder=None, echo=None):
-    """Size the problem's factors; simulator.evaluate(points) gives the figures."""
+def recentre(problem, centre, half, sizes, at_floor):
+    """Region of the next batch around the accepted sizes, or None when it is at its floor."""
+    if np.all(at_floor):
+        return None
+    shrink = shrinkage(problem, centre, half, Candidate("accepted", sizes, 0.0, {}))
+    floor = problem.floor(sizes)
+    at_floor = half * shrink <= floor
+    half = np.minimum(np.maximum(half * shrink, floor), (problem.high - problem.low) / 2.0)
+    centre = problem.place(np.clip(sizes, problem.low + half, problem.high - half))
+    return centre, half, at_floor
+
+
+def optimise(problem, simulator, recorder=None, echo=None, resume=False):
+    """Size the problem's factors; simulator.evaluate(points) gives the figures.
+
+    With resume, the run goes on after the last batch in the recorder's summary,
+    from the region that batch's accepted point gives.
+    """
     echo = echo or (lambda text: None)
     started = time.monotonic()
     count = len(problem.factors)
@@ -149,9 +182,21 @@ def optimise(problem, simulator, recorder=None, echo=None):
     reason = None
     best = None
     batch = 0
+    first_batch = 1
     at_floor = np.zeros(count, dtype=bool)
+    if resume:
+        for record in recorder.summary["batches"]:
+            accepted = np.array([record["accepted"]["sizes"][name] for name in problem.names])
+            simulations += record["runs"]
+            region = recentre(problem, centre, half, accepted, at_floor)
+            if region is None:
+                raise ResumeError("the recorded region is at its floor: the run has ended")
+            centre, half, at_floor = region
+            best = Candidate(record["accepted"]["kind"], accepted, record["accepted"]["cost"], {})
+        first_batch = recorder.summary["batches"][-1]["batch"] + 1
+        batch = first_batch - 1
     try:
-        for batch in range(1, problem.max_batches + 1):
+        for batch in range(first_batch, problem.max_batches + 1):
             batch_started = time.monotonic()
 
             # Design points
@@ -238,14 +283,11 @@ def optimise(problem, simulator, recorder=None, echo=None):
                 break
 
             # Recentre on the best point and halve the region
-            if np.all(at_floor):
+            region = recentre(problem, centre, half, best.sizes, at_floor)
+            if region is None:
                 reason = "region"
                 break
-            shrink = shrinkage(problem, centre, half, best)
-            floor = problem.floor(best.sizes)
-            at_floor = half * shrink <= floor
-            half = np.minimum(np.maximum(half * shrink, floor), (problem.high - problem.low) / 2.0)
-            centre = problem.place(np.clip(best.sizes, problem.low + half, problem.high - half))
+            centre, half, at_floor = region
         else:
             reason = "batches"
 

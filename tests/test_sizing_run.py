@@ -154,3 +154,44 @@ def test_a_failing_simulation_is_recorded_and_raised(tmp_path):
         optimise(problem, Broken((2.2, 24.5, 1.1)), recorder)
     summary = json.loads((tmp_path / "broken" / "summary.json").read_text())
     assert summary["stop"] == "failed: simulator gave up"
+
+
+# --- Resuming an interrupted run ----------------------------------------------
+
+def test_an_interrupted_run_resumes_where_it_stopped(tmp_path):
+    """A run cut after its second batch and resumed ends as the whole run does."""
+    optimum = (2.2, 24.5, 1.1)
+    whole = optimise(bowl_problem(max_batches=3), Bowl(optimum), Recorder(tmp_path / "whole", bowl_problem()))
+
+    class Cut(Bowl):
+        def evaluate(self, points):
+            if self.points >= cut_after:
+                raise KeyboardInterrupt
+            return super().evaluate(points)
+
+    summary = json.loads((tmp_path / "whole" / "summary.json").read_text())
+    cut_after = sum(record["runs"] for record in summary["batches"][:2])
+    problem = bowl_problem(max_batches=3)
+    folder = tmp_path / "cut"
+    with pytest.raises(KeyboardInterrupt):
+        optimise(problem, Cut(optimum), Recorder(folder, problem))
+    assert len(json.loads((folder / "summary.json").read_text())["batches"]) == 2
+
+    resumed = optimise(problem, Bowl(optimum), Recorder(folder, problem, resume=True), resume=True)
+    assert resumed.batches == whole.batches == 3
+    assert resumed.simulations == whole.simulations
+    assert np.allclose(resumed.sizes, whole.sizes)
+    summary = json.loads((folder / "summary.json").read_text())
+    assert [record["batch"] for record in summary["batches"]] == [1, 2, 3]
+    assert summary["resumed"] and summary["stop"] == "batches"
+    assert (folder / "batch_01.csv").is_file() and (folder / "final.json").is_file()
+
+
+def test_an_ended_run_is_not_resumed(tmp_path):
+    from sizing.run import ResumeError
+    problem = bowl_problem(max_batches=2)
+    optimise(problem, Bowl((2.2, 24.5, 1.1)), Recorder(tmp_path / "done", problem))
+    with pytest.raises(ResumeError, match="has ended"):
+        Recorder(tmp_path / "done", problem, resume=True)
+    with pytest.raises(ResumeError, match="no summary"):
+        Recorder(tmp_path / "none", problem, resume=True)

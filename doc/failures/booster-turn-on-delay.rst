@@ -89,6 +89,15 @@ another corner is named. The last rows are sign-off runs.
      - 135 mV
      - 116.7 mV at ss_cold, 153.1 mV at ss_hot, 149.1 mV at ff_hot, peak
        1.223 V, release at most 116 mV
+   * - sized by the regulator sizing run (``sizing/runs/chevlo``, 67
+       simulations over three batches): 3.7 pF Miller, 2.4 pF and 4.3 pF
+       senses, x15 and x8 outputs; amplifier and booster drawn and extracted
+       (``signoff sim`` of the step bench at all four corners)
+     - 146.5 mV
+     - 131.9 mV at ss_cold (its own row, met), 168.8 mV at ss_hot and
+       155.4 mV at ff_hot; peak 1.2358 V at tt, 1.2524 V at ss_hot and
+       1.2573 V at ff_hot against 1.236 V; release at most 112.6 mV; turn-on
+       delay 18.7 ns to 20.9 ns extracted (``boost`` bench)
 
 The voltage-mode booster has no sense delay, but it turns a fall of VOUT into
 current on the gate line, which integrates, and with the pass device that is a
@@ -107,5 +116,11 @@ voltage no longer eats the dead zone (0.13 nA into the gate line at ff_hot and
 0.22 nA at worst over 24 mismatch samples at tt, scratch runs of the cell
 alone). Its turn-on delay on the droop of the load step is 17.2 ns to 19.2 ns
 over the corners (``boost`` bench, schematic), short of the 10 ns that the
-plan asked for. The sizing run sets its sense capacitors and output ratios;
-its result and the figures that remain unmet are in the README.
+plan asked for. The sizing run set its sense capacitors and output ratios
+(last row of the table). Drawn and extracted, the inner nodes of the booster
+are slower by about 2 ns, and the undershoot at ss_hot and ff_hot and the
+peak on the rising load at ss_hot and ff_hot stay above their rows' limits;
+they are listed in ``signoff/pending`` with these figures. The trade between
+the two is the output gain: more of it lowers the undershoot and raises the
+peak, and the sizing run found no point that meets both at every corner on
+the schematic (152 mV at ss_hot in its verifying run).

@@ -67,6 +67,7 @@ The package has two commands.
 |---------|--------|
 | `python3 -m sizing run PROBLEM.toml` | Run the sizing loop and record it in `sizing/runs/<name>/` |
 | `python3 -m sizing run PROBLEM.toml --dry-run` | Check the problem, print the first batch and write its first deck |
+| `python3 -m sizing run PROBLEM.toml --resume` | Go on after the last recorded batch of an interrupted run |
 | `python3 -m sizing apply sizing/runs/<name>/final.json` | Write the final sizes into the cell files |
 | `python3 -m sizing apply FINAL.json --dry-run` | Print the changes only |
 
@@ -74,6 +75,13 @@ The package has two commands.
 folder, which git ignores), `--records DIR`, `--run NAME` for the record folder and
 `--workers N`. A faulty problem, netlist or simulation ends the command with one line on
 stderr and exit status 1.
+
+`--resume` reads the record folder's `summary.json`, keeps its batch tables, and rebuilds
+the region of the next batch from each recorded batch's region and accepted point with
+the same rule as an unbroken run, so a resumed run visits the same points (unit test
+`test_an_interrupted_run_resumes_where_it_stopped`). A run that has ended, or a summary
+of other factors, is refused. The resumed process's time alone is counted in
+`final.json`; `summary.json` keeps the time of every batch.
 
 The `make size` target is expected to run the regulator problem and then apply it:
 
@@ -222,7 +230,46 @@ optimum balances the shortfalls at ss_cold and ff_hot. The run recorded in
 A separate sweep of the unit length from 52.0 um to 53.0 um in 0.05 um steps, with the
 same deck and cost, had its lowest cost at 52.50 um to 52.55 um.
 
-## 7. Limitations
+## 7. Regulator problem
+
+`sizing/chevlo.toml` sizes seven factors of the booster, the Miller capacitor and the
+amplifier's tails over tt, ss_cold and ff_hot (the step deck also at ss_hot) in a
+2^(7-3) resolution IV fraction with three centre points, 19 runs a batch plus the
+checked steps of the descent. Its targets keep margin inside the specification's
+limits: 100 mV of undershoot and release overshoot, a peak of 1.225 V on the rising
+load, 55 degrees of phase margin, 10 mV of load regulation.
+
+| Deck | Figures | CPU time of one run |
+|------|---------|---------------------|
+| `sizing/decks/step.sp` | undershoot, peak during the rising load, release overshoot, 1.6 V input | about 15 s |
+| `benches/loop_5u.sp`, `loop_1m.sp`, `loop_50u.sp`, `loop_10m.sp` | one phase margin each | about 10 s |
+| `benches/dc.sp` | output error, load regulation, iq_low | about 20 s |
+
+The run recorded in `sizing/runs/chevlo/` is the sixth start of the problem. The
+first stopped after one batch, whose limit scales were the figures' own values; the
+next three ended on loop decks whose operating point did not converge at ss_cold, and
+the fifth on a loop deck over its CPU limit; each change is in the problem file's
+header. The sixth started at 10:20 and was cut by the end of a working session during
+its third batch; `--resume` ran that batch again from the records of the first two.
+
+| Batch | Runs | Time | Accepted cost | Predicted gain |
+|-------|------|------|---------------|----------------|
+| 1 | 22 | 1888 s | 1.4731 | 0.102 |
+| 2 | 22 | 1946 s | 1.4717 | 0.062 |
+| 3 | 22 | 798 s | 1.4716 | 0.049 |
+
+It stopped at its batch limit after 66 runs and one verifying run, 67 simulations of
+all benches at all their corners, with a cost of 1.472. A cost above one means that
+some target was not reached: the verifying run gave 152 mV of undershoot at ss_hot
+against the 100 mV target (and the 150 mV limit), and 116 mV to 140 mV at the other
+corners, with phase margins of 49.2 degrees (5 uA, ff_hot) and more. The final sizes
+are 20.955 um for the Miller MIM width, 27.29 um and 24.675 um for the pull-down and
+pull-up sense MIM widths, 15 and 8 output units, and 0.88 um and 1.42 um for the low
+and high-range tails. `python3 -m sizing apply` wrote them into `ip/`. The gain per
+batch fell from 0.10 to 0.05 against a cost of 1.47, so more batches would not have
+closed the ss_hot undershoot.
+
+## 8. Limitations
 
 ngspice is deterministic, so repeated centre runs agree exactly and their scatter is
 zero. The scatter rule then only stops a run whose predicted gain is zero (reported as
