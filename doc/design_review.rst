@@ -143,12 +143,18 @@ raised the cases below. Each was checked by the shortest run that shows it.
        currents fed through different mirrors, so a few percent of error
        could starve the cascodes, and the phase-margin rows had no
        mismatch samples.
-     - Already in the first cut: each sink takes 0.6 of finger F against the
-       0.5 of finger T that its input device delivers, so the cascode and
-       mirror branches carry a tenth of the sensed current. The 10 mA phase
-       margin gets a row of its own with mismatch samples.
-     - ``loop_10m`` with 10 mismatch samples (row pm_high_10m_mc), and the
-       amplifier's gain row at the 10 mA sense bias (``ea_gain``).
+     - Already in the first cut at 10 mA: each sink takes 0.6 of finger F
+       against the 0.5 of finger T that its input device delivers, so the
+       cascode and mirror branches carry a tenth of the sensed current, and
+       in the high range eight finger pairs average their mismatch. The 10 mA
+       phase margin gets a row of its own with 30 mismatch samples. The same
+       mechanism failed in the low range, where one finger pair carries the
+       sensed current: the dc mismatch run found both cascodes cut off at
+       1 mA in 4 of 30 samples. The low range now adds 0.2 of finger F to
+       each sink (``doc/failures/ea-low-range-sense-mismatch.rst``).
+     - ``loop_10m`` with 30 mismatch samples (row pm_high_10m_mc), the
+       amplifier's gain row at the 10 mA sense bias (``ea_gain``), and
+       ``dc`` over 30 mismatch samples (rows vout_low_mc, vout_high_mc).
    * - SR-3
      - high
      - The booster's own loop was never checked while it conducts. The loop
@@ -247,18 +253,43 @@ these findings.
    * - FC-10
      - high
      - The load falling from 10 mA to 50 uA lifts VOUT 223 to 298 mV.
-     - The pull-up half has a 4 pF sense into its own 4 uA diode, sized with
-       the pull-down half.
+     - The pull-up half has its own sense (4.3 pF after sizing) into its own
+       4 uA diode, sized with the pull-down half.
      - ``step`` at every corner with a 1.6 V input (row release_overshoot).
+   * - FC-11
+     - medium
+     - The bench check and the sizing runner each had a list of
+       unconverged-operating-point messages, and the runner's lacked
+       "source stepping failed"; a sizing run that timed out did not end
+       with the tool's own error.
+     - One list in ``sizing/convergence.py``, read by ``benches/oplog.py``
+       and by the runner. A hung run or post script raises the tool's
+       SimulationError and keeps its run folder under ``failed/``.
+     - ``tests/test_oplog.py`` (each message refused by both),
+       ``tests/test_sizing_spice.py`` (the wall-clock guard on a hung run
+       and on a hung post script).
+   * - FC-12
+     - low
+     - The seven sequencer steps of ``ip/chevlo_pass.sp`` were seven copies
+       of the same devices.
+     - One subcircuit, ``chevlo_pass_step``, placed seven times in the same
+       file.
+     - ``dc`` at every corner (rows range_up_time and range_down_time).
 
 5. Findings not yet closed
 ==========================
 
-FC-1 is not closed. The booster's turn-on delay on the droop of a load step is
-about 18 ns on the schematic and 19 ns to 21 ns extracted, against the 10 ns
-that the plan asked for, and the undershoot rows at ss_hot and at the other
-corners are listed with their best figures in ``signoff/pending``. The
-attempts and their figures are in ``doc/failures/booster-turn-on-delay.rst``
-and ``doc/failures/booster-wiring-on-ydn.rst``. The start-up of DR-8 regulates
-from 1.47 V at ss_cold rather than 1.45 V, although the startup row itself is
-met at every corner (``doc/failures/start-up-threshold.rst``).
+FC-1 and FC-2 are not closed. With the sizes of the sizing run and the
+amplifier and booster drawn and extracted, the booster's turn-on delay on the
+droop of a load step is 18.7 ns to 20.9 ns against the 10 ns that the plan
+asked for. The undershoot row of the specification is met at ss_cold
+(131.9 mV), but the undershoot at ss_hot (168.8 mV) and ff_hot (155.4 mV),
+the peak on the rising load at ss_hot (1.2524 V) and ff_hot (1.2573 V), and
+the turn-on delay of the drawn booster at two corners miss their rows. They
+are listed with these figures in ``signoff/pending``; the attempts are in
+``doc/failures/booster-turn-on-delay.rst`` and
+``doc/failures/booster-wiring-on-ydn.rst``. All figures of this section come
+from ``signoff sim`` and ``signoff run`` of the step and boost benches on
+2026-12-19. The start-up of DR-8 regulates from 1.47 V at ss_cold rather than
+1.45 V, although the startup row itself is met at every corner
+(``doc/failures/start-up-threshold.rst``).

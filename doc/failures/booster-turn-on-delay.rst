@@ -98,6 +98,17 @@ another corner is named. The last rows are sign-off runs.
        155.4 mV at ff_hot; peak 1.2358 V at tt, 1.2524 V at ss_hot and
        1.2573 V at ff_hot against 1.236 V; release at most 112.6 mV; turn-on
        delay 18.7 ns to 20.9 ns extracted (``boost`` bench)
+   * - the sized booster with its sense diodes and dead zones at 8 uA and
+       20 uA instead of 4 uA and 10 uA (scratch, ``boost`` bench extracted)
+     - not run
+     - turn-on delay 21.2 ns at ss_hot against 20.9 ns: the sense node
+       followed VOUT as closely as at 4 uA, and the dead-zone sink's wider
+       drain slowed ydn
+   * - the sized booster with its pull-down output mirror at L = 0.15 um
+       (scratch, ``boost`` bench extracted)
+     - not run
+     - turn-on delay 20.5 ns at ss_hot, 0.4 ns gained; the layout script's
+       gate pitch broke the poly spacing rule at this length
 
 The voltage-mode booster has no sense delay, but it turns a fall of VOUT into
 current on the gate line, which integrates, and with the pass device that is a

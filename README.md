@@ -12,8 +12,8 @@ gate line. The loop's compensation is range-scaled and load-tracking. RANGE swit
 the enabled pass width and the amplifier's fixed tail together, and a sense finger in
 every pass segment feeds a fixed fraction of the load current into the amplifier's tail
 and folding sinks, so the crossover follows the output pole across each range. A
-class-B current-mode booster carries the gate line through the first nanoseconds of a
-load step.
+class-B current-mode booster senses the slope of VOUT through MIM capacitors and
+carries the gate line through the first tens of nanoseconds of a load step.
 
 ```
       VIN ──────────┬──────────────┬──────────────────────────┐
@@ -24,7 +24,7 @@ load step.
               │ + start   │  │ cascode    │◄───┼─────┤ sense fingers   │
               └─────┬─────┘  └──┬───┬─────┘SNST│SNSF │ range sequencer │
                     │           │   │ FB  ┌────┴───┐ └────────┬────────┘
-  VREF 0.6 V ───────┼───────────┘   │     │ Cc 4 pF├──────────┤ VOUT
+  VREF 0.6 V ───────┼───────────┘   │     │ Cc     ├──────────┤ VOUT
   RANGE ────────────┼── pass array, │     │ booster│          │
                     │   amplifier   │     └────┬───┘    ┌─────┴─────┐
                     │               └──────────┼────────┤ divider   │
@@ -40,89 +40,181 @@ The top cell `chevlo` (`ip/chevlo.sp`) has these ports.
 | VIN   | supply    | 1.6 V to 1.95 V    | input and analog supply           |
 | VSS   | ground    | 0 V                | ground and substrate              |
 | VREF  | input     | 0.6 V, MOS gate    | reference                         |
-| RANGE | input     | CMOS at VIN levels | 0 low range, 1 high range         |
+| RANGE | input     | CMOS at VIN levels | 0 low range, 1 high range; switching time t_RANGE = 20 us |
 | VOUT  | output    | 1.2 V              | regulated output, 200 pF and load |
+
+RANGE switches the pass segments in one at a time after a rising edge, and takes them
+out and releases the amplifier's high-range tail after a falling edge. From each RANGE
+edge until t_RANGE = 20 us later, the load must stay inside the overlap of the two
+ranges, 50 uA to 1 mA. After t_RANGE the load may go anywhere in the new range. The
+longest sequence over the corners is 19.2 us after the rise and 18.5 us after the fall,
+both at ss_cold (rows range_up_time and range_down_time). The dc bench moves the load
+to 10 mA exactly t_RANGE after the rise and to 5 uA exactly t_RANGE after the fall.
 
 ## 2. Blocks
 
 Each block is one hand-written SPICE subcircuit in `ip/`, with the reason for each size
-beside the device.
+beside the device. A group repeated in a block is one subcircuit in the block's file.
 
 | Block         | Topology                                                                                   |
 |---------------|--------------------------------------------------------------------------------------------|
 | `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up; the amplifier's reference is PTAT plus CTAT, flat over temperature |
-| `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks, sensed current into tail and sinks |
-| `chevlo_comp` | 4 pF MIM Miller capacitor; class-B current-mode booster with a dead zone, 4 pF sense and x4 then x20 pulling down, 1 pF and x2 then x10 pulling up |
-| `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um, two sense fingers a segment, transmission gates and pull-ups, current-starved sequencer of about 2 us a step |
+| `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.8 in the low range |
+| `chevlo_comp` | 3.7 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.4 pF pulling down, 4.3 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x15 (down) or x8 (up) onto the gate line; enabled in the high range only |
+| `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each |
 | `chevlo_div`  | two strings of six matched res_high_po units, 300 kOhm in all, with a 1 pF speed-up MIM |
 
-## 3. Results
+The booster's MIM widths, its output counts and the amplifier's two tail widths come
+from the sizing run recorded in `sizing/runs/chevlo/` (section 6).
 
-The figures below come from `signoff run signoff/chevlo.toml` on the schematic (no
-block is drawn yet), with the worst corner named. The corners are tt (1.8 V, 27 C),
-ss_cold (1.6 V, -40 C), ss_hot (1.6 V, 105 C) and ff_hot (1.95 V, 105 C).
+## 3. Drawn core
 
-| Row                | Figure                                           | Limit            | Worst     | Corner            | Status          |
-|--------------------|--------------------------------------------------|------------------|-----------|-------------------|-----------------|
-| `function_tt`      | settled error from 1.2 V, typical                | at most 36 mV    | 0.538 mV  | tt                | met             |
-| `vout_low`         | lowest settled output, both ranges               | at least 1.164 V | 1.2000 V  | ss_cold           | met             |
-| `vout_high`        | highest settled output, both ranges              | at most 1.236 V  | 1.2008 V  | ff_hot            | met             |
-| `vout_low_mc`      | lowest output, mean - 3 sigma, 30 samples        | at least 1.164 V | 1.1868 V  | tt                | met             |
-| `vout_high_mc`     | highest output, mean + 3 sigma, 30 samples       | at most 1.236 V  | 1.2139 V  | tt                | met             |
-| `load_reg`         | output change, 50 uA to 10 mA, high range        | at most 20 mV    | 0.454 mV  | ss_cold           | met             |
-| `iq_low`           | quiescent current, low range at 5 uA             | at most 30 uA    | 11.08 uA  | tt                | met             |
-| `iq_high`          | quiescent current, high range at 50 uA (stretch) | at most 100 uA   | 12.97 uA  | tt                | met             |
-| `range_glitch`     | range-switch excursion (stretch)                 | at most 50 mV    | 42.8 mV   | ss_cold           | met             |
-| `dropout`          | dropout at 10 mA                                 | at most 400 mV   | 161.9 mV  | ss_cold           | met             |
-| `undershoot`       | undershoot, 50 uA to 10 mA in 100 ns             | at most 150 mV   | 175.9 mV  | ss_cold, 1.6 V    | missed, pending |
-| `pm_low_5u`        | phase margin, low range, 5 uA                    | at least 45 deg  | 51.2 deg  | ff_hot            | met             |
-| `pm_low_1m`        | phase margin, low range, 1 mA                    | at least 45 deg  | 83.0 deg  | ff_hot            | met             |
-| `pm_high_50u`      | phase margin, high range, 50 uA                  | at least 45 deg  | 60.9 deg  | ff_hot            | met             |
-| `pm_high_10m`      | phase margin, high range, 10 mA                  | at least 45 deg  | 60.0 deg  | ss_cold           | met             |
-| `psr_10k`          | supply rejection at 10 kHz, 10 mA                | at least 40 dB   | 50.0 dB   | ss_hot, 1.6 V     | met             |
-| `startup`          | end of input ramp to settled within 3 %          | at most 100 us   | 16.9 us   | ff_hot, 1 us ramp | met             |
-| `leakage_hot`      | pass array leakage, gates at the input           | at most 500 nA   | 2.59 nA   | ff_hot            | met             |
-| `model_undershoot` | model undershoot against transistors             | at most 15 %     | not built | tt                | pending         |
+`make layout` runs `layout/chevlo_layout.py`, one klayout.db script that draws
+`chevlo_ea` and `chevlo_comp` from their netlists into `build/layout/`: every device as
+plain shapes (the kit's PCells are not used), rows of fingers with dummies at both
+ends, the input pair and the sensed sinks common centroid over two rows, the other
+matched pairs interdigitated around a shared source, and the MIM array common centroid
+with a dummy ring tied to VSS. `layout/chevlo_png.py` renders the plots below from the
+same GDS.
 
-The loop bench also prints the DC loop gain at 10 mA, 82.8 dB at its lowest (ss_hot),
-and the crossover at 10 mA, 5.2 MHz to 6.8 MHz. At 10 mA the load-tracking path
-adds a pole and a zero between 10 Hz and 100 Hz (95 dB of loop gain at 10 Hz, tt),
-far below the crossover. Its effect on settling has not been measured yet. Without the booster the step bench's
-diagnostic copy undershoots by 456 mV at ss_cold. The start bench's 100 us ramp
-settles before its end at every corner but ss_hot (1.4 us after it), and at ss_cold
-the output stays in its band from an input of 1.47 V.
+| Cell          | Size              | Plot                         |
+|---------------|-------------------|------------------------------|
+| `chevlo_ea`   | 54.9 um x 183.4 um | `doc/layout_chevlo_ea.png`  |
+| `chevlo_comp` | 145.5 um x 151.1 um | `doc/layout_chevlo_comp.png` |
+
+Each drawn cell has an analog configuration of its own, with the locked corners of its
+name and one row on the cell alone. `signoff run` on it checks DRC (KLayout on one
+thread and Magic, zero errors), LVS against the netlist (match) and a
+capacitance-only extraction, and simulates the row on the extracted netlist.
+
+| Configuration | Row | Limit | Reason | Result (extracted) |
+|---------------|-----|-------|--------|--------------------|
+| `signoff/chevlo_ea.toml`   | ea_gain: amplifier DC gain, FB to GATE, at the sense bias of a 10 mA load, high range | at least 60 dB | the supply rejection at 10 mA and 1.6 V rests on the amplifier, because the pass device is near triode there (DR-2 of the plan review) | 65.74 dB at ff_hot, met; SIGNOFF PASS |
+| `signoff/chevlo_comp.toml` | boost_delay: droop start to 100 uA sunk from the held gate line, on the droop of a 100 uA/ns load step into 200.5 pF | at most 20 ns | with no pass response until a delay t_d the step drops VOUT by S t_d^2 / 2C, 100 mV at 20 ns | 20.91 ns at ss_hot (18.74 ns to 20.91 ns), missed, pending |
+
+In `signoff/chevlo.toml` both cells have their layout keys, so every row of the whole
+circuit simulates the extracted amplifier and compensation, with the other three blocks
+from their netlists. The planted layout fault `layout_ea_well`
+(`tests/faults/layout_ea_well.patch`, applied by the sign-off to a copy of the layout
+script) ties the input pair's n-well to VIN instead of its common source, and LVS
+catches it.
+
+## 4. Results
+
+The figures below come from `signoff run signoff/chevlo.toml -j 8` on the circuits of
+commit 76c485f (2026-12-19), with `chevlo_ea` and `chevlo_comp` extracted from their
+layout and the other blocks simulated from their netlists. The verdict was SIGNOFF
+OPEN: every failing row is in `signoff/pending`. The corners are tt (1.8 V, 27 C),
+ss_cold (1.6 V, -40 C), ss_hot (1.6 V, 105 C) and ff_hot (1.95 V, 105 C); the worst
+corner is named.
+
+| Row                  | Figure                                            | Limit            | Worst     | Corner            | Status          |
+|----------------------|---------------------------------------------------|------------------|-----------|-------------------|-----------------|
+| `function_tt`        | worst settled error from 1.2 V, typical           | at most 36 mV    | 2.78 mV   | tt                | met             |
+| `vout_low`           | lowest output over both ranges, windows after settling | at least 1.164 V | 1.1899 V | ss_hot           | met             |
+| `vout_high`          | highest output over both ranges, windows after settling | at most 1.236 V | 1.2037 V | ff_hot          | met             |
+| `vout_low_mc`        | lowest output, mean - 3 sigma, 30 samples         | at least 1.164 V | 1.1876 V  | tt                | met             |
+| `vout_high_mc`       | highest output, mean + 3 sigma, 30 samples        | at most 1.236 V  | 1.2159 V  | tt                | met             |
+| `load_reg`           | output change, 50 uA to 10 mA, high range         | at most 20 mV    | 0.595 mV  | ff_hot            | met             |
+| `iq_low`             | quiescent current, low range at 5 uA              | at most 30 uA    | 9.45 uA   | tt                | met             |
+| `iq_high`            | quiescent current, high range at 50 uA (stretch)  | at most 100 uA   | 39.2 uA   | tt                | met             |
+| `range_glitch`       | range-switch excursion (stretch)                  | at most 50 mV    | 44.7 mV   | ss_cold           | met             |
+| `dropout`            | dropout at 10 mA                                  | at most 400 mV   | 170.7 mV  | ss_cold           | met             |
+| `undershoot`         | undershoot, 50 uA to 10 mA in 100 ns              | at most 150 mV   | 131.9 mV  | ss_cold, 1.6 V    | met             |
+| `pm_low_5u`          | phase margin, low range, 5 uA                     | at least 45 deg  | 49.2 deg  | ff_hot            | met             |
+| `pm_low_1m`          | phase margin, low range, 1 mA                     | at least 45 deg  | 83.1 deg  | ff_hot            | met             |
+| `pm_high_50u`        | phase margin, high range, 50 uA                   | at least 45 deg  | 59.1 deg  | ff_hot            | met             |
+| `pm_high_10m`        | phase margin, high range, 10 mA                   | at least 45 deg  | 50.5 deg  | ss_cold           | met             |
+| `psr_10k`            | supply rejection at 10 kHz, 10 mA                 | at least 40 dB   | 50.0 dB   | ss_hot, 1.6 V     | met             |
+| `startup`            | end of input ramp to settled within 3 %           | at most 100 us   | 15.3 us   | ff_hot, 1 us ramp | met             |
+| `leakage_hot`        | pass array leakage, gates at the input            | at most 500 nA   | 2.59 nA   | ff_hot            | met             |
+| `model_undershoot`   | model undershoot against transistors              | at most 15 %     | not built | tt                | pending         |
+| `undershoot_corners` | undershoot at the other corners, 1.6 V            | at most 150 mV   | 168.8 mV  | ss_hot, 1.6 V     | missed, pending |
+| `step_peak`          | highest output during the rising load step        | at most 1.236 V  | 1.2573 V  | ff_hot            | missed, pending |
+| `release_overshoot`  | overshoot, 10 mA to 50 uA in 100 ns, 1.6 V        | at most 150 mV   | 112.6 mV  | ff_hot, 1.6 V     | met             |
+| `range_up_time`      | RANGE rise to the last segment switched in        | at most 20 us    | 19.2 us   | ss_cold           | met             |
+| `range_down_time`    | RANGE fall to the high-range tail released        | at most 20 us    | 18.5 us   | ss_cold           | met             |
+| `pm_high_10m_mc`     | phase margin at 10 mA, every one of 30 samples    | at least 45 deg  | 52.8 deg  | tt, sample 22     | met             |
+| `boost_idle`         | booster current into a held gate line at rest     | at most 10 nA    | 0.25 nA   | ff_hot            | met             |
+| `boost_idle_mc`      | the same, every one of 30 samples                 | at most 10 nA    | 0.062 nA  | tt, sample 9      | met             |
+
+The undershoot at the other corners is 146.5 mV at tt and 155.4 mV at ff_hot, and the
+peak during the rising load 1.2358 V at tt and 1.2524 V at ss_hot. The loop bench
+also prints the DC loop gain at 10 mA, 82.7 dB at its lowest, and the crossover at
+10 mA, 5.0 MHz to 6.4 MHz.
+
+Without the booster the step bench's diagnostic deck (`make quiet CORNER=ss_cold`,
+`benches/step_quiet.sp`, the booster's sense pin tied to a quiet node) undershoots by
+460 mV at ss_cold, 576 mV at tt and 697 mV at ff_hot, each at its corner's input
+(`signoff sim signoff/chevlo.toml step_quiet`, same core, extracted, 2026-12-19).
 
 Rows not met, and parts of the specification not built yet, are listed with their
-reasons in `signoff/pending`, which CI prints at the end of every run.
+reasons in `signoff/pending`, which CI prints at the end of every run. The booster's
+turn-on delay, 18.7 ns to 20.9 ns extracted against the 10 ns that the plan asked for,
+holds the undershoot at the hot corners and the peak on the rising load above their
+rows; the attempts are in `doc/failures/booster-turn-on-delay.rst`.
 
-## 4. Set-up and use
+## 5. Rows of the project's own
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy
-and scipy, and `signoff`, the project's sign-off tool. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+Beyond the locked rows of the specification, `signoff/chevlo.toml` carries these
+rows. Each binds once met; an unmet one stands in `signoff/pending`.
+
+| Row | Limit | Reason |
+|-----|-------|--------|
+| undershoot_corners | at most 150 mV at tt, ss_hot and ff_hot, 1.6 V | the slow cold corner that the specification names is the mildest for the booster, so its limit holds at the other corners too |
+| step_peak | at most 1.236 V at every corner | a booster that overdrives the gate line lifts the output above its band while the load rises |
+| release_overshoot | at most 150 mV at every corner, 1.6 V | the falling load step gets the same bound as the rising one, because the pull-up half of the booster faces the same 200 pF |
+| range_up_time, range_down_time | at most 20 us | the load must stay inside the overlap of the ranges for t_RANGE after a RANGE edge, so the sequence must end by then |
+| pm_high_10m_mc | at least 45 deg, 30 samples | at 10 mA the folding sinks and the tail are fed by different sense mirrors, so the cascode branches rest on a matched difference |
+| boost_idle | at most 10 nA at every corner | 3 uA into the gate line moves VOUT out of its band at 5 uA, and 10 nA is the budget of the gate line at ff_hot |
+| boost_idle_mc | at most 10 nA, 30 samples | the dead zone rests on matched mirror ratios, so its residue is a mismatch figure |
+
+## 6. Sizing
+
+`make size` runs the response-surface sizing of `sizing/chevlo.toml` over seven factors
+(the Miller and both sense MIM widths, both output counts, both tail widths) at tt,
+ss_cold and ff_hot, the step deck also at ss_hot, and writes the result into `ip/`. The
+recorded run took 67 simulations of every bench at every corner of the problem: three
+batches of 22 runs and one verifying run, 1888 s, 1946 s and 798 s a batch on six
+workers. It was cut by the end of a working session during its third batch and resumed
+from its records (`python3 -m sizing run sizing/chevlo.toml --resume`). It stopped at
+its batch limit with a cost of 1.472, its targets unmet at ss_hot (152 mV of
+undershoot on the schematic against a target of 100 mV). `sizing/README.md` describes
+the method, the problem and the run; the comments beside the sized devices name it.
+
+## 7. Set-up and use
+
+The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under
+`$PDK_ROOT`, Python 3 with numpy, scipy, pytest and the klayout module, and `signoff`,
+the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine two commands do all the set-up and work:
 
 | Command        | Action                                                                        |
 |----------------|-------------------------------------------------------------------------------|
-| `make sim`     | main job: the whole circuit at typical through the dc bench, with its table   |
-| `bash .ci/run` | installs the Python packages, runs the tests and `signoff run`, prints the pending list |
+| `make sim`     | main job: draws the core, then the whole circuit at typical through the dc bench, with its table |
+| `bash .ci/run` | installs the packages, runs the tests and `signoff run` on every configuration, prints the pending list |
 
-`make test` runs the same tests without the installs. `make size` runs the
-response-surface sizing of `sizing/chevlo.toml` and writes the result into `ip/`
-(about an hour a batch on six workers, so it is not part of CI). `sizing/README.md`
-describes the method.
+Other targets:
 
-## 5. Layout of the repository
+| Command | Action |
+|---------|--------|
+| `make sim BENCH=step CORNER=ss_hot` | one bench at one corner |
+| `make mc BENCH=dc` | one bench with its 30 mismatch samples |
+| `make quiet CORNER=ss_cold` | the step with the booster quiet, the diagnostic of section 4 |
+| `make layout` | the drawn core into `build/layout/` |
+| `make test` | the tests and `signoff run` on every configuration, without the installs |
+| `make size` | the sizing run (about 80 minutes on six workers, not part of CI) |
 
-The repository is laid out as follows.
+## 8. Layout of the repository
 
 | Folder      | Contents                                                    |
 |-------------|-------------------------------------------------------------|
 | `ip/`       | the five blocks and the top cell                            |
-| `benches/`  | ngspice testbenches, one a figure group, and the loop-gain script |
-| `signoff/`  | sign-off configuration, the locked limits and the pending list |
-| `sizing/`   | response-surface sizing tool and the regulator problem      |
-| `tests/`    | pytest tests, with their inputs in `tests/cases/`           |
-| `doc/`      | plan review record and notes on design failures             |
+| `benches/`  | ngspice testbenches, one a figure group, and their post scripts |
+| `layout/`   | the klayout.db script of the drawn core and its plot script |
+| `signoff/`  | sign-off configurations, the locked limits and the pending list |
+| `sizing/`   | response-surface sizing tool, the regulator problem and its recorded runs |
+| `tests/`    | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/`      | plan review record, notes on design failures, layout plots  |
