@@ -1,6 +1,6 @@
-===============================================
+================================================
 Floating MIM dummies stalled the operating point
-===============================================
+================================================
 
 Symptom
 =======
