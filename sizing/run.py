@@ -126,10 +126,10 @@ def _plain(value):
 
 # --- Loop --------------------------------------------------------------------
 
-def shrinkage(problem, centre, half, best):
+def shrinkage(problem, centre, half, sizes):
     """Halve each factor's region, unless the best point is at its edge with room beyond."""
-    offset = best.sizes - centre
-    room = np.where(offset > 0.0, problem.high - best.sizes, best.sizes - problem.low)
+    offset = sizes - centre
+    room = np.where(offset > 0.0, problem.high - sizes, sizes - problem.low)
     beyond = (np.abs(offset) >= EDGE * half) & (room >= half / 2.0)
     return np.where(beyond, 1.0, 0.5)
 
@@ -138,7 +138,7 @@ def recentre(problem, centre, half, sizes, at_floor):
     """Region of the next batch around the accepted sizes, or None when it is at its floor."""
     if np.all(at_floor):
         return None
-    shrink = shrinkage(problem, centre, half, Candidate("accepted", sizes, 0.0, {}))
+    shrink = shrinkage(problem, centre, half, sizes)
     floor = problem.floor(sizes)
     at_floor = half * shrink <= floor
     half = np.minimum(np.maximum(half * shrink, floor), (problem.high - problem.low) / 2.0)
