@@ -15,35 +15,13 @@ Chevlo loop gain by Tian's method at four loads
 * point at ss_cold with the core extracted, while each copy alone converges.
 * Each analysis solves its own operating point. The first of each load is
 * written out and checked, and loop_pm.py refuses a log in which any of them
-* failed to converge. The load is the lane's current source, with its
-* compliance ending below 0.6 V, so that a straying search cannot drive VOUT
-* negative.
+* failed to converge.
 
 .param iload = 5u
 .param hirange = 0
 .param vsg = 0.6
 
-vsup     vsup      0         {vdd}
-vref0    vref0     0         0.6
-rsup     vsup      vin       0.5
-rref     vref0     vref      1k
-vrng     rng       0         {hirange * vdd}
-rrng     rng       range     1k
-cload    vout      0         200p
-bload    vout      0         i = {iload} * (1 + tanh((v(vout) - 0.6) / 0.05)) / 2
-
-* --- The five blocks as the top cell wires them, loop open at FBI/FBD --------------
-.include loop_copy.sp
-xloop    vin vref range vout fbi fbd                               loop_copy
-vinj     fbi       fbd       dc 0 ac 1
-iinj     0         fbd       dc 0 ac 0
-
-* Start the operating point search near regulation: VOUT and the tap at
-* their targets, the gate line one pass-device Vsg below the input, the tail
-* near 1.2 V and the tail select at its level.
-.nodeset v(vout)=1.2 v(fbd)=0.6
-.nodeset v(xloop.gate)={vdd - vsg} v(xloop.snst)=1.2 v(xloop.tailhi)={hirange * vdd}
-.options itl1=1000
+.include loop_break.sp
 
 .control
 set num_threads=1

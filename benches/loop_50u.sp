@@ -3,31 +3,10 @@ Chevlo loop gain, high range, 50 uA
 * loop_50u.sp : one load of the loop bench, one regulator
 * ============================================================================
 
-vsup     vsup      0         {vdd}
-vref0    vref0     0         0.6
-rsup     vsup      vin       0.5
-rref     vref0     vref      1k
-vrng     rng       0         {vdd}
-rrng     rng       range     1k
-cload    vout      0         200p
-bload    vout      0         i = 50u * (1 + tanh((v(vout) - 0.6) / 0.05)) / 2
-xloop    vin vref range vout fbi fbd                               loop_copy
-vinj     fbi       fbd       dc 0 ac 1
-iinj     0         fbd       dc 0 ac 0
-
-.include loop_copy.sp
-.nodeset v(vout)=1.2 v(fbd)=0.6
-
-* The load is the lane's current source, whose compliance ends below 0.6 V.
-* At 1.2 V it draws its full current with no conductance, and an operating
-* point search that strays cannot pull VOUT tens of volts below ground, as
-* an ideal source did in one sized trial at ss_cold.
-* Sized trials at ss_cold fell back to a transient operating point from the
-* default start. A guess of the gate line one pass-device Vsg below the input,
-* the tail near 1.2 V and the tail select at its level let source stepping
-* converge, and more iterations a stepping point help too.
-.nodeset v(xloop.gate)={vdd-0.65} v(xloop.snst)=1.2 v(xloop.tailhi)={vdd}
-.options itl1=1000
+.param iload = 50u
+.param hirange = 1
+.param vsg = 0.65
+.include loop_break.sp
 
 .control
 set num_threads=1
