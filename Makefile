@@ -18,7 +18,7 @@ sim: SAMPLES = 0
 mc:  SAMPLES = 30
 endif
 
-.PHONY: sim mc quiet layout test pytest signoff pending size clean
+.PHONY: sim mc quiet layout model test pytest signoff pending size clean
 
 # --- One bench at one corner, the dc bench at typical by default ----------------------
 sim mc: layout
@@ -32,6 +32,13 @@ quiet: layout
 layout:
 	$(PYTHON) layout/chevlo_layout.py
 
+# --- Verilog-A model, compiled to OSDI -----------------------------------------------
+model: build/model/chevlo.osdi
+
+build/model/chevlo.osdi: model/chevlo.va
+	mkdir -p build/model
+	openvaf model/chevlo.va -o $@
+
 # --- Tests and sign-off ------------------------------------------------------------------
 test: pytest signoff
 
@@ -39,7 +46,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -1,0 +1,113 @@
+# ============================================================================
+# blocks.py : block-run decks, their logs and their data files
+# ============================================================================
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+DECKS = Path(__file__).resolve().parent / "decks"
+BLOCKS = ("pass", "ea", "comp", "div")
+
+
+class BlockLogError(RuntimeError):
+    """A block run whose log or data file is missing, cut short or garbled."""
+
+
+# --- Decks ----------------------------------------------------------------------------
+
+def compose(block, header, netlist):
+    """The block's deck with the corner's header and the cells' netlist included."""
+    lines = (DECKS / f"{block}.sp").read_text().splitlines()
+    if not lines or lines[0].startswith(("*", ".")):
+        raise BlockLogError(f"{block}.sp: no title line")
+    include = [f".include {header}", f".include {netlist}"]
+    return "\n".join([lines[0]] + include + lines[1:]) + "\n"
+
+
+# --- Logs ------------------------------------------------------------------------------
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_echo(log_text, key):
+    """Every line 'key name = value ...' of a log, as a list of dicts of floats."""
+    records = []
+    for line in log_text.splitlines():
+        if not line.startswith(key + " "):
+            continue
+        pairs = re.findall(r"(\w+)\s*=\s*(\S*)", line[len(key):])
+        if not pairs:
+            raise BlockLogError(f"{key}: a line with no values: {line!r}")
+        record = {}
+        for name, text in pairs:
+            if not re.fullmatch(_NUMBER, text):
+                raise BlockLogError(f"{key}: {name} is not a number in {line!r}")
+            record[name] = float(text)
+            if not math.isfinite(record[name]):
+                raise BlockLogError(f"{key}: {name} is not finite in {line!r}")
+        records.append(record)
+    if not records:
+        raise BlockLogError(f"no '{key}' line in the log")
+    return records
+
+
+def read_one(log_text, key):
+    merged = {}
+    for record in read_echo(log_text, key):
+        merged.update(record)
+    return merged
+
+
+def check_log(log_text, block):
+    for pattern in ("Error", "error:", "singular matrix", "Timestep too small", "aborted"):
+        if pattern in log_text:
+            raise BlockLogError(f"{block}: the log holds '{pattern}'")
+    if "Simulation executed from .control section" not in log_text:
+        raise BlockLogError(f"{block}: the run did not reach the end of its control section")
+
+
+# --- Data files -------------------------------------------------------------------------
+
+def read_columns(path, vectors):
+    """A wrdata file of `vectors` vectors: the scale and each vector's values."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockLogError(f"{path.name}: missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BlockLogError(f"{path.name}: garbled ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * vectors:
+        raise BlockLogError(f"{path.name}: {data.shape[1]} columns, {2 * vectors} expected")
+    if not np.isfinite(data).all():
+        raise BlockLogError(f"{path.name}: a value that is not finite")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(vectors)]
+
+
+def read_complex(path, vectors):
+    """A wrdata file of complex vectors from an AC run."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockLogError(f"{path.name}: missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BlockLogError(f"{path.name}: garbled ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 3 * vectors:
+        raise BlockLogError(f"{path.name}: {data.shape[1]} columns, {3 * vectors} expected")
+    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
+
+
+def split_restarts(scale, count=None):
+    """Cut a two-source DC sweep, or appended transient runs, where the scale restarts."""
+    scale = np.asarray(scale)
+    breaks = np.flatnonzero(np.diff(scale) < 0) + 1
+    pieces = np.split(np.arange(len(scale)), breaks)
+    if count is not None and len(pieces) != count:
+        raise BlockLogError(f"{len(pieces)} sweeps or runs in the file, {count} expected")
+    if count is None and (len(pieces) < 2 or len({len(p) for p in pieces}) != 1):
+        raise BlockLogError("a two-source sweep whose inner sweeps differ in length")
+    return pieces

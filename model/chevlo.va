@@ -1,0 +1,168 @@
+// ============================================================================
+// chevlo.va : behavioural model of the Chevlo regulator
+// ============================================================================
+// The parameters belong to one corner and come from model/bench.py, which
+// fits them to block runs at that corner. The thermal voltage is a
+// parameter of that corner too, so the simulator's temperature is not used.
+// RANGE is a static pin: it selects the parameter set of a range and is not
+// meant to switch during a run.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module chevlo(VIN, VSS, VREF, RANGE, VOUT);
+    inout VIN, VSS, VREF, RANGE, VOUT;
+    electrical VIN, VSS, VREF, RANGE, VOUT;
+    electrical GATE, FB, SDN, SUP, YDN, YUP;
+
+    // --- Corner -------------------------------------------------------------------
+    parameter real ut = 0.025852 from (0:inf);
+
+    // --- Pass array, high and low range -----------------------------------------------
+    parameter real hi_p0 = 0.0, hi_p1 = 0.0, hi_p2 = 0.0, hi_p3 = 0.0;
+    parameter real hi_p4 = 0.0, hi_p5 = 0.0, hi_p6 = -7.0;
+    parameter real hi_k0 = 0.4, hi_k1 = 0.0, hi_a = 0.6, hi_b = 0.09, hi_vt = 0.6;
+    parameter real lo_p0 = 0.0, lo_p1 = 0.0, lo_p2 = 0.0, lo_p3 = 0.0;
+    parameter real lo_p4 = 0.0, lo_p5 = 0.0, lo_p6 = -9.0;
+    parameter real lo_k0 = 0.4, lo_k1 = 0.0, lo_a = 0.6, lo_b = 0.09, lo_vt = 0.6;
+    parameter real hi_cg0 = 4e-12, hi_cg1 = 1e-12, hi_cgv = 0.8, hi_cgw = 0.2;
+    parameter real lo_cg0 = 0.5e-12, lo_cg1 = 0.1e-12, lo_cgv = 0.8, lo_cgw = 0.2;
+    parameter real hi_cgd = 0.1e-12, lo_cgd = 0.02e-12, cdb = 0.7e-12;
+
+    // --- Amplifier: ln gm and ln Imax quadratic in ln(Ip / 1 mA) ----------------------------
+    parameter real hi_gm0 = -8.5, hi_gm1 = 0.5, hi_gm2 = 0.0;
+    parameter real hi_im0 = -12.8, hi_im1 = 0.3, hi_im2 = 0.0;
+    parameter real lo_gm0 = -10.0, lo_gm1 = 0.3, lo_gm2 = 0.0;
+    parameter real lo_im0 = -14.0, lo_im1 = 0.2, lo_im2 = 0.0;
+    parameter real hi_vos = 0.0, lo_vos = 0.0;
+    parameter real hi_go0 = 1e-8, hi_go1 = 1e-5, lo_go0 = 1e-8, lo_go1 = 1e-5;
+    parameter real hi_vg0 = 0.9, lo_vg0 = 0.9;
+    parameter real cin = 1e-12, cout = 0.2e-12;
+
+    // --- Booster, pull-down half (d) and pull-up half (u) --------------------------------
+    parameter real d_cs = 2.4e-12, d_cx = 0.3e-12, d_ks = 5e-6, d_i0 = 4e-6, d_idz = 10e-6;
+    parameter real d_cy = 0.2e-12, d_ko = 150e-6, d_vto = 0.45, d_m = 15.0;
+    parameter real u_cs = 4.3e-12, u_cx = 0.3e-12, u_ks = 5e-6, u_i0 = 4e-6, u_idz = 10e-6;
+    parameter real u_cy = 0.2e-12, u_ko = 150e-6, u_vto = 0.45, u_m = 8.0;
+
+    // --- Miller capacitor, wiring and divider ------------------------------------------------
+    parameter real cmiller = 3.9e-12, cgate = 0.4e-12, cvout = 0.6e-12;
+    parameter real rtop = 150e3, rbottom = 150e3, cdiv = 1e-12, cfb = 0.05e-12;
+
+    // --- Quiescent current, Iq0 + kq Ip ---------------------------------------------------------
+    parameter real hi_iq0 = 35e-6, hi_kq = 0.013, lo_iq0 = 5e-6, lo_kq = 0.013;
+
+    // --- Fixed shapes, as in model/fit.py ----------------------------------------------------
+    localparam real pass_vc = 0.9, pass_vw = 0.4, pass_vsd0 = 0.6, pass_n = 1.35;
+    localparam real pass_xlo = (0.45 - 0.9) / 0.4, pass_xhi = (1.3 - 0.9) / 0.4;
+    localparam real boost_n = 1.3, boost_vsat = 0.1;
+    localparam real amp_iref = 1e-3, amp_ifloor = 1e-7;
+
+    real vsg, vsd, x, vdsat, ip_hi, ip_lo, ip;
+    real sel, level, gm, imax, vos, go, vg0, ia, toward_vin, toward_vss, share, amp;
+    real us_d, us_u, id_d, id_u, out_d, out_u, vg, qg_hi, qg_lo;
+    real iq;
+
+    // ln(1 + exp(z)), taken as z itself where exp would overflow
+    analog function real softplus;
+        input z;
+        real z;
+        softplus = (z > 40.0) ? z : ln(1.0 + exp(z));
+    endfunction
+
+    // EKV interpolation, weak to strong inversion
+    analog function real ekv;
+        input v, vt2;
+        real v, vt2;
+        ekv = pow(softplus(v / vt2), 2);
+    endfunction
+
+    // ln I of the pass array: sixth-order polynomial inside its span, tangent outside
+    analog function real pass_ln;
+        input x, xlo, xhi, p0, p1, p2, p3, p4, p5, p6;
+        real x, xlo, xhi, p0, p1, p2, p3, p4, p5, p6, xc, poly, dpoly;
+        begin
+            xc = x;
+            if (xc < xlo) xc = xlo;
+            if (xc > xhi) xc = xhi;
+            poly = ((((((p0 * xc + p1) * xc + p2) * xc + p3) * xc + p4) * xc + p5) * xc + p6);
+            dpoly = (((((6 * p0 * xc + 5 * p1) * xc + 4 * p2) * xc + 3 * p3) * xc + 2 * p4) * xc + p5);
+            pass_ln = poly + dpoly * (x - xc);
+        end
+    endfunction
+
+    analog begin
+        // --- Range select, a smooth step at mid-supply ---------------------------------------
+        sel = 0.5 * (1.0 + tanh((V(RANGE, VSS) - 0.5 * V(VIN, VSS)) / 0.02));
+
+        // --- Pass array ------------------------------------------------------------------------
+        vsg = V(VIN, GATE);
+        vsd = V(VIN, VOUT);
+        x = (vsg - pass_vc) / pass_vw;
+        vdsat = hi_a * 2 * pass_n * ut * softplus((vsg - hi_vt) / (2 * pass_n * ut)) + hi_b;
+        ip_hi = limexp(pass_ln(x, pass_xlo, pass_xhi, hi_p0, hi_p1, hi_p2, hi_p3, hi_p4, hi_p5, hi_p6)
+                    + (hi_k0 + hi_k1 * x) * (vsd - pass_vsd0)) * tanh(vsd / vdsat);
+        vdsat = lo_a * 2 * pass_n * ut * softplus((vsg - lo_vt) / (2 * pass_n * ut)) + lo_b;
+        ip_lo = limexp(pass_ln(x, pass_xlo, pass_xhi, lo_p0, lo_p1, lo_p2, lo_p3, lo_p4, lo_p5, lo_p6)
+                    + (lo_k0 + lo_k1 * x) * (vsd - pass_vsd0)) * tanh(vsd / vdsat);
+        ip = sel * ip_hi + (1 - sel) * ip_lo;
+        I(VIN, VOUT) <+ ip;
+
+        // gate charge c0 vsg + c1 w ln cosh((vsg - vc) / w), drain and Miller overlap
+        qg_hi = hi_cg0 * vsg + hi_cg1 * hi_cgw * ln(cosh((vsg - hi_cgv) / hi_cgw));
+        qg_lo = lo_cg0 * vsg + lo_cg1 * lo_cgw * ln(cosh((vsg - lo_cgv) / lo_cgw));
+        I(VIN, GATE) <+ ddt(sel * qg_hi + (1 - sel) * qg_lo);
+        I(GATE, VOUT) <+ ddt((sel * hi_cgd + (1 - sel) * lo_cgd) * V(GATE, VOUT));
+        I(VIN, VOUT) <+ ddt(cdb * V(VIN, VOUT));
+
+        // --- Amplifier, load-tracking bias ---------------------------------------------------
+        level = ln(sqrt(ip * ip + amp_ifloor * amp_ifloor) / amp_iref);
+        gm = sel * exp(hi_gm0 + hi_gm1 * level + hi_gm2 * level * level)
+             + (1 - sel) * exp(lo_gm0 + lo_gm1 * level + lo_gm2 * level * level);
+        imax = sel * exp(hi_im0 + hi_im1 * level + hi_im2 * level * level)
+               + (1 - sel) * exp(lo_im0 + lo_im1 * level + lo_im2 * level * level);
+        vos = sel * hi_vos + (1 - sel) * lo_vos;
+        go = sel * (hi_go0 + hi_go1 * ip) + (1 - sel) * (lo_go0 + lo_go1 * ip);
+        vg0 = sel * hi_vg0 + (1 - sel) * lo_vg0;
+        ia = imax * tanh(gm * (V(FB, VREF) - vos) / imax);
+
+        // output current fades within 0.1 V of the rail it drives toward
+        vg = V(GATE, VSS);
+        toward_vin = tanh(max(V(VIN, GATE), 0.0) / 0.1);
+        toward_vss = tanh(max(vg, 0.0) / 0.1);
+        share = 0.5 * (1 + tanh(ia / 1e-9));
+        amp = ia * (share * toward_vin + (1 - share) * toward_vss);
+        I(VIN, GATE) <+ amp - go * (vg - vg0);
+        I(GATE, VSS) <+ ddt(cout * vg);
+        I(FB, VSS) <+ ddt(cin * V(FB, VSS));
+
+        // --- Booster, enabled in the high range --------------------------------------------------
+        // SDN and SUP hold the sense nodes' moves from idle; YDN and YUP the
+        // output mirror gates above VSS and below VIN.
+        us_d = 2 * boost_n * ut * ln(exp(sqrt(d_i0 / d_ks)) - 1);
+        us_u = 2 * boost_n * ut * ln(exp(sqrt(u_i0 / u_ks)) - 1);
+        id_d = d_ks * ekv(V(SDN) + us_d, 2 * boost_n * ut);
+        id_u = u_ks * ekv(V(SUP) + us_u, 2 * boost_n * ut);
+        I(SDN) <+ ddt((d_cs + d_cx) * V(SDN)) + d_cs * ddt(V(VOUT, VSS)) + (id_d - d_i0);
+        I(SUP) <+ ddt((u_cs + u_cx) * V(SUP)) - u_cs * ddt(V(VOUT, VSS)) + (id_u - u_i0);
+        I(VOUT, VSS) <+ d_cs * ddt(V(VOUT, VSS) + V(SDN)) + u_cs * ddt(V(VOUT, VSS) - V(SUP));
+
+        out_d = d_ko * ekv(V(YDN) - d_vto, 2 * boost_n * ut);
+        out_u = u_ko * ekv(V(YUP) - u_vto, 2 * boost_n * ut);
+        I(YDN) <+ ddt(d_cy * V(YDN)) - 2 * id_d + d_idz * tanh(V(YDN) / boost_vsat) + out_d / d_m;
+        I(YUP) <+ ddt(u_cy * V(YUP)) - 2 * id_u + u_idz * tanh(V(YUP) / boost_vsat) + out_u / u_m;
+        I(GATE, VSS) <+ sel * out_d * toward_vss;
+        I(VIN, GATE) <+ sel * out_u * toward_vin;
+
+        // --- Miller capacitor, wiring, divider ------------------------------------------------------
+        I(GATE, VOUT) <+ ddt(cmiller * V(GATE, VOUT));
+        I(GATE, VSS) <+ ddt(cgate * vg);
+        I(VOUT, VSS) <+ ddt(cvout * V(VOUT, VSS));
+        I(VOUT, FB) <+ V(VOUT, FB) / rtop + ddt(cdiv * V(VOUT, FB));
+        I(FB, VSS) <+ V(FB, VSS) / rbottom + ddt(cfb * V(FB, VSS));
+
+        // --- Quiescent current ----------------------------------------------------------------------
+        iq = sel * (hi_iq0 + hi_kq * ip) + (1 - sel) * (lo_iq0 + lo_kq * ip);
+        I(VIN, VSS) <+ iq;
+    end
+endmodule

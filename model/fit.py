@@ -1,0 +1,289 @@
+# ============================================================================
+# fit.py : model parameter fits from the block runs
+# ============================================================================
+"""Least-squares fits of the Chevlo model's equations to block simulations.
+
+Every equation here has its twin in model/chevlo.va, with the same names.
+"""
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq, least_squares
+
+
+class FitError(RuntimeError):
+    """A fit that did not converge or does not describe its data."""
+
+
+# --- Shared forms --------------------------------------------------------------
+
+BOLTZMANN_Q = 8.617333262e-5
+PASS_SLOPE = 1.35
+PASS_CENTRE = 0.9
+PASS_SPAN = 0.4
+PASS_VSD0 = 0.6
+PASS_VSG_LOW = 0.45
+PASS_VSG_HIGH = 1.3
+BOOST_SLOPE = 1.3
+BOOST_VSAT = 0.1
+AMP_IREF = 1e-3
+AMP_IFLOOR = 1e-7
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_Q * (temp_c + 273.15)
+
+
+def ekv(v, ut, slope):
+    """EKV interpolation ln^2(1 + exp(v / 2 n Ut)), weak to strong inversion."""
+    return np.logaddexp(0.0, v / (2.0 * slope * ut)) ** 2
+
+
+# --- Pass array -------------------------------------------------------------------
+# ln I = P(x) + (k0 + k1 x)(vsd - vsd0) + ln tanh(vsd / vdsat), x = (vsg - vc) / vw,
+# with P a sixth-order polynomial inside the fitted span and its tangent outside.
+
+def _poly_extended(coef, x):
+    xlo = (PASS_VSG_LOW - PASS_CENTRE) / PASS_SPAN
+    xhi = (PASS_VSG_HIGH - PASS_CENTRE) / PASS_SPAN
+    deriv = np.polyder(coef)
+    x = np.asarray(x, dtype=float)
+    inside = np.polyval(coef, np.clip(x, xlo, xhi))
+    below = np.polyval(deriv, xlo) * np.minimum(x - xlo, 0.0)
+    above = np.polyval(deriv, xhi) * np.maximum(x - xhi, 0.0)
+    return inside + below + above
+
+
+def pass_current(params, vsg, vsd, ut):
+    coef = params[:7]
+    k0, k1, a, b, vt = params[7:12]
+    x = (np.asarray(vsg) - PASS_CENTRE) / PASS_SPAN
+    vdsat = a * 2.0 * PASS_SLOPE * ut * np.logaddexp(0.0, (vsg - vt) / (2.0 * PASS_SLOPE * ut)) + b
+    return np.exp(_poly_extended(coef, x) + (k0 + k1 * x) * (vsd - PASS_VSD0)) * np.tanh(vsd / vdsat)
+
+
+def fit_pass(vsg, vsd, current, ut):
+    """Fit the pass I-V; returns (12 parameters, rms and worst relative error)."""
+    vsg, vsd, current = (np.asarray(a, dtype=float) for a in (vsg, vsd, current))
+    use = (vsg >= PASS_VSG_LOW) & (vsg <= PASS_VSG_HIGH) & (vsd > 0.15) & (current > 0)
+    if use.sum() < 30:
+        raise FitError(f"pass I-V: {use.sum()} usable points, at least 30 needed")
+    x = (vsg[use] - PASS_CENTRE) / PASS_SPAN
+    start = list(np.polyfit(x, np.log(current[use]), 6)) + [0.5, 0.0, 1.0, 0.05, 0.6]
+    lower = [-np.inf] * 7 + [-5, -5, 0.05, 0.01, 0.2]
+    upper = [np.inf] * 7 + [5, 5, 5, 0.5, 1.2]
+
+    def residual(p):
+        return np.log(pass_current(p, vsg[use], vsd[use], ut)) - np.log(current[use])
+
+    result = least_squares(residual, start, bounds=(lower, upper))
+    error = np.abs(result.fun)
+    if not result.success or not np.isfinite(error).all():
+        raise FitError("pass I-V: least squares failed")
+    return result.x, float(np.sqrt(np.mean(error ** 2))), float(error.max())
+
+
+def fit_ratio(current, sensed):
+    """Sensed current as a fixed share of the pass current, by least squares."""
+    current, sensed = np.asarray(current, float), np.asarray(sensed, float)
+    use = (current > 20e-6) & (current < 20e-3)
+    if use.sum() < 3:
+        raise FitError("sense ratio: too few points in 20 uA to 20 mA")
+    return float(np.sum(current[use] * sensed[use]) / np.sum(current[use] ** 2))
+
+
+# --- Gate charge --------------------------------------------------------------------
+# C(vsg) = c0 + c1 tanh((vsg - vc) / w), charge c0 vsg + c1 w ln cosh((vsg - vc) / w)
+
+def gate_capacitance(params, vsg):
+    c0, c1, vc, width = params
+    return c0 + c1 * np.tanh((np.asarray(vsg) - vc) / width)
+
+
+def fit_gate_capacitance(vsg, capacitance):
+    vsg, capacitance = np.asarray(vsg, float), np.asarray(capacitance, float)
+    if len(vsg) < 5 or (capacitance <= 0).any():
+        raise FitError("gate capacitance: fewer than 5 points or a value not above zero")
+    span = capacitance.max() - capacitance.min()
+    start = [capacitance.mean(), max(span / 2, 1e-16), float(np.median(vsg)), 0.2]
+    result = least_squares(lambda p: (gate_capacitance(p, vsg) - capacitance) / capacitance.max(),
+                           start, bounds=([0, 0, 0, 0.02], [np.inf, np.inf, 2, 2]))
+    if np.abs(result.fun).max() > 0.05:
+        raise FitError(f"gate capacitance: worst error {100 * np.abs(result.fun).max():.1f} %")
+    return result.x
+
+
+# --- Amplifier ---------------------------------------------------------------------
+# I = Imax tanh(gm (vd - vos) / Imax); ln gm and ln Imax quadratic in ln(Ip / 1 mA)
+
+def amplifier_current(imax, gm, vos, vd):
+    return imax * np.tanh(gm * (np.asarray(vd) - vos) / imax)
+
+
+def fit_tanh(vd, current):
+    """One load: (Imax, gm, vos) of a tanh through the swept output current."""
+    vd, current = np.asarray(vd, float), np.asarray(current, float)
+    if len(vd) < 7 or not (current.max() > 0 > current.min()):
+        raise FitError("amplifier sweep: fewer than 7 points, or the output does not change sign")
+    centre = np.argmin(np.abs(vd))
+    slope = np.polyfit(vd[max(centre - 1, 0):centre + 2], current[max(centre - 1, 0):centre + 2], 1)[0]
+    scale = np.abs(current).max()
+    start = [scale * 1.2, max(slope, 1e-9), 0.0]
+    result = least_squares(lambda p: (amplifier_current(*p, vd) - current) / scale, start,
+                           bounds=([1e-10, 1e-9, -0.02], [1e-2, 1.0, 0.02]))
+    if np.abs(result.fun).max() > 0.15:
+        raise FitError(f"amplifier sweep: worst error {100 * np.abs(result.fun).max():.0f} % of full scale")
+    return result.x
+
+
+def load_law(load, values):
+    """Coefficients of ln value = c0 + c1 L + c2 L^2, L = ln(load / 1 mA)."""
+    load, values = np.asarray(load, float), np.asarray(values, float)
+    if len(load) < 3 or (values <= 0).any():
+        raise FitError("load law: fewer than 3 loads or a value not above zero")
+    level = np.log(np.hypot(load, AMP_IFLOOR) / AMP_IREF)
+    return np.polyfit(level, np.log(values), 2)[::-1]
+
+
+def load_law_value(coef, load):
+    level = np.log(np.hypot(np.asarray(load, float), AMP_IFLOOR) / AMP_IREF)
+    return np.exp(coef[0] + coef[1] * level + coef[2] * level ** 2)
+
+
+# --- Booster -----------------------------------------------------------------------------
+# Pull-down half: sense node u, mirror node y (volts above their idle levels)
+#   (Cs + Cx) du/dt = -Cs dVs/dt - (Id(u) - I0),  Id(u) = Ks ekv(u + us)
+#   Cy dy/dt = 2 Id(u) - Idz tanh(y / Vsat) - Iout(y) / M,  Iout(y) = Ko ekv(y - Vto)
+# The pull-up half is the same with dVs/dt of the other sign; its output sources
+# current into the gate line.
+
+# The fit varies the dead zone as dz = Idz / 2 I0, which must stay above one:
+# below it the mirror idles on and the half drives the gate line at rest.
+BOOST_NAMES = ("cs", "cx", "ks", "i0", "dz", "cy", "ko", "vto", "m")
+BOOST_START = {"cs": 2.4e-12, "cx": 0.3e-12, "ks": 5e-6, "i0": 4e-6, "dz": 1.25,
+               "cy": 0.2e-12, "ko": 150e-6, "vto": 0.45, "m": 15.0}
+BOOST_LOWER = {"cs": 0.5e-12, "cx": 0.01e-12, "ks": 0.1e-6, "i0": 0.5e-6, "dz": 1.02,
+               "cy": 0.01e-12, "ko": 1e-6, "vto": 0.1, "m": 3.0}
+BOOST_UPPER = {"cs": 10e-12, "cx": 5e-12, "ks": 200e-6, "i0": 20e-6, "dz": 3.0,
+               "cy": 5e-12, "ko": 10e-3, "vto": 1.0, "m": 60.0}
+
+
+def sense_offset(half, ut):
+    """us such that Id(0) = I0."""
+    root = np.sqrt(half["i0"] / half["ks"])
+    return 2.0 * BOOST_SLOPE * ut * np.log(np.expm1(root))
+
+
+def mirror_idle(half, ut):
+    def balance(y):
+        return (2 * half["i0"] - half["idz"] * np.tanh(y / BOOST_VSAT)
+                - half["ko"] * ekv(y - half["vto"], ut, BOOST_SLOPE) / half["m"])
+    if balance(0.0) < 0:
+        return 0.0
+    return brentq(balance, 0.0, 2.0)
+
+
+def booster_response(down, up, ut, time, rate):
+    """Gate current (positive into the gate line) and sense-pin current for a VSNS rate(t)."""
+    us_down, us_up = sense_offset(down, ut), sense_offset(up, ut)
+    state0 = [0.0, 0.0, mirror_idle(down, ut), mirror_idle(up, ut)]
+
+    def derivative(t, state):
+        u, w, ydown, yup = state
+        slope = rate(t)
+        id_down = down["ks"] * ekv(u + us_down, ut, BOOST_SLOPE)
+        id_up = up["ks"] * ekv(w + us_up, ut, BOOST_SLOPE)
+        du = (-down["cs"] * slope - (id_down - down["i0"])) / (down["cs"] + down["cx"])
+        dw = (up["cs"] * slope - (id_up - up["i0"])) / (up["cs"] + up["cx"])
+        dyd = (2 * id_down - down["idz"] * np.tanh(ydown / BOOST_VSAT)
+               - down["ko"] * ekv(ydown - down["vto"], ut, BOOST_SLOPE) / down["m"]) / down["cy"]
+        dyu = (2 * id_up - up["idz"] * np.tanh(yup / BOOST_VSAT)
+               - up["ko"] * ekv(yup - up["vto"], ut, BOOST_SLOPE) / up["m"]) / up["cy"]
+        return [du, dw, dyd, dyu]
+
+    solution = solve_ivp(derivative, (time[0], time[-1]), state0, t_eval=time, method="LSODA",
+                         rtol=1e-6, atol=1e-7, max_step=0.5e-9)
+    if not solution.success:
+        raise FitError(f"booster response: {solution.message}")
+    u, w, ydown, yup = solution.y
+    slope = np.array([rate(t) for t in time])
+    gate = (up["ko"] * ekv(yup - up["vto"], ut, BOOST_SLOPE)
+            - down["ko"] * ekv(ydown - down["vto"], ut, BOOST_SLOPE))
+    sense = down["cs"] * (slope + np.gradient(u, time)) + up["cs"] * (slope - np.gradient(w, time))
+    return gate, sense
+
+
+def booster_half(**values):
+    """One half's parameters, with the dead zone given as its sink current Idz."""
+    half = dict(BOOST_START, **values)
+    half["idz"] = 2 * half["i0"] * half.pop("dz")
+    return half
+
+
+def _halves(vector):
+    count = len(BOOST_NAMES)
+    return (booster_half(**dict(zip(BOOST_NAMES, vector[:count]))),
+            booster_half(**dict(zip(BOOST_NAMES, vector[count:]))))
+
+
+def fit_booster(runs, ut, sense_capacitance, window=45e-9):
+    """Fit both halves to runs of (k, time, gate current, sense current).
+
+    Time counts from the start of the edge; VSNS moves as k a t^2 / 2 with
+    a = 100 uA/ns / 200.5 pF. Currents are normalised by 1 mA (gate) and
+    20 uA (sense), and the pin's low-frequency capacitance ties Cs + Cs'.
+    """
+    if len(runs) < 4 or not any(k < 0 for k, *_ in runs) or not any(k > 0 for k, *_ in runs):
+        raise FitError("booster: at least four runs, with droops and rises, are needed")
+    accel = 100e-6 / 1e-9 / 200.5e-12
+    scale = np.array([BOOST_START[n] for n in BOOST_NAMES] * 2)
+    lower = np.array([BOOST_LOWER[n] for n in BOOST_NAMES] * 2) / scale
+    upper = np.array([BOOST_UPPER[n] for n in BOOST_NAMES] * 2) / scale
+    start = np.ones(len(scale))
+    start[len(BOOST_NAMES)] = 4.3 / 2.4
+
+    def residual(coded):
+        down, up = _halves(coded * scale)
+        parts = []
+        for k, time, gate, sense in runs:
+            use = (time >= 0) & (time <= window)
+            model_gate, model_sense = booster_response(
+                down, up, ut, time[use], lambda t, k=k: k * accel * max(t, 0.0))
+            parts.append((model_gate - gate[use]) / 1e-3)
+            parts.append((model_sense - sense[use]) / 20e-6)
+            parts.append(np.array([(model_gate[0] - gate[use][0]) / 10e-9]))
+        parts.append(np.array([50.0 * (down["cs"] + up["cs"] - sense_capacitance) / sense_capacitance]))
+        return np.concatenate(parts)
+
+    result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=300)
+    if not np.isfinite(result.fun).all():
+        raise FitError("booster: least squares gave no finite residual")
+    down, up = _halves(result.x * scale)
+    return down, up, float(np.sqrt(np.mean(result.fun ** 2)))
+
+
+# --- Divider --------------------------------------------------------------------------------
+# FB / VOUT = (1/Rt + s Cd) / (1/Rt + 1/Rb + s (Cd + Cp)), unloaded FB
+
+def divider_transfer(rtop, rbottom, cdiv, cpar, freq):
+    s = 2j * np.pi * np.asarray(freq, float)
+    return (1 / rtop + s * cdiv) / (1 / rtop + 1 / rbottom + s * (cdiv + cpar))
+
+
+def fit_divider(vout, vfb, current, freq, transfer):
+    if not (0 < vfb < vout) or current <= 0:
+        raise FitError("divider: FB outside the supply or no current")
+    total = vout / current
+    rbottom = total * vfb / vout
+    rtop = total - rbottom
+    freq, transfer = np.asarray(freq, float), np.asarray(transfer, complex)
+    use = freq <= 200e6
+
+    def residual(p):
+        diff = divider_transfer(rtop, rbottom, p[0] * 1e-12, p[1] * 1e-12, freq[use]) - transfer[use]
+        return np.concatenate([diff.real, diff.imag])
+
+    result = least_squares(residual, [1.0, 0.05], bounds=([0, 0], [20, 20]))
+    if np.abs(result.fun).max() > 0.05:
+        raise FitError(f"divider: worst transfer error {np.abs(result.fun).max():.3f}")
+    return rtop, rbottom, result.x[0] * 1e-12, result.x[1] * 1e-12

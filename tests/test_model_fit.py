@@ -1,0 +1,187 @@
+# ============================================================================
+# test_model_fit.py : model parameter fits and block-run readers
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from model import bench, blocks, fit
+from model.blocks import BlockLogError
+from model.fit import FitError
+
+UT = fit.thermal_voltage(27.0)
+
+
+# --- Fits on curves with a known answer -------------------------------------------------
+
+def test_tanh_fit_recovers_its_parameters():
+    vd = np.linspace(-0.09, 0.09, 13)
+    current = fit.amplifier_current(2.5e-6, 88e-6, -0.4e-3, vd)
+    imax, gm, vos = fit.fit_tanh(vd, current)
+    assert imax == pytest.approx(2.5e-6, rel=1e-3)
+    assert gm == pytest.approx(88e-6, rel=1e-3)
+    assert vos == pytest.approx(-0.4e-3, abs=2e-6)
+
+
+def test_tanh_fit_keeps_the_sign_of_the_offset():
+    vd = np.linspace(-0.09, 0.09, 13)
+    for offset in (1e-3, -1e-3):
+        assert fit.fit_tanh(vd, fit.amplifier_current(1e-6, 20e-6, offset, vd))[2] == pytest.approx(offset, rel=1e-2)
+
+
+def test_tanh_fit_refuses_an_output_that_never_changes_sign():
+    vd = np.linspace(-0.09, 0.09, 13)
+    with pytest.raises(FitError):
+        fit.fit_tanh(vd, np.full(13, 1e-6))
+
+
+def test_load_law_recovers_a_quadratic_in_log_load():
+    load = np.array([50e-6, 0.3e-3, 1.3e-3, 5e-3, 14e-3])
+    coef = np.array([-8.5, 0.55, 0.03])
+    values = fit.load_law_value(coef, load)
+    assert fit.load_law(load, values) == pytest.approx(coef, rel=1e-6)
+
+
+def test_pass_fit_reproduces_a_known_array():
+    truth = np.array([0.27, 1.04, -0.63, -1.52, -1.48, 5.97, -6.63, 0.41, -0.23, 0.59, 0.09, 0.62])
+    vsg, vsd = np.meshgrid(np.arange(0.3, 1.51, 0.05), np.arange(0.2, 1.01, 0.2))
+    current = fit.pass_current(truth, vsg.ravel(), vsd.ravel(), UT)
+    values, rms, worst = fit.fit_pass(vsg.ravel(), vsd.ravel(), current, UT)
+    assert worst < 1e-3
+    check = fit.pass_current(values, np.array([0.7, 1.05]), np.array([0.6, 0.6]), UT)
+    assert check == pytest.approx(fit.pass_current(truth, np.array([0.7, 1.05]), np.array([0.6, 0.6]), UT), rel=2e-3)
+    assert values[7] == pytest.approx(truth[7], rel=0.02)
+
+
+def test_pass_fit_refuses_too_few_points():
+    with pytest.raises(FitError):
+        fit.fit_pass([0.8, 0.9], [0.6, 0.6], [1e-4, 1e-3], UT)
+
+
+def test_gate_capacitance_fit_recovers_its_parameters():
+    vsg = np.array([0.5, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3])
+    truth = (3.5e-12, 1.2e-12, 0.85, 0.15)
+    values = fit.fit_gate_capacitance(vsg, fit.gate_capacitance(truth, vsg))
+    assert values == pytest.approx(truth, rel=1e-3)
+
+
+def test_divider_fit_recovers_resistors_and_capacitors():
+    freq = np.logspace(3, 9, 31)
+    transfer = fit.divider_transfer(150e3, 150e3, 1.0e-12, 0.03e-12, freq)
+    rtop, rbottom, cdiv, cpar = fit.fit_divider(1.2, 0.6, 1.2 / 300e3, freq, transfer)
+    assert (rtop, rbottom) == pytest.approx((150e3, 150e3), rel=1e-9)
+    assert cdiv == pytest.approx(1.0e-12, rel=1e-3)
+    assert cpar == pytest.approx(0.03e-12, rel=1e-2)
+
+
+def test_divider_fit_tells_the_two_resistors_apart():
+    freq = np.logspace(3, 9, 31)
+    for top, bottom in ((100e3, 200e3), (200e3, 100e3)):
+        transfer = fit.divider_transfer(top, bottom, 1e-12, 0.03e-12, freq)
+        vfb = 1.2 * bottom / (top + bottom)
+        assert fit.fit_divider(1.2, vfb, 1.2 / (top + bottom), freq, transfer)[:2] == pytest.approx((top, bottom))
+
+
+def test_booster_response_turns_on_later_for_a_slower_droop():
+    down = fit.booster_half()
+    up = fit.booster_half(cs=4.3e-12, m=8.0)
+    accel = 100e-6 / 1e-9 / 200.5e-12
+    time = np.linspace(0, 45e-9, 226)
+    onset = []
+    for k in (-2.0, -1.0, -0.5):
+        gate, sense = fit.booster_response(down, up, UT, time, lambda t, k=k: k * accel * t)
+        assert gate.min() < -100e-6 and sense[-1] < 0
+        onset.append(time[np.argmax(gate < -100e-6)])
+    assert onset[0] < onset[1] < onset[2]
+
+
+def test_booster_fit_recovers_a_known_booster():
+    down = fit.booster_half(cy=0.3e-12, vto=0.5)
+    up = fit.booster_half(cs=4.3e-12, m=8.0)
+    accel = 100e-6 / 1e-9 / 200.5e-12
+    time = np.linspace(-2e-9, 45e-9, 236)
+    runs = []
+    for k in (-0.5, -1.0, -2.0, 0.5, 1.0, 2.0):
+        gate, sense = fit.booster_response(down, up, UT, time, lambda t, k=k: k * accel * max(t, 0.0))
+        runs.append((k, time, gate, sense))
+    fitted_down, fitted_up, rms = fit.fit_booster(runs, UT, 6.7e-12)
+    assert rms < 0.05
+    gate, _ = fit.booster_response(fitted_down, fitted_up, UT, time, lambda t: -accel * max(t, 0.0))
+    truth = runs[1][2]
+    assert time[np.argmax(gate < -100e-6)] == pytest.approx(time[np.argmax(truth < -100e-6)], abs=0.5e-9)
+
+
+def test_booster_fit_refuses_droops_alone():
+    time = np.linspace(0, 45e-9, 10)
+    runs = [(k, time, np.zeros(10), np.zeros(10)) for k in (-0.5, -1.0, -2.0, -3.0)]
+    with pytest.raises(FitError):
+        fit.fit_booster(runs, UT, 6.7e-12)
+
+
+# --- Block logs and data files ---------------------------------------------------------------
+
+def test_echo_lines_are_read_as_numbers():
+    log = "junk\ncomp_cap cmiller = 3.91489E-12 cvout = 3.97116E-12\ncomp_cap cgate = 3.98E-12\n"
+    assert blocks.read_one(log, "comp_cap") == {"cmiller": 3.91489e-12, "cvout": 3.97116e-12, "cgate": 3.98e-12}
+
+
+@pytest.mark.parametrize("log", ["", "comp_cap cmiller = \n", "comp_cap cmiller = 3.9E-12x\n", "comp_cap\n"])
+def test_a_missing_or_garbled_echo_line_is_refused(log):
+    with pytest.raises(BlockLogError):
+        blocks.read_one(log, "comp_cap")
+
+
+@pytest.mark.parametrize("log", ["Error: no such vector\nSimulation executed from .control section\n",
+                                 "half a run, cut short\n"])
+def test_a_failed_or_cut_run_is_refused(log):
+    with pytest.raises(BlockLogError):
+        blocks.check_log(log, "pass")
+
+
+def test_a_missing_data_file_is_refused(tmp_path):
+    with pytest.raises(BlockLogError):
+        blocks.read_columns(tmp_path / "pass_dc_high.txt", 3)
+
+
+def test_a_data_file_with_the_wrong_columns_is_refused(tmp_path):
+    path = tmp_path / "comp_tran.txt"
+    path.write_text("1e-9 1e-6 1e-9 2e-6\n2e-9 1e-6 2e-9 2e-6\n")
+    with pytest.raises(BlockLogError):
+        blocks.read_columns(path, 3)
+    path.write_text("1e-9 1e-6 1e-9\n2e-9 garbled 2e-9\n")
+    with pytest.raises(BlockLogError):
+        blocks.read_columns(path, 2)
+
+
+def test_appended_runs_are_cut_where_time_restarts():
+    time = np.concatenate([np.linspace(0, 1, 5)] * 3)
+    assert [len(p) for p in blocks.split_restarts(time, 3)] == [5, 5, 5]
+    with pytest.raises(BlockLogError):
+        blocks.split_restarts(time, 4)
+
+
+def test_a_garbled_comp_log_stops_the_fit(tmp_path):
+    log = "comp_supply isupply = 3E-05\ncomp_cap cmiller = oops\nSimulation executed from .control section\n"
+    with pytest.raises(BlockLogError):
+        bench.fit_comp_block(tmp_path, log, UT)
+
+
+# --- Bench decks ---------------------------------------------------------------------------------
+
+def test_spice_numbers_take_their_suffix():
+    assert bench.spice_number("0.3p") == pytest.approx(0.3e-12)
+    assert bench.spice_number("20f") == pytest.approx(20e-15)
+    assert bench.spice_number("1meg") == pytest.approx(1e6)
+    with pytest.raises(bench.BenchError):
+        bench.spice_number("0.3pp")
+
+
+def test_wire_loads_come_from_the_top_cell():
+    assert bench.wire_loads() == pytest.approx({"GATE": 0.3e-12, "FB": 20e-15, "VOUT": 0.5e-12})
+
+
+def test_the_model_step_swaps_the_regulator_for_the_model(tmp_path):
+    text = bench.model_step(1.8, tmp_path / "card.inc")
+    assert "ndut   vin 0 vref range vout chevlo_fit" in text
+    assert "xdut" not in text and bench.DUT_INCLUDE not in text
+    assert "pre_osdi" in text and ".param vdd = 1.8" in text
