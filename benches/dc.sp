@@ -89,6 +89,7 @@ set tailhigh  = xdut.tailhi
 
 save v(vout) i(vimeas) v(range) v($lastclose) v($tailhigh)
 tran 20n $&tend 0 100n
+wrdata dc_wave.txt v(vout) v(range)
 
 * --- Windows ------------------------------------------------------------------------
 * Each window opens one settling time after the end of the load edge before it.

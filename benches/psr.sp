@@ -28,6 +28,7 @@ let vdc = v(vout)
 echo "psr_op_vout_v = $&vdc"
 if abs(vdc - 1.2) < 0.036
   ac dec 20 100 100meg
+  wrdata psr_ac.txt v(vin) v(vout)
   meas ac gvin  find vdb(vin)  at=10k
   meas ac gvout find vdb(vout) at=10k
   let psr = gvin - gvout

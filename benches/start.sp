@@ -32,6 +32,7 @@ if tmax > 50n
   let tmax = 50n
 end
 tran $&tmax $&tstop 0 $&tmax uic
+wrdata start_wave.txt v(vout) v(vin)
 
 let outside = abs(v(vout) - 1.2) gt 0.036
 let tlast = vecmax(time * outside)

@@ -44,6 +44,7 @@ xdut   vin 0 vref range vout chevlo
 set num_threads=1
 save v(vout)
 tran 1n $&tend 0 10n
+wrdata step_wave.txt v(vout)
 
 * --- Before the edge ------------------------------------------------------------------
 * A failed meas keeps the value held before it, so every measure starts
