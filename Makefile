@@ -18,7 +18,7 @@ sim: SAMPLES = 0
 mc:  SAMPLES = 30
 endif
 
-.PHONY: sim mc quiet layout test pytest signoff pending size clean
+.PHONY: sim mc quiet layout test pytest signoff pending size datasheet tables clean
 
 # --- One bench at one corner, the dc bench at typical by default ----------------------
 sim mc: layout
@@ -48,6 +48,24 @@ signoff: layout
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# --- Datasheet curves and tables ----------------------------------------------------------
+# tables reads the reports that signoff run leaves in build/signoff. RUN_COMMIT
+# names the commit of the run's circuits when it is not HEAD, and the script
+# refuses a commit whose files differ from the report's inputs.
+DATASHEET := build/datasheet
+RUN_COMMIT ?= HEAD
+
+datasheet: layout
+	$(SIGNOFF) sim $(CONFIG) step --corner tt,ss_cold,ff_hot --at vdd=1.6 --samples 0 --out $(DATASHEET)/step -j 3
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --out $(DATASHEET)/loop -j 3
+	$(SIGNOFF) sim $(CONFIG) psr --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out $(DATASHEET)/psr -j 3
+	$(SIGNOFF) sim $(CONFIG) start --corner tt --samples 0 --out $(DATASHEET)/start -j 3
+	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0 --out $(DATASHEET)/dc -j 3
+	$(PYTHON) doc/datasheet.py figures --runs $(DATASHEET)
+
+tables:
+	$(PYTHON) doc/datasheet.py tables --reports build/signoff --commit $(RUN_COMMIT)
 
 # --- Sizing run, recorded under sizing/runs ------------------------------------------
 size:

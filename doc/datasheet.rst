@@ -1,0 +1,474 @@
+================
+Chevlo datasheet
+================
+
+Capless 1.2 V low-dropout regulator for a SerDes lane supply, SKY130 1.8 V devices.
+
+1. Description and block diagram
+================================
+
+Chevlo regulates 1.2 V for the analog supply of one SerDes lane from an input of
+1.6 V to 1.95 V. It needs no output capacitor of its own, because the loop is
+stable on the 200 pF of on-die capacitance that the lane presents. The RANGE pin
+selects a low range of 5 uA to 1 mA for an idle lane or a high range of 50 uA to
+10 mA for a running CDR. The 0.6 V reference is supplied from outside the block.
+
+The error amplifier is a folded cascode with a PMOS input pair. It drives the gate
+line of a segmented pfet pass array, and the loop is closed through a 1:1 poly
+divider. One Miller capacitor from VOUT to the gate line compensates the loop.
+RANGE sets the enabled pass width and the fixed tail of the amplifier together. A
+sense finger in every pass segment returns a fixed fraction of the load current to
+the tail and the folding sinks of the amplifier, so the crossover frequency follows
+the output pole across each range. A class-B current-mode booster senses the slope
+of VOUT through MIM capacitors and drives the gate line during the first tens of
+nanoseconds of a load step. The booster is enabled in the high range only.
+
+The block diagram below shows the five blocks and their signals.
+
+::
+
+        VIN ──────────┬──────────────┬──────────────────────────┐
+                      │              │                          │
+                ┌─────┴─────┐  ┌─────┴──────┐   GATE   ┌────────┴────────┐
+                │   bias    │  │ error amp  ├────┬─────┤ pass array      │
+                │ const-gm  ├─►│ folded     │    │     │ 8 x 300 um pfet │
+                │ + start   │  │ cascode    │◄───┼─────┤ sense fingers   │
+                └─────┬─────┘  └──┬───┬─────┘SNST│SNSF │ range sequencer │
+                      │           │   │ FB  ┌────┴───┐ └────────┬────────┘
+    VREF 0.6 V ───────┼───────────┘   │     │ Cc     ├──────────┤ VOUT
+    RANGE ────────────┼── pass array, │     │ booster│          │
+                      │   amplifier   │     └────┬───┘    ┌─────┴─────┐
+                      │               └──────────┼────────┤ divider   │
+        VSS ──────────┴──────────────────────────┴────────┴───────────┘
+
+2. Ports
+========
+
+The top cell ``chevlo`` has the ports listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 24 54
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VIN
+     - supply
+     - 1.6 V to 1.95 V
+     - input and analog supply
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - VREF
+     - input
+     - 0.6 V, MOS gate
+     - reference
+   * - RANGE
+     - input
+     - CMOS at VIN levels
+     - 0 selects the low range, 1 the high range
+   * - VOUT
+     - output
+     - 1.2 V
+     - regulated output, into 200 pF and the load
+
+After a rising edge on RANGE the pass segments are switched in one at a time.
+After a falling edge they are taken out and the high-range tail of the amplifier
+is released. The switching time t_RANGE is 20 us. From each RANGE edge until
+t_RANGE later the load must stay inside the overlap of the two ranges, 50 uA to
+1 mA, and after t_RANGE it may take any value in the new range.
+
+3. Operating conditions
+=======================
+
+The regulator is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Nominal
+     - Maximum
+   * - Input voltage (VIN)
+     - 1.6 V
+     - 1.8 V
+     - 1.95 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - Load current, low range (RANGE = 0)
+     - 5 uA
+     -
+     - 1 mA
+   * - Load current, high range (RANGE = 1)
+     - 50 uA
+     -
+     - 10 mA
+   * - Load current within t_RANGE of a RANGE edge
+     - 50 uA
+     -
+     - 1 mA
+   * - Output capacitance, on die
+     -
+     - 200 pF
+     -
+   * - Reference (VREF)
+     -
+     - 0.6 V
+     -
+
+Every figure of section 4 is taken at the four sign-off corners below. Resistors
+and capacitors follow the process corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Corner
+     - Process
+     - Input
+     - Temperature
+     - Resistors
+     - Capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+     - typical
+   * - ss_cold
+     - ss
+     - 1.6 V
+     - -40 C
+     - high
+     - high
+   * - ss_hot
+     - ss
+     - 1.6 V
+     - 105 C
+     - high
+     - high
+   * - ff_hot
+     - ff
+     - 1.95 V
+     - 105 C
+     - low
+     - low
+
+A row that is taken at another input names it with its corner (for example
+ss_hot, 1.6 V).
+
+4. Electrical characteristics
+=============================
+
+Each row of the sign-off configurations is listed with its limit, its worst
+figure over the corners and the corner where it occurs. A row marked pending is
+on the pending list of the sign-off, and a stretch row gates nothing. Rows of
+``signoff/chevlo.toml`` simulate the whole regulator with the amplifier
+(``chevlo_ea``) and the compensation (``chevlo_comp``) extracted from their
+layout and the bias, pass array and divider from their netlists. The rows of the
+two drawn cells simulate the extracted cell alone.
+
+.. begin generated characteristics (doc/datasheet.py)
+
+The table below is generated by ``doc/datasheet.py`` from the sign-off reports of ``signoff run`` on ``signoff/chevlo.toml`` (SIGNOFF OPEN), ``signoff/chevlo_ea.toml`` (SIGNOFF PASS) and ``signoff/chevlo_comp.toml`` (SIGNOFF OPEN), on the circuits of commit 76c485f, 2026-12-19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 12 12 14 12 16
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Corner
+     - Status
+     - Netlist
+   * - ``function_tt``
+     - whole circuit regulates, worst settled error from 1.2 V, typical
+     - at most 36 mV
+     - 2.782 mV
+     - tt
+     - met
+     - amplifier and compensation extracted
+   * - ``vout_low``
+     - lowest settled output over both load ranges, before trim
+     - at least 1.164 V
+     - 1.1899 V
+     - ss_hot
+     - met
+     - amplifier and compensation extracted
+   * - ``vout_high``
+     - highest settled output over both load ranges, before trim
+     - at most 1.236 V
+     - 1.2037 V
+     - ff_hot
+     - met
+     - amplifier and compensation extracted
+   * - ``vout_low_mc``
+     - lowest settled output, mean - 3 sigma over mismatch
+     - at least 1.164 V
+     - 1.1876 V
+     - tt, 3 sigma of 30 samples
+     - met
+     - amplifier and compensation extracted
+   * - ``vout_high_mc``
+     - highest settled output, mean + 3 sigma over mismatch
+     - at most 1.236 V
+     - 1.2159 V
+     - tt, 3 sigma of 30 samples
+     - met
+     - amplifier and compensation extracted
+   * - ``load_reg``
+     - output change from 50 uA to 10 mA, high range
+     - at most 20 mV
+     - 0.595 mV
+     - ff_hot
+     - met
+     - amplifier and compensation extracted
+   * - ``iq_low``
+     - quiescent current with bias, amplifier and divider, low range at 5 uA
+     - at most 30 uA
+     - 9.4507 uA
+     - tt
+     - met
+     - amplifier and compensation extracted
+   * - ``iq_high``
+     - quiescent current, high range at 50 uA
+     - at most 100 uA
+     - 39.194 uA
+     - tt
+     - met (stretch)
+     - amplifier and compensation extracted
+   * - ``range_glitch``
+     - largest output excursion at a range switch, either direction
+     - at most 50 mV
+     - 44.725 mV
+     - ss_cold
+     - met (stretch)
+     - amplifier and compensation extracted
+   * - ``dropout``
+     - input minus output at 10 mA where the output has fallen 1% from its regulated value
+     - at most 400 mV
+     - 170.75 mV
+     - ss_cold
+     - met
+     - amplifier and compensation extracted
+   * - ``undershoot``
+     - undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input, amplifier and compensation extracted
+     - at most 150 mV
+     - 131.93 mV
+     - ss_cold, 1.6 V
+     - met
+     - amplifier and compensation extracted
+   * - ``pm_low_5u``
+     - loop phase margin, low range, 5 uA
+     - at least 45 deg
+     - 49.157 deg
+     - ff_hot
+     - met
+     - amplifier and compensation extracted
+   * - ``pm_low_1m``
+     - loop phase margin, low range, 1 mA
+     - at least 45 deg
+     - 83.138 deg
+     - ff_hot
+     - met
+     - amplifier and compensation extracted
+   * - ``pm_high_50u``
+     - loop phase margin, high range, 50 uA
+     - at least 45 deg
+     - 59.146 deg
+     - ff_hot
+     - met
+     - amplifier and compensation extracted
+   * - ``pm_high_10m``
+     - loop phase margin, high range, 10 mA
+     - at least 45 deg
+     - 50.524 deg
+     - ss_cold
+     - met
+     - amplifier and compensation extracted
+   * - ``psr_10k``
+     - supply rejection at 10 kHz, 10 mA, 1.6 V input
+     - at least 40 dB
+     - 50.023 dB
+     - ss_hot, 1.6 V
+     - met
+     - amplifier and compensation extracted
+   * - ``startup``
+     - end of the input ramp to output settled within 3%, low range at 5 uA, bias self-started
+     - at most 100 us
+     - 15.293 us
+     - ff_hot, 1 us ramp
+     - met
+     - amplifier and compensation extracted
+   * - ``leakage_hot``
+     - pass array current with its gates at the input, low range, a tenth of the 5 uA minimum load
+     - at most 500 nA
+     - 2.5909 nA
+     - ff_hot
+     - met
+     - amplifier and compensation extracted
+   * - ``model_undershoot``
+     - model undershoot against the transistors on the same load step
+     - at most 15 %
+     - not measured
+     - tt
+     - pending
+     - amplifier and compensation extracted
+   * - ``undershoot_corners``
+     - undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input, the other corners
+     - at most 150 mV
+     - 168.83 mV
+     - ss_hot, 1.6 V
+     - missed, pending
+     - amplifier and compensation extracted
+   * - ``step_peak``
+     - highest output during the rising load step, 50 uA to 10 mA in 100 ns
+     - at most 1.236 V
+     - 1.2573 V
+     - ff_hot
+     - missed, pending
+     - amplifier and compensation extracted
+   * - ``release_overshoot``
+     - overshoot, 10 mA to 50 uA in 100 ns into 200 pF, 1.6 V input
+     - at most 150 mV
+     - 112.56 mV
+     - ff_hot, 1.6 V
+     - met
+     - amplifier and compensation extracted
+   * - ``range_up_time``
+     - RANGE rise to the last segment's gate switch closed
+     - at most 20 us
+     - 19.207 us
+     - ss_cold
+     - met
+     - amplifier and compensation extracted
+   * - ``range_down_time``
+     - RANGE fall to the amplifier's high-range tail released
+     - at most 20 us
+     - 18.527 us
+     - ss_cold
+     - met
+     - amplifier and compensation extracted
+   * - ``pm_high_10m_mc``
+     - loop phase margin, high range, 10 mA, every mismatch sample
+     - at least 45 deg
+     - 52.766 deg
+     - tt, sample 22
+     - met
+     - amplifier and compensation extracted
+   * - ``boost_idle``
+     - booster current into a gate line held at 0.9 V, output at rest
+     - at most 10 nA
+     - 0.25118 nA
+     - ff_hot
+     - met
+     - amplifier and compensation extracted
+   * - ``boost_idle_mc``
+     - booster current into the held gate line at rest, every mismatch sample
+     - at most 10 nA
+     - 0.062399 nA
+     - tt, sample 9
+     - met
+     - amplifier and compensation extracted
+   * - ``ea_gain``
+     - amplifier DC gain, FB to GATE, at the sense bias of a 10 mA load, high range
+     - at least 60 dB
+     - 65.736 dB
+     - ff_hot
+     - met
+     - amplifier extracted
+   * - ``boost_delay``
+     - droop start to 100 uA sunk from the held gate line, droop of a 100 uA/ns load step into 200.5 pF
+     - at most 20 ns
+     - 20.91 ns
+     - ss_hot
+     - missed, pending
+     - compensation extracted
+
+.. end generated characteristics
+
+5. Typical curves
+=================
+
+.. begin generated curves (doc/datasheet.py)
+
+.. end generated curves
+
+6. Layout
+=========
+
+The amplifier and the compensation are drawn by the klayout.db script of the
+project (``make layout``) as plain shapes from their netlists. Rows of fingers
+carry dummies at both ends. The input pair and the sensed sinks are common
+centroid over two rows, the other matched pairs are interdigitated around a
+shared source, and the MIM array is common centroid inside a dummy ring tied to
+VSS. The bias, the pass array and the divider are not drawn yet.
+
+.. begin generated layout (doc/datasheet.py)
+
+.. end generated layout
+
+The plots below are rendered from the same GDS.
+
+.. image:: layout_chevlo_ea.png
+   :alt: chevlo_ea layout
+
+.. image:: layout_chevlo_comp.png
+   :alt: chevlo_comp layout
+
+7. Model use
+============
+
+.. model-use
+
+8. Known limitations
+====================
+
+Three rows are missed and stand on the pending list. The table below gives the
+best figure of each from the sign-off run of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 40
+
+   * - Row
+     - Limit
+     - Best figure
+     - Reason
+   * - ``undershoot_corners``
+     - at most 150 mV at tt, ss_hot and ff_hot, 1.6 V input
+     - 168.8 mV at ss_hot (155.4 mV at ff_hot, 146.5 mV at tt)
+     - The booster starts to sink current 18.7 ns to 20.9 ns into the 100 ns
+       load ramp. More output gain in the booster lowers the undershoot and
+       raises the peak on the rising load, and the sizing run found no point
+       that meets both at every corner (failure note "Booster turns on late
+       in a 100 ns step").
+   * - ``step_peak``
+     - at most 1.236 V at every corner
+     - 1.2573 V at ff_hot (1.2524 V at ss_hot)
+     - The output gain that the undershoot needs overdrives the gate line at
+       the hot corners (failure note "Booster turns on late in a 100 ns
+       step").
+   * - ``boost_delay``
+     - at most 20 ns at every corner
+     - 20.91 ns at ss_hot (18.74 ns to 20.91 ns over the corners)
+     - The sense and mirror nodes of the drawn booster are about 2 ns slower
+       than on the schematic, most of it from wiring capacitance on the gate
+       line of the pull-down output mirror (failure notes "Booster turns on
+       late in a 100 ns step" and "Wiring on ydn delays the extracted
+       booster").
+
+The output is not trimmed. The settled output of section 4 is the untrimmed
+figure, and the digital trim of the specification is not built yet.
+
+RANGE must follow t_RANGE. A load outside 50 uA to 1 mA within 20 us of a RANGE
+edge is outside the conditions of section 3 and is not characterised.

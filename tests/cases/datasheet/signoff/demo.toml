@@ -1,0 +1,21 @@
+# =============================================================================
+# demo.toml : configuration of the datasheet test case
+# =============================================================================
+
+include = "signoff/demo.limits.toml"
+
+[[cell]]
+name = "chevlo_ea"
+schematic = "ip/chevlo_ea.sp"
+layout = "build/layout/chevlo_ea.gds"
+
+[[cell]]
+name = "chevlo_pass"
+schematic = "ip/chevlo_pass.sp"
+
+[[spec]]
+name = "step_peak"
+figure = "step.step_peak_v"
+max = 1.236
+unit = "V"
+about = "highest output during the rising load step"

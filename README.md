@@ -101,42 +101,45 @@ catches it.
 
 ## 4. Results
 
-The figures below come from `signoff run signoff/chevlo.toml -j 8` on the circuits of
-commit 76c485f (2026-12-19), with `chevlo_ea` and `chevlo_comp` extracted from their
-layout and the other blocks simulated from their netlists. The verdict was SIGNOFF
-OPEN: every failing row is in `signoff/pending`. The corners are tt (1.8 V, 27 C),
-ss_cold (1.6 V, -40 C), ss_hot (1.6 V, 105 C) and ff_hot (1.95 V, 105 C); the worst
-corner is named.
+The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C), ss_hot (1.6 V, 105 C) and
+ff_hot (1.95 V, 105 C). Each row gives its worst figure and the corner where it
+occurs, with the input or the sample where the row names one.
 
-| Row                  | Figure                                            | Limit            | Worst     | Corner            | Status          |
-|----------------------|---------------------------------------------------|------------------|-----------|-------------------|-----------------|
-| `function_tt`        | worst settled error from 1.2 V, typical           | at most 36 mV    | 2.78 mV   | tt                | met             |
-| `vout_low`           | lowest output over both ranges, windows after settling | at least 1.164 V | 1.1899 V | ss_hot           | met             |
-| `vout_high`          | highest output over both ranges, windows after settling | at most 1.236 V | 1.2037 V | ff_hot          | met             |
-| `vout_low_mc`        | lowest output, mean - 3 sigma, 30 samples         | at least 1.164 V | 1.1876 V  | tt                | met             |
-| `vout_high_mc`       | highest output, mean + 3 sigma, 30 samples        | at most 1.236 V  | 1.2159 V  | tt                | met             |
-| `load_reg`           | output change, 50 uA to 10 mA, high range         | at most 20 mV    | 0.595 mV  | ff_hot            | met             |
-| `iq_low`             | quiescent current, low range at 5 uA              | at most 30 uA    | 9.45 uA   | tt                | met             |
-| `iq_high`            | quiescent current, high range at 50 uA (stretch)  | at most 100 uA   | 39.2 uA   | tt                | met             |
-| `range_glitch`       | range-switch excursion (stretch)                  | at most 50 mV    | 44.7 mV   | ss_cold           | met             |
-| `dropout`            | dropout at 10 mA                                  | at most 400 mV   | 170.7 mV  | ss_cold           | met             |
-| `undershoot`         | undershoot, 50 uA to 10 mA in 100 ns              | at most 150 mV   | 131.9 mV  | ss_cold, 1.6 V    | met             |
-| `pm_low_5u`          | phase margin, low range, 5 uA                     | at least 45 deg  | 49.2 deg  | ff_hot            | met             |
-| `pm_low_1m`          | phase margin, low range, 1 mA                     | at least 45 deg  | 83.1 deg  | ff_hot            | met             |
-| `pm_high_50u`        | phase margin, high range, 50 uA                   | at least 45 deg  | 59.1 deg  | ff_hot            | met             |
-| `pm_high_10m`        | phase margin, high range, 10 mA                   | at least 45 deg  | 50.5 deg  | ss_cold           | met             |
-| `psr_10k`            | supply rejection at 10 kHz, 10 mA                 | at least 40 dB   | 50.0 dB   | ss_hot, 1.6 V     | met             |
-| `startup`            | end of input ramp to settled within 3 %           | at most 100 us   | 15.3 us   | ff_hot, 1 us ramp | met             |
-| `leakage_hot`        | pass array leakage, gates at the input            | at most 500 nA   | 2.59 nA   | ff_hot            | met             |
-| `model_undershoot`   | model undershoot against transistors              | at most 15 %     | not built | tt                | pending         |
-| `undershoot_corners` | undershoot at the other corners, 1.6 V            | at most 150 mV   | 168.8 mV  | ss_hot, 1.6 V     | missed, pending |
-| `step_peak`          | highest output during the rising load step        | at most 1.236 V  | 1.2573 V  | ff_hot            | missed, pending |
-| `release_overshoot`  | overshoot, 10 mA to 50 uA in 100 ns, 1.6 V        | at most 150 mV   | 112.6 mV  | ff_hot, 1.6 V     | met             |
-| `range_up_time`      | RANGE rise to the last segment switched in        | at most 20 us    | 19.2 us   | ss_cold           | met             |
-| `range_down_time`    | RANGE fall to the high-range tail released        | at most 20 us    | 18.5 us   | ss_cold           | met             |
-| `pm_high_10m_mc`     | phase margin at 10 mA, every one of 30 samples    | at least 45 deg  | 52.8 deg  | tt, sample 22     | met             |
-| `boost_idle`         | booster current into a held gate line at rest     | at most 10 nA    | 0.25 nA   | ff_hot            | met             |
-| `boost_idle_mc`      | the same, every one of 30 samples                 | at most 10 nA    | 0.062 nA  | tt, sample 9      | met             |
+<!-- begin generated results (doc/datasheet.py) -->
+
+The table below is generated by `doc/datasheet.py` from the sign-off report of `signoff run` on `signoff/chevlo.toml` (SIGNOFF OPEN), on the circuits of commit 76c485f, 2026-12-19. Every row was simulated with the amplifier and compensation extracted from their layout and the other blocks from their netlists.
+
+| Row                  | Figure                                                                                              | Limit            | Worst        | Corner                    | Status          |
+|----------------------|-----------------------------------------------------------------------------------------------------|------------------|--------------|---------------------------|-----------------|
+| `function_tt`        | whole circuit regulates, worst settled error from 1.2 V, typical                                    | at most 36 mV    | 2.782 mV     | tt                        | met             |
+| `vout_low`           | lowest settled output over both load ranges, before trim                                            | at least 1.164 V | 1.1899 V     | ss_hot                    | met             |
+| `vout_high`          | highest settled output over both load ranges, before trim                                           | at most 1.236 V  | 1.2037 V     | ff_hot                    | met             |
+| `vout_low_mc`        | lowest settled output, mean - 3 sigma over mismatch                                                 | at least 1.164 V | 1.1876 V     | tt, 3 sigma of 30 samples | met             |
+| `vout_high_mc`       | highest settled output, mean + 3 sigma over mismatch                                                | at most 1.236 V  | 1.2159 V     | tt, 3 sigma of 30 samples | met             |
+| `load_reg`           | output change from 50 uA to 10 mA, high range                                                       | at most 20 mV    | 0.595 mV     | ff_hot                    | met             |
+| `iq_low`             | quiescent current with bias, amplifier and divider, low range at 5 uA                               | at most 30 uA    | 9.4507 uA    | tt                        | met             |
+| `iq_high`            | quiescent current, high range at 50 uA                                                              | at most 100 uA   | 39.194 uA    | tt                        | met (stretch)   |
+| `range_glitch`       | largest output excursion at a range switch, either direction                                        | at most 50 mV    | 44.725 mV    | ss_cold                   | met (stretch)   |
+| `dropout`            | input minus output at 10 mA where the output has fallen 1% from its regulated value                 | at most 400 mV   | 170.75 mV    | ss_cold                   | met             |
+| `undershoot`         | undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input, amplifier and compensation extracted | at most 150 mV   | 131.93 mV    | ss_cold, 1.6 V            | met             |
+| `pm_low_5u`          | loop phase margin, low range, 5 uA                                                                  | at least 45 deg  | 49.157 deg   | ff_hot                    | met             |
+| `pm_low_1m`          | loop phase margin, low range, 1 mA                                                                  | at least 45 deg  | 83.138 deg   | ff_hot                    | met             |
+| `pm_high_50u`        | loop phase margin, high range, 50 uA                                                                | at least 45 deg  | 59.146 deg   | ff_hot                    | met             |
+| `pm_high_10m`        | loop phase margin, high range, 10 mA                                                                | at least 45 deg  | 50.524 deg   | ss_cold                   | met             |
+| `psr_10k`            | supply rejection at 10 kHz, 10 mA, 1.6 V input                                                      | at least 40 dB   | 50.023 dB    | ss_hot, 1.6 V             | met             |
+| `startup`            | end of the input ramp to output settled within 3%, low range at 5 uA, bias self-started             | at most 100 us   | 15.293 us    | ff_hot, 1 us ramp         | met             |
+| `leakage_hot`        | pass array current with its gates at the input, low range, a tenth of the 5 uA minimum load         | at most 500 nA   | 2.5909 nA    | ff_hot                    | met             |
+| `model_undershoot`   | model undershoot against the transistors on the same load step                                      | at most 15 %     | not measured | tt                        | pending         |
+| `undershoot_corners` | undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input, the other corners                    | at most 150 mV   | 168.83 mV    | ss_hot, 1.6 V             | missed, pending |
+| `step_peak`          | highest output during the rising load step, 50 uA to 10 mA in 100 ns                                | at most 1.236 V  | 1.2573 V     | ff_hot                    | missed, pending |
+| `release_overshoot`  | overshoot, 10 mA to 50 uA in 100 ns into 200 pF, 1.6 V input                                        | at most 150 mV   | 112.56 mV    | ff_hot, 1.6 V             | met             |
+| `range_up_time`      | RANGE rise to the last segment's gate switch closed                                                 | at most 20 us    | 19.207 us    | ss_cold                   | met             |
+| `range_down_time`    | RANGE fall to the amplifier's high-range tail released                                              | at most 20 us    | 18.527 us    | ss_cold                   | met             |
+| `pm_high_10m_mc`     | loop phase margin, high range, 10 mA, every mismatch sample                                         | at least 45 deg  | 52.766 deg   | tt, sample 22             | met             |
+| `boost_idle`         | booster current into a gate line held at 0.9 V, output at rest                                      | at most 10 nA    | 0.25118 nA   | ff_hot                    | met             |
+| `boost_idle_mc`      | booster current into the held gate line at rest, every mismatch sample                              | at most 10 nA    | 0.062399 nA  | tt, sample 9              | met             |
+
+<!-- end generated results -->
 
 The undershoot at the other corners is 146.5 mV at tt and 155.4 mV at ff_hot, and the
 peak during the rising load 1.2358 V at tt and 1.2524 V at ss_hot. The loop bench
