@@ -56,12 +56,17 @@ pending:
 DATASHEET := build/datasheet
 RUN_COMMIT ?= HEAD
 
+# signoff sim exits 1 when a row is missed, and the curves still show such a
+# run, so only its other exit codes stop the target. The script refuses a run
+# that gave no figure.
+MISSED_OK := || [ $$? -eq 1 ]
+
 datasheet: layout
-	$(SIGNOFF) sim $(CONFIG) step --corner tt,ss_cold,ff_hot --at vdd=1.6 --samples 0 --out $(DATASHEET)/step -j 3
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --out $(DATASHEET)/loop -j 3
-	$(SIGNOFF) sim $(CONFIG) psr --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out $(DATASHEET)/psr -j 3
-	$(SIGNOFF) sim $(CONFIG) start --corner tt --samples 0 --out $(DATASHEET)/start -j 3
-	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0 --out $(DATASHEET)/dc -j 3
+	$(SIGNOFF) sim $(CONFIG) step --corner tt,ss_cold,ff_hot --at vdd=1.6 --samples 0 --out $(DATASHEET)/step -j 3 $(MISSED_OK)
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --out $(DATASHEET)/loop -j 3 $(MISSED_OK)
+	$(SIGNOFF) sim $(CONFIG) psr --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out $(DATASHEET)/psr -j 3 $(MISSED_OK)
+	$(SIGNOFF) sim $(CONFIG) start --corner tt --samples 0 --out $(DATASHEET)/start -j 3 $(MISSED_OK)
+	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0 --out $(DATASHEET)/dc -j 3 $(MISSED_OK)
 	$(PYTHON) doc/datasheet.py figures --runs $(DATASHEET)
 
 tables:

@@ -76,7 +76,7 @@ def test_tables_written_between_markers(work):
     sheet = (work / "sheet.rst").read_text()
     readme = (work / "readme.md").read_text()
     assert "     - at least 1.164 V\n     - 1.1899 V\n     - ss_hot\n     - met\n" in sheet
-    assert "from the sign-off report of ``signoff run`` on ``signoff/demo.toml`` (SIGNOFF OPEN)" in sheet
+    assert "from the sign-off report of ``signoff run`` on ``signoff/demo.toml`` (SIGNOFF OPEN)" in " ".join(sheet.split())
     line = next(text for text in readme.split("\n") if text.startswith("| `step_peak`"))
     assert [cell.strip() for cell in line.strip("|").split("|")] == [
         "`step_peak`", "highest output during the rising load step", "at most 1.236 V", "1.2573 V", "ff_hot",
@@ -175,3 +175,23 @@ def test_inputs_match_commit():
     run.inputs["Makefile"] = "0" * 64
     with pytest.raises(datasheet.DatasheetError, match="Makefile"):
         datasheet.check_inputs([run], "HEAD")
+
+
+# --- Curves ---------------------------------------------------------------------------------
+
+def test_curves_without_runs_fail(tmp_path, capsys):
+    before = datasheet.DATASHEET.read_text()
+    assert datasheet.main(["figures", "--runs", str(tmp_path)]) == 1
+    assert "run make datasheet first" in capsys.readouterr().err
+    assert datasheet.DATASHEET.read_text() == before
+
+
+def test_run_without_figure_refused(tmp_path):
+    runs = tmp_path / "step" / "spec" / "step"
+    for name in ("tt_vdd_1.6", "ss_cold_vdd_1.6"):
+        (runs / name).mkdir(parents=True)
+    (tmp_path / "step" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nundershoot,tt vdd=1.6,146.498,mV,schematic\n")
+    assert datasheet.run_folder(tmp_path, "step", "tt_vdd_1.6") == runs / "tt_vdd_1.6"
+    with pytest.raises(datasheet.DatasheetError, match="gave no figure"):
+        datasheet.run_folder(tmp_path, "step", "ss_cold_vdd_1.6")
