@@ -282,7 +282,8 @@ def main():
     params = model_parameters(fits, loads, ut)
     card = work / "chevlo_fit.inc"
     card.write_text(model_card(params))
-    (work / "chevlo_fit.json").write_text(json.dumps(params, indent=1, sort_keys=True))
+    corner = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": temp}
+    (work / "chevlo_fit.json").write_text(json.dumps({"corner": corner, "parameters": params}, indent=1, sort_keys=True))
 
     model_log, model_seconds = run_deck(work / "step_model", "step", model_step(vdd, card))
     transistor_log, transistor_seconds = results["step_transistor"]

@@ -1,0 +1,43 @@
+Chevlo model load step, one step size and edge time
+* ============================================================================
+* model_step.sp : model undershoot for the load-step sweep
+* ============================================================================
+* The sweep script puts vdd, dstep and tedge before this deck and the fitted
+* model card beside it.
+
+.control
+pre_osdi chevlo.osdi
+.endc
+
+* --- Supply, reference, RANGE high -----------------------------------------------------
+vsup   vsup   0      {vdd}
+rsup   vsup   vin    0.5
+vref0  vref0  0      0.6
+rref   vref0  vref   1k
+vrng   rng0   0      {vdd}
+rrng   rng0   range  1k
+
+* --- Load: 200 pF, 50 uA and a step of dstep with an edge of tedge ------------------------
+cload  vout   0      200p
+iload  vout   0      pwl(0 50u 3u 50u {3u + tedge} {50u + dstep})
+
+.include chevlo_fit.inc
+ndut   vin 0 vref range vout chevlo_fit
+
+.csparam tstop = {3u + tedge + 5u}
+.csparam tmax  = {tedge / 50}
+
+.control
+set num_threads=1
+save v(vout)
+tran 1n $&tstop 0 $&tmax
+let vpre = -1
+let vlow = -1
+meas tran vpre avg v(vout) from=1u to=3u
+meas tran vlow min v(vout) from=3u to=$&tstop
+if vpre gt 0 and vlow gt 0
+  let under = 1000 * (vpre - vlow)
+  echo "undershoot_mv = $&under"
+end
+.endc
+.end
