@@ -18,7 +18,7 @@ sim: SAMPLES = 0
 mc:  SAMPLES = 30
 endif
 
-.PHONY: sim mc quiet layout model test pytest signoff pending size datasheet tables clean
+.PHONY: sim mc quiet layout model test pytest signoff pending size datasheet tables model-records clean
 
 # --- One bench at one corner, the dc bench at typical by default ----------------------
 sim mc: layout
@@ -78,6 +78,13 @@ datasheet: layout
 
 tables:
 	$(PYTHON) doc/datasheet.py tables --reports build/signoff --commit $(RUN_COMMIT)
+
+# --- Model records, fitted at tt and three temperatures ----------------------------------
+# The model bench fits the model at each temperature, and model.records sweeps
+# the load step and the supply rejection on the fitted model alone.
+model-records: layout model
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=-40,27,105 --samples 0 --out build/model_records -j 2 $(MISSED_OK)
+	$(PYTHON) -m model.records --runs build/model_records/spec/model
 
 # --- Sizing run, recorded under sizing/runs ------------------------------------------
 size:

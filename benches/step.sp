@@ -69,8 +69,10 @@ let tlast = max(vecmax(time * outside), trise)
 
 * --- Falling step ----------------------------------------------------------------------------
 let vrelease = -1
+let vdip = -1
 let vfinal = -1
 meas tran vrelease max v(vout) from=$&tfall to=$&tend
+meas tran vdip     min v(vout) from=$&tfall to=$&tend
 let tquiet = tend - 1u
 meas tran vfinal avg v(vout) from=$&tquiet to=$&tend
 let outside = (abs(v(vout) - vfinal) gt 0.01 * vfinal) * (time ge tfall)
@@ -81,7 +83,7 @@ let finished = time[length(time) - 1] ge tend - 1n
 let before = finished and vpre gt 0 and prelow gt 0 and prehigh gt 0
 let flat = before and abs(vpre - 1.2) lt 0.036 and prehigh - prelow lt 1m
 let rising = flat and vlow gt 0 and vpeak gt 0 and vhigh gt 0 and tlast lt tsettled
-let falling = rising and vrelease gt 0 and vfinal gt 0 and tlastfall lt tquiet
+let falling = rising and vrelease gt 0 and vdip gt 0 and vfinal gt 0 and tlastfall lt tquiet
 
 if rising
   let under = 1000 * (vpre - vlow)
@@ -97,6 +99,7 @@ if falling
   let overshoot = 1000 * (vrelease - vhigh)
   let settlefall = 1e6 * (tlastfall - tfall)
   echo "release_overshoot_mv = $&overshoot"
+  echo "release_low_v = $&vdip"
   echo "release_settle_us = $&settlefall"
 else
   echo "step: falling step not measured or not settled by the end of the run"

@@ -293,3 +293,78 @@ from ``signoff sim`` and ``signoff run`` of the step and boost benches on
 2026-12-19. The start-up of DR-8 regulates from 1.47 V at ss_cold rather than
 1.45 V, although the startup row itself is met at every corner
 (``doc/failures/start-up-threshold.rst``).
+
+6. Model, datasheet and the second circuit fault
+================================================
+
+The Verilog-A model, its bench and the datasheet were built after the review of
+the first cut. The findings below were met while they were built, each with a
+failing case from a run, and each changed the model bench, a bench or the
+configuration as its fix says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - MD-1
+     - high
+     - The first booster fit at tt settled on a pull-up half whose dead-zone
+       sink was below twice its idle current, so in the model that half idled
+       on, held the gate line at VIN and left VOUT at -14.8 V in the step
+       deck's operating point. The fitted equations had also overflowed to NaN
+       in early Newton iterations.
+     - The dead zone is fitted as Idz / 2 I0 of at least 1.02, the idle gate
+       current of every run is a residual on a 10 nA scale, and the model's
+       exponentials cannot overflow (``doc/failures/model-first-operating-point.rst``).
+     - ``model`` bench at every corner; ``tests/test_model_fit.py`` (a known
+       booster recovered).
+   * - MD-2
+     - medium
+     - The pass array's Cgd read from the drain current came out 16 pF to 27 pF
+       in the high range, because the segments behind their gate switches add
+       their transconductance times the gates' lag.
+     - Cgd is read from the gate current while VOUT moves, 0.16 pF
+       (``doc/failures/model-pass-gate-drain-reading.rst``).
+     - ``model`` bench, pass block run.
+   * - MD-3
+     - medium
+     - At ss_cold one gate-capacitance reading of the high range, at 0.9 V on
+       the gate line, is 0.65 pF against about 2.2 pF on either side, because
+       both halves of the gate switches are weak there; the smooth fit refused
+       it (22 % error).
+     - A robust fit that lets one reading go and refuses a second one beyond
+       5 %.
+     - ``model`` bench at ss_cold; ``tests/test_model_fit.py`` (one notch
+       passes, two are refused).
+   * - MD-4
+     - medium
+     - At ss_hot and 14 mA the amplifier sources 5.8 uA into the gate line but
+       sinks 7.8 uA, and a symmetric tanh missed the sweep by 21 % of full
+       scale.
+     - Separate source and sink limits, each with its own load law.
+     - ``model`` bench at ss_hot; ``tests/test_model_fit.py`` (source and sink
+       told apart in both orders).
+   * - MD-5
+     - high
+     - A top-cell slip that puts the booster's sense pin on FB is invisible to
+       the block fits, which drive that pin directly: the transistor
+       undershoot rises to 358 mV at tt (323 mV at ss_cold) while the fitted
+       model keeps its full booster.
+     - Planted as the fault ``model_sense_pin``, caught by the model row
+       ``model_undershoot``.
+     - ``signoff run`` faults.
+   * - MD-6
+     - medium
+     - After the load falls from 10 mA to 50 uA in 100 ns the booster's
+       pull-up half leaves the gate line high, and the light-load amplifier
+       brings it back slowly, so VOUT swings down to 1.084 V at tt (1.6 V
+       input) about 1.4 us after the edge, below its band. No row bounded it;
+       the datasheet curves showed it.
+     - A row of the project's own, ``release_low``, on the lowest output after
+       the falling step. It is not met and stands on the pending list.
+     - ``step`` at every corner with a 1.6 V input.

@@ -115,7 +115,7 @@ def fit_pass_block(folder, log, vdd, ut):
         cgs = np.array([c["cgg"] - d["cgd"] for c, d in rows])
         c0, c1, centre, width = fit.fit_gate_capacitance(vsg, cgs)
         params.update({f"{prefix}_cg0": c0, f"{prefix}_cg1": c1, f"{prefix}_cgv": centre, f"{prefix}_cgw": width})
-        params[f"{prefix}_cgd"] = float(np.mean([d["cgd"] for c, d in rows if 0.65 < c["vsg"] < 1.15]))
+        params[f"{prefix}_cgd"] = float(np.median([d["cgd"] for _, d in rows]))
         if prefix == "hi":
             # lowest current only, where no transconductance leaks into the reading
             params["cdb"] = float(min(d["cdd"] - d["cgd"] for _, d in rows))
@@ -124,27 +124,30 @@ def fit_pass_block(folder, log, vdd, ut):
 
 def fit_ea_block(folder, log):
     blocks.check_log(log, "ea")
-    params = {}
+    params, bounds = {}, []
     for tag, prefix in (("high", "hi"), ("low", "lo")):
         vfb, (igate, iload, isupply) = blocks.read_columns(folder / f"ea_dc_{tag}.txt", 3)
         pieces = blocks.split_restarts(vfb)
-        loads, gms, imaxes, offsets, quiescent = [], [], [], [], []
+        loads, gms, sources, sinks, offsets, quiescent = [], [], [], [], [], []
         for piece in pieces:
             vd = vfb[piece] - 0.6
-            imax, gm, vos = fit.fit_tanh(vd, igate[piece])
+            isource, isink, gm, vos = fit.fit_tanh(vd, igate[piece])
             centre = piece[np.argmin(np.abs(vd))]
             loads.append(iload[centre])
             gms.append(gm)
-            imaxes.append(imax)
+            sources.append(isource)
+            sinks.append(isink)
             offsets.append(vos)
             quiescent.append(-isupply[centre] - iload[centre])
         loads = np.array(loads)
         if (loads <= 0).any():
             raise BlockLogError("ea: a pass current that is not above zero")
-        for name, values in (("gm", gms), ("im", imaxes)):
+        for name, values in (("gm", gms), ("isrc", sources), ("isnk", sinks)):
             for k, c in enumerate(fit.load_law(loads, values)):
                 params[f"{prefix}_{name}{k}"] = c
         params[f"{prefix}_vos"] = float(np.median(offsets))
+        levels = np.log(loads / fit.AMP_IREF)
+        bounds.append((levels.min(), levels.max()))
         slope, intercept = np.polyfit(loads, quiescent, 1)
         params[f"{prefix}_iq0"], params[f"{prefix}_kq"] = intercept, slope
 
@@ -161,6 +164,8 @@ def fit_ea_block(folder, log):
         params[f"{prefix}_vg0"] = float(np.median(crossings))
     cap = blocks.read_one(log, "ea_cap")
     params["cin"], params["cout"] = cap["cin"], cap["cout"]
+    params["amp_lmin"] = float(min(low for low, _ in bounds))
+    params["amp_lmax"] = float(max(high for _, high in bounds))
     return params
 
 

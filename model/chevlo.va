@@ -29,12 +29,14 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
     parameter real lo_cg0 = 0.5e-12, lo_cg1 = 0.1e-12, lo_cgv = 0.8, lo_cgw = 0.2;
     parameter real hi_cgd = 0.1e-12, lo_cgd = 0.02e-12, cdb = 0.7e-12;
 
-    // --- Amplifier: ln gm and ln Imax quadratic in ln(Ip / 1 mA) ----------------------------
+    // --- Amplifier: ln gm, ln Isrc and ln Isnk quadratic in ln(Ip / 1 mA) -------------------
     parameter real hi_gm0 = -8.5, hi_gm1 = 0.5, hi_gm2 = 0.0;
-    parameter real hi_im0 = -12.8, hi_im1 = 0.3, hi_im2 = 0.0;
+    parameter real hi_isrc0 = -12.8, hi_isrc1 = 0.3, hi_isrc2 = 0.0;
+    parameter real hi_isnk0 = -12.8, hi_isnk1 = 0.3, hi_isnk2 = 0.0;
     parameter real lo_gm0 = -10.0, lo_gm1 = 0.3, lo_gm2 = 0.0;
-    parameter real lo_im0 = -14.0, lo_im1 = 0.2, lo_im2 = 0.0;
-    parameter real hi_vos = 0.0, lo_vos = 0.0;
+    parameter real lo_isrc0 = -14.0, lo_isrc1 = 0.2, lo_isrc2 = 0.0;
+    parameter real lo_isnk0 = -14.0, lo_isnk1 = 0.2, lo_isnk2 = 0.0;
+    parameter real hi_vos = 0.0, lo_vos = 0.0, amp_lmin = -9.0, amp_lmax = 3.5;
     parameter real hi_go0 = 1e-8, hi_go1 = 1e-5, lo_go0 = 1e-8, lo_go1 = 1e-5;
     parameter real hi_vg0 = 0.9, lo_vg0 = 0.9;
     parameter real cin = 1e-12, cout = 0.2e-12;
@@ -56,10 +58,10 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
     localparam real pass_vc = 0.9, pass_vw = 0.4, pass_vsd0 = 0.6, pass_n = 1.35;
     localparam real pass_xlo = (0.45 - 0.9) / 0.4, pass_xhi = (1.3 - 0.9) / 0.4;
     localparam real boost_n = 1.3, boost_vsat = 0.1;
-    localparam real amp_iref = 1e-3, amp_ifloor = 1e-7;
+    localparam real amp_iref = 1e-3, amp_ifloor = 1e-7, gleak = 1e-12;
 
-    real vsg, vsd, x, vdsat, ip_hi, ip_lo, ip;
-    real sel, level, gm, imax, vos, go, vg0, ia, toward_vin, toward_vss, share, amp;
+    real vsg, vsd, x, xk, vsdk, vdsat, ip_hi, ip_lo, ip;
+    real sel, level, gm, isrc, isnk, drive, vos, go, vg0, ia, toward_vin, toward_vss, share, amp;
     real us_d, us_u, id_d, id_u, out_d, out_u, vg, qg_hi, qg_lo;
     real iq;
 
@@ -77,7 +79,15 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
         ekv = pow(softplus(v / vt2), 2);
     endfunction
 
-    // ln I of the pass array: sixth-order polynomial inside its span, tangent outside
+    // ln cosh(z), in a form that cannot overflow
+    analog function real lncosh;
+        input z;
+        real z;
+        lncosh = abs(z) + ln(1.0 + exp(-2.0 * abs(z))) - ln(2.0);
+    endfunction
+
+    // ln I of the pass array: sixth-order polynomial inside its span, its tangent
+    // in ln I below it (weak inversion) and in ln I against ln x above it
     analog function real pass_ln;
         input x, xlo, xhi, p0, p1, p2, p3, p4, p5, p6;
         real x, xlo, xhi, p0, p1, p2, p3, p4, p5, p6, xc, poly, dpoly;
@@ -87,8 +97,18 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
             if (xc > xhi) xc = xhi;
             poly = ((((((p0 * xc + p1) * xc + p2) * xc + p3) * xc + p4) * xc + p5) * xc + p6);
             dpoly = (((((6 * p0 * xc + 5 * p1) * xc + 4 * p2) * xc + 3 * p3) * xc + 2 * p4) * xc + p5);
-            pass_ln = poly + dpoly * (x - xc);
+            if (x > xhi)
+                pass_ln = poly + dpoly * ln(1.0 + (x - xhi));
+            else
+                pass_ln = poly + dpoly * (x - xc);
         end
+    endfunction
+
+    // v held inside [low, high] by a clamp smooth over a width w
+    analog function real clamp;
+        input v, low, high, w;
+        real v, low, high, w;
+        clamp = low + w * (softplus((v - low) / w) - softplus((v - high) / w));
     endfunction
 
     analog begin
@@ -99,37 +119,46 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
         vsg = V(VIN, GATE);
         vsd = V(VIN, VOUT);
         x = (vsg - pass_vc) / pass_vw;
+
+        // the drain term is held to the fitted span of x and of V_SD, so that
+        // a wild Newton iterate cannot turn the array off
+        xk = clamp(x, pass_xlo, pass_xhi, 0.02);
+        vsdk = clamp(vsd, 0.1, 1.1, 0.01);
         vdsat = hi_a * 2 * pass_n * ut * softplus((vsg - hi_vt) / (2 * pass_n * ut)) + hi_b;
         ip_hi = limexp(pass_ln(x, pass_xlo, pass_xhi, hi_p0, hi_p1, hi_p2, hi_p3, hi_p4, hi_p5, hi_p6)
-                    + (hi_k0 + hi_k1 * x) * (vsd - pass_vsd0)) * tanh(vsd / vdsat);
+                    + (hi_k0 + hi_k1 * xk) * (vsdk - pass_vsd0)) * tanh(vsd / vdsat);
         vdsat = lo_a * 2 * pass_n * ut * softplus((vsg - lo_vt) / (2 * pass_n * ut)) + lo_b;
         ip_lo = limexp(pass_ln(x, pass_xlo, pass_xhi, lo_p0, lo_p1, lo_p2, lo_p3, lo_p4, lo_p5, lo_p6)
-                    + (lo_k0 + lo_k1 * x) * (vsd - pass_vsd0)) * tanh(vsd / vdsat);
+                    + (lo_k0 + lo_k1 * xk) * (vsdk - pass_vsd0)) * tanh(vsd / vdsat);
         ip = sel * ip_hi + (1 - sel) * ip_lo;
         I(VIN, VOUT) <+ ip;
 
         // gate charge c0 vsg + c1 w ln cosh((vsg - vc) / w), drain and Miller overlap
-        qg_hi = hi_cg0 * vsg + hi_cg1 * hi_cgw * ln(cosh((vsg - hi_cgv) / hi_cgw));
-        qg_lo = lo_cg0 * vsg + lo_cg1 * lo_cgw * ln(cosh((vsg - lo_cgv) / lo_cgw));
+        qg_hi = hi_cg0 * vsg + hi_cg1 * hi_cgw * lncosh((vsg - hi_cgv) / hi_cgw);
+        qg_lo = lo_cg0 * vsg + lo_cg1 * lo_cgw * lncosh((vsg - lo_cgv) / lo_cgw);
         I(VIN, GATE) <+ ddt(sel * qg_hi + (1 - sel) * qg_lo);
         I(GATE, VOUT) <+ ddt((sel * hi_cgd + (1 - sel) * lo_cgd) * V(GATE, VOUT));
         I(VIN, VOUT) <+ ddt(cdb * V(VIN, VOUT));
 
         // --- Amplifier, load-tracking bias ---------------------------------------------------
-        level = ln(sqrt(ip * ip + amp_ifloor * amp_ifloor) / amp_iref);
+        level = clamp(ln(sqrt(ip * ip + amp_ifloor * amp_ifloor) / amp_iref), amp_lmin, amp_lmax, 0.1);
         gm = sel * exp(hi_gm0 + hi_gm1 * level + hi_gm2 * level * level)
              + (1 - sel) * exp(lo_gm0 + lo_gm1 * level + lo_gm2 * level * level);
-        imax = sel * exp(hi_im0 + hi_im1 * level + hi_im2 * level * level)
-               + (1 - sel) * exp(lo_im0 + lo_im1 * level + lo_im2 * level * level);
+        isrc = sel * exp(hi_isrc0 + hi_isrc1 * level + hi_isrc2 * level * level)
+               + (1 - sel) * exp(lo_isrc0 + lo_isrc1 * level + lo_isrc2 * level * level);
+        isnk = sel * exp(hi_isnk0 + hi_isnk1 * level + hi_isnk2 * level * level)
+               + (1 - sel) * exp(lo_isnk0 + lo_isnk1 * level + lo_isnk2 * level * level);
         vos = sel * hi_vos + (1 - sel) * lo_vos;
         go = sel * (hi_go0 + hi_go1 * ip) + (1 - sel) * (lo_go0 + lo_go1 * ip);
         vg0 = sel * hi_vg0 + (1 - sel) * lo_vg0;
-        ia = imax * tanh(gm * (V(FB, VREF) - vos) / imax);
+        drive = gm * (V(FB, VREF) - vos);
+        ia = (drive > 0) ? isrc * tanh(drive / isrc) : isnk * tanh(drive / isnk);
 
-        // output current fades within 0.1 V of the rail it drives toward
+        // output current fades within 0.1 V of the rail it drives toward, and
+        // turns back beyond it, which keeps Newton's iterates off the rails
         vg = V(GATE, VSS);
-        toward_vin = tanh(max(V(VIN, GATE), 0.0) / 0.1);
-        toward_vss = tanh(max(vg, 0.0) / 0.1);
+        toward_vin = tanh(V(VIN, GATE) / 0.1);
+        toward_vss = tanh(vg / 0.1);
         share = 0.5 * (1 + tanh(ia / 1e-9));
         amp = ia * (share * toward_vin + (1 - share) * toward_vss);
         I(VIN, GATE) <+ amp - go * (vg - vg0);
@@ -160,6 +189,14 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
         I(VOUT, VSS) <+ ddt(cvout * V(VOUT, VSS));
         I(VOUT, FB) <+ V(VOUT, FB) / rtop + ddt(cdiv * V(VOUT, FB));
         I(FB, VSS) <+ V(FB, VSS) / rbottom + ddt(cfb * V(FB, VSS));
+
+        // --- Leak on the inner nodes, 1 pS, so that none floats in an operating point --------------
+        I(GATE, VSS) <+ gleak * vg;
+        I(FB, VSS) <+ gleak * V(FB, VSS);
+        I(SDN) <+ gleak * V(SDN);
+        I(SUP) <+ gleak * V(SUP);
+        I(YDN) <+ gleak * V(YDN);
+        I(YUP) <+ gleak * V(YUP);
 
         // --- Quiescent current ----------------------------------------------------------------------
         iq = sel * (hi_iq0 + hi_kq * ip) + (1 - sel) * (lo_iq0 + lo_kq * ip);

@@ -41,7 +41,8 @@ def ekv(v, ut, slope):
 
 # --- Pass array -------------------------------------------------------------------
 # ln I = P(x) + (k0 + k1 x)(vsd - vsd0) + ln tanh(vsd / vdsat), x = (vsg - vc) / vw,
-# with P a sixth-order polynomial inside the fitted span and its tangent outside.
+# with P a sixth-order polynomial inside the fitted span, its tangent below it and
+# its tangent against ln(1 + x - xhi) above it.
 
 def _poly_extended(coef, x):
     xlo = (PASS_VSG_LOW - PASS_CENTRE) / PASS_SPAN
@@ -50,16 +51,24 @@ def _poly_extended(coef, x):
     x = np.asarray(x, dtype=float)
     inside = np.polyval(coef, np.clip(x, xlo, xhi))
     below = np.polyval(deriv, xlo) * np.minimum(x - xlo, 0.0)
-    above = np.polyval(deriv, xhi) * np.maximum(x - xhi, 0.0)
+    above = np.polyval(deriv, xhi) * np.log1p(np.maximum(x - xhi, 0.0))
     return inside + below + above
+
+
+def clamp(v, low, high, width):
+    """v held inside [low, high] by a clamp smooth over `width`."""
+    return low + width * (np.logaddexp(0.0, (v - low) / width) - np.logaddexp(0.0, (v - high) / width))
 
 
 def pass_current(params, vsg, vsd, ut):
     coef = params[:7]
     k0, k1, a, b, vt = params[7:12]
-    x = (np.asarray(vsg) - PASS_CENTRE) / PASS_SPAN
+    vsg, vsd = np.asarray(vsg, float), np.asarray(vsd, float)
+    x = (vsg - PASS_CENTRE) / PASS_SPAN
+    xk = clamp(x, (PASS_VSG_LOW - PASS_CENTRE) / PASS_SPAN, (PASS_VSG_HIGH - PASS_CENTRE) / PASS_SPAN, 0.02)
+    vsdk = clamp(vsd, 0.1, 1.1, 0.01)
     vdsat = a * 2.0 * PASS_SLOPE * ut * np.logaddexp(0.0, (vsg - vt) / (2.0 * PASS_SLOPE * ut)) + b
-    return np.exp(_poly_extended(coef, x) + (k0 + k1 * x) * (vsd - PASS_VSD0)) * np.tanh(vsd / vdsat)
+    return np.exp(_poly_extended(coef, x) + (k0 + k1 * xk) * (vsdk - PASS_VSD0)) * np.tanh(vsd / vdsat)
 
 
 def fit_pass(vsg, vsd, current, ut):
@@ -101,36 +110,44 @@ def gate_capacitance(params, vsg):
 
 
 def fit_gate_capacitance(vsg, capacitance):
+    """Robust fit: one reading may sit in the switches' notch and is let go."""
     vsg, capacitance = np.asarray(vsg, float), np.asarray(capacitance, float)
     if len(vsg) < 5 or (capacitance <= 0).any():
         raise FitError("gate capacitance: fewer than 5 points or a value not above zero")
-    span = capacitance.max() - capacitance.min()
-    start = [capacitance.mean(), max(span / 2, 1e-16), float(np.median(vsg)), 0.2]
-    result = least_squares(lambda p: (gate_capacitance(p, vsg) - capacitance) / capacitance.max(),
-                           start, bounds=([0, 0, 0, 0.02], [np.inf, np.inf, 2, 2]))
-    if np.abs(result.fun).max() > 0.05:
-        raise FitError(f"gate capacitance: worst error {100 * np.abs(result.fun).max():.1f} %")
-    return result.x
+    scale = capacitance.max()
+    picofarads = capacitance / scale
+    start = [float(np.median(picofarads)), max((picofarads.max() - picofarads.min()) / 2, 1e-3),
+             float(np.median(vsg)), 0.2]
+    result = least_squares(lambda p: gate_capacitance(p, vsg) - picofarads, start,
+                           bounds=([0, 0, 0, 0.02], [2, 2, 2, 2]), loss="soft_l1", f_scale=0.002)
+    error = np.sort(np.abs(result.fun))
+    if error[-2] > 0.05:
+        raise FitError(f"gate capacitance: second worst error {100 * error[-2]:.1f} %")
+    c0, c1, centre, width = result.x
+    return np.array([c0 * scale, c1 * scale, centre, width])
 
 
 # --- Amplifier ---------------------------------------------------------------------
-# I = Imax tanh(gm (vd - vos) / Imax); ln gm and ln Imax quadratic in ln(Ip / 1 mA)
+# I = Isrc tanh(gm (vd - vos) / Isrc) above zero and Isnk tanh(...) below, because
+# hot at full load the output sources less than it sinks; ln gm, ln Isrc and
+# ln Isnk are quadratic in ln(Ip / 1 mA)
 
-def amplifier_current(imax, gm, vos, vd):
-    return imax * np.tanh(gm * (np.asarray(vd) - vos) / imax)
+def amplifier_current(isource, isink, gm, vos, vd):
+    drive = gm * (np.asarray(vd, float) - vos)
+    return np.where(drive > 0, isource * np.tanh(drive / isource), isink * np.tanh(drive / isink))
 
 
 def fit_tanh(vd, current):
-    """One load: (Imax, gm, vos) of a tanh through the swept output current."""
+    """One load: (Isrc, Isnk, gm, vos) of a tanh through the swept output current."""
     vd, current = np.asarray(vd, float), np.asarray(current, float)
     if len(vd) < 7 or not (current.max() > 0 > current.min()):
         raise FitError("amplifier sweep: fewer than 7 points, or the output does not change sign")
     centre = np.argmin(np.abs(vd))
     slope = np.polyfit(vd[max(centre - 1, 0):centre + 2], current[max(centre - 1, 0):centre + 2], 1)[0]
     scale = np.abs(current).max()
-    start = [scale * 1.2, max(slope, 1e-9), 0.0]
+    start = [current.max() * 1.2, -current.min() * 1.2, max(slope, 1e-9), 0.0]
     result = least_squares(lambda p: (amplifier_current(*p, vd) - current) / scale, start,
-                           bounds=([1e-10, 1e-9, -0.02], [1e-2, 1.0, 0.02]))
+                           bounds=([1e-10, 1e-10, 1e-9, -0.02], [1e-2, 1e-2, 1.0, 0.02]))
     if np.abs(result.fun).max() > 0.15:
         raise FitError(f"amplifier sweep: worst error {100 * np.abs(result.fun).max():.0f} % of full scale")
     return result.x

@@ -16,17 +16,21 @@ UT = fit.thermal_voltage(27.0)
 
 def test_tanh_fit_recovers_its_parameters():
     vd = np.linspace(-0.09, 0.09, 13)
-    current = fit.amplifier_current(2.5e-6, 88e-6, -0.4e-3, vd)
-    imax, gm, vos = fit.fit_tanh(vd, current)
-    assert imax == pytest.approx(2.5e-6, rel=1e-3)
+    current = fit.amplifier_current(2.5e-6, 3.1e-6, 88e-6, -0.4e-3, vd)
+    isource, isink, gm, vos = fit.fit_tanh(vd, current)
+    assert isource == pytest.approx(2.5e-6, rel=1e-3)
+    assert isink == pytest.approx(3.1e-6, rel=1e-3)
     assert gm == pytest.approx(88e-6, rel=1e-3)
     assert vos == pytest.approx(-0.4e-3, abs=2e-6)
 
 
-def test_tanh_fit_keeps_the_sign_of_the_offset():
+def test_tanh_fit_tells_source_from_sink_and_keeps_the_offset_sign():
     vd = np.linspace(-0.09, 0.09, 13)
-    for offset in (1e-3, -1e-3):
-        assert fit.fit_tanh(vd, fit.amplifier_current(1e-6, 20e-6, offset, vd))[2] == pytest.approx(offset, rel=1e-2)
+    for offset, source, sink in ((1e-3, 5.8e-6, 9.7e-6), (-1e-3, 9.7e-6, 5.8e-6)):
+        values = fit.fit_tanh(vd, fit.amplifier_current(source, sink, 200e-6, offset, vd))
+        assert values[0] == pytest.approx(source, rel=1e-2)
+        assert values[1] == pytest.approx(sink, rel=1e-2)
+        assert values[3] == pytest.approx(offset, rel=1e-2)
 
 
 def test_tanh_fit_refuses_an_output_that_never_changes_sign():
@@ -63,6 +67,17 @@ def test_gate_capacitance_fit_recovers_its_parameters():
     truth = (3.5e-12, 1.2e-12, 0.85, 0.15)
     values = fit.fit_gate_capacitance(vsg, fit.gate_capacitance(truth, vsg))
     assert values == pytest.approx(truth, rel=1e-3)
+
+
+def test_gate_capacitance_fit_lets_one_notch_go_but_not_two():
+    vsg = np.array([0.5, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3])
+    truth = (3.0e-12, 1.2e-12, 0.85, 0.15)
+    capacitance = fit.gate_capacitance(truth, vsg)
+    capacitance[1] *= 0.3
+    assert fit.fit_gate_capacitance(vsg, capacitance) == pytest.approx(truth, rel=0.02)
+    capacitance[4] *= 0.3
+    with pytest.raises(FitError):
+        fit.fit_gate_capacitance(vsg, capacitance)
 
 
 def test_divider_fit_recovers_resistors_and_capacitors():
@@ -185,3 +200,20 @@ def test_the_model_step_swaps_the_regulator_for_the_model(tmp_path):
     assert "ndut   vin 0 vref range vout chevlo_fit" in text
     assert "xdut" not in text and bench.DUT_INCLUDE not in text
     assert "pre_osdi" in text and ".param vdd = 1.8" in text
+
+
+# --- Model records ---------------------------------------------------------------------------
+
+def test_records_refuse_a_folder_with_no_fitted_run(tmp_path):
+    from model import records
+    with pytest.raises(records.RecordError):
+        records.fitted_runs(tmp_path)
+
+
+def test_records_keep_a_failed_point_as_a_row(tmp_path):
+    from model import records
+    rows = [{"temp_c": 27, "step_ma": 1.0, "undershoot_mv": "97.85", "status": "ok"},
+            {"temp_c": 27, "step_ma": 2.5, "undershoot_mv": "", "status": "failed: exit 1"}]
+    records.write_csv(tmp_path / "load_step.csv", rows)
+    text = (tmp_path / "load_step.csv").read_text().splitlines()
+    assert text[0].startswith("# generated") and text[-1].endswith("failed: exit 1")

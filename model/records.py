@@ -1,0 +1,217 @@
+# ============================================================================
+# records.py : model sweeps too long for the sign-off, with plots
+# ============================================================================
+"""Load-step and supply-rejection sweeps of the fitted model.
+
+Usage: python3 -m model.records --runs build/model_records/spec/model
+
+Each folder under --runs holds a model bench run (chevlo_fit.inc and
+chevlo_fit.json). The sweeps run the model alone, write their results to
+model/records/*.csv, failures as rows of their own, and draw doc/model_*.png.
+A sweep point that fails is recorded and the command exits 1 at the end.
+"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
+RECORDS = ROOT / "model" / "records"
+OSDI = ROOT / "build" / "model" / "chevlo.osdi"
+WORK = ROOT / "build" / "model_sweeps"
+
+STEPS_MA = (1.0, 2.5, 5.0, 10.0)
+EDGES_NS = (10.0, 100.0, 1000.0)
+PSR_CASES = (("high", 10e-3), ("low", 1e-3))
+PSR_POINTS_HZ = (100, 1e3, 10e3, 100e3, 1e6, 10e6, 100e6)
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+# --- Fitted runs ---------------------------------------------------------------------
+
+def fitted_runs(folder):
+    runs = []
+    for card in sorted(Path(folder).glob("*/chevlo_fit.inc")):
+        meta = json.loads((card.parent / "chevlo_fit.json").read_text())["corner"]
+        runs.append((card, meta))
+    if not runs:
+        raise RecordError(f"{folder}: no fitted model run")
+    return sorted(runs, key=lambda run: run[1]["temp"])
+
+
+def run_model(folder, deck, params, card):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(card, folder / "chevlo_fit.inc")
+    shutil.copy(OSDI, folder / "chevlo.osdi")
+    lines = (DECKS / deck).read_text().splitlines()
+    values = [f".param {name} = {value}" for name, value in params.items()]
+    (folder / deck).write_text("\n".join(lines[:1] + values + lines[1:]) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    return done.returncode, log
+
+
+# --- Load-step sweep -------------------------------------------------------------------
+
+def step_sweep(runs):
+    rows = []
+    for card, meta in runs:
+        for step in STEPS_MA:
+            for edge in EDGES_NS:
+                folder = WORK / f"step_{meta['temp']:g}C_{step:g}mA_{edge:g}ns"
+                params = {"vdd": meta["vdd"], "dstep": f"{step}m", "tedge": f"{edge}n"}
+                code, log = run_model(folder, "model_step.sp", params, card)
+                found = re.findall(r"^undershoot_mv = (\S+)$", log, re.M)
+                row = {"corner": meta["corner"], "vdd_v": meta["vdd"], "temp_c": meta["temp"],
+                       "step_ma": step, "edge_ns": edge}
+                if code == 0 and len(found) == 1:
+                    rows.append(dict(row, undershoot_mv=f"{float(found[0]):.2f}", status="ok"))
+                else:
+                    rows.append(dict(row, undershoot_mv="", status=f"failed: exit {code}, see {folder.name}"))
+    return rows
+
+
+# --- Supply rejection ------------------------------------------------------------------------
+
+def psr_sweep(runs):
+    rows, curves = [], {}
+    for card, meta in runs:
+        for name, load in PSR_CASES:
+            folder = WORK / f"psr_{meta['temp']:g}C_{name}"
+            vrange = meta["vdd"] if name == "high" else 0
+            code, log = run_model(folder, "model_psr.sp", {"vdd": meta["vdd"], "vrange": vrange, "iout": load}, card)
+            row = {"corner": meta["corner"], "vdd_v": meta["vdd"], "temp_c": meta["temp"],
+                   "range": name, "load_ma": load * 1e3}
+            data = folder / "psr.txt"
+            found = re.findall(r"^psr_op_vout_v = (\S+)$", log, re.M)
+            regulating = len(found) == 1 and abs(float(found[0]) - 1.2) < 0.036
+            if code != 0 or not data.is_file() or not regulating:
+                rows.append(dict(row, status=f"failed: exit {code}, operating point {found}, see {folder.name}"))
+                continue
+            points = [tuple(map(float, line.split()[:2])) for line in data.read_text().splitlines() if line.strip()]
+            curves[(meta["temp"], name)] = points
+            frequency = [p[0] for p in points]
+            for target in PSR_POINTS_HZ:
+                index = min(range(len(frequency)), key=lambda k: abs(math.log(frequency[k] / target)))
+                row[f"psr_{target:g}hz_db"] = f"{points[index][1]:.1f}"
+            rows.append(dict(row, status="ok"))
+    return rows, curves
+
+
+# --- Output ------------------------------------------------------------------------------------
+
+def write_csv(path, rows):
+    names = []
+    for row in rows:
+        names += [key for key in row if key not in names]
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# generated by python3 -m model.records from the model bench runs\n")
+        writer = csv.DictWriter(handle, names)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def plot(step_rows, curves, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(EDGES_NS), figsize=(6.4, 3.0), dpi=100, sharey=True)
+    for axis, edge in zip(axes, EDGES_NS):
+        for temp in sorted({r["temp_c"] for r in step_rows}):
+            points = [(r["step_ma"], float(r["undershoot_mv"])) for r in step_rows
+                      if r["edge_ns"] == edge and r["temp_c"] == temp and r["status"] == "ok"]
+            if points:
+                axis.plot(*zip(*points), marker="o", label=f"{temp:g} C")
+        axis.set_title(f"{edge:g} ns edge", fontsize=9)
+        axis.set_xlabel("step from 50 uA (mA)", fontsize=8)
+        axis.grid(True, alpha=0.3)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("undershoot (mV)", fontsize=8)
+    axes[0].legend(fontsize=7)
+    figure.suptitle(f"Load-step undershoot, Verilog-A model ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "model_load_step.png")
+    plt.close(figure)
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for (temp, name), points in sorted(curves.items()):
+        frequency, rejection = zip(*points)
+        axis.semilogx(frequency, rejection, label=f"{name} range, {temp:g} C")
+    axis.set_xlabel("frequency (Hz)", fontsize=8)
+    axis.set_ylabel("supply rejection (dB)", fontsize=8)
+    axis.set_title(f"Supply rejection, 10 mA high range and 1 mA low range, Verilog-A model ({label})", fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "model_psr.png")
+    plt.close(figure)
+
+
+def plot_agreement(runs):
+    """VOUT of the model and of the transistors on the step bench, from the tt 27 C run."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    chosen = [card.parent for card, meta in runs if meta["temp"] == 27]
+    if not chosen:
+        raise RecordError("no run at 27 C for the agreement plot")
+    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    for name, style in (("step_transistor", "-"), ("step_model", "--")):
+        path = chosen[0] / name / "step_wave.txt"
+        if not path.is_file():
+            raise RecordError(f"{path}: missing")
+        points = [tuple(map(float, line.split()[:2])) for line in path.read_text().splitlines() if line.strip()]
+        window = [(1e6 * t - 3.0, v) for t, v in points if 2.9e-6 <= t <= 3.6e-6]
+        label = "transistors, amplifier and compensation extracted" if name == "step_transistor" else "Verilog-A model"
+        axis.plot(*zip(*window), style, label=label)
+    axis.set_xlabel("time from the start of the load edge (us)", fontsize=8)
+    axis.set_ylabel("VOUT (V)", fontsize=8)
+    axis.set_title("50 uA to 10 mA in 100 ns into 200 pF, tt 1.8 V 27 C, model bench", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "model_step_agreement.png")
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--runs", required=True)
+    args = parser.parse_args()
+    if not OSDI.is_file():
+        raise RecordError("build/model/chevlo.osdi missing: run make model")
+    runs = fitted_runs(args.runs)
+    step_rows = step_sweep(runs)
+    psr_rows, curves = psr_sweep(runs)
+    RECORDS.mkdir(exist_ok=True)
+    write_csv(RECORDS / "load_step.csv", step_rows)
+    write_csv(RECORDS / "psr.csv", psr_rows)
+    corners = ", ".join(f"{m['corner']} {m['vdd']:g} V {m['temp']:g} C" for _, m in runs)
+    plot(step_rows, curves, f"fitted at {corners}")
+    plot_agreement(runs)
+    failed = [r for r in step_rows + psr_rows if r["status"] != "ok"]
+    print(f"model records: {len(step_rows)} load steps, {len(psr_rows)} rejection curves, {len(failed)} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, OSError, ValueError, KeyError) as error:
+        print(f"model records: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -170,6 +170,7 @@ rows. Each binds once met; an unmet one stands in `signoff/pending`.
 | undershoot_corners | at most 150 mV at tt, ss_hot and ff_hot, 1.6 V | the slow cold corner that the specification names is the mildest for the booster, so its limit holds at the other corners too |
 | step_peak | at most 1.236 V at every corner | a booster that overdrives the gate line lifts the output above its band while the load rises |
 | release_overshoot | at most 150 mV at every corner, 1.6 V | the falling load step gets the same bound as the rising one, because the pull-up half of the booster faces the same 200 pF |
+| release_low | at least 1.164 V at every corner, 1.6 V | once the booster has lifted the gate line, the light-load amplifier brings it back slowly, and the output must stay inside its band meanwhile |
 | range_up_time, range_down_time | at most 20 us | the load must stay inside the overlap of the ranges for t_RANGE after a RANGE edge, so the sequence must end by then |
 | pm_high_10m_mc | at least 45 deg, 30 samples | at 10 mA the folding sinks and the tail are fed by different sense mirrors, so the cascode branches rest on a matched difference |
 | boost_idle | at most 10 nA at every corner | 3 uA into the gate line moves VOUT out of its band at 5 uA, and 10 nA is the budget of the gate line at ff_hot |
@@ -188,9 +189,32 @@ its batch limit with a cost of 1.472, its targets unmet at ss_hot (152 mV of
 undershoot on the schematic against a target of 100 mV). `sizing/README.md` describes
 the method, the problem and the run; the comments beside the sized devices name it.
 
-## 7. Set-up and use
+## 7. Model
 
-The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under
+`model/chevlo.va` is a Verilog-A model of the whole regulator with the ports of the top
+cell, for lane-level decks where the transistor circuit is too slow (a load step takes
+about 18 s on the transistors and under 0.1 s on the model). `make model` compiles it
+with OpenVAF into `build/model/chevlo.osdi`. Its parameters come from block runs at the
+corner that it models: the `model` bench of `signoff/chevlo.toml`
+(`python3 -m model.bench`) simulates the pass array, the amplifier, the compensation
+and the divider through the sign-off's header and netlist, fits the equations of
+`model/fit.py` to them, writes the parameter card `chevlo_fit.inc` into its run folder,
+and runs the step bench's load step on the transistors and on the model. RANGE is a
+static pin that selects a parameter set. The datasheet's section 7 gives the equations,
+the use in a deck and the agreement at each corner.
+
+The planted fault `model_sense_pin` (`tests/faults/model_sense_pin.patch`) puts the
+booster's sense pin on FB in the top cell. The block fits cannot see it, the transistor
+undershoot rises to 358 mV at tt, and the row `model_undershoot` catches it.
+
+`make model-records` fits the model at tt at -40 C, 27 C and 105 C and sweeps the load
+step (1 mA to 10 mA from 50 uA, edges of 10 ns, 100 ns and 1 us) and the supply
+rejection from 100 Hz to 100 MHz in both ranges on the model alone. Its results are
+kept in `model/records/`, failures included, and plotted in `doc/model_*.png`.
+
+## 8. Set-up and use
+
+The project needs ngspice 45, Magic, Netgen and KLayout, OpenVAF, the SKY130 kit under
 `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module,
 and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -210,18 +234,21 @@ Other targets:
 | `make mc BENCH=dc` | one bench with its 30 mismatch samples |
 | `make quiet CORNER=ss_cold` | the step with the booster quiet, the diagnostic of section 4 |
 | `make layout` | the drawn core into `build/layout/` |
+| `make model` | the Verilog-A model compiled into `build/model/chevlo.osdi` |
+| `make model-records` | the model fitted at three temperatures, its load-step and supply-rejection sweeps, records and plots |
 | `make datasheet` | the transistor runs behind the curves of `doc/datasheet.rst`, then the curves themselves |
 | `make tables RUN_COMMIT=...` | the results tables of `doc/datasheet.rst` and section 4 from the reports in `build/signoff/`, naming the commit of the run |
 | `make test` | the tests and `signoff run` on every configuration, without the installs |
 | `make size` | the sizing run (about 80 minutes on six workers, not part of CI) |
 
-## 8. Layout of the repository
+## 9. Layout of the repository
 
 | Folder      | Contents                                                    |
 |-------------|-------------------------------------------------------------|
 | `ip/`       | the five blocks and the top cell                            |
 | `benches/`  | ngspice testbenches, one a figure group, and their post scripts |
 | `layout/`   | the klayout.db script of the drawn core and its plot script |
+| `model/`    | Verilog-A model, its block decks, fits, bench and recorded sweeps |
 | `signoff/`  | sign-off configurations, the locked limits and the pending list |
 | `sizing/`   | response-surface sizing tool, the regulator problem and its recorded runs |
 | `tests/`    | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
