@@ -489,7 +489,107 @@ The plots below are rendered from the same GDS.
 7. Model use
 ============
 
-.. model-use
+The Verilog-A model ``model/chevlo.va`` stands in for the transistor regulator in a
+lane-level deck, where a load step of the transistor circuit takes about 18 s and
+the model's takes under 0.1 s. Its module ``chevlo`` has the ports of the top cell,
+in the same order (VIN, VSS, VREF, RANGE, VOUT). ``make model`` compiles it with
+OpenVAF into ``build/model/chevlo.osdi``, which ngspice loads before it reads the
+netlist.
+
+.. code-block:: text
+
+   .control
+   pre_osdi build/model/chevlo.osdi
+   .endc
+   .include chevlo_fit.inc
+   ndut vin 0 vref range vout chevlo_fit
+
+The parameter card ``chevlo_fit.inc`` belongs to one corner. The model bench
+writes it, with its parameters as JSON beside it, into its run folder
+(``signoff sim signoff/chevlo.toml model --corner CORNER``). The thermal voltage is
+a parameter of the card, so the simulator's temperature does not change the
+model. RANGE is a static pin. It selects the high-range or the low-range
+parameter set and must not switch during a run, because the model holds no
+sequencer and no booster enable. The model covers regulation from the operating
+point onward and holds no start-up, mismatch or noise.
+
+7.1 Equations
+-------------
+
+Each part of the model is an equation fitted to a block run of its own at the
+corner of the card, as the table below lists. The block decks are in
+``model/decks/`` and the fits in ``model/fit.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 36
+
+   * - Part
+     - Equation
+     - Block run
+   * - Pass array
+     - ln I = P6(x) + (k0 + k1 x)(V_SD - 0.6 V) + ln tanh(V_SD / V_DSAT), with
+       x = (V_SG - 0.9 V) / 0.4 V, P6 a sixth-order polynomial from 0.45 V to
+       1.3 V of V_SG and its tangent outside, one set a range
+     - ``chevlo_pass`` with the bias, DC over V_SG of 0.3 V to 1.5 V and V_SD of
+       0.2 V to 1 V, both ranges
+   * - Gate charge
+     - C(V_SG) = c0 + c1 tanh((V_SG - vc) / w) to VIN, Cgd to VOUT, drain junction
+     - the same, AC at 1 MHz at seven gate voltages
+   * - Amplifier
+     - I = Isrc tanh(gm (V_FB - V_REF - Vos) / Isrc) above zero and the same with
+       Isnk below, ln gm, ln Isrc, ln Isnk quadratic in ln(I_pass / 1 mA), output
+       conductance go0 + go1 I_pass, input and output capacitance
+     - ``chevlo_ea`` with the bias and the pass array held at six loads a range,
+       DC over FB and over the held gate line, AC at 1 mA
+   * - Booster
+     - per half, a sense node (Cs + Cx) du/dt = -Cs dV_OUT/dt - (I_D(u) - I0), a
+       mirror node Cy dy/dt = 2 I_D(u) - Idz tanh(y / 0.1 V) - I_O(y) / M, and the
+       output I_O(y) onto the gate line, I_D and I_O in the EKV form, on in the
+       high range only
+     - ``chevlo_comp`` with the bias, gate line held at 0.9 V, VSNS moved by
+       three droops and three rises, and AC for the Miller and pin capacitance
+   * - Divider
+     - Rtop, Rbottom, speed-up Cdiv and the FB parasitic
+     - ``chevlo_div``, DC and AC from 1 kHz to 1 GHz
+   * - Supply current
+     - Iq0 + kq I_pass a range, plus the booster bias in the high range
+     - the supply current of the ``chevlo_ea`` and ``chevlo_comp`` runs
+
+The estimated wire loads of the top cell are added to the gate line, FB and VOUT
+from ``ip/chevlo.sp``.
+
+7.2 Agreement with the transistors
+----------------------------------
+
+The model bench runs the step bench's load step, 50 uA to 10 mA in 100 ns into
+200 pF in the high range, on the transistors and on the model, and prints the
+difference of the undershoots. The table below gives the runs of the model bench
+on the circuits of this release, with the amplifier and compensation extracted;
+the specification's row is met at tt (at most 15 %).
+
+.. model-agreement
+
+The model's peak on the rising load and its overshoot on the falling load are
+printed beside the undershoot. They are not bounded by a row of the model.
+
+7.3 Records from the model
+--------------------------
+
+``make model-records`` fits the model at tt and 1.8 V at -40 C, 27 C and 105 C and
+sweeps the load step and the supply rejection on the model alone
+(``model/records.py``). Its results are in ``model/records/load_step.csv`` and
+``model/records/psr.csv``, failures included, and in the plots below, which come
+from the model and not from transistor simulation.
+
+.. image:: model_step_agreement.png
+   :alt: model and transistor load step
+
+.. image:: model_load_step.png
+   :alt: model load-step sweep
+
+.. image:: model_psr.png
+   :alt: model supply rejection
 
 8. Known limitations
 ====================

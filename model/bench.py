@@ -13,6 +13,12 @@ figures as 'name = number'. Any failed run or fit ends it with exit status 1.
 import json
 import os
 import re
+
+# One thread for the fits as for every simulation: with a threaded BLAS the
+# booster fit can settle on another of its nearby minima from run to run.
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
 import subprocess
 import sys
 import time
@@ -239,7 +245,7 @@ def model_step(vdd, card_file):
     title, rest = text.split("\n", 1)
     osdi = f".control\npre_osdi {OSDI}\n.endc\n"
     text = title + "\n" + osdi + f".param vdd = {vdd}\n" + rest
-    text = text.replace(DUT_INCLUDE, f".include {card_file}")
+    text = text.replace(DUT_INCLUDE, f".include {card_file}\n.nodeset v(vout)=1.2")
     return DUT_LINE.sub(r"ndut   \1 chevlo_fit", text)
 
 

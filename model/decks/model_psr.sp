@@ -21,6 +21,10 @@ iload  vout   0      {iout}
 .include chevlo_fit.inc
 ndut   vin 0 vref range vout chevlo_fit
 
+* Newton needs a guess for VOUT, or it can land in a false state with the
+* pull-up half of the booster on
+.nodeset v(vout)=1.2
+
 .control
 set num_threads=1
 op

@@ -24,6 +24,10 @@ iload  vout   0      pwl(0 50u 3u 50u {3u + tedge} {50u + dstep})
 .include chevlo_fit.inc
 ndut   vin 0 vref range vout chevlo_fit
 
+* Newton needs a guess for VOUT, or it can land in a false state with the
+* pull-up half of the booster on
+.nodeset v(vout)=1.2
+
 .csparam tstop = {3u + tedge + 5u}
 .csparam tmax  = {tedge / 50}
 
@@ -35,7 +39,7 @@ let vpre = -1
 let vlow = -1
 meas tran vpre avg v(vout) from=1u to=3u
 meas tran vlow min v(vout) from=3u to=$&tstop
-if vpre gt 0 and vlow gt 0
+if abs(vpre - 1.2) lt 0.036 and vlow gt 0
   let under = 1000 * (vpre - vlow)
   echo "undershoot_mv = $&under"
 end
