@@ -18,7 +18,7 @@ sim: SAMPLES = 0
 mc:  SAMPLES = 30
 endif
 
-.PHONY: sim mc quiet layout test pytest signoff pending size clean
+.PHONY: sim mc quiet layout test pytest signoff pending size compare clean
 
 # --- One bench at one corner, the dc bench at typical by default ----------------------
 sim mc: layout
@@ -53,6 +53,10 @@ pending:
 size:
 	$(PYTHON) -m sizing run sizing/chevlo.toml
 	$(PYTHON) -m sizing apply sizing/runs/chevlo/final.json
+
+# --- Sizing method against Nelder-Mead, recorded under sizing/runs/compare ----------
+compare:
+	$(PYTHON) -m sizing compare sizing/booster.toml
 
 clean:
 	rm -rf build .pytest_cache

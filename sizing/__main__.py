@@ -4,11 +4,13 @@
 
 import argparse
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 from .apply import ApplyError, apply
+from .compare import BUDGET, WORKERS, CompareError, compare, start_of, worst_case
 from .cost import CostError
 from .doe import DesignError, fractional_factorial
 from .grid import BinError
@@ -45,6 +47,20 @@ def dry_run(problem, scratch):
     print(f"deck of bench {bench.name} at {corner.name}: {folder / 'run.sp'}")
 
 
+def compare_dry_run(problem, scratch, budget):
+    dry_run(problem, scratch)
+    most = worst_case(problem)
+    if most > budget:
+        raise CompareError(f"{problem.name}: the response-surface run may take {most} simulations, "
+                           f"more than the budget of {budget}; lower max_batches")
+    start, half = start_of(problem)
+    print(f"response surface: at most {most} simulations in {problem.max_batches} batches")
+    print(f"nelder-mead: budget {budget} simulations, first simplex of one half-width a factor")
+    print("     " + "  ".join(f"{name:>12}" for name in problem.names))
+    print("x0   " + "  ".join(f"{size:12.4f}" for size in start))
+    print("step " + "  ".join(f"{size:12.4f}" for size in half))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sizing")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -58,6 +74,19 @@ def main(argv=None):
     run.add_argument("--workers", type=int, help="ngspice processes at once")
     run.add_argument("--resume", action="store_true",
                      help="go on after the last recorded batch of an interrupted run")
+
+    against = commands.add_parser("compare", help="response surface against Nelder-Mead on a problem")
+    against.add_argument("problem", help="problem TOML file")
+    against.add_argument("--dry-run", action="store_true",
+                         help="check the problem and show both starts")
+    against.add_argument("--scratch", help="folder for the run folders (default: work/ in the records)")
+    against.add_argument("--records", default=str(RUNS), help="folder for the records (default sizing/runs)")
+    against.add_argument("--run", dest="label", default="compare",
+                         help="name of the record folder (default: compare)")
+    against.add_argument("--workers", type=int, default=WORKERS,
+                         help=f"ngspice processes at once (default {WORKERS})")
+    against.add_argument("--budget", type=int, default=BUDGET,
+                         help=f"simulations a method may take (default {BUDGET})")
 
     put = commands.add_parser("apply", help="write final sizes into the cells")
     put.add_argument("final", help="final.json of a run")
@@ -73,6 +102,18 @@ def main(argv=None):
         problem = load(arguments.problem)
         records = Path(arguments.records) / (arguments.label or problem.name)
         scratch = Path(arguments.scratch) if arguments.scratch else problem.scratch or records / "work"
+        if arguments.command == "compare":
+            if arguments.workers < 1:
+                raise CompareError(f"{arguments.workers} workers")
+            if arguments.dry_run:
+                compare_dry_run(problem, scratch, arguments.budget)
+                return 0
+            summary, failures = compare(problem, records, scratch, arguments.budget,
+                                        arguments.workers, echo=partial(print, flush=True))
+            print(f"records in {records}")
+            for failure in failures:
+                print(f"sizing: {failure}", file=sys.stderr)
+            return 1 if failures else 0
         if arguments.workers:
             problem.workers = arguments.workers
         if arguments.dry_run:
@@ -85,7 +126,7 @@ def main(argv=None):
             print(f"  {name:16s} {value:g}")
         print(f"records in {recorder.folder}")
         return 0
-    except (ApplyError, BinError, CostError, DesignError, NetlistError, ProblemError,
+    except (ApplyError, BinError, CompareError, CostError, DesignError, NetlistError, ProblemError,
             ResumeError, SimulationError, SurfaceError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
