@@ -182,6 +182,26 @@ its batch limit with a cost of 1.472, its targets unmet at ss_hot (152 mV of
 undershoot on the schematic against a target of 100 mV). `sizing/README.md` describes
 the method, the problem and the run; the comments beside the sized devices name it.
 
+`make compare` measures the sizing method against scipy's Nelder-Mead on a smaller
+problem, `sizing/booster.toml`: both sense MIM widths and both output counts of the
+booster, the sizing step deck alone at tt and ss_hot, and the step targets, scales and
+p of `sizing/chevlo.toml`. Both methods start at the sizes committed in `ip/` and may
+take 100 simulations, one simulation being one candidate point run at both corners.
+The comparison's sizes are not applied to `ip/`. The run of 2026-12-19 took 29 min 43 s of wall time (686 s
+of response surface on three workers, 1096 s of Nelder-Mead on two), and no method
+failed. It gave the figures below, from the schematic. Section 8 of `sizing/README.md`
+gives the set-up, and the records are in `sizing/runs/compare/`.
+
+| Quantity | Start | Response surface | Nelder-Mead |
+|----------|-------|------------------|-------------|
+| Simulations | | 87 | 100 |
+| Stop | | batch limit, 4 batches | own tolerances, target not reached |
+| Cost | 1.4166 | 1.2909 | 1.3237 |
+| Sense widths, pull-down and pull-up | 27.29 um, 24.675 um | 28.485 um, 24.555 um | 25.70 um, 29.675 um |
+| Output counts, pull-down and pull-up | 15, 8 | 15, 8 | 16, 8 |
+| Undershoot, tt and ss_hot | 130.9 mV, 152.2 mV | 130.0 mV, 151.4 mV | 130.7 mV, 151.6 mV |
+| Step peak, tt and ss_hot | 1.2007 V, 1.2288 V | 1.2032 V, 1.2324 V | 1.2018 V, 1.2324 V |
+
 ## 7. Set-up and use
 
 The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under
@@ -206,6 +226,7 @@ Other targets:
 | `make layout` | the drawn core into `build/layout/` |
 | `make test` | the tests and `signoff run` on every configuration, without the installs |
 | `make size` | the sizing run (about 80 minutes on six workers, not part of CI) |
+| `make compare` | the sizing method against Nelder-Mead (about 30 minutes on three workers, not part of CI) |
 
 ## 8. Layout of the repository
 

@@ -61,7 +61,7 @@ the descent moved it, and the run stopped short of the optimum.
 
 ## 2. Commands
 
-The package has two commands.
+The package has three commands.
 
 | Command | Action |
 |---------|--------|
@@ -70,11 +70,17 @@ The package has two commands.
 | `python3 -m sizing run PROBLEM.toml --resume` | Go on after the last recorded batch of an interrupted run |
 | `python3 -m sizing apply sizing/runs/<name>/final.json` | Write the final sizes into the cell files |
 | `python3 -m sizing apply FINAL.json --dry-run` | Print the changes only |
+| `python3 -m sizing compare PROBLEM.toml` | Size the problem with the sizing loop and with Nelder-Mead, recorded in `sizing/runs/compare/` (section 8) |
+| `python3 -m sizing compare PROBLEM.toml --dry-run` | Check the problem and the budget, print the first batch and the first simplex |
 
 `run` also takes `--scratch DIR` for the run folders (default `work/` inside the record
 folder, which git ignores), `--records DIR`, `--run NAME` for the record folder and
 `--workers N`. A faulty problem, netlist or simulation ends the command with one line on
 stderr and exit status 1.
+`compare` takes the same `--scratch`, `--records` and `--run` options (record folder
+`compare` by default), `--workers N` (3 by default) and `--budget N` (100 simulations a
+method by default). A method whose simulation fails is recorded with its failure, the
+other method still runs, and the command then exits with status 1.
 
 `--resume` reads the record folder's `summary.json`, keeps its batch tables, and rebuilds
 the region of the next batch from each recorded batch's region and accepted point with
@@ -269,7 +275,105 @@ and high-range tails. `python3 -m sizing apply` wrote them into `ip/`. The gain 
 batch fell from 0.10 to 0.05 against a cost of 1.47, so more batches would not have
 closed the ss_hot undershoot.
 
-## 8. Limitations
+## 8. Comparison with Nelder-Mead
+
+`make compare` runs `python3 -m sizing compare sizing/booster.toml`. It sizes one small
+problem twice from the same start, once with the loop of section 1 and once with
+`scipy.optimize.minimize(method="Nelder-Mead")`, and records both in
+`sizing/runs/compare/`. The comparison measures the method, and its sizes are never
+written into `ip/` (`sizing/runs/compare/response_surface/final.json` must not be
+applied).
+
+The problem `sizing/booster.toml` has four factors of the booster: the pull-down sense
+MIM width (`xsd1`, tied to `xsd2`), the pull-up sense MIM width (`xsu1`, tied to `xsu2`
+to `xsu4`) and the pull-down and pull-up output counts (`xd5` and `xu5`, m). Only the
+step deck `sizing/decks/step.sp` runs, at tt and ss_hot, against the undershoot, step
+peak and release overshoot targets of `sizing/chevlo.toml` with the same scales, p and
+softplus width. Every range is centred on the size in `ip/chevlo_comp.sp`, so both
+methods start at the committed sizes, and reaches 5 um (widths) or 3 and 2 counts to
+either side. No factor is a MOS width or length, so the kit's bins do not cut a range.
+
+One simulation is one candidate point run at both corners, that is two ngspice runs of
+the step deck. Both methods are counted in these units and stop at 100 simulations at
+most. They are set up as follows.
+
+| Setting | Response surface | Nelder-Mead |
+|---------|------------------|-------------|
+| Code | `optimise` of `sizing/run.py`, as `run` calls it | scipy's Nelder-Mead with bounds on the factor ranges (`sizing/compare.py`) |
+| Start | centre of the ranges | the same point |
+| First size | a region of the whole range | the start and one first half-width up along each factor (5 um, 5 um, 3, 2) |
+| Stop | its own rules, or its limit of four batches (93 simulations at most) | 100 simulations, a cost at or below the response surface's final cost, or scipy's tolerances |
+| Workers | 3 | 2, the corners of one point |
+
+Both methods run their points through the same `Ngspice` class, so the deck
+composition, grid snapping, bin rule and corner headers are the same. Nelder-Mead
+searches in coded units (size = start + half-width x u), so that its simplex treats one
+half-width of every factor alike, and each vertex is placed exactly as the tool places
+its points. A vertex placed onto a point already simulated gets its recorded cost back,
+and counts as an evaluation but not as a simulation. scipy's own stop needs every
+vertex within xatol of the best and every cost within fatol = 1e-4 of the best. xatol
+is the smallest half-width floor of the tool in coded units, 0.049. The tool repeats
+its centre point three times a batch and ngspice is deterministic, so two of the
+three add nothing, but they are counted, because the tool runs that way. Neither
+method draws random numbers, and ngspice runs with seed 1.
+
+The command writes these records.
+
+| File | Contents |
+|------|----------|
+| `response_surface/` | the tool's own records of section 5 |
+| `response_surface.csv`, `nelder_mead.csv` | every simulated point in order, with its sizes, figures at each corner, cost and the best cost so far |
+| `summary.json` | start, first half-widths, and for each method its stop, simulations, cost, sizes, figures and wall time (for Nelder-Mead also its evaluations and target) |
+
+The recorded run started on 2026-12-19 at 13:39 and took 29 min 43 s of wall time,
+686 s for the response surface on three workers and 1096 s for Nelder-Mead on two.
+Neither method failed. The table gives the start and each method's final point, all
+from the schematic.
+
+| Quantity | Start | Response surface | Nelder-Mead |
+|----------|-------|------------------|-------------|
+| Simulations | | 87 | 100 (112 evaluations) |
+| Stop | | batch limit, after 4 batches | scipy's tolerances, at its 100th simulation |
+| Cost | 1.4166 | 1.2909 | 1.3237 |
+| Pull-down sense width | 27.29 um | 28.485 um | 25.70 um |
+| Pull-up sense width | 24.675 um | 24.555 um | 29.675 um (top of range) |
+| Pull-down count | 15 | 15 | 16 |
+| Pull-up count | 8 | 8 | 8 |
+| Undershoot, tt | 130.9 mV | 130.0 mV | 130.7 mV |
+| Undershoot, ss_hot | 152.2 mV | 151.4 mV | 151.6 mV |
+| Step peak, tt | 1.2007 V | 1.2032 V | 1.2018 V |
+| Step peak, ss_hot | 1.2288 V | 1.2324 V | 1.2324 V |
+| Release overshoot, tt | 101.7 mV | 101.8 mV | 96.0 mV |
+| Release overshoot, ss_hot | 110.9 mV | 111.0 mV | 105.9 mV |
+
+The best cost of each method after a given number of simulations is listed below,
+from the two CSV files.
+
+| Simulations | Response surface | Nelder-Mead |
+|-------------|------------------|-------------|
+| 19 | 1.4166 | 1.4166 |
+| 40 | 1.2916 | 1.3250 |
+| 60 | 1.2916 | 1.3237 |
+| 87 | 1.2909 | 1.3237 |
+| 100 | | 1.3237 |
+
+The response surface stopped at its batch limit and not on a rule of its own, because
+its fourth batch still predicted a gain of 0.024 against a centre scatter of zero.
+Nearly all of its gain came in the first two batches, and the last two added 0.0007.
+Nelder-Mead did not reach the response surface's cost. It stopped on scipy's
+tolerances, and that the stop fell on its 100th simulation is a coincidence: the same
+search replayed from the recorded figures with a budget of 200 simulations ends at the
+same point with the same stop.
+
+Both methods end close to the start. The cost is held by the undershoot at ss_hot,
+about one scale above its target, which the step peak at ss_hot bounds, and the best
+trade moves the undershoot by less than 1 mV. The release overshoot lies at most 0.22 of
+its scale above its target, which weighs less than 1e-5 at p = 8, so the pull-up factors
+hardly change the cost. Nelder-Mead drifted along them and left the pull-up sense width
+at the top of its range. This is one problem from one start, not a ranking of the two
+methods in general.
+
+## 9. Limitations
 
 ngspice is deterministic, so repeated centre runs agree exactly and their scatter is
 zero. The scatter rule then only stops a run whose predicted gain is zero (reported as
