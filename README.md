@@ -184,13 +184,13 @@ the method, the problem and the run; the comments beside the sized devices name 
 
 `make compare` measures the sizing method against scipy's Nelder-Mead on a smaller
 problem, `sizing/booster.toml`: both sense MIM widths and both output counts of the
-booster, the sizing step deck alone at tt and ss_hot, and the step targets, scales and
-p of `sizing/chevlo.toml`. Both methods start at the sizes committed in `ip/` and may
-take 100 simulations, one simulation being one candidate point run at both corners.
-The comparison's sizes are not applied to `ip/`. The run of 2026-12-19 took 29 min 43 s of wall time (686 s
-of response surface on three workers, 1096 s of Nelder-Mead on two), and no method
-failed. It gave the figures below, from the schematic. Section 8 of `sizing/README.md`
-gives the set-up, and the records are in `sizing/runs/compare/`.
+booster, the sizing step deck alone at tt and ss_hot, and the step targets, scales and p
+of `sizing/chevlo.toml`. Both methods start at the sizes committed in `ip/` and may take
+100 simulations, one simulation being one candidate point run at both corners. The
+comparison's sizes are not applied to `ip/`. The run of 2026-12-19 took 34 min 55 s of
+wall time (707 s of response surface on three workers, 1388 s of Nelder-Mead on two),
+and no method failed. It gave the figures below, from the schematic. Section 8 of
+`sizing/README.md` gives the set-up, and the records are in `sizing/runs/compare/`.
 
 | Quantity | Start | Response surface | Nelder-Mead |
 |----------|-------|------------------|-------------|
@@ -236,6 +236,6 @@ Other targets:
 | `benches/`  | ngspice testbenches, one a figure group, and their post scripts |
 | `layout/`   | the klayout.db script of the drawn core and its plot script |
 | `signoff/`  | sign-off configurations, the locked limits and the pending list |
-| `sizing/`   | response-surface sizing tool, the regulator problem and its recorded runs |
+| `sizing/`   | response-surface sizing tool, the regulator problem, the comparison problem and their recorded runs |
 | `tests/`    | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/`      | plan review record, notes on design failures, layout plots  |

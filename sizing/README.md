@@ -289,9 +289,9 @@ MIM width (`xsd1`, tied to `xsd2`), the pull-up sense MIM width (`xsu1`, tied to
 to `xsu4`) and the pull-down and pull-up output counts (`xd5` and `xu5`, m). Only the
 step deck `sizing/decks/step.sp` runs, at tt and ss_hot, against the undershoot, step
 peak and release overshoot targets of `sizing/chevlo.toml` with the same scales, p and
-softplus width. Every range is centred on the size in `ip/chevlo_comp.sp`, so both
-methods start at the committed sizes, and reaches 5 um (widths) or 3 and 2 counts to
-either side. No factor is a MOS width or length, so the kit's bins do not cut a range.
+softplus width. Every range is centred on the size in `ip/chevlo_comp.sp` and reaches
+5 um (widths) or 3 and 2 counts to either side, so both methods start at the committed
+sizes. No factor is a MOS width or length, so the kit's bins do not cut a range.
 
 One simulation is one candidate point run at both corners, that is two ngspice runs of
 the step deck. Both methods are counted in these units and stop at 100 simulations at
@@ -325,10 +325,11 @@ The command writes these records.
 | `response_surface.csv`, `nelder_mead.csv` | every simulated point in order, with its sizes, figures at each corner, cost and the best cost so far |
 | `summary.json` | start, first half-widths, and for each method its stop, simulations, cost, sizes, figures and wall time (for Nelder-Mead also its evaluations and target) |
 
-The recorded run started on 2026-12-19 at 13:39 and took 29 min 43 s of wall time,
-686 s for the response surface on three workers and 1096 s for Nelder-Mead on two.
-Neither method failed. The table gives the start and each method's final point, all
-from the schematic.
+The recorded run started on 2026-12-19 at 14:11 and took 34 min 55 s of wall time, 707 s
+for the response surface on three workers and 1388 s for Nelder-Mead on two. Neither
+method failed. An earlier run the same day gave the same points, figures and costs to
+the last digit in 29 min 43 s. The table gives the start and each method's final point,
+all from the schematic.
 
 | Quantity | Start | Response surface | Nelder-Mead |
 |----------|-------|------------------|-------------|
