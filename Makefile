@@ -18,7 +18,7 @@ sim: SAMPLES = 0
 mc:  SAMPLES = 30
 endif
 
-.PHONY: sim mc quiet layout model test pytest signoff pending size datasheet tables model-records clean
+.PHONY: sim mc quiet layout model test pytest signoff pending size compare datasheet tables model-records clean
 
 # --- One bench at one corner, the dc bench at typical by default ----------------------
 sim mc: layout
@@ -90,6 +90,10 @@ model-records: layout model
 size:
 	$(PYTHON) -m sizing run sizing/chevlo.toml
 	$(PYTHON) -m sizing apply sizing/runs/chevlo/final.json
+
+# --- Sizing method against Nelder-Mead, recorded under sizing/runs/compare ----------
+compare:
+	$(PYTHON) -m sizing compare sizing/booster.toml
 
 clean:
 	rm -rf build .pytest_cache
