@@ -564,11 +564,70 @@ from ``ip/chevlo.sp``.
 
 The model bench runs the step bench's load step, 50 uA to 10 mA in 100 ns into
 200 pF in the high range, on the transistors and on the model, and prints the
-difference of the undershoots. The table below gives the runs of the model bench
-on the circuits of this release, with the amplifier and compensation extracted;
-the specification's row is met at tt (at most 15 %).
+difference of the undershoots. The table below gives its runs at every corner,
+with the amplifier and compensation extracted on the transistor side. The
+specification's row (at most 15 % at tt) is met, and the error stays within 15 %
+at the other corners too.
 
-.. model-agreement
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 14 10 14 16
+
+   * - Corner
+     - Input, temperature
+     - Model
+     - Transistors
+     - Error
+     - Model run
+     - Transistor run
+   * - tt
+     - 1.8 V, 27 C
+     - 132.9 mV
+     - 141.0 mV
+     - 5.8 %
+     - 0.05 s
+     - 46.5 s
+   * - tt
+     - 1.8 V, -40 C
+     - 117.7 mV
+     - 121.9 mV
+     - 3.5 %
+     - 0.05 s
+     - 41.9 s
+   * - tt
+     - 1.8 V, 105 C
+     - 140.5 mV
+     - 150.3 mV
+     - 6.5 %
+     - 0.05 s
+     - 29.4 s
+   * - ss_cold
+     - 1.6 V, -40 C
+     - 128.4 mV
+     - 131.9 mV
+     - 2.7 %
+     - 0.08 s
+     - 34.0 s
+   * - ss_hot
+     - 1.6 V, 105 C
+     - 149.8 mV
+     - 168.8 mV
+     - 11.3 %
+     - 0.08 s
+     - 32.9 s
+   * - ff_hot
+     - 1.95 V, 105 C
+     - 130.4 mV
+     - 133.5 mV
+     - 2.4 %
+     - 0.07 s
+     - 28.9 s
+
+The tt rows come from ``make model-records`` and the other corners from
+``signoff sim signoff/chevlo.toml model --corner ss_cold,ss_hot,ff_hot``, both on
+the model of commit ad8892b, 2026-12-19. The run times are wall times with several
+runs sharing the machine; the transistor figure is the step bench alone, without
+the block runs.
 
 The model's peak on the rising load and its overshoot on the falling load are
 printed beside the undershoot. They are not bounded by a row of the model.
@@ -580,10 +639,68 @@ printed beside the undershoot. They are not bounded by a row of the model.
 sweeps the load step and the supply rejection on the model alone
 (``model/records.py``). Its results are in ``model/records/load_step.csv`` and
 ``model/records/psr.csv``, failures included, and in the plots below, which come
-from the model and not from transistor simulation.
+from the model and not from transistor simulation except where they say so. The
+run of 2026-12-19 on the model of commit ad8892b had no failed point.
 
 .. image:: model_step_agreement.png
    :alt: model and transistor load step
+
+The first dip, which sets the undershoot, agrees in depth and time. At the end of
+the ramp the transistor circuit dips a second time to 1.10 V and settles within
+1 % 0.34 us after the edge, while the model dips to 1.11 V earlier and recovers
+faster. The model holds none of the amplifier's inner poles; whether they cause
+the difference was not isolated.
+
+The same records run seven points of the load-step sweep again on the
+transistors of the same run, with the amplifier and compensation extracted
+(``model/records/spot_check.csv``). The table below gives them. The model is close
+where the booster carries the step and off by up to 68 % on slow 1 mA steps,
+where the loop alone answers, so the sweep's figures for edges of 1 us are not a
+design figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Step, edge
+     - Model
+     - Transistors
+     - Model error
+   * - -40 C
+     - 1 mA, 1 us
+     - 34.5 mV
+     - 60.0 mV
+     - -42 %
+   * - -40 C
+     - 10 mA, 10 ns
+     - 206.3 mV
+     - 207.4 mV
+     - -0.5 %
+   * - 27 C
+     - 1 mA, 1 us
+     - 43.5 mV
+     - 63.1 mV
+     - -31 %
+   * - 27 C
+     - 2.5 mA, 100 ns
+     - 91.3 mV
+     - 102.3 mV
+     - -11 %
+   * - 27 C
+     - 10 mA, 10 ns
+     - 236.1 mV
+     - 243.3 mV
+     - -3.0 %
+   * - 105 C
+     - 1 mA, 100 ns
+     - 85.5 mV
+     - 83.9 mV
+     - 1.9 %
+   * - 105 C
+     - 1 mA, 1 us
+     - 128.9 mV
+     - 76.7 mV
+     - 68 %
 
 .. image:: model_load_step.png
    :alt: model load-step sweep

@@ -1,13 +1,15 @@
 # ============================================================================
 # records.py : model sweeps too long for the sign-off, with plots
 # ============================================================================
-"""Load-step and supply-rejection sweeps of the fitted model.
+"""Load-step and supply-rejection sweeps of the fitted model, with transistor spot checks.
 
 Usage: python3 -m model.records --runs build/model_records/spec/model
 
 Each folder under --runs holds a model bench run (chevlo_fit.inc and
-chevlo_fit.json). The sweeps run the model alone, write their results to
-model/records/*.csv, failures as rows of their own, and draw doc/model_*.png.
+chevlo_fit.json). The sweeps run the model alone, and a few points of the
+load-step sweep run again on the transistors of the same run (its header and
+netlist). Results go to model/records/*.csv, failures as rows of their own, and
+the plots to doc/model_*.png.
 A sweep point that fails is recorded and the command exits 1 at the end.
 """
 
@@ -15,10 +17,12 @@ import argparse
 import csv
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +35,10 @@ STEPS_MA = (1.0, 2.5, 5.0, 10.0)
 EDGES_NS = (10.0, 100.0, 1000.0)
 PSR_CASES = (("high", 10e-3), ("low", 1e-3))
 PSR_POINTS_HZ = (100, 1e3, 10e3, 100e3, 1e6, 10e6, 100e6)
+SPOT_CASES = ((-40.0, 1.0, 1000.0), (-40.0, 10.0, 10.0), (27.0, 1.0, 1000.0), (27.0, 2.5, 100.0),
+              (27.0, 10.0, 10.0), (105.0, 1.0, 100.0), (105.0, 1.0, 1000.0))
+TOP_CELL = ROOT / "ip" / "chevlo.sp"
+MODEL_LINES = ".include chevlo_fit.inc\nndut   vin 0 vref range vout chevlo_fit\n"
 
 
 class RecordError(RuntimeError):
@@ -49,14 +57,25 @@ def fitted_runs(folder):
     return sorted(runs, key=lambda run: run[1]["temp"])
 
 
-def run_model(folder, deck, params, card):
+def run_model(folder, deck, params, card, transistors=False, env=None):
+    """Run a model deck, or the same deck with the regulator's netlist in the model's place."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(card, folder / "chevlo_fit.inc")
-    shutil.copy(OSDI, folder / "chevlo.osdi")
-    lines = (DECKS / deck).read_text().splitlines()
+    text = (DECKS / deck).read_text()
+    if transistors:
+        run = card.parent
+        for old in (".control\npre_osdi chevlo.osdi\n.endc\n", MODEL_LINES, ".nodeset v(vout)=1.2\n"):
+            if text.count(old) != 1:
+                raise RecordError(f"{deck}: a model line to replace is not there exactly once")
+        text = text.replace(".control\npre_osdi chevlo.osdi\n.endc\n", "", 1).replace(".nodeset v(vout)=1.2\n", "")
+        text = text.replace(MODEL_LINES, f".include {run / 'header.spice'}\n.include {run / 'cells.spice'}\n"
+                                         f".include {TOP_CELL}\nxdut   vin 0 vref range vout chevlo\n")
+    else:
+        shutil.copy(card, folder / "chevlo_fit.inc")
+        shutil.copy(OSDI, folder / "chevlo.osdi")
+    lines = text.splitlines()
     values = [f".param {name} = {value}" for name, value in params.items()]
     (folder / deck).write_text("\n".join(lines[:1] + values + lines[1:]) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=env)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     return done.returncode, log
@@ -79,6 +98,40 @@ def step_sweep(runs):
                     rows.append(dict(row, undershoot_mv=f"{float(found[0]):.2f}", status="ok"))
                 else:
                     rows.append(dict(row, undershoot_mv="", status=f"failed: exit {code}, see {folder.name}"))
+    return rows
+
+
+# --- Transistor spot checks ----------------------------------------------------------------
+
+def spot_checks(runs, step_rows, spice_init):
+    """A few points of the load-step sweep again, on the transistors of the same run."""
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init))
+    by_temp = {meta["temp"]: (card, meta) for card, meta in runs}
+    cases = [case for case in SPOT_CASES if case[0] in by_temp]
+
+    def simulate(case):
+        temp, step, edge = case
+        card, meta = by_temp[temp]
+        folder = WORK / f"spot_{temp:g}C_{step:g}mA_{edge:g}ns"
+        params = {"vdd": meta["vdd"], "dstep": f"{step}m", "tedge": f"{edge}n"}
+        return run_model(folder, "model_step.sp", params, card, transistors=True, env=env)
+
+    with ThreadPoolExecutor(3) as pool:
+        results = list(pool.map(simulate, cases))
+    rows = []
+    for (temp, step, edge), (code, log) in zip(cases, results):
+        card, meta = by_temp[temp]
+        folder = WORK / f"spot_{temp:g}C_{step:g}mA_{edge:g}ns"
+        found = re.findall(r"^undershoot_mv = (\S+)$", log, re.M)
+        model = [r for r in step_rows if r["temp_c"] == temp and r["step_ma"] == step and r["edge_ns"] == edge]
+        row = {"corner": meta["corner"], "vdd_v": meta["vdd"], "temp_c": temp, "step_ma": step, "edge_ns": edge,
+               "model_mv": model[0]["undershoot_mv"] if model else ""}
+        if code == 0 and len(found) == 1 and row["model_mv"]:
+            transistor = float(found[0])
+            error = 100 * (float(row["model_mv"]) - transistor) / transistor
+            rows.append(dict(row, transistor_mv=f"{transistor:.2f}", model_error_pct=f"{error:.1f}", status="ok"))
+        else:
+            rows.append(dict(row, transistor_mv="", model_error_pct="", status=f"failed: exit {code}, see {folder.name}"))
     return rows
 
 
@@ -198,14 +251,20 @@ def main():
     runs = fitted_runs(args.runs)
     step_rows = step_sweep(runs)
     psr_rows, curves = psr_sweep(runs)
+    spice_init = Path(args.runs).resolve().parent.parent / "spice"
+    if not (spice_init / ".spiceinit").is_file():
+        raise RecordError(f"{spice_init}: no .spiceinit of the sign-off run")
+    spot_rows = spot_checks(runs, step_rows, spice_init)
     RECORDS.mkdir(exist_ok=True)
     write_csv(RECORDS / "load_step.csv", step_rows)
     write_csv(RECORDS / "psr.csv", psr_rows)
+    write_csv(RECORDS / "spot_check.csv", spot_rows)
     corners = ", ".join(f"{m['corner']} {m['vdd']:g} V {m['temp']:g} C" for _, m in runs)
     plot(step_rows, curves, f"fitted at {corners}")
     plot_agreement(runs)
-    failed = [r for r in step_rows + psr_rows if r["status"] != "ok"]
-    print(f"model records: {len(step_rows)} load steps, {len(psr_rows)} rejection curves, {len(failed)} failed")
+    failed = [r for r in step_rows + psr_rows + spot_rows if r["status"] != "ok"]
+    print(f"model records: {len(step_rows)} load steps, {len(psr_rows)} rejection curves, "
+          f"{len(spot_rows)} transistor spot checks, {len(failed)} failed")
     return 1 if failed else 0
 
 
