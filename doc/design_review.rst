@@ -364,7 +364,8 @@ configuration as its fix says.
        pull-up half leaves the gate line high, and the light-load amplifier
        brings it back slowly, so VOUT swings down to 1.084 V at tt (1.6 V
        input) about 1.4 us after the edge, below its band. No row bounded it;
-       the datasheet curves showed it.
+       the datasheet curves showed it. The sign-off run gives 1.0794 V at
+       ss_hot.
      - A row of the project's own, ``release_low``, on the lowest output after
        the falling step. It is not met and stands on the pending list.
      - ``step`` at every corner with a 1.6 V input.

@@ -71,8 +71,7 @@ def check_log(log_text, block):
 
 # --- Data files -------------------------------------------------------------------------
 
-def read_columns(path, vectors):
-    """A wrdata file of `vectors` vectors: the scale and each vector's values."""
+def _load(path, columns):
     path = Path(path)
     if not path.is_file():
         raise BlockLogError(f"{path.name}: missing")
@@ -80,24 +79,22 @@ def read_columns(path, vectors):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise BlockLogError(f"{path.name}: garbled ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * vectors:
-        raise BlockLogError(f"{path.name}: {data.shape[1]} columns, {2 * vectors} expected")
+    if data.shape[0] < 2 or data.shape[1] != columns:
+        raise BlockLogError(f"{path.name}: {data.shape[1]} columns, {columns} expected")
     if not np.isfinite(data).all():
         raise BlockLogError(f"{path.name}: a value that is not finite")
+    return data
+
+
+def read_columns(path, vectors):
+    """A wrdata file of `vectors` vectors: the scale and each vector's values."""
+    data = _load(path, 2 * vectors)
     return data[:, 0], [data[:, 2 * k + 1] for k in range(vectors)]
 
 
 def read_complex(path, vectors):
     """A wrdata file of complex vectors from an AC run."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockLogError(f"{path.name}: missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BlockLogError(f"{path.name}: garbled ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 3 * vectors:
-        raise BlockLogError(f"{path.name}: {data.shape[1]} columns, {3 * vectors} expected")
+    data = _load(path, 3 * vectors)
     return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
 
 
