@@ -510,8 +510,11 @@ netlist.
    .endc
    .include chevlo_fit.inc
    ndut vin 0 vref range vout chevlo_fit
+   .nodeset v(vout)=1.2
 
-The parameter card ``chevlo_fit.inc`` belongs to one corner. The model bench
+The nodeset guides the operating point, which can otherwise land in a false
+state with the booster's pull-up half on. The parameter card ``chevlo_fit.inc``
+belongs to one corner. The model bench
 writes it, with its parameters as JSON beside it, into its run folder
 (``signoff sim signoff/chevlo.toml model --corner CORNER``). The thermal voltage is
 a parameter of the card, so the simulator's temperature does not change the
