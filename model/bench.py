@@ -190,10 +190,9 @@ def fit_comp_block(folder, log, ut):
     params.update({f"u_{name}": value for name, value in up.items()})
     params["boost_rms"] = rms
     params["cmiller"] = cap["cmiller"]
-    params["comp_cvout"] = cap["cvout"] - cap["cmiller"]
-    params["comp_cgate"] = cap["cgate"] - cap["cmiller"]
+    params["cvout"] = cap["cvout"] - cap["cmiller"]
+    params["cgate"] = cap["cgate"] - cap["cmiller"]
     params["boost_iq"] = supply["isupply"] - supply["ioff"]
-    params["_boost_runs"] = records
     return params
 
 
@@ -215,16 +214,15 @@ def model_card(params, name="chevlo_fit"):
 
 
 def model_parameters(fits, loads, ut):
+    """The card's parameters: every fitted value, with the top cell's wire loads
+    and the booster's bias current added where they belong."""
     keep = {"ut": ut}
     for group in fits:
-        for key, value in group.items():
-            if not key.startswith("_") and not key.endswith("_rms") and key not in ("comp_cvout", "comp_cgate", "boost_iq"):
-                keep[key] = float(value)
-    comp = fits[2]
-    keep["cgate"] = comp["comp_cgate"] + loads["GATE"]
-    keep["cvout"] = comp["comp_cvout"] + loads["VOUT"]
-    keep["cfb"] = keep["cfb"] + loads["FB"]
-    keep["hi_iq0"] += comp["boost_iq"]
+        keep.update({key: float(value) for key, value in group.items() if not key.endswith("_rms")})
+    keep["cgate"] += loads["GATE"]
+    keep["cvout"] += loads["VOUT"]
+    keep["cfb"] += loads["FB"]
+    keep["hi_iq0"] += keep.pop("boost_iq")
     return keep
 
 
@@ -250,15 +248,10 @@ def model_step(vdd, card_file):
 
 
 def undershoot(log, who):
-    found = re.findall(r"^undershoot_mv = (\S+)$", log, re.M)
-    if len(found) != 1:
+    value = blocks.read_figure(log, "undershoot_mv")
+    if value is None:
         raise BenchError(f"{who} step: no undershoot figure in its log")
-    return float(found[0])
-
-
-def figure(log, name):
-    found = re.findall(rf"^{name} = (\S+)$", log, re.M)
-    return float(found[0]) if len(found) == 1 else None
+    return value
 
 
 # --- Main ------------------------------------------------------------------------------------
@@ -305,7 +298,7 @@ def main():
     print(f"transistor_undershoot_mv = {transistor_mv:.4g}")
     print(f"undershoot_err_pct = {100 * abs(model_mv - transistor_mv) / transistor_mv:.4g}")
     for name in ("step_peak_v", "release_overshoot_mv"):
-        model_value, transistor_value = figure(model_log, name), figure(transistor_log, name)
+        model_value, transistor_value = blocks.read_figure(model_log, name), blocks.read_figure(transistor_log, name)
         if model_value is not None and transistor_value is not None:
             print(f"model_{name} = {model_value:.5g}")
             print(f"transistor_{name} = {transistor_value:.5g}")

@@ -61,6 +61,12 @@ def read_one(log_text, key):
     return merged
 
 
+def read_figure(log_text, name):
+    """The one value printed as 'name = number' in a log, or None."""
+    found = re.findall(rf"^{re.escape(name)} = ({_NUMBER})$", log_text, re.M)
+    return float(found[0]) if len(found) == 1 else None
+
+
 def check_log(log_text, block):
     for pattern in ("Error", "error:", "singular matrix", "Timestep too small", "aborted"):
         if pattern in log_text:

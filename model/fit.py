@@ -26,6 +26,8 @@ PASS_VSG_LOW = 0.45
 PASS_VSG_HIGH = 1.3
 BOOST_SLOPE = 1.3
 BOOST_VSAT = 0.1
+PASS_XLOW = (PASS_VSG_LOW - PASS_CENTRE) / PASS_SPAN
+PASS_XHIGH = (PASS_VSG_HIGH - PASS_CENTRE) / PASS_SPAN
 AMP_IREF = 1e-3
 AMP_IFLOOR = 1e-7
 
@@ -45,13 +47,11 @@ def ekv(v, ut, slope):
 # its tangent against ln(1 + x - xhi) above it.
 
 def _poly_extended(coef, x):
-    xlo = (PASS_VSG_LOW - PASS_CENTRE) / PASS_SPAN
-    xhi = (PASS_VSG_HIGH - PASS_CENTRE) / PASS_SPAN
     deriv = np.polyder(coef)
     x = np.asarray(x, dtype=float)
-    inside = np.polyval(coef, np.clip(x, xlo, xhi))
-    below = np.polyval(deriv, xlo) * np.minimum(x - xlo, 0.0)
-    above = np.polyval(deriv, xhi) * np.log1p(np.maximum(x - xhi, 0.0))
+    inside = np.polyval(coef, np.clip(x, PASS_XLOW, PASS_XHIGH))
+    below = np.polyval(deriv, PASS_XLOW) * np.minimum(x - PASS_XLOW, 0.0)
+    above = np.polyval(deriv, PASS_XHIGH) * np.log1p(np.maximum(x - PASS_XHIGH, 0.0))
     return inside + below + above
 
 
@@ -65,7 +65,7 @@ def pass_current(params, vsg, vsd, ut):
     k0, k1, a, b, vt = params[7:12]
     vsg, vsd = np.asarray(vsg, float), np.asarray(vsd, float)
     x = (vsg - PASS_CENTRE) / PASS_SPAN
-    xk = clamp(x, (PASS_VSG_LOW - PASS_CENTRE) / PASS_SPAN, (PASS_VSG_HIGH - PASS_CENTRE) / PASS_SPAN, 0.02)
+    xk = clamp(x, PASS_XLOW, PASS_XHIGH, 0.02)
     vsdk = clamp(vsd, 0.1, 1.1, 0.01)
     vdsat = a * 2.0 * PASS_SLOPE * ut * np.logaddexp(0.0, (vsg - vt) / (2.0 * PASS_SLOPE * ut)) + b
     return np.exp(_poly_extended(coef, x) + (k0 + k1 * xk) * (vsdk - PASS_VSD0)) * np.tanh(vsd / vdsat)
@@ -92,15 +92,6 @@ def fit_pass(vsg, vsd, current, ut):
     return result.x, float(np.sqrt(np.mean(error ** 2))), float(error.max())
 
 
-def fit_ratio(current, sensed):
-    """Sensed current as a fixed share of the pass current, by least squares."""
-    current, sensed = np.asarray(current, float), np.asarray(sensed, float)
-    use = (current > 20e-6) & (current < 20e-3)
-    if use.sum() < 3:
-        raise FitError("sense ratio: too few points in 20 uA to 20 mA")
-    return float(np.sum(current[use] * sensed[use]) / np.sum(current[use] ** 2))
-
-
 # --- Gate charge --------------------------------------------------------------------
 # C(vsg) = c0 + c1 tanh((vsg - vc) / w), charge c0 vsg + c1 w ln cosh((vsg - vc) / w)
 
@@ -115,10 +106,10 @@ def fit_gate_capacitance(vsg, capacitance):
     if len(vsg) < 5 or (capacitance <= 0).any():
         raise FitError("gate capacitance: fewer than 5 points or a value not above zero")
     scale = capacitance.max()
-    picofarads = capacitance / scale
-    start = [float(np.median(picofarads)), max((picofarads.max() - picofarads.min()) / 2, 1e-3),
+    relative = capacitance / scale
+    start = [float(np.median(relative)), max((relative.max() - relative.min()) / 2, 1e-3),
              float(np.median(vsg)), 0.2]
-    result = least_squares(lambda p: gate_capacitance(p, vsg) - picofarads, start,
+    result = least_squares(lambda p: gate_capacitance(p, vsg) - relative, start,
                            bounds=([0, 0, 0, 0.02], [2, 2, 2, 2]), loss="soft_l1", f_scale=0.002)
     error = np.sort(np.abs(result.fun))
     if error[-2] > 0.05:

@@ -18,12 +18,13 @@ import csv
 import json
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from model.blocks import read_figure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
@@ -38,7 +39,9 @@ PSR_POINTS_HZ = (100, 1e3, 10e3, 100e3, 1e6, 10e6, 100e6)
 SPOT_CASES = ((-40.0, 1.0, 1000.0), (-40.0, 10.0, 10.0), (27.0, 1.0, 1000.0), (27.0, 2.5, 100.0),
               (27.0, 10.0, 10.0), (105.0, 1.0, 100.0), (105.0, 1.0, 1000.0))
 TOP_CELL = ROOT / "ip" / "chevlo.sp"
+OSDI_LINES = ".control\npre_osdi chevlo.osdi\n.endc\n"
 MODEL_LINES = ".include chevlo_fit.inc\nndut   vin 0 vref range vout chevlo_fit\n"
+GUESS_LINE = ".nodeset v(vout)=1.2\n"
 
 
 class RecordError(RuntimeError):
@@ -63,12 +66,12 @@ def run_model(folder, deck, params, card, transistors=False, env=None):
     text = (DECKS / deck).read_text()
     if transistors:
         run = card.parent
-        for old in (".control\npre_osdi chevlo.osdi\n.endc\n", MODEL_LINES, ".nodeset v(vout)=1.2\n"):
+        regulator = (f".include {run / 'header.spice'}\n.include {run / 'cells.spice'}\n"
+                     f".include {TOP_CELL}\nxdut   vin 0 vref range vout chevlo\n")
+        for old, new in ((OSDI_LINES, ""), (MODEL_LINES, regulator), (GUESS_LINE, "")):
             if text.count(old) != 1:
                 raise RecordError(f"{deck}: a model line to replace is not there exactly once")
-        text = text.replace(".control\npre_osdi chevlo.osdi\n.endc\n", "", 1).replace(".nodeset v(vout)=1.2\n", "")
-        text = text.replace(MODEL_LINES, f".include {run / 'header.spice'}\n.include {run / 'cells.spice'}\n"
-                                         f".include {TOP_CELL}\nxdut   vin 0 vref range vout chevlo\n")
+            text = text.replace(old, new)
     else:
         shutil.copy(card, folder / "chevlo_fit.inc")
         shutil.copy(OSDI, folder / "chevlo.osdi")
@@ -91,11 +94,11 @@ def step_sweep(runs):
                 folder = WORK / f"step_{meta['temp']:g}C_{step:g}mA_{edge:g}ns"
                 params = {"vdd": meta["vdd"], "dstep": f"{step}m", "tedge": f"{edge}n"}
                 code, log = run_model(folder, "model_step.sp", params, card)
-                found = re.findall(r"^undershoot_mv = (\S+)$", log, re.M)
+                value = read_figure(log, "undershoot_mv")
                 row = {"corner": meta["corner"], "vdd_v": meta["vdd"], "temp_c": meta["temp"],
                        "step_ma": step, "edge_ns": edge}
-                if code == 0 and len(found) == 1:
-                    rows.append(dict(row, undershoot_mv=f"{float(found[0]):.2f}", status="ok"))
+                if code == 0 and value is not None:
+                    rows.append(dict(row, undershoot_mv=f"{value:.2f}", status="ok"))
                 else:
                     rows.append(dict(row, undershoot_mv="", status=f"failed: exit {code}, see {folder.name}"))
     return rows
@@ -107,27 +110,25 @@ def spot_checks(runs, step_rows, spice_init):
     """A few points of the load-step sweep again, on the transistors of the same run."""
     env = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init))
     by_temp = {meta["temp"]: (card, meta) for card, meta in runs}
-    cases = [case for case in SPOT_CASES if case[0] in by_temp]
+    cases = [(temp, step, edge, WORK / f"spot_{temp:g}C_{step:g}mA_{edge:g}ns")
+             for temp, step, edge in SPOT_CASES if temp in by_temp]
 
     def simulate(case):
-        temp, step, edge = case
+        temp, step, edge, folder = case
         card, meta = by_temp[temp]
-        folder = WORK / f"spot_{temp:g}C_{step:g}mA_{edge:g}ns"
         params = {"vdd": meta["vdd"], "dstep": f"{step}m", "tedge": f"{edge}n"}
         return run_model(folder, "model_step.sp", params, card, transistors=True, env=env)
 
     with ThreadPoolExecutor(3) as pool:
         results = list(pool.map(simulate, cases))
     rows = []
-    for (temp, step, edge), (code, log) in zip(cases, results):
-        card, meta = by_temp[temp]
-        folder = WORK / f"spot_{temp:g}C_{step:g}mA_{edge:g}ns"
-        found = re.findall(r"^undershoot_mv = (\S+)$", log, re.M)
+    for (temp, step, edge, folder), (code, log) in zip(cases, results):
+        meta = by_temp[temp][1]
+        transistor = read_figure(log, "undershoot_mv")
         model = [r for r in step_rows if r["temp_c"] == temp and r["step_ma"] == step and r["edge_ns"] == edge]
         row = {"corner": meta["corner"], "vdd_v": meta["vdd"], "temp_c": temp, "step_ma": step, "edge_ns": edge,
                "model_mv": model[0]["undershoot_mv"] if model else ""}
-        if code == 0 and len(found) == 1 and row["model_mv"]:
-            transistor = float(found[0])
+        if code == 0 and transistor is not None and row["model_mv"]:
             error = 100 * (float(row["model_mv"]) - transistor) / transistor
             rows.append(dict(row, transistor_mv=f"{transistor:.2f}", model_error_pct=f"{error:.1f}", status="ok"))
         else:
@@ -147,10 +148,10 @@ def psr_sweep(runs):
             row = {"corner": meta["corner"], "vdd_v": meta["vdd"], "temp_c": meta["temp"],
                    "range": name, "load_ma": load * 1e3}
             data = folder / "psr.txt"
-            found = re.findall(r"^psr_op_vout_v = (\S+)$", log, re.M)
-            regulating = len(found) == 1 and abs(float(found[0]) - 1.2) < 0.036
+            vout = read_figure(log, "psr_op_vout_v")
+            regulating = vout is not None and abs(vout - 1.2) < 0.036
             if code != 0 or not data.is_file() or not regulating:
-                rows.append(dict(row, status=f"failed: exit {code}, operating point {found}, see {folder.name}"))
+                rows.append(dict(row, status=f"failed: exit {code}, operating point {vout}, see {folder.name}"))
                 continue
             points = [tuple(map(float, line.split()[:2])) for line in data.read_text().splitlines() if line.strip()]
             curves[(meta["temp"], name)] = points
