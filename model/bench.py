@@ -291,6 +291,8 @@ def main():
 
     model_log, model_seconds = run_deck(work / "step_model", "step", model_step(vdd, card))
     transistor_log, transistor_seconds = results["step_transistor"]
+    blocks.check_log(model_log, "model step")
+    blocks.check_log(transistor_log, "transistor step")
     model_mv = undershoot(model_log, "model")
     transistor_mv = undershoot(transistor_log, "transistor")
 

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sizing.convergence import first_unconverged
+
 DECKS = Path(__file__).resolve().parent / "decks"
 BLOCKS = ("pass", "ea", "comp", "div")
 
@@ -71,6 +73,9 @@ def check_log(log_text, block):
     for pattern in ("Error", "error:", "singular matrix", "Timestep too small", "aborted"):
         if pattern in log_text:
             raise BlockLogError(f"{block}: the log holds '{pattern}'")
+    unconverged = first_unconverged(log_text.splitlines())
+    if unconverged:
+        raise BlockLogError(f"{block}: line {unconverged[0]}: {unconverged[1]}")
     if "Simulation executed from .control section" not in log_text:
         raise BlockLogError(f"{block}: the run did not reach the end of its control section")
 

@@ -147,6 +147,7 @@ def test_a_missing_or_garbled_echo_line_is_refused(log):
 
 
 @pytest.mark.parametrize("log", ["Error: no such vector\nSimulation executed from .control section\n",
+                                 "Warning: source stepping failed\nSimulation executed from .control section\n",
                                  "half a run, cut short\n"])
 def test_a_failed_or_cut_run_is_refused(log):
     with pytest.raises(BlockLogError):
