@@ -16,6 +16,10 @@ Chevlo loop gain by Tian's method at four loads
 * Each analysis solves its own operating point. The first of each load is
 * written out and checked, and loop_pm.py refuses a log in which any of them
 * failed to converge.
+*
+* The sweeps start at 10 mHz, where loop_pm.py reads the sense of each loop at
+* DC. The load-tracking path can close a positive-feedback loop around the
+* amplifier whose pole lies below 10 Hz.
 
 .param iload = 5u
 .param hirange = 0
@@ -42,12 +46,12 @@ while n <= 4
   op
   wrdata loop_op_{$m}.txt v(vout) v(fbd) v(fbi)
 * run 1, voltage injection
-  ac dec 40 10 1g
+  ac dec 40 10m 1g
   wrdata loop_v_{$m}.txt v(fbd) v(fbi)
 * run 2, current injection
   alter vinj acmag = 0
   alter iinj acmag = 1
-  ac dec 40 10 1g
+  ac dec 40 10m 1g
   wrdata loop_i_{$m}.txt i(vinj)
   let n = n + 1
 end

@@ -12,11 +12,11 @@ Chevlo loop gain, high range, 10 mA
 set num_threads=1
 op
 wrdata loop_op.txt v(vout) v(fbd) v(fbi)
-ac dec 20 100 1g
+ac dec 20 10m 1g
 wrdata loop_v_high_10m.txt v(fbd) v(fbi)
 alter vinj acmag = 0
 alter iinj acmag = 1
-ac dec 20 100 1g
+ac dec 20 10m 1g
 wrdata loop_i_high_10m.txt i(vinj)
 .endc
 .end

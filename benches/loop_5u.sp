@@ -12,11 +12,11 @@ Chevlo loop gain, low range, 5 uA
 set num_threads=1
 op
 wrdata loop_op.txt v(vout) v(fbd) v(fbi)
-ac dec 20 100 1g
+ac dec 20 10m 1g
 wrdata loop_v_low_5u.txt v(fbd) v(fbi)
 alter vinj acmag = 0
 alter iinj acmag = 1
-ac dec 20 100 1g
+ac dec 20 10m 1g
 wrdata loop_i_low_5u.txt i(vinj)
 .endc
 .end

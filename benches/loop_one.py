@@ -3,7 +3,8 @@
 # loop_one.py : phase margin of a one-load loop deck
 # =============================================================================
 """Post script of the one-load loop decks, each of which holds one copy
-of the regulator and writes loop_v_NAME.txt and loop_i_NAME.txt."""
+of the regulator and writes loop_v_NAME.txt and loop_i_NAME.txt, swept from
+10 mHz so that the sense of the loop at DC is read as well."""
 
 import os
 import sys
@@ -11,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from loop_pm import LoopDataError, check_operating_point, loop_gain, phase_margin, read_columns  # noqa: E402
+from loop_pm import LoopDataError, check_operating_point, loop_figures, loop_gain, read_columns  # noqa: E402
 from oplog import OperatingPointError, check_log  # noqa: E402
 
 
@@ -31,10 +32,12 @@ def main(folder):
     frequency_i, (i_source,) = read_columns(folder / f"loop_i_{name}.txt", 1)
     if frequency.size != frequency_i.size or (frequency != frequency_i).any():
         raise LoopDataError(f"{name}: the two runs have different frequency points")
-    margin, crossover = phase_margin(frequency, loop_gain(v_return, v_forward, i_source))
+    margin, crossover, sign = loop_figures(frequency, loop_gain(v_return, v_forward, i_source))
     print(f"pm_{name}_deg = {margin:.3f}")
     print(f"crossover_{name}_hz = {crossover:.6g}")
-    return name, margin
+    print(f"sign_{name}_deg = {sign:.3f}")
+    print(f"loop_sign_deg = {abs(sign):.3f}")
+    return name, margin, sign
 
 
 if __name__ == "__main__":

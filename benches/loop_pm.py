@@ -10,6 +10,9 @@ shunt source into the return side (current injection). With
     Ti = i(return) / i(forward)             from run 2
 the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2), exact for any loading at
 the break (Middlebrook's double injection, as Tian's method arranges it).
+T is real and positive for negative feedback, so its phase at 10 mHz is the
+sense of the loop at DC: near 0 deg for negative feedback, near +-180 deg for
+positive feedback.
 """
 
 import math
@@ -24,6 +27,8 @@ from oplog import OperatingPointError, check_log
 CASES = {1: "low_5u", 2: "low_1m", 3: "high_50u", 4: "high_10m"}
 VOUT_NOMINAL = 1.2
 VOUT_TOLERANCE = 0.03
+SIGN_AT_HZ = 0.01
+MARGIN_FROM_HZ = 10.0
 
 
 class LoopDataError(RuntimeError):
@@ -75,18 +80,23 @@ def loop_gain(v_return, v_forward, i_source):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
-def phase_margin(frequency, gain):
-    """Worst phase margin over every unity-gain crossing, and its frequency.
-
-    Phase is unwrapped from the lowest frequency, where a stable negative
-    feedback loop has a phase near zero.
-    """
+def checked_sweep(frequency, gain):
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if frequency.ndim != 1 or frequency.size != gain.size or frequency.size < 2:
         raise LoopDataError("frequency and gain must be equal 1-D arrays of two points or more")
     if np.any(np.diff(frequency) <= 0):
         raise LoopDataError("frequency must rise monotonically")
+    return frequency, gain
+
+
+def phase_margin(frequency, gain):
+    """Worst phase margin over every unity-gain crossing, and its frequency.
+
+    Phase is unwrapped from the lowest frequency, where a stable negative
+    feedback loop has a phase near zero.
+    """
+    frequency, gain = checked_sweep(frequency, gain)
     magnitude_db = 20.0 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude_db[0] <= 0.0:
@@ -103,6 +113,37 @@ def phase_margin(frequency, gain):
         if worst is None or margin < worst[0]:
             worst = (margin, 10.0 ** log_f)
     return worst
+
+
+def feedback_phase(frequency, gain, at=SIGN_AT_HZ):
+    """Phase of the loop gain at one frequency, in degrees from negative feedback.
+
+    The phase is interpolated linearly in log frequency between the two points
+    around `at`, stepping across the +-180 deg branch cut, and wrapped to
+    -180 to 180 deg.
+    """
+    frequency, gain = checked_sweep(frequency, gain)
+    if frequency[0] > at * (1 + 1e-9) or frequency[-1] < at * (1 - 1e-9):
+        raise LoopDataError(f"sweep from {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not reach {at:g} Hz")
+    index = int(np.clip(np.searchsorted(frequency, at) - 1, 0, frequency.size - 2))
+    low, high = frequency[index], frequency[index + 1]
+    share = float(np.clip(math.log(at / low) / math.log(high / low), 0.0, 1.0))
+    step = np.angle(gain[index + 1] / gain[index])
+    phase = np.angle(gain[index]) + share * step
+    return math.degrees(math.remainder(phase, 2 * math.pi))
+
+
+def loop_figures(frequency, gain):
+    """Phase margin and crossover from MARGIN_FROM_HZ up, and the phase at SIGN_AT_HZ.
+
+    The margin is read on the band that the bench swept before its sweep went
+    down to 10 mHz. A loop whose sense path feeds back positively sits at
+    +-180 deg at 10 mHz, where the unwrap could start on either branch.
+    """
+    frequency, gain = checked_sweep(frequency, gain)
+    band = frequency >= MARGIN_FROM_HZ * (1 - 1e-9)
+    margin, crossover = phase_margin(frequency[band], gain[band])
+    return margin, crossover, feedback_phase(frequency, gain)
 
 
 # --- Loop bench -----------------------------------------------------------------
@@ -133,16 +174,21 @@ def main(folder="."):
         if frequency.size != frequency_i.size or np.any(frequency != frequency_i):
             raise LoopDataError(f"{name}: the two runs have different frequency points")
         gain = loop_gain(v_return, v_forward, i_source)
-        margin, crossover = phase_margin(frequency, gain)
+        margin, crossover, sign = loop_figures(frequency, gain)
         figures[f"pm_{name}_deg"] = margin
         figures[f"crossover_{name}_hz"] = crossover
+        figures[f"sign_{name}_deg"] = sign
         if name == "high_10m":
             figures["loop_gain_10m_db"] = 20.0 * math.log10(abs(gain[0]))
+    figures["loop_sign_deg"] = max(abs(figures[f"sign_{n}_deg"]) for n in CASES.values())
     for name in (f"pm_{n}_deg" for n in CASES.values()):
         print(f"{name} = {figures[name]:.3f}")
     print(f"loop_gain_10m_db = {figures['loop_gain_10m_db']:.3f}")
     for name in (f"crossover_{n}_hz" for n in CASES.values()):
         print(f"{name} = {figures[name]:.6g}")
+    for name in (f"sign_{n}_deg" for n in CASES.values()):
+        print(f"{name} = {figures[name]:.3f}")
+    print(f"loop_sign_deg = {figures['loop_sign_deg']:.3f}")
     return figures
 
 

@@ -78,12 +78,25 @@ meas tran vfinal avg v(vout) from=$&tquiet to=$&tend
 let outside = (abs(v(vout) - vfinal) gt 0.01 * vfinal) * (time ge tfall)
 let tlastfall = max(vecmax(time * outside), tfall)
 
+* --- Settling error, from 1 us after each edge ends -------------------------------------------
+let tsettlerise = trise + 1.1u
+let tsettlefall = tfall + 1.1u
+let risemax = -1
+let risemin = -1
+let fallmax = -1
+let fallmin = -1
+meas tran risemax max v(vout) from=$&tsettlerise to=$&tfall
+meas tran risemin min v(vout) from=$&tsettlerise to=$&tfall
+meas tran fallmax max v(vout) from=$&tsettlefall to=$&tend
+meas tran fallmin min v(vout) from=$&tsettlefall to=$&tend
+
 * --- Figures ----------------------------------------------------------------------------------
 let finished = time[length(time) - 1] ge tend - 1n
 let before = finished and vpre gt 0 and prelow gt 0 and prehigh gt 0
 let flat = before and abs(vpre - 1.2) lt 0.036 and prehigh - prelow lt 1m
 let rising = flat and vlow gt 0 and vpeak gt 0 and vhigh gt 0 and tlast lt tsettled
 let falling = rising and vrelease gt 0 and vdip gt 0 and vfinal gt 0 and tlastfall lt tquiet
+let settling = falling and risemax gt 0 and risemin gt 0 and fallmax gt 0 and fallmin gt 0
 
 if rising
   let under = 1000 * (vpre - vlow)
@@ -103,6 +116,15 @@ if falling
   echo "release_settle_us = $&settlefall"
 else
   echo "step: falling step not measured or not settled by the end of the run"
+end
+
+if settling
+  let errorrise = max(risemax - vhigh, vhigh - risemin)
+  let errorfall = max(fallmax - vfinal, vfinal - fallmin)
+  let settleerror = 1000 * max(errorrise, errorfall)
+  echo "settle_error_mv = $&settleerror"
+else
+  echo "step: settling error not measured, both steps must settle first"
 end
 .endc
 .end

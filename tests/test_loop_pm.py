@@ -16,9 +16,10 @@ import oplog  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "loop"
 
 
-def two_pole_exact(frequency):
+def two_pole_exact(frequency, inner=0.0):
+    """Loop of two_pole.sp, or of rhp_pole.sp with an inner loop gain of 1.7."""
     s = 2j * np.pi * frequency
-    first = 1e-3 * 1e6 / (1 + s * 1e6 * 159.155e-12)
+    first = 1e-3 / (1e-6 * (1 - inner) + s * 159.155e-12)
     second = 1e-3 * 1e3 / (1 + s * 1e3 * 53.0516e-12)
     return_impedance = 100e3 + 1e3 / (1 + s * 1e3 * 53.0516e-12)
     forward_impedance = 1 / (s * 1e-12)
@@ -98,6 +99,90 @@ def test_gain_below_unity_at_start_fails():
     frequency = np.logspace(1, 3, 50)
     with pytest.raises(loop_pm.LoopDataError, match="below unity"):
         loop_pm.phase_margin(frequency, single_pole(frequency, 0.5, 1e6))
+
+
+# --- Sense of the loop at 10 mHz ------------------------------------------------------
+
+def run_case(folder, deck):
+    subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, check=True,
+                   capture_output=True, timeout=60)
+    frequency, (v_return, v_forward) = loop_pm.read_columns(folder / "loop_v_1.txt", 2)
+    _, (i_source,) = loop_pm.read_columns(folder / "loop_i_1.txt", 1)
+    return frequency, loop_pm.loop_gain(v_return, v_forward, i_source)
+
+
+@pytest.mark.parametrize("deck, inner, sign", [("two_pole.sp", 0.0, 0.0), ("rhp_pole.sp", 1.7, 180.0)])
+def test_sense_of_both_known_loops(tmp_path, deck, inner, sign):
+    frequency, gain = run_case(tmp_path, deck)
+    margin, crossover, measured = loop_pm.loop_figures(frequency, gain)
+    expected, expected_crossover = loop_pm.phase_margin(frequency, two_pole_exact(frequency, inner))
+    assert abs(measured) == pytest.approx(sign, abs=0.01)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+
+
+def test_pole_at_10_mhz_reads_minus_45():
+    frequency = np.logspace(-2, 9, 441)
+    assert loop_pm.feedback_phase(frequency, single_pole(frequency, 1000.0, 0.01)) == pytest.approx(-45.0, abs=0.01)
+    assert loop_pm.feedback_phase(frequency, single_pole(frequency, -1000.0, 0.01)) == pytest.approx(135.0, abs=0.01)
+
+
+@pytest.mark.parametrize("phase_at, expected", [(100.0, 100.0), (-100.0, -100.0), (185.0, -175.0)])
+def test_phase_is_interpolated_at_10_mhz(phase_at, expected):
+    # no point at 10 mHz, and in the last case the two points beside it lie
+    # on either side of the branch cut (179 and 187 deg)
+    frequency = 10 ** np.arange(-2.35, 1.0, 0.2)
+    phase = phase_at + 40.0 * (np.log10(frequency) + 2.0)
+    gain = 1e3 * np.exp(1j * np.radians(phase))
+    assert loop_pm.feedback_phase(frequency, gain) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(1e1, 1e9), (1e-2 * 1.01, 1e9), (1e-4, 9e-3)])
+def test_sweep_that_misses_10_mhz_fails(start, stop):
+    frequency = np.logspace(np.log10(start), np.log10(stop), 200)
+    with pytest.raises(loop_pm.LoopDataError, match="does not reach 0.01 Hz"):
+        loop_pm.feedback_phase(frequency, single_pole(frequency, 1000.0, 1e3))
+
+
+def bench_folder(folder, cases):
+    (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
+    for number, case in enumerate(cases, 1):
+        (folder / f"loop_op_{number}.txt").write_text("0 1.2 0 0.6 0 0.6\n")
+        for kind in ("v", "i"):
+            (folder / f"loop_{kind}_{number}.txt").write_text((case / f"loop_{kind}_1.txt").read_text())
+
+
+@pytest.fixture(scope="module")
+def known_runs(tmp_path_factory):
+    folders = {}
+    for deck in ("two_pole.sp", "rhp_pole.sp"):
+        folders[deck] = tmp_path_factory.mktemp(deck.split(".")[0])
+        run_case(folders[deck], deck)
+    return folders
+
+
+@pytest.mark.parametrize("positive", [1, 4])
+def test_worst_sense_over_the_loads_in_either_order(known_runs, tmp_path, capsys, positive):
+    cases = [known_runs["rhp_pole.sp" if number == positive else "two_pole.sp"] for number in range(1, 5)]
+    bench_folder(tmp_path, cases)
+    figures = loop_pm.main(tmp_path)
+    worst = loop_pm.CASES[positive]
+    for name in loop_pm.CASES.values():
+        assert abs(figures[f"sign_{name}_deg"]) == pytest.approx(180.0 if name == worst else 0.0, abs=0.01)
+    assert figures["loop_sign_deg"] == pytest.approx(180.0, abs=0.01)
+    out = capsys.readouterr().out
+    assert f"sign_{worst}_deg = -179.99" in out
+    assert "loop_sign_deg = 179.99" in out
+
+
+def test_bench_swept_from_10_hz_fails(known_runs, tmp_path):
+    bench_folder(tmp_path, [known_runs["two_pole.sp"]] * 4)
+    for kind in ("v", "i"):
+        path = tmp_path / f"loop_{kind}_3.txt"
+        rows = [line for line in path.read_text().splitlines() if float(line.split()[0]) >= 10.0]
+        path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(loop_pm.LoopDataError, match="from 10 Hz .* does not reach 0.01 Hz"):
+        loop_pm.main(tmp_path)
 
 
 # --- Bad input files -----------------------------------------------------------------

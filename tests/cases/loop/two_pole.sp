@@ -21,11 +21,11 @@ iinj1  0      fbd1   dc 0 ac 0
 
 .control
 set num_threads=1
-ac dec 40 10 1g
+ac dec 40 10m 1g
 wrdata loop_v_1.txt v(fbd1) v(fbi1)
 alter vinj1 acmag = 0
 alter iinj1 acmag = 1
-ac dec 40 10 1g
+ac dec 40 10m 1g
 wrdata loop_i_1.txt i(vinj1)
 .endc
 .end

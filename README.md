@@ -179,6 +179,10 @@ rows. Each binds once met; an unmet one stands in `signoff/pending`.
 | pm_high_10m_mc | at least 45 deg, 30 samples | at 10 mA the folding sinks and the tail are fed by different sense mirrors, so the cascode branches rest on a matched difference |
 | boost_idle | at most 10 nA at every corner | 3 uA into the gate line moves VOUT out of its band at 5 uA, and 10 nA is the budget of the gate line at ff_hot |
 | boost_idle_mc | at most 10 nA, 30 samples | the dead zone rests on matched mirror ratios, so its residue is a mismatch figure |
+| step_settle | at most 12 mV at every corner | a step can stay inside its excursion limits and still leave the output off its level for microseconds, so the output must be within 12 mV (1%) of its final value from 1 us after each 100 ns edge ends |
+| low_step | at most 150 mV at every corner, 1.6 V | the low range gets the same bound as the high range, although only the loop answers its 1 us step of 5 uA to 1 mA because the booster is off there |
+| low_step_settle | at most 5 us at every corner, 1.6 V | with the booster off the output returns on the loop alone, and it must be back inside its 3% band 5 us after each edge ends |
+| loop_sign | at most 30 deg at every corner | the return ratio at 10 mHz must have the phase of negative feedback at each of the four loads, because a phase near 180 degrees means a positive-feedback loop through the load-tracking path, which leaves the regulator only conditionally stable |
 
 ## 6. Sizing
 
