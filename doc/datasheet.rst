@@ -541,7 +541,7 @@ corner of the card, as the table below lists. The block decks are in
      - ln I = P6(x) + (k0 + k1 x)(V_SD - 0.6 V) + ln tanh(V_SD / V_DSAT), with
        x = (V_SG - 0.9 V) / 0.4 V, P6 a sixth-order polynomial from 0.45 V to
        1.3 V of V_SG and its tangent outside, one set a range
-     - ``chevlo_pass`` with the bias, DC over V_SG of 0.3 V to 1.5 V and V_SD of
+     - ``chevlo_pass`` with the bias, DC over V_SG of 0.45 V to 1.3 V and V_SD of
        0.2 V to 1 V, both ranges
    * - Gate charge
      - C(V_SG) = c0 + c1 tanh((V_SG - vc) / w) to VIN, Cgd to VOUT, drain junction

@@ -8,6 +8,8 @@ corner, with the corner's header and the cells' netlist in $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. It simulates the blocks, fits the model's parameters, runs
 the step bench's load step on the transistors and on the model, and prints the
 figures as 'name = number'. Any failed run or fit ends it with exit status 1.
+The runs and fits are jobs that start as soon as the jobs they need are done,
+and jobs.txt in the run folder gives each one's start and seconds.
 """
 
 import json
@@ -22,8 +24,10 @@ for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -36,7 +40,8 @@ STEP_DECK = ROOT / "benches" / "step.sp"
 TOP_CELL = ROOT / "ip" / "chevlo.sp"
 OSDI = ROOT / "build" / "model" / "chevlo.osdi"
 SOURCE = ROOT / "model" / "chevlo.va"
-WORKERS = 3
+SPICE_WORKERS = 6
+FIT_WORKERS = 1
 DUT_INCLUDE = ".include ../ip/chevlo.sp"
 DUT_LINE = re.compile(r"^xdut\s+(vin\s+0\s+vref\s+range\s+vout)\s+chevlo\s*$", re.M)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -48,8 +53,15 @@ class BenchError(RuntimeError):
 
 # --- Runs ------------------------------------------------------------------------------
 
-def run_deck(folder, name, text):
-    """Write a deck into its own folder, run ngspice there, return (log, seconds)."""
+@dataclass(frozen=True)
+class Run:
+    folder: Path
+    log: str
+    seconds: float
+
+
+def run_deck(folder, name, text, label):
+    """Write a deck into its own folder, run ngspice there and check its log."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -59,8 +71,9 @@ def run_deck(folder, name, text):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit status {done.returncode}")
-    return log, seconds
+        raise BenchError(f"{label}: ngspice exit status {done.returncode}")
+    blocks.check_log(log, label)
+    return Run(folder, log, seconds)
 
 
 def spice_number(text):
@@ -93,14 +106,19 @@ def wire_loads():
 
 
 # --- Fits ---------------------------------------------------------------------------------
+# Each fit takes the runs of its block's deck parts, by job name.
 
-def fit_pass_block(folder, log, vdd, ut):
-    blocks.check_log(log, "pass")
+GATE_SPAN = (0.5, 1.4)
+
+
+def fit_pass_block(runs, vdd, ut):
     deck = blocks.DECKS / "pass.sp"
     vsd_values = sweep_values(deck, "vsd")
     params = {}
     for tag, prefix in (("high", "hi"), ("low", "lo")):
-        vsg, (ivsd, _, _) = blocks.read_columns(folder / f"pass_dc_{tag}.txt", 3)
+        vsg, (ivsd, _, _) = blocks.read_columns(runs[f"pass_{tag}"].folder / f"pass_dc_{tag}.txt", 3)
+        if vsg.min() > fit.PASS_VSG_LOW + 1e-6 or vsg.max() < fit.PASS_VSG_HIGH - 1e-6:
+            raise BlockLogError(f"pass: the {tag} sweep does not cover the fitted span of V_SG")
         pieces = blocks.split_restarts(vsg, len(vsd_values))
         current = -ivsd
         vsd = np.concatenate([np.full(len(p), v) for p, v in zip(pieces, vsd_values)])
@@ -111,6 +129,7 @@ def fit_pass_block(folder, log, vdd, ut):
             params[f"{prefix}_{name}"] = value
         params[f"{prefix}_pass_rms"] = rms
 
+    log = runs["pass_cap"].log
     caps = blocks.read_echo(log, "pass_cap")
     drains = blocks.read_echo(log, "pass_drain")
     if len(caps) != len(drains):
@@ -128,11 +147,10 @@ def fit_pass_block(folder, log, vdd, ut):
     return params
 
 
-def fit_ea_block(folder, log):
-    blocks.check_log(log, "ea")
+def fit_ea_block(runs):
     params, bounds = {}, []
     for tag, prefix in (("high", "hi"), ("low", "lo")):
-        vfb, (igate, iload, isupply) = blocks.read_columns(folder / f"ea_dc_{tag}.txt", 3)
+        vfb, (igate, iload, isupply) = blocks.read_columns(runs[f"ea_dc_{tag}"].folder / f"ea_dc_{tag}.txt", 3)
         pieces = blocks.split_restarts(vfb)
         loads, gms, sources, sinks, offsets, quiescent = [], [], [], [], [], []
         for piece in pieces:
@@ -157,10 +175,12 @@ def fit_ea_block(folder, log):
         slope, intercept = np.polyfit(loads, quiescent, 1)
         params[f"{prefix}_iq0"], params[f"{prefix}_kq"] = intercept, slope
 
-        vgate, (igate, iload, _) = blocks.read_columns(folder / f"ea_out_{tag}.txt", 3)
+        vgate, (igate, iload, _) = blocks.read_columns(runs[f"ea_out_{tag}"].folder / f"ea_out_{tag}.txt", 3)
         conductances, crossings, out_loads = [], [], []
         for piece in blocks.split_restarts(vgate):
-            use = piece[(vgate[piece] >= 0.5) & (vgate[piece] <= 1.4)]
+            use = piece[(vgate[piece] >= GATE_SPAN[0] - 1e-6) & (vgate[piece] <= GATE_SPAN[1] + 1e-6)]
+            if len(use) < 3:
+                raise BlockLogError(f"ea: fewer than 3 points of the {tag} output sweep inside the gate span")
             g, i0 = np.polyfit(vgate[use], igate[use], 1)
             conductances.append(max(-g, 1e-10))
             crossings.append(-i0 / g)
@@ -168,23 +188,25 @@ def fit_ea_block(folder, log):
         go1, go0 = np.polyfit(out_loads, conductances, 1)
         params[f"{prefix}_go0"], params[f"{prefix}_go1"] = max(go0, 1e-10), max(go1, 0.0)
         params[f"{prefix}_vg0"] = float(np.median(crossings))
-    cap = blocks.read_one(log, "ea_cap")
+    cap = blocks.read_one(runs["ea_cap"].log, "ea_cap")
     params["cin"], params["cout"] = cap["cin"], cap["cout"]
     params["amp_lmin"] = float(min(low for low, _ in bounds))
     params["amp_lmax"] = float(max(high for _, high in bounds))
     return params
 
 
-def fit_comp_block(folder, log, ut):
-    blocks.check_log(log, "comp")
-    cap = blocks.read_one(log, "comp_cap")
-    supply = blocks.read_one(log, "comp_supply")
+def fit_comp_block(runs, ut):
+    run = runs["comp"]
+    cap = blocks.read_one(run.log, "comp_cap")
+    supply = blocks.read_one(run.log, "comp_supply")
     if supply["isupply"] < 5e-6:
         raise BlockLogError("comp: the bias did not start in the operating point")
-    runs = blocks.read_echo(log, "comp_run")
-    time_axis, (igate, isense) = blocks.read_columns(folder / "comp_tran.txt", 2)
-    pieces = blocks.split_restarts(time_axis, len(runs))
-    records = [(run["k"], time_axis[p] - run["tedge"], igate[p], isense[p]) for run, p in zip(runs, pieces)]
+    edges = blocks.read_echo(run.log, "comp_run")
+    time_axis, (igate, isense) = blocks.read_columns(run.folder / "comp_tran.txt", 2)
+    pieces = blocks.split_restarts(time_axis, len(edges))
+    records = [(edge["k"], time_axis[p] - edge["tedge"], igate[p], isense[p]) for edge, p in zip(edges, pieces)]
+    if any(record[1].max() < fit.BOOST_WINDOW for record in records):
+        raise BlockLogError("comp: a run that ends before the fit's window")
     down, up, rms = fit.fit_booster(records, ut, cap["csense"])
     params = {f"d_{name}": value for name, value in down.items()}
     params.update({f"u_{name}": value for name, value in up.items()})
@@ -196,10 +218,10 @@ def fit_comp_block(folder, log, ut):
     return params
 
 
-def fit_div_block(folder, log):
-    blocks.check_log(log, "div")
-    dc = blocks.read_one(log, "div_dc")
-    freq, (vfb, _) = blocks.read_complex(folder / "div_ac.txt", 2)
+def fit_div_block(runs):
+    run = runs["div"]
+    dc = blocks.read_one(run.log, "div_dc")
+    freq, (vfb, _) = blocks.read_complex(run.folder / "div_ac.txt", 2)
     rtop, rbottom, cdiv, cpar = fit.fit_divider(1.2, dc["vfb"], dc["iout"], freq, vfb)
     return {"rtop": rtop, "rbottom": rbottom, "cdiv": cdiv, "cfb": cpar}
 
@@ -254,6 +276,122 @@ def undershoot(log, who):
     return value
 
 
+# --- Jobs ---------------------------------------------------------------------------------
+# Runs in the order the pool starts them, the longest chains first. At tt the
+# amplifier's input sweeps take 40 s to 50 s each and the booster fit 37 s after
+# a 10 s run, while the pass sweeps and the transistor step take 20 s to 30 s.
+
+RUNS = (
+    # job               deck    part
+    ("ea_dc_high",      "ea",   "dc_high"),
+    ("comp",            "comp", None),
+    ("ea_dc_low",       "ea",   "dc_low"),
+    ("pass_low",        "pass", "low"),
+    ("pass_high",       "pass", "high"),
+    ("step_transistor", "step", None),
+    ("ea_out_high",     "ea",   "out_high"),
+    ("ea_out_low",      "ea",   "out_low"),
+    ("pass_cap",        "pass", "cap"),
+    ("ea_cap",          "ea",   "cap"),
+    ("div",             "div",  None),
+)
+
+
+@dataclass(frozen=True)
+class Job:
+    name: str
+    work: Callable
+    needs: tuple = ()
+    spice: bool = True
+
+
+def deck_job(name, folder, deck, text, needs=()):
+    return Job(name, lambda inputs: run_deck(folder, deck, text, name), needs)
+
+
+def bench_jobs(work, header, netlist, corner, loads):
+    """Every run and fit of the bench, each with the jobs whose results it reads."""
+    vdd, ut = corner["vdd"], fit.thermal_voltage(corner["temp"])
+    for block in blocks.BLOCKS:
+        listed = sorted(str(part) for _, deck, part in RUNS if deck == block)
+        if listed != sorted(str(part) for part in blocks.parts(block) or [None]):
+            raise BenchError(f"{block}.sp: its parts and the bench's list of runs differ")
+
+    jobs = []
+    for name, deck, part in RUNS:
+        if deck == "step":
+            text = transistor_step(header, netlist)
+        else:
+            text = blocks.compose(deck, header, netlist, part)
+        jobs.append(deck_job(name, work / name, deck, text))
+
+    fits = {
+        "pass": lambda runs: fit_pass_block(runs, vdd, ut),
+        "ea":   fit_ea_block,
+        "comp": lambda runs: fit_comp_block(runs, ut),
+        "div":  fit_div_block,
+    }
+    for block, work_on in fits.items():
+        needs = tuple(name for name, deck, _ in RUNS if deck == block)
+        jobs.append(Job(f"{block}_fit", work_on, needs, spice=False))
+
+    card = work / "chevlo_fit.inc"
+
+    def write_card(inputs):
+        params = model_parameters([inputs[f"{block}_fit"] for block in fits], loads, ut)
+        card.write_text(model_card(params))
+        (work / "chevlo_fit.json").write_text(json.dumps({"corner": corner, "parameters": params}, indent=1, sort_keys=True))
+        return params
+
+    jobs.append(Job("card", write_card, tuple(f"{block}_fit" for block in fits), spice=False))
+    jobs.append(deck_job("step_model", work / "step_model", "step", model_step(vdd, card), ("card",)))
+    return jobs
+
+
+def _timed(work, inputs, origin):
+    start = time.monotonic()
+    result = work(inputs)
+    return result, (start - origin, time.monotonic() - origin)
+
+
+def run_jobs(jobs):
+    """Run each job once the jobs it needs are done: ngspice runs on one pool,
+    fits on another. Returns the results and the (start, end) seconds by name."""
+    names = [job.name for job in jobs]
+    unknown = sorted({need for job in jobs for need in job.needs} - set(names))
+    if len(set(names)) != len(names) or unknown:
+        raise BenchError(f"job list: a name given twice, or a job needed that is not listed {unknown}")
+
+    waiting, running, results, times = list(jobs), {}, {}, {}
+    origin = time.monotonic()
+    with ThreadPoolExecutor(SPICE_WORKERS) as spice, ThreadPoolExecutor(FIT_WORKERS) as fits:
+        try:
+            while waiting or running:
+                for job in [job for job in waiting if all(need in results for need in job.needs)]:
+                    waiting.remove(job)
+                    inputs = {need: results[need] for need in job.needs}
+                    running[(spice if job.spice else fits).submit(_timed, job.work, inputs, origin)] = job.name
+                if not running:
+                    raise BenchError(f"jobs that wait on each other: {', '.join(job.name for job in waiting)}")
+                finished, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in finished:
+                    name = running.pop(future)
+                    results[name], times[name] = future.result()
+        except BaseException:
+            # started runs finish before the pools close; queued ones are dropped
+            for future in running:
+                future.cancel()
+            raise
+    return results, times
+
+
+def job_table(times):
+    lines = [f"{'job':<18} {'start_s':>8} {'seconds':>8}"]
+    for name, (start, end) in sorted(times.items(), key=lambda item: item[1][0]):
+        lines.append(f"{name:<18} {start:>8.1f} {end - start:>8.1f}")
+    return "\n".join(lines) + "\n"
+
+
 # --- Main ------------------------------------------------------------------------------------
 
 def main():
@@ -267,47 +405,27 @@ def main():
         raise BenchError(f"sign-off environment incomplete: {error}") from None
     if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
         raise BenchError(f"{OSDI.relative_to(ROOT)} missing or older than its source: run make model")
-    ut = fit.thermal_voltage(temp)
-    loads = wire_loads()
-
-    jobs = {"step_transistor": (work / "step_transistor", "step", transistor_step(header, netlist))}
-    for block in blocks.BLOCKS:
-        jobs[block] = (work / block, block, blocks.compose(block, header, netlist))
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {name: pool.submit(run_deck, *job) for name, job in jobs.items()}
-        results = {name: future.result() for name, future in futures.items()}
-
-    fits = [
-        fit_pass_block(work / "pass", results["pass"][0], vdd, ut),
-        fit_ea_block(work / "ea", results["ea"][0]),
-        fit_comp_block(work / "comp", results["comp"][0], ut),
-        fit_div_block(work / "div", results["div"][0]),
-    ]
-    params = model_parameters(fits, loads, ut)
-    card = work / "chevlo_fit.inc"
-    card.write_text(model_card(params))
     corner = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": temp}
-    (work / "chevlo_fit.json").write_text(json.dumps({"corner": corner, "parameters": params}, indent=1, sort_keys=True))
 
-    model_log, model_seconds = run_deck(work / "step_model", "step", model_step(vdd, card))
-    transistor_log, transistor_seconds = results["step_transistor"]
-    blocks.check_log(model_log, "model step")
-    blocks.check_log(transistor_log, "transistor step")
-    model_mv = undershoot(model_log, "model")
-    transistor_mv = undershoot(transistor_log, "transistor")
+    results, times = run_jobs(bench_jobs(work, header, netlist, corner, wire_loads()))
+    (work / "jobs.txt").write_text(job_table(times))
 
+    model_run, transistor_run = results["step_model"], results["step_transistor"]
+    model_mv = undershoot(model_run.log, "model")
+    transistor_mv = undershoot(transistor_run.log, "transistor")
     print(f"model_undershoot_mv = {model_mv:.4g}")
     print(f"transistor_undershoot_mv = {transistor_mv:.4g}")
     print(f"undershoot_err_pct = {100 * abs(model_mv - transistor_mv) / transistor_mv:.4g}")
     for name in ("step_peak_v", "release_overshoot_mv"):
-        model_value, transistor_value = blocks.read_figure(model_log, name), blocks.read_figure(transistor_log, name)
+        model_value = blocks.read_figure(model_run.log, name)
+        transistor_value = blocks.read_figure(transistor_run.log, name)
         if model_value is not None and transistor_value is not None:
             print(f"model_{name} = {model_value:.5g}")
             print(f"transistor_{name} = {transistor_value:.5g}")
-    print(f"model_step_s = {model_seconds:.3g}")
-    print(f"transistor_step_s = {transistor_seconds:.3g}")
-    print(f"pass_fit_rms_pct = {100 * fits[0]['hi_pass_rms']:.3g}")
-    print(f"booster_fit_rms = {fits[2]['boost_rms']:.3g}")
+    print(f"model_step_s = {model_run.seconds:.3g}")
+    print(f"transistor_step_s = {transistor_run.seconds:.3g}")
+    print(f"pass_fit_rms_pct = {100 * results['pass_fit']['hi_pass_rms']:.3g}")
+    print(f"booster_fit_rms = {results['comp_fit']['boost_rms']:.3g}")
 
 
 if __name__ == "__main__":

@@ -19,12 +19,45 @@ class BlockLogError(RuntimeError):
 
 
 # --- Decks ----------------------------------------------------------------------------
+# A control line '* part NAME' opens a part, which runs to the next part or to .endc.
+# Run whole, a deck runs its parts in turn; compose() can keep one of them, so that
+# the parts run side by side. Each part must therefore set every source it alters.
 
-def compose(block, header, netlist):
-    """The block's deck with the corner's header and the cells' netlist included."""
+PART = re.compile(r"^\*\s*part\s+(\w+)\s*$")
+
+
+def parts(block):
+    """Names of the parts of a block deck, in the deck's order."""
+    names = [match.group(1) for line in (DECKS / f"{block}.sp").read_text().splitlines()
+             if (match := PART.match(line))]
+    if len(set(names)) != len(names):
+        raise BlockLogError(f"{block}.sp: a part name given twice")
+    return names
+
+
+def _keep_part(lines, part, block):
+    kept, current, found = [], None, False
+    for line in lines:
+        match = PART.match(line)
+        if match:
+            current = match.group(1)
+            found = found or current == part
+        elif line.strip().lower() == ".endc":
+            current = None
+        if current in (None, part):
+            kept.append(line)
+    if not found:
+        raise BlockLogError(f"{block}.sp: no part '{part}'")
+    return kept
+
+
+def compose(block, header, netlist, part=None):
+    """The block's deck, or one part of it, with the corner's header and the cells' netlist."""
     lines = (DECKS / f"{block}.sp").read_text().splitlines()
     if not lines or lines[0].startswith(("*", ".")):
         raise BlockLogError(f"{block}.sp: no title line")
+    if part is not None:
+        lines = _keep_part(lines, part, block)
     include = [f".include {header}", f".include {netlist}"]
     return "\n".join([lines[0]] + include + lines[1:]) + "\n"
 

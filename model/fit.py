@@ -174,6 +174,7 @@ BOOST_LOWER = {"cs": 0.5e-12, "cx": 0.01e-12, "ks": 0.1e-6, "i0": 0.5e-6, "dz": 
                "cy": 0.01e-12, "ko": 1e-6, "vto": 0.1, "m": 3.0}
 BOOST_UPPER = {"cs": 10e-12, "cx": 5e-12, "ks": 200e-6, "i0": 20e-6, "dz": 3.0,
                "cy": 5e-12, "ko": 10e-3, "vto": 1.0, "m": 60.0}
+BOOST_WINDOW = 45e-9
 
 
 def sense_offset(half, ut):
@@ -234,7 +235,7 @@ def _halves(vector):
             booster_half(**dict(zip(BOOST_NAMES, vector[count:]))))
 
 
-def fit_booster(runs, ut, sense_capacitance, window=45e-9):
+def fit_booster(runs, ut, sense_capacitance, window=BOOST_WINDOW):
     """Fit both halves to runs of (k, time, gate current, sense current).
 
     Time counts from the start of the edge; VSNS moves as k a t^2 / 2 with

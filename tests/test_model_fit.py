@@ -179,7 +179,120 @@ def test_appended_runs_are_cut_where_time_restarts():
 def test_a_garbled_comp_log_stops_the_fit(tmp_path):
     log = "comp_supply isupply = 3E-05\ncomp_cap cmiller = oops\nSimulation executed from .control section\n"
     with pytest.raises(BlockLogError):
-        bench.fit_comp_block(tmp_path, log, UT)
+        bench.fit_comp_block({"comp": bench.Run(tmp_path, log, 1.0)}, UT)
+
+
+def test_a_pass_sweep_short_of_the_fitted_span_is_refused(tmp_path):
+    vsg = np.tile(np.arange(0.5, 1.31, 0.05), 5)
+    rows = np.column_stack([vsg, -1e-3 * vsg, vsg, 1e-6 * vsg, vsg, 1e-6 * vsg])
+    for tag in ("high", "low"):
+        np.savetxt(tmp_path / f"pass_dc_{tag}.txt", rows)
+    runs = {name: bench.Run(tmp_path, "", 1.0) for name in ("pass_high", "pass_low", "pass_cap")}
+    with pytest.raises(BlockLogError, match="fitted span"):
+        bench.fit_pass_block(runs, 1.8, UT)
+
+
+def test_a_booster_run_that_ends_inside_the_fit_window_is_refused(tmp_path):
+    log = ("comp_supply isupply = 3E-05\ncomp_supply ioff = 1E-05\n"
+           "comp_cap cmiller = 3.9E-12 cvout = 4E-12\ncomp_cap cgate = 4E-12\ncomp_cap csense = 6.7E-12\n")
+    time = 1e-6 + np.arange(-4e-9, 40e-9, 0.2e-9)
+    pieces = []
+    for k in (-1, 1):
+        log += f"comp_run k = {k} tedge = 1e-06\n"
+        pieces.append(np.column_stack([time, np.zeros_like(time), time, np.zeros_like(time)]))
+    np.savetxt(tmp_path / "comp_tran.txt", np.vstack(pieces))
+    with pytest.raises(BlockLogError, match="window"):
+        bench.fit_comp_block({"comp": bench.Run(tmp_path, log, 1.0)}, UT)
+
+
+# --- Deck parts ------------------------------------------------------------------------------------
+
+def test_a_part_keeps_the_circuit_and_its_own_analyses_only():
+    text = blocks.compose("ea", "HEADER", "NETLIST", "out_low")
+    assert text.splitlines()[1:3] == [".include HEADER", ".include NETLIST"]
+    assert "xea" in text and "set num_threads=1" in text and ".endc" in text
+    assert "ea_out_low.txt" in text and "alter vrng dc = 0" in text
+    assert "ea_dc_high.txt" not in text and "ea_cap" not in text and "ea_out_high.txt" not in text
+
+
+def test_a_whole_deck_keeps_every_part_in_order():
+    text = blocks.compose("pass", "HEADER", "NETLIST")
+    assert text.index("pass_dc_high.txt") < text.index("pass_dc_low.txt") < text.index("pass_cap range")
+
+
+def test_an_unknown_part_is_refused():
+    with pytest.raises(BlockLogError):
+        blocks.compose("ea", "HEADER", "NETLIST", "nopart")
+
+
+def test_the_bench_runs_every_part_of_every_block_deck_once(tmp_path):
+    corner = {"corner": "tt", "vdd": 1.8, "temp": 27.0}
+    jobs = {job.name: job for job in bench.bench_jobs(tmp_path, "HEADER", "NETLIST", corner, bench.wire_loads())}
+    for block in blocks.BLOCKS:
+        runs = [f"{block}_{part}" for part in blocks.parts(block)] or [block]
+        assert sorted(jobs[f"{block}_fit"].needs) == sorted(runs)
+        assert all(jobs[name].spice and not jobs[name].needs for name in runs)
+    assert set(jobs["card"].needs) == {f"{block}_fit" for block in blocks.BLOCKS}
+    assert jobs["step_model"].needs == ("card",) and not jobs["step_transistor"].needs
+
+
+# --- Job runner ---------------------------------------------------------------------------------
+
+def test_jobs_start_after_what_they_need_and_get_its_results():
+    order = []
+
+    def work(name, value):
+        def run(inputs):
+            order.append(name)
+            return value + sum(inputs.values())
+        return run
+
+    jobs = [bench.Job("sum", work("sum", 100), ("a", "b"), spice=False),
+            bench.Job("a", work("a", 1)), bench.Job("b", work("b", 10)),
+            bench.Job("last", work("last", 0), ("sum",))]
+    results, times = bench.run_jobs(jobs)
+    assert results == {"a": 1, "b": 10, "sum": 111, "last": 111}
+    assert order.index("sum") > max(order.index("a"), order.index("b")) and order[-1] == "last"
+    assert times["last"][0] >= times["sum"][1] >= times["sum"][0] >= max(times["a"][1], times["b"][1])
+
+
+def test_no_more_simulations_at_once_than_the_pool_allows():
+    import threading
+    import time
+    lock, state = threading.Lock(), {"now": 0, "most": 0}
+
+    def run(inputs):
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        time.sleep(0.05)
+        with lock:
+            state["now"] -= 1
+
+    bench.run_jobs([bench.Job(f"run{k}", run) for k in range(3 * bench.SPICE_WORKERS)])
+    assert state["most"] == bench.SPICE_WORKERS
+
+
+def test_a_failed_job_stops_the_jobs_that_need_it():
+    ran = []
+
+    def fail(inputs):
+        raise bench.BenchError("a: ngspice exit status 1")
+
+    jobs = [bench.Job("a", fail), bench.Job("after", lambda inputs: ran.append("after"), ("a",))]
+    with pytest.raises(bench.BenchError, match="exit status"):
+        bench.run_jobs(jobs)
+    assert ran == []
+
+
+@pytest.mark.parametrize("jobs", [
+    [bench.Job("a", lambda inputs: 1, ("nojob",))],
+    [bench.Job("a", lambda inputs: 1), bench.Job("a", lambda inputs: 2)],
+    [bench.Job("a", lambda inputs: 1, ("b",)), bench.Job("b", lambda inputs: 2, ("a",))],
+])
+def test_a_job_list_with_a_missing_twice_given_or_circular_need_is_refused(jobs):
+    with pytest.raises(bench.BenchError):
+        bench.run_jobs(jobs)
 
 
 # --- Bench decks ---------------------------------------------------------------------------------

@@ -5,7 +5,8 @@ Chevlo model block run, Miller capacitor and booster response
 * VSNS follows 1.2 V - k S t^2 / (2 C) for the droops and 1.2 V + k S t^2 / (2 C)
 * for the rises, with S = 100 uA/ns and C = 200.5 pF, as a load step with
 * no pass response would move VOUT. VOUT is held, so the gate current is the
-* booster's own.
+* booster's own. Each run stops 50 ns after its edge, because the fit reads
+* the first 45 ns.
 
 .param tedge = 1u
 .param k     = 1
@@ -32,7 +33,7 @@ xdut   vin 0 vout vsns gate ibst en               chevlo_comp
 
 .csparam vhigh = {vdd}
 .csparam tedge = {tedge}
-.csparam tstop = {tedge + 60n}
+.csparam tstop = {tedge + 50n}
 .csparam tsave = {tedge - 4n}
 
 .control

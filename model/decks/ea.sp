@@ -28,21 +28,33 @@ xpass  vin 0 pgate vout range iseq snst snsf tailhi  chevlo_pass
 set num_threads=1
 save i(vgh) i(vout) i(vfb) i(vsup)
 
-* --- Output current against input, six loads a range ------------------------------------
+* part dc_high
+* --- Output current against input, six loads, high range --------------------------------
 dc vfb 0.51 0.69 0.015 vsgp 0.6 1.1 0.1
 wrdata ea_dc_high.txt i(vgh) i(vout) i(vsup)
-dc vgh 0.4 1.5 0.1 vsgp 0.6 1.1 0.25
+
+* part out_high
+* --- Output current against the held gate line, three loads, high range ------------------
+dc vgh 0.5 1.4 0.1 vsgp 0.6 1.1 0.25
 wrdata ea_out_high.txt i(vgh) i(vout) i(vsup)
+
+* part dc_low
+* --- Output current against input, six loads, low range ---------------------------------
 alter vrng dc = 0
 dc vfb 0.51 0.69 0.015 vsgp 0.5 1.0 0.1
 wrdata ea_dc_low.txt i(vgh) i(vout) i(vsup)
-dc vgh 0.4 1.5 0.1 vsgp 0.5 1.0 0.25
-wrdata ea_out_low.txt i(vgh) i(vout) i(vsup)
-alter vrng dc = $&vhigh
 
+* part out_low
+* --- Output current against the held gate line, three loads, low range -------------------
+alter vrng dc = 0
+dc vgh 0.5 1.4 0.1 vsgp 0.5 1.0 0.25
+wrdata ea_out_low.txt i(vgh) i(vout) i(vsup)
+
+* part cap
 * --- Input and output capacitance at 1 MHz, 1 mA -------------------------------------------
 * Each figure is printed in the plot that holds it, because the next
 * analysis makes a new plot.
+alter vrng dc = $&vhigh
 alter vsgp dc = 0.85
 alter vfb ac = 1
 ac lin 1 1meg 1meg

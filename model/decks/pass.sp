@@ -23,13 +23,18 @@ xpass  vin 0 gate vout range iseq snst snsf tailhi   chevlo_pass
 set num_threads=1
 save i(vsd) i(vsg) i(vst) i(vsf) i(vsup)
 
-* --- Current, both ranges ------------------------------------------------------------
-dc vsg 0.3 1.5 0.05 vsd 0.2 1.0 0.2
+* part high
+* --- Current, high range -------------------------------------------------------------
+dc vsg 0.45 1.3 0.05 vsd 0.2 1.0 0.2
 wrdata pass_dc_high.txt i(vsd) i(vst) i(vsf)
+
+* part low
+* --- Current, low range --------------------------------------------------------------
 alter vrng dc = 0
-dc vsg 0.3 1.5 0.05 vsd 0.2 1.0 0.2
+dc vsg 0.45 1.3 0.05 vsd 0.2 1.0 0.2
 wrdata pass_dc_low.txt i(vsd) i(vst) i(vsf)
 
+* part cap
 * --- Gate and drain capacitance at 1 MHz, both ranges --------------------------------
 * Cgd is read from the gate current while VOUT moves, because the drain
 * current holds the transconductance of the segments behind their gate

@@ -223,9 +223,13 @@ corner that it models: the `model` bench of `signoff/chevlo.toml`
 (`python3 -m model.bench`) simulates the pass array, the amplifier, the compensation
 and the divider through the sign-off's header and netlist, fits the equations of
 `model/fit.py` to them, writes the parameter card `chevlo_fit.inc` into its run folder,
-and runs the step bench's load step on the transistors and on the model. RANGE is a
-static pin that selects a parameter set. The datasheet's section 7 gives the equations,
-the use in a deck and the agreement at each corner.
+and runs the step bench's load step on the transistors and on the model. The block
+decks are cut into parts (`* part NAME` in their control sections) that run side by
+side with the transistor step, at most six ngspice runs of one thread each, and each
+fit starts once its block's runs are done. `jobs.txt` in the run folder gives each
+run's start and seconds. RANGE is a static pin that selects a parameter set. The
+datasheet's section 7 gives the equations, the use in a deck and the agreement at each
+corner.
 
 The planted fault `model_sense_pin` (`tests/faults/model_sense_pin.patch`) puts the
 booster's sense pin on FB in the top cell. The block fits cannot see it, the transistor
