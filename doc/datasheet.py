@@ -97,6 +97,7 @@ class Row:
     stretch: bool
     corners: list
     cell: str
+    figure: str = ""
 
 
 @dataclass
@@ -105,6 +106,7 @@ class Config:
     path: str
     rows: list
     drawn: dict
+    corners: list = None
 
 
 def load_toml(path):
@@ -128,8 +130,9 @@ def load_config(path, root=ROOT):
     if "include" in own:
         parts.append(load_toml(root / own["include"]))
     parts.append(own)
-    rows, drawn = [], {}
+    rows, drawn, corners = [], {}, []
     for part in parts:
+        corners += [corner["name"] for corner in part.get("corner", [])]
         for cell in part.get("cell", []):
             if cell.get("layout"):
                 drawn[cell["name"]] = cell["layout"]
@@ -137,9 +140,10 @@ def load_config(path, root=ROOT):
             if ("min" in spec) == ("max" in spec):
                 raise DatasheetError(f"{path}: row {spec.get('name')} needs exactly one of min and max")
             limit = f"at least {number_text(spec['min'])}" if "min" in spec else f"at most {number_text(spec['max'])}"
-            rows.append(Row(spec["name"], spec["about"], spec["unit"], limit, bool(spec.get("stretch")),
-                            list(spec.get("corners", [])), spec.get("cell", "")))
-    return Config(full.stem, str(path), rows, drawn)
+            # a count (failures, violations) is given without a unit
+            rows.append(Row(spec["name"], spec["about"], spec.get("unit", ""), limit, bool(spec.get("stretch")),
+                            list(spec.get("corners", [])), spec.get("cell", ""), spec.get("figure", "")))
+    return Config(full.stem, str(path), rows, drawn, corners)
 
 
 def joined(words):
@@ -168,20 +172,30 @@ class Result:
 
 
 @dataclass
+class Value:
+    row: Row
+    where: str
+    text: str
+    number: float
+
+
+@dataclass
 class Run:
     config: Config
     verdict: str
     date: str
     inputs: dict
     results: list
+    values: list = None
 
 
 def read_report(folder, config):
-    """Parse report.json and spec/table.md of one configuration's run."""
+    """Parse report.json, spec/table.md and spec/values.csv of one configuration's run."""
     folder = Path(folder)
     report_path = folder / "report.json"
     table_path = folder / "spec" / "table.md"
-    for path in (report_path, table_path):
+    values_path = folder / "spec" / "values.csv"
+    for path in (report_path, table_path, values_path):
         if not path.is_file():
             raise DatasheetError(f"{path}: missing")
     try:
@@ -217,7 +231,37 @@ def read_report(folder, config):
         results.append(result_of(row, entry, figures.get(f"spec.{row.name}"), pending.get(row.name),
                                  netlist_text(config, row), table_path))
     stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
-    return Run(config, verdict, stamp.date().isoformat(), inputs, results)
+    return Run(config, verdict, stamp.date().isoformat(), inputs, results, read_values(values_path, config))
+
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+def read_values(path, config):
+    """Every value of spec/values.csv, one for each row and point where the row was judged."""
+    rows = {row.name: row for row in config.rows}
+    with open(path, newline="", errors="replace") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: not a sign-off values file (header {lines[0] if lines else None})")
+    values = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}: line {number} has {len(fields)} fields, not {len(VALUES_HEADER)}")
+        name, where, text, unit, _ = fields
+        row = rows.get(name)
+        if row is None:
+            raise DatasheetError(f"{path}: line {number} names row '{name}', which {config.path} lacks")
+        if unit != row.unit:
+            raise DatasheetError(f"{path}: line {number} gives row {name} in '{unit}', the configuration in '{row.unit}'")
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or not where:
+            raise DatasheetError(f"{path}: line {number} has value '{text}' at '{where}'")
+        values.append(Value(row, where, text, value))
+    return values
 
 
 def table_lines(path):
@@ -272,7 +316,7 @@ def result_of(row, entry, figure, pending, netlist, where):
                              f"report.json ({figure})")
     if not entry["Where"]:
         raise DatasheetError(f"{where}: row {row.name} has no corner")
-    return Result(row, f"{entry['Worst']} {row.unit}", corner_text(entry["Where"]), text, netlist)
+    return Result(row, f"{entry['Worst']} {row.unit}".strip(), corner_text(entry["Where"]), text, netlist)
 
 
 def corner_text(where):
@@ -352,7 +396,7 @@ def rst_characteristics(runs, commit):
         lines.append(("   * - " if index == 0 else "     - ") + cell)
     for run in runs:
         for result in run.results:
-            cells = [f"``{result.row.name}``", result.row.about, f"{result.row.limit} {result.row.unit}",
+            cells = [f"``{result.row.name}``", result.row.about, f"{result.row.limit} {result.row.unit}".strip(),
                      result.worst, result.corner, result.status, result.netlist]
             for index, cell in enumerate(cells):
                 lines.append(("   * - " if index == 0 else "     - ") + cell)
@@ -368,7 +412,7 @@ def md_results(run, commit):
         sentence += (f" Every row was simulated with the {joined(list(blocks.pop()))} extracted from "
                      "their layout and the other blocks from their netlists.")
     header = ["Row", "Figure", "Limit", "Worst", "Corner", "Status"]
-    body = [[f"`{result.row.name}`", result.row.about, f"{result.row.limit} {result.row.unit}",
+    body = [[f"`{result.row.name}`", result.row.about, f"{result.row.limit} {result.row.unit}".strip(),
              result.worst, result.corner, result.status] for result in run.results]
     widths = [max(len(line[index]) for line in [header, *body]) for index in range(len(header))]
 
@@ -392,8 +436,140 @@ def tables(report_root, commit, datasheet=DATASHEET, readme=README, root=ROOT, c
             raise DatasheetError(f"{path}: missing")
     sheet = replace_block(datasheet.read_text(), rst_markers("characteristics"),
                           rst_characteristics(runs, commit), datasheet)
+    sheet = replace_block(sheet, rst_markers("merit"), rst_merit(main, commit), datasheet)
     notes = replace_block(readme.read_text(), md_markers("results"), md_results(main, commit), readme)
     write_all([(datasheet, sheet), (readme, notes)])
+
+
+# --- Transient figure of merit -----------------------------------------------------------------
+# K = C_L dV_out I_q / dI_load^2, the load step's undershoot and the quiescent current
+# against the load step, read at each corner from the main run's values.
+
+LOAD_CAPACITANCE = 200e-12
+LOAD_STEP = 10e-3 - 50e-6
+MERIT_VDD = 1.6
+UNDERSHOOT_FIGURE = "step.undershoot_mv"
+QUIESCENT_FIGURE = "dc.iq_high_ua"
+SCALES = {"V": 1.0, "mV": 1e-3, "uV": 1e-6, "A": 1.0, "mA": 1e-3, "uA": 1e-6, "nA": 1e-9}
+
+
+@dataclass
+class Merit:
+    corner: str
+    undershoot: Value
+    quiescent: Value
+    quiescent_corner: str
+    seconds: float
+
+
+def split_where(where):
+    """'ss_cold vdd=1.6' as ('ss_cold', {'vdd': 1.6}); None for a sample or a statistic."""
+    words = where.replace(",", " ").split()
+    conditions = {}
+    for word in words[1:]:
+        name, equals, value = word.partition("=")
+        try:
+            conditions[name] = float(value)
+        except ValueError:
+            return None
+        if not equals:
+            return None
+    return words[0], conditions
+
+
+def figure_at(run, figure, corner, conditions):
+    """The one value of a figure at a corner and conditions, or None; rows that share a
+    figure must agree where both were judged."""
+    found = []
+    for value in run.values:
+        point = split_where(value.where)
+        if value.row.figure == figure and point == (corner, conditions):
+            found.append(value)
+    if any(not math.isclose(value.number, found[0].number, rel_tol=1e-6) for value in found):
+        raise DatasheetError(f"rows {', '.join(value.row.name for value in found)} give {figure} at "
+                             f"{corner} as {', '.join(value.text for value in found)}")
+    return found[0] if found else None
+
+
+def in_si(value):
+    if value.row.unit not in SCALES:
+        raise DatasheetError(f"row {value.row.name}: unit '{value.row.unit}' is not a voltage or a current")
+    return value.number * SCALES[value.row.unit]
+
+
+def merit_rows(run):
+    """K at every corner of the run. A corner whose own quiescent current the report lacks
+    takes it from the one corner that holds it, and a corner lacking either figure gets none."""
+    if not run.config.corners:
+        raise DatasheetError(f"{run.config.path}: no corners")
+    held = [corner for corner in run.config.corners if figure_at(run, QUIESCENT_FIGURE, corner, {})]
+    merits = []
+    for corner in run.config.corners:
+        undershoot = figure_at(run, UNDERSHOOT_FIGURE, corner, {"vdd": MERIT_VDD})
+        source = corner if corner in held else held[0] if len(held) == 1 else ""
+        quiescent = figure_at(run, QUIESCENT_FIGURE, source, {}) if source else None
+        seconds = None
+        if undershoot and quiescent:
+            seconds = LOAD_CAPACITANCE * in_si(undershoot) * in_si(quiescent) / LOAD_STEP ** 2
+        merits.append(Merit(corner, undershoot, quiescent, source, seconds))
+    return merits
+
+
+def rows_of(run, figure):
+    names = [f"``{row.name}``" for row in run.config.rows if row.figure == figure]
+    return f"{'rows' if len(names) > 1 else 'row'} {joined(names)}" if names else "no row"
+
+
+def merit_sentence(run, commit, merits):
+    named = f"``{run.config.path}`` (SIGNOFF {run.verdict})"
+    blocks = {tuple(drawn_blocks(run.config, row)) for row in run.config.rows
+              if row.figure in (UNDERSHOOT_FIGURE, QUIESCENT_FIGURE)}
+    if blocks == {()}:
+        circuit = "the transistor circuit from its schematics"
+    elif len(blocks) == 1:
+        drawn = list(blocks.pop())
+        circuit = f"the transistor circuit with the {joined(drawn)} extracted from {'its' if len(drawn) == 1 else 'their'} layout"
+    else:
+        circuit = "the transistor circuit with the netlists of each row"
+    text = (f"The table below gives the transient figure of merit K = C_L dV_out I_q / dI_load^2 at each "
+            f"corner. It is generated by ``doc/datasheet.py`` from the sign-off report of ``signoff run`` on "
+            f"{named}, on the circuits of commit {commit}, {run.date}. C_L is 200 pF and dI_load is 9.95 mA "
+            f"(10 mA less 50 uA). dV_out is the corner's undershoot at a {MERIT_VDD:g} V input (figure "
+            f"``{UNDERSHOOT_FIGURE}``, {rows_of(run, UNDERSHOOT_FIGURE)}), and I_q is the high-range quiescent "
+            f"current at 50 uA (figure ``{QUIESCENT_FIGURE}``, {rows_of(run, QUIESCENT_FIGURE)}). Both figures "
+            f"come from {circuit}.")
+    borrowed = sorted({merit.quiescent_corner for merit in merits if merit.quiescent
+                       and merit.quiescent_corner != merit.corner})
+    if borrowed:
+        others = [merit.corner for merit in merits if merit.quiescent and merit.quiescent_corner != merit.corner]
+        text += (f" The report holds I_q at {joined(borrowed)} only, so the {joined(borrowed)} figure stands in "
+                 f"for it at {joined(others)}.")
+    if any(merit.seconds is None for merit in merits):
+        text += " A corner whose figure is not in the report has no K."
+    return text
+
+
+def rst_merit(run, commit):
+    merits = merit_rows(run)
+    lines = [wrap(merit_sentence(run, commit, merits), 84), "", ".. list-table::", "   :header-rows: 1",
+             "   :widths: 16 28 28 28", ""]
+    header = ["Corner", f"dV_out, {MERIT_VDD:g} V input", "I_q, high range at 50 uA", "K"]
+    body = []
+    for merit in merits:
+        undershoot = (f"{merit.undershoot.text} {merit.undershoot.row.unit}" if merit.undershoot
+                      else "not in the report")
+        if not merit.quiescent:
+            quiescent = "not in the report"
+        elif merit.quiescent_corner != merit.corner:
+            quiescent = f"{merit.quiescent.text} {merit.quiescent.row.unit}, from {merit.quiescent_corner}"
+        else:
+            quiescent = f"{merit.quiescent.text} {merit.quiescent.row.unit}"
+        figure = f"{merit.seconds * 1e12:.3g} ps" if merit.seconds is not None else "none, a figure is missing"
+        body.append([merit.corner, undershoot, quiescent, figure])
+    for cells in [header, *body]:
+        for index, cell in enumerate(cells):
+            lines.append(("   * - " if index == 0 else "     - ") + cell)
+    return "\n".join(lines)
 
 
 # --- Curves ------------------------------------------------------------------------------------

@@ -406,6 +406,21 @@ OPEN), on the circuits of commit 7705979, 2026-12-19.
 
 .. end generated characteristics
 
+4.1 Transient figure of merit
+-----------------------------
+
+The figure of merit K weighs the undershoot on the load step against the
+quiescent current that holds it there, for a comparison with regulators of other
+output capacitors and load steps.
+
+.. begin generated merit (doc/datasheet.py)
+
+The table of K is written here by ``make tables`` from the sign-off reports. The
+reports of the run behind the table above are not kept in the repository, so it
+holds no figure yet.
+
+.. end generated merit
+
 5. Typical curves
 =================
 

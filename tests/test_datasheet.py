@@ -23,6 +23,10 @@ SHEET = """Sheet
 
 .. end generated characteristics
 
+.. begin generated merit (doc/datasheet.py)
+
+.. end generated merit
+
 Tail text.
 """
 
@@ -104,6 +108,12 @@ def test_corner_text():
     assert datasheet.corner_text("tt, 3sigma of 30 samples") == "tt, 3 sigma of 30 samples"
 
 
+def test_a_count_row_has_no_unit():
+    config = datasheet.load_config("signoff/chevlo.toml")
+    row = next(row for row in config.rows if row.name == "logic_bench")
+    assert (row.limit, row.unit) == ("at most 0", "")
+
+
 # --- Reports that must fail ------------------------------------------------------------
 
 def test_missing_report_fails(work):
@@ -164,6 +174,125 @@ def test_report_of_other_configuration_fails(work):
 def test_command_line_exits_nonzero(tmp_path, capsys):
     assert datasheet.main(["tables", "--reports", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+# --- Transient figure of merit ----------------------------------------------------------------
+
+VALUES = CASE / "reports" / "demo" / "spec" / "values.csv"
+
+
+def demo_run(folder):
+    return datasheet.read_report(folder / "demo", datasheet.load_config(CONFIG, CASE))
+
+
+def write_values(work, lines):
+    path = work / "reports" / "demo" / "spec" / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+
+
+def merits(work):
+    return {merit.corner: merit for merit in datasheet.merit_rows(demo_run(work / "reports"))}
+
+
+def hand_merit(undershoot_mv, quiescent_ua):
+    return 200e-12 * undershoot_mv * 1e-3 * quiescent_ua * 1e-6 / (10e-3 - 50e-6) ** 2
+
+
+def test_merit_of_a_known_point_is_10_ps(work):
+    # 99.5 mV and 49.75 uA against 9.95 mA into 200 pF give exactly 10 ps
+    write_values(work, ["undershoot_corners,tt vdd=1.6,99.5,mV,configured", "iq_high,tt,49.75,uA,configured"])
+    merit = merits(work)["tt"]
+    assert merit.seconds == pytest.approx(10e-12, rel=1e-9)
+    text = datasheet.rst_merit(demo_run(work / "reports"), "abc1234")
+    assert "   * - tt\n     - 99.5 mV\n     - 49.75 uA\n     - 10 ps\n" in text
+
+
+def test_merit_of_the_demo_report_takes_each_corners_undershoot_and_the_tt_current(work):
+    rows = merits(work)
+    for corner, undershoot in (("tt", 146.5), ("ss_cold", 131.93), ("ss_hot", 168.83), ("ff_hot", 155.4)):
+        assert rows[corner].seconds == pytest.approx(hand_merit(undershoot, 39.1935), rel=1e-9)
+        assert rows[corner].quiescent_corner == "tt"
+    assert rows["ss_hot"].seconds * 1e12 == pytest.approx(13.367, abs=1e-3)
+    text = datasheet.rst_merit(demo_run(work / "reports"), "abc1234")
+    assert "     - 39.1935 uA, from tt\n" in text and "     - 13.4 ps" in text
+    flat = " ".join(text.split())
+    assert "holds I_q at tt only, so the tt figure stands in for it at ss_cold, ss_hot and ff_hot" in flat
+    assert "``signoff/demo.toml`` (SIGNOFF OPEN), on the circuits of commit abc1234" in flat
+    assert "transistor circuit with the amplifier extracted from its layout" in flat
+
+
+def test_merit_uses_each_corners_own_values_in_either_order(work):
+    lines = ["undershoot,ss_cold vdd=1.6,120,mV,configured", "undershoot_corners,tt vdd=1.6,140,mV,configured",
+             "undershoot_corners,ss_hot vdd=1.6,160,mV,configured", "undershoot_corners,ff_hot vdd=1.6,150,mV,configured",
+             "iq_high,tt,40,uA,configured", "iq_high,ss_cold,30,uA,configured",
+             "iq_high,ss_hot,50,uA,configured", "iq_high,ff_hot,60,uA,configured"]
+    expected = {"tt": hand_merit(140, 40), "ss_cold": hand_merit(120, 30), "ss_hot": hand_merit(160, 50),
+                "ff_hot": hand_merit(150, 60)}
+    for order in (lines, lines[::-1]):
+        write_values(work, order)
+        rows = merits(work)
+        assert {corner: merit.seconds for corner, merit in rows.items()} == pytest.approx(expected, rel=1e-9)
+        assert all(merit.quiescent_corner == merit.corner for merit in rows.values())
+    assert "stands in" not in datasheet.rst_merit(demo_run(work / "reports"), "abc1234")
+
+
+def test_a_corner_missing_its_undershoot_gets_no_merit(work):
+    lines = VALUES.read_text().splitlines()
+    write_values(work, [line for line in lines[1:] if not line.startswith("undershoot_corners,ff_hot")])
+    rows = merits(work)
+    assert rows["ff_hot"].seconds is None and rows["tt"].seconds is not None
+    text = datasheet.rst_merit(demo_run(work / "reports"), "abc1234")
+    assert "   * - ff_hot\n     - not in the report\n     - 39.1935 uA, from tt\n     - none, a figure is missing" in text
+    assert " 0 ps" not in text and "has no K" in " ".join(text.split())
+
+
+def test_a_report_without_the_quiescent_current_gives_no_merit_at_all(work):
+    lines = VALUES.read_text().splitlines()
+    write_values(work, [line for line in lines[1:] if not line.startswith("iq_high")])
+    assert all(merit.seconds is None for merit in merits(work).values())
+
+
+def test_a_current_held_at_two_corners_stands_in_for_no_other(work):
+    write_values(work, ["undershoot_corners,tt vdd=1.6,140,mV,configured",
+                        "undershoot_corners,ff_hot vdd=1.6,150,mV,configured",
+                        "iq_high,tt,40,uA,configured", "iq_high,ss_cold,30,uA,configured"])
+    rows = merits(work)
+    assert rows["tt"].seconds == pytest.approx(hand_merit(140, 40), rel=1e-9)
+    assert rows["ff_hot"].seconds is None and rows["ff_hot"].quiescent is None
+
+
+def test_rows_that_disagree_on_one_undershoot_fail(work):
+    write_values(work, ["undershoot,tt vdd=1.6,140,mV,configured", "undershoot_corners,tt vdd=1.6,141,mV,configured",
+                        "iq_high,tt,40,uA,configured"])
+    with pytest.raises(datasheet.DatasheetError, match="give step.undershoot_mv at tt"):
+        merits(work)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("iq_high,tt,39.2x,uA,configured", "has value"),
+    ("iq_high,tt,39.2,mA,configured", "in 'mA'"),
+    ("iq_high,tt,39.2,uA", "fields"),
+    ("no_row,tt,39.2,uA,configured", "lacks"),
+])
+def test_a_garbled_values_file_fails(work, line, message):
+    write_values(work, [line])
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        demo_run(work / "reports")
+
+
+def test_a_missing_values_file_fails(work):
+    (work / "reports" / "demo" / "spec" / "values.csv").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="values.csv: missing"):
+        run_tables(work)
+    assert unchanged(work)
+
+
+def test_merit_table_written_between_its_markers(work):
+    run_tables(work)
+    sheet = (work / "sheet.rst").read_text()
+    merit = sheet.split(".. begin generated merit (doc/datasheet.py)")[1].split(".. end generated merit")[0]
+    assert "   * - ss_cold\n     - 131.93 mV\n     - 39.1935 uA, from tt\n     - 10.4 ps\n" in merit
+    assert sheet.endswith("Tail text.\n")
 
 
 # --- Commit of the run --------------------------------------------------------------------

@@ -4,6 +4,30 @@
 
 kind = "models"
 
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.6
+temp = -40
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.6
+temp = 105
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.95
+temp = 105
+
 [[spec]]
 name = "vout_low"
 figure = "dc.vout_min_v"
@@ -34,3 +58,12 @@ max = 15
 unit = "%"
 about = "model undershoot against the transistors"
 corners = ["tt"]
+
+[[spec]]
+name = "undershoot"
+figure = "step.undershoot_mv"
+max = 150
+unit = "mV"
+about = "undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input"
+corners = ["ss_cold"]
+at = {vdd = 1.6}

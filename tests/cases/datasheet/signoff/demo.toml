@@ -19,3 +19,12 @@ figure = "step.step_peak_v"
 max = 1.236
 unit = "V"
 about = "highest output during the rising load step"
+
+[[spec]]
+name = "undershoot_corners"
+figure = "step.undershoot_mv"
+max = 150
+unit = "mV"
+about = "undershoot, the other corners"
+corners = ["tt", "ss_hot", "ff_hot"]
+at = {vdd = 1.6}

@@ -265,7 +265,7 @@ Other targets:
 | `make model` | the Verilog-A model compiled into `build/model/chevlo.osdi` |
 | `make model-records` | the model fitted at three temperatures, its load-step and supply-rejection sweeps, records and plots |
 | `make datasheet` | the transistor runs behind the curves of `doc/datasheet.rst`, then the curves themselves |
-| `make tables RUN_COMMIT=...` | the results tables of `doc/datasheet.rst` and section 4 from the reports in `build/signoff/`, naming the commit of the run |
+| `make tables RUN_COMMIT=...` | the results tables of `doc/datasheet.rst` and section 4, and the datasheet's figure of merit, from the reports in `build/signoff/`, naming the commit of the run |
 | `make test` | the tests and `signoff run` on every configuration, without the installs |
 | `make size` | the sizing run (about 80 minutes on six workers, not part of CI) |
 | `make compare` | the sizing method against Nelder-Mead (about 30 minutes on three workers, not part of CI) |
