@@ -106,7 +106,7 @@ class Config:
     path: str
     rows: list
     drawn: dict
-    corners: list = None
+    corners: dict = None
 
 
 def load_toml(path):
@@ -130,9 +130,9 @@ def load_config(path, root=ROOT):
     if "include" in own:
         parts.append(load_toml(root / own["include"]))
     parts.append(own)
-    rows, drawn, corners = [], {}, []
+    rows, drawn, corners = [], {}, {}
     for part in parts:
-        corners += [corner["name"] for corner in part.get("corner", [])]
+        corners.update({corner["name"]: corner.get("vdd") for corner in part.get("corner", [])})
         for cell in part.get("cell", []):
             if cell.get("layout"):
                 drawn[cell["name"]] = cell["layout"]
@@ -504,8 +504,10 @@ def merit_rows(run):
         raise DatasheetError(f"{run.config.path}: no corners")
     held = [corner for corner in run.config.corners if figure_at(run, QUIESCENT_FIGURE, corner, {})]
     merits = []
-    for corner in run.config.corners:
+    for corner, vdd in run.config.corners.items():
         undershoot = figure_at(run, UNDERSHOOT_FIGURE, corner, {"vdd": MERIT_VDD})
+        if undershoot is None and vdd == MERIT_VDD:
+            undershoot = figure_at(run, UNDERSHOOT_FIGURE, corner, {})
         source = corner if corner in held else held[0] if len(held) == 1 else ""
         quiescent = figure_at(run, QUIESCENT_FIGURE, source, {}) if source else None
         seconds = None

@@ -252,6 +252,14 @@ def test_a_report_without_the_quiescent_current_gives_no_merit_at_all(work):
     assert all(merit.seconds is None for merit in merits(work).values())
 
 
+def test_an_undershoot_at_the_corners_own_input_counts_only_where_that_is_1_6_v(work):
+    write_values(work, ["step_peak,ss_hot,1.23,V,configured", "undershoot_corners,ss_hot,160,mV,configured",
+                        "undershoot_corners,tt,140,mV,configured", "iq_high,tt,40,uA,configured"])
+    rows = merits(work)
+    assert rows["ss_hot"].seconds == pytest.approx(hand_merit(160, 40), rel=1e-9)
+    assert rows["tt"].seconds is None
+
+
 def test_a_current_held_at_two_corners_stands_in_for_no_other(work):
     write_values(work, ["undershoot_corners,tt vdd=1.6,140,mV,configured",
                         "undershoot_corners,ff_hot vdd=1.6,150,mV,configured",
