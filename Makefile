@@ -81,9 +81,10 @@ tables:
 
 # --- Model records, fitted at tt and three temperatures ----------------------------------
 # The model bench fits the model at each temperature, and model.records sweeps
-# the load step and the supply rejection on the fitted model alone.
+# the load step and the supply rejection on the fitted model alone. One bench
+# at a time, because each runs six ngspice processes of its own.
 model-records: layout model
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=-40,27,105 --samples 0 --out build/model_records -j 2 $(MISSED_OK)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=-40,27,105 --samples 0 --out build/model_records -j 1 $(MISSED_OK)
 	$(PYTHON) -m model.records --runs build/model_records/spec/model
 
 # --- Sizing run, recorded under sizing/runs ------------------------------------------

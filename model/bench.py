@@ -278,8 +278,8 @@ def undershoot(log, who):
 
 # --- Jobs ---------------------------------------------------------------------------------
 # Runs in the order the pool starts them, the longest chains first. At tt the
-# amplifier's input sweeps take 40 s to 50 s each and the booster fit 37 s after
-# a 10 s run, while the pass sweeps and the transistor step take 20 s to 30 s.
+# amplifier's input sweeps take about 45 s each, the booster run 7 s and its fit
+# 36 s, and the pass sweeps and the transistor step about 20 s each.
 
 RUNS = (
     # job               deck    part
