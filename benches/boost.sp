@@ -8,15 +8,17 @@ Chevlo booster turn-on delay and idle current into a held gate line
 * current and the current into the held gate line is the booster's own.
 * boost_delay_ns is the time from the start of the droop until that current
 * reaches 100 uA. The undershoot budget allows 20 ns, where the droop
-* reaches 100 mV.
+* reaches 100 mV. The run is repeated in the low range, where the booster
+* runs at a fifth of its bias, and the idle current is the worse of both.
 
 .param tdroop = 30u
 .param slope  = {100u / 1n / 200.5p}
+.param hirange = 1
 
 * --- Supply and enable ---------------------------------------------------------------
 vsup   vsup   0      pwl(0 0 10u {vdd})
 rsup   vsup   vin    0.5
-ven    en0    0      pwl(0 0 10u {vdd})
+ven    en0    0      pwl(0 0 10u {hirange * vdd})
 ren    en0    en     1k
 
 * --- Held gate line and output, droop on the sense pin ---------------------------------
@@ -40,23 +42,46 @@ xdut   vin 0 vout vsns gate ibst en               chevlo_comp
 .control
 set num_threads=1
 save i(vgate)
-tran 0.2n 30.04u 0 20n
 
-* A failed meas keeps the value held before it, so both measures start
-* from a sentinel and are checked.
-let tsink = -1
-let idle = 1
+* A failed meas keeps the value held before it, so every measure starts
+* from a sentinel and is checked.
 let tidle = tdroop - 5u
-meas tran idle  avg i(vgate) from=$&tidle to=$&tdroop
-meas tran tsink when i(vgate)=-100u fall=1 td=$&tdroop
-let finished = time[length(time) - 1] ge tdroop + 39n
-if finished and idle lt 1
-  let idle_na = 1e9 * abs(idle)
-  echo "boost_idle_na = $&idle_na"
-else
-  echo "boost: idle current not measured"
+let idles = vector(2)
+let tsink = -1
+let range = 1
+while range >= 0
+  alterparam hirange = $&range
+  reset
+  tran 0.2n 30.04u 0 20n
+  let idle = 1
+  meas tran idle avg i(vgate) from=$&tidle to=$&tdroop
+  let finished = time[length(time) - 1] ge tdroop + 39n
+  if finished and idle lt 1
+    let idles[range] = abs(idle)
+  else
+    let idles[range] = -1
+  end
+  if range eq 1
+    let tsink = -1
+    meas tran tsink when i(vgate)=-100u fall=1 td=$&tdroop
+    if not finished
+      let tsink = -1
+    end
+  end
+  let range = range - 1
 end
-if finished and tsink gt tdroop
+
+if idles[0] ge 0 and idles[1] ge 0
+  let idle_na = 1e9 * vecmax(idles)
+  let idle_low_na = 1e9 * idles[0]
+  let idle_high_na = 1e9 * idles[1]
+  echo "boost_idle_na = $&idle_na"
+  echo "boost_idle_low_na = $&idle_low_na"
+  echo "boost_idle_high_na = $&idle_high_na"
+else
+  echo "boost: idle current not measured in one of the ranges"
+end
+if tsink gt tdroop
   let delay = 1e9 * (tsink - tdroop)
   echo "boost_delay_ns = $&delay"
 else
