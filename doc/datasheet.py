@@ -656,11 +656,12 @@ def curves(runs):
     import loop_pm
 
     step = [run_folder(runs, "step", f"{corner}_vdd_1.6") for corner in CURVE_CORNERS]
+    low_step = [run_folder(runs, "low_step", f"{corner}_vdd_1.6") for corner in CURVE_CORNERS]
     loop = run_folder(runs, "loop", "tt")
     psr = [run_folder(runs, "psr", f"{corner}_vdd_1.6") for corner in ("tt", "ss_cold", "ss_hot", "ff_hot")]
     start = [run_folder(runs, "start", f"tt_tramp_{ramp}") for ramp in ("1u", "100u")]
     dc = run_folder(runs, "dc", "tt")
-    commit, date = stamp_of([*step, loop, *psr, *start, dc])
+    commit, date = stamp_of([*step, *low_step, loop, *psr, *start, dc])
     footer = f"make datasheet, commit {commit}, {date}, transistor simulation, {extracted_text()}"
 
     # load step, rising and falling edges side by side
@@ -679,6 +680,23 @@ def curves(runs):
         axis.set_xlabel("time from the edge (us)", fontsize=9)
     rise.legend(fontsize=8, loc="lower right")
     finish(plt, figure, "load_step", "Load step, 1.6 V input, high range, 200 pF", footer)
+
+    # low-range load step, both edges
+    plt, figure, ((rise, fall),) = new_figure(1, 2, sharey=True)
+    for folder, corner, colour in zip(low_step, CURVE_CORNERS, COLOURS):
+        time, (vout,) = waves(folder / "low_step_wave.txt", 1)
+        for axis, edge, span in ((rise, 5e-6, 10e-6), (fall, 26e-6, 10e-6)):
+            keep = (time >= edge - 1e-6) & (time <= edge + span)
+            if np.count_nonzero(keep) < 20:
+                raise DatasheetError(f"{folder}: the run does not cover the step at {edge * 1e6:g} us")
+            axis.plot((time[keep] - edge) * 1e6, vout[keep], color=colour, linewidth=1.0, label=corner)
+    rise.set_title("5 uA to 1 mA in 1 us", fontsize=9)
+    fall.set_title("1 mA to 5 uA in 1 us", fontsize=9)
+    rise.set_ylabel("VOUT (V)", fontsize=9)
+    for axis in (rise, fall):
+        axis.set_xlabel("time from the edge (us)", fontsize=9)
+    rise.legend(fontsize=8, loc="lower right")
+    finish(plt, figure, "low_step", "Load step, 1.6 V input, low range, 200 pF", footer)
 
     # loop gain and phase, four loads
     plt, figure, ((magnitude,), (phase,)) = new_figure(2, sharex=True)
@@ -762,6 +780,9 @@ def curve_section(commit, date):
         ("load_step", "load step",
          f"The load step below is the ``step`` bench at tt, ss_cold and ff_hot with a 1.6 V input, "
          f"from {source} ({run})."),
+        ("low_step", "low-range load step",
+         f"The low-range load step below is the ``low_step`` bench at tt, ss_cold and ff_hot with a "
+         f"1.6 V input, from {source} ({run})."),
         ("loop_gain", "loop gain and phase",
          f"The loop gain and phase below are the ``loop`` bench at tt at its four loads, from {source} "
          f"({run}). The two injections are combined by Tian's method."),

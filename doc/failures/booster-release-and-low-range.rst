@@ -42,6 +42,17 @@ All figures are from the step, low_step and dc benches on the schematic with a
    * - 20 um against 2.2 uA, bound at 264 uA
      - release_low 1.1838 V at ss_cold, 1.197 V at ss_hot
      - the gate line now stops near the light-load level at every corner
+   * - in place of the comparator, a replica finger in series with the
+       pull-up output, so the pull-up can carry at most a fixed fraction of
+       the pass current (50 um, 200 um and 400 um tried)
+     - 400 um: release_low 1.182 V, settling error after the release 9.7 mV
+       to 21.0 mV (33.9 mV to 63.0 mV with the comparator); undershoot
+       160.0 mV at ss_hot (145.8 mV); in the dc bench at ss_cold VOUT still
+       at 1.08 V 50 us after start-up
+     - the pull-up answers the rising output of the start-up as well, and
+       in the low range 400 um is more than the 300 um of the array, so
+       nothing stops it; 50 um starves it on the release (190.8 mV to
+       222.5 mV of overshoot)
    * - booster on in the low range at a fifth of its bias
      - low_step 127.8 mV at ff_hot (318.9 mV before); range_glitch 90.1 mV
        at ss_cold
