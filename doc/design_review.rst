@@ -369,3 +369,113 @@ configuration as its fix says.
      - A row of the project's own, ``release_low``, on the lowest output after
        the falling step. It is not met and stands on the pending list.
      - ``step`` at every corner with a 1.6 V input.
+
+7. Review of the drawn core
+===========================
+
+The drawn core was reviewed from its netlists, its layout script and a sign-off
+run on a clean clone, with step, boost, loop and low-range runs whose inner
+nodes were saved, all with the amplifier and booster extracted and a 1.6 V
+input. The plan's revision was then read once more by one reviewer with no
+part in it (AR-1 to AR-6). AR-4 and AR-6 concern the trimmed output and come
+with it. Figures quoted here as met or missed are in the README, with the run
+that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CR-1
+     - high
+     - Rising step at ff_hot: VOUT 1.046 V at 27 ns, 1.256 V at 45 ns,
+       1.077 V at 75 ns, 1.183 V at 300 ns. The booster answers the slope of
+       VOUT behind a threshold on it, lets go at the end of the ramp and
+       answers the rebound with its other half.
+     - Open. A gate drive whose current grows with the error was tried twice
+       and limit-cycles against 200 pF, because its gain must stay below
+       Cc^2 gm_pass / (C_gate C_L), 13 uS at 50 uA
+       (``doc/failures/gate-drive-error-class-b.rst``). The pull-up half is
+       cut to x5 and bounded (CR-2), which keeps the peak on the rising load
+       inside the band.
+     - ``step`` at every corner: undershoot_corners, step_peak, step_settle.
+   * - CR-2
+     - high
+     - Falling step: the gate line rests 0.345 V below VIN with the pass off
+       and returns at 0.11 V/us; VOUT falls to 1.0794 V at ss_hot.
+     - The pull-up half stops once a 20 um replica finger of the pass array
+       carries less than a fixed 2.2 uA (AR-1). The settling 1 us after the
+       edge is still outside 12 mV
+       (``doc/failures/booster-release-and-low-range.rst``).
+     - ``step`` at every corner: release_low, release_overshoot,
+       step_settle.
+   * - CR-3
+     - high
+     - Low range, 5 uA to 1 mA in 1 us and back: VOUT 0.889 V at ff_hot, then
+       1.388 V and 1.147 V, outside the band for about 8 us. The booster was
+       off in the low range.
+     - The booster runs in the low range at a fifth of its bias, within the
+       low-range current budget. Its references carry 1.8 pF so that a range
+       change fires neither half, and 1 uA of the pull-down dead zone is
+       fixed so that the low-range residue stays under 1 nA at ff_hot.
+     - ``low_step`` at every corner (low_step, low_step_settle); ``dc``
+       (range_glitch, iq_low); ``boost`` in both ranges (boost_idle,
+       boost_idle_mc).
+   * - CR-4
+     - high
+     - At 10 mA (tt) the return ratio is 95.6 dB at -180 degrees below 1 Hz:
+       the load-tracking path closes a positive loop around the gate line.
+     - Open. The sensed sinks carry 0.54 of their diode, not the 0.6 drawn,
+       because a mirror ratio holds only between equal fingers. One attempt
+       with an exact half and a fixed margin failed at ss_cold
+       (``doc/failures/sense-loop-fixed-margin.rst``).
+     - ``loop`` at every corner (loop_sign); ``loop_10m`` over mismatch
+       (pm_high_10m_mc).
+   * - CR-5
+     - medium
+     - Only the amplifier and booster are drawn; Magic puts 175 fF from the
+       gate line to VOUT inside the MIM footprint; the reference of the
+       sensed sinks sits outside their centroid.
+     - The reference of the sensed sinks is placed inside their centroid.
+       MIM_FINDING The other blocks are drawn with the drawn regulator.
+     - ``signoff run`` on ``signoff/chevlo_ea.toml`` and
+       ``signoff/chevlo_comp.toml``; the drawn regulator's configurations
+       are on the pending list.
+   * - AR-1
+     - high
+     - A fixed upper bound on the gate line at VIN - abs(Vtp) + 50 mV holds
+       1.23 mA in the array at ff_hot and 1.95 V, 23 times the lightest
+       high-range load.
+     - The bound follows a replica finger of the pass array at its own L. It
+       is set at 264 uA in the high range (33 uA in the low range) rather than
+       at the lightest load, because its node acts about 40 ns after the gate
+       line passes it and the gate line goes on rising meanwhile.
+     - ``dc`` at ff_hot (vout_high at 50 uA); ``step`` (release_low).
+   * - AR-2
+     - medium
+     - A floating class-AB control stacks a diode nfet and a diode pfet,
+       1.745 V at 1 uA and ss -40 C, above the 1.6 V input.
+     - No class-AB control was built. The bound is one pfet finger against
+       one nfet sink, so nothing stacks two gate-source voltages.
+     - ``dc``, ``step`` and ``loop`` at ss_cold.
+   * - AR-3
+     - medium
+     - The array re-size cannot bring the gate line to 5 pF: 2.2 pF at
+       L = 0.25 um, 1.2 pF at 0.20 um, 0.8 pF at 0.18 um for 10 mA at
+       ss -40 C, with 1.4 nA, 11 nA and 69 nA of leakage at ff 105 C.
+     - Open. The array is not re-sized yet and keeps its eight segments of
+       300 um at L = 0.25 um.
+     - ``leak``, ``drop`` and ``psr`` at their corners.
+   * - AR-5
+     - medium
+     - Every configuration must include a locked limits file of its own name,
+       and the lock held only three.
+     - The lock now holds corner files for the pass array, divider, bias and
+       top cell, and the trim logic's rows; they are copied into
+       ``signoff/``, and the parts they serve stand on the pending list as not
+       built yet.
+     - ``signoff lock``; the lock check of every ``signoff run``.

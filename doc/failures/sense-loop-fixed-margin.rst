@@ -47,10 +47,21 @@ at the four corners, schematic:
   light load their transconductance is several times that of the input pair,
   so their offset would dominate the mismatch run.
 
+The inner loop's gain is the transconductance that the sense path adds from
+the gate line back onto it, times the amplifier's output resistance at the
+gate line with the main loop broken. At 10 mA that resistance is of the order
+of 100 MOhm, and finger F alone has about 0.4 mS, so a 1 % difference between
+the two sensed sinks (the kit's mismatch gives about 2.5 % for one sink in
+weak inversion) already makes the gain several hundred, of either sign. Exact
+ratios and margins cannot hold it under 0.5 at 3 sigma while the sensed
+current reaches the fold branches at DC.
+
 Status
 ======
 
-Not fixed; loop_sign stays on the pending list. A fix needs the sense diode at
-the fold node's voltage (a cascoded diode), the fixed margin in long sinks of
-low transconductance, and a mirror that carries the margin within the 1.6 V
-input at ss -40 C.
+Not fixed; loop_sign stays on the pending list. An exact half needs the sense
+diode at the fold node's voltage (a cascoded diode), the fixed margin in long
+sinks of low transconductance, and a mirror that carries the margin within the
+1.6 V input at ss -40 C. By the reading above that only removes the systematic
+part, so the sensed feed itself must change: load tracking through the tail
+alone with sinks sized for the largest tail, or a sink feed that is cut at DC.

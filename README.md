@@ -60,7 +60,7 @@ beside the device. A group repeated in a block is one subcircuit in the block's 
 |---------------|--------------------------------------------------------------------------------------------|
 | `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up; the amplifier's reference is PTAT plus CTAT, flat over temperature |
 | `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.8 in the low range |
-| `chevlo_comp` | 3.7 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.4 pF pulling down, 4.3 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x15 (down) or x8 (up) onto the gate line; enabled in the high range only |
+| `chevlo_comp` | 3.7 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.4 pF pulling down, 4.3 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x15 (down) or x5 (up) onto the gate line; a fifth of that bias in the low range; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range) |
 | `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each |
 | `chevlo_div`  | two strings of six matched res_high_po units, 300 kOhm in all, with a 1 pF speed-up MIM |
 
@@ -180,8 +180,8 @@ rows. Each binds once met; an unmet one stands in `signoff/pending`.
 | boost_idle | at most 10 nA at every corner | 3 uA into the gate line moves VOUT out of its band at 5 uA, and 10 nA is the budget of the gate line at ff_hot |
 | boost_idle_mc | at most 10 nA, 30 samples | the dead zone rests on matched mirror ratios, so its residue is a mismatch figure |
 | step_settle | at most 12 mV at every corner | a step can stay inside its excursion limits and still leave the output off its level for microseconds, so the output must be within 12 mV (1%) of its final value from 1 us after each 100 ns edge ends |
-| low_step | at most 150 mV at every corner, 1.6 V | the low range gets the same bound as the high range, although only the loop answers its 1 us step of 5 uA to 1 mA because the booster is off there |
-| low_step_settle | at most 5 us at every corner, 1.6 V | with the booster off the output returns on the loop alone, and it must be back inside its 3% band 5 us after each edge ends |
+| low_step | at most 150 mV at every corner, 1.6 V | the low range gets the same bound as the high range for its 1 us step of 5 uA to 1 mA, which the booster answers at a fifth of its high-range bias |
+| low_step_settle | at most 5 us at every corner, 1.6 V | the light-load loop crosses over near 80 kHz, and the output must be back inside its 3% band 5 us after each edge ends |
 | loop_sign | at most 30 deg at every corner | the return ratio at 10 mHz must have the phase of negative feedback at each of the four loads, because a phase near 180 degrees means a positive-feedback loop through the load-tracking path, which leaves the regulator only conditionally stable |
 
 ## 6. Sizing
