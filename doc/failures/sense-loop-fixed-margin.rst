@@ -49,10 +49,11 @@ at the four corners, schematic:
 
 The inner loop's gain is the transconductance that the sense path adds from
 the gate line back onto it, times the amplifier's output resistance at the
-gate line with the main loop broken. At 10 mA that resistance is of the order
-of 100 MOhm, and finger F alone has about 0.4 mS, so a 1 % difference between
-the two sensed sinks (the kit's mismatch gives about 2.5 % for one sink in
-weak inversion) already makes the gain several hundred, of either sign. Exact
+gate line with the main loop broken. By hand estimate, not simulated, that
+resistance is of the order of 100 MOhm at 10 mA and finger F has about 0.4 mS,
+so a 1 % difference between the two sensed sinks already makes the gain
+several hundred, of either sign; the kit's mismatch slope gives about 2.5 %
+for one such sink in weak inversion. Exact
 ratios and margins cannot hold it under 0.5 at 3 sigma while the sensed
 current reaches the fold branches at DC.
 
