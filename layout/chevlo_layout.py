@@ -401,10 +401,12 @@ def reached(buses, channel, net):
     return [bus for bus in buses if bus.net == net and (channel.side is None or bus.side in (channel.side, "both"))]
 
 
-def finish(canvas, channels, ports, buses):
-    """Straps, tracks and the met3 buses that join a net's tracks, ports labelled at
-    the top of their first bus. The buses use no layer of the devices."""
+def finish(canvas, channels, ports, buses, landings=()):
+    """Straps, tracks and the met3 buses that join a net's tracks and landings, ports
+    labelled at the top of their first bus. The buses use no layer of the devices."""
     spans = {}
+    for key, low, high in landings:
+        spans.setdefault(key, []).append((low, high))
     for channel in channels:
         for net in channel.nets:
             low, high = channel.track(net)
@@ -717,13 +719,96 @@ def draw_mims(canvas, devices, columns, top, channels, tracks, routing):
 
 
 # =============================================================================
+# Reference capacitors
+# =============================================================================
+
+SIDE_CLEAR  = 1500    # plate to anything drawn; capm.11 wants 1.34 um to foreign met3
+SIDE_STEP   = 500
+SIDE_STRAP  = 600     # met4 strap from a plate to its bus
+SIDE_PAD    = 1000
+
+
+def draw_side_mims(canvas, devices, placements, channels, buses, top, right):
+    """Each capacitor on the outer side of its stack, in the highest place below
+    top where its plate clears everything drawn there, both plates strapped on
+    met4 over the stack to their buses. Returns the spans that those buses must
+    reach."""
+    taken = db.Region()
+    for layer in canvas.layers.values():
+        taken.insert(db.Region(canvas.cell.shapes(layer)))
+    for channel in channels:
+        xs = [x for x, *_ in channel.straps]
+        if xs:
+            taken.insert(db.Box(min(xs) - STRAP, channel.top - channel.height, max(xs) + STRAP, channel.top))
+    taken.merge()
+
+    landings = []
+    for name, side in placements:
+        device = devices[name]
+        top_net, bottom_net = device.nets[:2]
+        w, l = snap(device.size["w"]), snap(device.size["l"])
+        outer, sign = (0, 1) if side == "left" else (right, -1)
+
+        def at(offset):
+            return outer + sign * offset
+
+        # The bottom plate reaches MIM_EXIT further on the bus side, for the
+        # via3 of its strap. Below the stacks every place is free.
+        depth = 2 * MIM_PLATE + w + MIM_EXIT
+        y1 = top
+        while not taken.interacting(db.Region(db.Box(at(-SIDE_CLEAR), y1 - 2 * MIM_PLATE - l - SIDE_CLEAR,
+                                                      at(depth + SIDE_CLEAR), y1 + SIDE_CLEAR))).is_empty():
+            y1 -= SIDE_STEP
+        x0, x1 = sorted((at(MIM_PLATE), at(MIM_PLATE + w)))
+        y0 = y1 - MIM_PLATE - l
+
+        # plates
+        canvas.box("capm", x0, y0, x1, y0 + l)
+        canvas.box("met4", x0, y0, x1, y0 + l)
+        for x in range(x0 + 500, x1 - 600, 1500):
+            for y in range(y0 + 500, y0 + l - 600, 1500):
+                canvas.box("via3", x, y, x + 200, y + 200)
+        canvas.box("met3", at(0), y0 - MIM_PLATE, at(depth), y0 + l + MIM_PLATE)
+
+        # The straps cross the stack between its channels, so that they run
+        # along no track: the top plate's from the plate itself, the bottom
+        # plate's from a via3 pad on its extension.
+        bands = [(channel.top - channel.height, channel.top) for channel in channels if channel.side == side]
+
+        def strap_place(below):
+            for y in range(below, y0 + SIDE_PAD, -100):
+                if all(y + SIDE_PAD // 2 + TRACK <= low or y - SIDE_PAD // 2 - TRACK >= high for low, high in bands):
+                    return y
+            sys.exit(f"{name}: no way for its straps between the channels of the {side} stack")
+
+        y_top = strap_place(y0 + l - SIDE_PAD)
+        y_bottom = strap_place(y_top - 2 * SIDE_PAD)
+        canvas.box("met4", at(MIM_PLATE + w + 450), y_bottom - SIDE_PAD // 2,
+                   at(MIM_PLATE + w + 950), y_bottom + SIDE_PAD // 2)
+        for y in (y_bottom - 350, y_bottom + 150):
+            canvas.box("via3", at(MIM_PLATE + w + 600), y, at(MIM_PLATE + w + 800), y + 200)
+        for net, y, start in ((top_net, y_top, MIM_PLATE + w - 500), (bottom_net, y_bottom, MIM_PLATE + w + 450)):
+            found = [bus for bus in buses if bus.net == net and bus.side in (side, "both")]
+            if not found:
+                sys.exit(f"{name}: no {side} bus for {net}")
+            bus = found[0]
+            canvas.box("met4", at(start), y - SIDE_STRAP // 2, bus.x, y + SIDE_STRAP // 2)
+            canvas.box("met4", bus.x - SIDE_STRAP // 2, y - SIDE_PAD // 2, bus.x + SIDE_STRAP // 2, y + SIDE_PAD // 2)
+            for y_cut in (y - 350, y + 150):
+                canvas.box("via3", bus.x - 100, y_cut, bus.x + 100, y_cut + 200)
+            landings.append(((bus.net, bus.side), y - SIDE_PAD // 2, y + SIDE_PAD // 2))
+    return landings
+
+
+# =============================================================================
 # Placement
 # =============================================================================
 # A row lists its devices left to right, and each mention of a device takes an
 # equal share of its fingers, or for an m > 1 device that does not split evenly
 # the first mentions one more. Every second row of a group is mirrored. The
-# input pair and the sensed sinks are common centroid over two rows, and the
-# other matched pairs are interdigitated around a shared source.
+# input pair and the sensed sinks are common centroid over two rows, the sinks'
+# diode in the middle of both, and the other matched pairs are interdigitated
+# around a shared source.
 
 EA_GROUPS = [
     ("input pair",    ["dummy xm1 xm2 xm2 xm1 dummy",
@@ -737,9 +822,8 @@ EA_GROUPS = [
     ("folding sinks", ["dummy xn1 xn2 dummy",
                        "dummy xn1h xn2h dummy",
                        "dummy xnb xnc2 dummy"]),
-    ("sensed sinks",  ["dummy xn1s xn2s xn2s xn1s dummy",
-                       "dummy xn2s xn1s xn1s xn2s dummy",
-                       "dummy xnsd dummy"]),
+    ("sensed sinks",  ["dummy xn1s xn2s xnsd xn2s xn1s dummy",
+                       "dummy xn2s xn1s xnsd xn1s xn2s dummy"]),
     ("low-range sinks", ["dummy xn1l xn2l xn2l xn1l dummy"]),
     ("sink bias",     ["xnc1",
                        "xns1 xni xns2",
@@ -751,24 +835,33 @@ EA_GROUPS = [
 # copies, and each sense diode and output diode sits between the units of its
 # copy. Each output group sits between its reference and sense groups, which
 # keeps the buses of ydn and yup short. The output rows take any unit count of
-# xd5 and xu5.
+# xd5 and xu5. The fixed reference xbfn sits between the units of xbns, and
+# the fixed part of the dead-zone sink, xd3f, takes the end of their row
+# nearest the buses, because every femtofarad on ydn delays the pull-down. The
+# replica pass finger xbnd needs no partner, and has a row of its own beside
+# xuof, which it drives.
 COMP_LEFT = [
-    ("nfet references",  ["dummy xd3 xd0 xd3 xd0 xd3 dummy",
-                          "dummy xbn xbp xd3 xd3 dummy"]),
+    ("nfet references",  ["dummy xd3 xd0 xbn xd3 xbp xd0 xd3 dummy",
+                          "dummy xbns xbfn xbns xd3f dummy"]),
     ("pull-down output", ["dummy xd5 xd4 xd5 dummy",
-                          "xdof xenn xboff"]),
+                          "xenn"]),
     ("pull-down sense",  ["dummy xd2 xd1 xd2 dummy"]),
-    ("bias mirror",      ["dummy xbr2 xbr dummy",
-                          "dummy xbr xbr2 dummy"]),
+    ("bias mirror",      ["dummy xbr2 xbrl xbr xbfp xbr2 dummy",
+                          "dummy xbr2 xbfp xbr xbrl xbr2 dummy"]),
 ]
 
 COMP_RIGHT = [
     ("pfet references",  ["dummy xu3 xu0 xu3 xu0 xu3 dummy",
                           "dummy xu3 xu3 xbpd dummy"]),
     ("pull-up output",   ["dummy xu5 xu4 xu5 dummy",
-                          "xenp xuof xbsw"]),
+                          "xenp xuof xbsw",
+                          "dummy xbnd dummy"]),
     ("pull-up sense",    ["dummy xu2 xu1 xu2 dummy"]),
 ]
+
+# The references' capacitors need no matching. Each sits on the outer side of
+# the stack that holds the most of its net's devices.
+COMP_SIDE_MIMS = [("xcbb", "left"), ("xcbp", "right")]
 
 # MIM columns, bottom up, common centroid for all three kinds. A column holds
 # one kind of unit, and a short column is topped up with dummies.
@@ -778,24 +871,26 @@ COMP_MIMS = [["xcc1", "xcc2"], ["xsu1", "xsu2"], ["xsd1", "xsd2"], ["xsu3", "xsu
 # sense nodes take the outer places, next to their own stacks, and the gate
 # line the middle. A supply bus separates each sense node from its copy output,
 # and that from the biases.
-COMP_BUSES = ["sdn", "sup", "VSS", "ydn", "yup", "VIN", "vbb", "vbp", "enb", "EN", "IBST", "vbs",
-              "VSNS", "VOUT", "GATE"]
+COMP_BUSES = ["sdn", "sup", "VSS", "ydn", "yup", "VIN", "vbb", "vbp", "fixn", "allow", "enb", "EN", "IBST",
+              "vbs", "VSNS", "VOUT", "GATE"]
 
 # tracks under the MIM array, top down
 COMP_TRACKS = ["sdn", "sup", "VSNS", "VOUT", "GATE"]
 
 COMP_ROUTING = Routing(wide=frozenset({"GATE", "VOUT"}),
-                       quiet=frozenset({"sdn", "sup", "ydn", "yup", "vbb", "vbp"}))
+                       quiet=frozenset({"sdn", "sup", "ydn", "yup", "vbb", "vbp", "fixn", "allow"}))
 
 
-def draw_cell(name, left, right=(), mims=(), clear=0, routing=PLAIN, order=(), tracks=()):
+def draw_cell(name, left, right=(), mims=(), clear=0, routing=PLAIN, order=(), tracks=(), side_mims=()):
     """One stack of groups below the MIM array, with buses over its devices that
     start 2 um in or clear of its first clear groups; or two stacks, with the
-    buses between them under the middle of the array. Nets that both stacks
-    use and the array does not are joined in a channel above the stacks."""
+    buses between them under the middle of the array and the side capacitors
+    beside them. Nets that both stacks use and the array does not are joined in
+    a channel above the stacks."""
     ports, devices = read_cell(name)
     placed = [word for _, texts in [*left, *right] for text in texts for word in text.split() if word != "dummy"]
     placed += [unit for column in mims for unit in column if unit]
+    placed += [unit for unit, _ in side_mims]
     if sorted(set(placed)) != sorted(devices):
         sys.exit(f"{name}: placed {sorted(set(placed) ^ set(devices))} differ from the netlist")
 
@@ -833,7 +928,8 @@ def draw_cell(name, left, right=(), mims=(), clear=0, routing=PLAIN, order=(), t
             joined = [bus.net for bus in buses if bus.side == "left" and sides[bus.net] == {"left", "right"}
                       and bus.net not in crossing]
 
-    finish(canvas, channels, ports, buses)
+    landings = draw_side_mims(canvas, devices, side_mims, channels, buses, top, edge) if side_mims else ()
+    finish(canvas, channels, ports, buses, landings)
     canvas.write(OUT / f"{name}.gds")
     box = canvas.cell.dbbox()
     print(f"{name}: {box.width():.1f} x {box.height():.1f} um, wrote {(OUT / f'{name}.gds').relative_to(ROOT)}")
@@ -841,4 +937,5 @@ def draw_cell(name, left, right=(), mims=(), clear=0, routing=PLAIN, order=(), t
 
 if __name__ == "__main__":
     draw_cell("chevlo_ea", EA_GROUPS, clear=2)
-    draw_cell("chevlo_comp", COMP_LEFT, COMP_RIGHT, COMP_MIMS, routing=COMP_ROUTING, order=COMP_BUSES, tracks=COMP_TRACKS)
+    draw_cell("chevlo_comp", COMP_LEFT, COMP_RIGHT, COMP_MIMS, routing=COMP_ROUTING, order=COMP_BUSES, tracks=COMP_TRACKS,
+              side_mims=COMP_SIDE_MIMS)

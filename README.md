@@ -72,15 +72,16 @@ from the sizing run recorded in `sizing/runs/chevlo/` (section 6).
 `make layout` runs `layout/chevlo_layout.py`, one klayout.db script that draws
 `chevlo_ea` and `chevlo_comp` from their netlists into `build/layout/`: every device as
 plain shapes (the kit's PCells are not used), rows of fingers with dummies at both
-ends, the input pair and the sensed sinks common centroid over two rows, the other
-matched pairs interdigitated around a shared source, and the MIM array common centroid
-with a dummy ring tied to VSS. `layout/chevlo_png.py` renders the plots below from the
-same GDS.
+ends, the input pair and the sensed sinks common centroid over two rows (the sinks'
+diode in the middle of both), the other matched pairs interdigitated around a shared
+source, and the MIM array common centroid with a dummy ring tied to VSS. The two 1.8 pF
+reference capacitors of the booster need no matching and sit beside the stacks.
+`layout/chevlo_png.py` renders the plots below from the same GDS.
 
 | Cell          | Size              | Plot                         |
 |---------------|-------------------|------------------------------|
-| `chevlo_ea`   | 54.9 um x 183.4 um | `doc/layout_chevlo_ea.png`  |
-| `chevlo_comp` | 145.5 um x 151.1 um | `doc/layout_chevlo_comp.png` |
+| `chevlo_ea`   | 54.9 um x 178.6 um | `doc/layout_chevlo_ea.png`  |
+| `chevlo_comp` | 145.5 um x 156.4 um | `doc/layout_chevlo_comp.png` |
 
 Each drawn cell has an analog configuration of its own, with the locked corners of its
 name and one row on the cell alone. `signoff run` on it checks DRC (KLayout on one
@@ -89,8 +90,8 @@ capacitance-only extraction, and simulates the row on the extracted netlist.
 
 | Configuration | Row | Limit | Reason | Result (extracted) |
 |---------------|-----|-------|--------|--------------------|
-| `signoff/chevlo_ea.toml`   | ea_gain: amplifier DC gain, FB to GATE, at the sense bias of a 10 mA load, high range | at least 60 dB | the supply rejection at 10 mA and 1.6 V rests on the amplifier, because the pass device is near triode there (DR-2 of the plan review) | 65.74 dB at ff_hot, met; SIGNOFF PASS |
-| `signoff/chevlo_comp.toml` | boost_delay: droop start to 100 uA sunk from the held gate line, on the droop of a 100 uA/ns load step into 200.5 pF | at most 20 ns | with no pass response until a delay t_d the step drops VOUT by S t_d^2 / 2C, 100 mV at 20 ns | 20.91 ns at ss_hot (18.74 ns to 20.91 ns), missed, pending |
+| `signoff/chevlo_ea.toml`   | ea_gain: amplifier DC gain, FB to GATE, at the sense bias of a 10 mA load, high range | at least 60 dB | the supply rejection at 10 mA and 1.6 V rests on the amplifier, because the pass device is near triode there (DR-2 of the plan review) | 65.76 dB at ff_hot, met; SIGNOFF PASS |
+| `signoff/chevlo_comp.toml` | boost_delay: droop start to 100 uA sunk from the held gate line, on the droop of a 100 uA/ns load step into 200.5 pF | at most 20 ns | with no pass response until a delay t_d the step drops VOUT by S t_d^2 / 2C, 100 mV at 20 ns | 20.42 ns at ss_hot (18.29 ns to 20.42 ns), missed, pending |
 
 In `signoff/chevlo.toml` both cells have their layout keys, so every row of the whole
 circuit simulates the extracted amplifier and compensation, with the other three blocks
