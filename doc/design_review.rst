@@ -400,7 +400,7 @@ that made them.
        and limit-cycles against 200 pF, because its gain must stay below
        Cc^2 gm_pass / (C_gate C_L), 13 uS at 50 uA
        (``doc/failures/gate-drive-error-class-b.rst``). The pull-up half is
-       cut to x5 and bounded (CR-2), which keeps the peak on the rising load
+       cut to x4 and bounded (CR-2), which keeps the peak on the rising load
        inside the band.
      - ``step`` at every corner: undershoot_corners, step_peak, step_settle.
    * - CR-2
@@ -441,7 +441,14 @@ that made them.
        gate line to VOUT inside the MIM footprint; the reference of the
        sensed sinks sits outside their centroid.
      - The reference of the sensed sinks is placed inside their centroid.
-       MIM_FINDING The other blocks are drawn with the drawn regulator.
+       Inside each MIM footprint met4 lies exactly on its own capm top plate,
+       joined to it by via3, so the geometry holds no met4-to-met3
+       capacitance there. Magic's technology file orders the capm plane after
+       metal4, so its met4-over-met3 area rule sees no shield and adds 155 fF
+       from the gate line to VOUT, 182.5 fF on sense_up and 100.9 fF on sense_down,
+       4.1 % to 4.2 % of each MIM. This stands on the pending list as a
+       'tool:' row and the design is not changed for it. The other blocks are
+       drawn with the drawn regulator.
      - ``signoff run`` on ``signoff/chevlo_ea.toml`` and
        ``signoff/chevlo_comp.toml``; the drawn regulator's configurations
        are on the pending list.

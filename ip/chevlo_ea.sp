@@ -4,8 +4,10 @@
 * FB drives the diode side of the fold, so GATE rises with FB. SNST is the
 * tail node itself: the sense fingers of the pass array source the sensed
 * load current straight into it. SNSF is a second sense current, mirrored into
-* the folding sinks at 0.6 of itself a sink, so each sink carries 20 % more
-* sensed current than its input device delivers. In the low range only the
+* the folding sinks at 0.6 of itself a sink as drawn, so each sink carries
+* more sensed current than its input device delivers. The kit's models give
+* 0.54 at 10 mA, because the sinks' fingers are narrower than their diode's
+* (doc/failures/sense-loop-fixed-margin.rst). In the low range only the
 * first segment's two sense fingers carry the load, and their ratio spreads
 * by 13 % (one sigma) over mismatch, so the low range adds 0.2 of SNSF to
 * each sink: the cascodes keep current up to a ratio of 1.6
@@ -14,73 +16,74 @@
 .subckt chevlo_ea VIN VSS VREF FB GATE IEA TAILHI SNST SNSF
 
 * --- Reference, 0.5 uA from the bias block ---------------------------------------
-xpr   IEA    IEA    VIN    VIN    sky130_fd_pr__pfet_01v8      w=1     l=4    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpr   IEA            IEA            VIN            VIN            sky130_fd_pr__pfet_01v8      w=1     l=4    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * --- Tail ----------------------------------------------------------------------
 * low range 0.44 uA, high range another 0.71 uA, sensed current on top;
 * both widths from the sizing run sizing/runs/chevlo
-xpt0  SNST   IEA    VIN    VIN    sky130_fd_pr__pfet_01v8      w=0.88  l=4    nf=1  ad=0.2552 as=0.2552 pd=2.34   ps=2.34
-xps1  ph     hib    VIN    VIN    sky130_fd_pr__pfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpt1  SNST   IEA    ph     VIN    sky130_fd_pr__pfet_01v8      w=1.42  l=4    nf=1  ad=0.4118 as=0.4118 pd=3.42   ps=3.42
+xpt0  SNST           IEA            VIN            VIN            sky130_fd_pr__pfet_01v8      w=0.88  l=4    nf=1  ad=0.2552 as=0.2552 pd=2.34   ps=2.34
+xps1  tail_switch    low_range      VIN            VIN            sky130_fd_pr__pfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpt1  SNST           IEA            tail_switch    VIN            sky130_fd_pr__pfet_01v8      w=1.42  l=4    nf=1  ad=0.4118 as=0.4118 pd=3.42   ps=3.42
 
 * --- Input pair ----------------------------------------------------------------
 * 120 um2 each for offset; n-well on the sources so the pair keeps its
 * headroom at 1.3 V during start-up
-xm1   fa     FB     SNST   SNST   sky130_fd_pr__pfet_01v8_lvt  w=80    l=1.5  nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
-xm2   fbn    VREF   SNST   SNST   sky130_fd_pr__pfet_01v8_lvt  w=80    l=1.5  nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
+xm1   fold_a         FB             SNST           SNST           sky130_fd_pr__pfet_01v8_lvt  w=80    l=1.5  nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
+xm2   fold_b         VREF           SNST           SNST           sky130_fd_pr__pfet_01v8_lvt  w=80    l=1.5  nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
 
 * --- Folding sinks, fixed part -------------------------------------------------
 * long and narrow: strong inversion keeps their offset weight low
-xpn   vbn    IEA    VIN    VIN    sky130_fd_pr__pfet_01v8      w=0.9   l=4    nf=1  ad=0.261  as=0.261  pd=2.38   ps=2.38
-xnb   vbn    vbn    VSS    VSS    sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-xn1   fa     vbn    VSS    VSS    sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-xn2   fbn    vbn    VSS    VSS    sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpn   sink_bias      IEA            VIN            VIN            sky130_fd_pr__pfet_01v8      w=0.9   l=4    nf=1  ad=0.261  as=0.261  pd=2.38   ps=2.38
+xnb   sink_bias      sink_bias      VSS            VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+xn1   fold_a         sink_bias      VSS            VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+xn2   fold_b         sink_bias      VSS            VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * --- Folding sinks, high-range part --------------------------------------------
-xn1h  fa     vbn    sa     VSS    sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-xn2h  fbn    vbn    sb     VSS    sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-xns1  sa     TAILHI VSS    VSS    sky130_fd_pr__nfet_01v8      w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xns2  sb     TAILHI VSS    VSS    sky130_fd_pr__nfet_01v8      w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xn1h  fold_a         sink_bias      sink_switch_a  VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+xn2h  fold_b         sink_bias      sink_switch_b  VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+xns1  sink_switch_a  TAILHI         VSS            VSS            sky130_fd_pr__nfet_01v8      w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xns2  sink_switch_b  TAILHI         VSS            VSS            sky130_fd_pr__nfet_01v8      w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * --- Folding sinks, sensed part ------------------------------------------------
 * wide for 0.1 V of saturation at 60 uA
 * xnsc copies the input pair at the same current density with its gate on
 * VREF, so SNSF sits at the tail voltage and finger F sees the same drain
 * voltage as finger T
-xnsc  snsm   VREF   SNSF   SNSF   sky130_fd_pr__pfet_01v8_lvt  w=160   l=1.5  nf=16 ad=23.2   as=26.1   pd=164.6  ps=185.2
-xnsd  snsm   snsm   VSS    VSS    sky130_fd_pr__nfet_01v8      w=64    l=1    nf=8  ad=9.28   as=11.6   pd=66.32  ps=82.9
-xn1s  fa     snsm   VSS    VSS    sky130_fd_pr__nfet_01v8      w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=40.72  ps=50.9
-xn2s  fbn    snsm   VSS    VSS    sky130_fd_pr__nfet_01v8      w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=40.72  ps=50.9
+xnsc  sense_sink     VREF           SNSF           SNSF           sky130_fd_pr__pfet_01v8_lvt  w=160   l=1.5  nf=16 ad=23.2   as=26.1   pd=164.6  ps=185.2
+xnsd  sense_sink     sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=64    l=1    nf=8  ad=9.28   as=11.6   pd=66.32  ps=82.9
+xn1s  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=40.72  ps=50.9
+xn2s  fold_b         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=40.72  ps=50.9
 
 * --- Folding sinks, low-range sensed part ----------------------------------------
-* a third of xn1s on a switch that hib closes in the low range; in the high
-* range the eight finger pairs average and the 0.6 alone keeps 4 sigma
-xn1l  fa     snsm   sla    VSS    sky130_fd_pr__nfet_01v8      w=12.8  l=1    nf=4  ad=1.856  as=2.784  pd=13.96  ps=20.94
-xn2l  fbn    snsm   slb    VSS    sky130_fd_pr__nfet_01v8      w=12.8  l=1    nf=4  ad=1.856  as=2.784  pd=13.96  ps=20.94
-xnl1  sla    hib    VSS    VSS    sky130_fd_pr__nfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnl2  slb    hib    VSS    VSS    sky130_fd_pr__nfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* a third of xn1s on a switch that low_range closes in the low range; in the
+* high range the eight finger pairs average and the 0.6 alone keeps 4 sigma
+xn1l  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=12.8  l=1    nf=4  ad=1.856  as=2.784  pd=13.96  ps=20.94
+xn2l  fold_b         sense_sink     low_switch_b   VSS            sky130_fd_pr__nfet_01v8      w=12.8  l=1    nf=4  ad=1.856  as=2.784  pd=13.96  ps=20.94
+xnl1  low_switch_a   low_range      VSS            VSS            sky130_fd_pr__nfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnl2  low_switch_b   low_range      VSS            VSS            sky130_fd_pr__nfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * --- Cascode biases ------------------------------------------------------------
-* vbnc puts the fold nodes near 0.3 V, vbpc leaves about 0.4 V across the mirror
-xpc1  vbnc   IEA    VIN    VIN    sky130_fd_pr__pfet_01v8      w=0.5   l=4    nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-xnc1  vbnc   vbnc   VSS    VSS    sky130_fd_pr__nfet_01v8      w=0.5   l=10   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-xnc2  vbpc   vbn    VSS    VSS    sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-xpc2  vbpc   vbpc   VIN    VIN    sky130_fd_pr__pfet_01v8      w=0.5   l=3    nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+* fold_cascode puts the fold nodes near 0.3 V, mirror_cascode leaves about
+* 0.4 V across the mirror
+xpc1  fold_cascode   IEA            VIN            VIN            sky130_fd_pr__pfet_01v8      w=0.5   l=4    nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnc1  fold_cascode   fold_cascode   VSS            VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=10   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+xnc2  mirror_cascode sink_bias      VSS            VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpc2  mirror_cascode mirror_cascode VIN            VIN            sky130_fd_pr__pfet_01v8      w=0.5   l=3    nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * --- Cascodes -------------------------------------------------------------------
 * the pfet cascodes are wide so that their Vsg moves little when the sensed
 * excess raises the branch current tenfold, which keeps the mirror saturated
-xn3   d      vbnc   fa     VSS    sky130_fd_pr__nfet_01v8      w=10    l=0.5  nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xn4   GATE   vbnc   fbn    VSS    sky130_fd_pr__nfet_01v8      w=10    l=0.5  nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xp3   d      vbpc   pa     VIN    sky130_fd_pr__pfet_01v8      w=32    l=0.5  nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
-xp4   GATE   vbpc   pb     VIN    sky130_fd_pr__pfet_01v8      w=32    l=0.5  nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
+xn3   mirror_gate    fold_cascode   fold_a         VSS            sky130_fd_pr__nfet_01v8      w=10    l=0.5  nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xn4   GATE           fold_cascode   fold_b         VSS            sky130_fd_pr__nfet_01v8      w=10    l=0.5  nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xp3   mirror_gate    mirror_cascode mirror_a       VIN            sky130_fd_pr__pfet_01v8      w=32    l=0.5  nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
+xp4   GATE           mirror_cascode mirror_b       VIN            sky130_fd_pr__pfet_01v8      w=32    l=0.5  nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
 
 * --- Mirror load ----------------------------------------------------------------
-xp1   pa     d      VIN    VIN    sky130_fd_pr__pfet_01v8      w=4     l=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xp2   pb     d      VIN    VIN    sky130_fd_pr__pfet_01v8      w=4     l=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp1   mirror_a       mirror_gate    VIN            VIN            sky130_fd_pr__pfet_01v8      w=4     l=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp2   mirror_b       mirror_gate    VIN            VIN            sky130_fd_pr__pfet_01v8      w=4     l=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * --- Range inverter ----------------------------------------------------------
-xpi   hib    TAILHI VIN    VIN    sky130_fd_pr__pfet_01v8      w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xni   hib    TAILHI VSS    VSS    sky130_fd_pr__nfet_01v8      w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+xpi   low_range      TAILHI         VIN            VIN            sky130_fd_pr__pfet_01v8      w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xni   low_range      TAILHI         VSS            VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 .ends chevlo_ea

@@ -871,14 +871,15 @@ COMP_MIMS = [["xcc1", "xcc2"], ["xsu1", "xsu2"], ["xsd1", "xsd2"], ["xsu3", "xsu
 # sense nodes take the outer places, next to their own stacks, and the gate
 # line the middle. A supply bus separates each sense node from its copy output,
 # and that from the biases.
-COMP_BUSES = ["sdn", "sup", "VSS", "ydn", "yup", "VIN", "vbb", "vbp", "fixn", "allow", "enb", "EN", "IBST",
-              "vbs", "VSNS", "VOUT", "GATE"]
+COMP_BUSES = ["sense_down", "sense_up", "VSS", "copy_down", "copy_up", "VIN", "nfet_ref", "pfet_ref",
+              "fixed_ref", "allow", "low_range", "EN", "IBST", "high_bias", "VSNS", "VOUT", "GATE"]
 
 # tracks under the MIM array, top down
-COMP_TRACKS = ["sdn", "sup", "VSNS", "VOUT", "GATE"]
+COMP_TRACKS = ["sense_down", "sense_up", "VSNS", "VOUT", "GATE"]
 
 COMP_ROUTING = Routing(wide=frozenset({"GATE", "VOUT"}),
-                       quiet=frozenset({"sdn", "sup", "ydn", "yup", "vbb", "vbp", "fixn", "allow"}))
+                       quiet=frozenset({"sense_down", "sense_up", "copy_down", "copy_up", "nfet_ref",
+                                        "pfet_ref", "fixed_ref", "allow"}))
 
 
 def draw_cell(name, left, right=(), mims=(), clear=0, routing=PLAIN, order=(), tracks=(), side_mims=()):

@@ -60,7 +60,7 @@ beside the device. A group repeated in a block is one subcircuit in the block's 
 |---------------|--------------------------------------------------------------------------------------------|
 | `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up; the amplifier's reference is PTAT plus CTAT, flat over temperature |
 | `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.8 in the low range |
-| `chevlo_comp` | 3.7 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.4 pF pulling down, 4.3 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x15 (down) or x5 (up) onto the gate line; a fifth of that bias in the low range; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range) |
+| `chevlo_comp` | 3.7 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.4 pF pulling down, 4.3 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x15 (down) or x4 (up) onto the gate line; a fifth of that bias in the low range; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range) |
 | `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each |
 | `chevlo_div`  | two strings of six matched res_high_po units, 300 kOhm in all, with a 1 pF speed-up MIM |
 
