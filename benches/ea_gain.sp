@@ -41,7 +41,12 @@ lpgate gate   pgate  1e9
 cpgate pgate  0      1
 cwgate gate   0      0.3p
 
-.nodeset v(vout)=1.2 v(fb)=0.6
+* Source stepping failed at ss_cold on the extracted amplifier from the
+* default start, and the transient fallback settled with the amplifier dead.
+* A guess of the gate line at its 10 mA level, the tail near 1.2 V and the
+* tail select at its level lets the search converge, as in the loop decks.
+.nodeset v(vout)=1.2 v(fb)=0.6 v(gate)={vdd - 1.1} v(pgate)={vdd - 1.1} v(snst)=1.2 v(tailhi)={vdd}
+.options itl1=1000
 
 .control
 set num_threads=1
