@@ -21,7 +21,9 @@ sense finger in every pass segment returns a fixed fraction of the load current 
 the tail and the folding sinks of the amplifier, so the crossover frequency follows
 the output pole across each range. A class-B current-mode booster senses the slope
 of VOUT through MIM capacitors and drives the gate line during the first tens of
-nanoseconds of a load step. The booster is enabled in the high range only.
+nanoseconds of a load step. The booster runs at a fifth of its bias in the low
+range, and its pull-up half stops once a replica finger of the pass array shows
+that the array carries a light load.
 
 The block diagram below shows the five blocks and their signals.
 
@@ -571,7 +573,8 @@ corner of the card, as the table below lists. The block decks are in
      - per half, a sense node (Cs + Cx) du/dt = -Cs dV_OUT/dt - (I_D(u) - I0), a
        mirror node Cy dy/dt = 2 I_D(u) - Idz tanh(y / 0.1 V) - I_O(y) / M, and the
        output I_O(y) onto the gate line, I_D and I_O in the EKV form, on in the
-       high range only
+       high range only; the circuit's low-range booster and the bound of its
+       pull-up half are not modelled
      - ``chevlo_comp`` with the bias, gate line held at 0.9 V, VSNS moved by
        three droops and three rises, and AC for the Miller and pin capacitance
    * - Divider
@@ -736,8 +739,8 @@ design figure.
 8. Known limitations
 ====================
 
-Four rows are missed and stand on the pending list. The table below gives the
-best figure of each from the sign-off run of section 4.
+Four rows of the project's own are missed and stand on the pending list. The
+table below gives the best figure of each from the sign-off run of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -749,38 +752,38 @@ best figure of each from the sign-off run of section 4.
      - Reason
    * - ``undershoot_corners``
      - at most 150 mV at tt, ss_hot and ff_hot, 1.6 V input
-     - 168.8 mV at ss_hot (155.4 mV at ff_hot, 146.5 mV at tt)
-     - The booster starts to sink current 18.7 ns to 20.9 ns into the 100 ns
-       load ramp. More output gain in the booster lowers the undershoot and
-       raises the peak on the rising load, and the sizing run found no point
-       that meets both at every corner (failure note "Booster turns on late
-       in a 100 ns step").
-   * - ``step_peak``
-     - at most 1.236 V at every corner
-     - 1.2573 V at ff_hot (1.2524 V at ss_hot)
-     - The output gain that the undershoot needs overdrives the gate line at
-       the hot corners (failure note "Booster turns on late in a 100 ns
-       step").
-   * - ``release_low``
-     - at least 1.164 V at every corner, 1.6 V input
-     - 1.0794 V at ss_hot (1.0794 V to 1.1106 V over the corners)
-     - After the load falls from 10 mA to 50 uA the booster's pull-up half
-       leaves the gate line high, and the light-load amplifier brings it
-       back in about 1.4 us while the 50 uA load discharges VOUT. No fix has
-       been tried yet.
+     - 164.6 mV at ss_hot (150.3 mV at ff_hot, 142.2 mV at tt)
+     - The booster starts to sink current about 20 ns into the 100 ns load
+       ramp, and a gate drive that answers the error itself limit-cycles
+       against 200 pF unless its gain stays below Cc^2 gm_pass / (C_gate C_L)
+       (failure notes "Booster turns on late in a 100 ns step" and
+       "Error-driven class-B gate drive oscillates with 200 pF").
+   * - ``step_settle``
+     - within 12 mV of the final value 1 us after each 100 ns edge ends
+     - 42.5 mV at ff_hot (15.4 mV to 42.5 mV over the corners)
+     - After the falling load step the light-load amplifier is still bringing
+       the gate line back from where the bound stopped the pull-up half
+       (failure note "Booster: gate line after a release, and the low
+       range").
+   * - ``loop_sign``
+     - phase of negative feedback within 30 degrees at 10 mHz
+     - 180 deg at ff_hot, at 1 mA or 10 mA at every corner
+     - The sensed sinks carry 0.54 of their diode, not the 0.6 drawn, and the
+       load-tracking path closes a positive loop around the gate line. The
+       phase margins are met, so the regulator is stable, but only
+       conditionally (failure note "Sense loop: a fixed sink margin collapses
+       the mirror").
    * - ``boost_delay``
      - at most 20 ns at every corner
-     - 20.91 ns at ss_hot (18.74 ns to 20.91 ns over the corners)
-     - The sense and mirror nodes of the drawn booster are about 2 ns slower
-       than on the schematic. Wiring on the gate line of the pull-down output
-       mirror costs about 0.05 ns a femtofarad (failure notes "Booster turns
-       on late in a 100 ns step" and "Wiring on ydn delays the extracted
-       booster").
+     - 20.42 ns at ss_hot (18.29 ns to 20.42 ns over the corners)
+     - The sense and mirror nodes of the drawn booster are 1.3 ns to 1.5 ns
+       slower than on the schematic (failure notes "Booster turns on late in a
+       100 ns step" and "Wiring on ydn delays the extracted booster").
 
-In the low range, which has no booster, the load falling from 50 uA to 5 uA in
-1 us lifts VOUT to 1.268 V at tt, and VOUT is back inside the band 4 us after the
-load starts to fall. No row bounds this excursion. The figure is read from the
-waveforms of the ``make datasheet`` run of section 5.
+The model's booster is fitted in the high range and is off in the model's low
+range, and the model has no bound on the pull-up half. The model therefore
+departs from the transistors on low-range load steps and after a load release
+(section 7.2 gives the overshoot of both on the same step).
 
 The output is not trimmed. The settled output of section 4 is the untrimmed
 figure, and the digital trim of the specification is not built yet.
