@@ -178,6 +178,7 @@ rows. Each binds once met; an unmet one stands in `signoff/pending`.
 | release_low | at least 1.164 V at every corner, 1.6 V | once the booster has lifted the gate line, the light-load amplifier brings it back slowly, and the output must stay inside its band meanwhile |
 | range_up_time, range_down_time | at most 20 us | the load must stay inside the overlap of the ranges for t_RANGE after a RANGE edge, so the sequence must end by then |
 | pm_high_10m_mc | at least 45 deg, 30 samples | at 10 mA the folding sinks and the tail are fed by different sense mirrors, so the cascode branches rest on a matched difference |
+| iq_high_corners | at most 100 uA at every corner, stretch | the quiescent current is specified at tt; the other corners are printed for the figure of merit of the datasheet |
 | boost_idle | at most 10 nA at every corner | 3 uA into the gate line moves VOUT out of its band at 5 uA, and 10 nA is the budget of the gate line at ff_hot |
 | boost_idle_mc | at most 10 nA, 30 samples | the dead zone rests on matched mirror ratios, so its residue is a mismatch figure |
 | step_settle | at most 12 mV at every corner | a step can stay inside its excursion limits and still leave the output off its level for microseconds, so the output must be within 12 mV (1%) of its final value from 1 us after each 100 ns edge ends |
