@@ -146,24 +146,28 @@ extracted from their layout and the other blocks from their netlists.
 
 <!-- end generated results -->
 
-The undershoot at the other corners is 146.5 mV at tt and 155.4 mV at ff_hot, and the
-peak during the rising load 1.2358 V at tt and 1.2524 V at ss_hot. The loop bench
-also prints the DC loop gain at 10 mA, 82.7 dB at its lowest, and the crossover at
-10 mA, 5.0 MHz to 6.4 MHz.
+The undershoot at the other corners is 142.2 mV at tt and 150.3 mV at ff_hot, and the
+peak during the rising load 1.2341 V at ss_hot. The loop bench also prints the loop
+gain at 10 mHz at 10 mA, 82.8 dB at its lowest, and the crossover at 10 mA, 4.95 MHz to
+6.35 MHz.
 
 Without the booster the step bench's diagnostic deck (`make quiet CORNER=ss_cold`,
 `benches/step_quiet.sp`, the booster's sense pin tied to a quiet node) undershoots by
-460 mV at ss_cold, 576 mV at tt and 697 mV at ff_hot, each at its corner's input
+462 mV at ss_cold, 579 mV at tt and 701 mV at ff_hot, each at its corner's input
 (`signoff sim signoff/chevlo.toml step_quiet`, same core, extracted, 2026-12-19).
 
 Rows not met are listed with their reasons in `signoff/pending`, which CI prints at the
-end of every run. The booster's turn-on delay, 18.7 ns to 20.9 ns extracted against the
-10 ns that the plan asked for, holds the undershoot at the hot corners and the peak on
-the rising load above their rows; the attempts are in
-`doc/failures/booster-turn-on-delay.rst`. After the load falls from 10 mA to 50 uA, the
-booster's pull-up half leaves the gate line high and VOUT dips to 1.0794 V at ss_hot
-(row `release_low`, 1.6 V input) before the light-load amplifier brings the gate line
-back. No fix has been tried for it yet.
+end of every run. The booster's turn-on delay, 18.3 ns to 20.4 ns extracted against the
+10 ns that the plan asked for, holds the undershoot at ss_hot and ff_hot above its row
+(`doc/failures/booster-turn-on-delay.rst`), and two gate drives that answer the error
+itself limit-cycled against 200 pF (`doc/failures/gate-drive-error-class-b.rst`). After
+the load falls from 10 mA to 50 uA, a replica finger of the pass array stops the
+booster's pull-up half near the light-load level, so VOUT stays inside its band, but
+1 us after the edge it is still up to 42.5 mV from its final value (row
+`step_settle`). The low range runs the booster at a fifth of its bias, which brings the
+low-range load step inside its rows (`doc/failures/booster-release-and-low-range.rst`).
+The return ratio at 10 mHz has the phase of positive feedback at 1 mA or 10 mA at every
+corner (row `loop_sign`, `doc/failures/sense-loop-fixed-margin.rst`).
 
 ## 5. Rows of the project's own
 

@@ -275,6 +275,13 @@ and high-range tails. `python3 -m sizing apply` wrote them into `ip/`. The gain 
 batch fell from 0.10 to 0.05 against a cost of 1.47, so more batches would not have
 closed the ss_hot undershoot.
 
+The committed booster has since moved away from that run in one size. The pull-up
+output count is 4, not 8, because a replica finger now stops the pull-up half after
+a load release and a weaker half stops nearer its bound; the change was chosen by
+step and low-range step runs of the extracted core, not by the sizing tool. The
+problem file keeps the ranges of its recorded run (7 to 9 for that count), and the
+sizing run was not repeated for the bound, the low-range bias or this count.
+
 ## 8. Comparison with Nelder-Mead
 
 `make compare` runs `python3 -m sizing compare sizing/booster.toml`. It sizes one small
