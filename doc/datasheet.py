@@ -651,6 +651,27 @@ def finish(plt, figure, name, title, footer):
     print(f"wrote {target.relative_to(ROOT)} ({size} bytes)")
 
 
+def edge_curve(folders, wave, edges, widths, name, title, footer):
+    """VOUT around each load edge of a step bench, one panel an edge, one line a corner.
+    Each edge is (time of the edge, time shown before it, time shown after it, title)."""
+    import numpy as np
+
+    plt, figure, (axes,) = new_figure(1, len(edges), sharey=True, gridspec_kw={"width_ratios": widths})
+    for folder, corner, colour in zip(folders, CURVE_CORNERS, COLOURS):
+        time, (vout,) = waves(folder / wave, 1)
+        for axis, (edge, before, after, _) in zip(axes, edges):
+            keep = (time >= edge - before) & (time <= edge + after)
+            if np.count_nonzero(keep) < 20:
+                raise DatasheetError(f"{folder}: the run does not cover the step at {edge * 1e6:g} us")
+            axis.plot((time[keep] - edge) * 1e6, vout[keep], color=colour, linewidth=1.0, label=corner)
+    for axis, (_, _, _, edge_title) in zip(axes, edges):
+        axis.set_title(edge_title, fontsize=9)
+        axis.set_xlabel("time from the edge (us)", fontsize=9)
+    axes[0].set_ylabel("VOUT (V)", fontsize=9)
+    axes[0].legend(fontsize=8, loc="lower right")
+    finish(plt, figure, name, title, footer)
+
+
 def curves(runs):
     import numpy as np
     import loop_pm
@@ -664,39 +685,13 @@ def curves(runs):
     commit, date = stamp_of([*step, *low_step, loop, *psr, *start, dc])
     footer = f"make datasheet, commit {commit}, {date}, transistor simulation, {extracted_text()}"
 
-    # load step, rising and falling edges side by side
-    plt, figure, ((rise, fall),) = new_figure(1, 2, sharey=True, gridspec_kw={"width_ratios": (1, 2)})
-    for folder, corner, colour in zip(step, CURVE_CORNERS, COLOURS):
-        time, (vout,) = waves(folder / "step_wave.txt", 1)
-        for axis, edge, span in ((rise, 3e-6, 1.2e-6), (fall, 8e-6, 3.5e-6)):
-            keep = (time >= edge - 0.2e-6) & (time <= edge + span)
-            if np.count_nonzero(keep) < 20:
-                raise DatasheetError(f"{folder}: the run does not cover the step at {edge * 1e6:g} us")
-            axis.plot((time[keep] - edge) * 1e6, vout[keep], color=colour, linewidth=1.0, label=corner)
-    rise.set_title("50 uA to 10 mA in 100 ns", fontsize=9)
-    fall.set_title("10 mA to 50 uA in 100 ns", fontsize=9)
-    rise.set_ylabel("VOUT (V)", fontsize=9)
-    for axis in (rise, fall):
-        axis.set_xlabel("time from the edge (us)", fontsize=9)
-    rise.legend(fontsize=8, loc="lower right")
-    finish(plt, figure, "load_step", "Load step, 1.6 V input, high range, 200 pF", footer)
-
-    # low-range load step, both edges
-    plt, figure, ((rise, fall),) = new_figure(1, 2, sharey=True)
-    for folder, corner, colour in zip(low_step, CURVE_CORNERS, COLOURS):
-        time, (vout,) = waves(folder / "low_step_wave.txt", 1)
-        for axis, edge, span in ((rise, 5e-6, 10e-6), (fall, 26e-6, 10e-6)):
-            keep = (time >= edge - 1e-6) & (time <= edge + span)
-            if np.count_nonzero(keep) < 20:
-                raise DatasheetError(f"{folder}: the run does not cover the step at {edge * 1e6:g} us")
-            axis.plot((time[keep] - edge) * 1e6, vout[keep], color=colour, linewidth=1.0, label=corner)
-    rise.set_title("5 uA to 1 mA in 1 us", fontsize=9)
-    fall.set_title("1 mA to 5 uA in 1 us", fontsize=9)
-    rise.set_ylabel("VOUT (V)", fontsize=9)
-    for axis in (rise, fall):
-        axis.set_xlabel("time from the edge (us)", fontsize=9)
-    rise.legend(fontsize=8, loc="lower right")
-    finish(plt, figure, "low_step", "Load step, 1.6 V input, low range, 200 pF", footer)
+    # load steps, rising and falling edges side by side
+    edge_curve(step, "step_wave.txt", ((3e-6, 0.2e-6, 1.2e-6, "50 uA to 10 mA in 100 ns"),
+                                       (8e-6, 0.2e-6, 3.5e-6, "10 mA to 50 uA in 100 ns")),
+               (1, 2), "load_step", "Load step, 1.6 V input, high range, 200 pF", footer)
+    edge_curve(low_step, "low_step_wave.txt", ((5e-6, 1e-6, 10e-6, "5 uA to 1 mA in 1 us"),
+                                               (26e-6, 1e-6, 10e-6, "1 mA to 5 uA in 1 us")),
+               (1, 1), "low_step", "Load step, 1.6 V input, low range, 200 pF", footer)
 
     # loop gain and phase, four loads
     plt, figure, ((magnitude,), (phase,)) = new_figure(2, sharex=True)

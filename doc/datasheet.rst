@@ -531,28 +531,35 @@ amplifier and compensation extracted from their layout.
 
 The load step below is the ``step`` bench at tt, ss_cold and ff_hot with a 1.6 V
 input, from transistor simulation, amplifier and compensation extracted
-(``make datasheet`` at commit f82cd85, 2026-12-19).
+(``make datasheet`` at commit ff6af69, 2026-12-19).
 
 .. image:: curve_load_step.png
    :alt: load step
 
+The low-range load step below is the ``low_step`` bench at tt, ss_cold and ff_hot
+with a 1.6 V input, from transistor simulation, amplifier and compensation extracted
+(``make datasheet`` at commit ff6af69, 2026-12-19).
+
+.. image:: curve_low_step.png
+   :alt: low-range load step
+
 The loop gain and phase below are the ``loop`` bench at tt at its four loads, from
 transistor simulation, amplifier and compensation extracted (``make datasheet`` at
-commit f82cd85, 2026-12-19). The two injections are combined by Tian's method.
+commit ff6af69, 2026-12-19). The two injections are combined by Tian's method.
 
 .. image:: curve_loop_gain.png
    :alt: loop gain and phase
 
 The supply rejection below is the ``psr`` bench at the four corners with a 1.6 V
 input and a 10 mA load, from transistor simulation, amplifier and compensation
-extracted (``make datasheet`` at commit f82cd85, 2026-12-19).
+extracted (``make datasheet`` at commit ff6af69, 2026-12-19).
 
 .. image:: curve_psr.png
    :alt: supply rejection
 
 The start-up below is the ``start`` bench at tt with input ramps of 1 us and 100 us,
 from transistor simulation, amplifier and compensation extracted (``make datasheet``
-at commit f82cd85, 2026-12-19). The bench loads VOUT with an ideal current source
+at commit ff6af69, 2026-12-19). The bench loads VOUT with an ideal current source
 that ramps with the input, which pulls VOUT below ground before the bias starts on
 the slow ramp.
 
@@ -560,7 +567,7 @@ the slow ramp.
    :alt: start-up
 
 The range switch below is the ``dc`` bench at tt, from transistor simulation,
-amplifier and compensation extracted (``make datasheet`` at commit f82cd85,
+amplifier and compensation extracted (``make datasheet`` at commit ff6af69,
 2026-12-19). The load is 1 mA from the rising edge and moves to 10 mA exactly
 t_RANGE later, and it is 50 uA from the falling edge and moves to 5 uA exactly
 t_RANGE later, both in 1 us.
@@ -594,12 +601,12 @@ The drawn cells have the sizes below, read from the bounding box of their GDS by
      - Area
    * - ``chevlo_ea``
      - 54.9 um
-     - 183.4 um
-     - 10067 um2
+     - 178.6 um
+     - 9803 um2
    * - ``chevlo_comp``
      - 145.5 um
-     - 151.1 um
-     - 21997 um2
+     - 156.4 um
+     - 22765 um2
 
 .. end generated layout
 
