@@ -718,55 +718,58 @@ at the other corners too.
      - Transistor run
    * - tt
      - 1.8 V, 27 C
-     - 132.9 mV
-     - 141.0 mV
-     - 5.8 %
-     - 0.05 s
-     - 46.5 s
+     - 128.7 mV
+     - 137.1 mV
+     - 6.2 %
+     - 0.06 s
+     - 25.1 s
    * - tt
      - 1.8 V, -40 C
-     - 117.7 mV
-     - 121.9 mV
-     - 3.5 %
-     - 0.05 s
-     - 41.9 s
+     - 110.8 mV
+     - 118.8 mV
+     - 6.7 %
+     - 0.07 s
+     - 17.6 s
    * - tt
      - 1.8 V, 105 C
-     - 140.5 mV
-     - 150.3 mV
-     - 6.5 %
-     - 0.05 s
-     - 29.4 s
+     - 135.2 mV
+     - 145.8 mV
+     - 7.3 %
+     - 0.08 s
+     - 18.8 s
    * - ss_cold
      - 1.6 V, -40 C
-     - 128.4 mV
-     - 131.9 mV
-     - 2.7 %
-     - 0.08 s
-     - 34.0 s
+     - 118.5 mV
+     - 128.5 mV
+     - 7.7 %
+     - 0.09 s
+     - 22.1 s
    * - ss_hot
      - 1.6 V, 105 C
-     - 149.8 mV
-     - 168.8 mV
-     - 11.3 %
-     - 0.08 s
-     - 32.9 s
+     - 143.6 mV
+     - 164.6 mV
+     - 12.7 %
+     - 0.09 s
+     - 23.3 s
    * - ff_hot
      - 1.95 V, 105 C
-     - 130.4 mV
-     - 133.5 mV
-     - 2.4 %
+     - 125.7 mV
+     - 129.5 mV
+     - 2.9 %
      - 0.07 s
-     - 28.9 s
+     - 16.7 s
 
 The tt rows come from ``make model-records`` and the other corners from
 ``signoff sim signoff/chevlo.toml model --corner ss_cold,ss_hot,ff_hot``, both on
-the model of commit ad8892b, 2026-12-19. The run times are wall times with several
-runs sharing the machine; the transistor figure is the step bench alone, without
-the block runs.
+the model and the circuits of commit 97a68a5, 2026-12-19. The run times are wall
+times with several runs sharing the machine; the transistor figure is the step
+bench alone, without the block runs.
 
 The model's peak on the rising load and its overshoot on the falling load are
-printed beside the undershoot. They are not bounded by a row of the model.
+printed beside the undershoot. They are not bounded by a row of the model. The
+model has no bound on the booster's pull-up half, and its overshoot after the load
+release is 126.3 mV to 227.0 mV over these runs against 106.4 mV to 143.4 mV on
+the transistors.
 
 7.3 Records from the model
 --------------------------
@@ -776,21 +779,22 @@ sweeps the load step and the supply rejection on the model alone
 (``model/records.py``). Its results are in ``model/records/load_step.csv`` and
 ``model/records/psr.csv``, failures included, and in the plots below, which come
 from the model and not from transistor simulation except where they say so. The
-run of 2026-12-19 on the model of commit ad8892b had no failed point.
+run of 2026-12-19 on the model and the circuits of commit 97a68a5 had no failed
+point.
 
 .. image:: model_step_agreement.png
    :alt: model and transistor load step
 
-The first dip, which sets the undershoot, agrees in depth and time. At the end of
-the ramp the transistor circuit dips a second time to 1.10 V and settles within
-1 % 0.34 us after the edge, while the model dips to 1.11 V earlier and recovers
-faster. The model holds none of the amplifier's inner poles; whether they cause
-the difference was not isolated.
+The first dip, which sets the undershoot, agrees in depth and time. The model's
+booster then lifts the output to 1.25 V against 1.21 V on the transistors, and at
+the end of the ramp the transistor circuit dips a second time to 1.10 V while the
+model dips to 1.14 V and recovers faster. The model holds none of the amplifier's
+inner poles; whether they cause the difference was not isolated.
 
 The same records run seven points of the load-step sweep again on the
 transistors of the same run, with the amplifier and compensation extracted
 (``model/records/spot_check.csv``). The table below gives them. The model is close
-where the booster carries the step and off by up to 68 % on slow 1 mA steps,
+where the booster carries a fast step and off by up to 75 % on slow 1 mA steps,
 where the loop alone answers, so the sweep's figures for edges of 1 us are not a
 design figure.
 
@@ -804,39 +808,39 @@ design figure.
      - Model error
    * - -40 C
      - 1 mA, 1 us
-     - 34.5 mV
-     - 60.0 mV
-     - -42 %
+     - 19.6 mV
+     - 79.0 mV
+     - -75.1 %
    * - -40 C
      - 10 mA, 10 ns
-     - 206.3 mV
-     - 207.4 mV
-     - -0.5 %
+     - 206.1 mV
+     - 208.0 mV
+     - -0.9 %
    * - 27 C
      - 1 mA, 1 us
-     - 43.5 mV
-     - 63.1 mV
-     - -31 %
+     - 53.4 mV
+     - 87.6 mV
+     - -39.1 %
    * - 27 C
      - 2.5 mA, 100 ns
-     - 91.3 mV
-     - 102.3 mV
-     - -11 %
+     - 88.8 mV
+     - 98.7 mV
+     - -10 %
    * - 27 C
      - 10 mA, 10 ns
-     - 236.1 mV
-     - 243.3 mV
-     - -3.0 %
+     - 235.3 mV
+     - 243.7 mV
+     - -3.4 %
    * - 105 C
      - 1 mA, 100 ns
-     - 85.5 mV
-     - 83.9 mV
-     - 1.9 %
+     - 71.9 mV
+     - 80.4 mV
+     - -10.6 %
    * - 105 C
      - 1 mA, 1 us
-     - 128.9 mV
-     - 76.7 mV
-     - 68 %
+     - 64.6 mV
+     - 101.2 mV
+     - -36.1 %
 
 .. image:: model_load_step.png
    :alt: model load-step sweep

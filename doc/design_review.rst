@@ -279,20 +279,20 @@ these findings.
 5. Findings not yet closed
 ==========================
 
-FC-1 and FC-2 are not closed. With the sizes of the sizing run and the
-amplifier and booster drawn and extracted, the booster's turn-on delay on the
-droop of a load step is 18.7 ns to 20.9 ns against the 10 ns that the plan
-asked for. The undershoot row of the specification is met at ss_cold
-(131.9 mV), but the undershoot at ss_hot (168.8 mV) and ff_hot (155.4 mV),
-the peak on the rising load at ss_hot (1.2524 V) and ff_hot (1.2573 V), and
-the turn-on delay of the drawn booster at two corners miss their rows. They
-are listed with these figures in ``signoff/pending``; the attempts are in
-``doc/failures/booster-turn-on-delay.rst`` and
-``doc/failures/booster-wiring-on-ydn.rst``. All figures of this section come
-from ``signoff sim`` and ``signoff run`` of the step and boost benches on
-2026-12-19. The start-up of DR-8 regulates from 1.47 V at ss_cold rather than
-1.45 V, although the startup row itself is met at every corner
-(``doc/failures/start-up-threshold.rst``).
+FC-1 is not closed. With the amplifier and booster drawn and extracted, the
+booster's turn-on delay on the droop of a load step is 18.3 ns to 20.4 ns against
+the 10 ns that the plan asked for. The undershoot row of the specification is met
+at ss_cold (128.5 mV), but the undershoot at ss_hot (164.6 mV) and ff_hot
+(150.3 mV) and the turn-on delay of the drawn booster at ss_hot miss their rows.
+FC-2 is closed: the peak on the rising load is 1.2341 V at its worst (ss_hot)
+since the pull-up half was bounded (CR-2 in section 7). The open rows stand with
+their figures in ``signoff/pending``; the attempts are in
+``doc/failures/booster-turn-on-delay.rst``,
+``doc/failures/booster-wiring-on-ydn.rst`` and
+``doc/failures/gate-drive-error-class-b.rst``. All figures of this section come
+from the sign-off run of the README's results table. The start-up of DR-8
+regulates from 1.47 V at ss_cold rather than 1.45 V, although the startup row
+itself is met at every corner (``doc/failures/start-up-threshold.rst``).
 
 6. Model, datasheet and the second circuit fault
 ================================================
