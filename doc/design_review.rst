@@ -474,8 +474,11 @@ that made them.
      - The array re-size cannot bring the gate line to 5 pF: 2.2 pF at
        L = 0.25 um, 1.2 pF at 0.20 um, 0.8 pF at 0.18 um for 10 mA at
        ss -40 C, with 1.4 nA, 11 nA and 69 nA of leakage at ff 105 C.
-     - Open. The array is not re-sized yet and keeps its eight segments of
-       300 um at L = 0.25 um.
+     - Open. The array keeps its eight segments of 300 um at L = 0.25 um.
+       L = 0.18 um with 300 um or 200 um segments and the booster as it is
+       took 4 mV off the undershoot at ss_hot at most and lifted the peak on
+       the rising load out of its band, so the re-size waits for the sizing
+       run (``doc/failures/pass-array-shorter-length.rst``).
      - ``leak``, ``drop`` and ``psr`` at their corners.
    * - AR-5
      - medium
