@@ -888,7 +888,7 @@ table below gives the best figure of each from the sign-off run of section 4.
    * - ``boost_delay``
      - at most 20 ns at every corner
      - 20.42 ns at ss_hot (18.29 ns to 20.42 ns over the corners)
-     - The sense and mirror nodes of the drawn booster are 1.3 ns to 1.5 ns
+     - The sense and mirror nodes of the drawn booster are 2.1 ns to 2.4 ns
        slower than on the schematic (failure notes "Booster turns on late in a
        100 ns step" and "Wiring on ydn delays the extracted booster").
 
