@@ -21,10 +21,11 @@ import re
 for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
+import multiprocessing
 import subprocess
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -38,10 +39,12 @@ from model.fit import FitError
 ROOT = Path.cwd()
 STEP_DECK = ROOT / "benches" / "step.sp"
 TOP_CELL = ROOT / "ip" / "chevlo.sp"
+COMP_CELL = ROOT / "ip" / "chevlo_comp.sp"
+PASS_CELL = ROOT / "ip" / "chevlo_pass.sp"
 OSDI = ROOT / "build" / "model" / "chevlo.osdi"
 SOURCE = ROOT / "model" / "chevlo.va"
 SPICE_WORKERS = 6
-FIT_WORKERS = 1
+FIT_WORKERS = 3
 DUT_INCLUDE = ".include ../ip/chevlo.sp"
 DUT_LINE = re.compile(r"^xdut\s+(vin\s+0\s+vref\s+range\s+vout)\s+chevlo\s*$", re.M)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -105,8 +108,34 @@ def wire_loads():
     return loads
 
 
+def _parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def _instance(cell, name):
+    found = [line.split() for line in cell.read_text().splitlines() if line.split()[:1] == [name]]
+    if len(found) != 1:
+        raise BenchError(f"{cell.name}: {len(found)} lines of {name}, one expected")
+    return found[0]
+
+
+def bound_ratios():
+    """Array current at the bound's trip, in units of IBST, by range: the
+    enabled array's width over the replica finger's, times the sink's units,
+    each unit of xbns carrying IBST."""
+    replica = _parameters(_instance(COMP_CELL, "xbnd"))
+    sink = _parameters(_instance(COMP_CELL, "xbns"))
+    segments = [line.split() for line in PASS_CELL.read_text().splitlines() if re.match(r"xseg\d+\s", line)]
+    high = sum(spice_number(_parameters(words)["w"]) for words in segments)
+    low = sum(spice_number(_parameters(words)["w"]) for words in segments if words[2] == "GATE")
+    if low <= 0:
+        raise BenchError(f"{PASS_CELL.name}: no pass segment on GATE for the low range")
+    units = spice_number(sink.get("m", "1")) / spice_number(replica["w"])
+    return {"hi": high * units, "lo": low * units}
+
+
 # --- Fits ---------------------------------------------------------------------------------
-# Each fit takes the runs of its block's deck parts, by job name.
+# Each fit takes the runs that it needs, by job name.
 
 GATE_SPAN = (0.5, 1.4)
 
@@ -195,26 +224,47 @@ def fit_ea_block(runs):
     return params
 
 
-def fit_comp_block(runs, ut):
-    run = runs["comp"]
+def in_process(function, *args):
+    """Run a fit in a process of its own. Each booster fit holds the
+    interpreter for its whole run, so the two ranges' fits would take turns
+    on threads."""
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        return pool.submit(function, *args).result()
+
+
+def fit_comp_range(runs, ut, tag):
+    run = runs[f"comp_{tag}"]
+    prefix = {"high": "hi", "low": "lo"}[tag]
     cap = blocks.read_one(run.log, "comp_cap")
     supply = blocks.read_one(run.log, "comp_supply")
-    if supply["isupply"] < 5e-6:
-        raise BlockLogError("comp: the bias did not start in the operating point")
+    missing = {"isupply", "icomp", "ibst", "csense"} - set(supply) - set(cap)
+    if missing:
+        raise BlockLogError(f"comp {tag}: no {', '.join(sorted(missing))} in the log")
+    if supply["isupply"] < 5e-6 or supply["ibst"] <= 0:
+        raise BlockLogError(f"comp {tag}: the bias did not start in the operating point")
     edges = blocks.read_echo(run.log, "comp_run")
-    time_axis, (igate, isense) = blocks.read_columns(run.folder / "comp_tran.txt", 2)
+    if any(not {"k", "a", "tedge"} <= set(edge) for edge in edges):
+        raise BlockLogError(f"comp {tag}: a run line without its k, a and tedge")
+    time_axis, (igate, isense) = blocks.read_columns(run.folder / f"comp_tran_{tag}.txt", 2)
     pieces = blocks.split_restarts(time_axis, len(edges))
-    records = [(edge["k"], time_axis[p] - edge["tedge"], igate[p], isense[p]) for edge, p in zip(edges, pieces)]
-    if any(record[1].max() < fit.BOOST_WINDOW for record in records):
-        raise BlockLogError("comp: a run that ends before the fit's window")
-    down, up, rms = fit.fit_booster(records, ut, cap["csense"])
-    params = {f"d_{name}": value for name, value in down.items()}
-    params.update({f"u_{name}": value for name, value in up.items()})
-    params["boost_rms"] = rms
-    params["cmiller"] = cap["cmiller"]
-    params["cvout"] = cap["cvout"] - cap["cmiller"]
-    params["cgate"] = cap["cgate"] - cap["cmiller"]
-    params["boost_iq"] = supply["isupply"] - supply["ioff"]
+    records = [(edge["k"] * edge["a"], time_axis[p] - edge["tedge"], igate[p], isense[p])
+               for edge, p in zip(edges, pieces)]
+    if any(record[1].max() < fit.BOOST_RANGES[tag].window for record in records):
+        raise BlockLogError(f"comp {tag}: a run that ends before the fit's window")
+
+    down, up, rms = in_process(fit.fit_booster, records, ut, cap["csense"], tag)
+    params = {f"{prefix}_d_{name}": value for name, value in down.items()}
+    params.update({f"{prefix}_u_{name}": value for name, value in up.items()})
+    params[f"{prefix}_boost_rms"] = rms
+    params[f"{prefix}_boost_iq"] = supply["icomp"]
+    params[f"{prefix}_ibound"] = bound_ratios()[prefix] * supply["ibst"]
+    if tag == "high":
+        missing = {"cmiller", "cvout", "cgate"} - set(cap)
+        if missing:
+            raise BlockLogError(f"comp high: no {', '.join(sorted(missing))} in the log")
+        params["cmiller"] = cap["cmiller"]
+        params["cvout"] = cap["cvout"] - cap["cmiller"]
+        params["cgate"] = cap["cgate"] - cap["cmiller"]
     return params
 
 
@@ -237,14 +287,15 @@ def model_card(params, name="chevlo_fit"):
 
 def model_parameters(fits, loads, ut):
     """The card's parameters: every fitted value, with the top cell's wire loads
-    and the booster's bias current added where they belong."""
+    and the booster's supply current in each range added where they belong."""
     keep = {"ut": ut}
     for group in fits:
         keep.update({key: float(value) for key, value in group.items() if not key.endswith("_rms")})
     keep["cgate"] += loads["GATE"]
     keep["cvout"] += loads["VOUT"]
     keep["cfb"] += loads["FB"]
-    keep["hi_iq0"] += keep.pop("boost_iq")
+    keep["hi_iq0"] += keep.pop("hi_boost_iq")
+    keep["lo_iq0"] += keep.pop("lo_boost_iq")
     return keep
 
 
@@ -278,14 +329,16 @@ def undershoot(log, who):
 
 # --- Jobs ---------------------------------------------------------------------------------
 # Runs in the order the pool starts them, the longest chains first. At tt the
-# amplifier's input sweeps take about 45 s each, the booster run 7 s and its fit
-# 36 s, and the pass sweeps and the transistor step about 20 s each.
+# amplifier's input sweeps take 40 s to 60 s each, each range's booster run
+# about 8 s and its fit 13 s to 21 s, and the pass sweeps and the transistor
+# step about 20 s each.
 
 RUNS = (
     # job               deck    part
     ("ea_dc_high",      "ea",   "dc_high"),
-    ("comp",            "comp", None),
     ("ea_dc_low",       "ea",   "dc_low"),
+    ("comp_low",        "comp", "low"),
+    ("comp_high",       "comp", "high"),
     ("pass_low",        "pass", "low"),
     ("pass_high",       "pass", "high"),
     ("step_transistor", "step", None),
@@ -325,25 +378,29 @@ def bench_jobs(work, header, netlist, corner, loads):
             text = blocks.compose(deck, header, netlist, part)
         jobs.append(deck_job(name, work / name, deck, text))
 
+    def block_runs(block):
+        return tuple(name for name, deck, _ in RUNS if deck == block)
+
+    # the two booster fits run side by side, one a range
     fits = {
-        "pass": lambda runs: fit_pass_block(runs, vdd, ut),
-        "ea":   fit_ea_block,
-        "comp": lambda runs: fit_comp_block(runs, ut),
-        "div":  fit_div_block,
+        "pass_fit":      (lambda runs: fit_pass_block(runs, vdd, ut),    block_runs("pass")),
+        "ea_fit":        (fit_ea_block,                                  block_runs("ea")),
+        "comp_fit_high": (lambda runs: fit_comp_range(runs, ut, "high"), ("comp_high",)),
+        "comp_fit_low":  (lambda runs: fit_comp_range(runs, ut, "low"),  ("comp_low",)),
+        "div_fit":       (fit_div_block,                                 block_runs("div")),
     }
-    for block, work_on in fits.items():
-        needs = tuple(name for name, deck, _ in RUNS if deck == block)
-        jobs.append(Job(f"{block}_fit", work_on, needs, spice=False))
+    for name, (work_on, needs) in fits.items():
+        jobs.append(Job(name, work_on, needs, spice=False))
 
     card = work / "chevlo_fit.inc"
 
     def write_card(inputs):
-        params = model_parameters([inputs[f"{block}_fit"] for block in fits], loads, ut)
+        params = model_parameters([inputs[name] for name in fits], loads, ut)
         card.write_text(model_card(params))
         (work / "chevlo_fit.json").write_text(json.dumps({"corner": corner, "parameters": params}, indent=1, sort_keys=True))
         return params
 
-    jobs.append(Job("card", write_card, tuple(f"{block}_fit" for block in fits), spice=False))
+    jobs.append(Job("card", write_card, tuple(fits), spice=False))
     jobs.append(deck_job("step_model", work / "step_model", "step", model_step(vdd, card), ("card",)))
     return jobs
 
@@ -425,7 +482,8 @@ def main():
     print(f"model_step_s = {model_run.seconds:.3g}")
     print(f"transistor_step_s = {transistor_run.seconds:.3g}")
     print(f"pass_fit_rms_pct = {100 * results['pass_fit']['hi_pass_rms']:.3g}")
-    print(f"booster_fit_rms = {results['comp_fit']['boost_rms']:.3g}")
+    print(f"booster_fit_rms = {results['comp_fit_high']['hi_boost_rms']:.3g}")
+    print(f"booster_low_fit_rms = {results['comp_fit_low']['lo_boost_rms']:.3g}")
 
 
 if __name__ == "__main__":

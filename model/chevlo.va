@@ -41,11 +41,18 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
     parameter real hi_vg0 = 0.9, lo_vg0 = 0.9;
     parameter real cin = 1e-12, cout = 0.2e-12;
 
-    // --- Booster, pull-down half (d) and pull-up half (u) --------------------------------
-    parameter real d_cs = 2.4e-12, d_cx = 0.3e-12, d_ks = 5e-6, d_i0 = 4e-6, d_idz = 10e-6;
-    parameter real d_cy = 0.2e-12, d_ko = 150e-6, d_vto = 0.45, d_m = 15.0;
-    parameter real u_cs = 4.3e-12, u_cx = 0.3e-12, u_ks = 5e-6, u_i0 = 4e-6, u_idz = 10e-6;
-    parameter real u_cy = 0.2e-12, u_ko = 150e-6, u_vto = 0.45, u_m = 8.0;
+    // --- Booster, pull-down half (d) and pull-up half (u), high and low range ------------------
+    parameter real hi_d_cs = 2.4e-12, hi_d_cx = 0.3e-12, hi_d_ks = 5e-6, hi_d_i0 = 4e-6, hi_d_idz = 10e-6;
+    parameter real hi_d_cy = 0.2e-12, hi_d_ko = 150e-6, hi_d_vto = 0.45, hi_d_m = 15.0;
+    parameter real hi_u_cs = 4.3e-12, hi_u_cx = 0.3e-12, hi_u_ks = 5e-6, hi_u_i0 = 4e-6, hi_u_idz = 10e-6;
+    parameter real hi_u_cy = 0.2e-12, hi_u_ko = 150e-6, hi_u_vto = 0.45, hi_u_m = 4.0;
+    parameter real lo_d_cs = 2.4e-12, lo_d_cx = 0.3e-12, lo_d_ks = 5e-6, lo_d_i0 = 0.8e-6, lo_d_idz = 2.8e-6;
+    parameter real lo_d_cy = 0.2e-12, lo_d_ko = 150e-6, lo_d_vto = 0.45, lo_d_m = 15.0;
+    parameter real lo_u_cs = 4.3e-12, lo_u_cx = 0.3e-12, lo_u_ks = 5e-6, lo_u_i0 = 0.8e-6, lo_u_idz = 2e-6;
+    parameter real lo_u_cy = 0.2e-12, lo_u_ko = 150e-6, lo_u_vto = 0.45, lo_u_m = 4.0;
+
+    // --- Bound of the pull-up half: array current at which the replica trips -------------------
+    parameter real hi_ibound = 264e-6 from (0:inf), lo_ibound = 33e-6 from (0:inf);
 
     // --- Miller capacitor, wiring and divider ------------------------------------------------
     parameter real cmiller = 3.9e-12, cgate = 0.4e-12, cvout = 0.6e-12;
@@ -57,12 +64,14 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
     // --- Fixed shapes, as in model/fit.py ----------------------------------------------------
     localparam real pass_vc = 0.9, pass_vw = 0.4, pass_vsd0 = 0.6, pass_n = 1.35;
     localparam real pass_xlo = (0.45 - 0.9) / 0.4, pass_xhi = (1.3 - 0.9) / 0.4;
-    localparam real boost_n = 1.3, boost_vsat = 0.1;
+    localparam real boost_n = 1.3, boost_vsat = 0.1, bound_w = 0.1;
     localparam real amp_iref = 1e-3, amp_ifloor = 1e-7, gleak = 1e-12;
 
     real vsg, vsd, x, xk, vsdk, vdsat, ip_hi, ip_lo, ip;
     real sel, level, gm, isrc, isnk, drive, vos, go, vg0, ia, toward_vin, toward_vss, share, amp;
-    real us_d, us_u, id_d, id_u, out_d, out_u, vg, qg_hi, qg_lo;
+    real us_d, us_u, id_d, id_u, out_d, out_u, vg, qg_hi, qg_lo, ibound, bound;
+    real d_cs, d_cx, d_ks, d_i0, d_idz, d_cy, d_ko, d_vto, d_m;
+    real u_cs, u_cx, u_ks, u_i0, u_idz, u_cy, u_ko, u_vto, u_m;
     real iq;
 
     // ln(1 + exp(z)), taken as z itself where exp would overflow
@@ -165,9 +174,30 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
         I(GATE, VSS) <+ ddt(cout * vg);
         I(FB, VSS) <+ ddt(cin * V(FB, VSS));
 
-        // --- Booster, enabled in the high range --------------------------------------------------
+        // --- Booster, both ranges -------------------------------------------------------------------
         // SDN and SUP hold the sense nodes' moves from idle; YDN and YUP the
         // output mirror gates above VSS and below VIN.
+
+        // parameter set of the range
+        d_cs = sel * hi_d_cs + (1 - sel) * lo_d_cs;
+        d_cx = sel * hi_d_cx + (1 - sel) * lo_d_cx;
+        d_ks = sel * hi_d_ks + (1 - sel) * lo_d_ks;
+        d_i0 = sel * hi_d_i0 + (1 - sel) * lo_d_i0;
+        d_idz = sel * hi_d_idz + (1 - sel) * lo_d_idz;
+        d_cy = sel * hi_d_cy + (1 - sel) * lo_d_cy;
+        d_ko = sel * hi_d_ko + (1 - sel) * lo_d_ko;
+        d_vto = sel * hi_d_vto + (1 - sel) * lo_d_vto;
+        d_m = sel * hi_d_m + (1 - sel) * lo_d_m;
+        u_cs = sel * hi_u_cs + (1 - sel) * lo_u_cs;
+        u_cx = sel * hi_u_cx + (1 - sel) * lo_u_cx;
+        u_ks = sel * hi_u_ks + (1 - sel) * lo_u_ks;
+        u_i0 = sel * hi_u_i0 + (1 - sel) * lo_u_i0;
+        u_idz = sel * hi_u_idz + (1 - sel) * lo_u_idz;
+        u_cy = sel * hi_u_cy + (1 - sel) * lo_u_cy;
+        u_ko = sel * hi_u_ko + (1 - sel) * lo_u_ko;
+        u_vto = sel * hi_u_vto + (1 - sel) * lo_u_vto;
+        u_m = sel * hi_u_m + (1 - sel) * lo_u_m;
+
         us_d = 2 * boost_n * ut * ln(exp(sqrt(d_i0 / d_ks)) - 1);
         us_u = 2 * boost_n * ut * ln(exp(sqrt(u_i0 / u_ks)) - 1);
         id_d = d_ks * ekv(V(SDN) + us_d, 2 * boost_n * ut);
@@ -180,8 +210,12 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
         out_u = u_ko * ekv(V(YUP) - u_vto, 2 * boost_n * ut);
         I(YDN) <+ ddt(d_cy * V(YDN)) - 2 * id_d + d_idz * tanh(V(YDN) / boost_vsat) + out_d / d_m;
         I(YUP) <+ ddt(u_cy * V(YUP)) - 2 * id_u + u_idz * tanh(V(YUP) / boost_vsat) + out_u / u_m;
-        I(GATE, VSS) <+ sel * out_d * toward_vss;
-        I(VIN, GATE) <+ sel * out_u * toward_vin;
+
+        // the pull-up output fades as the array current falls through the bound
+        ibound = sel * hi_ibound + (1 - sel) * lo_ibound;
+        bound = 0.5 * (1 + tanh(ln(sqrt(ip * ip + amp_ifloor * amp_ifloor) / ibound) / (2 * bound_w)));
+        I(GATE, VSS) <+ out_d * toward_vss;
+        I(VIN, GATE) <+ bound * out_u * toward_vin;
 
         // --- Miller capacitor, wiring, divider ------------------------------------------------------
         I(GATE, VOUT) <+ ddt(cmiller * V(GATE, VOUT));

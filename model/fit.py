@@ -6,8 +6,11 @@
 Every equation here has its twin in model/chevlo.va, with the same names.
 """
 
+import math
+from dataclasses import dataclass
+
 import numpy as np
-from scipy.integrate import solve_ivp
+from scipy.integrate import odeint
 from scipy.optimize import brentq, least_squares
 
 
@@ -174,7 +177,22 @@ BOOST_LOWER = {"cs": 0.5e-12, "cx": 0.01e-12, "ks": 0.1e-6, "i0": 0.5e-6, "dz": 
                "cy": 0.01e-12, "ko": 1e-6, "vto": 0.1, "m": 3.0}
 BOOST_UPPER = {"cs": 10e-12, "cx": 5e-12, "ks": 200e-6, "i0": 20e-6, "dz": 3.0,
                "cy": 5e-12, "ko": 10e-3, "vto": 1.0, "m": 60.0}
-BOOST_WINDOW = 45e-9
+
+
+@dataclass(frozen=True)
+class BoostRange:
+    window: float
+    bias: float
+
+
+# The low range runs the booster at a fifth of its bias against a load step a
+# hundred times slower, so its idle current and the residuals' units scale
+# with the bias, and its runs are read over a window ten times longer.
+BOOST_RANGES = {
+    #                  window  bias
+    "high": BoostRange(45e-9,  1.0),
+    "low":  BoostRange(450e-9, 0.2),
+}
 
 
 def sense_offset(half, ut):
@@ -192,29 +210,35 @@ def mirror_idle(half, ut):
     return brentq(balance, 0.0, 2.0)
 
 
+def _softplus(x):
+    return x + math.log1p(math.exp(-x)) if x > 0 else math.log1p(math.exp(x))
+
+
 def booster_response(down, up, ut, time, rate):
     """Gate current (positive into the gate line) and sense-pin current for a VSNS rate(t)."""
     us_down, us_up = sense_offset(down, ut), sense_offset(up, ut)
     state0 = [0.0, 0.0, mirror_idle(down, ut), mirror_idle(up, ut)]
+    inverse = 1.0 / (2.0 * BOOST_SLOPE * ut)
 
-    def derivative(t, state):
+    # scalar math, because the fit spends most of its time in this function
+    def derivative(state, t):
         u, w, ydown, yup = state
         slope = rate(t)
-        id_down = down["ks"] * ekv(u + us_down, ut, BOOST_SLOPE)
-        id_up = up["ks"] * ekv(w + us_up, ut, BOOST_SLOPE)
+        id_down = down["ks"] * _softplus((u + us_down) * inverse) ** 2
+        id_up = up["ks"] * _softplus((w + us_up) * inverse) ** 2
+        out_down = down["ko"] * _softplus((ydown - down["vto"]) * inverse) ** 2
+        out_up = up["ko"] * _softplus((yup - up["vto"]) * inverse) ** 2
         du = (-down["cs"] * slope - (id_down - down["i0"])) / (down["cs"] + down["cx"])
         dw = (up["cs"] * slope - (id_up - up["i0"])) / (up["cs"] + up["cx"])
-        dyd = (2 * id_down - down["idz"] * np.tanh(ydown / BOOST_VSAT)
-               - down["ko"] * ekv(ydown - down["vto"], ut, BOOST_SLOPE) / down["m"]) / down["cy"]
-        dyu = (2 * id_up - up["idz"] * np.tanh(yup / BOOST_VSAT)
-               - up["ko"] * ekv(yup - up["vto"], ut, BOOST_SLOPE) / up["m"]) / up["cy"]
+        dyd = (2 * id_down - down["idz"] * math.tanh(ydown / BOOST_VSAT) - out_down / down["m"]) / down["cy"]
+        dyu = (2 * id_up - up["idz"] * math.tanh(yup / BOOST_VSAT) - out_up / up["m"]) / up["cy"]
         return [du, dw, dyd, dyu]
 
-    solution = solve_ivp(derivative, (time[0], time[-1]), state0, t_eval=time, method="LSODA",
-                         rtol=1e-6, atol=1e-7, max_step=0.5e-9)
-    if not solution.success:
-        raise FitError(f"booster response: {solution.message}")
-    u, w, ydown, yup = solution.y
+    states, info = odeint(derivative, state0, time, rtol=1e-6, atol=1e-7,
+                          hmax=(time[-1] - time[0]) / 90, full_output=True)
+    if info["message"] != "Integration successful.":
+        raise FitError(f"booster response: {info['message']}")
+    u, w, ydown, yup = states.T
     slope = np.array([rate(t) for t in time])
     gate = (up["ko"] * ekv(yup - up["vto"], ut, BOOST_SLOPE)
             - down["ko"] * ekv(ydown - down["vto"], ut, BOOST_SLOPE))
@@ -235,32 +259,37 @@ def _halves(vector):
             booster_half(**dict(zip(BOOST_NAMES, vector[count:]))))
 
 
-def fit_booster(runs, ut, sense_capacitance, window=BOOST_WINDOW):
-    """Fit both halves to runs of (k, time, gate current, sense current).
+def fit_booster(runs, ut, sense_capacitance, tag="high"):
+    """Fit both halves of one range's booster to runs of (acceleration, time,
+    gate current, sense current).
 
-    Time counts from the start of the edge; VSNS moves as k a t^2 / 2 with
-    a = 100 uA/ns / 200.5 pF. Currents are normalised by 1 mA (gate) and
-    20 uA (sense), and the pin's low-frequency capacitance ties Cs + Cs'.
+    Time counts from the start of the edge, and VSNS moves as a t^2 / 2 with
+    the run's signed acceleration a. Currents are normalised by 1 mA (gate) and
+    20 uA (sense) times the range's bias, and the pin's low-frequency
+    capacitance ties Cs + Cs'.
     """
-    if len(runs) < 4 or not any(k < 0 for k, *_ in runs) or not any(k > 0 for k, *_ in runs):
+    if len(runs) < 4 or not any(a < 0 for a, *_ in runs) or not any(a > 0 for a, *_ in runs):
         raise FitError("booster: at least four runs, with droops and rises, are needed")
-    accel = 100e-6 / 1e-9 / 200.5e-12
-    scale = np.array([BOOST_START[n] for n in BOOST_NAMES] * 2)
-    lower = np.array([BOOST_LOWER[n] for n in BOOST_NAMES] * 2) / scale
-    upper = np.array([BOOST_UPPER[n] for n in BOOST_NAMES] * 2) / scale
+    window, bias = BOOST_RANGES[tag].window, BOOST_RANGES[tag].bias
+    start_values = dict(BOOST_START, i0=BOOST_START["i0"] * bias)
+    lower_values = dict(BOOST_LOWER, i0=BOOST_LOWER["i0"] * bias)
+    upper_values = dict(BOOST_UPPER, i0=BOOST_UPPER["i0"] * bias)
+    scale = np.array([start_values[n] for n in BOOST_NAMES] * 2)
+    lower = np.array([lower_values[n] for n in BOOST_NAMES] * 2) / scale
+    upper = np.array([upper_values[n] for n in BOOST_NAMES] * 2) / scale
     start = np.ones(len(scale))
     start[len(BOOST_NAMES)] = 4.3 / 2.4
 
     def residual(coded):
         down, up = _halves(coded * scale)
         parts = []
-        for k, time, gate, sense in runs:
+        for accel, time, gate, sense in runs:
             use = (time >= 0) & (time <= window)
             model_gate, model_sense = booster_response(
-                down, up, ut, time[use], lambda t, k=k: k * accel * max(t, 0.0))
-            parts.append((model_gate - gate[use]) / 1e-3)
-            parts.append((model_sense - sense[use]) / 20e-6)
-            parts.append(np.array([(model_gate[0] - gate[use][0]) / 10e-9]))
+                down, up, ut, time[use], lambda t, accel=accel: accel * max(t, 0.0))
+            parts.append((model_gate - gate[use]) / (1e-3 * bias))
+            parts.append((model_sense - sense[use]) / (20e-6 * bias))
+            parts.append(np.array([(model_gate[0] - gate[use][0]) / (10e-9 * bias)]))
         parts.append(np.array([50.0 * (down["cs"] + up["cs"] - sense_capacitance) / sense_capacitance]))
         return np.concatenate(parts)
 
@@ -269,6 +298,18 @@ def fit_booster(runs, ut, sense_capacitance, window=BOOST_WINDOW):
         raise FitError("booster: least squares gave no finite residual")
     down, up = _halves(result.x * scale)
     return down, up, float(np.sqrt(np.mean(result.fun ** 2)))
+
+
+# --- Bound of the pull-up half ---------------------------------------------------------------
+# f = (1 + tanh(ln(Ip / Ibound) / 2w)) / 2 scales the pull-up output; Ibound is
+# the array current at which the replica finger carries its sink current.
+
+BOUND_WIDTH = 0.1
+
+
+def bound_factor(current, bound):
+    level = np.log(np.hypot(np.asarray(current, float), AMP_IFLOOR) / bound)
+    return 0.5 * (1.0 + np.tanh(level / (2.0 * BOUND_WIDTH)))
 
 
 # --- Divider --------------------------------------------------------------------------------

@@ -110,27 +110,63 @@ def test_booster_response_turns_on_later_for_a_slower_droop():
     assert onset[0] < onset[1] < onset[2]
 
 
+def booster_runs(down, up, accel, time):
+    runs = []
+    for k in (-0.5, -1.0, -2.0, 0.5, 1.0, 2.0):
+        gate, sense = fit.booster_response(down, up, UT, time, lambda t, k=k: k * accel * max(t, 0.0))
+        runs.append((k * accel, time, gate, sense))
+    return runs
+
+
+def onset(time, current, level):
+    crossed = current < level if level < 0 else current > level
+    assert crossed.any()
+    return time[np.argmax(crossed)]
+
+
 def test_booster_fit_recovers_a_known_booster():
     down = fit.booster_half(cy=0.3e-12, vto=0.5)
     up = fit.booster_half(cs=4.3e-12, m=8.0)
     accel = 100e-6 / 1e-9 / 200.5e-12
     time = np.linspace(-2e-9, 45e-9, 236)
-    runs = []
-    for k in (-0.5, -1.0, -2.0, 0.5, 1.0, 2.0):
-        gate, sense = fit.booster_response(down, up, UT, time, lambda t, k=k: k * accel * max(t, 0.0))
-        runs.append((k, time, gate, sense))
+    runs = booster_runs(down, up, accel, time)
     fitted_down, fitted_up, rms = fit.fit_booster(runs, UT, 6.7e-12)
     assert rms < 0.05
     gate, _ = fit.booster_response(fitted_down, fitted_up, UT, time, lambda t: -accel * max(t, 0.0))
-    truth = runs[1][2]
-    assert time[np.argmax(gate < -100e-6)] == pytest.approx(time[np.argmax(truth < -100e-6)], abs=0.5e-9)
+    assert onset(time, gate, -100e-6) == pytest.approx(onset(time, runs[1][2], -100e-6), abs=0.5e-9)
+
+
+def test_booster_fit_recovers_a_known_low_range_booster():
+    down = fit.booster_half(i0=0.8e-6, dz=1.75, cy=0.3e-12, vto=0.5)
+    up = fit.booster_half(i0=0.8e-6, cs=4.3e-12, m=4.0)
+    accel = 1e-6 / 1e-9 / 200.5e-12
+    time = np.linspace(-20e-9, 450e-9, 236)
+    runs = booster_runs(down, up, accel, time)
+    fitted_down, fitted_up, rms = fit.fit_booster(runs, UT, 6.7e-12, "low")
+    assert rms < 0.01
+    assert (fitted_down["i0"], fitted_up["i0"]) == pytest.approx((0.8e-6, 0.8e-6), rel=0.02)
+    assert (fitted_down["idz"], fitted_up["idz"]) == pytest.approx((2.8e-6, 2.0e-6), rel=0.02)
+    for accel_run, _, truth, _ in (runs[1], runs[4]):
+        gate, _ = fit.booster_response(fitted_down, fitted_up, UT, time, lambda t: accel_run * max(t, 0.0))
+        level = 20e-6 if accel_run > 0 else -20e-6
+        assert onset(time, gate, level) == pytest.approx(onset(time, truth, level), abs=2e-9)
+        assert gate[-1] == pytest.approx(truth[-1], rel=0.01)
 
 
 def test_booster_fit_refuses_droops_alone():
     time = np.linspace(0, 45e-9, 10)
-    runs = [(k, time, np.zeros(10), np.zeros(10)) for k in (-0.5, -1.0, -2.0, -3.0)]
+    runs = [(-k * 5e14, time, np.zeros(10), np.zeros(10)) for k in (0.5, 1.0, 2.0, 3.0)]
     with pytest.raises(FitError):
         fit.fit_booster(runs, UT, 6.7e-12)
+
+
+def test_the_bound_shuts_the_pull_up_below_its_current_only():
+    current = np.array([0.5, 0.9, 1.0, 1.1, 2.0]) * 264e-6
+    factor = fit.bound_factor(current, 264e-6)
+    assert factor[2] == pytest.approx(0.5)
+    assert factor[0] < 2e-3 and factor[-1] > 1 - 2e-3
+    assert np.all(np.diff(factor) > 0)
+    assert fit.bound_factor(0.0, 33e-6) < 1e-20
 
 
 # --- Block logs and data files ---------------------------------------------------------------
@@ -179,7 +215,41 @@ def test_appended_runs_are_cut_where_time_restarts():
 def test_a_garbled_comp_log_stops_the_fit(tmp_path):
     log = "comp_supply isupply = 3E-05\ncomp_cap cmiller = oops\nSimulation executed from .control section\n"
     with pytest.raises(BlockLogError):
-        bench.fit_comp_block({"comp": bench.Run(tmp_path, log, 1.0)}, UT)
+        bench.fit_comp_range({"comp_high": bench.Run(tmp_path, log, 1.0)}, UT, "high")
+
+
+def low_range_run(folder, stop=460e-9, log_change=("", "")):
+    """A low-range comp run of two flat runs, with its log edited by log_change."""
+    log = ("comp_supply isupply = 1.1E-05 icomp = 8.9E-06 ibst = 2E-07\n"
+           "comp_cap csense = 7.2E-12\n")
+    time = 1e-6 + np.arange(-40e-9, stop, 2e-9)
+    pieces = []
+    for k in (-1, 1):
+        log += f"comp_run k = {k} tedge = 1e-06 a = 4.98753E+12\n"
+        pieces.append(np.column_stack([time, np.zeros_like(time), time, np.zeros_like(time)]))
+    np.savetxt(folder / "comp_tran_low.txt", np.vstack(pieces))
+    return {"comp_low": bench.Run(folder, log.replace(*log_change), 1.0)}
+
+
+@pytest.mark.parametrize("log_change", [
+    ("ibst = 2E-07", "ibst = 2E-0x7"),
+    ("ibst = 2E-07", ""),
+    (" a = 4.98753E+12", ""),
+    ("comp_run", "comp_ran"),
+    ("comp_cap csense = 7.2E-12\n", ""),
+])
+def test_a_garbled_low_range_log_is_refused(tmp_path, log_change):
+    with pytest.raises(BlockLogError):
+        bench.fit_comp_range(low_range_run(tmp_path, log_change=log_change), UT, "low")
+
+
+def test_a_low_range_run_without_its_data_or_cut_inside_its_window_is_refused(tmp_path):
+    runs = low_range_run(tmp_path, stop=400e-9)
+    with pytest.raises(BlockLogError, match="window"):
+        bench.fit_comp_range(runs, UT, "low")
+    (tmp_path / "comp_tran_low.txt").unlink()
+    with pytest.raises(BlockLogError, match="missing"):
+        bench.fit_comp_range(runs, UT, "low")
 
 
 def test_a_pass_sweep_short_of_the_fitted_span_is_refused(tmp_path):
@@ -193,16 +263,16 @@ def test_a_pass_sweep_short_of_the_fitted_span_is_refused(tmp_path):
 
 
 def test_a_booster_run_that_ends_inside_the_fit_window_is_refused(tmp_path):
-    log = ("comp_supply isupply = 3E-05\ncomp_supply ioff = 1E-05\n"
+    log = ("comp_supply isupply = 3.3E-05 icomp = 3.1E-05 ibst = 2E-07\n"
            "comp_cap cmiller = 3.9E-12 cvout = 4E-12\ncomp_cap cgate = 4E-12\ncomp_cap csense = 6.7E-12\n")
     time = 1e-6 + np.arange(-4e-9, 40e-9, 0.2e-9)
     pieces = []
     for k in (-1, 1):
-        log += f"comp_run k = {k} tedge = 1e-06\n"
+        log += f"comp_run k = {k} tedge = 1e-06 a = 4.98753E+14\n"
         pieces.append(np.column_stack([time, np.zeros_like(time), time, np.zeros_like(time)]))
-    np.savetxt(tmp_path / "comp_tran.txt", np.vstack(pieces))
+    np.savetxt(tmp_path / "comp_tran_high.txt", np.vstack(pieces))
     with pytest.raises(BlockLogError, match="window"):
-        bench.fit_comp_block({"comp": bench.Run(tmp_path, log, 1.0)}, UT)
+        bench.fit_comp_range({"comp_high": bench.Run(tmp_path, log, 1.0)}, UT, "high")
 
 
 # --- Deck parts ------------------------------------------------------------------------------------
@@ -228,11 +298,14 @@ def test_an_unknown_part_is_refused():
 def test_the_bench_runs_every_part_of_every_block_deck_once(tmp_path):
     corner = {"corner": "tt", "vdd": 1.8, "temp": 27.0}
     jobs = {job.name: job for job in bench.bench_jobs(tmp_path, "HEADER", "NETLIST", corner, bench.wire_loads())}
+    fits = [name for name in jobs["card"].needs]
+    assert all(not jobs[name].spice for name in fits)
     for block in blocks.BLOCKS:
         runs = [f"{block}_{part}" for part in blocks.parts(block)] or [block]
-        assert sorted(jobs[f"{block}_fit"].needs) == sorted(runs)
         assert all(jobs[name].spice and not jobs[name].needs for name in runs)
-    assert set(jobs["card"].needs) == {f"{block}_fit" for block in blocks.BLOCKS}
+        needed = sorted(run for name in fits for run in jobs[name].needs if run.startswith(block))
+        assert needed == sorted(runs)
+    assert jobs["comp_fit_high"].needs == ("comp_high",) and jobs["comp_fit_low"].needs == ("comp_low",)
     assert jobs["step_model"].needs == ("card",) and not jobs["step_transistor"].needs
 
 
@@ -307,6 +380,10 @@ def test_spice_numbers_take_their_suffix():
 
 def test_wire_loads_come_from_the_top_cell():
     assert bench.wire_loads() == pytest.approx({"GATE": 0.3e-12, "FB": 20e-15, "VOUT": 0.5e-12})
+
+
+def test_the_bound_trips_at_the_replica_ratio_of_each_enabled_array():
+    assert bench.bound_ratios() == pytest.approx({"hi": 2400 / 20 * 11, "lo": 300 / 20 * 11})
 
 
 def test_the_model_step_swaps_the_regulator_for_the_model(tmp_path):
