@@ -170,9 +170,11 @@ def load_law_value(coef, load):
 
 # The fit varies the dead zone as dz = Idz / 2 I0, which must stay above one:
 # below it the mirror idles on and the half drives the gate line at rest.
+# Vto starts at 0.6 V, where each half idles off; from 0.45 V the fit can
+# settle where both halves idle on and cancel.
 BOOST_NAMES = ("cs", "cx", "ks", "i0", "dz", "cy", "ko", "vto", "m")
 BOOST_START = {"cs": 2.4e-12, "cx": 0.3e-12, "ks": 5e-6, "i0": 4e-6, "dz": 1.25,
-               "cy": 0.2e-12, "ko": 150e-6, "vto": 0.45, "m": 15.0}
+               "cy": 0.2e-12, "ko": 150e-6, "vto": 0.6, "m": 15.0}
 BOOST_LOWER = {"cs": 0.5e-12, "cx": 0.01e-12, "ks": 0.1e-6, "i0": 0.5e-6, "dz": 1.02,
                "cy": 0.01e-12, "ko": 1e-6, "vto": 0.1, "m": 3.0}
 BOOST_UPPER = {"cs": 10e-12, "cx": 5e-12, "ks": 200e-6, "i0": 20e-6, "dz": 3.0,
@@ -212,6 +214,10 @@ def mirror_idle(half, ut):
 
 def _softplus(x):
     return x + math.log1p(math.exp(-x)) if x > 0 else math.log1p(math.exp(x))
+
+
+def idle_output(half, ut):
+    return half["ko"] * ekv(mirror_idle(half, ut) - half["vto"], ut, BOOST_SLOPE)
 
 
 def booster_response(down, up, ut, time, rate):
@@ -266,7 +272,9 @@ def fit_booster(runs, ut, sense_capacitance, tag="high"):
     Time counts from the start of the edge, and VSNS moves as a t^2 / 2 with
     the run's signed acceleration a. Currents are normalised by 1 mA (gate) and
     20 uA (sense) times the range's bias, and the pin's low-frequency
-    capacitance ties Cs + Cs'.
+    capacitance ties Cs + Cs'. Each half's own idle output is held near zero,
+    because the runs show only the difference of the two, and the bound shuts
+    the pull-up half at light load.
     """
     if len(runs) < 4 or not any(a < 0 for a, *_ in runs) or not any(a > 0 for a, *_ in runs):
         raise FitError("booster: at least four runs, with droops and rises, are needed")
@@ -290,6 +298,7 @@ def fit_booster(runs, ut, sense_capacitance, tag="high"):
             parts.append((model_gate - gate[use]) / (1e-3 * bias))
             parts.append((model_sense - sense[use]) / (20e-6 * bias))
             parts.append(np.array([(model_gate[0] - gate[use][0]) / (10e-9 * bias)]))
+        parts.append(np.array([idle_output(half, ut) / (10e-9 * bias) for half in (down, up)]))
         parts.append(np.array([50.0 * (down["cs"] + up["cs"] - sense_capacitance) / sense_capacitance]))
         return np.concatenate(parts)
 

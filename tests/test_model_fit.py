@@ -137,8 +137,9 @@ def test_booster_fit_recovers_a_known_booster():
 
 
 def test_booster_fit_recovers_a_known_low_range_booster():
-    down = fit.booster_half(i0=0.8e-6, dz=1.75, cy=0.3e-12, vto=0.5)
-    up = fit.booster_half(i0=0.8e-6, cs=4.3e-12, m=4.0)
+    down = fit.booster_half(i0=0.8e-6, dz=1.75, cy=0.3e-12, vto=0.65)
+    up = fit.booster_half(i0=0.8e-6, cs=4.3e-12, m=4.0, vto=0.65)
+    assert max(fit.idle_output(down, UT), fit.idle_output(up, UT)) < 1e-9
     accel = 1e-6 / 1e-9 / 200.5e-12
     time = np.linspace(-20e-9, 450e-9, 236)
     runs = booster_runs(down, up, accel, time)
@@ -151,6 +152,17 @@ def test_booster_fit_recovers_a_known_low_range_booster():
         level = 20e-6 if accel_run > 0 else -20e-6
         assert onset(time, gate, level) == pytest.approx(onset(time, truth, level), abs=2e-9)
         assert gate[-1] == pytest.approx(truth[-1], rel=0.01)
+
+
+def test_booster_fit_turns_off_each_half_at_rest():
+    # both halves of this booster idle at tens of nA, which the runs alone
+    # cannot tell from zero because the two idle currents cancel
+    down = fit.booster_half(vto=0.35)
+    up = fit.booster_half(cs=4.3e-12, m=8.0, vto=0.35)
+    assert min(fit.idle_output(down, UT), fit.idle_output(up, UT)) > 30e-9
+    runs = booster_runs(down, up, 100e-6 / 1e-9 / 200.5e-12, np.linspace(-2e-9, 45e-9, 95))
+    fitted_down, fitted_up, _ = fit.fit_booster(runs, UT, 6.7e-12)
+    assert max(fit.idle_output(fitted_down, UT), fit.idle_output(fitted_up, UT)) < 5e-9
 
 
 def test_booster_fit_refuses_droops_alone():
