@@ -170,8 +170,8 @@ def load_law_value(coef, load):
 
 # The fit varies the dead zone as dz = Idz / 2 I0, which must stay above one:
 # below it the mirror idles on and the half drives the gate line at rest.
-# Vto starts at 0.6 V, where each half idles off; from 0.45 V the fit can
-# settle where both halves idle on and cancel.
+# Its residual has nearby minima, so it starts from each output threshold of
+# BOOST_VTO_STARTS and keeps the better result.
 BOOST_NAMES = ("cs", "cx", "ks", "i0", "dz", "cy", "ko", "vto", "m")
 BOOST_START = {"cs": 2.4e-12, "cx": 0.3e-12, "ks": 5e-6, "i0": 4e-6, "dz": 1.25,
                "cy": 0.2e-12, "ko": 150e-6, "vto": 0.6, "m": 15.0}
@@ -179,6 +179,7 @@ BOOST_LOWER = {"cs": 0.5e-12, "cx": 0.01e-12, "ks": 0.1e-6, "i0": 0.5e-6, "dz": 
                "cy": 0.01e-12, "ko": 1e-6, "vto": 0.1, "m": 3.0}
 BOOST_UPPER = {"cs": 10e-12, "cx": 5e-12, "ks": 200e-6, "i0": 20e-6, "dz": 3.0,
                "cy": 5e-12, "ko": 10e-3, "vto": 1.0, "m": 60.0}
+BOOST_VTO_STARTS = (0.6, 0.45)
 
 
 @dataclass(frozen=True)
@@ -285,8 +286,6 @@ def fit_booster(runs, ut, sense_capacitance, tag="high"):
     scale = np.array([start_values[n] for n in BOOST_NAMES] * 2)
     lower = np.array([lower_values[n] for n in BOOST_NAMES] * 2) / scale
     upper = np.array([upper_values[n] for n in BOOST_NAMES] * 2) / scale
-    start = np.ones(len(scale))
-    start[len(BOOST_NAMES)] = 4.3 / 2.4
 
     def residual(coded):
         down, up = _halves(coded * scale)
@@ -302,11 +301,19 @@ def fit_booster(runs, ut, sense_capacitance, tag="high"):
         parts.append(np.array([50.0 * (down["cs"] + up["cs"] - sense_capacitance) / sense_capacitance]))
         return np.concatenate(parts)
 
-    result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=300)
-    if not np.isfinite(result.fun).all():
+    results = []
+    for vto in BOOST_VTO_STARTS:
+        start = np.ones(len(scale))
+        start[len(BOOST_NAMES)] = 4.3 / 2.4
+        start[[BOOST_NAMES.index("vto"), len(BOOST_NAMES) + BOOST_NAMES.index("vto")]] = vto / BOOST_START["vto"]
+        result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=300)
+        if np.isfinite(result.fun).all():
+            results.append(result)
+    if not results:
         raise FitError("booster: least squares gave no finite residual")
-    down, up = _halves(result.x * scale)
-    return down, up, float(np.sqrt(np.mean(result.fun ** 2)))
+    best = min(results, key=lambda result: result.cost)
+    down, up = _halves(best.x * scale)
+    return down, up, float(np.sqrt(np.mean(best.fun ** 2)))
 
 
 # --- Bound of the pull-up half ---------------------------------------------------------------

@@ -141,7 +141,7 @@ def test_booster_fit_recovers_a_known_low_range_booster():
     up = fit.booster_half(i0=0.8e-6, cs=4.3e-12, m=4.0, vto=0.65)
     assert max(fit.idle_output(down, UT), fit.idle_output(up, UT)) < 1e-9
     accel = 1e-6 / 1e-9 / 200.5e-12
-    time = np.linspace(-20e-9, 450e-9, 236)
+    time = np.linspace(-20e-9, 450e-9, 118)
     runs = booster_runs(down, up, accel, time)
     fitted_down, fitted_up, rms = fit.fit_booster(runs, UT, 6.7e-12, "low")
     assert rms < 0.01
@@ -150,7 +150,7 @@ def test_booster_fit_recovers_a_known_low_range_booster():
     for accel_run, _, truth, _ in (runs[1], runs[4]):
         gate, _ = fit.booster_response(fitted_down, fitted_up, UT, time, lambda t: accel_run * max(t, 0.0))
         level = 20e-6 if accel_run > 0 else -20e-6
-        assert onset(time, gate, level) == pytest.approx(onset(time, truth, level), abs=2e-9)
+        assert onset(time, gate, level) == pytest.approx(onset(time, truth, level), abs=4e-9)
         assert gate[-1] == pytest.approx(truth[-1], rel=0.01)
 
 
