@@ -316,7 +316,7 @@ def model_step(vdd, card_file):
     title, rest = text.split("\n", 1)
     osdi = f".control\npre_osdi {OSDI}\n.endc\n"
     text = title + "\n" + osdi + f".param vdd = {vdd}\n" + rest
-    text = text.replace(DUT_INCLUDE, f".include {card_file}\n.nodeset v(vout)=1.2")
+    text = text.replace(DUT_INCLUDE, f".include {card_file}\n.nodeset v(vout)=1.2\n.option itl1=500")
     return DUT_LINE.sub(r"ndut   \1 chevlo_fit", text)
 
 

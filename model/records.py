@@ -41,7 +41,7 @@ SPOT_CASES = ((-40.0, 1.0, 1000.0), (-40.0, 10.0, 10.0), (27.0, 1.0, 1000.0), (2
 TOP_CELL = ROOT / "ip" / "chevlo.sp"
 OSDI_LINES = ".control\npre_osdi chevlo.osdi\n.endc\n"
 MODEL_LINES = ".include chevlo_fit.inc\nndut   vin 0 vref range vout chevlo_fit\n"
-GUESS_LINE = ".nodeset v(vout)=1.2\n"
+GUESS_LINE = ".nodeset v(vout)=1.2\n.option itl1=500\n"
 
 
 class RecordError(RuntimeError):

@@ -402,7 +402,7 @@ def test_the_model_step_swaps_the_regulator_for_the_model(tmp_path):
     text = bench.model_step(1.8, tmp_path / "card.inc")
     assert "ndut   vin 0 vref range vout chevlo_fit" in text
     assert "xdut" not in text and bench.DUT_INCLUDE not in text
-    assert "pre_osdi" in text and ".param vdd = 1.8" in text
+    assert "pre_osdi" in text and ".param vdd = 1.8" in text and ".option itl1=500" in text
 
 
 # --- Model records ---------------------------------------------------------------------------

@@ -22,8 +22,10 @@ iload  vout   0      {iout}
 ndut   vin 0 vref range vout chevlo_fit
 
 * Newton needs a guess for VOUT, or it can land in a false state with the
-* pull-up half of the booster on
+* pull-up half of the booster on, and some cards take more than the default
+* 100 iterations to reach the operating point
 .nodeset v(vout)=1.2
+.option itl1=500
 
 .control
 set num_threads=1
