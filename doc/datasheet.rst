@@ -636,17 +636,20 @@ netlist.
    .include chevlo_fit.inc
    ndut vin 0 vref range vout chevlo_fit
    .nodeset v(vout)=1.2
+   .option itl1=500
 
 The nodeset guides the operating point, which can otherwise land in a false
-state with the booster's pull-up half on. The parameter card ``chevlo_fit.inc``
+state with the booster's pull-up half on, and some cards take more than the
+default 100 Newton iterations to reach it. The parameter card ``chevlo_fit.inc``
 belongs to one corner. The model bench
 writes it, with its parameters as JSON beside it, into its run folder
 (``signoff sim signoff/chevlo.toml model --corner CORNER``). The thermal voltage is
 a parameter of the card, so the simulator's temperature does not change the
 model. RANGE is a static pin. It selects the high-range or the low-range
-parameter set and must not switch during a run, because the model holds no
-sequencer and no booster enable. The model covers regulation from the operating
-point onward and holds no start-up, mismatch or noise.
+parameter set, the booster's among them, and must not switch during a run,
+because the model holds no sequencer and moves the booster to the bias of the
+new range at once. The model covers regulation from the operating point onward
+and holds no start-up, mismatch or noise.
 
 7.1 Equations
 -------------
@@ -680,20 +683,62 @@ corner of the card, as the table below lists. The block decks are in
    * - Booster
      - per half, a sense node (Cs + Cx) du/dt = -Cs dV_OUT/dt - (I_D(u) - I0), a
        mirror node Cy dy/dt = 2 I_D(u) - Idz tanh(y / 0.1 V) - I_O(y) / M, and the
-       output I_O(y) onto the gate line, I_D and I_O in the EKV form, on in the
-       high range only; the circuit's low-range booster and the bound of its
-       pull-up half are not modelled
-     - ``chevlo_comp`` with the bias, gate line held at 0.9 V, VSNS moved by
-       three droops and three rises, and AC for the Miller and pin capacitance
+       output I_O(y) onto the gate line, I_D and I_O in the EKV form, one set a
+       range, each half's own idle output held near zero
+     - ``chevlo_comp`` with the bias, VSNS moved by three droops and three rises
+       in each range (S = 100 uA/ns read for 45 ns with EN high, 1 uA/ns read
+       for 450 ns with EN low), the gate line held at 0.9 V for the droops and
+       1.1 V below VIN for the rises, AC for the Miller and pin capacitance
+   * - Bound of the pull-up half
+     - the pull-up output times (1 + tanh(ln(I_pass / I_bound) / 0.2)) / 2, with
+       I_bound the array current at which the replica finger carries its sink
+     - not fitted: the enabled array's width over the 20 um finger, times the
+       11 units of IBST in the sink, IBST read in the ``chevlo_comp`` runs
    * - Divider
      - Rtop, Rbottom, speed-up Cdiv and the FB parasitic
      - ``chevlo_div``, DC and AC from 1 kHz to 1 GHz
    * - Supply current
-     - Iq0 + kq I_pass a range, plus the booster bias in the high range
-     - the supply current of the ``chevlo_ea`` and ``chevlo_comp`` runs
+     - Iq0 + kq I_pass a range, plus the booster's own current in that range
+     - the supply current of the ``chevlo_ea`` runs, and of ``chevlo_comp`` on a
+       supply of its own in each range
 
 The estimated wire loads of the top cell are added to the gate line, FB and VOUT
-from ``ip/chevlo.sp``.
+from ``ip/chevlo.sp``. In the card the booster's parameters are named by range
+and half (``hi_d_``, ``hi_u_``, ``lo_d_`` and ``lo_u_`` before cs, cx, ks, i0,
+idz, cy, ko, vto and m), and the bound currents are ``hi_ibound`` and
+``lo_ibound``, 264 uA and 33 uA at tt.
+
+The rises of the booster runs hold the gate line where the replica finger
+carries ten times its sink or more at every corner, so the pull-up half is
+fitted unbounded. The runs show only the difference of the two halves' idle currents,
+and the fit holds each half's own idle output near zero, because the bound shuts
+the pull-up half at light load and would leave the pull-down half's idle current
+on the gate line. The bound factor is static, and it stops the pull-up half at
+once and completely. The circuit's bound shuts where its current puts it, but a
+strong rise still passes it, and on a moving gate line it acts about 40 ns late.
+The rises of the high-range booster run, repeated by hand at tt with the gate
+line held at ten levels (extracted compensation, commit cc1f7fd), give the
+pull-up output in the table below 45 ns into each run. The bound current of
+264 uA puts the bound at V_SG = 0.797 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate line, V_SG
+     - S = 50 uA/ns
+     - S = 100 uA/ns
+   * - 1.10 V
+     - 269 uA
+     - 537 uA
+   * - 0.80 V
+     - 256 uA
+     - 508 uA
+   * - 0.75 V
+     - 0 uA
+     - 295 uA
+   * - 0.60 V
+     - 0 uA
+     - 259 uA
 
 7.2 Agreement with the transistors
 ----------------------------------
@@ -718,58 +763,95 @@ at the other corners too.
      - Transistor run
    * - tt
      - 1.8 V, 27 C
-     - 128.7 mV
+     - 128.4 mV
      - 137.1 mV
-     - 6.2 %
-     - 0.06 s
-     - 25.1 s
+     - 6.4 %
+     - 0.07 s
+     - 14.0 s
    * - tt
      - 1.8 V, -40 C
-     - 110.8 mV
+     - 113.6 mV
      - 118.8 mV
-     - 6.7 %
-     - 0.07 s
-     - 17.6 s
+     - 4.3 %
+     - 0.08 s
+     - 18.9 s
    * - tt
      - 1.8 V, 105 C
-     - 135.2 mV
+     - 137.0 mV
      - 145.8 mV
-     - 7.3 %
-     - 0.08 s
-     - 18.8 s
+     - 6.0 %
+     - 0.09 s
+     - 17.8 s
    * - ss_cold
      - 1.6 V, -40 C
-     - 118.5 mV
+     - 123.1 mV
      - 128.5 mV
-     - 7.7 %
-     - 0.09 s
-     - 22.1 s
+     - 4.1 %
+     - 0.08 s
+     - 17.3 s
    * - ss_hot
      - 1.6 V, 105 C
-     - 143.6 mV
+     - 147.0 mV
      - 164.6 mV
-     - 12.7 %
-     - 0.09 s
-     - 23.3 s
+     - 10.7 %
+     - 0.07 s
+     - 23.1 s
    * - ff_hot
      - 1.95 V, 105 C
-     - 125.7 mV
+     - 125.9 mV
      - 129.5 mV
-     - 2.9 %
-     - 0.07 s
-     - 16.7 s
+     - 2.8 %
+     - 0.09 s
+     - 16.0 s
 
-The tt rows come from ``make model-records`` and the other corners from
-``signoff sim signoff/chevlo.toml model --corner ss_cold,ss_hot,ff_hot``, both on
-the model and the circuits of commit 97a68a5, 2026-12-19. The run times are wall
+All rows come from ``signoff sim signoff/chevlo.toml model --corner tt --at
+temp=-40,27,105`` and ``--corner ss_cold,ss_hot,ff_hot``, on the model of commit
+7d78566 and the circuits of commit 97a68a5, 2026-12-19. The run times are wall
 times with several runs sharing the machine; the transistor figure is the step
 bench alone, without the block runs.
 
 The model's peak on the rising load and its overshoot on the falling load are
-printed beside the undershoot. They are not bounded by a row of the model. The
-model has no bound on the booster's pull-up half, and its overshoot after the load
-release is 126.3 mV to 227.0 mV over these runs against 106.4 mV to 143.4 mV on
-the transistors.
+printed beside the undershoot. They are not bounded by a row of the model. After
+the load release the model overshoots by 208.9 mV to 313.8 mV in five of these
+runs, against 106.4 mV to 143.4 mV on the transistors. At ss_cold the model's
+output peaks 271.6 mV above its level before the release and still averages
+106 mV above it from 5 us to 6 us after, so the bench prints no overshoot
+there. The bound is only part of the difference. With the bound currents of the
+tt card set near zero the model overshoots by 177.4 mV, and with the booster's
+sense capacitors near zero in the model and its sense pin on VSS in the
+transistor circuit the two overshoot by 451.4 mV and 394.4 mV (runs by hand at
+tt with the same card, header and netlist).
+
+The low-range load step of the ``low_step`` bench (5 uA to 1 mA and back in 1 us
+into 200 pF) was run by hand at tt and 1.8 V on the tt card of these runs and on
+the transistors with the model bench's header and netlist. The table below
+gives its figures beside those of the model without its bound and of the model
+before its low-range booster (commit 59eed41), whose booster was off in the low
+range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+     - Model, bound currents near zero
+     - Model of commit 59eed41
+   * - Undershoot
+     - 118.8 mV
+     - 105.0 mV
+     - 105.0 mV
+     - 217.4 mV
+   * - Overshoot
+     - 78.8 mV
+     - 82.5 mV
+     - 60.9 mV
+     - 164.0 mV
+   * - Back inside 1.164 V to 1.236 V
+     - 3.20 us
+     - 3.54 us
+     - 1.01 us
+     - 5.09 us
 
 7.3 Records from the model
 --------------------------
@@ -780,7 +862,8 @@ sweeps the load step and the supply rejection on the model alone
 ``model/records/psr.csv``, failures included, and in the plots below, which come
 from the model and not from transistor simulation except where they say so. The
 run of 2026-12-19 on the model and the circuits of commit 97a68a5 had no failed
-point.
+point. That model had no low-range booster and no bound, and the records have not
+been made again since both were added (commit cc1f7fd).
 
 .. image:: model_step_agreement.png
    :alt: model and transistor load step
@@ -892,10 +975,11 @@ table below gives the best figure of each from the sign-off run of section 4.
        slower than on the schematic (failure notes "Booster turns on late in a
        100 ns step" and "Wiring on ydn delays the extracted booster").
 
-The model's booster is fitted in the high range and is off in the model's low
-range, and the model has no bound on the pull-up half. The model therefore
-departs from the transistors on low-range load steps and after a load release
-(section 7.2 gives the overshoot of both on the same step).
+The model departs from the transistors after a fast load release. On the 100 ns
+release of the step bench it overshoots by about twice the transistors' figure,
+and at ss_cold it has not settled 6 us later (section 7.2). Its bound on the
+booster's pull-up half acts at once and completely, where the circuit's acts late
+and lets a strong rise through.
 
 The output is not trimmed. The settled output of section 4 is the untrimmed
 figure, and the digital trim of the specification is not built yet.

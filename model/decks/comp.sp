@@ -28,7 +28,7 @@ vibst  ibstc  ibst   0
 
 * --- Held gate line and output, droop or rise on the sense pin -------------------------------
 * The rises hold the gate line 1.1 V below VIN, where the bound's replica
-* finger carries several times its sink at every corner, so the pull-up half
+* finger carries ten times its sink or more at every corner, so the pull-up half
 * is fitted unbounded. At 0.9 V a 1.6 V input leaves the bound shut.
 vgate  gate   0      dc {k < 0 ? 0.9 : vdd - 1.1} ac 0
 vout   vout   0      dc 1.2 ac 0
