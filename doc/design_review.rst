@@ -354,7 +354,7 @@ configuration as its fix says.
      - A top-cell slip that puts the booster's sense pin on FB is invisible to
        the block fits, which drive that pin directly: the transistor
        undershoot rises to 358 mV at tt (323 mV at ss_cold) while the fitted
-       model keeps its full booster.
+       model keeps its full booster; 409 mV at tt with the booster of 97a68a5.
      - Planted as the fault ``model_sense_pin``, caught by the model row
        ``model_undershoot``.
      - ``signoff run`` faults.

@@ -253,7 +253,8 @@ corner.
 
 The planted fault `model_sense_pin` (`tests/faults/model_sense_pin.patch`) puts the
 booster's sense pin on FB in the top cell. The block fits cannot see it, the transistor
-undershoot rises to 358 mV at tt, and the row `model_undershoot` catches it.
+undershoot rises to 409 mV at tt (model bench in a patched copy of the circuits of
+97a68a5), and the row `model_undershoot` catches it.
 
 `make model-records` fits the model at tt at -40 C, 27 C and 105 C and sweeps the load
 step (1 mA to 10 mA from 50 uA, edges of 10 ns, 100 ns and 1 us) and the supply
