@@ -861,25 +861,24 @@ sweeps the load step and the supply rejection on the model alone
 (``model/records.py``). Its results are in ``model/records/load_step.csv`` and
 ``model/records/psr.csv``, failures included, and in the plots below, which come
 from the model and not from transistor simulation except where they say so. The
-run of 2026-12-19 on the model and the circuits of commit 97a68a5 had no failed
-point. That model had no low-range booster and no bound, and the records have not
-been made again since both were added (commit cc1f7fd).
+run of 2026-12-19 on the model and the circuits of commit a7d538e had no failed
+point.
 
 .. image:: model_step_agreement.png
    :alt: model and transistor load step
 
 The first dip, which sets the undershoot, agrees in depth and time. The model's
-booster then lifts the output to 1.25 V against 1.21 V on the transistors, and at
+booster then lifts the output to 1.24 V against 1.21 V on the transistors, and at
 the end of the ramp the transistor circuit dips a second time to 1.10 V while the
-model dips to 1.14 V and recovers faster. The model holds none of the amplifier's
+model dips to 1.13 V and recovers faster. The model holds none of the amplifier's
 inner poles; whether they cause the difference was not isolated.
 
 The same records run seven points of the load-step sweep again on the
 transistors of the same run, with the amplifier and compensation extracted
-(``model/records/spot_check.csv``). The table below gives them. The model is close
-where the booster carries a fast step and off by up to 75 % on slow 1 mA steps,
-where the loop alone answers, so the sweep's figures for edges of 1 us are not a
-design figure.
+(``model/records/spot_check.csv``). The table below gives them. The model is
+within 13 % where the booster carries a step of 100 ns or less and off by up to
+60 % on 1 mA steps with a 1 us edge, where the loop alone answers, so the sweep's
+figures for edges of 1 us are not a design figure.
 
 .. list-table::
    :header-rows: 1
@@ -891,39 +890,39 @@ design figure.
      - Model error
    * - -40 C
      - 1 mA, 1 us
-     - 19.6 mV
+     - 37.8 mV
      - 79.0 mV
-     - -75.1 %
+     - -52.2 %
    * - -40 C
      - 10 mA, 10 ns
-     - 206.1 mV
+     - 203.0 mV
      - 208.0 mV
-     - -0.9 %
+     - -2.4 %
    * - 27 C
      - 1 mA, 1 us
-     - 53.4 mV
+     - 43.1 mV
      - 87.6 mV
-     - -39.1 %
+     - -50.7 %
    * - 27 C
      - 2.5 mA, 100 ns
-     - 88.8 mV
+     - 88.2 mV
      - 98.7 mV
-     - -10 %
+     - -10.7 %
    * - 27 C
      - 10 mA, 10 ns
-     - 235.3 mV
+     - 232.7 mV
      - 243.7 mV
-     - -3.4 %
+     - -4.5 %
    * - 105 C
      - 1 mA, 100 ns
-     - 71.9 mV
+     - 70.4 mV
      - 80.4 mV
-     - -10.6 %
+     - -12.5 %
    * - 105 C
      - 1 mA, 1 us
-     - 64.6 mV
+     - 40.3 mV
      - 101.2 mV
-     - -36.1 %
+     - -60.2 %
 
 .. image:: model_load_step.png
    :alt: model load-step sweep
