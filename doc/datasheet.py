@@ -701,7 +701,7 @@ def curves(runs):
         if frequency.size != frequency_i.size or np.any(frequency != frequency_i):
             raise DatasheetError(f"{loop}: case {number} has two different frequency sweeps")
         gain = loop_pm.loop_gain(v_return, v_forward, i_source)
-        margin, crossover = loop_pm.phase_margin(frequency, gain)
+        margin, crossover, _ = loop_pm.loop_figures(frequency, gain)
         label = f"{LOADS[number]}, PM {margin:.1f} deg at {hertz(crossover)}"
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=colour, linewidth=1.0, label=label)
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), color=colour, linewidth=1.0)
