@@ -18,20 +18,39 @@ vrng   range  0      0
 cload  vout   0      200p
 iload  vout   0      pwl(0 0 {tramp} 5u)
 
+* --- Breakpoints over the ramp and the bias start -------------------------------------
+* The tran step limit holds for the whole run, so it is set for the settled output
+* and the finer steps come from breakpoints. After a breakpoint the step restarts
+* at a tenth of the spacing and at most doubles, so breakpoints 2.5 tfine apart hold
+* every step of the ramp, and of 20 % past it, to about tfine. Breakpoints twice as
+* far apart go on for thold after the ramp, because the output rises with the
+* bias's weak-chain start until 16 us after a 1 us ramp (ss_hot), and 50 ns steps
+* move that time by a few percent. A ramp slow enough for the cap alone gets no
+* breakpoints, since the delay puts them after the run.
+.param tcap   = 50n
+.param thold  = 25u
+.param tfine  = {min(tramp / 200, tcap)}
+.param tpast  = {1.2 * tramp}
+.param gap1   = {2.5 * tfine}
+.param gap2   = {5 * tfine}
+.param toff   = {tfine < tcap ? 0 : 2 * (tramp + thold) + 1m}
+vtick1 tick1  0      pulse(0 1 {toff} {gap1} {gap1} {gap1} {3 * gap1} {ceil(tpast / (3 * gap1))})
+rtick1 tick1  0      1k
+vtick2 tick2  0      pulse(0 1 {toff + tpast} {gap2} {gap2} {gap2} {3 * gap2} {ceil((tramp + thold - tpast) / (3 * gap2))})
+rtick2 tick2  0      1k
+
 .include ../ip/chevlo.sp
 xdut   vin 0 vref range vout chevlo
 
-.csparam tr = {tramp}
+.csparam tr    = {tramp}
+.csparam tstep = {tfine}
+.csparam tmax  = {tcap}
 
 .control
 set num_threads=1
 save v(vout) v(vin)
 let tstop = tr + 150u
-let tmax = tr / 200
-if tmax > 50n
-  let tmax = 50n
-end
-tran $&tmax $&tstop 0 $&tmax uic
+tran $&tstep $&tstop 0 $&tmax uic
 wrdata start_wave.txt v(vout) v(vin)
 
 let outside = abs(v(vout) - 1.2) gt 0.036
