@@ -20,6 +20,10 @@ Chevlo loop gain by Tian's method at four loads
 * The sweeps start at 10 mHz, where loop_pm.py reads the sense of each loop at
 * DC. The load-tracking path can close a positive-feedback loop around the
 * amplifier whose pole lies below 10 Hz.
+*
+* At 10 mA a third run holds the pass array's gate at AC, so the sense
+* fingers no longer follow GATE. The amplifier's gain from FBI to GATE with
+* the gate free against held gives the gain of that inner sense loop.
 
 .param iload = 5u
 .param hirange = 0
@@ -48,11 +52,20 @@ while n <= 4
 * run 1, voltage injection
   ac dec 40 10m 1g
   wrdata loop_v_{$m}.txt v(fbd) v(fbi)
+  wrdata loop_gate_{$m}.txt v(xloop.gate) v(fbi)
 * run 2, current injection
   alter vinj acmag = 0
   alter iinj acmag = 1
   ac dec 40 10m 1g
   wrdata loop_i_{$m}.txt i(vinj)
+  if n = 4
+    alter vinj acmag = 1
+    alter iinj acmag = 0
+    alter l.xloop.lhold = 1e9
+    alter c.xloop.chold = 1
+    ac dec 40 10m 10
+    wrdata loop_held_{$m}.txt v(xloop.gate) v(fbi)
+  end
   let n = n + 1
 end
 .endc

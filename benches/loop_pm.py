@@ -13,6 +13,10 @@ the break (Middlebrook's double injection, as Tian's method arranges it).
 T is real and positive for negative feedback, so its phase at 10 mHz is the
 sense of the loop at DC: near 0 deg for negative feedback, near +-180 deg for
 positive feedback.
+
+The inner sense loop's gain G comes from the amplifier's gain FBI to GATE with
+the pass gate free (A_free) and held (A_held): A_free = A_held / (1 - G), so
+G = 1 - A_held / A_free, positive for positive feedback.
 """
 
 import math
@@ -25,6 +29,7 @@ import numpy as np
 from oplog import OperatingPointError, check_log
 
 CASES = {1: "low_5u", 2: "low_1m", 3: "high_50u", 4: "high_10m"}
+INNER_CASE = 4
 VOUT_NOMINAL = 1.2
 VOUT_TOLERANCE = 0.03
 SIGN_AT_HZ = 0.01
@@ -133,6 +138,17 @@ def feedback_phase(frequency, gain, at=SIGN_AT_HZ):
     return math.degrees(math.remainder(phase, 2 * math.pi))
 
 
+def inner_gain(frequency, gate_free, input_free, gate_held, input_held, at=SIGN_AT_HZ):
+    """Gain of the inner sense loop at one frequency, from the free and held runs."""
+    frequency, free = checked_sweep(frequency, gate_free / input_free)
+    _, held = checked_sweep(frequency, gate_held / input_held)
+    inner = 1.0 - held / free
+    index = int(np.argmin(np.abs(np.log(frequency / at))))
+    if abs(math.log(frequency[index] / at)) > 1e-6:
+        raise LoopDataError(f"no point at {at:g} Hz for the inner loop")
+    return float(inner[index].real)
+
+
 def loop_figures(frequency, gain):
     """Phase margin and crossover from MARGIN_FROM_HZ up, and the phase at SIGN_AT_HZ.
 
@@ -163,11 +179,20 @@ def check_operating_point(path, names=tuple(CASES.values())):
             raise LoopDataError(f"{name}: the break is not closed at DC")
 
 
-def main(folder="."):
+def read_inner(folder, number):
+    frequency, (gate_free, input_free) = read_columns(folder / f"loop_gate_{number}.txt", 2)
+    frequency_held, (gate_held, input_held) = read_columns(folder / f"loop_held_{number}.txt", 2)
+    band = frequency <= frequency_held[-1] * (1 + 1e-9)
+    if band.sum() != frequency_held.size or np.any(np.abs(frequency[band] / frequency_held - 1) > 1e-9):
+        raise LoopDataError(f"case {number}: the free and held runs have different frequency points")
+    return inner_gain(frequency_held, gate_free[band], input_free[band], gate_held, input_held)
+
+
+def main(folder=".", cases=CASES, inner_case=INNER_CASE):
     folder = Path(folder)
     check_log(folder / "run.log")
     figures = {}
-    for number, name in CASES.items():
+    for number, name in cases.items():
         check_operating_point(folder / f"loop_op_{number}.txt", (name,))
         frequency, (v_return, v_forward) = read_columns(folder / f"loop_v_{number}.txt", 2)
         frequency_i, (i_source,) = read_columns(folder / f"loop_i_{number}.txt", 1)
@@ -180,21 +205,44 @@ def main(folder="."):
         figures[f"sign_{name}_deg"] = sign
         if name == "high_10m":
             figures["loop_gain_10m_db"] = 20.0 * math.log10(abs(gain[0]))
-    figures["loop_sign_deg"] = max(abs(figures[f"sign_{n}_deg"]) for n in CASES.values())
-    for name in (f"pm_{n}_deg" for n in CASES.values()):
+    if inner_case is not None:
+        figures["inner_gain_10m"] = read_inner(folder, inner_case)
+    figures["loop_sign_deg"] = max(abs(figures[f"sign_{n}_deg"]) for n in cases.values())
+    for name in (f"pm_{n}_deg" for n in cases.values()):
         print(f"{name} = {figures[name]:.3f}")
-    print(f"loop_gain_10m_db = {figures['loop_gain_10m_db']:.3f}")
-    for name in (f"crossover_{n}_hz" for n in CASES.values()):
+    if "loop_gain_10m_db" in figures:
+        print(f"loop_gain_10m_db = {figures['loop_gain_10m_db']:.3f}")
+    if "inner_gain_10m" in figures:
+        print(f"inner_gain_10m = {figures['inner_gain_10m']:.4g}")
+    for name in (f"crossover_{n}_hz" for n in cases.values()):
         print(f"{name} = {figures[name]:.6g}")
-    for name in (f"sign_{n}_deg" for n in CASES.values()):
+    for name in (f"sign_{n}_deg" for n in cases.values()):
         print(f"{name} = {figures[name]:.3f}")
     print(f"loop_sign_deg = {figures['loop_sign_deg']:.3f}")
     return figures
 
 
+def parse_cases(text):
+    """Case list of a loop deck other than the four-load one: NAME,NAME,... in run order."""
+    names = [name for name in text.split(",") if name]
+    unknown = [name for name in names if name not in CASES.values()]
+    if not names or unknown or len(set(names)) != len(names):
+        raise LoopDataError(f"case list {text!r} must name each of {', '.join(CASES.values())} at most once")
+    return {number: name for number, name in enumerate(names, start=1)}
+
+
 if __name__ == "__main__":
+    arguments = sys.argv[1:]
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+        if arguments[:1] == ["--cases"]:
+            if len(arguments) < 2:
+                raise LoopDataError("--cases needs a list")
+            cases = parse_cases(arguments[1])
+            arguments = arguments[2:]
+            run = dict(cases=cases, inner_case=None)
+        else:
+            run = {}
+        main(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."), **run)
     except (LoopDataError, OperatingPointError) as error:
         print(f"loop_pm: {error}", file=sys.stderr)
         sys.exit(1)

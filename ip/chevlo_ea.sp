@@ -4,13 +4,14 @@
 * FB drives the diode side of the fold, so GATE rises with FB. SNST is the
 * tail node itself: the sense fingers of the pass array source the sensed
 * load current straight into it. SNSF is a second sense current, mirrored into
-* the folding sinks at 0.6 of itself a sink as drawn, so each sink carries
-* more sensed current than its input device delivers. The kit's models give
-* 0.54 at 10 mA, because the sinks' fingers are narrower than their diode's
-* (doc/failures/sense-loop-fixed-margin.rst). In the low range only the
-* first segment's two sense fingers carry the load, and their ratio spreads
-* by 13 % (one sigma) over mismatch, so the low range adds 0.2 of SNSF to
-* each sink: the cascodes keep current up to a ratio of 1.6
+* the folding sinks at 0.6 of itself a sink, so each sink carries more sensed
+* current than its input device delivers. The sensed sinks and their diode are
+* unit fingers, so each ratio is a finger count and holds at every corner.
+* One finger more under the mirror's diode gives the loop from GATE through
+* the sense fingers, tail, sinks and mirror back to GATE a negative sign
+* (doc/failures/sense-loop-fixed-margin.rst). In the low range only the first
+* segment's two sense fingers carry the load, and their ratio spreads by 13 %
+* (one sigma) over mismatch, so the low range adds 0.1 of SNSF to each sink
 * (doc/failures/ea-low-range-sense-mismatch.rst).
 
 .subckt chevlo_ea VIN VSS VREF FB GATE IEA TAILHI SNST SNSF
@@ -45,20 +46,28 @@ xns1  sink_switch_a  TAILHI         VSS            VSS            sky130_fd_pr__
 xns2  sink_switch_b  TAILHI         VSS            VSS            sky130_fd_pr__nfet_01v8      w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * --- Folding sinks, sensed part ------------------------------------------------
-* wide for 0.1 V of saturation at 60 uA
 * xnsc copies the input pair at the same current density with its gate on
 * VREF, so SNSF sits at the tail voltage and finger F sees the same drain
 * voltage as finger T
+* 3.2 um by 2 um fingers: 0.1 V of saturation at 60 uA, and a quarter of the
+* area mismatch of 1 um fingers between the two sinks
 xnsc  sense_sink     VREF           SNSF           SNSF           sky130_fd_pr__pfet_01v8_lvt  w=160   l=1.5  nf=16 ad=23.2   as=26.1   pd=164.6  ps=185.2
-xnsd  sense_sink     sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=64    l=1    nf=8  ad=9.28   as=11.6   pd=66.32  ps=82.9
-xn1s  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=40.72  ps=50.9
-xn2s  fold_b         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=40.72  ps=50.9
+xnsd  sense_sink     sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=128   l=2    nf=40 ad=18.56 as=19.488 pd=139.6 ps=146.58
+xn1s  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=76.8  l=2    nf=24 ad=11.136 as=12.064 pd=83.76 ps=90.74
+xn2s  fold_b         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=76.8  l=2    nf=24 ad=11.136 as=12.064 pd=83.76 ps=90.74
+
+* --- Sense-loop sign ------------------------------------------------------------
+* 2.5 % of SNSF more under the mirror's diode, full band: about 8 mV of droop
+* at 10 mA, against a sink mismatch of about 0.5 % of SNSF (one sigma)
+xn1k  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=3.2   l=2    nf=1  ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * --- Folding sinks, low-range sensed part ----------------------------------------
-* a third of xn1s on a switch that low_range closes in the low range; in the
-* high range the eight finger pairs average and the 0.6 alone keeps 4 sigma
-xn1l  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=12.8  l=1    nf=4  ad=1.856  as=2.784  pd=13.96  ps=20.94
-xn2l  fold_b         sense_sink     low_switch_b   VSS            sky130_fd_pr__nfet_01v8      w=12.8  l=1    nf=4  ad=1.856  as=2.784  pd=13.96  ps=20.94
+* 0.1 of SNSF a sink and another 2.5 % for the sign, on switches that
+* low_range closes; the first segment's pair of fingers alone is too far
+* from the input pair's average for the high-range sign to hold
+xn1l  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=12.8  l=2    nf=4  ad=1.856 as=2.784 pd=13.96 ps=20.94
+xn1m  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=3.2   l=2    nf=1  ad=0.928 as=0.928 pd=6.98 ps=6.98
+xn2l  fold_b         sense_sink     low_switch_b   VSS            sky130_fd_pr__nfet_01v8      w=12.8  l=2    nf=4  ad=1.856 as=2.784 pd=13.96 ps=20.94
 xnl1  low_switch_a   low_range      VSS            VSS            sky130_fd_pr__nfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xnl2  low_switch_b   low_range      VSS            VSS            sky130_fd_pr__nfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
@@ -79,8 +88,10 @@ xp3   mirror_gate    mirror_cascode mirror_a       VIN            sky130_fd_pr__
 xp4   GATE           mirror_cascode mirror_b       VIN            sky130_fd_pr__pfet_01v8      w=32    l=0.5  nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
 
 * --- Mirror load ----------------------------------------------------------------
-xp1   mirror_a       mirror_gate    VIN            VIN            sky130_fd_pr__pfet_01v8      w=4     l=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xp2   mirror_b       mirror_gate    VIN            VIN            sky130_fd_pr__pfet_01v8      w=4     l=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+* W/L of 8 leaves the diode 0.3 V above ground with 6 uA of branch
+* current at ss -40 C and 1.6 V, where W/L of 1 crushed the cascode
+xp1   mirror_a       mirror_gate    VIN            VIN            sky130_fd_pr__pfet_01v8      w=16    l=2    nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
+xp2   mirror_b       mirror_gate    VIN            VIN            sky130_fd_pr__pfet_01v8      w=16    l=2    nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
 
 * --- Range inverter ----------------------------------------------------------
 xpi   low_range      TAILHI         VIN            VIN            sky130_fd_pr__pfet_01v8      w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58

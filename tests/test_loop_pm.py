@@ -144,12 +144,32 @@ def test_sweep_that_misses_10_mhz_fails(start, stop):
         loop_pm.feedback_phase(frequency, single_pole(frequency, 1000.0, 1e3))
 
 
-def bench_folder(folder, cases):
+def write_complex(path, frequency, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [frequency, vector.real, vector.imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def write_inner(folder, frequency, inner, number=4, held_to=10.0):
+    """Free and held runs of an amplifier whose inner loop has the gain `inner`."""
+    held = 1000.0 / (1 + 1j * frequency / 1.0)
+    free = held / (1 - inner)
+    drive = np.full(frequency.size, 2e-5 + 0j)
+    write_complex(folder / f"loop_gate_{number}.txt", frequency, free * drive, drive)
+    band = frequency <= held_to * (1 + 1e-9)
+    ones = np.ones(band.sum(), dtype=complex)
+    write_complex(folder / f"loop_held_{number}.txt", frequency[band], held[band], ones)
+
+
+def bench_folder(folder, cases, inner=-20.0):
     (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
     for number, case in enumerate(cases, 1):
         (folder / f"loop_op_{number}.txt").write_text("0 1.2 0 0.6 0 0.6\n")
         for kind in ("v", "i"):
             (folder / f"loop_{kind}_{number}.txt").write_text((case / f"loop_{kind}_1.txt").read_text())
+    frequency, _ = loop_pm.read_columns(folder / "loop_v_1.txt", 2)
+    write_inner(folder, frequency, inner)
 
 
 @pytest.fixture(scope="module")
@@ -183,6 +203,76 @@ def test_bench_swept_from_10_hz_fails(known_runs, tmp_path):
         path.write_text("\n".join(rows) + "\n")
     with pytest.raises(loop_pm.LoopDataError, match="from 10 Hz .* does not reach 0.01 Hz"):
         loop_pm.main(tmp_path)
+
+
+# --- Inner sense loop ------------------------------------------------------------------
+
+@pytest.mark.parametrize("inner", [1.7, -26.0, 0.3])
+def test_inner_gain_of_a_known_amplifier(tmp_path, inner):
+    frequency = np.logspace(-2, 9, 441)
+    write_inner(tmp_path, frequency, inner)
+    assert loop_pm.read_inner(tmp_path, 4) == pytest.approx(inner, rel=1e-6)
+
+
+def test_inner_gain_with_free_and_held_swapped_is_wrong():
+    frequency = np.logspace(-2, 1, 121)
+    held = 1000.0 / (1 + 1j * frequency)
+    free = held / (1 - 1.7)
+    ones = np.ones(frequency.size)
+    assert loop_pm.inner_gain(frequency, free, ones, held, ones) == pytest.approx(1.7)
+    assert loop_pm.inner_gain(frequency, held, ones, free, ones) == pytest.approx(1 - 1 / (1 - 1.7))
+
+
+def test_inner_gain_without_a_point_at_10_mhz_fails():
+    frequency = np.logspace(-1.9, 1, 100)
+    ones = np.ones(frequency.size)
+    with pytest.raises(loop_pm.LoopDataError, match="no point at 0.01 Hz"):
+        loop_pm.inner_gain(frequency, ones, ones, ones, ones)
+
+
+def test_held_run_on_other_frequencies_fails(tmp_path):
+    write_inner(tmp_path, np.logspace(-2, 9, 441), -20.0)
+    write_inner(tmp_path, np.logspace(-2, 1, 50), -20.0, number=5)
+    (tmp_path / "loop_held_5.txt").rename(tmp_path / "loop_held_4.txt")
+    with pytest.raises(loop_pm.LoopDataError, match="different frequency points"):
+        loop_pm.read_inner(tmp_path, 4)
+
+
+def test_missing_held_run_fails(known_runs, tmp_path):
+    bench_folder(tmp_path, [known_runs["two_pole.sp"]] * 4)
+    (tmp_path / "loop_held_4.txt").unlink()
+    with pytest.raises(loop_pm.LoopDataError, match="loop_held_4.txt: missing"):
+        loop_pm.main(tmp_path)
+
+
+def test_bench_prints_the_inner_gain(known_runs, tmp_path, capsys):
+    bench_folder(tmp_path, [known_runs["two_pole.sp"]] * 4, inner=-26.5)
+    figures = loop_pm.main(tmp_path)
+    assert figures["inner_gain_10m"] == pytest.approx(-26.5, rel=1e-6)
+    assert "inner_gain_10m = -26.5" in capsys.readouterr().out
+
+
+# --- Two-load mismatch deck ---------------------------------------------------------------
+
+@pytest.mark.parametrize("positive", [1, 2])
+def test_two_load_deck_reads_its_own_cases(known_runs, tmp_path, capsys, positive):
+    cases = [known_runs["rhp_pole.sp" if number == positive else "two_pole.sp"] for number in (1, 2)]
+    bench_folder(tmp_path, cases)
+    figures = loop_pm.main(tmp_path, cases=loop_pm.parse_cases("low_1m,high_10m"), inner_case=None)
+    worst = ("low_1m", "high_10m")[positive - 1]
+    assert abs(figures[f"sign_{worst}_deg"]) == pytest.approx(180.0, abs=0.01)
+    assert figures["loop_sign_deg"] == pytest.approx(180.0, abs=0.01)
+    assert "pm_low_5u_deg" not in figures and "inner_gain_10m" not in figures
+    out = capsys.readouterr().out
+    assert f"pm_high_10m_deg = {figures['pm_high_10m_deg']:.3f}" in out
+    assert f"loop_sign_deg = {figures['loop_sign_deg']:.3f}" in out
+
+
+def test_case_list_is_checked():
+    assert loop_pm.parse_cases("low_1m,high_10m") == {1: "low_1m", 2: "high_10m"}
+    for text in ("", "low_1m,low_1m", "low_2m", "low_1m,,nokit"):
+        with pytest.raises(loop_pm.LoopDataError, match="case list"):
+            loop_pm.parse_cases(text)
 
 
 # --- Bad input files -----------------------------------------------------------------
