@@ -110,9 +110,9 @@ def test_booster_response_turns_on_later_for_a_slower_droop():
     assert onset[0] < onset[1] < onset[2]
 
 
-def booster_runs(down, up, accel, time):
+def booster_runs(down, up, accel, time, rates):
     runs = []
-    for k in (-0.5, -1.0, -2.0, 0.5, 1.0, 2.0):
+    for k in rates:
         gate, sense = fit.booster_response(down, up, UT, time, lambda t, k=k: k * accel * max(t, 0.0))
         runs.append((k * accel, time, gate, sense))
     return runs
@@ -128,12 +128,15 @@ def test_booster_fit_recovers_a_known_booster():
     down = fit.booster_half(cy=0.3e-12, vto=0.5)
     up = fit.booster_half(cs=4.3e-12, m=8.0)
     accel = 100e-6 / 1e-9 / 200.5e-12
-    time = np.linspace(-2e-9, 45e-9, 236)
-    runs = booster_runs(down, up, accel, time)
+    time = np.linspace(-2e-9, 30e-9, 161)
+    runs = booster_runs(down, up, accel, time, (-1.0, -2.0, 1.0, 2.0))
     fitted_down, fitted_up, rms = fit.fit_booster(runs, UT, 6.7e-12)
     assert rms < 0.05
-    gate, _ = fit.booster_response(fitted_down, fitted_up, UT, time, lambda t: -accel * max(t, 0.0))
-    assert onset(time, gate, -100e-6) == pytest.approx(onset(time, runs[1][2], -100e-6), abs=0.5e-9)
+    for accel_run, _, truth, _ in (runs[0], runs[2]):
+        gate, _ = fit.booster_response(fitted_down, fitted_up, UT, time, lambda t: accel_run * max(t, 0.0))
+        level = 100e-6 if accel_run > 0 else -100e-6
+        assert onset(time, gate, level) == pytest.approx(onset(time, truth, level), abs=0.5e-9)
+        assert np.abs(gate - truth).max() < 0.02 * np.abs(truth).max()
 
 
 def test_booster_fit_recovers_a_known_low_range_booster():
@@ -141,17 +144,18 @@ def test_booster_fit_recovers_a_known_low_range_booster():
     up = fit.booster_half(i0=0.8e-6, cs=4.3e-12, m=4.0, vto=0.65)
     assert max(fit.idle_output(down, UT), fit.idle_output(up, UT)) < 1e-9
     accel = 1e-6 / 1e-9 / 200.5e-12
-    time = np.linspace(-20e-9, 450e-9, 118)
-    runs = booster_runs(down, up, accel, time)
+    time = np.linspace(-20e-9, 250e-9, 68)
+    runs = booster_runs(down, up, accel, time, (-2.0, -4.0, 2.0, 4.0))
     fitted_down, fitted_up, rms = fit.fit_booster(runs, UT, 6.7e-12, "low")
     assert rms < 0.01
     assert (fitted_down["i0"], fitted_up["i0"]) == pytest.approx((0.8e-6, 0.8e-6), rel=0.02)
     assert (fitted_down["idz"], fitted_up["idz"]) == pytest.approx((2.8e-6, 2.0e-6), rel=0.02)
-    for accel_run, _, truth, _ in (runs[1], runs[4]):
+    for accel_run, _, truth, _ in (runs[0], runs[2]):
         gate, _ = fit.booster_response(fitted_down, fitted_up, UT, time, lambda t: accel_run * max(t, 0.0))
         level = 20e-6 if accel_run > 0 else -20e-6
         assert onset(time, gate, level) == pytest.approx(onset(time, truth, level), abs=4e-9)
         assert gate[-1] == pytest.approx(truth[-1], rel=0.01)
+        assert np.abs(gate - truth).max() < 0.01 * np.abs(truth).max()
 
 
 def test_booster_fit_turns_off_each_half_at_rest():
@@ -160,7 +164,7 @@ def test_booster_fit_turns_off_each_half_at_rest():
     down = fit.booster_half(vto=0.35)
     up = fit.booster_half(cs=4.3e-12, m=8.0, vto=0.35)
     assert min(fit.idle_output(down, UT), fit.idle_output(up, UT)) > 30e-9
-    runs = booster_runs(down, up, 100e-6 / 1e-9 / 200.5e-12, np.linspace(-2e-9, 45e-9, 95))
+    runs = booster_runs(down, up, 100e-6 / 1e-9 / 200.5e-12, np.linspace(-2e-9, 30e-9, 65), (-1.0, -2.0, 1.0, 2.0))
     fitted_down, fitted_up, _ = fit.fit_booster(runs, UT, 6.7e-12)
     assert max(fit.idle_output(fitted_down, UT), fit.idle_output(fitted_up, UT)) < 5e-9
 
