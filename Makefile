@@ -18,7 +18,14 @@ sim: SAMPLES = 0
 mc:  SAMPLES = 30
 endif
 
-.PHONY: sim mc quiet layout model test pytest signoff pending size compare datasheet tables model-records clean
+.PHONY: deps sim mc quiet layout model test pytest signoff pending size compare datasheet tables model-records clean
+
+# --- Python packages ---------------------------------------------------------------------
+# Every target that runs Python installs requirements.txt first, into the
+# interpreter that PYTHON names. The variable keeps pip's warning for root quiet
+# and is ignored by a pip too old to know it.
+deps:
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # --- One bench at one corner, the dc bench at typical by default ----------------------
 sim mc: layout
@@ -29,7 +36,7 @@ quiet: layout
 	$(SIGNOFF) sim $(CONFIG) step_quiet --corner $(CORNER) --samples 0
 
 # --- Layout -------------------------------------------------------------------------
-layout:
+layout: deps
 	$(PYTHON) layout/chevlo_layout.py
 
 # --- Verilog-A model, compiled to OSDI -----------------------------------------------
@@ -43,7 +50,7 @@ build/model/chevlo.osdi: model/chevlo.va
 test: pytest signoff
 
 # pytest exits 5 when it collects nothing, which must fail too
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout model
@@ -77,7 +84,7 @@ datasheet: layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 0 --out $(DATASHEET)/dc -j 3 $(MISSED_OK)
 	$(PYTHON) doc/datasheet.py figures --runs $(DATASHEET)
 
-tables:
+tables: deps
 	$(PYTHON) doc/datasheet.py tables --reports build/signoff --commit $(RUN_COMMIT)
 
 # --- Model records, fitted at tt and three temperatures ----------------------------------
@@ -89,12 +96,12 @@ model-records: layout model
 	$(PYTHON) -m model.records --runs build/model_records/spec/model
 
 # --- Sizing run, recorded under sizing/runs ------------------------------------------
-size:
+size: deps
 	$(PYTHON) -m sizing run sizing/chevlo.toml
 	$(PYTHON) -m sizing apply sizing/runs/chevlo/final.json
 
 # --- Sizing method against Nelder-Mead, recorded under sizing/runs/compare ----------
-compare:
+compare: deps
 	$(PYTHON) -m sizing compare sizing/booster.toml
 
 clean:

@@ -264,16 +264,21 @@ kept in `model/records/`, failures included, and plotted in `doc/model_*.png`.
 ## 8. Set-up and use
 
 The project needs ngspice 45, Magic, Netgen and KLayout, OpenVAF, the SKY130 kit under
-`$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module,
-and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off tool. The Python
+packages (numpy, scipy, matplotlib, pytest and the klayout module) are pinned in
+`requirements.txt`. Every make target that runs Python installs them first into the
+interpreter that `PYTHON` names (`python3` by default), and `.ci/run` installs them the
+same way. The benches that `signoff` runs call `python3` from the path, so a virtual
+environment must be activated, not only named in `PYTHON`. Only a run whose last line
+is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
 
 On a fresh machine two commands do all the set-up and work:
 
 | Command        | Action                                                                        |
 |----------------|-------------------------------------------------------------------------------|
-| `make sim`     | main job: draws the core, then the whole circuit at typical through the dc bench, with its table |
-| `bash .ci/run` | installs the packages, runs the tests and `signoff run` on every configuration, prints the pending list |
+| `make sim`     | main job: installs the Python packages, draws the core, then runs the whole circuit at typical through the dc bench, with its table |
+| `bash .ci/run` | installs make and the Python packages, checks the tools, runs the tests and `signoff run` on every configuration, prints the pending list |
 
 Other targets:
 
@@ -287,7 +292,8 @@ Other targets:
 | `make model-records` | the model fitted at three temperatures, its load-step and supply-rejection sweeps, records and plots |
 | `make datasheet` | the transistor runs behind the curves of `doc/datasheet.rst`, then the curves themselves |
 | `make tables RUN_COMMIT=...` | the results tables of `doc/datasheet.rst` and section 4, and the datasheet's figure of merit, from the reports in `build/signoff/`, naming the commit of the run |
-| `make test` | the tests and `signoff run` on every configuration, without the installs |
+| `make deps` | the Python packages of `requirements.txt` |
+| `make test` | the tests and `signoff run` on every configuration, without the tool checks of `.ci/run` |
 | `make size` | the sizing run (about 80 minutes on six workers, not part of CI) |
 | `make compare` | the sizing method against Nelder-Mead (about 30 minutes on three workers, not part of CI) |
 
