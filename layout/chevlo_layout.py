@@ -806,15 +806,18 @@ def draw_side_mims(canvas, devices, placements, channels, buses, top, right):
 # A row lists its devices left to right, and each mention of a device takes an
 # equal share of its fingers, or for an m > 1 device that does not split evenly
 # the first mentions one more. Every second row of a group is mirrored. The
-# input pair and the sensed sinks are common centroid over two rows, the sinks'
-# diode in the middle of both, and the other matched pairs are interdigitated
-# around a shared source.
+# input pair is common centroid over two rows and the sensed sinks over four,
+# with their diode in the middle of every row. The other matched pairs are
+# interdigitated around a shared source. The sign fingers xn1k and xn1m sit
+# with the low-range sinks in the row just below the sensed sinks, in a ring
+# of their own, because a fifth row of 56 um would put its middle fingers more
+# than 15 um from the ring's tap (LU.2).
 
 EA_GROUPS = [
     ("input pair",    ["dummy xm1 xm2 xm2 xm1 dummy",
                        "dummy xm2 xm1 xm1 xm2 dummy"]),
     ("sense copy",    ["dummy xnsc dummy"]),
-    ("mirror",        ["dummy xp1 xp2 dummy",
+    ("mirror",        ["dummy xp1 xp2 xp2 xp1 dummy",
                        "dummy xp3 xp4 xp4 xp3 dummy"]),
     ("tail and bias", ["dummy xpt0 xpr xpt1 dummy",
                        "dummy xpc1 xpn xpc2 dummy xps1 xpi"]),
@@ -823,8 +826,10 @@ EA_GROUPS = [
                        "dummy xn1h xn2h dummy",
                        "dummy xnb xnc2 dummy"]),
     ("sensed sinks",  ["dummy xn1s xn2s xnsd xn2s xn1s dummy",
-                       "dummy xn2s xn1s xnsd xn1s xn2s dummy"]),
-    ("low-range sinks", ["dummy xn1l xn2l xn2l xn1l dummy"]),
+                       "dummy xn2s xn1s xnsd xn1s xn2s dummy",
+                       "dummy xn2s xn1s xnsd xn1s xn2s dummy",
+                       "dummy xn1s xn2s xnsd xn2s xn1s dummy"]),
+    ("low-range sinks", ["dummy xn1l xn2l xn1k xn1m xn2l xn1l dummy"]),
     ("sink bias",     ["xnc1",
                        "xns1 xni xns2",
                        "xnl1 xnl2"]),

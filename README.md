@@ -72,15 +72,17 @@ from the sizing run recorded in `sizing/runs/chevlo/` (section 6).
 `make layout` runs `layout/chevlo_layout.py`, one klayout.db script that draws
 `chevlo_ea` and `chevlo_comp` from their netlists into `build/layout/`: every device as
 plain shapes (the kit's PCells are not used), rows of fingers with dummies at both
-ends, the input pair and the sensed sinks common centroid over two rows (the sinks'
-diode in the middle of both), the other matched pairs interdigitated around a shared
-source, and the MIM array common centroid with a dummy ring tied to VSS. The two 1.8 pF
-reference capacitors of the booster need no matching and sit beside the stacks.
+ends, the input pair common centroid over two rows, the sensed sinks common centroid
+over four rows (their diode in the middle of every row) with the sign and low-range
+fingers in a row just below them, the other matched pairs interdigitated around a
+shared source, and the MIM array common centroid with a dummy ring tied to VSS. The
+two 1.8 pF reference capacitors of the booster need no matching and sit beside the
+stacks.
 `layout/chevlo_png.py` renders the plots below from the same GDS.
 
 | Cell          | Size              | Plot                         |
 |---------------|-------------------|------------------------------|
-| `chevlo_ea`   | 54.9 um x 178.6 um | `doc/layout_chevlo_ea.png`  |
+| `chevlo_ea`   | 59.0 um x 189.8 um | `doc/layout_chevlo_ea.png`  |
 | `chevlo_comp` | 145.5 um x 156.4 um | `doc/layout_chevlo_comp.png` |
 
 Each drawn cell has an analog configuration of its own, with the locked corners of its
