@@ -9,7 +9,7 @@
 * unit fingers, so each ratio is a finger count and holds at every corner.
 * One finger more under the mirror's diode gives the loop from GATE through
 * the sense fingers, tail, sinks and mirror back to GATE a negative sign
-* (doc/failures/sense-loop-fixed-margin.rst). In the low range only the first
+* (doc/failures/sense-loop-sign.rst). In the low range only the first
 * segment's two sense fingers carry the load, and their ratio spreads by 13 %
 * (one sigma) over mismatch, so the low range adds 0.1 of SNSF to each sink
 * (doc/failures/ea-low-range-sense-mismatch.rst).
@@ -57,14 +57,14 @@ xn1s  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__
 xn2s  fold_b         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=76.8  l=2    nf=24 ad=11.136 as=12.064 pd=83.76 ps=90.74
 
 * --- Sense-loop sign ------------------------------------------------------------
-* 2.5 % of SNSF more under the mirror's diode, full band: about 8 mV of droop
-* at 10 mA, against a sink mismatch of about 0.5 % of SNSF (one sigma)
+* 2.5 % of SNSF more under the mirror's diode, in full band. It costs 7.7 mV
+* of droop at 10 mA at ff_hot, and 1.3 % already holds the sign at 3 sigma.
 xn1k  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=3.2   l=2    nf=1  ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * --- Folding sinks, low-range sensed part ----------------------------------------
-* 0.1 of SNSF a sink and another 2.5 % for the sign, on switches that
-* low_range closes; the first segment's pair of fingers alone is too far
-* from the input pair's average for the high-range sign to hold
+* 0.1 of SNSF a sink, and another 2.5 % on fold_a because the low range's
+* common-mode slope spreads the sign further; both on switches that
+* low_range closes
 xn1l  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=12.8  l=2    nf=4  ad=1.856 as=2.784 pd=13.96 ps=20.94
 xn1m  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=3.2   l=2    nf=1  ad=0.928 as=0.928 pd=6.98 ps=6.98
 xn2l  fold_b         sense_sink     low_switch_b   VSS            sky130_fd_pr__nfet_01v8      w=12.8  l=2    nf=4  ad=1.856 as=2.784 pd=13.96 ps=20.94

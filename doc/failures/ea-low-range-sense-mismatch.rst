@@ -45,3 +45,9 @@ a third of the width of the sensed sinks, on switches that the range inverter
 closes in the low range. The cascodes then keep current up to a finger ratio
 of 1.6, 4.7 sigma. In the high range nothing changes. The same 30 samples
 then regulate in every window (figures in the README, from the same command).
+
+The sensed sinks were later redrawn as unit fingers with an exact 0.6 ratio,
+where they had carried 0.54 of their diode. The low-range addition was then
+cut to 0.1 of F, which keeps current up to a finger ratio of about 1.49
+(3.8 sigma) and halves its share of the spread of the sense loop's sign
+(note "Sense loop: a sign from one sink finger").

@@ -60,9 +60,9 @@ current reaches the fold branches at DC.
 Status
 ======
 
-Not fixed; loop_sign stays on the pending list. An exact half needs the sense
-diode at the fold node's voltage (a cascoded diode), the fixed margin in long
-sinks of low transconductance, and a mirror that carries the margin within the
-1.6 V input at ss -40 C. By the reading above that only removes the systematic
-part, so the sensed feed itself must change: load tracking through the tail
-alone with sinks sized for the largest tail, or a sink feed that is cut at DC.
+Superseded by the note "Sense loop: a sign from one sink finger", which
+fixes the sign with one sink finger and records the window of its size. The
+hand estimate above does not hold. Measured with the array's gate held and
+free, the inner gain at 10 mA was +0.29 to +2.90 over the corners on the
+schematic, not several hundred, because the input pair answers a
+proportional sink excess with a proportional split of the tail.
