@@ -49,25 +49,26 @@ xns2  sink_switch_b  TAILHI         VSS            VSS            sky130_fd_pr__
 * xnsc copies the input pair at the same current density with its gate on
 * VREF, so SNSF sits at the tail voltage and finger F sees the same drain
 * voltage as finger T
-* 3.2 um by 2 um fingers: 0.1 V of saturation at 60 uA, and a quarter of the
-* area mismatch of 1 um fingers between the two sinks
+* 1.6 um by 1 um fingers, 0.1 V of saturation at 60 uA. Longer fingers
+* matched better but loaded sense_sink with 5.8 pF, which the low range's
+* few microamps charge too slowly for its load step.
 xnsc  sense_sink     VREF           SNSF           SNSF           sky130_fd_pr__pfet_01v8_lvt  w=160   l=1.5  nf=16 ad=23.2   as=26.1   pd=164.6  ps=185.2
-xnsd  sense_sink     sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=128   l=2    nf=40 ad=18.56 as=19.488 pd=139.6 ps=146.58
-xn1s  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=76.8  l=2    nf=24 ad=11.136 as=12.064 pd=83.76 ps=90.74
-xn2s  fold_b         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=76.8  l=2    nf=24 ad=11.136 as=12.064 pd=83.76 ps=90.74
+xnsd  sense_sink     sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=64    l=1    nf=40 ad=9.28 as=9.744 pd=75.6 ps=79.38
+xn1s  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=38.4  l=1    nf=24 ad=5.568 as=6.032 pd=45.36 ps=49.14
+xn2s  fold_b         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=38.4  l=1    nf=24 ad=5.568 as=6.032 pd=45.36 ps=49.14
 
 * --- Sense-loop sign ------------------------------------------------------------
 * 2.5 % of SNSF more under the mirror's diode, in full band. It costs 7.7 mV
 * of droop at 10 mA at ff_hot, and 1.3 % already holds the sign at 3 sigma.
-xn1k  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=3.2   l=2    nf=1  ad=0.928 as=0.928 pd=6.98 ps=6.98
+xn1k  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=1.6   l=1    nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * --- Folding sinks, low-range sensed part ----------------------------------------
 * 0.1 of SNSF a sink, and another 2.5 % on fold_a because the low range's
 * common-mode slope spreads the sign further; both on switches that
 * low_range closes
-xn1l  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=12.8  l=2    nf=4  ad=1.856 as=2.784 pd=13.96 ps=20.94
-xn1m  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=3.2   l=2    nf=1  ad=0.928 as=0.928 pd=6.98 ps=6.98
-xn2l  fold_b         sense_sink     low_switch_b   VSS            sky130_fd_pr__nfet_01v8      w=12.8  l=2    nf=4  ad=1.856 as=2.784 pd=13.96 ps=20.94
+xn1l  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=6.4   l=1    nf=4  ad=0.928 as=1.392 pd=7.56 ps=11.34
+xn1m  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=1.6   l=1    nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
+xn2l  fold_b         sense_sink     low_switch_b   VSS            sky130_fd_pr__nfet_01v8      w=6.4   l=1    nf=4  ad=0.928 as=1.392 pd=7.56 ps=11.34
 xnl1  low_switch_a   low_range      VSS            VSS            sky130_fd_pr__nfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xnl2  low_switch_b   low_range      VSS            VSS            sky130_fd_pr__nfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 

@@ -204,16 +204,23 @@ def fit_ea_block(runs):
         slope, intercept = np.polyfit(loads, quiescent, 1)
         params[f"{prefix}_iq0"], params[f"{prefix}_kq"] = intercept, slope
 
+        # The output sweep runs at FB = VREF, where the amplifier still drives
+        # its offset's current, so the rest level is taken net of that drive.
+        # Taken as the sweep's zero crossing, it counted the offset twice.
+        laws = {name: [params[f"{prefix}_{name}{k}"] for k in range(3)] for name in ("gm", "isrc", "isnk")}
         vgate, (igate, iload, _) = blocks.read_columns(runs[f"ea_out_{tag}"].folder / f"ea_out_{tag}.txt", 3)
         conductances, crossings, out_loads = [], [], []
         for piece in blocks.split_restarts(vgate):
             use = piece[(vgate[piece] >= GATE_SPAN[0] - 1e-6) & (vgate[piece] <= GATE_SPAN[1] + 1e-6)]
             if len(use) < 3:
                 raise BlockLogError(f"ea: fewer than 3 points of the {tag} output sweep inside the gate span")
-            g, i0 = np.polyfit(vgate[use], igate[use], 1)
-            conductances.append(max(-g, 1e-10))
-            crossings.append(-i0 / g)
-            out_loads.append(float(np.median(iload[piece])))
+            load = float(np.median(iload[piece]))
+            drive = fit.amplifier_current(*(fit.load_law_value(laws[name], load) for name in ("isrc", "isnk", "gm")),
+                                          params[f"{prefix}_vos"], 0.0)
+            go, rest = fit.output_rest(vgate[use], igate[use], float(drive))
+            conductances.append(go)
+            crossings.append(rest)
+            out_loads.append(load)
         go1, go0 = np.polyfit(out_loads, conductances, 1)
         params[f"{prefix}_go0"], params[f"{prefix}_go1"] = max(go0, 1e-10), max(go1, 0.0)
         params[f"{prefix}_vg0"] = float(np.median(crossings))

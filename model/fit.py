@@ -147,6 +147,14 @@ def fit_tanh(vd, current):
     return result.x
 
 
+def output_rest(vgate, current, drive):
+    """(go, vg0) of I = drive - go (vg - vg0) through one output sweep, where
+    drive is the amplifier's own output current at that input and load."""
+    slope, intercept = np.polyfit(np.asarray(vgate, float), np.asarray(current, float), 1)
+    go = max(-slope, 1e-10)
+    return go, (intercept - drive) / go
+
+
 def load_law(load, values):
     """Coefficients of ln value = c0 + c1 L + c2 L^2, L = ln(load / 1 mA)."""
     load, values = np.asarray(load, float), np.asarray(values, float)

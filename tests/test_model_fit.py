@@ -39,6 +39,17 @@ def test_tanh_fit_refuses_an_output_that_never_changes_sign():
         fit.fit_tanh(vd, np.full(13, 1e-6))
 
 
+@pytest.mark.parametrize("drive", [0.6e-6, -0.6e-6, 0.0])
+def test_output_rest_is_taken_net_of_the_amplifier_drive(drive):
+    vgate = np.linspace(0.5, 1.4, 10)
+    current = drive - 1.2e-7 * (vgate - 0.95)
+    go, rest = fit.output_rest(vgate, current, drive)
+    assert go == pytest.approx(1.2e-7, rel=1e-6)
+    assert rest == pytest.approx(0.95, abs=1e-6)
+    if drive:
+        assert abs(fit.output_rest(vgate, current, 0.0)[1] - 0.95) > 4.0
+
+
 def test_load_law_recovers_a_quadratic_in_log_load():
     load = np.array([50e-6, 0.3e-3, 1.3e-3, 5e-3, 14e-3])
     coef = np.array([-8.5, 0.55, 0.03])
