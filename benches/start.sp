@@ -22,22 +22,19 @@ iload  vout   0      pwl(0 0 {tramp} 5u)
 * The tran step limit holds for the whole run, so it is set for the settled output
 * and the finer steps come from breakpoints. After a breakpoint the step restarts
 * at a tenth of the spacing and at most doubles, so breakpoints 2.5 tfine apart hold
-* every step of the ramp, and of 20 % past it, to about tfine. Breakpoints twice as
-* far apart go on for thold after the ramp, because the output rises with the
-* bias's weak-chain start until 16 us after a 1 us ramp (ss_hot), and 50 ns steps
-* move that time by a few percent. A ramp slow enough for the cap alone gets no
-* breakpoints, since the delay puts them after the run.
+* every step to about tfine. They go on for thold after the ramp, because the
+* output rises with the bias's weak-chain start until 16 us after the end of a 1 us
+* ramp (ss_hot), and 50 ns steps there move that time by about 2 %. A ramp slow
+* enough for the cap alone gets no breakpoints, since the delay puts them after the
+* run.
 .param tcap   = 50n
 .param thold  = 25u
 .param tfine  = {min(tramp / 200, tcap)}
-.param tpast  = {1.2 * tramp}
-.param gap1   = {2.5 * tfine}
-.param gap2   = {5 * tfine}
+.param tgap   = {2.5 * tfine}
+.param ticks  = {ceil((tramp + thold) / (3 * tgap))}
 .param toff   = {tfine < tcap ? 0 : 2 * (tramp + thold) + 1m}
-vtick1 tick1  0      pulse(0 1 {toff} {gap1} {gap1} {gap1} {3 * gap1} {ceil(tpast / (3 * gap1))})
-rtick1 tick1  0      1k
-vtick2 tick2  0      pulse(0 1 {toff + tpast} {gap2} {gap2} {gap2} {3 * gap2} {ceil((tramp + thold - tpast) / (3 * gap2))})
-rtick2 tick2  0      1k
+vtick  tick   0      pulse(0 1 {toff} {tgap} {tgap} {tgap} {3 * tgap} {ticks})
+rtick  tick   0      1k
 
 .include ../ip/chevlo.sp
 xdut   vin 0 vref range vout chevlo
