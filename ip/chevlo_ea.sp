@@ -58,8 +58,8 @@ xn1s  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__
 xn2s  fold_b         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=38.4  l=1    nf=24 ad=5.568 as=6.032 pd=45.36 ps=49.14
 
 * --- Sense-loop sign ------------------------------------------------------------
-* 2.5 % of SNSF more under the mirror's diode, in full band. It costs 7.7 mV
-* of droop at 10 mA at ff_hot, and 1.3 % already holds the sign at 3 sigma.
+* 2.5 % of SNSF more under the mirror's diode, in full band. It costs 7.6 mV
+* of droop at 10 mA at ff_hot, and 1.1 % already holds the sign at 3 sigma.
 xn1k  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=1.6   l=1    nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * --- Folding sinks, low-range sensed part ----------------------------------------

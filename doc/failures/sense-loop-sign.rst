@@ -73,30 +73,44 @@ samples at tt.
    cascodes then keep current up to a finger ratio T/F of about 1.49, 3.8
    sigma of the 12.8 % spread of the first segment's fingers.
 
+7. The unit fingers of 3.2 um by 2 um put 5.8 pF on sense_sink, four times
+   the capacitance of the 1 um fingers. In the low range, the first
+   microamps of finger F charge it too slowly for a 1 us load step, and
+   low_step rose to 176.6 mV at ff_hot on the schematic (132.8 mV with the
+   same counts at 1.6 um by 1 um). Removing xn1k and xn1m, or going back to
+   0.2 of F, moved it by less than 5 mV. The 1 um fingers were kept.
+
 Fix
 ===
 
-The sensed sinks and their diode are unit fingers of 3.2 um by 2 um (diode
-40, each sink 24). One more finger, xn1k, on fold_a gives k = 2.5 % of F in
-both ranges, and the low range adds xn1m (2.5 % more) beside 0.1 of F in each
-sink. The mirror load is 16 um by 2 um. The sign is set in full band, not
-behind a low-pass. With k in place psr_10k is 51.4 dB to 54.1 dB over the
-corners on the schematic (50.3 dB to 53.5 dB before), so the rejection at
-10 kHz does not need a low-pass. A corner near 100 Hz would need of the order
-of 1 GOhm with 1.6 pF, and above that corner the mismatch term alone would set
-the sign again. The loop bench therefore shows no doublet.
+The sensed sinks and their diode are unit fingers of 1.6 um by 1 um (diode
+40, each sink 24), so each ratio is a finger count. One more finger, xn1k, on
+fold_a gives k = 2.5 % of F in both ranges, and the low range adds xn1m
+(2.5 % more) beside 0.1 of F in each sink. The mirror load is 16 um by 2 um.
+The sign is set in full band, not behind a low-pass. With k in place psr_10k
+was 51.4 dB to 54.1 dB over the corners on the schematic with the 2 um
+fingers (50.3 dB to 53.5 dB before), so the rejection at 10 kHz does not
+need a low-pass. A corner near 100 Hz would need of the order of 1 GOhm with
+1.6 pF, and above that corner the mismatch term alone would set the sign
+again. The loop bench therefore shows no doublet. With the final sizes the
+loop bench gives an inner gain at 10 mA of -15.1 at tt, -8.1 at ss_cold,
+-11.8 at ss_hot and -15.5 at ff_hot, and phase margins of at least 49.6,
+85.4, 59.5 and 65.6 degrees at 5 uA, 1 mA, 50 uA and 10 mA over the corners
+(48.7, 85.1, 59.3 and 56.8 degrees before), all on the schematic. The
+figures of the drawn amplifier are in the README.
 
 Window of k
 ===========
 
-High range at 10 mA, schematic. The inner gain over 30 samples at tt had a
-mean of +0.68 and a sigma of 1.72 without xn1k (largest +5.0), and a mean of
--17.8 and a sigma of 4.65 with it (largest -7.8). Taking both as linear in k,
-the mean plus 3 sigma stays below 1 for k of 1.3 % or more. load_reg at
-ff_hot was 0.83 mV, 8.50 mV and 15.98 mV for k of 0, 2.5 % and 5 %, a rate of
-3.05 mV per percent, which reaches the 20 mV limit at k = 6.3 % and the
-10 mV droop aim at 3.0 %. k = 2.5 % sits inside both.
+High range at 10 mA, final sizes, schematic. The inner gain over 30 samples
+at tt had a mean of +0.33 and a sigma of 1.57 without xn1k (largest +4.1),
+and a mean of -14.7 and a sigma of 3.49 with it (largest -7.3). Taking both
+as linear in k, the mean plus 3 sigma stays below 1 for k of 1.1 % or more.
+load_reg at ff_hot was 0.85 mV, 8.40 mV and 15.59 mV for k of 0, 2.5 % and
+5 %, a rate of 2.95 mV per percent, which reaches the 20 mV limit at
+k = 6.5 % and the 10 mV droop aim at 3.1 %. k = 2.5 % sits inside both.
 
-Low range at 1 mA. With 2.5 % the mean was -4.4 and the sigma 2.8 with one
-sample at +1.1, and with 5 % the mean was -9.4 and the sigma 2.9. By the
-same reading the low range needs 4.0 % or more.
+Low range at 1 mA. With 2.5 % the mean was -3.9 and the sigma 2.9 with one
+sample at +1.3, and with 5 % the mean was -8.6 and the sigma 3.0 with no
+sample above -2.1. By the same reading the low range needs 4.6 % or more,
+so its 5 % has the least margin of the two.

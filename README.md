@@ -59,7 +59,7 @@ beside the device. A group repeated in a block is one subcircuit in the block's 
 | Block         | Topology                                                                                   |
 |---------------|--------------------------------------------------------------------------------------------|
 | `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up; the amplifier's reference is PTAT plus CTAT, flat over temperature |
-| `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.8 in the low range |
+| `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.7 in the low range, with 2.5 % more under the mirror's diode (5 % in the low range) so that the sense loop is negative |
 | `chevlo_comp` | 3.7 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.4 pF pulling down, 4.3 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x15 (down) or x4 (up) onto the gate line; a fifth of that bias in the low range; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range) |
 | `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each |
 | `chevlo_div`  | two strings of six matched res_high_po units, 300 kOhm in all, with a 1 pF speed-up MIM |
@@ -82,7 +82,7 @@ stacks.
 
 | Cell          | Size              | Plot                         |
 |---------------|-------------------|------------------------------|
-| `chevlo_ea`   | 59.0 um x 189.8 um | `doc/layout_chevlo_ea.png`  |
+| `chevlo_ea`   | 54.9 um x 181.8 um | `doc/layout_chevlo_ea.png`  |
 | `chevlo_comp` | 145.5 um x 156.4 um | `doc/layout_chevlo_comp.png` |
 
 Each drawn cell has an analog configuration of its own, with the locked corners of its
@@ -92,7 +92,7 @@ capacitance-only extraction, and simulates the row on the extracted netlist.
 
 | Configuration | Row | Limit | Reason | Result (extracted) |
 |---------------|-----|-------|--------|--------------------|
-| `signoff/chevlo_ea.toml`   | ea_gain: amplifier DC gain, FB to GATE, at the sense bias of a 10 mA load, high range | at least 60 dB | the supply rejection at 10 mA and 1.6 V rests on the amplifier, because the pass device is near triode there (DR-2 of the plan review) | 65.76 dB at ff_hot, met; SIGNOFF PASS |
+| `signoff/chevlo_ea.toml`   | ea_gain: amplifier DC gain, FB to GATE, at the sense bias of a 10 mA load, high range | at least 60 dB | the supply rejection at 10 mA and 1.6 V rests on the amplifier, because the pass device is near triode there (DR-2 of the plan review) | 62.74 dB at ss_cold (62.74 dB to 65.03 dB), met; SIGNOFF PASS |
 | `signoff/chevlo_comp.toml` | boost_delay: droop start to 100 uA sunk from the held gate line, on the droop of a 100 uA/ns load step into 200.5 pF | at most 20 ns | with no pass response until a delay t_d the step drops VOUT by S t_d^2 / 2C, 100 mV at 20 ns | 20.42 ns at ss_hot (18.29 ns to 20.42 ns), missed, pending |
 
 In `signoff/chevlo.toml` both cells have their layout keys, so every row of the whole
