@@ -30,3 +30,15 @@ iinj     0         fbd       dc 0 ac 0
 .nodeset v(vout)=1.2 v(fbd)=0.6
 .nodeset v(xloop.gate)={vdd - vsg} v(xloop.snst)=1.2 v(xloop.tailhi)={hirange * vdd}
 .options itl1=1000
+
+* Sequencer steps at the state of their range
+* With the drawn amplifier of 1 um sensed sinks, Newton at ss_cold and 10 mA
+* found the steps still in their low-range state, and the transient fallback
+* left segments 1 to 7 off with VOUT at 0.79 V.
+.nodeset v(xloop.xpass.close1)={hirange * vdd} v(xloop.xpass.closeb1)={(1 - hirange) * vdd} v(xloop.xpass.release1)={hirange * vdd}
+.nodeset v(xloop.xpass.close2)={hirange * vdd} v(xloop.xpass.closeb2)={(1 - hirange) * vdd} v(xloop.xpass.release2)={hirange * vdd}
+.nodeset v(xloop.xpass.close3)={hirange * vdd} v(xloop.xpass.closeb3)={(1 - hirange) * vdd} v(xloop.xpass.release3)={hirange * vdd}
+.nodeset v(xloop.xpass.close4)={hirange * vdd} v(xloop.xpass.closeb4)={(1 - hirange) * vdd} v(xloop.xpass.release4)={hirange * vdd}
+.nodeset v(xloop.xpass.close5)={hirange * vdd} v(xloop.xpass.closeb5)={(1 - hirange) * vdd} v(xloop.xpass.release5)={hirange * vdd}
+.nodeset v(xloop.xpass.close6)={hirange * vdd} v(xloop.xpass.closeb6)={(1 - hirange) * vdd} v(xloop.xpass.release6)={hirange * vdd}
+.nodeset v(xloop.xpass.close7)={hirange * vdd} v(xloop.xpass.closeb7)={(1 - hirange) * vdd} v(xloop.xpass.release7)={hirange * vdd}

@@ -28,11 +28,11 @@ while n <= 2
   set m = "$&n"
   op
   wrdata loop_op_{$m}.txt v(vout) v(fbd) v(fbi)
-  ac dec 20 10m 1g
+  ac dec 10 10m 1g
   wrdata loop_v_{$m}.txt v(fbd) v(fbi)
   alter vinj acmag = 0
   alter iinj acmag = 1
-  ac dec 20 10m 1g
+  ac dec 10 10m 1g
   wrdata loop_i_{$m}.txt i(vinj)
   let n = n + 1
 end
