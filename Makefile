@@ -2,14 +2,15 @@
 # Makefile : Chevlo simulation, tests and sign-off
 # =============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/chevlo.toml
-CONFIGS := $(wildcard signoff/*.toml)
-RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON       ?= python3
+SIGNOFF      ?= signoff
+CONFIG       := signoff/chevlo.toml
+CONFIGS      := $(wildcard signoff/*.toml)
+RUNS         := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(RUNS))
 
-BENCH   ?= dc
-CORNER  ?= tt
+BENCH        ?= dc
+CORNER       ?= tt
 
 # sim and mc default to different sample counts, so SAMPLES is set per
 # target only when neither the command line nor the environment gives it
@@ -18,7 +19,7 @@ sim: SAMPLES = 0
 mc:  SAMPLES = 30
 endif
 
-.PHONY: deps sim mc quiet layout model test pytest signoff pending size compare datasheet tables model-records clean
+.PHONY: deps sim mc quiet layout model test pytest signoff $(SIGNOFF_RUNS) pending size compare datasheet tables model-records clean
 
 # --- Python packages ---------------------------------------------------------------------
 # Every target that runs Python installs requirements.txt first, into the
@@ -47,17 +48,21 @@ build/model/chevlo.osdi: model/chevlo.va
 	openvaf model/chevlo.va -o $@
 
 # --- Tests and sign-off ------------------------------------------------------------------
-test: pytest signoff
+# test runs pytest and every configuration side by side, because the two drawn
+# cells and pytest take a core or two each while the whole circuit's run keeps
+# the rest busy. Each job's output is printed whole when it ends.
+test:
+	$(MAKE) -j $(words pytest $(SIGNOFF_RUNS)) --output-sync=target pytest signoff
 
 # pytest exits 5 when it collects nothing, which must fail too
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout model
-	@for config in $(RUNS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: layout model
+	@echo "== signoff run signoff/$*.toml"
+	$(SIGNOFF) run signoff/$*.toml
 
 pending:
 	@echo "== signoff/pending"

@@ -50,20 +50,20 @@ while n <= 4
   op
   wrdata loop_op_{$m}.txt v(vout) v(fbd) v(fbi)
 * run 1, voltage injection
-  ac dec 40 10m 1g
+  ac dec 20 10m 1g
   wrdata loop_v_{$m}.txt v(fbd) v(fbi)
   wrdata loop_gate_{$m}.txt v(xloop.gate) v(fbi)
 * run 2, current injection
   alter vinj acmag = 0
   alter iinj acmag = 1
-  ac dec 40 10m 1g
+  ac dec 20 10m 1g
   wrdata loop_i_{$m}.txt i(vinj)
   if n = 4
     alter vinj acmag = 1
     alter iinj acmag = 0
     alter l.xloop.lhold = 1e9
     alter c.xloop.chold = 1
-    ac dec 40 10m 10
+    ac dec 20 10m 10
     wrdata loop_held_{$m}.txt v(xloop.gate) v(fbi)
   end
   let n = n + 1
