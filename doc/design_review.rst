@@ -429,12 +429,12 @@ that made them.
      - high
      - At 10 mA (tt) the return ratio is 95.6 dB at -180 degrees below 1 Hz:
        the load-tracking path closes a positive loop around the gate line.
-     - Open. The sensed sinks carry 0.54 of their diode, not the 0.6 drawn,
-       because a mirror ratio holds only between equal fingers. One attempt
-       with an exact half and a fixed margin failed at ss_cold
-       (``doc/failures/sense-loop-fixed-margin.rst``).
-     - ``loop`` at every corner (loop_sign); ``loop_10m`` over mismatch
-       (pm_high_10m_mc).
+     - Closed with TR-4 in section 8. The sensed sinks carry 0.54 of their
+       diode, not the 0.6 drawn, because a mirror ratio holds only between
+       equal fingers, and one attempt with an exact half and a fixed margin
+       failed at ss_cold (``doc/failures/sense-loop-fixed-margin.rst``).
+     - ``loop`` at every corner (loop_sign); ``loop_mc`` over mismatch
+       (loop_sign_mc, pm_high_10m_mc).
    * - CR-5
      - medium
      - Only the amplifier and booster are drawn; Magic puts 175 fF from the
@@ -489,3 +489,84 @@ that made them.
        ``signoff/``, and the parts they serve stand on the pending list as not
        built yet.
      - ``signoff lock``; the lock check of every ``signoff run``.
+
+8. Review of the gate-drive work
+================================
+
+The gate-drive work was reviewed from a sign-off run on a clean clone of commit
+de2a0f6 with the amplifier and booster extracted (TR-1 to TR-6). The plan's
+revision was then read by one reviewer with no part in it, who worked its cases by
+hand and with single-device runs of the kit's models (RR-1 to RR-5). The rows below
+are the findings closed with the sense loop and the CI time. TR-1 to TR-3, RR-3
+and RR-4 belong to the booster's hold-off and output sink, and TR-6 and RR-5 to
+the sizing run, and they are not answered here. Figures marked schematic come from
+``signoff sim --schematic``; the others are from the sign-off run of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - TR-4
+     - high
+     - loop_sign is 180 degrees at 1 mA or 10 mA at every corner. The sign of
+       the inner sense loop is set by the difference of two sensed sink
+       currents, and the row had no mismatch run.
+     - The sensed sinks and their diode are unit fingers (1.6 um by 1 um, the
+       0.6 ratio by count), one more finger on the fold_a sink adds 2.5 % of
+       finger F in full band (5 % in the low range), and the mirror load is
+       16 um by 2 um so that its diode stays 0.3 V above ground at ss -40 C.
+       The inner gain at 10 mA went from +0.29 to +2.90 over the corners
+       (schematic) to -8.2 (ss_cold) to -15.5 (ff_hot), loop_sign is at most 0.007 degrees, and
+       loop_sign_mc at most 0.088 degrees over 30 samples
+       (``doc/failures/sense-loop-sign.rst``, seven attempts).
+     - ``loop`` at every corner (loop_sign and inner_gain_10m); ``loop_mc``
+       over 30 samples at 1 mA low and 10 mA high (loop_sign_mc,
+       pm_high_10m_mc).
+   * - TR-5
+     - medium
+     - ``.ci/run`` takes 24.2 minutes on an idle machine. The start bench
+       keeps a 5 ns step for all 151 us of its 1 us ramp (30,217 points,
+       460 s to 487 s a corner), and three booster-fit tests take 168 s of
+       pytest.
+     - The start bench forces its fine steps with breakpoints over the ramp
+       and the 25 us of the bias start after it, and takes steps of up to
+       50 ns after that (11,707 points at a 1 us ramp; settle_us within
+       0.005 us of the fixed step at tt and ss_hot). The booster-fit tests fit
+       four runs over a shorter window and compare the whole fitted gate
+       current with the known booster's; they take 53 s instead of 153 s and
+       fail on every one of the 36 single-parameter changes by a factor of
+       two that was tried. ``.ci/run`` took CI_TIME on an idle machine.
+     - ``.ci/run`` timed on a clean clone; ``tests/test_model_fit.py``.
+   * - RR-1
+     - high
+     - At 10 mA the input pair is in moderate inversion, so a sign-setting
+       excess k droops the output by about 3.7 mV to 4.1 mV per percent, and
+       3 sigma of the sinks as drawn needs k of 5.7 % to 6.4 %, which would
+       put load_reg over 20 mV at ff_hot.
+     - Measured, the droop is 2.95 mV per percent (load_reg at ff_hot
+       0.85 mV, 8.40 mV and 15.59 mV for k of 0, 2.5 % and 5 %, schematic),
+       and the lower bound is 1.1 % in the high range (the inner gain over 30
+       samples at tt, mean plus 3 sigma below 1) and 4.6 % in the low range,
+       because the input pair answers a proportional excess with a
+       proportional split of the tail and the unit-finger sinks match better.
+       The window of k is therefore 1.1 % to 6.5 %, and k = 2.5 % costs
+       8.16 mV of load_reg at ff_hot.
+     - ``dc`` at every corner (load_reg) and over 30 samples (vout_low_mc,
+       vout_high_mc); ``loop_mc`` (loop_sign_mc).
+   * - RR-2
+     - high
+     - A negative inner loop in full band lowers the gate line's resistance,
+       which would take 13 dB to 16 dB off psr_10k (50.0 dB at ss_hot), by
+       hand estimate.
+     - Not seen in simulation. With k in full band psr_10k is 50.4 dB to 53.1 dB over
+       the corners, against 50.0 dB at ss_hot before. No low-pass is built,
+       because a corner near 100 Hz needs of the order of 1 GOhm with 1.6 pF
+       and above that corner the sinks' mismatch alone would set the sign, so
+       the loop bench shows no doublet.
+     - ``psr`` at every corner with a 1.6 V input.
+
