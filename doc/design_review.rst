@@ -538,9 +538,17 @@ the sizing run, and they are not answered here. Figures marked schematic come fr
        50 ns after that (11,707 points at a 1 us ramp; settle_us within
        0.005 us of the fixed step at tt and ss_hot). The booster-fit tests fit
        four runs over a shorter window and compare the whole fitted gate
-       current with the known booster's; they take 53 s instead of 153 s and
-       fail on every one of the 36 single-parameter changes by a factor of
-       two that was tried. ``.ci/run`` took CI_TIME on an idle machine.
+       current with the known booster's. They take 53 s instead of 153 s, and
+       the two known-booster tests fail on each of the 36 single-parameter
+       changes by a factor of two that were tried (the rest test on the same
+       6 as before). ``make test`` runs pytest and the three configurations
+       side by side, and the loop bench sweeps 20 points a decade.
+       ``.ci/run`` took 20 min 26 s and 21 min 31 s on
+       two clean-clone runs on an idle machine (commits d07b8c1 and ca5f6ed),
+       so the 20-minute aim is still missed by up to 1.5 minutes. The
+       sign-off of the whole circuit is bound by its 8,700 CPU-seconds on 8
+       cores, of which the new two-load mismatch run of loop_sign_mc takes
+       about 1,650.
      - ``.ci/run`` timed on a clean clone; ``tests/test_model_fit.py``.
    * - RR-1
      - high
