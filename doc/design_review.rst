@@ -150,9 +150,10 @@ raised the cases below. Each was checked by the shortest run that shows it.
        phase margin gets a row of its own with 30 mismatch samples. The same
        mechanism failed in the low range, where one finger pair carries the
        sensed current: the dc mismatch run found both cascodes cut off at
-       1 mA in 4 of 30 samples. The low range now adds 0.2 of finger F to
-       each sink (``doc/failures/ea-low-range-sense-mismatch.rst``).
-     - ``loop_10m`` with 30 mismatch samples (row pm_high_10m_mc), the
+       1 mA in 4 of 30 samples. The low range added 0.2 of finger F to
+       each sink (``doc/failures/ea-low-range-sense-mismatch.rst``), cut to
+       0.1 once the sinks became unit fingers with an exact ratio (TR-4).
+     - ``loop_mc`` with 30 mismatch samples (row pm_high_10m_mc), the
        amplifier's gain row at the 10 mA sense bias (``ea_gain``), and
        ``dc`` over 30 mismatch samples (rows vout_low_mc, vout_high_mc).
    * - SR-3
