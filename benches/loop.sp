@@ -52,7 +52,9 @@ while n <= 4
 * run 1, voltage injection
   ac dec 20 10m 1g
   wrdata loop_v_{$m}.txt v(fbd) v(fbi)
-  wrdata loop_gate_{$m}.txt v(xloop.gate) v(fbi)
+  if n = 4
+    wrdata loop_gate_{$m}.txt v(xloop.gate) v(fbi)
+  end
 * run 2, current injection
   alter vinj acmag = 0
   alter iinj acmag = 1

@@ -209,7 +209,7 @@ def fit_ea_block(runs):
         # Taken as the sweep's zero crossing, it counted the offset twice.
         laws = {name: [params[f"{prefix}_{name}{k}"] for k in range(3)] for name in ("gm", "isrc", "isnk")}
         vgate, (igate, iload, _) = blocks.read_columns(runs[f"ea_out_{tag}"].folder / f"ea_out_{tag}.txt", 3)
-        conductances, crossings, out_loads = [], [], []
+        conductances, rests, out_loads = [], [], []
         for piece in blocks.split_restarts(vgate):
             use = piece[(vgate[piece] >= GATE_SPAN[0] - 1e-6) & (vgate[piece] <= GATE_SPAN[1] + 1e-6)]
             if len(use) < 3:
@@ -219,11 +219,11 @@ def fit_ea_block(runs):
                                           params[f"{prefix}_vos"], 0.0)
             go, rest = fit.output_rest(vgate[use], igate[use], float(drive))
             conductances.append(go)
-            crossings.append(rest)
+            rests.append(rest)
             out_loads.append(load)
         go1, go0 = np.polyfit(out_loads, conductances, 1)
         params[f"{prefix}_go0"], params[f"{prefix}_go1"] = max(go0, 1e-10), max(go1, 0.0)
-        params[f"{prefix}_vg0"] = float(np.median(crossings))
+        params[f"{prefix}_vg0"] = float(np.median(rests))
     cap = blocks.read_one(runs["ea_cap"].log, "ea_cap")
     params["cin"], params["cout"] = cap["cin"], cap["cout"]
     params["amp_lmin"] = float(min(low for low, _ in bounds))
