@@ -544,9 +544,10 @@ the sizing run, and they are not answered here. Figures marked schematic come fr
        changes by a factor of two that were tried (the rest test on the same
        6 as before). ``make test`` runs pytest and the three configurations
        side by side, and the loop bench sweeps 20 points a decade.
-       ``.ci/run`` took 20 min 26 s and 21 min 31 s on
-       two clean-clone runs on an idle machine (commits d07b8c1 and ca5f6ed),
-       so the 20-minute aim is still missed by up to 1.5 minutes. The
+       ``.ci/run`` took 20 min 26 s, 21 min 31 s, 20 min 31 s and
+       18 min 16 s on clean-clone runs on an idle machine (commits d07b8c1,
+       ca5f6ed, ada28da and 969e4da, the same circuits), so the 20-minute aim
+       is met only within the run-to-run spread. The
        sign-off of the whole circuit is bound by its 8,700 CPU-seconds on 8
        cores, of which the new two-load mismatch run of loop_sign_mc takes
        about 1,650.
