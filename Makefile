@@ -83,6 +83,7 @@ MISSED_OK := || [ $$? -eq 1 ]
 datasheet: layout
 	$(SIGNOFF) sim $(CONFIG) step --corner tt,ss_cold,ff_hot --at vdd=1.6 --samples 0 --out $(DATASHEET)/step -j 3 $(MISSED_OK)
 	$(SIGNOFF) sim $(CONFIG) low_step --corner tt,ss_cold,ff_hot --at vdd=1.6 --samples 0 --out $(DATASHEET)/low_step -j 3 $(MISSED_OK)
+	$(SIGNOFF) sim $(CONFIG) step_pulse --corner tt,ss_cold,ff_hot --at vdd=1.6 --samples 0 --out $(DATASHEET)/step_pulse -j 3 $(MISSED_OK)
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --out $(DATASHEET)/loop -j 3 $(MISSED_OK)
 	$(SIGNOFF) sim $(CONFIG) psr --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out $(DATASHEET)/psr -j 3 $(MISSED_OK)
 	$(SIGNOFF) sim $(CONFIG) start --corner tt --samples 0 --out $(DATASHEET)/start -j 3 $(MISSED_OK)

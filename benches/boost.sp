@@ -10,6 +10,7 @@ Chevlo booster turn-on delay and idle current into a held gate line
 * reaches 100 uA. The undershoot budget allows 20 ns, where the droop
 * reaches 100 mV. The run is repeated in the low range, where the booster
 * runs at a fifth of its bias, and the idle current is the worse of both.
+* The output sink's idle current is what the held VOUT source delivers.
 
 .param tdroop = 30u
 .param slope  = {100u / 1n / 200.5p}
@@ -41,12 +42,13 @@ xdut   vin 0 vout vsns gate ibst en               chevlo_comp
 
 .control
 set num_threads=1
-save i(vgate)
+save i(vgate) i(vout)
 
 * A failed meas keeps the value held before it, so every measure starts
 * from a sentinel and is checked.
 let tidle = tdroop - 5u
 let idles = vector(2)
+let sinks = vector(2)
 let tsink = -1
 let range = 1
 while range >= 0
@@ -54,12 +56,19 @@ while range >= 0
   reset
   tran 0.2n 30.04u 0 20n
   let idle = 1
+  let sink = 1
   meas tran idle avg i(vgate) from=$&tidle to=$&tdroop
+  meas tran sink avg i(vout) from=$&tidle to=$&tdroop
   let finished = time[length(time) - 1] ge tdroop + 39n
   if finished and idle lt 1
     let idles[range] = abs(idle)
   else
     let idles[range] = -1
+  end
+  if finished and sink lt 1
+    let sinks[range] = abs(sink)
+  else
+    let sinks[range] = -1
   end
   if range eq 1
     let tsink = -1
@@ -80,6 +89,12 @@ if idles[0] ge 0 and idles[1] ge 0
   echo "boost_idle_high_na = $&idle_high_na"
 else
   echo "boost: idle current not measured in one of the ranges"
+end
+if sinks[0] ge 0 and sinks[1] ge 0
+  let sink_na = 1e9 * vecmax(sinks)
+  echo "sink_idle_na = $&sink_na"
+else
+  echo "boost: output sink idle current not measured in one of the ranges"
 end
 if tsink gt tdroop
   let delay = 1e9 * (tsink - tdroop)

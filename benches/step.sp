@@ -90,6 +90,30 @@ meas tran risemin min v(vout) from=$&tsettlerise to=$&tfall
 meas tran fallmax max v(vout) from=$&tsettlefall to=$&tend
 meas tran fallmin min v(vout) from=$&tsettlefall to=$&tend
 
+* --- Second minimum of the rising step ----------------------------------------------------
+* It is read after the highest VOUT between the undershoot and 1 us after the
+* edge ends, so a ringing rebound gives the dip that follows it and a recovery
+* with no rebound gives VOUT at the end of that window. meas gives no time of
+* an extreme, so the times come from vector masks, where a sample is masked
+* off by adding 10 V to it or 1 s to its time. The minimum is taken again on
+* the samples because meas's value differs from them by rounding, and a time
+* read back through the 1 s offset is compared with 1 ps to spare, because
+* the offset rounds it by up to 1e-16 s.
+let trebound = -1
+let vsecond = -1
+let risewindow = (time ge trise) * (time le tfall)
+let lowest = vecmin(v(vout) + 10 * (1 - risewindow))
+let tlow = vecmin(time + 1 - (v(vout) le lowest) * risewindow)
+if tlow lt tsettlerise
+  let afterlow = (time ge tlow - 1p) * (time le tsettlerise)
+  let rebound = vecmax(v(vout) * afterlow)
+  let trebound = vecmin(time + 1 - (v(vout) ge rebound) * afterlow)
+end
+if trebound gt 0
+  let afterrebound = (time ge trebound - 1p) * (time le tsettlerise)
+  let vsecond = vecmin(v(vout) + 10 * (1 - afterrebound))
+end
+
 * --- Figures ----------------------------------------------------------------------------------
 let finished = time[length(time) - 1] ge tend - 1n
 let before = finished and vpre gt 0 and prelow gt 0 and prehigh gt 0
@@ -104,6 +128,11 @@ if rising
   echo "undershoot_mv = $&under"
   echo "step_peak_v = $&vpeak"
   echo "settle_us = $&settle"
+  if vsecond gt 0
+    echo "step_second_min_v = $&vsecond"
+  else
+    echo "step: no second minimum, the undershoot comes later than 1 us after the edge ends"
+  end
 else
   echo "step: regulating and flat before the edge $&flat, rising step measured and settled $&rising"
 end

@@ -678,11 +678,12 @@ def curves(runs):
 
     step = [run_folder(runs, "step", f"{corner}_vdd_1.6") for corner in CURVE_CORNERS]
     low_step = [run_folder(runs, "low_step", f"{corner}_vdd_1.6") for corner in CURVE_CORNERS]
+    pulse = [run_folder(runs, "step_pulse", f"{corner}_vdd_1.6") for corner in CURVE_CORNERS]
     loop = run_folder(runs, "loop", "tt")
     psr = [run_folder(runs, "psr", f"{corner}_vdd_1.6") for corner in ("tt", "ss_cold", "ss_hot", "ff_hot")]
     start = [run_folder(runs, "start", f"tt_tramp_{ramp}") for ramp in ("1u", "100u")]
     dc = run_folder(runs, "dc", "tt")
-    commit, date = stamp_of([*step, *low_step, loop, *psr, *start, dc])
+    commit, date = stamp_of([*step, *low_step, *pulse, loop, *psr, *start, dc])
     footer = f"make datasheet, commit {commit}, {date}, transistor simulation, {extracted_text()}"
 
     # load steps, rising and falling edges side by side
@@ -692,6 +693,9 @@ def curves(runs):
     edge_curve(low_step, "low_step_wave.txt", ((5e-6, 1e-6, 10e-6, "5 uA to 1 mA in 1 us"),
                                                (26e-6, 1e-6, 10e-6, "1 mA to 5 uA in 1 us")),
                (1, 1), "low_step", "Load step, 1.6 V input, low range, 200 pF", footer)
+    edge_curve(pulse, "step_pulse_wave.txt", ((8e-6, 0.2e-6, 1.5e-6, "50 uA to 10 mA and back, 100 ns apart"),
+                                              (31e-6, 0.2e-6, 1.5e-6, "10 mA to 50 uA and back, 100 ns apart")),
+               (1, 1), "load_pulse", "Load pulse, 1.6 V input, high range, 200 pF", footer)
 
     # loop gain and phase, four loads
     plt, figure, ((magnitude,), (phase,)) = new_figure(2, sharex=True)
@@ -775,6 +779,9 @@ def curve_section(commit, date):
         ("load_step", "load step",
          f"The load step below is the ``step`` bench at tt, ss_cold and ff_hot with a 1.6 V input, "
          f"from {source} ({run})."),
+        ("load_pulse", "load pulse",
+         f"The load pulse below is the ``step_pulse`` bench at tt, ss_cold and ff_hot with a 1.6 V "
+         f"input, the up and down pulses whose edges are 100 ns apart, from {source} ({run})."),
         ("low_step", "low-range load step",
          f"The low-range load step below is the ``low_step`` bench at tt, ss_cold and ff_hot with a "
          f"1.6 V input, from {source} ({run})."),

@@ -20,13 +20,18 @@ RANGE sets the enabled pass width and the fixed tail of the amplifier together. 
 sense finger in every pass segment returns a fixed fraction of the load current to
 the tail and the folding sinks of the amplifier, so the crossover frequency follows
 the output pole across each range. The folding sink under the mirror's diode takes
-2.5 % more of that sensed current than the other sink (5 % in the low range), which
+2.5 % more of that sensed current than the other sink (7.5 % in the low range), which
 gives the loop from the gate line through the sense fingers back to the gate line a
 negative sign at every corner and over mismatch. A class-B current-mode booster senses the slope
 of VOUT through MIM capacitors and drives the gate line during the first tens of
 nanoseconds of a load step. The booster runs at a fifth of its bias in the low
 range, and its pull-up half stops once a replica finger of the pass array shows
-that the array carries a light load.
+that the array carries a light load. A half that fires holds the other half off
+until about 25 ns after it stops, so the rebound inside a load edge does not fire
+the other half. The pull-up half also drives a class-B sink on VOUT, bounded at
+1.2 mA in the high range and a fifth of that in the low range, which takes down
+the overshoot of a load release while the gate line is lifted. The sink idles at
+its leakage.
 
 The block diagram below shows the five blocks and their signals.
 
@@ -700,6 +705,18 @@ corner of the card, as the table below lists. The block decks are in
        in each range (S = 100 uA/ns read for 45 ns with EN high, 1 uA/ns read
        for 450 ns with EN low), the gate line held at 0.9 V for the droops and
        1.1 V below VIN for the rises, AC for the Miller and pin capacitance
+   * - Hold-off
+     - per half, a hold node Ch dh/dt driven by one unit of the firing half's
+       output mirror against 0.4 uA of recovery, clamped by a diode, that
+       swamps the other half's mirror node while it is past its threshold
+     - ``chevlo_comp`` with VSNS turned from a droop to a rise and back
+       (four high-range runs); the unit ratio and the recovery current read
+       from the netlist, the high-range values used in both ranges
+   * - Output sink
+     - a drive node fed by one unit of the pull-up output, bounded, against
+       five units of IBST, and a x60 mirror from VOUT to ground
+     - ``chevlo_comp`` with VSNS moved by a rise that stops, VOUT's current
+       recorded (two runs a range); the ratios read from the netlist
    * - Bound of the pull-up half
      - the pull-up output times (1 + tanh(ln(I_pass / I_bound) / 0.2)) / 2, with
        I_bound the array current at which the replica finger carries its sink

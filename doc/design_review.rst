@@ -499,8 +499,8 @@ de2a0f6 with the amplifier and booster extracted (TR-1 to TR-6). The plan's
 revision was then read by one reviewer with no part in it, who worked its cases by
 hand and with single-device runs of the kit's models (RR-1 to RR-5). The rows below
 are the findings closed with the sense loop and the CI time. TR-1 to TR-3, RR-3
-and RR-4 belong to the booster's hold-off and output sink, and TR-6 and RR-5 to
-the sizing run, and they are not answered here. Figures marked schematic come from
+and RR-4 belong to the booster's hold-off and output sink and are answered in
+section 9, and TR-6 and RR-5 belong to the sizing run and are not answered yet. Figures marked schematic come from
 ``signoff sim --schematic``; the others are from the sign-off run of the README.
 
 .. list-table::
@@ -580,3 +580,88 @@ the sizing run, and they are not answered here. Figures marked schematic come fr
        the loop bench shows no doublet.
      - ``psr`` at every corner with a 1.6 V input.
 
+9. The booster's hold-off and output sink
+=========================================
+
+The booster was changed after TR-1 to TR-3, RR-3 and RR-4 as the failure note
+``doc/failures/booster-hold-off-and-sink.rst`` records, attempt by attempt. The
+figures below are extracted (amplifier and booster drawn) at a 1.6 V input, from
+the sign-off run of the README unless a ``signoff sim`` run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - TR-1
+     - high
+     - The rising step rings inside its edge (1.036 V, 1.234 V and 1.092 V at
+       27 ns, 46 ns and 95 ns at ss_hot), and the pull-up half answers the
+       rebound while the load still rises.
+     - Each half that fires drives the other half's hold node through one
+       unit of its output mirror, and the hold node, clamped a threshold from
+       its rail and recovering on 0.4 uA, swamps the other half's copy node
+       until about 25 ns after the firing half stops. The pull-up half no
+       longer answers the rebound, but the second dip stays (1.0900 V at its
+       worst), because it comes from the load that keeps rising after the
+       pull-down half has stopped. step_second_min is on the pending list.
+     - ``step`` at every corner (step_second_min, step_peak); ``low_step``
+       at every corner.
+   * - TR-2
+     - high
+     - After a load fall the output can bleed only through its light load,
+       so the gate drive alone cannot meet step_settle.
+     - A class-B sink on VOUT, one unit of the pull-up output bounded at
+       20 uA into a x60 mirror, idling at its leakage behind a 1 uA dead
+       zone. The release overshoot fell from 143.2 mV to about 100 mV, but
+       step_settle is still missed (41.4 mV at ss_hot), because the gate
+       line lands where the bound stops it and the bound follows the
+       constant-gm bias, high at cold and low at hot. A sink that stays on
+       after the edge drained too much at cold (release_low 1.1484 V at
+       ss_cold), and a bound set lower undershot the cold corners as well.
+     - ``step`` at every corner (release_overshoot, release_low,
+       step_settle); ``boost`` at every corner and over 30 samples
+       (sink_idle, sink_idle_mc); ``dc`` (the sink counted in iq_low and
+       iq_high); ``start`` (startup).
+   * - TR-3
+     - high
+     - The booster's delay is the climb of its copy node from its 0.106 V
+       rest, after an 8 ns wait below the dead zone.
+     - The references and dead-zone sinks moved from L = 2 um to 1 um, which
+       takes most of the copy node's capacitance away (75 fF and 26 fF of
+       dead-zone sink in triode at L = 2 um), and the fixed part of the
+       pull-down dead zone is 1.2 uA. boost_delay is 17.3 ns to 19.8 ns
+       (18.3 ns to 20.4 ns before) and its row is met. The 16 ns aim is not,
+       because the sense diode's 85 uS against its 2.4 pF makes the sense
+       node follow the droop for about 30 ns, so the half fires on a droop of
+       about 35 mV whatever the copy node does; the attempts with more sense
+       current or a larger output ratio cost more supply or idle current than
+       they saved.
+     - ``boost`` at every corner in both configurations (boost_delay,
+       boost_idle) and over 30 samples (boost_idle_mc).
+   * - RR-3
+     - high
+     - The gate line's 10 nA idle budget at ff 105 C fixes the copy node's
+       rest level, so a higher rest gains only about 1.5 ns.
+     - The rest was set from boost_idle: at ff_hot the pull-down half idles
+       at 6.4 nA, and at 0.26 nA at worst over 30 samples at tt in the
+       sign-off run (6.0 nA in a scratch draw of 30). The time was sought in
+       the copy node's capacitance instead, as the row above gives.
+     - ``boost`` at every corner and over 30 samples.
+   * - RR-4
+     - high
+     - A hold-off longer than the rebound leaves a load that reverses soon
+       after an edge with no fast answer.
+     - The hold ends about 25 ns after the firing half stops. Before the
+       hold node was clamped it ran to the rail, and a load that rose again
+       at once after its fall found the pull-down half held for 190 ns
+       (293.9 mV below the light-load level at tt, ``signoff sim`` of
+       step_pulse). With the clamp the reversals stay at or below 105 mV at
+       every corner. pulse_undershoot is missed only at ss_hot, by its first
+       edge of an up pulse, which is the single step of undershoot_corners.
+     - ``step_pulse`` at every corner, 100 ns edges in both orders and gaps
+       of 0 ns to 300 ns (pulse_undershoot, pulse_overshoot).

@@ -11,6 +11,8 @@
 * booster at a fifth of it. The pull-up half stops once a replica finger of
 * the pass array carries less than its fixed sink, so after a load release
 * the gate line stops near the level of a light load instead of near VIN.
+* A half that fires holds the other off for about 25 ns after it stops, and
+* the pull-up half also drives a bounded sink on VOUT.
 * VSNS is VOUT in the top cell. It is a pin of its own so that a bench can
 * quiet the booster without touching the Miller path.
 * Sizes marked (sized) come from the sizing run recorded in sizing/runs/chevlo.
@@ -33,29 +35,32 @@ xbr   IBST       IBST       VIN        VIN        sky130_fd_pr__pfet_01v8     w=
 xbrl  nfet_ref   IBST       VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=4     nf=2   ad=0.29   as=0.58   pd=2.58   ps=5.16
 xbr2  high_bias  IBST       VIN        VIN        sky130_fd_pr__pfet_01v8     w=8    l=4     nf=8   ad=1.16   as=1.45   pd=10.32  ps=12.9
 xbsw  nfet_ref   low_range  high_bias  VIN        sky130_fd_pr__pfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
-* nfet and pfet reference units, 1 uA a 2 um finger and a 4 um finger
-xbn   nfet_ref   nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=2    l=2     nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
-xbp   pfet_ref   nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=2    l=2     nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
+* nfet and pfet reference units, 1 uA a 1 um and a 2 um finger at L = 1 um,
+* short so that the dead-zone sinks load the copy nodes with little gate area
+xbn   nfet_ref   nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xbp   pfet_ref   nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
 * 1.8 pF on each reference: the references then follow a range change as
 * slowly as the sense nodes behind their MIMs, and no half fires on it
 xcbb  nfet_ref   VSS                              sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 xcbp  pfet_ref   VIN                              sky130_fd_pr__cap_mim_m3_1  w=30 l=30
-xbpd  pfet_ref   pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=4    l=2     nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xbpd  pfet_ref   pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=1     nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * --- Pull-down half, 2.4 pF sense (sized) ----------------------------------------------------
 * sense node on the top plate, away from the substrate
 xsd1  sense_down VSNS                             sky130_fd_pr__cap_mim_m3_1  w=27.29 l=22
 xsd2  sense_down VSNS                             sky130_fd_pr__cap_mim_m3_1  w=27.29 l=22
-xd0   sense_down nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=8    l=2     nf=4   ad=1.16   as=1.74   pd=9.16   ps=13.74
+xd0   sense_down nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=4    l=1     nf=2   ad=0.58   as=1.16   pd=4.58   ps=9.16
 * wide for weak inversion at 4 uA, and L = 0.5 um so that the copy's higher
 * drain voltage moves its current by less than the dead zone
 xd1   sense_down sense_down VIN        VIN        sky130_fd_pr__pfet_01v8     w=20   l=0.5   nf=1   ad=5.8    as=5.8    pd=40.58  ps=40.58
 xd2   copy_down  sense_down VIN        VIN        sky130_fd_pr__pfet_01v8     w=40   l=0.5   nf=2   ad=5.8    as=11.6   pd=40.58  ps=81.16
-* dead zone, 10 uA against the 8 uA idle of xd2, and 2.8 uA against 1.6 uA
+* dead zone, 10.2 uA against the 8 uA idle of xd2, and 3 uA against 1.6 uA
 * in the low range: at a fifth of the bias the copy's higher drain voltage
-* adds a quarter to its current at ff_hot, so 1 uA of the sink is fixed
-xd3   copy_down  nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=18   l=2     nf=9   ad=2.9    as=2.9    pd=22.9   ps=22.9
-xd3f  copy_down  fixed_ref  VSS        VSS        sky130_fd_pr__nfet_01v8     w=10   l=2     nf=5   ad=1.45   as=1.74   pd=12.9   ps=15.48
+* adds a quarter to its current at ff_hot, so 1.2 uA of the sink is fixed.
+* At L = 1 um the fixed part is 0.2 uA above its old 1 uA, which brings the
+* copy node's rest at ff_hot back to 6 nA on the gate line
+xd3   copy_down  nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=9    l=1     nf=3   ad=1.305  as=1.74   pd=10.74  ps=13.98
+xd3f  copy_down  fixed_ref  VSS        VSS        sky130_fd_pr__nfet_01v8     w=6    l=1     nf=2   ad=0.87   as=1.74   pd=6.58   ps=13.16
 xd4   copy_down  copy_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
 * x15 onto the gate line, units of xd4 (sized)
 xd5   GATE       copy_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   m=15  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -65,18 +70,58 @@ xsu1  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=
 xsu2  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=24.675 l=22
 xsu3  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=24.675 l=22
 xsu4  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=24.675 l=22
-xu0   sense_up   pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=16   l=2     nf=4   ad=2.32   as=3.48   pd=17.16  ps=25.74
+xu0   sense_up   pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=8    l=1     nf=2   ad=1.16   as=2.32   pd=9.16   ps=18.32
 * L = 1 um: the copy's drain sits near VIN, and at 0.5 um the hot ff
 * residue reached 12 nA on the gate line
 xu1   sense_up   sense_up   VSS        VSS        sky130_fd_pr__nfet_01v8     w=20   l=1     nf=1   ad=5.8    as=5.8    pd=40.58  ps=40.58
 xu2   copy_up    sense_up   VSS        VSS        sky130_fd_pr__nfet_01v8     w=40   l=1     nf=2   ad=5.8    as=11.6   pd=40.58  ps=81.16
-* dead zone, 10 uA against the 8 uA idle of xu2
-xu3   copy_up    pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=40   l=2     nf=10  ad=5.8    as=6.96   pd=42.9   ps=51.48
+* dead zone, 10 uA against the 8 uA idle of xu2, and 3 uA against 1.6 uA in
+* the low range, where EN adds 1 uA. With the references at L = 1 um two of
+* 30 mismatch samples idled this half on in the low range, and its current on
+* the gate line flipped the sign of the sense loop at 1 mA. The high range
+* keeps its 10 uA, because the release answer slowed with any more, and the
+* switch sits on copy_up, because the long source's gate slowed it too
+xu3   copy_up    pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=20   l=1     nf=5   ad=2.9    as=3.48   pd=22.9   ps=26.58
+xu3f  low_fixed  IBST       VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=4     nf=2   m=5   ad=0.29   as=0.58   pd=2.58   ps=5.16
+xu3s  copy_up    EN         low_fixed  VIN        sky130_fd_pr__pfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
 xuof  copy_up    allow      VIN        VIN        sky130_fd_pr__pfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
 xu4   copy_up    copy_up    VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=0.25  nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
-* x4 onto the gate line, units of xu4, cut from the sized 8 so that the
-* bound stops the gate line before it passes the light-load level
-xu5   GATE       copy_up    VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=0.25  nf=1   m=4   ad=0.58   as=0.58   pd=4.58   ps=4.58
+* x8 onto the gate line, units of xu4 (sized). The output sink slows the
+* rise of VOUT that this half senses, and x4 then left the gate line short
+* of the light-load level after a release
+xu5   GATE       copy_up    VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=0.25  nf=1   m=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* --- Hold-off between the halves ------------------------------------------------------------
+* A half that fires drives the other half's hold node through a unit of its
+* output mirror, and the hold node swamps that half's copy node. A diode
+* clamps the hold node a threshold from its rail, so it recovers on 0.4 uA
+* in about 25 ns after the firing half stops, however hard that half fired,
+* and the held copy node falls back to its rest level by itself. Without the
+* clamp the node ran to the rail and a load that reversed at once found the
+* pull-down half held for 190 ns.
+xhd1  hold_up    copy_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xhd2  hold_up    IBST       VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=4     nf=2   m=2   ad=0.29   as=0.58   pd=2.58   ps=5.16
+xhdc  VIN        hold_up    VIN        VIN        sky130_fd_pr__pfet_01v8     w=1    l=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xhdk  hold_up    hold_up    VIN        VIN        sky130_fd_pr__pfet_01v8     w=1    l=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xhd3  copy_up    hold_up    VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=0.25  nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xhu1  hold_down  copy_up    VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=0.25  nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xhu2  hold_down  fixed_ref  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=1     nf=1   m=2   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xhuc  VSS        hold_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xhuk  hold_down  hold_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xhu3  copy_down  hold_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* --- Output sink ---------------------------------------------------------------------------
+* A unit of the pull-up output, bounded at 20 uA (4 uA in the low range) by
+* its series source, feeds a x60 nfet mirror from VOUT. 1 uA on the mirror's
+* diode keeps the mirror off at rest, so the sink idles at its leakage, and
+* empties the diode node within about 100 ns after the pull-up half stops.
+* The pull-down half empties it at once while it fires.
+xskl  sink_top   pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=40   l=1     nf=10  ad=5.8    as=6.96   pd=42.9   ps=51.48
+xsk1  sink_drive copy_up    sink_top   VIN        sky130_fd_pr__pfet_01v8     w=2    l=0.25  nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xskz  sink_drive fixed_ref  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=1     nf=1   m=5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsk2  sink_drive sink_drive VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xskk  sink_drive copy_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=2    l=0.25  nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsk3  VOUT       sink_drive VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   m=60  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * --- Upper bound of the gate line ---------------------------------------------------------------
 * 20 um of pass finger against 2.2 uA: below 264 uA in the 2400 um of the
@@ -84,8 +129,8 @@ xu5   GATE       copy_up    VIN        VIN        sky130_fd_pr__pfet_01v8     w=
 * the pull-up off. The bound acts about 40 ns late at the gate line's slew,
 * so it is set well above the lightest load.
 xbfp  fixed_ref  IBST       VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=4     nf=2   ad=0.29   as=0.58   pd=2.58   ps=5.16
-xbfn  fixed_ref  fixed_ref  VSS        VSS        sky130_fd_pr__nfet_01v8     w=2    l=2     nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xbfn  fixed_ref  fixed_ref  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
 xbnd  allow      GATE       VIN        VIN        sky130_fd_pr__pfet_01v8     w=20   l=0.25  nf=4   ad=2.9   as=4.35   pd=21.16  ps=31.74
-xbns  allow      fixed_ref  VSS        VSS        sky130_fd_pr__nfet_01v8     w=2    l=2     nf=1   m=11   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xbns  allow      fixed_ref  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=1     nf=1   m=11   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 .ends chevlo_comp

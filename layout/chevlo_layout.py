@@ -844,12 +844,17 @@ EA_GROUPS = [
 # the fixed part of the dead-zone sink, xd3f, takes the end of their row
 # nearest the buses, because every femtofarad on ydn delays the pull-down. The
 # replica pass finger xbnd needs no partner, and has a row of its own beside
-# xuof, which it drives.
+# xuof, which it drives. The hold-off and sink units that copy an output
+# diode (xhd1 and xskk of xd4, xhu1 and xsk1 of xu4) sit in their diode's row,
+# and the sink's diode xsk2 sits between the halves of its x60 output. The
+# hold timers, their clamps and the sink's bound need no matching.
 COMP_LEFT = [
     ("nfet references",  ["dummy xd3 xd0 xbn xd3 xbp xd0 xd3 dummy",
                           "dummy xbns xbfn xbns xd3f dummy"]),
-    ("pull-down output", ["dummy xd5 xd4 xd5 dummy",
-                          "xenn"]),
+    ("pull-down output", ["dummy xd5 xhd1 xd4 xskk xd5 dummy",
+                          "xenn xhu3 xhu2 xhuc xhuk"]),
+    ("output sink",      ["dummy xsk3 xsk2 xsk3 dummy",
+                          "xskz"]),
     ("pull-down sense",  ["dummy xd2 xd1 xd2 dummy"]),
     ("bias mirror",      ["dummy xbr2 xbrl xbr xbfp xbr2 dummy",
                           "dummy xbr2 xbfp xbr xbrl xbr2 dummy"]),
@@ -857,10 +862,13 @@ COMP_LEFT = [
 
 COMP_RIGHT = [
     ("pfet references",  ["dummy xu3 xu0 xu3 xu0 xu3 dummy",
-                          "dummy xu3 xu3 xbpd dummy"]),
-    ("pull-up output",   ["dummy xu5 xu4 xu5 dummy",
-                          "xenp xuof xbsw",
+                          "dummy xu3 xu3 xbpd dummy",
+                          "xu3s xu3f"]),
+    ("pull-up output",   ["dummy xu5 xhu1 xu4 xsk1 xu5 dummy",
+                          "xenp xuof xbsw xhd3",
                           "dummy xbnd dummy"]),
+    ("hold and sink bias", ["dummy xskl dummy",
+                            "xhd2 xhdc xhdk"]),
     ("pull-up sense",    ["dummy xu2 xu1 xu2 dummy"]),
 ]
 

@@ -134,6 +134,27 @@ def bound_ratios():
     return {"hi": high * units, "lo": low * units}
 
 
+def unit_ratio(name, unit):
+    """Width of a comp cell device over that of the unit it copies, at the same length."""
+    sizes = [_parameters(_instance(COMP_CELL, device)) for device in (name, unit)]
+    if spice_number(sizes[0]["l"]) != spice_number(sizes[1]["l"]):
+        raise BenchError(f"{COMP_CELL.name}: {name} and {unit} differ in length, so they set no ratio")
+    width = [spice_number(size["w"]) * spice_number(size.get("m", "1")) for size in sizes]
+    return width[0] / width[1]
+
+
+def booster_ratios(ibst):
+    """Hold-off and sink values that the comp cell sets as ratios, for the
+    pull-down half, the pull-up half and the sink. xbr carries IBST, and
+    xbfn the current of xbfp."""
+    fixed = unit_ratio("xbfp", "xbr") * ibst
+    down = {"rh": unit_ratio("xhu1", "xu4"), "irec": unit_ratio("xhu2", "xbfn") * fixed}
+    up = {"rh": unit_ratio("xhd1", "xd4"), "irec": unit_ratio("xhd2", "xbr") * ibst}
+    sink = {"n": unit_ratio("xsk3", "xsk2"), "rd": unit_ratio("xsk1", "xu4"),
+            "rk": unit_ratio("xskk", "xd4"), "iz": unit_ratio("xskz", "xbfn") * fixed}
+    return down, up, sink
+
+
 # --- Fits ---------------------------------------------------------------------------------
 # Each fit takes the runs that it needs, by job name.
 
@@ -239,6 +260,31 @@ def in_process(function, *args):
         return pool.submit(function, *args).result()
 
 
+def fit_comp_booster(edges, turns, sinks, ut, csense, tag, vin, ratios):
+    """The booster's fits in turn: the halves to the edges, their hold-off to
+    the turns where the range has them, and the sink to the sink runs."""
+    down_ratios, up_ratios, sink_ratios = ratios
+    down, up, rms = fit.fit_booster(edges, ut, csense, tag, vin)
+    rms = {"boost": rms}
+    if turns:
+        down, up, rms["hold"] = fit.fit_hold(turns, dict(down, **down_ratios), dict(up, **up_ratios), ut, vin)
+    sink, rms["sink"] = fit.fit_sink(sinks, down, up, ut, tag, vin, **sink_ratios)
+    return down, up, sink, rms
+
+
+def _comp_records(run, tag, key, vectors, window):
+    """Runs of one kind as (acceleration, turn, time from the edge, vectors...)."""
+    lines = blocks.read_echo(run.log, key)
+    if any(not {"k", "a", "tedge", "turn"} <= set(line) for line in lines):
+        raise BlockLogError(f"comp {tag}: a {key} line without its k, a, tedge and turn")
+    time_axis, columns = blocks.read_columns(run.folder / f"{key}_{tag}.txt", vectors)
+    records = [(line["k"] * line["a"], line["turn"], time_axis[p] - line["tedge"], *(c[p] for c in columns))
+               for line, p in zip(lines, blocks.split_restarts(time_axis, len(lines)))]
+    if any(record[2].max() < window for record in records):
+        raise BlockLogError(f"comp {tag}: a {key} run that ends before the fit's window")
+    return records
+
+
 def fit_comp_range(runs, ut, tag):
     run = runs[f"comp_{tag}"]
     prefix = {"high": "hi", "low": "lo"}[tag]
@@ -259,10 +305,28 @@ def fit_comp_range(runs, ut, tag):
     if any(record[1].max() < fit.BOOST_RANGES[tag].window for record in records):
         raise BlockLogError(f"comp {tag}: a run that ends before the fit's window")
 
-    down, up, rms = in_process(fit.fit_booster, records, ut, cap["csense"], tag)
-    params = {f"{prefix}_d_{name}": value for name, value in down.items()}
-    params.update({f"{prefix}_u_{name}": value for name, value in up.items()})
-    params[f"{prefix}_boost_rms"] = rms
+    # The hold-off's nodes, devices and currents are the same in both ranges,
+    # so only the high range runs turns and its hold serves both. VOUT's
+    # current in the sink runs is the sink's.
+    turns = []
+    if tag == "high":
+        turns = [record[:4] for record in _comp_records(run, tag, "comp_turn", 2, fit.HOLD_WINDOW)]
+    sinks = [(accel, turn, time, -ivout) for accel, turn, time, _, _, ivout
+             in _comp_records(run, tag, "comp_sink", 3, fit.BOOST_RANGES[tag].sink_window)]
+    if "vin" not in supply:
+        raise BlockLogError(f"comp {tag}: no vin in the log")
+
+    down, up, sink, rms = in_process(fit_comp_booster, records, turns, sinks, ut, cap["csense"], tag,
+                                     supply["vin"], booster_ratios(supply["ibst"]))
+    params = {}
+    for letter, half in (("d", down), ("u", up)):
+        for name, value in half.items():
+            if name not in fit.HOLD_KEYS:
+                params[f"{prefix}_{letter}_{name}"] = value
+            elif turns:
+                params[f"{letter}_{name}"] = value
+    params.update({f"{prefix}_sink_{name}": value for name, value in sink.items()})
+    params.update({f"{prefix}_{name}_rms": value for name, value in rms.items()})
     params[f"{prefix}_boost_iq"] = supply["icomp"]
     params[f"{prefix}_ibound"] = bound_ratios()[prefix] * supply["ibst"]
     if tag == "high":
@@ -491,6 +555,9 @@ def main():
     print(f"pass_fit_rms_pct = {100 * results['pass_fit']['hi_pass_rms']:.3g}")
     print(f"booster_fit_rms = {results['comp_fit_high']['hi_boost_rms']:.3g}")
     print(f"booster_low_fit_rms = {results['comp_fit_low']['lo_boost_rms']:.3g}")
+    print(f"hold_fit_rms = {results['comp_fit_high']['hi_hold_rms']:.3g}")
+    print(f"sink_fit_rms = {results['comp_fit_high']['hi_sink_rms']:.3g}")
+    print(f"sink_low_fit_rms = {results['comp_fit_low']['lo_sink_rms']:.3g}")
 
 
 if __name__ == "__main__":

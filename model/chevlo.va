@@ -13,7 +13,7 @@
 module chevlo(VIN, VSS, VREF, RANGE, VOUT);
     inout VIN, VSS, VREF, RANGE, VOUT;
     electrical VIN, VSS, VREF, RANGE, VOUT;
-    electrical GATE, FB, SDN, SUP, YDN, YUP;
+    electrical GATE, FB, SDN, SUP, YDN, YUP, HDN, HUP, SNK;
 
     // --- Corner -------------------------------------------------------------------
     parameter real ut = 0.025852 from (0:inf);
@@ -51,6 +51,16 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
     parameter real lo_u_cs = 4.3e-12, lo_u_cx = 0.3e-12, lo_u_ks = 5e-6, lo_u_i0 = 0.8e-6, lo_u_idz = 2e-6;
     parameter real lo_u_cy = 0.2e-12, lo_u_ko = 150e-6, lo_u_vto = 0.45, lo_u_m = 4.0;
 
+    // --- Hold-off, both ranges: each half's hold node, discharged by the other half --------------
+    parameter real d_ch = 40e-15, d_kh = 5e-6, d_kc = 0.1e-6, d_vh = 0.45, d_rh = 1.0, d_irec = 0.4e-6;
+    parameter real u_ch = 40e-15, u_kh = 5e-6, u_kc = 0.1e-6, u_vh = 0.45, u_rh = 1.0, u_irec = 0.4e-6;
+
+    // --- Output sink, high and low range ----------------------------------------------------------
+    parameter real hi_sink_c = 0.3e-12, hi_sink_kd = 2e-6, hi_sink_vt = 0.5, hi_sink_ib = 20e-6;
+    parameter real hi_sink_iz = 1e-6, hi_sink_n = 60.0, hi_sink_rd = 1.0, hi_sink_rk = 2.0;
+    parameter real lo_sink_c = 0.3e-12, lo_sink_kd = 2e-6, lo_sink_vt = 0.5, lo_sink_ib = 4e-6;
+    parameter real lo_sink_iz = 1e-6, lo_sink_n = 60.0, lo_sink_rd = 1.0, lo_sink_rk = 2.0;
+
     // --- Bound of the pull-up half: array current at which the replica trips -------------------
     parameter real hi_ibound = 264e-6 from (0:inf), lo_ibound = 33e-6 from (0:inf);
 
@@ -65,11 +75,13 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
     localparam real pass_vc = 0.9, pass_vw = 0.4, pass_vsd0 = 0.6, pass_n = 1.35;
     localparam real pass_xlo = (0.45 - 0.9) / 0.4, pass_xhi = (1.3 - 0.9) / 0.4;
     localparam real boost_n = 1.3, boost_vsat = 0.1, bound_w = 0.1;
-    localparam real amp_iref = 1e-3, amp_ifloor = 1e-7, gleak = 1e-12;
+    localparam real amp_iref = 1e-3, amp_ifloor = 1e-7, gleak = 1e-12, gmirror = 1e-9, hold_g = 1e-9;
 
     real vsg, vsd, x, xk, vsdk, vdsat, ip_hi, ip_lo, ip;
     real sel, level, gm, isrc, isnk, drive, vos, go, vg0, ia, toward_vin, toward_vss, share, amp;
     real us_d, us_u, id_d, id_u, out_d, out_u, vg, qg_hi, qg_lo, ibound, bound;
+    real out_ub, hold_d, hold_u, swing, id_sk;
+    real sink_c, sink_kd, sink_vt, sink_ib, sink_iz, sink_n, sink_rd, sink_rk;
     real d_cs, d_cx, d_ks, d_i0, d_idz, d_cy, d_ko, d_vto, d_m;
     real u_cs, u_cx, u_ks, u_i0, u_idz, u_cy, u_ko, u_vto, u_m;
     real iq;
@@ -176,7 +188,9 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
 
         // --- Booster, both ranges -------------------------------------------------------------------
         // SDN and SUP hold the sense nodes' moves from idle; YDN and YUP the
-        // output mirror gates above VSS and below VIN.
+        // output mirror gates above VSS and below VIN; HDN and HUP the hold
+        // nodes' moves from their rest rails, VSS and VIN; SNK the sink's
+        // drive above VSS.
 
         // parameter set of the range
         d_cs = sel * hi_d_cs + (1 - sel) * lo_d_cs;
@@ -206,16 +220,47 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
         I(SUP) <+ ddt((u_cs + u_cx) * V(SUP)) - u_cs * ddt(V(VOUT, VSS)) + (id_u - u_i0);
         I(VOUT, VSS) <+ d_cs * ddt(V(VOUT, VSS) + V(SDN)) + u_cs * ddt(V(VOUT, VSS) - V(SUP));
 
+        // the hold device of a half swamps its mirror gate beside the dead zone
         out_d = d_ko * ekv(V(YDN) - d_vto, 2 * boost_n * ut);
         out_u = u_ko * ekv(V(YUP) - u_vto, 2 * boost_n * ut);
-        I(YDN) <+ ddt(d_cy * V(YDN)) - 2 * id_d + d_idz * tanh(V(YDN) / boost_vsat) + out_d / d_m;
-        I(YUP) <+ ddt(u_cy * V(YUP)) - 2 * id_u + u_idz * tanh(V(YUP) / boost_vsat) + out_u / u_m;
+        hold_d = d_kh * softplus((V(HDN) - d_vh) / (2 * boost_n * ut));
+        hold_u = u_kh * softplus((V(HUP) - u_vh) / (2 * boost_n * ut));
+        I(YDN) <+ ddt(d_cy * V(YDN)) - 2 * id_d + (d_idz + hold_d) * tanh(V(YDN) / boost_vsat) + out_d / d_m;
+        I(YUP) <+ ddt(u_cy * V(YUP)) - 2 * id_u + (u_idz + hold_u) * tanh(V(YUP) / boost_vsat) + out_u / u_m;
 
-        // the pull-up output fades as the array current falls through the bound
+        // the pull-up mirror fades as the array current falls through the
+        // bound, and with it everything that it drives
         ibound = sel * hi_ibound + (1 - sel) * lo_ibound;
         bound = 0.5 * (1 + tanh(ln(sqrt(ip * ip + amp_ifloor * amp_ifloor) / ibound) / (2 * bound_w)));
+        out_ub = bound * out_u;
         I(GATE, VSS) <+ out_d * toward_vss;
-        I(VIN, GATE) <+ bound * out_u * toward_vin;
+        I(VIN, GATE) <+ out_ub * toward_vin;
+
+        // hold nodes, each discharged by a unit of the other half's mirror and
+        // clamped by a diode; hold_g keeps a node that sits between the rails
+        // from floating
+        swing = V(VIN, VSS);
+        I(HDN) <+ ddt(d_ch * V(HDN)) - d_rh * out_ub / u_m * tanh((swing - V(HDN)) / boost_vsat)
+                  + d_irec * tanh(V(HDN) / boost_vsat) + d_kc * ekv(V(HDN) - d_vh, 2 * boost_n * ut)
+                  + hold_g * V(HDN);
+        I(HUP) <+ ddt(u_ch * V(HUP)) - u_rh * out_d / d_m * tanh((swing - V(HUP)) / boost_vsat)
+                  + u_irec * tanh(V(HUP) / boost_vsat) + u_kc * ekv(V(HUP) - u_vh, 2 * boost_n * ut)
+                  + hold_g * V(HUP);
+
+        // --- Output sink --------------------------------------------------------------------------
+        sink_c = sel * hi_sink_c + (1 - sel) * lo_sink_c;
+        sink_kd = sel * hi_sink_kd + (1 - sel) * lo_sink_kd;
+        sink_vt = sel * hi_sink_vt + (1 - sel) * lo_sink_vt;
+        sink_ib = sel * hi_sink_ib + (1 - sel) * lo_sink_ib;
+        sink_iz = sel * hi_sink_iz + (1 - sel) * lo_sink_iz;
+        sink_n = sel * hi_sink_n + (1 - sel) * lo_sink_n;
+        sink_rd = sel * hi_sink_rd + (1 - sel) * lo_sink_rd;
+        sink_rk = sel * hi_sink_rk + (1 - sel) * lo_sink_rk;
+
+        id_sk = sink_kd * ekv(V(SNK) - sink_vt, 2 * boost_n * ut);
+        I(SNK) <+ ddt(sink_c * V(SNK)) - sink_ib * tanh(sink_rd * out_ub / u_m / sink_ib)
+                  + (sink_iz + sink_rk * out_d / d_m) * tanh(V(SNK) / boost_vsat) + id_sk;
+        I(VOUT, VSS) <+ sink_n * id_sk * tanh(V(VOUT, VSS) / boost_vsat);
 
         // --- Miller capacitor, wiring, divider ------------------------------------------------------
         I(GATE, VOUT) <+ ddt(cmiller * V(GATE, VOUT));
@@ -229,8 +274,13 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
         I(FB, VSS) <+ gleak * V(FB, VSS);
         I(SDN) <+ gleak * V(SDN);
         I(SUP) <+ gleak * V(SUP);
-        I(YDN) <+ gleak * V(YDN);
-        I(YUP) <+ gleak * V(YUP);
+        I(SNK) <+ gleak * V(SNK);
+
+        // A held mirror gate can sit where neither its dead zone nor its
+        // output conducts, so the mirror gates take 1 nS, a hundred
+        // thousandth of the dead zone's conductance.
+        I(YDN) <+ gmirror * V(YDN);
+        I(YUP) <+ gmirror * V(YUP);
 
         // --- Quiescent current ----------------------------------------------------------------------
         iq = sel * (hi_iq0 + hi_kq * ip) + (1 - sel) * (lo_iq0 + lo_kq * ip);

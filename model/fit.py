@@ -170,11 +170,23 @@ def load_law_value(coef, load):
 
 
 # --- Booster -----------------------------------------------------------------------------
-# Pull-down half: sense node u, mirror node y (volts above their idle levels)
+# Pull-down half: sense node u (volts from its idle level), mirror node y and
+# hold node h (volts from their rest rails)
 #   (Cs + Cx) du/dt = -Cs dVs/dt - (Id(u) - I0),  Id(u) = Ks ekv(u + us)
-#   Cy dy/dt = 2 Id(u) - Idz tanh(y / Vsat) - Iout(y) / M,  Iout(y) = Ko ekv(y - Vto)
+#   Cy dy/dt = 2 Id(u) - (Idz + Ih(h)) tanh(y / Vsat) - Iout(y) / M,  Iout(y) = Ko ekv(y - Vto)
+#   Ch dh/dt = Rh Iout'(y') / M' tanh((Vin - h) / Vsat) - Irec tanh(h / Vsat) - Kc ekv(h - Vh) - Gh h
+#   Ih(h) = Kh ln(1 + exp((h - Vh) / 2 n Ut))
 # The pull-up half is the same with dVs/dt of the other sign; its output sources
-# current into the gate line.
+# current into the gate line. Primed terms are the other half's: a half that
+# fires discharges the other's hold node through Rh units of its output
+# mirror, and the hold device then swamps that half's mirror node. A diode
+# (Kc) clamps the hold node a threshold from its rest rail, so the node
+# recovers from about the same level however hard the other half fired. The
+# hold device works in triode, so its current grows with its overdrive, not
+# with the square of it. Hold device and diode take the half's Vto where the
+# hold is fitted as their threshold Vh. Between the rails both currents on a
+# hold node can saturate, so Gh (1 nS) gives the node a conductance there,
+# without which an operating point finds it floating.
 
 # The fit varies the dead zone as dz = Idz / 2 I0, which must stay above one:
 # below it the mirror idles on and the half drives the gate line at rest.
@@ -189,21 +201,55 @@ BOOST_UPPER = {"cs": 10e-12, "cx": 5e-12, "ks": 200e-6, "i0": 20e-6, "dz": 3.0,
                "cy": 5e-12, "ko": 10e-3, "vto": 1.0, "m": 60.0}
 BOOST_VTO_STARTS = (0.6, 0.45)
 
+# Hold-off of each half: Ch, Kh and Kc are fitted to the turns, Rh and Irec
+# come from the netlist, and only the high range has turns. The edges never
+# end a firing half, so the halves are fitted without the hold. The turns'
+# residual compares tanh(I / HOLD_SPAN), which weighs when a held half fires
+# and not how hard it then drives, because its drive is the edges' to set.
+# The turns fix that moment better than the three values, since a stronger
+# hold device can stand in for a slower hold node. Each fit starts from each
+# hold node capacitance of HOLD_CH_STARTS and keeps the better result.
+HOLD_NAMES = ("ch", "kh", "kc")
+HOLD_START = {"ch": 40e-15, "kh": 5e-6, "kc": 0.1e-6, "rh": 1.0, "irec": 0.4e-6}
+HOLD_KEYS = ("ch", "kh", "kc", "vh", "rh", "irec")
+HOLD_LOWER = {"ch": 5e-15, "kh": 0.05e-6, "kc": 1e-9}
+HOLD_UPPER = {"ch": 0.5e-12, "kh": 500e-6, "kc": 10e-6}
+HOLD_SPAN = 0.05e-3
+HOLD_CH_STARTS = (40e-15, 20e-15)
+HOLD_WINDOW = 100e-9
+HOLD_LEAK = 1e-9
+NOMINAL_VIN = 1.8
+
 
 @dataclass(frozen=True)
 class BoostRange:
     window: float
     bias: float
+    sink_window: float
 
 
 # The low range runs the booster at a fifth of its bias against a load step a
 # hundred times slower, so its idle current and the residuals' units scale
 # with the bias, and its runs are read over a window ten times longer.
 BOOST_RANGES = {
-    #                  window  bias
-    "high": BoostRange(45e-9,  1.0),
-    "low":  BoostRange(450e-9, 0.2),
+    #                  window  bias  sink_window
+    "high": BoostRange(45e-9,  1.0,  0.5e-6),
+    "low":  BoostRange(450e-9, 0.2,  1.5e-6),
 }
+
+
+def vsns_rate(accel, turn=0.0, stop=False):
+    """dVs/dt of a run: accel t from the edge, turned down at `turn` when it is
+    above zero, and held at zero from 2 turn on for a run that stops."""
+    def rate(t):
+        if t <= 0.0:
+            return 0.0
+        if turn <= 0.0 or t < turn:
+            return accel * t
+        if stop and t > 2.0 * turn:
+            return 0.0
+        return accel * (2.0 * turn - t)
+    return rate
 
 
 def sense_offset(half, ut):
@@ -213,8 +259,10 @@ def sense_offset(half, ut):
 
 
 def mirror_idle(half, ut):
+    sink = half["idz"] + half["kh"] * np.logaddexp(0.0, -half["vh"] / (2.0 * BOOST_SLOPE * ut))
+
     def balance(y):
-        return (2 * half["i0"] - half["idz"] * np.tanh(y / BOOST_VSAT)
+        return (2 * half["i0"] - sink * np.tanh(y / BOOST_VSAT)
                 - half["ko"] * ekv(y - half["vto"], ut, BOOST_SLOPE) / half["m"])
     if balance(0.0) < 0:
         return 0.0
@@ -229,41 +277,70 @@ def idle_output(half, ut):
     return half["ko"] * ekv(mirror_idle(half, ut) - half["vto"], ut, BOOST_SLOPE)
 
 
-def booster_response(down, up, ut, time, rate):
-    """Gate current (positive into the gate line) and sense-pin current for a VSNS rate(t)."""
+def booster_states(down, up, ut, time, rate, vin=NOMINAL_VIN, hold=True):
+    """Both halves' nodes and output currents for a VSNS rate(t), with the
+    gate current (positive into the gate line) and the sense-pin current.
+    Without `hold` the hold nodes stay at rest, which the edges cannot tell
+    apart, and the run takes half the time."""
     us_down, us_up = sense_offset(down, ut), sense_offset(up, ut)
-    state0 = [0.0, 0.0, mirror_idle(down, ut), mirror_idle(up, ut)]
     inverse = 1.0 / (2.0 * BOOST_SLOPE * ut)
 
-    # scalar math, because the fit spends most of its time in this function
+    # scalar math, because the fits spend most of their time in this function
     def derivative(state, t):
-        u, w, ydown, yup = state
+        u, w, ydown, yup, *nodes = state
+        hdown, hup = nodes if hold else (0.0, 0.0)
         slope = rate(t)
         id_down = down["ks"] * _softplus((u + us_down) * inverse) ** 2
         id_up = up["ks"] * _softplus((w + us_up) * inverse) ** 2
         out_down = down["ko"] * _softplus((ydown - down["vto"]) * inverse) ** 2
         out_up = up["ko"] * _softplus((yup - up["vto"]) * inverse) ** 2
+        held_down = down["idz"] + down["kh"] * _softplus((hdown - down["vh"]) * inverse)
+        held_up = up["idz"] + up["kh"] * _softplus((hup - up["vh"]) * inverse)
         du = (-down["cs"] * slope - (id_down - down["i0"])) / (down["cs"] + down["cx"])
         dw = (up["cs"] * slope - (id_up - up["i0"])) / (up["cs"] + up["cx"])
-        dyd = (2 * id_down - down["idz"] * math.tanh(ydown / BOOST_VSAT) - out_down / down["m"]) / down["cy"]
-        dyu = (2 * id_up - up["idz"] * math.tanh(yup / BOOST_VSAT) - out_up / up["m"]) / up["cy"]
-        return [du, dw, dyd, dyu]
+        dyd = (2 * id_down - held_down * math.tanh(ydown / BOOST_VSAT) - out_down / down["m"]) / down["cy"]
+        dyu = (2 * id_up - held_up * math.tanh(yup / BOOST_VSAT) - out_up / up["m"]) / up["cy"]
+        if not hold:
+            return [du, dw, dyd, dyu]
+        clamp_down = down["kc"] * _softplus((hdown - down["vh"]) * inverse) ** 2
+        clamp_up = up["kc"] * _softplus((hup - up["vh"]) * inverse) ** 2
+        dhd = (down["rh"] * out_up / up["m"] * math.tanh((vin - hdown) / BOOST_VSAT)
+               - down["irec"] * math.tanh(hdown / BOOST_VSAT) - clamp_down - HOLD_LEAK * hdown) / down["ch"]
+        dhu = (up["rh"] * out_down / down["m"] * math.tanh((vin - hup) / BOOST_VSAT)
+               - up["irec"] * math.tanh(hup / BOOST_VSAT) - clamp_up - HOLD_LEAK * hup) / up["ch"]
+        return [du, dw, dyd, dyu, dhd, dhu]
 
-    states, info = odeint(derivative, state0, time, rtol=1e-6, atol=1e-7,
+    # the hold nodes swing rail to rail within a nanosecond, so they take
+    # a ten times looser tolerance than the other nodes
+    count = 6 if hold else 4
+    state0 = [0.0, 0.0, mirror_idle(down, ut), mirror_idle(up, ut), 0.0, 0.0][:count]
+    states, info = odeint(derivative, state0, time, rtol=([1e-6] * 4 + [1e-5] * 2)[:count],
+                          atol=([1e-7] * 4 + [1e-6] * 2)[:count],
                           hmax=(time[-1] - time[0]) / 90, full_output=True)
     if info["message"] != "Integration successful.":
         raise FitError(f"booster response: {info['message']}")
-    u, w, ydown, yup = states.T
+    u, w, ydown, yup = states.T[:4]
+    hdown, hup = states.T[4:] if hold else np.zeros((2, len(time)))
     slope = np.array([rate(t) for t in time])
-    gate = (up["ko"] * ekv(yup - up["vto"], ut, BOOST_SLOPE)
-            - down["ko"] * ekv(ydown - down["vto"], ut, BOOST_SLOPE))
-    sense = down["cs"] * (slope + np.gradient(u, time)) + up["cs"] * (slope - np.gradient(w, time))
-    return gate, sense
+    out_down = down["ko"] * ekv(ydown - down["vto"], ut, BOOST_SLOPE)
+    out_up = up["ko"] * ekv(yup - up["vto"], ut, BOOST_SLOPE)
+    return {"u": u, "w": w, "ydown": ydown, "yup": yup, "hdown": hdown, "hup": hup,
+            "out_down": out_down, "out_up": out_up, "gate": out_up - out_down,
+            "sense": down["cs"] * (slope + np.gradient(u, time)) + up["cs"] * (slope - np.gradient(w, time))}
+
+
+def booster_response(down, up, ut, time, rate, vin=NOMINAL_VIN, hold=True):
+    """Gate current (positive into the gate line) and sense-pin current for a VSNS rate(t)."""
+    states = booster_states(down, up, ut, time, rate, vin, hold)
+    return states["gate"], states["sense"]
 
 
 def booster_half(**values):
-    """One half's parameters, with the dead zone given as its sink current Idz."""
-    half = dict(BOOST_START, **values)
+    """One half's parameters, with the dead zone given as its sink current Idz
+    and the hold device's threshold Vh at the output's Vto unless given."""
+    half = dict(BOOST_START, **HOLD_START)
+    half.update(values)
+    half.setdefault("vh", half["vto"])
     half["idz"] = 2 * half["i0"] * half.pop("dz")
     return half
 
@@ -274,7 +351,7 @@ def _halves(vector):
             booster_half(**dict(zip(BOOST_NAMES, vector[count:]))))
 
 
-def fit_booster(runs, ut, sense_capacitance, tag="high"):
+def fit_booster(runs, ut, sense_capacitance, tag="high", vin=NOMINAL_VIN):
     """Fit both halves of one range's booster to runs of (acceleration, time,
     gate current, sense current).
 
@@ -300,8 +377,7 @@ def fit_booster(runs, ut, sense_capacitance, tag="high"):
         parts = []
         for accel, time, gate, sense in runs:
             use = (time >= 0) & (time <= window)
-            model_gate, model_sense = booster_response(
-                down, up, ut, time[use], lambda t, accel=accel: accel * max(t, 0.0))
+            model_gate, model_sense = booster_response(down, up, ut, time[use], vsns_rate(accel), vin, hold=False)
             parts.append((model_gate - gate[use]) / (1e-3 * bias))
             parts.append((model_sense - sense[use]) / (20e-6 * bias))
             parts.append(np.array([(model_gate[0] - gate[use][0]) / (10e-9 * bias)]))
@@ -322,6 +398,125 @@ def fit_booster(runs, ut, sense_capacitance, tag="high"):
     best = min(results, key=lambda result: result.cost)
     down, up = _halves(best.x * scale)
     return down, up, float(np.sqrt(np.mean(best.fun ** 2)))
+
+
+def fit_hold(runs, down, up, ut, vin=NOMINAL_VIN):
+    """Fit each half's hold node (Ch, Kh, Kc) to high-range turns of
+    (acceleration, turn, time, gate current), with the halves as fitted to the
+    edges and their Rh and Irec as given. A droop that turns holds the pull-up
+    half and a rise that turns the pull-down half, so each half's hold is
+    fitted to its own turns. Returns the two halves with their hold filled in,
+    and the rms of the residual over every turn."""
+    if not any(a < 0 for a, *_ in runs) or not any(a > 0 for a, *_ in runs):
+        raise FitError("hold-off: turns of both signs are needed, one for each half's hold")
+    scale = np.array([HOLD_START[n] for n in HOLD_NAMES])
+    lower = np.array([HOLD_LOWER[n] for n in HOLD_NAMES]) / scale
+    upper = np.array([HOLD_UPPER[n] for n in HOLD_NAMES]) / scale
+    halves = {"down": dict(down), "up": dict(up)}
+    parts = []
+    for name, sign in (("up", -1.0), ("down", 1.0)):
+        turns = [run for run in runs if run[0] * sign > 0]
+
+        def residual(coded, name=name, turns=turns):
+            trial = dict(halves, **{name: dict(halves[name], **dict(zip(HOLD_NAMES, coded * scale)))})
+            errors = []
+            for accel, turn, time, gate in turns:
+                use = (time >= 0) & (time <= HOLD_WINDOW)
+                model_gate, _ = booster_response(trial["down"], trial["up"], ut, time[use], vsns_rate(accel, turn), vin)
+                errors.append(np.tanh(model_gate / HOLD_SPAN) - np.tanh(gate[use] / HOLD_SPAN))
+            return np.concatenate(errors)
+
+        results = []
+        for capacitance in HOLD_CH_STARTS:
+            start = np.ones(len(scale))
+            start[HOLD_NAMES.index("ch")] = capacitance / HOLD_START["ch"]
+            result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", diff_step=1e-4, max_nfev=100)
+            if np.isfinite(result.fun).all():
+                results.append(result)
+        if not results:
+            raise FitError(f"hold-off: least squares gave no finite residual for the {name} half")
+        best = min(results, key=lambda result: result.cost)
+        halves[name].update(zip(HOLD_NAMES, best.x * scale))
+        parts.append(best.fun)
+    return halves["down"], halves["up"], float(np.sqrt(np.mean(np.concatenate(parts) ** 2)))
+
+
+# --- Output sink ---------------------------------------------------------------------------
+# Drive node s in volts above VSS, fed by Rd units of the pull-up mirror through a
+# source bounded at Ib and cleared by Rk units of the pull-down mirror:
+#   Csk ds/dt = Ib tanh(Rd Iout_u / (M_u Ib)) - (Iz + Rk Iout_d / M_d) tanh(s / Vsat) - Kd ekv(s - Vtd)
+#   Isink = N Kd ekv(s - Vtd), from VOUT to VSS
+# The sink loads neither half, so it is fitted after them to the sink runs.
+# Its current spans three decades as it decays, so the residual weighs the
+# logarithm of the current above a floor beside the current itself.
+SINK_NAMES = ("c", "kd", "vt", "ib")
+SINK_START = {"c": 0.3e-12, "kd": 2e-6, "vt": 0.5, "ib": 20e-6, "iz": 1e-6, "n": 60.0, "rd": 1.0, "rk": 2.0}
+SINK_LOWER = {"c": 0.02e-12, "kd": 0.05e-6, "vt": 0.1, "ib": 1e-6}
+SINK_UPPER = {"c": 10e-12, "kd": 200e-6, "vt": 1.5, "ib": 100e-6}
+SINK_FLOOR = 1e-6
+
+
+def output_sink(**values):
+    return dict(SINK_START, **values)
+
+
+def sink_response(sink, down, up, ut, time, states):
+    """Sink current from VOUT for the halves' output currents in `states`."""
+    inverse = 1.0 / (2.0 * BOOST_SLOPE * ut)
+    drive = sink["rd"] * states["out_up"] / up["m"]
+    clear = sink["rk"] * states["out_down"] / down["m"]
+
+    def derivative(state, t):
+        s = state[0]
+        feed = sink["ib"] * math.tanh(np.interp(t, time, drive) / sink["ib"])
+        off = (sink["iz"] + np.interp(t, time, clear)) * math.tanh(s / BOOST_VSAT)
+        diode = sink["kd"] * _softplus((s - sink["vt"]) * inverse) ** 2
+        return [(feed - off - diode) / sink["c"]]
+
+    level, info = odeint(derivative, [0.0], time, rtol=1e-9, atol=1e-12,
+                         hmax=(time[-1] - time[0]) / 200, full_output=True)
+    if info["message"] != "Integration successful.":
+        raise FitError(f"sink response: {info['message']}")
+    return sink["n"] * sink["kd"] * ekv(level[:, 0] - sink["vt"], ut, BOOST_SLOPE)
+
+
+def fit_sink(runs, down, up, ut, tag="high", vin=NOMINAL_VIN, **fixed):
+    """Fit the sink's (Csk, Kd, Vtd, Ib) to sink runs of (acceleration, turn,
+    time, sink current), with the halves as fitted and the netlist's ratios
+    and off current in `fixed`. Returns the sink and the rms of the residual,
+    whose current part is in units of N Ib at its start."""
+    if len(runs) < 2:
+        raise FitError("sink: at least two sink runs are needed")
+    window, bias = BOOST_RANGES[tag].sink_window, BOOST_RANGES[tag].bias
+    start_values = output_sink(**fixed)
+    start_values["ib"] = SINK_START["ib"] * bias
+    full_scale = start_values["n"] * start_values["ib"]
+    floor = SINK_FLOOR * bias
+    scale = np.array([start_values[n] for n in SINK_NAMES])
+    lower = np.array([dict(SINK_LOWER, ib=SINK_LOWER["ib"] * bias)[n] for n in SINK_NAMES]) / scale
+    upper = np.array([dict(SINK_UPPER, ib=SINK_UPPER["ib"] * bias)[n] for n in SINK_NAMES]) / scale
+    # a sink run never turns, so no half is held in it
+    driven = []
+    for accel, turn, time, current in runs:
+        use = (time >= 0) & (time <= window)
+        states = booster_states(down, up, ut, time[use], vsns_rate(accel, turn, stop=True), vin, hold=False)
+        driven.append((time[use], states, current[use]))
+
+    def residual(coded):
+        sink = dict(start_values, **dict(zip(SINK_NAMES, coded * scale)))
+        parts = []
+        for time, states, current in driven:
+            model = sink_response(sink, down, up, ut, time, states)
+            parts.append((model - current) / full_scale)
+            parts.append(0.1 * np.log((model + floor) / (np.maximum(current, 0.0) + floor)))
+        return np.concatenate(parts)
+
+    result = least_squares(residual, np.ones(len(scale)), bounds=(lower, upper), x_scale="jac",
+                           diff_step=1e-4, max_nfev=200)
+    if not np.isfinite(result.fun).all():
+        raise FitError("sink: least squares gave no finite residual")
+    sink = dict(start_values, **dict(zip(SINK_NAMES, result.x * scale)))
+    return sink, float(np.sqrt(np.mean(result.fun ** 2)))
 
 
 # --- Bound of the pull-up half ---------------------------------------------------------------

@@ -187,6 +187,65 @@ def test_booster_fit_refuses_droops_alone():
         fit.fit_booster(runs, UT, 6.7e-12)
 
 
+def test_hold_fit_recovers_a_known_hold_off():
+    # The turns fix when each held half fires, and Ch, Kh and Kc only
+    # loosely, because a stronger hold device can stand in for a slower
+    # hold node.
+    down = fit.booster_half(cy=0.3e-12, vto=0.5, ch=34e-15, kh=6e-6, kc=0.15e-6)
+    up = fit.booster_half(cs=4.3e-12, m=8.0, ch=30e-15, kh=7e-6, kc=0.08e-6)
+    accel = 100e-6 / 1e-9 / 200.5e-12
+    time = np.linspace(-2e-9, fit.HOLD_WINDOW, 206)
+    runs = []
+    for k in (-1.0, -2.0, 1.0, 2.0):
+        gate, _ = fit.booster_response(down, up, UT, time, fit.vsns_rate(k * accel, 15e-9))
+        runs.append((k * accel, 15e-9, time, gate))
+    start = [dict(half, **{name: fit.HOLD_START[name] for name in fit.HOLD_NAMES}) for half in (down, up)]
+    fitted_down, fitted_up, rms = fit.fit_hold(runs, *start, UT)
+    assert rms < 0.005
+    for truth, fitted in ((down, fitted_down), (up, fitted_up)):
+        for name in fit.HOLD_NAMES:
+            assert 0.5 < fitted[name] / truth[name] < 2.0
+    for accel_run, turn, _, truth in runs:
+        gate, _ = fit.booster_response(fitted_down, fitted_up, UT, time, fit.vsns_rate(accel_run, turn))
+        level = 100e-6 if accel_run < 0 else -100e-6
+        late = time > 2 * turn
+        assert onset(time[late], gate[late], level) == pytest.approx(onset(time[late], truth[late], level), abs=1e-9)
+
+
+def test_hold_fit_refuses_turns_of_one_sign():
+    time = np.linspace(0, fit.HOLD_WINDOW, 10)
+    runs = [(k * 5e14, 15e-9, time, np.zeros(10)) for k in (1.0, 2.0)]
+    with pytest.raises(FitError):
+        fit.fit_hold(runs, fit.booster_half(), fit.booster_half(), UT)
+
+
+def test_sink_fit_recovers_a_known_sink():
+    down = fit.booster_half(cy=0.3e-12, vto=0.5)
+    up = fit.booster_half(cs=4.3e-12, m=8.0)
+    truth = fit.output_sink(c=0.2e-12, kd=1.2e-6, vt=0.6, ib=15e-6)
+    accel = 100e-6 / 1e-9 / 200.5e-12
+    time = np.linspace(-20e-9, fit.BOOST_RANGES["high"].sink_window, 400)
+    runs = []
+    for k in (0.5, 1.0):
+        states = fit.booster_states(down, up, UT, time, fit.vsns_rate(k * accel, 30e-9, stop=True), hold=False)
+        runs.append((k * accel, 30e-9, time, fit.sink_response(truth, down, up, UT, time, states)))
+    sink, rms = fit.fit_sink(runs, down, up, UT)
+    assert rms < 0.01
+    for name in fit.SINK_NAMES:
+        assert sink[name] == pytest.approx(truth[name], rel=0.03)
+    current = runs[1][3]
+    peak = np.argmax(current)
+    assert current[peak] > 100e-6 and current[-1] < 1e-3 * current[peak]
+    states = fit.booster_states(down, up, UT, time, fit.vsns_rate(accel, 30e-9, stop=True), hold=False)
+    assert np.abs(fit.sink_response(sink, down, up, UT, time, states) - current).max() < 0.02 * current[peak]
+
+
+def test_sink_fit_refuses_a_single_run():
+    time = np.linspace(0, 1e-6, 10)
+    with pytest.raises(FitError):
+        fit.fit_sink([(5e14, 30e-9, time, np.zeros(10))], fit.booster_half(), fit.booster_half(), UT)
+
+
 def test_the_bound_shuts_the_pull_up_below_its_current_only():
     current = np.array([0.5, 0.9, 1.0, 1.1, 2.0]) * 264e-6
     factor = fit.bound_factor(current, 264e-6)
@@ -277,6 +336,11 @@ def test_a_low_range_run_without_its_data_or_cut_inside_its_window_is_refused(tm
     (tmp_path / "comp_tran_low.txt").unlink()
     with pytest.raises(BlockLogError, match="missing"):
         bench.fit_comp_range(runs, UT, "low")
+
+
+def test_a_low_range_log_without_its_sink_runs_is_refused(tmp_path):
+    with pytest.raises(BlockLogError, match="comp_sink"):
+        bench.fit_comp_range(low_range_run(tmp_path), UT, "low")
 
 
 def test_a_pass_sweep_short_of_the_fitted_span_is_refused(tmp_path):
@@ -411,6 +475,12 @@ def test_wire_loads_come_from_the_top_cell():
 
 def test_the_bound_trips_at_the_replica_ratio_of_each_enabled_array():
     assert bench.bound_ratios() == pytest.approx({"hi": 2400 / 20 * 11, "lo": 300 / 20 * 11})
+
+
+def test_hold_off_and_sink_ratios_come_from_the_comp_cell():
+    down, up, sink = bench.booster_ratios(0.2e-6)
+    assert down == pytest.approx({"rh": 1.0, "irec": 0.4e-6}) and up == pytest.approx({"rh": 1.0, "irec": 0.4e-6})
+    assert sink == pytest.approx({"n": 60.0, "rd": 1.0, "rk": 2.0, "iz": 1e-6})
 
 
 def test_the_model_step_swaps_the_regulator_for_the_model(tmp_path):

@@ -58,6 +58,99 @@ def test_settle_error_needs_a_settled_final_value(tmp_path):
     assert "settling error not measured" in out
 
 
+# --- High-range step: second minimum -------------------------------------------
+
+def rebound_waveform(rise):
+    """The step waveform with the rising edge's first 1.5 us replaced by the given points."""
+    return [(0, 1.2), ("3u", 1.2)] + rise + [("4.5u", 1.195)] + step_waveform(0.004, 0.004)[7:]
+
+
+def test_second_minimum_is_the_dip_after_the_rebound(tmp_path):
+    rise = [("3.027u", 1.036), ("3.046u", 1.234), ("3.095u", 1.092), ("3.3u", 1.18)]
+    figures, _ = run_on_waveform(tmp_path, "step.sp", rebound_waveform(rise))
+    assert figures["step_second_min_v"] == pytest.approx(1.092, abs=1e-4)
+    assert figures["undershoot_mv"] == pytest.approx(164.0, abs=0.5)
+    assert figures["step_peak_v"] == pytest.approx(1.234, abs=1e-4)
+
+
+def test_second_minimum_of_a_monotonic_recovery_is_the_level_after_it(tmp_path):
+    # 1.06 V at 30 ns, then a straight climb to 1.19 V at 0.5 us and 1.195 V at 1.5 us,
+    # so VOUT is 1.193 V at 1.1 us
+    rise = [("3.03u", 1.06), ("3.5u", 1.19)]
+    figures, _ = run_on_waveform(tmp_path, "step.sp", rebound_waveform(rise))
+    assert figures["step_second_min_v"] == pytest.approx(1.193, abs=1e-4)
+
+
+def test_no_second_minimum_when_the_undershoot_comes_late(tmp_path):
+    rise = [("4.3u", 1.1), ("4.4u", 1.19)]
+    figures, out = run_on_waveform(tmp_path, "step.sp", rebound_waveform(rise))
+    assert "step_second_min_v" not in figures
+    assert figures["undershoot_mv"] == pytest.approx(100.0, abs=0.5)
+    assert "no second minimum" in out
+
+
+# --- Load pulses ------------------------------------------------------------------------
+
+GAPS = (0, 100, 200, 300)
+
+
+def pulse_waveform(unders, overs, light=1.2, heavy=1.19):
+    """Up pulses from 3 us every 5 us, a step to 10 mA at 23 us and down pulses
+    from 27 us every 4 us, each with its second edge 100 ns plus its gap after
+    the first. VOUT rests at light at 50 uA and at heavy at 10 mA, dips by the
+    pulse's undershoot 30 ns after its rising edge starts, rises by its overshoot
+    50 ns after its falling edge starts and is back at rest 0.5 us later."""
+    points = [(0, light)]
+    for k, gap in enumerate(GAPS):
+        first = 3 + 5 * k
+        second = first + 0.1 + gap / 1000
+        points += [(f"{first}u", light), (f"{first + 0.03:.3f}u", light - unders[k]),
+                   (f"{second:.3f}u", heavy), (f"{second + 0.05:.3f}u", heavy + overs[k]),
+                   (f"{second + 0.5:.3f}u", light)]
+    points += [("23u", light), ("23.05u", light - 0.1), ("23.5u", heavy)]
+    for k, gap in enumerate(GAPS):
+        first = 27 + 4 * k
+        second = first + 0.1 + gap / 1000
+        points += [(f"{first}u", heavy), (f"{first + 0.05:.3f}u", heavy + overs[4 + k]),
+                   (f"{second:.3f}u", light), (f"{second + 0.03:.3f}u", light - unders[4 + k]),
+                   (f"{second + 0.5:.3f}u", heavy)]
+    return points + [("43u", heavy)]
+
+
+@pytest.mark.parametrize("worst_under, worst_over", [(2, 4), (7, 1)])
+def test_pulse_figures_and_their_worst(tmp_path, worst_under, worst_over):
+    unders = [0.10 + 0.005 * k for k in range(8)]
+    overs = [0.09 + 0.005 * k for k in range(8)]
+    unders[worst_under] = 0.145
+    overs[worst_over] = 0.148
+    figures, _ = run_on_waveform(tmp_path, "step_pulse.sp", pulse_waveform(unders, overs))
+    names = [f"pulse_{kind}_{gap}" for kind in ("up", "down") for gap in GAPS]
+    for name, under, over in zip(names, unders, overs):
+        assert figures[f"{name}_under_mv"] == pytest.approx(1000 * under, abs=0.5)
+        assert figures[f"{name}_over_mv"] == pytest.approx(1000 * over, abs=0.5)
+    assert figures["pulse_undershoot_mv"] == pytest.approx(145.0, abs=0.5)
+    assert figures["pulse_overshoot_mv"] == pytest.approx(148.0, abs=0.5)
+
+
+def test_pulse_not_settled_gives_no_worst(tmp_path):
+    # after the first up pulse VOUT creeps back from 1.19 V to 1.2 V over 4.4 us,
+    # so it still moves 2.3 mV in the 1 us before the second
+    points = pulse_waveform([0.1] * 8, [0.1] * 8)
+    points[points.index(("3.600u", 1.2))] = ("3.600u", 1.19)
+    figures, out = run_on_waveform(tmp_path, "step_pulse.sp", points)
+    assert "pulse_undershoot_mv" not in figures
+    assert "pulse_overshoot_mv" not in figures
+    assert "pulse_up_100_under_mv" not in figures
+    assert figures["pulse_up_0_under_mv"] == pytest.approx(100.0, abs=0.5)
+    assert "up pulse with a 100 ns gap not measured or not settled" in out
+
+
+def test_pulse_off_regulation_prints_no_figure(tmp_path):
+    figures, out = run_on_waveform(tmp_path, "step_pulse.sp", [(0, 1.0), ("43u", 1.0)])
+    assert not figures
+    assert "regulating and flat before the first pulse 0" in out
+
+
 # --- Low-range step -------------------------------------------------------------------
 
 def low_waveform(dip, peak):

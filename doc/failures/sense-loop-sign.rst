@@ -114,3 +114,14 @@ Low range at 1 mA. With 2.5 % the mean was -3.9 and the sigma 2.9 with one
 sample at +1.3, and with 5 % the mean was -8.6 and the sigma 3.0 with no
 sample above -2.1. By the same reading the low range needs 4.6 % or more,
 so its 5 % has the least margin of the two.
+
+The booster's changes of the hold-off and output sink added devices to the
+core, so the mismatch run drew a new set of 30 samples. In that set two
+samples kept a positive sign at 1 mA in the low range (179.99 degrees,
+sign-off run of the whole circuit). Both had the booster's pull-up half idling
+on, and its current on the gate line shifted the fold. With a fixed 1 uA added
+to that half's low-range dead zone one sample of the next set still failed
+with the booster at rest, the case that the 5 % had the least margin for. The
+low range's own excess on fold_a is now two fingers, 7.5 % of finger F with
+xn1k, and loop_sign_mc is at most 0.009 degrees over 30 samples at tt
+(``signoff sim`` of loop_mc, amplifier and booster extracted).

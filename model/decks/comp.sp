@@ -1,6 +1,6 @@
 Chevlo model block run, Miller capacitor and booster response
 * ============================================================================
-* comp.sp : booster current into a held gate line under VSNS droops
+* comp.sp : booster and output sink currents under VSNS moves
 * ============================================================================
 * VSNS follows 1.2 V - k S t^2 / (2 C) for the droops and 1.2 V + k S t^2 / (2 C)
 * for the rises, with C = 200.5 pF, as a load step with no pass response would
@@ -8,6 +8,11 @@ Chevlo model block run, Miller capacitor and booster response
 * steps of the two ranges. VOUT is held, so the gate current is the booster's
 * own. A high-range run stops 50 ns after its edge and a low-range run 500 ns
 * after it, because the fit reads the first 45 ns or 450 ns.
+* The turns, in the high range only, reverse VSNS's acceleration at t = turn,
+* so its rate falls back through zero at 2 turn and the other half fires once
+* the hold-off ends. They stop 105 ns after the edge. The sink runs are turns
+* whose rate stops at zero, and VOUT's current shows the output sink's rise
+* and its decay, read over 0.5 us of a 0.6 us run (high) or 1.5 us of 2 us (low).
 
 .param tedge = 1u
 .param k     = -1
@@ -15,6 +20,8 @@ Chevlo model block run, Miller capacitor and booster response
 .param a     = {slope / 1n / 200.5p}
 .param en    = 1
 .param tick  = 0.2n
+.param turn  = 0
+.param stop  = 0
 
 * --- Supplies and enable -------------------------------------------------------------------
 * The booster has a supply of its own so that its current in each range is
@@ -30,9 +37,13 @@ vibst  ibstc  ibst   0
 * The rises hold the gate line 1.1 V below VIN, where the bound's replica
 * finger carries ten times its sink or more at every corner, so the pull-up half
 * is fitted unbounded. At 0.9 V a 1.6 V input leaves the bound shut.
-vgate  gate   0      dc {k < 0 ? 0.9 : vdd - 1.1} ac 0
+* The turns and sink runs hold it there too, so that the pull-up half fires
+* unbounded once the hold-off ends.
+vgate  gate   0      dc {k < 0 && turn == 0 ? 0.9 : vdd - 1.1} ac 0
 vout   vout   0      dc 1.2 ac 0
-bsns   vsnsd  0      v = time > tedge ? 1.2 + k * 0.5 * a * (time - tedge) * (time - tedge) : 1.2
+.func travel(x) {turn == 0 || x < turn ? 0.5 * x * x
++              : (stop > 0 && x > 2 * turn ? turn * turn : 2 * turn * x - 0.5 * x * x - turn * turn)}
+bsns   vsnsd  0      v = time > tedge ? 1.2 + k * a * travel(time - tedge) : 1.2
 vsns   vsnsd  vsns   dc 0 ac 0
 
 * --- Breakpoints every tick over the edge ----------------------------------------------------
@@ -48,6 +59,10 @@ xdut   vinb 0 vout vsns gate ibstc en             chevlo_comp
 .csparam tsavehigh = {tedge - 4n}
 .csparam tstoplow  = {tedge + 500n}
 .csparam tsavelow  = {tedge - 40n}
+.csparam tturnhigh = {tedge + 105n}
+.csparam tsinkhigh = {tedge + 0.6u}
+.csparam tsinklow  = {tedge + 2u}
+.csparam turnnow   = {turn}
 
 .control
 set num_threads=1
@@ -61,12 +76,15 @@ alterparam en = 1
 alterparam slope = 100u
 alterparam tick = 0.2n
 alterparam k = -1
+alterparam turn = 0
+alterparam stop = 0
 reset
 op
 let isupply = -i(vsup) - i(vboost)
 let icomp = -i(vboost)
 let ibias = i(vibst)
-echo "comp_supply isupply = $&isupply icomp = $&icomp ibst = $&ibias"
+let vsupply = v(vinb)
+echo "comp_supply isupply = $&isupply icomp = $&icomp ibst = $&ibias vin = $&vsupply"
 alter vout ac = 1
 ac lin 1 1meg 1meg
 let cmiller = imag(i(vgate)) / (2 * pi * 1meg)
@@ -95,6 +113,27 @@ foreach k_now -0.5 -1 -2 0.5 1 2
   wrdata comp_tran_high.txt i(vgate) i(vsns)
   echo "comp_run k = $k_now tedge = $&tedge a = $&accel"
 end
+
+* --- Turns and sink runs, EN high ------------------------------------------------------------
+alterparam turn = 15n
+foreach k_now -1 -2 1 2
+  alterparam k = $k_now
+  reset
+  tran 0.2n $&tturnhigh $&tsavehigh 20n
+  linearize
+  wrdata comp_turn_high.txt i(vgate) i(vsns)
+  echo "comp_turn k = $k_now tedge = $&tedge a = $&accel turn = $&turnnow"
+end
+alterparam turn = 30n
+alterparam stop = 1
+foreach k_now 0.5 1
+  alterparam k = $k_now
+  reset
+  tran 0.5n $&tsinkhigh $&tsavehigh 20n
+  linearize
+  wrdata comp_sink_high.txt i(vgate) i(vsns) i(vout)
+  echo "comp_sink k = $k_now tedge = $&tedge a = $&accel turn = $&turnnow"
+end
 unset appendwrite
 
 * part low
@@ -103,12 +142,15 @@ alterparam en = 0
 alterparam slope = 1u
 alterparam tick = 2n
 alterparam k = -1
+alterparam turn = 0
+alterparam stop = 0
 reset
 op
 let isupply = -i(vsup) - i(vboost)
 let icomp = -i(vboost)
 let ibias = i(vibst)
-echo "comp_supply isupply = $&isupply icomp = $&icomp ibst = $&ibias"
+let vsupply = v(vinb)
+echo "comp_supply isupply = $&isupply icomp = $&icomp ibst = $&ibias vin = $&vsupply"
 alter vsns ac = 1
 ac lin 1 10k 10k
 let csense = -imag(i(vsns)) / (2 * pi * 10k)
@@ -124,6 +166,18 @@ foreach k_now -0.5 -1 -2 0.5 1 2
   linearize
   wrdata comp_tran_low.txt i(vgate) i(vsns)
   echo "comp_run k = $k_now tedge = $&tedge a = $&accel"
+end
+
+* --- Sink runs, EN low -----------------------------------------------------------------------
+alterparam turn = 300n
+alterparam stop = 1
+foreach k_now 0.5 1
+  alterparam k = $k_now
+  reset
+  tran 2n $&tsinklow $&tsavelow 200n
+  linearize
+  wrdata comp_sink_low.txt i(vgate) i(vsns) i(vout)
+  echo "comp_sink k = $k_now tedge = $&tedge a = $&accel turn = $&turnnow"
 end
 unset appendwrite
 .endc

@@ -59,8 +59,8 @@ beside the device. A group repeated in a block is one subcircuit in the block's 
 | Block         | Topology                                                                                   |
 |---------------|--------------------------------------------------------------------------------------------|
 | `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up; the amplifier's reference is PTAT plus CTAT, flat over temperature |
-| `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.7 in the low range, with 2.5 % more under the mirror's diode (5 % in the low range) so that the sense loop is negative |
-| `chevlo_comp` | 3.7 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.4 pF pulling down, 4.3 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x15 (down) or x4 (up) onto the gate line; a fifth of that bias in the low range; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range) |
+| `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.7 in the low range, with 2.5 % more under the mirror's diode (7.5 % in the low range) so that the sense loop is negative |
+| `chevlo_comp` | 3.7 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.4 pF pulling down, 4.3 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x15 (down) or x8 (up) onto the gate line; a fifth of that bias in the low range; each half holds the other off until about 25 ns after it stops; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range), and driving a sink on VOUT bounded at 1.2 mA (x60 of a 20 uA unit) |
 | `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each |
 | `chevlo_div`  | two strings of six matched res_high_po units, 300 kOhm in all, with a 1 pF speed-up MIM |
 
@@ -83,7 +83,7 @@ stacks.
 | Cell          | Size              | Plot                         |
 |---------------|-------------------|------------------------------|
 | `chevlo_ea`   | 54.9 um x 181.8 um | `doc/layout_chevlo_ea.png`  |
-| `chevlo_comp` | 145.5 um x 156.4 um | `doc/layout_chevlo_comp.png` |
+| `chevlo_comp` | 145.5 um x 210.9 um | `doc/layout_chevlo_comp.png` |
 
 Each drawn cell has an analog configuration of its own, with the locked corners of its
 name and one row on the cell alone. `signoff run` on it checks DRC (KLayout on one
@@ -203,6 +203,9 @@ rows. Each binds once met; an unmet one stands in `signoff/pending`.
 | iq_high_corners | at most 100 uA at every corner, stretch | the quiescent current is specified at tt; the other corners are printed for the figure of merit of the datasheet |
 | boost_idle | at most 10 nA at every corner | 3 uA into the gate line moves VOUT out of its band at 5 uA, and 10 nA is the budget of the gate line at ff_hot |
 | boost_idle_mc | at most 10 nA, 30 samples | the dead zone rests on matched mirror ratios, so its residue is a mismatch figure |
+| sink_idle, sink_idle_mc | at most 100 nA at every corner and over 30 samples | the sink's idle current is drawn from the output on top of the load, and 100 nA keeps it a small part of the quiescent current at 5 uA |
+| pulse_undershoot, pulse_overshoot | at most 150 mV at every corner, 1.6 V | a load that reverses soon after an edge (100 ns edges, 0 ns to 300 ns apart, both orders) must find the booster's other half ready, so each edge keeps the limit of the single step |
+| step_second_min | at least 1.164 V at every corner, 1.6 V | once the booster has answered the undershoot, the output must stay inside its band while the load finishes rising |
 | step_settle | at most 12 mV at every corner | a step can stay inside its excursion limits and still leave the output off its level for microseconds, so the output must be within 12 mV (1%) of its final value from 1 us after each 100 ns edge ends |
 | low_step | at most 150 mV at every corner, 1.6 V | the low range gets the same bound as the high range for its 1 us step of 5 uA to 1 mA, which the booster answers at a fifth of its high-range bias |
 | low_step_settle | at most 5 us at every corner, 1.6 V | the light-load loop crosses over near 80 kHz, and the output must be back inside its 3% band 5 us after each edge ends |

@@ -275,12 +275,13 @@ and high-range tails. `python3 -m sizing apply` wrote them into `ip/`. The gain 
 batch fell from 0.10 to 0.05 against a cost of 1.47, so more batches would not have
 closed the ss_hot undershoot.
 
-The committed booster has since moved away from that run in one size. The pull-up
-output count is 4, not 8, because a replica finger now stops the pull-up half after
-a load release and a weaker half stops nearer its bound; the change was chosen by
-step and low-range step runs of the extracted core, not by the sizing tool. The
-problem file keeps the ranges of its recorded run (7 to 9 for that count), and the
-sizing run was not repeated for the bound, the low-range bias or this count.
+The committed booster holds the run's sizes for its factors again. The pull-up
+output count was cut to 4 for a while, because a replica finger stops the pull-up
+half after a load release, and it is back at the sized 8 since the output sink slows
+the rise of VOUT that this half senses. The booster's other parts changed after the
+run, and none of them is a factor: the references and dead-zone sinks at L = 1 um,
+the hold-off between the halves and the output sink. The sizing run was not
+repeated for the bound, the low-range bias or these parts.
 
 ## 8. Comparison with Nelder-Mead
 
