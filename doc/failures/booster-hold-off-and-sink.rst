@@ -128,6 +128,28 @@ benches at one corner with a 1.6 V input, schematic unless marked extracted.
        single step); settling error 6.4 mV at tt, 19.8 mV at ss_cold,
        41.4 mV at ss_hot, 36.2 mV at ff_hot; step_peak 1.2335 V at ff_hot
      - the hold now ends about 25 ns after the pull-up half stops
+   * - Sign-off run of the whole circuit with the new mismatch draw,
+       extracted
+     - loop_sign_mc 179.99 degrees in two samples of 30 at 1 mA low range;
+       boost_idle_mc 156.6 nA in one sample (pull-down half, high range)
+     - both halves' dead zones at L = 1 um leave too little margin over
+       mismatch: the pull-up half idled on in the low range, and its current
+       on the gate line flipped the sense loop
+   * - 1 uA that EN adds to the pull-up half's low-range dead zone
+       (committed), and 7.5 % of low-range sign excess in the amplifier
+     - loop_sign_mc at most 0.009 degrees over 30 samples; low_step
+       161.3 mV and low_step_settle 8.66 us at ff_hot (limits 150 mV and
+       5 us), the overshoot of the low-range release
+     - the wider dead zone weakens the low-range pull-up half; its switch
+       sits on copy_up, because the long source's gate on that node slowed
+       the high-range release (overshoot 122.9 mV at ff_hot)
+   * - References and dead-zone sinks back at L = 2 um, with the hold-off,
+       x8 and the sink, extracted
+     - boost_idle_mc 0.62 nA and loop_sign_mc 0.002 degrees over 30
+       samples; boost_delay 18.8 ns to 20.9 ns; undershoot 168.0 mV at
+       ss_hot, step_peak 1.2507 V at ss_hot, pulse_overshoot 153.3 mV at
+       ff_hot
+     - the slower copy nodes give back the rising step, not kept
    * - The same with the bound at 190 uA and 121 uA, extracted
      - ff_hot 40.9 mV and 32.9 mV, ss_cold 6.7 mV and 5.7 mV; step_peak
        1.235 V and 1.242 V at ff_hot
@@ -143,8 +165,13 @@ the output sink without a stretch. boost_delay is met at every corner extracted 
 short of the 16 ns aim, because the sense node's conductance sets most of it.
 The release overshoot falls from 143 mV to about 100 mV extracted.
 
-step_settle, undershoot_corners and step_second_min stay on the pending list
-with their figures. step_settle needs a gate-line landing that does not follow
+step_settle, undershoot_corners, step_second_min and pulse_undershoot stay on
+the pending list with their figures, and so do three rows that the booster met
+before this work: low_step and low_step_settle at ff_hot, because of the
+low-range dead zone that keeps the sense loop's sign over mismatch, and
+boost_idle_mc, because of one sample of the pull-down half at L = 1 um. The
+three rows above show that L = 2 um meets the last two and loses the rising
+step, so the trade is open. step_settle needs a gate-line landing that does not follow
 the constant-gm current. Two ways are open and neither is built: a bound
 whose sink current comes from VOUT through a resistor, or a sink on VOUT
 driven by the amplifier's error rather than by the rate of VOUT.
