@@ -606,7 +606,7 @@ the sign-off run of the README unless a ``signoff sim`` run is named.
        unit of its output mirror, and the hold node, clamped a threshold from
        its rail and recovering on 0.4 uA, swamps the other half's copy node
        until about 25 ns after the firing half stops. The pull-up half no
-       longer answers the rebound, but the second dip stays (1.0900 V at its
+       longer answers the rebound, but the second dip stays (1.0911 V at its
        worst), because it comes from the load that keeps rising after the
        pull-down half has stopped. step_second_min is on the pending list.
      - ``step`` at every corner (step_second_min, step_peak); ``low_step``
@@ -618,7 +618,7 @@ the sign-off run of the README unless a ``signoff sim`` run is named.
      - A class-B sink on VOUT, one unit of the pull-up output bounded at
        20 uA into a x60 mirror, idling at its leakage behind a 1 uA dead
        zone. The release overshoot fell from 143.2 mV to about 100 mV, but
-       step_settle is still missed (41.4 mV at ss_hot), because the gate
+       step_settle is still missed (41.3 mV at ss_hot), because the gate
        line lands where the bound stops it and the bound follows the
        constant-gm bias, high at cold and low at hot. A sink that stays on
        after the edge drained too much at cold (release_low 1.1484 V at
@@ -648,9 +648,11 @@ the sign-off run of the README unless a ``signoff sim`` run is named.
      - The gate line's 10 nA idle budget at ff 105 C fixes the copy node's
        rest level, so a higher rest gains only about 1.5 ns.
      - The rest was set from boost_idle: at ff_hot the pull-down half idles
-       at 6.4 nA, and at 0.26 nA at worst over 30 samples at tt in the
-       sign-off run (6.0 nA in a scratch draw of 30). The time was sought in
-       the copy node's capacitance instead, as the row above gives.
+       at 6.4 nA with its references at L = 1 um. Over 30 samples at tt one
+       sample idles at 156.6 nA (the next at 9.15 nA), so boost_idle_mc is on
+       the pending list; at L = 2 um it is 0.62 nA at worst, but the booster
+       is 1.1 ns slower and the rising step misses step_peak. The time was
+       sought in the copy node's capacitance, as the row above gives.
      - ``boost`` at every corner and over 30 samples.
    * - RR-4
      - high
