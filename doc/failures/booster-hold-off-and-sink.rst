@@ -150,6 +150,12 @@ benches at one corner with a 1.6 V input, schematic unless marked extracted.
        ss_hot, step_peak 1.2507 V at ss_hot, pulse_overshoot 153.3 mV at
        ff_hot
      - the slower copy nodes give back the rising step, not kept
+   * - The same at L = 2 um without the pull-down half's hold on the
+       pull-up half, extracted, ff_hot
+     - step_peak 1.2434 V (1.2441 V with it), second minimum 1.0681 V
+       (1.0758 V with it)
+     - the hold is not what lifts the rebound, and it keeps the second dip
+       shallower
    * - The same with the bound at 190 uA and 121 uA, extracted
      - ff_hot 40.9 mV and 32.9 mV, ss_cold 6.7 mV and 5.7 mV; step_peak
        1.235 V and 1.242 V at ff_hot
