@@ -19,7 +19,7 @@ sim: SAMPLES = 0
 mc:  SAMPLES = 30
 endif
 
-.PHONY: deps sim mc quiet layout model test pytest signoff $(SIGNOFF_RUNS) pending size compare datasheet tables model-records clean
+.PHONY: deps sim mc quiet layout model test pytest signoff $(SIGNOFF_RUNS) pending size compare datasheet tables curves model-records model-agreement clean
 
 # --- Python packages ---------------------------------------------------------------------
 # Every target that runs Python installs requirements.txt first, into the
@@ -93,6 +93,11 @@ datasheet: layout
 tables: deps
 	$(PYTHON) doc/datasheet.py tables --reports build/signoff --commit $(RUN_COMMIT)
 
+# curves draws the same curves as datasheet from the folders that signoff run
+# left in build/signoff/chevlo, so tables and curves come from one run.
+curves: deps
+	$(PYTHON) doc/datasheet.py figures --runs build/signoff/chevlo --signoff $(RUN_COMMIT)
+
 # --- Model records, fitted at tt and three temperatures ----------------------------------
 # The model bench fits the model at each temperature, and model.records sweeps
 # the load step and the supply rejection on the fitted model alone. One bench
@@ -100,6 +105,20 @@ tables: deps
 model-records: layout model
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=-40,27,105 --samples 0 --out build/model_records -j 1 $(MISSED_OK)
 	$(PYTHON) -m model.records --runs build/model_records/spec/model
+
+# --- Model against the transistors at every corner -----------------------------------------
+# The model bench fitted and run at each corner, one corner at a time, and the
+# datasheet's agreement table generated from the runs' logs. A missed row still
+# gives its table, so only the other exit codes of signoff sim stop the target.
+AGREEMENT := build/model_agreement
+
+model-agreement: layout model
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	  rm -rf $(AGREEMENT)/$$corner; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out $(AGREEMENT)/$$corner -j 1 \
+	    || [ $$? -eq 1 ] || exit 1; \
+	done
+	$(PYTHON) doc/datasheet.py agreement --runs $(AGREEMENT) --commit $(RUN_COMMIT)
 
 # --- Sizing run, recorded under sizing/runs ------------------------------------------
 size: deps

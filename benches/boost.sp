@@ -40,6 +40,10 @@ xdut   vin 0 vout vsns gate ibst en               chevlo_comp
 
 .csparam tdroop = {tdroop}
 
+* The KLU solver: this run at tt took 16 s against 18 s with the default
+* sparse solver, with the same figures to the printed digits.
+.options klu
+
 .control
 set num_threads=1
 save i(vgate) i(vout)

@@ -78,6 +78,12 @@ xdut   vin 0 vref range vout chevlo
 .csparam tend     = {tend}
 .csparam vhalf    = {vdd / 2}
 
+* The KLU solver: this run at tt took 41 s against 64 s with the default
+* sparse solver, with the same settled levels, load regulation and currents;
+* its step sequence differs, so the range glitch read 35.82 mV against
+* 36.26 mV and the range times moved by 0.04 us.
+.options klu
+
 .control
 set num_threads=1
 

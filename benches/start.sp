@@ -43,6 +43,11 @@ xdut   vin 0 vref range vout chevlo
 .csparam tstep = {tfine}
 .csparam tmax  = {tcap}
 
+* The KLU solver: the two ramps at tt took 152 s against 243 s with the
+* default sparse solver; settle_us at the 1 us ramp read 13.4787 us against
+* 13.4774 us, the rest the same to the printed digits.
+.options klu
+
 .control
 set num_threads=1
 save v(vout) v(vin)

@@ -40,6 +40,10 @@ xdut   vin 0 vref range vout chevlo
 .csparam tfall = {tfall}
 .csparam tend  = {tend}
 
+* The KLU solver: this run at tt took 50 s against 61 s with the default
+* sparse solver, with the same figures to the printed digits.
+.options klu
+
 .control
 set num_threads=1
 save v(vout)

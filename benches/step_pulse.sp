@@ -75,6 +75,10 @@ xdut   vin 0 vref range vout chevlo
 .csparam downslot = {downslot}
 .csparam tend     = {tend}
 
+* The KLU solver: this run at tt took 239 s against 292 s with the default
+* sparse solver, with the same figures to the printed digits.
+.options klu
+
 .control
 set num_threads=1
 save v(vout)

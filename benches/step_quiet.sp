@@ -46,6 +46,10 @@ cwout  vout   0      0.5p
 .csparam tfall = {tfall}
 .csparam tend  = {tend}
 
+* The KLU solver: this run at tt took 46 s against 61 s with the default
+* sparse solver, with the same undershoot to the printed digits.
+.options klu
+
 .control
 set num_threads=1
 save v(vout)

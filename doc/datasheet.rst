@@ -808,70 +808,13 @@ pull-up output in the table below 45 ns into each run. The bound current of
 
 The model bench runs the step bench's load step, 50 uA to 10 mA in 100 ns into
 200 pF in the high range, on the transistors and on the model, and prints the
-difference of the undershoots. The table below gives its runs at every corner,
-with the amplifier and compensation extracted on the transistor side. The
-specification's row (at most 15 % at tt) is met, and the error stays within 15 %
-at the other corners too.
+difference of the undershoots. The model is fitted anew at each corner, on the
+blocks' own runs at that corner. The specification's row (at most 15 % at tt)
+is judged at tt.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 18 14 14 10 14 16
+.. begin generated agreement (doc/datasheet.py)
 
-   * - Corner
-     - Input, temperature
-     - Model
-     - Transistors
-     - Error
-     - Model run
-     - Transistor run
-   * - tt
-     - 1.8 V, 27 C
-     - 128.4 mV
-     - 137.1 mV
-     - 6.4 %
-     - 0.07 s
-     - 14.0 s
-   * - tt
-     - 1.8 V, -40 C
-     - 113.6 mV
-     - 118.8 mV
-     - 4.3 %
-     - 0.08 s
-     - 18.9 s
-   * - tt
-     - 1.8 V, 105 C
-     - 137.0 mV
-     - 145.8 mV
-     - 6.0 %
-     - 0.09 s
-     - 17.8 s
-   * - ss_cold
-     - 1.6 V, -40 C
-     - 123.1 mV
-     - 128.5 mV
-     - 4.1 %
-     - 0.08 s
-     - 17.3 s
-   * - ss_hot
-     - 1.6 V, 105 C
-     - 147.0 mV
-     - 164.6 mV
-     - 10.7 %
-     - 0.07 s
-     - 23.1 s
-   * - ff_hot
-     - 1.95 V, 105 C
-     - 125.9 mV
-     - 129.5 mV
-     - 2.8 %
-     - 0.09 s
-     - 16.0 s
-
-All rows come from ``signoff sim signoff/chevlo.toml model --corner tt --at
-temp=-40,27,105`` and ``--corner ss_cold,ss_hot,ff_hot``, on the model of commit
-7d78566 and the circuits of commit 97a68a5, 2026-12-19. The run times are wall
-times with several runs sharing the machine; the transistor figure is the step
-bench alone, without the block runs.
+.. end generated agreement
 
 The model's peak on the rising load and its overshoot on the falling load are
 printed beside the undershoot. They are not bounded by a row of the model. After

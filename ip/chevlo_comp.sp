@@ -19,12 +19,12 @@
 
 .subckt chevlo_comp VIN VSS VOUT VSNS GATE IBST EN
 
-* --- Miller capacitor, 3.7 pF -----------------------------------------------------------
+* --- Miller capacitor, 3.6 pF -----------------------------------------------------------
 * top plate on GATE, which keeps the bottom plate's substrate load on VOUT (sized)
-xcc1  GATE       VOUT                             sky130_fd_pr__cap_mim_m3_1  w=20.955 l=22
-xcc2  GATE       VOUT                             sky130_fd_pr__cap_mim_m3_1  w=20.955 l=22
-xcc3  GATE       VOUT                             sky130_fd_pr__cap_mim_m3_1  w=20.955 l=22
-xcc4  GATE       VOUT                             sky130_fd_pr__cap_mim_m3_1  w=20.955 l=22
+xcc1  GATE       VOUT                             sky130_fd_pr__cap_mim_m3_1  w=20.215 l=22
+xcc2  GATE       VOUT                             sky130_fd_pr__cap_mim_m3_1  w=20.215 l=22
+xcc3  GATE       VOUT                             sky130_fd_pr__cap_mim_m3_1  w=20.215 l=22
+xcc4  GATE       VOUT                             sky130_fd_pr__cap_mim_m3_1  w=20.215 l=22
 
 * --- Enable --------------------------------------------------------------------------------
 xenp  low_range  EN         VIN        VIN        sky130_fd_pr__pfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -45,10 +45,10 @@ xcbb  nfet_ref   VSS                              sky130_fd_pr__cap_mim_m3_1  w=
 xcbp  pfet_ref   VIN                              sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 xbpd  pfet_ref   pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=1     nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* --- Pull-down half, 2.4 pF sense (sized) ----------------------------------------------------
+* --- Pull-down half, 2.5 pF sense (sized) ----------------------------------------------------
 * sense node on the top plate, away from the substrate
-xsd1  sense_down VSNS                             sky130_fd_pr__cap_mim_m3_1  w=27.29 l=22
-xsd2  sense_down VSNS                             sky130_fd_pr__cap_mim_m3_1  w=27.29 l=22
+xsd1  sense_down VSNS                             sky130_fd_pr__cap_mim_m3_1  w=28.12 l=22
+xsd2  sense_down VSNS                             sky130_fd_pr__cap_mim_m3_1  w=28.12 l=22
 xd0   sense_down nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=4    l=1     nf=2   ad=0.58   as=1.16   pd=4.58   ps=9.16
 * wide for weak inversion at 4 uA, and L = 0.5 um so that the copy's higher
 * drain voltage moves its current by less than the dead zone
@@ -62,14 +62,14 @@ xd2   copy_down  sense_down VIN        VIN        sky130_fd_pr__pfet_01v8     w=
 xd3   copy_down  nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=9    l=1     nf=3   ad=1.305  as=1.74   pd=10.74  ps=13.98
 xd3f  copy_down  fixed_ref  VSS        VSS        sky130_fd_pr__nfet_01v8     w=6    l=1     nf=2   ad=0.87   as=1.74   pd=6.58   ps=13.16
 xd4   copy_down  copy_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
-* x15 onto the gate line, units of xd4 (sized)
-xd5   GATE       copy_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   m=15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* x14 onto the gate line, units of xd4 (sized)
+xd5   GATE       copy_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   m=14  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* --- Pull-up half, 4.3 pF sense (sized) ------------------------------------------------------------
-xsu1  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=24.675 l=22
-xsu2  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=24.675 l=22
-xsu3  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=24.675 l=22
-xsu4  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=24.675 l=22
+* --- Pull-up half, 4.4 pF sense (sized) ------------------------------------------------------------
+xsu1  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=25.14  l=22
+xsu2  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=25.14  l=22
+xsu3  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=25.14  l=22
+xsu4  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=25.14  l=22
 xu0   sense_up   pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=8    l=1     nf=2   ad=1.16   as=2.32   pd=9.16   ps=18.32
 * L = 1 um: the copy's drain sits near VIN, and at 0.5 um the hot ff
 * residue reached 12 nA on the gate line
@@ -112,9 +112,10 @@ xhu3  copy_down  hold_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=
 
 * --- Output sink ---------------------------------------------------------------------------
 * A unit of the pull-up output, bounded at 20 uA (4 uA in the low range) by
-* its series source, feeds a x60 nfet mirror from VOUT. 1 uA on the mirror's
-* diode keeps the mirror off at rest, so the sink idles at its leakage, and
-* empties the diode node within about 100 ns after the pull-up half stops.
+* its series source, feeds a x60 nfet mirror from VOUT (sized). 1 uA on the
+* mirror's diode keeps the mirror off at rest, so the sink idles at its
+* leakage, and empties the diode node within about 100 ns after the pull-up
+* half stops.
 * The pull-down half empties it at once while it fires.
 xskl  sink_top   pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=40   l=1     nf=10  ad=5.8    as=6.96   pd=42.9   ps=51.48
 xsk1  sink_drive copy_up    sink_top   VIN        sky130_fd_pr__pfet_01v8     w=2    l=0.25  nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58

@@ -20,11 +20,11 @@
 xpr   IEA            IEA            VIN            VIN            sky130_fd_pr__pfet_01v8      w=1     l=4    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * --- Tail ----------------------------------------------------------------------
-* low range 0.44 uA, high range another 0.71 uA, sensed current on top;
+* low range 0.41 uA, high range another 0.67 uA, sensed current on top;
 * both widths from the sizing run sizing/runs/chevlo
-xpt0  SNST           IEA            VIN            VIN            sky130_fd_pr__pfet_01v8      w=0.88  l=4    nf=1  ad=0.2552 as=0.2552 pd=2.34   ps=2.34
+xpt0  SNST           IEA            VIN            VIN            sky130_fd_pr__pfet_01v8      w=0.825 l=4    nf=1  ad=0.23925 as=0.23925 pd=2.23   ps=2.23
 xps1  tail_switch    low_range      VIN            VIN            sky130_fd_pr__pfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpt1  SNST           IEA            tail_switch    VIN            sky130_fd_pr__pfet_01v8      w=1.42  l=4    nf=1  ad=0.4118 as=0.4118 pd=3.42   ps=3.42
+xpt1  SNST           IEA            tail_switch    VIN            sky130_fd_pr__pfet_01v8      w=1.33  l=4    nf=1  ad=0.3857 as=0.3857 pd=3.24   ps=3.24
 
 * --- Input pair ----------------------------------------------------------------
 * 120 um2 each for offset; n-well on the sources so the pair keeps its

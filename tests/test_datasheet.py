@@ -332,3 +332,40 @@ def test_run_without_figure_refused(tmp_path):
     assert datasheet.run_folder(tmp_path, "step", "tt_vdd_1.6") == runs / "tt_vdd_1.6"
     with pytest.raises(datasheet.DatasheetError, match="gave no figure"):
         datasheet.run_folder(tmp_path, "step", "ss_cold_vdd_1.6")
+
+
+def test_a_signoff_run_keeps_every_bench_under_one_folder(tmp_path):
+    runs = tmp_path / "spec" / "step"
+    for name in ("tt_vdd_1.6", "ss_cold_vdd_1.6"):
+        (runs / name).mkdir(parents=True)
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nundershoot,tt vdd=1.6,146.498,mV,schematic\n")
+    assert datasheet.run_folder(tmp_path, "step", "tt_vdd_1.6", signoff=True) == runs / "tt_vdd_1.6"
+    with pytest.raises(datasheet.DatasheetError, match="gave no figure"):
+        datasheet.run_folder(tmp_path, "step", "ss_cold_vdd_1.6", signoff=True)
+    with pytest.raises(datasheet.DatasheetError, match="sign-off run's folder"):
+        datasheet.run_folder(tmp_path, "low_step", "tt_vdd_1.6", signoff=True)
+
+
+def test_the_agreement_table_reads_each_corners_model_log(tmp_path):
+    for number, corner in enumerate(datasheet.AGREEMENT_CORNERS):
+        log = tmp_path / corner / "spec" / "model" / corner / "run.log"
+        log.parent.mkdir(parents=True)
+        lines = [f"model_undershoot_mv = {120 + number}", f"transistor_undershoot_mv = {130 + number}",
+                 f"undershoot_err_pct = {7.5 + number}", "model_step_s = 0.08", "transistor_step_s = 21.4"]
+        if corner != "ss_cold":
+            lines += [f"model_release_overshoot_mv = {150 + number}",
+                      f"transistor_release_overshoot_mv = {100 + number}"]
+        log.write_text("a line that is no figure\n" + "\n".join(lines) + "\n")
+    table = datasheet.rst_agreement(tmp_path, "abc1234")
+    assert "commit abc1234" in table
+    assert "   * - ss_hot\n     - 1.6 V, 105 C\n     - 122.0 mV\n     - 132.0 mV\n     - 9.5 %" in table
+    assert "     - 153.0 mV\n     - 103.0 mV\n     - 0.08 s / 21.4 s" in table
+    assert table.count("not printed") == 2
+
+    (tmp_path / "ff_hot" / "spec" / "model" / "ff_hot" / "run.log").write_text("model_undershoot_mv = 1\n")
+    with pytest.raises(datasheet.DatasheetError, match="no transistor_undershoot_mv"):
+        datasheet.rst_agreement(tmp_path, "abc1234")
+    (tmp_path / "ff_hot" / "spec" / "model" / "ff_hot" / "run.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="make model-agreement"):
+        datasheet.rst_agreement(tmp_path, "abc1234")

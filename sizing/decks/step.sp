@@ -4,7 +4,8 @@ Chevlo sizing load step, 50 uA to 10 mA and back in 100 ns, 1.6 V input
 * ============================================================================
 * The sign-off step deck cut to its figures: the input is fixed at 1.6 V,
 * as the undershoot rows set it, and the run ends 1 us after the falling
-* edge, where the release peak has passed.
+* edge, where the release peak has passed. The second minimum of the rising
+* step is read as the sign-off step deck reads it (benches/step.sp).
 
 .param trise = 1.5u
 .param tfall = 4.5u
@@ -58,15 +59,34 @@ let tsettled = tfall - 0.5u
 meas tran vhigh    avg v(vout) from=$&tsettled to=$&tfall
 meas tran vrelease max v(vout) from=$&tfall to=$&tend
 
+* second minimum: the lowest VOUT after the highest point between the
+* undershoot and 1 us after the edge ends (masks as in benches/step.sp)
+let tsettlerise = trise + 1.1u
+let trebound = -1
+let vsecond = -1
+let risewindow = (time ge trise) * (time le tfall)
+let lowest = vecmin(v(vout) + 10 * (1 - risewindow))
+let tlow = vecmin(time + 1 - (v(vout) le lowest) * risewindow)
+if tlow lt tsettlerise
+  let afterlow = (time ge tlow - 1p) * (time le tsettlerise)
+  let rebound = vecmax(v(vout) * afterlow)
+  let trebound = vecmin(time + 1 - (v(vout) ge rebound) * afterlow)
+end
+if trebound gt 0
+  let afterrebound = (time ge trebound - 1p) * (time le tsettlerise)
+  let vsecond = vecmin(v(vout) + 10 * (1 - afterrebound))
+end
+
 let finished = time[length(time) - 1] ge tend - 1n
 let flat = finished and abs(vpre - 1.2) lt 0.036 and prehigh - prelow lt 1m
-let measured = flat and vlow gt 0 and vpeak gt 0 and vhigh gt 0 and vrelease gt 0
+let measured = flat and vlow gt 0 and vpeak gt 0 and vhigh gt 0 and vrelease gt 0 and vsecond gt 0
 if measured
   let under = 1000 * (vpre - vlow)
   let overshoot = 1000 * (vrelease - vhigh)
   echo "undershoot_mv = $&under"
   echo "step_peak_v = $&vpeak"
   echo "release_overshoot_mv = $&overshoot"
+  echo "step_second_min_v = $&vsecond"
 else
   echo "step: not regulating and flat before the edge, or a measure failed"
 end
