@@ -48,6 +48,18 @@ cwgate gate   0      0.3p
 .nodeset v(vout)=1.2 v(fb)=0.6 v(gate)={vdd - 1.1} v(pgate)={vdd - 1.1} v(snst)=1.2 v(tailhi)={vdd}
 .options itl1=1000
 
+* Sequencer steps at their high-range state, as in benches/loop_break.sp. With
+* the tails of the sizing run of 2026-12-20 every stepping failed at ss_cold
+* from the guess above alone, and the transient fallback left the segments
+* open (4.24 mA through the array with its gate at 0.03 V, no figure).
+.nodeset v(xpass.close1)={vdd} v(xpass.closeb1)=0 v(xpass.release1)={vdd}
+.nodeset v(xpass.close2)={vdd} v(xpass.closeb2)=0 v(xpass.release2)={vdd}
+.nodeset v(xpass.close3)={vdd} v(xpass.closeb3)=0 v(xpass.release3)={vdd}
+.nodeset v(xpass.close4)={vdd} v(xpass.closeb4)=0 v(xpass.release4)={vdd}
+.nodeset v(xpass.close5)={vdd} v(xpass.closeb5)=0 v(xpass.release5)={vdd}
+.nodeset v(xpass.close6)={vdd} v(xpass.closeb6)=0 v(xpass.release6)={vdd}
+.nodeset v(xpass.close7)={vdd} v(xpass.closeb7)=0 v(xpass.release7)={vdd}
+
 .control
 set num_threads=1
 save v(vout) v(vhold) v(gate) v(fb)

@@ -500,7 +500,7 @@ revision was then read by one reviewer with no part in it, who worked its cases 
 hand and with single-device runs of the kit's models (RR-1 to RR-5). The rows below
 are the findings closed with the sense loop and the CI time. TR-1 to TR-3, RR-3
 and RR-4 belong to the booster's hold-off and output sink and are answered in
-section 9, and TR-6 and RR-5 belong to the sizing run and are not answered yet. Figures marked schematic come from
+section 9, and TR-6 and RR-5 belong to the sizing run and are answered in section 10. Figures marked schematic come from
 ``signoff sim --schematic``; the others are from the sign-off run of the README.
 
 .. list-table::
@@ -667,3 +667,61 @@ the sign-off run of the README unless a ``signoff sim`` run is named.
        edge of an up pulse, which is the single step of undershoot_corners.
      - ``step_pulse`` at every corner, 100 ns edges in both orders and gaps
        of 0 ns to 300 ns (pulse_undershoot, pulse_overshoot).
+
+10. The sizing run on the final circuit
+=======================================
+
+The regulator was sized again after the hold-off and the output sink, as section 10.4
+of the plan asks. The run is recorded in ``sizing/runs/chevlo/`` and described in
+section 7 of ``sizing/README.md``; its figures come from the schematic, and the
+extracted figures are those of the README's sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - TR-6
+     - medium
+     - The recorded run stopped at its batch limit, not on the size grid, and
+       the committed sizes no longer all came from it.
+     - The problem was written anew on the circuit with the hold-off and the
+       sink: eight factors (the Miller and both sense MIM widths, both
+       booster output counts, the sink's mirror count, both tail widths),
+       each range centred on the committed size and about 8 % of it each
+       side, and what other rows set held fixed (the pass array's length, the
+       sense loop's excess, the copy nodes' rest level). The run stopped on
+       its own rule (stop reason ``region``) after five batches and 91
+       simulations, on the size grid, and ``sizing apply`` wrote its sizes
+       (Miller 20.215 um, sense 28.12 um and 25.14 um, outputs x14 and x8,
+       sink x60, tails 0.825 um and 1.33 um); nothing was resized after it.
+       Its cost is 0.2675, not zero: the undershoot at ss_hot stays over the
+       100 mV target (142.3 mV on the schematic) and the phase margin at
+       5 uA under the 55-degree target (50.0 degrees at ff_hot), both inside
+       their rows on the schematic.
+     - ``make size`` recorded under ``sizing/runs/chevlo/`` with its stop
+       reason; ``tests/test_sizes_applied.py`` (every sized instance holds
+       the final size, and a netlist moved by one grid step or count is
+       found).
+   * - RR-5
+     - medium
+     - Batches of 22 runs at about 1900 s each needed about 3.2 hours for the
+       six batches of the stop rule.
+     - One centre point instead of three, because ngspice repeats a run
+       exactly and the earlier run's centre scatter was zero in every batch;
+       the 1 mA loop deck left out (85 to 88 degrees of margin at the
+       centre, 40 over its row); the plain Newton run skipped in the loop
+       decks, which halved their time with the same figures. The decks were
+       timed at the centre before the run (about 320 s of runs a point) and
+       six batches budgeted at about two hours on six workers. The batches
+       took 849 s to 1339 s, 87 minutes for the five that the stop rule
+       needed, in the background while other work used the other two
+       cores. A first start, stopped after its first batch because its peak
+       target did not allow for extraction, is recorded beside it.
+     - ``make size`` with its stop reason and batch times recorded in
+       ``sizing/runs/chevlo/summary.json``.
+

@@ -24,6 +24,12 @@ xpass  vin 0 pgate vout range iseq snst snsf tailhi  chevlo_pass
 
 .csparam vhigh = {vdd}
 
+* The KLU solver, and no plain Newton run before the stepping: every point of
+* the dc sweeps fell back to gmin stepping, and the two together took the
+* high-range sweep at tt from 156 s to 79 s and the output sweep from 65 s to
+* 44 s, with the same currents to 1e-12 A.
+.options klu noopiter
+
 .control
 set num_threads=1
 save i(vgh) i(vout) i(vfb) i(vsup)

@@ -60,7 +60,7 @@ beside the device. A group repeated in a block is one subcircuit in the block's 
 |---------------|--------------------------------------------------------------------------------------------|
 | `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up; the amplifier's reference is PTAT plus CTAT, flat over temperature |
 | `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.7 in the low range, with 2.5 % more under the mirror's diode (7.5 % in the low range) so that the sense loop is negative |
-| `chevlo_comp` | 3.7 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.4 pF pulling down, 4.3 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x15 (down) or x8 (up) onto the gate line; a fifth of that bias in the low range; each half holds the other off until about 25 ns after it stops; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range), and driving a sink on VOUT bounded at 1.2 mA (x60 of a 20 uA unit) |
+| `chevlo_comp` | 3.6 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.5 pF pulling down, 4.4 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x14 (down) or x8 (up) onto the gate line; a fifth of that bias in the low range; each half holds the other off until about 25 ns after it stops; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range), and driving a sink on VOUT bounded at 1.2 mA (x60 of a 20 uA unit) |
 | `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each |
 | `chevlo_div`  | two strings of six matched res_high_po units, 300 kOhm in all, with a 1 pF speed-up MIM |
 
@@ -82,8 +82,8 @@ stacks.
 
 | Cell          | Size              | Plot                         |
 |---------------|-------------------|------------------------------|
-| `chevlo_ea`   | 54.9 um x 181.8 um | `doc/layout_chevlo_ea.png`  |
-| `chevlo_comp` | 145.5 um x 210.9 um | `doc/layout_chevlo_comp.png` |
+| `chevlo_ea`   | 54.9 um x 181.7 um | `doc/layout_chevlo_ea.png`  |
+| `chevlo_comp` | 145.8 um x 210.9 um | `doc/layout_chevlo_comp.png` |
 
 Each drawn cell has an analog configuration of its own, with the locked corners of its
 name and one row on the cell alone. `signoff run` on it checks DRC (KLayout on one
@@ -220,21 +220,26 @@ rows. Each binds once met; an unmet one stands in `signoff/pending`.
 
 ## 6. Sizing
 
-`make size` runs the response-surface sizing of `sizing/chevlo.toml` over seven factors
-(the Miller and both sense MIM widths, both output counts, both tail widths) at tt,
-ss_cold and ff_hot, the step deck also at ss_hot, and writes the result into `ip/`. The
-recorded run took 67 simulations of every bench at every corner of the problem: three
-batches of 22 runs and one verifying run, 1888 s, 1946 s and 798 s a batch on six
-workers. It was cut by the end of a working session during its third batch and resumed
-from its records (`python3 -m sizing run sizing/chevlo.toml --resume`). It stopped at
-its batch limit with a cost of 1.472, its targets unmet at ss_hot (152 mV of
-undershoot on the schematic against a target of 100 mV). `sizing/README.md` describes
-the method, the problem and the run; the comments beside the sized devices name it.
+`make size` runs the response-surface sizing of `sizing/chevlo.toml` over eight factors
+(the Miller and both sense MIM widths, both output counts of the booster, the output
+sink's mirror count, both tail widths) at tt, ss_cold and ff_hot, the step deck also at
+ss_hot and the boost deck at ss_hot and ff_hot, and writes the result into `ip/`. The
+recorded run of 2026-12-20 stopped on its own rule (stop reason `region`: every
+half-width at its floor on the size grid, one batch run there) after five of the six
+budgeted batches: 91 simulations of every bench at every corner of the problem (five
+batches of 18 runs and one verifying run), 922 s to 1339 s a batch and 5226 s (87 min)
+in all on six workers, with a cost of 0.2675 against 0.335 at the sizes before it. The
+cost stays above zero on the undershoot at ss_hot (142.3 mV on the schematic against a
+target of 100 mV) and the phase margin at 5 uA (50.0 degrees at ff_hot against 55).
+`sizing apply` wrote the sizes, and `tests/test_sizes_applied.py` checks that every
+sized instance holds them. `sizing/README.md` describes the method, the problem, the
+run and the sizes against the earlier run's; the comments beside the sized devices name
+it.
 
 `make compare` measures the sizing method against scipy's Nelder-Mead on a smaller
 problem, `sizing/booster.toml`: both sense MIM widths and both output counts of the
 booster, the sizing step deck alone at tt and ss_hot, and the step targets, scales and p
-of `sizing/chevlo.toml`. Both methods start at the sizes committed in `ip/` and may take
+of the earlier regulator problem (a peak target of 1.225 V). Both methods start at the sizes committed in `ip/` and may take
 100 simulations, one simulation being one candidate point run at both corners. The
 comparison's sizes are not applied to `ip/`. The run of 2026-12-19 took 34 min 55 s of
 wall time (707 s of response surface on three workers, 1388 s of Nelder-Mead on two),
@@ -309,10 +314,12 @@ Other targets:
 | `make model` | the Verilog-A model compiled into `build/model/chevlo.osdi` |
 | `make model-records` | the model fitted at three temperatures, its load-step and supply-rejection sweeps, records and plots |
 | `make datasheet` | the transistor runs behind the curves of `doc/datasheet.rst`, then the curves themselves |
+| `make curves RUN_COMMIT=...` | the curves of `doc/datasheet.rst` from the folders of a sign-off run in `build/signoff/chevlo/`, naming the commit of the run |
+| `make model-agreement` | the model bench at tt, ss_cold, ss_hot and ff_hot, one corner at a time, and the datasheet's table of the model against the transistors |
 | `make tables RUN_COMMIT=...` | the results tables of `doc/datasheet.rst` and section 4, and the datasheet's figure of merit, from the reports in `build/signoff/`, naming the commit of the run |
 | `make deps` | the Python packages of `requirements.txt` |
 | `make test` | the tests and `signoff run` on every configuration side by side, without the tool checks of `.ci/run` |
-| `make size` | the sizing run (about 80 minutes on six workers, not part of CI) |
+| `make size` | the sizing run (87 minutes on six workers on 2026-12-20, not part of CI) |
 | `make compare` | the sizing method against Nelder-Mead (about 30 minutes on three workers, not part of CI) |
 
 ## 9. Layout of the repository

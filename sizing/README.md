@@ -47,7 +47,7 @@ The numbers that govern a run are listed below.
 |----------|-------|
 | Cost exponent p | 8 |
 | Softplus width | 0.01 of the normalised shortfall |
-| Centre points | 3 |
+| Centre points | 3 by default (1 in the regulator problem) |
 | Half-width floor | 1 % of the size, at least two grid steps |
 | Step checks | full path, then 1/2, 1/4 and 1/8 of it |
 | Edge rule | a factor accepted at 0.75 of its half-width or more keeps its width |
@@ -238,50 +238,83 @@ same deck and cost, had its lowest cost at 52.50 um to 52.55 um.
 
 ## 7. Regulator problem
 
-`sizing/chevlo.toml` sizes seven factors of the booster, the Miller capacitor and the
-amplifier's tails over tt, ss_cold and ff_hot (the step deck also at ss_hot) in a
-2^(7-3) resolution IV fraction with three centre points, 19 runs a batch plus the
-checked steps of the descent. Its targets keep margin inside the specification's
-limits: 100 mV of undershoot and release overshoot, a peak of 1.225 V on the rising
-load, 55 degrees of phase margin, 10 mV of load regulation.
+`sizing/chevlo.toml` sizes eight factors on the circuit with the booster's hold-off and
+the output sink: the Miller MIM width, both sense MIM widths, both output counts of the
+booster, the output sink's mirror count and the amplifier's two tail widths. It runs a
+2^(8-4) resolution IV fraction with one centre point, 17 runs a batch plus the checked
+steps of the descent, over tt, ss_cold and ff_hot (the step deck also at ss_hot, the
+boost deck at ss_hot and ff_hot). Each range is centred on the committed size and is
+about 8 % of it each side, so that three halvings reach the 1 % floor. What other rows
+set is held fixed: the pass array's length, the sense loop's sign-setting excess and the
+copy nodes' rest level. The targets keep margin inside the specification's limits:
+100 mV of undershoot and release overshoot, 55 degrees of phase margin, 10 mV of load
+regulation, and the peak on the rising load and boost_delay on their schematic figures
+less what extraction added at ss_hot (1.205 V against the 1.236 V row, 17.5 ns against
+the 20 ns row). The missed rows of the regulator are not targets; the problem file's
+header gives the reasons.
 
-| Deck | Figures | CPU time of one run |
-|------|---------|---------------------|
-| `sizing/decks/step.sp` | undershoot, peak during the rising load, release overshoot, 1.6 V input | about 15 s |
-| `benches/loop_5u.sp`, `loop_1m.sp`, `loop_50u.sp`, `loop_10m.sp` | one phase margin each | about 10 s |
-| `benches/dc.sp` | output error, load regulation, iq_low | about 20 s |
+| Deck | Figures | Time of one run at the centre |
+|------|---------|-------------------------------|
+| `sizing/decks/step.sp` | undershoot, peak during the rising load, release overshoot, second minimum, 1.6 V input | 24 s to 27 s |
+| `benches/loop_5u.sp`, `loop_50u.sp`, `loop_10m.sp` | one phase margin each | 6 s to 34 s |
+| `benches/dc.sp` | output error, load regulation, iq_low | 23 s to 26 s |
+| `benches/boost.sp` | boost_delay, boost_idle | 6 s |
 
-The run recorded in `sizing/runs/chevlo/` is the sixth start of the problem. The
-first stopped after one batch, whose limit scales were the figures' own values; the
-next three ended on loop decks whose operating point did not converge at ss_cold, and
-the fifth on a loop deck over its CPU limit; each change is in the problem file's
-header. The sixth started at 10:20 and was cut by the end of a working session during
-its third batch; `--resume` ran that batch again from the records of the first two.
+The times are wall times of one run each, seven at once on eight cores, at tt, ss_hot
+and ff_hot, the loop decks without the plain Newton run that `benches/loop_break.sp`
+now skips (with it they took 18 s to 45 s). That is about 320 s of runs a point, so six
+batches were budgeted at about two hours on six workers.
+
+The run recorded in `sizing/runs/chevlo/` is the second start of this problem. The
+first, with the peak's target at 1.225 V and scale 11 mV as in the earlier problem, was
+stopped after its first batch (1441 s): its best point peaked at 1.2276 V on the
+schematic at ss_hot, about 1.250 V once extracted, because the target did not allow for
+the 22.4 mV that extraction adds. The second started at 10:49 on 2026-12-20 and ran
+in the background on six workers. Its dc and boost decks ran with ngspice's default
+sparse solver; the two benches have set the KLU solver since, which gives the same
+figures that this problem reads to the printed digits at tt (the benches' headers).
 
 | Batch | Runs | Time | Accepted cost | Predicted gain |
 |-------|------|------|---------------|----------------|
-| 1 | 22 | 1888 s | 1.4731 | 0.102 |
-| 2 | 22 | 1946 s | 1.4717 | 0.062 |
-| 3 | 22 | 798 s | 1.4716 | 0.049 |
+| 1 | 18 | 922 s | 0.2947 | 1.32 |
+| 2 | 18 | 852 s | 0.2609 | 5.01 |
+| 3 | 18 | 849 s | 0.2636 | 19.9 |
+| 4 | 18 | 1202 s | 0.2658 | 12.9 |
+| 5 | 18 | 1339 s | 0.2675 | 11.0 |
 
-It stopped at its batch limit after 66 runs and one verifying run, 67 simulations of
-all benches at all their corners, with a cost of 1.472. A cost above one means that
-some target was not reached: the verifying run gave 152 mV of undershoot at ss_hot
-against the 100 mV target (and the 150 mV limit), and 116 mV to 140 mV at the other
-corners, with phase margins of 49.2 degrees (5 uA, ff_hot) and more. The final sizes
-are 20.955 um for the Miller MIM width, 27.29 um and 24.675 um for the pull-down and
-pull-up sense MIM widths, 15 and 8 output units, and 0.88 um and 1.42 um for the low
-and high-range tails. `python3 -m sizing apply` wrote them into `ip/`. The gain per
-batch fell from 0.10 to 0.05 against a cost of 1.47, so more batches would not have
-closed the ss_hot undershoot.
+It stopped on its own rule (stop reason `region`): every half-width had reached its
+floor on the size grid and one batch had run there. That took five batches of the six
+budgeted, 90 runs and one verifying run, 91 simulations of every bench at every corner
+of the problem, 5226 s (87 min). In each batch the full step of the descent was
+accepted at its first check. The cost fell from 0.335 at the committed sizes (the first
+batch's centre) to 0.2675. It stays above zero because the undershoot at ss_hot is
+142.3 mV against the 100 mV target (the row is 150 mV, and extraction adds about
+18 mV), and the phase margin at 5 uA is 50.0 degrees at ff_hot against 55 (the row is
+45). The lowest cost that the run simulated, 0.2609 in batch 2, is not its final
+point: each batch accepts the best point of its own runs, and the next batches,
+centred on it, did not simulate it again, because the pull-down output count was
+accepted at 14 while its region, two counts each side inside 13 to 17, keeps its centre
+at 15.
 
-The committed booster holds the run's sizes for its factors again. The pull-up
-output count was cut to 4 for a while, because a replica finger stops the pull-up
-half after a load release, and it is back at the sized 8 since the output sink slows
-the rise of VOUT that this half senses. The booster's other parts changed after the
-run, and none of them is a factor: the references and dead-zone sinks at L = 1 um,
-the hold-off between the halves and the output sink. The sizing run was not
-repeated for the bound, the low-range bias or these parts.
+| Factor | Sizes of the earlier run | Final sizes |
+|--------|--------------------------|-------------|
+| Miller MIM width (xcc1 to xcc4) | 20.955 um | 20.215 um |
+| Pull-down sense MIM width (xsd1, xsd2) | 27.29 um | 28.12 um |
+| Pull-up sense MIM width (xsu1 to xsu4) | 24.675 um | 25.14 um |
+| Pull-down output count (xd5) | 15 | 14 |
+| Pull-up output count (xu5) | 8 | 8 |
+| Output sink mirror count (xsk3) | not a factor (60) | 60 |
+| Low-range tail width (xpt0) | 0.88 um | 0.825 um |
+| High-range tail width (xpt1) | 1.42 um | 1.33 um |
+
+`make size` then ran `python3 -m sizing apply`, which wrote the sizes into `ip/`, and
+nothing was resized by hand after it; `tests/test_sizes_applied.py` applies the run's
+`final.json` again as a dry run and fails on any instance that differs.
+
+The earlier run of the regulator (seven factors, three centre points, 22 runs a batch
+of about 1900 s) stopped at its batch limit after three batches and 67 simulations with
+a cost of 1.472, and the booster changed after it; its records are in the history of
+`sizing/runs/chevlo/`.
 
 ## 8. Comparison with Nelder-Mead
 
