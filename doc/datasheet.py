@@ -888,7 +888,7 @@ def agreement_rows(runs):
     rows = []
     corners = config_corners(README_CONFIG)
     for name in AGREEMENT_CORNERS:
-        log = Path(runs) / name / "spec" / "model" / name / "run.log"
+        log = Path(runs) / name / "spec" / "model" / name / "command.log"
         if not log.is_file():
             raise DatasheetError(f"{log}: missing, run make model-agreement first")
         figures = log_figures(log)

@@ -349,7 +349,7 @@ def test_a_signoff_run_keeps_every_bench_under_one_folder(tmp_path):
 
 def test_the_agreement_table_reads_each_corners_model_log(tmp_path):
     for number, corner in enumerate(datasheet.AGREEMENT_CORNERS):
-        log = tmp_path / corner / "spec" / "model" / corner / "run.log"
+        log = tmp_path / corner / "spec" / "model" / corner / "command.log"
         log.parent.mkdir(parents=True)
         lines = [f"model_undershoot_mv = {120 + number}", f"transistor_undershoot_mv = {130 + number}",
                  f"undershoot_err_pct = {7.5 + number}", "model_step_s = 0.08", "transistor_step_s = 21.4"]
@@ -363,9 +363,9 @@ def test_the_agreement_table_reads_each_corners_model_log(tmp_path):
     assert "     - 153.0 mV\n     - 103.0 mV\n     - 0.08 s / 21.4 s" in table
     assert table.count("not printed") == 2
 
-    (tmp_path / "ff_hot" / "spec" / "model" / "ff_hot" / "run.log").write_text("model_undershoot_mv = 1\n")
+    (tmp_path / "ff_hot" / "spec" / "model" / "ff_hot" / "command.log").write_text("model_undershoot_mv = 1\n")
     with pytest.raises(datasheet.DatasheetError, match="no transistor_undershoot_mv"):
         datasheet.rst_agreement(tmp_path, "abc1234")
-    (tmp_path / "ff_hot" / "spec" / "model" / "ff_hot" / "run.log").unlink()
+    (tmp_path / "ff_hot" / "spec" / "model" / "ff_hot" / "command.log").unlink()
     with pytest.raises(datasheet.DatasheetError, match="make model-agreement"):
         datasheet.rst_agreement(tmp_path, "abc1234")
