@@ -725,3 +725,21 @@ extracted figures are those of the README's sign-off run.
      - ``make size`` with its stop reason and batch times recorded in
        ``sizing/runs/chevlo/summary.json``.
 
+The CI time was worked on beside the run, because the longer benches of section 9 had
+taken ``.ci/run`` to 31 min 15 s (clean clone of c4cbcf5). Each bench was first timed
+alone at tt with ``signoff sim -j 1``. The transient benches (dc, drop, step,
+step_pulse, low_step, step_quiet, start, boost) now set ngspice's KLU solver, which took
+a fifth to a third off each (dc 41 s against 64 s, the start bench's two ramps 152 s
+against 243 s) with the same figures to the printed digits, except the dc bench's range
+glitch (35.82 mV against 36.26 mV) and range times (0.04 us), whose step sequence
+differs. KLU made the loop decks slower (63 s against 39 s) and was left out of them.
+The loop decks and the model's amplifier deck skip the plain Newton run, which failed
+before every stepping; loop_mc at tt took 43 s instead of 88 s with the same operating
+points and ac results. A larger step limit in the load-pulse bench (50 ns against 10 ns)
+took more time, not less, and a larger one in the dc bench moved its load regulation
+and range times, so neither was kept. ``.ci/run`` then took 22 min 13 s on a clean
+clone of 5cff92d on an idle machine, inside the 30-minute aim and over the 20-minute
+one: the whole circuit's rows take about 8,600 s of bench runs (wall times summed) and the model bench on
+8 cores (1128 s), and the planted faults 196 s after them, whose model bench waits on
+the booster's block run and its fit. ``ci_time`` stays on the pending list.
+
