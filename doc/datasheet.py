@@ -122,15 +122,19 @@ def number_text(value):
     return f"{value:g}"
 
 
-def load_config(path, root=ROOT):
-    """Rows and drawn cells of one configuration and the file it includes."""
+def config_parts(path, root=ROOT):
+    """The path of one configuration, and the file it includes followed by itself."""
     path = Path(path)
     full = path if path.is_absolute() else root / path
     own = load_toml(full)
-    parts = []
-    if "include" in own:
-        parts.append(load_toml(root / own["include"]))
-    parts.append(own)
+    parts = [load_toml(root / own["include"])] if "include" in own else []
+    return full, parts + [own]
+
+
+def load_config(path, root=ROOT):
+    """Rows and drawn cells of one configuration and the file it includes."""
+    path = Path(path)
+    full, parts = config_parts(path, root)
     rows, drawn, corners = [], {}, {}
     for part in parts:
         corners.update({corner["name"]: corner.get("vdd") for corner in part.get("corner", [])})
@@ -879,8 +883,7 @@ def log_figures(path):
 
 def config_corners(path, root=ROOT):
     """Every [[corner]] table of a configuration and the file it includes, by name."""
-    own = load_toml(root / path)
-    parts = ([load_toml(root / own["include"])] if "include" in own else []) + [own]
+    _, parts = config_parts(path, root)
     return {corner["name"]: corner for part in parts for corner in part.get("corner", [])}
 
 
