@@ -866,19 +866,19 @@ AGREEMENT_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 AGREEMENT_FIGURES = ("model_undershoot_mv", "transistor_undershoot_mv", "undershoot_err_pct",
                      "model_release_overshoot_mv", "transistor_release_overshoot_mv",
                      "model_step_s", "transistor_step_s")
+AGREEMENT_NEEDED = AGREEMENT_FIGURES[:3]
 
 
 def log_figures(path):
-    """Every 'name = number' line of a bench log, the last one of each name."""
-    found = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and re.fullmatch(r"[a-z][a-z0-9_]*", name.strip()):
-            try:
-                found[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                continue
-    return found
+    """The figures of AGREEMENT_FIGURES that a model run's log prints once, as the
+    model bench reads its block runs' figures."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from model import blocks
+
+    text = Path(path).read_text(errors="replace")
+    found = {name: blocks.read_figure(text, name) for name in AGREEMENT_FIGURES}
+    return {name: value for name, value in found.items() if value is not None}
 
 
 def config_corners(path, root=ROOT):
@@ -895,7 +895,7 @@ def agreement_rows(runs):
         if not log.is_file():
             raise DatasheetError(f"{log}: missing, run make model-agreement first")
         figures = log_figures(log)
-        missing = [figure for figure in AGREEMENT_FIGURES[:3] if figure not in figures]
+        missing = [figure for figure in AGREEMENT_NEEDED if figure not in figures]
         if missing:
             raise DatasheetError(f"{log}: no {', '.join(missing)}")
         corner = corners[name]
