@@ -35,7 +35,7 @@ rtick  tick   0      1k
 
 .include ../ip/chevlo_bias.sp
 .include ../ip/chevlo_comp.sp
-xbias  vin 0 iea ibst iseq                        chevlo_bias
+xbias  vin 0 iea ibst iseq ready                  chevlo_bias
 xdut   vin 0 vout vsns gate ibst en               chevlo_comp
 
 .csparam tdroop = {tdroop}

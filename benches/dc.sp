@@ -59,7 +59,8 @@ iload  vout   0      pwl(0 0 10u 5u
 +                        {tlow5u}   50u {tlow5u+tedge}   5u)
 
 .include ../ip/chevlo.sp
-xdut   vin 0 vref range vout chevlo
+xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
+.include trim_code16.sp
 
 .csparam tsettle  = {tsettle}
 .csparam tsettlelow = {tsettlelow}

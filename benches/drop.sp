@@ -17,7 +17,8 @@ cload  vout   0      200p
 iload  vout   0      pwl(0 0 10u 0 30u 10m)
 
 .include ../ip/chevlo.sp
-xdut   vin 0 vref range vout chevlo
+xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
+.include trim_code16.sp
 
 * The KLU solver: this run at tt took 53 s against 62 s with the default
 * sparse solver, with the same dropout to the printed digits.

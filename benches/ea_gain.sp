@@ -33,7 +33,7 @@ vfbac  fbac   0      dc 0 ac 1
 .include ../ip/chevlo_bias.sp
 .include ../ip/chevlo_comp.sp
 .include ../ip/chevlo_pass.sp
-xbias  vin 0 iea ibst iseq                           chevlo_bias
+xbias  vin 0 iea ibst iseq ready                     chevlo_bias
 xea    vin 0 vref fb gate iea tailhi snst snsf       chevlo_ea
 xcomp  vin 0 vout vout gate ibst tailhi              chevlo_comp
 xpass  vin 0 pgate vout range iseq snst snsf tailhi  chevlo_pass

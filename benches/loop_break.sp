@@ -15,7 +15,8 @@ bload    vout      0         i = {iload} * (1 + tanh((v(vout) - 0.6) / 0.05)) / 
 
 * --- The five blocks as the top cell wires them, loop open at FBI/FBD --------------
 .include loop_copy.sp
-xloop    vin vref range vout fbi fbd                               loop_copy
+xloop    vin vref range trim4 trim3 trim2 trim1 trim0 vout ready fbi fbd loop_copy
+.include trim_code16.sp
 vinj     fbi       fbd       dc 0 ac 1
 iinj     0         fbd       dc 0 ac 0
 

@@ -26,7 +26,8 @@ cload  vout   0      200p
 iload  vout   0      pwl(0 5u {trise} 5u {trise+tedge} 1m {tfall} 1m {tfall+tedge} 5u)
 
 .include ../ip/chevlo.sp
-xdut   vin 0 vref range vout chevlo
+xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
+.include trim_code16.sp
 
 .csparam trise = {trise}
 .csparam tedge = {tedge}

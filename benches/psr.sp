@@ -19,7 +19,8 @@ cload  vout   0      200p
 bload  vout   0      i = 10m * (1 + tanh((v(vout) - 0.6) / 0.05)) / 2
 
 .include ../ip/chevlo.sp
-xdut   vin 0 vref range vout chevlo
+xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
+.include trim_code16.sp
 
 .control
 set num_threads=1

@@ -65,7 +65,8 @@ xtd200   tick  start={down200} span=500n
 xtd300   tick  start={down300} span=600n
 
 .include ../ip/chevlo.sp
-xdut   vin 0 vref range vout chevlo
+xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
+.include trim_code16.sp
 
 .csparam tedge    = {tedge}
 .csparam up0      = {up0}

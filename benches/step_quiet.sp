@@ -31,11 +31,12 @@ vtickf tickf  0      pulse(0 1 {tfall-10n} 1n 1n 1n 3n 104)
 rtickf tickf  0      1k
 
 * --- Blocks, booster sensing ground ---------------------------------------------------------
-xbias  vin 0 iea ibst iseq                          chevlo_bias
+xbias  vin 0 iea ibst iseq ready                    chevlo_bias
 xea    vin 0 vref fb gate iea tailhi snst snsf      chevlo_ea
 xcomp  vin 0 vout 0 gate ibst tailhi                chevlo_comp
 xpass  vin 0 gate vout range iseq snst snsf tailhi  chevlo_pass
-xdiv   vout fb 0                                    chevlo_div
+xdiv   vin 0 vout fb trim4 trim3 trim2 trim1 trim0  chevlo_div
+.include trim_code16.sp
 
 * --- Estimated wire loads of the top cell ------------------------------------------------------
 cwgate gate   0      0.3p

@@ -5,13 +5,13 @@
 * the amplifier: 0.3 pF on the gate line along the array, 20 fF on FB, and
 * 0.5 pF on VOUT for the output bus. They go when the blocks are drawn.
 
-.subckt chevlo VIN VSS VREF RANGE VOUT
+.subckt chevlo VIN VSS VREF RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VOUT READY
 
-xbias  VIN VSS iea ibst iseq                          chevlo_bias
+xbias  VIN VSS iea ibst iseq READY                    chevlo_bias
 xea    VIN VSS VREF FB GATE iea tailhi snst snsf      chevlo_ea
 xcomp  VIN VSS VOUT VOUT GATE ibst tailhi             chevlo_comp
 xpass  VIN VSS GATE VOUT RANGE iseq snst snsf tailhi  chevlo_pass
-xdiv   VOUT FB VSS                                    chevlo_div
+xdiv   VIN VSS VOUT FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  chevlo_div
 
 * --- Estimated wire loads ----------------------------------------------------------
 cwgate GATE VSS 0.3p

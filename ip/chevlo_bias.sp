@@ -2,7 +2,7 @@
 * chevlo_bias.sp : constant-gm bias with start-up
 * ============================================================================
 
-.subckt chevlo_bias VIN VSS IEA IBST ISEQ
+.subckt chevlo_bias VIN VSS IEA IBST ISEQ READY
 
 * --- Constant-gm core -------------------------------------------------------
 * Every nfet mirror unit is w=1 l=5 at 0.1 uA and every cascode unit is w=2
@@ -97,5 +97,17 @@ xbstcas   IBST         cascode      boost_drain  VSS  sky130_fd_pr__nfet_01v8   
 * ISEQ, 0.1 uA
 xseq      seq_drain    ngate        VSS          VSS  sky130_fd_pr__nfet_01v8      w=1     l=5    nf=1      ad=0.29   as=0.29   pd=2.58  ps=2.58
 xseqcas   ISEQ         cascode      seq_drain    VSS  sky130_fd_pr__nfet_01v8      w=2     l=1.5  nf=1      ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* --- Ready ------------------------------------------------------------------
+* A pfet copy of 0.18 uA against one 0.1 uA nfet unit lifts rdy_sense once the
+* core runs. While the start node is high the chain holds it low, and with no
+* bias both copies are off, so READY stays low until the core carries current.
+xrdyp     rdy_sense    pgate        VIN          VIN  sky130_fd_pr__pfet_01v8      w=4     l=4    nf=1 m=4  ad=1.16   as=1.16   pd=8.58  ps=8.58
+xrdyn     rdy_sense    ngate        VSS          VSS  sky130_fd_pr__nfet_01v8      w=1     l=5    nf=1      ad=0.29   as=0.29   pd=2.58  ps=2.58
+xrdyclr   rdy_sense    start        VSS          VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.25 nf=1      ad=0.29   as=0.29   pd=2.58  ps=2.58
+xrdyb_p   readyb       rdy_sense    VIN          VIN  sky130_fd_pr__pfet_01v8      w=1     l=0.25 nf=1      ad=0.29   as=0.29   pd=2.58  ps=2.58
+xrdyb_n   readyb       rdy_sense    VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=0.25 nf=1      ad=0.145  as=0.145  pd=1.58  ps=1.58
+xrdy_p    READY        readyb       VIN          VIN  sky130_fd_pr__pfet_01v8      w=2     l=0.25 nf=1      ad=0.58   as=0.58   pd=4.58  ps=4.58
+xrdy_n    READY        readyb       VSS          VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.25 nf=1      ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 .ends chevlo_bias

@@ -28,7 +28,8 @@ vtickf tickf  0      pulse(0 1 {tfall-10n} 1n 1n 1n 3n 104)
 rtickf tickf  0      1k
 
 .include ../../ip/chevlo.sp
-xdut   vin 0 vref range vout chevlo
+xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
+.include ../../benches/trim_code16.sp
 
 * as the loop decks, so that no trial falls back to a transient operating point
 .nodeset v(xdut.gate)=0.95 v(xdut.snst)=1.2 v(xdut.tailhi)=1.6
