@@ -34,7 +34,8 @@ vtickf tickf  0      pulse(0 1 {tfall-10n} 1n 1n 1n 3n 104)
 rtickf tickf  0      1k
 
 .include ../ip/chevlo.sp
-xdut   vin 0 vref range vout chevlo
+xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
+.include trim_code16.sp
 
 .csparam trise = {trise}
 .csparam tfall = {tfall}
@@ -95,28 +96,11 @@ meas tran fallmax max v(vout) from=$&tsettlefall to=$&tend
 meas tran fallmin min v(vout) from=$&tsettlefall to=$&tend
 
 * --- Second minimum of the rising step ----------------------------------------------------
-* It is read after the highest VOUT between the undershoot and 1 us after the
-* edge ends, so a ringing rebound gives the dip that follows it and a recovery
-* with no rebound gives VOUT at the end of that window. meas gives no time of
-* an extreme, so the times come from vector masks, where a sample is masked
-* off by adding 10 V to it or 1 s to its time. The minimum is taken again on
-* the samples because meas's value differs from them by rounding, and a time
-* read back through the 1 s offset is compared with 1 ps to spare, because
-* the offset rounds it by up to 1e-16 s.
-let trebound = -1
-let vsecond = -1
-let risewindow = (time ge trise) * (time le tfall)
-let lowest = vecmin(v(vout) + 10 * (1 - risewindow))
-let tlow = vecmin(time + 1 - (v(vout) le lowest) * risewindow)
-if tlow lt tsettlerise
-  let afterlow = (time ge tlow - 1p) * (time le tsettlerise)
-  let rebound = vecmax(v(vout) * afterlow)
-  let trebound = vecmin(time + 1 - (v(vout) ge rebound) * afterlow)
-end
-if trebound gt 0
-  let afterrebound = (time ge trebound - 1p) * (time le tsettlerise)
-  let vsecond = vecmin(v(vout) + 10 * (1 - afterrebound))
-end
+* The lowest VOUT after the first rebound is read from step_wave.txt by
+* benches/step_measure.py in the post script, once the figures below echo the
+* line that asks for it. Finding the first local maximum with a hysteresis
+* takes a loop over the samples, kept out of this control language so that
+* it can be tested.
 
 * --- Figures ----------------------------------------------------------------------------------
 let finished = time[length(time) - 1] ge tend - 1n
@@ -132,11 +116,7 @@ if rising
   echo "undershoot_mv = $&under"
   echo "step_peak_v = $&vpeak"
   echo "settle_us = $&settle"
-  if vsecond gt 0
-    echo "step_second_min_v = $&vsecond"
-  else
-    echo "step: no second minimum, the undershoot comes later than 1 us after the edge ends"
-  end
+  echo "step: second minimum from step_wave.txt, rising edge at $&trise s, window to $&tsettlerise s, falling edge at $&tfall s"
 else
   echo "step: regulating and flat before the edge $&flat, rising step measured and settled $&rising"
 end

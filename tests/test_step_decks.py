@@ -3,6 +3,7 @@
 # =============================================================================
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -13,21 +14,27 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def run_on_waveform(folder, deck, points):
-    """Run a deck's measures with VOUT forced by a PWL source in place of the regulator."""
+    """Run a deck's measures and its post script with VOUT forced by a PWL source in
+    place of the regulator, the deck's log kept as run.log as the sign-off keeps it."""
     title, _, body = (BENCHES / deck).read_text().partition("\n")
-    body = body.replace(".include ../ip/chevlo.sp\n", "")
+    body = body.replace(".include ../ip/chevlo.sp\n", "").replace(".include trim_code16.sp\n", "")
     body, count = re.subn(r"^xdut .*$", "vforce vout 0 pwl(" + " ".join(f"{t} {v}" for t, v in points) + ")",
                           body, flags=re.MULTILINE)
     assert count == 1
     (folder / deck).write_text(f"{title}\n.param vdd = 1.6\n{body}")
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
+    (folder / "run.log").write_text(result.stdout)
+    post = subprocess.run([sys.executable, str(BENCHES / "oplog.py"), str(folder)], capture_output=True,
+                          text=True, timeout=60)
+    assert post.returncode == 0, post.stderr
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in (result.stdout + post.stdout).splitlines():
         match = FIGURE.match(line.strip())
         if match:
+            assert match.group(1) not in figures, f"{match.group(1)} printed twice"
             figures[match.group(1)] = float(match.group(2))
-    return figures, result.stdout
+    return figures, result.stdout + post.stdout
 
 
 # --- High-range step: settling error ---------------------------------------------
@@ -63,6 +70,15 @@ def test_settle_error_needs_a_settled_final_value(tmp_path):
 def rebound_waveform(rise):
     """The step waveform with the rising edge's first 1.5 us replaced by the given points."""
     return [(0, 1.2), ("3u", 1.2)] + rise + [("4.5u", 1.195)] + step_waveform(0.004, 0.004)[7:]
+
+
+def test_second_minimum_is_the_dip_after_a_rebound_below_the_final_level(tmp_path):
+    # the ss_cold case: the first rebound, 1.172 V at 39 ns, stays below the 1.195 V
+    # that VOUT reaches by 1.1 us, and VOUT dips to 1.0919 V at 100 ns after it
+    rise = [("3.024u", 1.074), ("3.039u", 1.172), ("3.1u", 1.0919), ("3.4u", 1.19)]
+    figures, _ = run_on_waveform(tmp_path, "step.sp", rebound_waveform(rise))
+    assert figures["step_second_min_v"] == pytest.approx(1.0919, abs=1e-4)
+    assert figures["undershoot_mv"] == pytest.approx(126.0, abs=0.5)
 
 
 def test_second_minimum_is_the_dip_after_the_rebound(tmp_path):

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+# =============================================================================
+# step_measure.py : second minimum of the rising load step
+# =============================================================================
+"""The step deck asks for this measure with one line in its log, so that the
+search for the first rebound, a loop over the samples with a hysteresis, is
+Python with tests of its own rather than ngspice control code."""
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from loop_pm import LoopDataError, read_columns  # noqa: E402
+
+# A rebound counts once VOUT has fallen this far from it, so that the solver's
+# steps on a climbing VOUT are not taken for one.
+HYSTERESIS = 1e-3
+
+PREFIX = "step: second minimum from "
+REQUEST = re.compile(re.escape(PREFIX) + r"(\S+), rising edge at (\S+) s, window to (\S+) s, "
+                     r"falling edge at (\S+) s")
+
+
+class StepMeasureError(RuntimeError):
+    pass
+
+
+@dataclass
+class SecondMinimum:
+    undershoot_time: float
+    rebound_time: float
+    rebound: float
+    time: float
+    value: float
+
+
+# --- Measure ---------------------------------------------------------------------------
+
+def second_minimum(time, vout, rise, window_end, fall, hysteresis=HYSTERESIS):
+    """The lowest VOUT after the first rebound that follows the undershoot, or None
+    when the undershoot comes at or after window_end.
+
+    The undershoot is the lowest VOUT from the rising edge to the falling one. The
+    rebound is the first highest point after it that VOUT then falls from by more
+    than the hysteresis before window_end. A recovery without one has no rebound
+    (rebound_time is None), and its figure is the lowest VOUT from its highest
+    point to window_end, which is VOUT at window_end when it climbs all the way.
+    """
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if time.ndim != 1 or time.shape != vout.shape or time.size < 2:
+        raise StepMeasureError("time and VOUT must be two vectors of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vout))):
+        raise StepMeasureError("the waveform holds nan or inf")
+    if np.any(np.diff(time) < 0):
+        raise StepMeasureError("time runs backwards in the waveform")
+    if not rise < window_end <= fall:
+        raise StepMeasureError(f"window {rise:g} s, {window_end:g} s, {fall:g} s is out of order")
+    if time[0] > rise or time[-1] < fall:
+        raise StepMeasureError(f"the waveform ({time[0]:g} s to {time[-1]:g} s) does not cover "
+                               f"{rise:g} s to {fall:g} s")
+
+    edge = np.flatnonzero((time >= rise) & (time <= fall))
+    low = edge[np.argmin(vout[edge])]
+    if time[low] >= window_end:
+        return None
+    last = np.flatnonzero(time <= window_end)[-1]
+
+    peak, rebound = low, None
+    for index in range(low + 1, last + 1):
+        if vout[index] > vout[peak]:
+            peak = index
+        elif vout[peak] - vout[index] > hysteresis:
+            rebound = peak
+            break
+
+    start = peak if rebound is None else rebound
+    dip = start + int(np.argmin(vout[start:last + 1]))
+    return SecondMinimum(float(time[low]), None if rebound is None else float(time[rebound]),
+                         float(vout[start]), float(time[dip]), float(vout[dip]))
+
+
+# --- Run folder -------------------------------------------------------------------------
+
+def request(log):
+    """(wave file, rising edge, window end, falling edge) that the step deck's log asks
+    for, or None for a log that asks nothing."""
+    log = Path(log)
+    if not log.is_file():
+        raise StepMeasureError(f"{log}: missing")
+    lines = [line.strip() for line in log.read_text(errors="replace").splitlines()]
+    asked = [line for line in lines if line.startswith(PREFIX)]
+    if not asked:
+        return None
+    if len(asked) > 1:
+        raise StepMeasureError(f"{log}: asks for the second minimum {len(asked)} times")
+    match = REQUEST.fullmatch(asked[0])
+    try:
+        times = [float(text) for text in match.groups()[1:]] if match else None
+    except ValueError:
+        times = None
+    if times is None:
+        raise StepMeasureError(f"{log}: garbled request '{asked[0]}'")
+    return (match.group(1), *times)
+
+
+def measure_run(folder):
+    """Print step_second_min_v for a run whose log asks for it. Returns the result,
+    None for a run that asks nothing or whose undershoot comes too late."""
+    folder = Path(folder)
+    asked = request(folder / "run.log")
+    if asked is None:
+        return None
+    wave, rise, window_end, fall = asked
+    try:
+        time, (vout,) = read_columns(folder / wave, 1, complex_values=False)
+    except LoopDataError as error:
+        raise StepMeasureError(str(error)) from None
+    result = second_minimum(time, vout, rise, window_end, fall)
+    if result is None:
+        print("step: no second minimum, the undershoot comes later than 1 us after the edge ends")
+        return None
+    print(f"step_second_min_v = {result.value:.6g}")
+    return result
