@@ -99,6 +99,7 @@ class Row:
     corners: list
     cell: str
     figure: str = ""
+    reason: str = ""
 
 
 @dataclass
@@ -108,6 +109,7 @@ class Config:
     rows: list
     drawn: dict
     corners: dict = None
+    kind: str = ""
 
 
 def load_toml(path):
@@ -135,20 +137,24 @@ def load_config(path, root=ROOT):
     """Rows and drawn cells of one configuration and the file it includes."""
     path = Path(path)
     full, parts = config_parts(path, root)
-    rows, drawn, corners = [], {}, {}
+    rows, drawn, corners, kind = [], {}, {}, ""
     for part in parts:
+        kind = part.get("kind", kind)
         corners.update({corner["name"]: corner.get("vdd") for corner in part.get("corner", [])})
         for cell in part.get("cell", []):
             if cell.get("layout"):
                 drawn[cell["name"]] = cell["layout"]
         for spec in part.get("spec", []):
-            if ("min" in spec) == ("max" in spec):
-                raise DatasheetError(f"{path}: row {spec.get('name')} needs exactly one of min and max")
-            limit = f"at least {number_text(spec['min'])}" if "min" in spec else f"at most {number_text(spec['max'])}"
+            bounds = [f"at {word} {number_text(spec[key])}" for word, key in (("least", "min"), ("most", "max"))
+                      if key in spec]
+            if not bounds:
+                raise DatasheetError(f"{path}: row {spec.get('name')} needs min or max")
+            limit = ", ".join(bounds)
             # a count (failures, violations) is given without a unit
             rows.append(Row(spec["name"], spec["about"], spec.get("unit", ""), limit, bool(spec.get("stretch")),
-                            list(spec.get("corners", [])), spec.get("cell", ""), spec.get("figure", "")))
-    return Config(full.stem, str(path), rows, drawn, corners)
+                            list(spec.get("corners", [])), spec.get("cell", ""), spec.get("figure", ""),
+                            spec.get("reason", "")))
+    return Config(full.stem, str(path), rows, drawn, corners, kind)
 
 
 def joined(words):
@@ -174,6 +180,7 @@ class Result:
     corner: str
     status: str
     netlist: str
+    spread: str = ""
 
 
 @dataclass
@@ -321,7 +328,14 @@ def result_of(row, entry, figure, pending, netlist, where):
                              f"report.json ({figure})")
     if not entry["Where"]:
         raise DatasheetError(f"{where}: row {row.name} has no corner")
-    return Result(row, f"{entry['Worst']} {row.unit}".strip(), corner_text(entry["Where"]), text, netlist)
+    spread = ""
+    if entry["Least"] and entry["Greatest"] and entry["Least"] != entry["Greatest"]:
+        spread = f"{with_unit(entry['Least'], row.unit)} to {with_unit(entry['Greatest'], row.unit)}"
+    return Result(row, with_unit(entry["Worst"], row.unit), corner_text(entry["Where"]), text, netlist, spread)
+
+
+def with_unit(text, unit):
+    return f"{text} {unit}".strip()
 
 
 def corner_text(where):
@@ -419,31 +433,92 @@ def md_results(run, commit):
     header = ["Row", "Figure", "Limit", "Worst", "Corner", "Status"]
     body = [[f"`{result.row.name}`", result.row.about, f"{result.row.limit} {result.row.unit}".strip(),
              result.worst, result.corner, result.status] for result in run.results]
+    return "\n".join([wrap(sentence, 88), "", md_table(header, body)])
+
+
+def md_table(header, body):
     widths = [max(len(line[index]) for line in [header, *body]) for index in range(len(header))]
 
     def line(cells):
         return "| " + " | ".join(cell.ljust(width) for cell, width in zip(cells, widths)) + " |"
 
     rule = "|" + "|".join("-" * (width + 2) for width in widths) + "|"
-    return "\n".join([wrap(sentence, 88), "", line(header), rule, *(line(cells) for cells in body)])
+    return "\n".join([line(header), rule, *(line(cells) for cells in body)])
+
+
+# --- Drawn core ---------------------------------------------------------------------------------
+# Each drawn cell's configuration of kind analog holds its rows on the cell alone.
+
+def drawn_result(result):
+    """'62.727 dB at ss_cold (62.727 dB to 65.01 dB), met' for one row."""
+    if result.worst == "not measured":
+        text = f"not measured at {result.corner}" + (", pending" if result.status == "pending" else "")
+    else:
+        spread = f" ({result.spread})" if result.spread else ""
+        text = f"{result.worst} at {result.corner}{spread}, {result.status}"
+    if result.netlist == "schematic":
+        text += ", on the schematic"
+    return text
+
+
+def md_drawn(runs, commit):
+    header = ["Configuration", "Row", "Limit", "Reason", "Result (extracted)"]
+    body = [[f"`{run.config.path}`", f"{result.row.name}: {result.row.about}",
+             with_unit(result.row.limit, result.row.unit), result.row.reason,
+             f"{drawn_result(result)}; SIGNOFF {run.verdict}"]
+            for run in runs for result in run.results]
+    sentence = run_sentence(runs, commit).replace("``", "`")
+    return "\n".join([wrap(sentence, 88), "", md_table(header, body)])
+
+
+# --- Writing the tables -------------------------------------------------------------------------
+
+def read_runs(report_root, configs, root=ROOT, kind=None):
+    """The report of every configuration, or of those of one kind."""
+    runs = []
+    for path in configs:
+        config = load_config(path, root)
+        if kind is None or config.kind == kind:
+            runs.append(read_report(Path(report_root) / config.name, config))
+    if not runs:
+        raise DatasheetError(f"no configuration of kind {kind} among {', '.join(configs)}")
+    return runs
+
+
+def drawn_runs(runs):
+    found = [run for run in runs if run.config.kind == "analog"]
+    if not found:
+        raise DatasheetError(f"no configuration of kind analog among {', '.join(run.config.path for run in runs)}")
+    return found
+
+
+def needed(*paths):
+    for path in paths:
+        if not path.is_file():
+            raise DatasheetError(f"{path}: missing")
 
 
 def tables(report_root, commit, datasheet=DATASHEET, readme=README, root=ROOT, configs=CONFIGS,
            readme_config=README_CONFIG):
-    runs = []
-    for path in configs:
-        config = load_config(path, root)
-        runs.append(read_report(Path(report_root) / config.name, config))
+    runs = read_runs(report_root, configs, root)
     commit = check_inputs(runs, commit, root)
     main = next(run for run in runs if run.config.path == readme_config)
-    for path in (datasheet, readme):
-        if not path.is_file():
-            raise DatasheetError(f"{path}: missing")
+    needed(datasheet, readme)
     sheet = replace_block(datasheet.read_text(), rst_markers("characteristics"),
                           rst_characteristics(runs, commit), datasheet)
     sheet = replace_block(sheet, rst_markers("merit"), rst_merit(main, commit), datasheet)
     notes = replace_block(readme.read_text(), md_markers("results"), md_results(main, commit), readme)
+    notes = replace_block(notes, md_markers("drawn"), md_drawn(drawn_runs(runs), commit), readme)
     write_all([(datasheet, sheet), (readme, notes)])
+
+
+def drawn(report_root, commit, readme=README, root=ROOT, configs=CONFIGS):
+    """The drawn-core table alone, from the reports of the configurations of kind analog."""
+    runs = read_runs(report_root, configs, root, kind="analog")
+    commit = check_inputs(runs, commit, root)
+    needed(readme)
+    notes = replace_block(readme.read_text(), md_markers("drawn"), md_drawn(runs, commit), readme)
+    write_all([(readme, notes)])
 
 
 # --- Transient figure of merit -----------------------------------------------------------------
@@ -953,12 +1028,17 @@ def main(argv=None):
     reports = commands.add_parser("tables", help="characteristics tables from the sign-off reports")
     reports.add_argument("--reports", default=str(ROOT / "build" / "signoff"))
     reports.add_argument("--commit", default="HEAD", help="commit of the run's circuits")
+    cells = commands.add_parser("drawn", help="drawn-core table alone, from the drawn cells' sign-off reports")
+    cells.add_argument("--reports", default=str(ROOT / "build" / "signoff"))
+    cells.add_argument("--commit", default="HEAD", help="commit of the runs' circuits")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "figures":
             figures(arguments.runs, arguments.signoff)
         elif arguments.command == "agreement":
             agreement(arguments.runs, arguments.commit)
+        elif arguments.command == "drawn":
+            drawn(arguments.reports, arguments.commit)
         else:
             tables(arguments.reports, arguments.commit)
     except DatasheetError as error:
