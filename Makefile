@@ -19,7 +19,7 @@ sim: SAMPLES = 0
 mc:  SAMPLES = 30
 endif
 
-.PHONY: deps sim mc quiet layout model test pytest signoff $(SIGNOFF_RUNS) pending size compare datasheet tables curves model-records model-agreement clean
+.PHONY: deps sim mc quiet layout model test pytest signoff $(SIGNOFF_RUNS) pending size compare datasheet tables curves model-records model-agreement trim-cells clean
 
 # --- Python packages ---------------------------------------------------------------------
 # Every target that runs Python installs requirements.txt first, into the
@@ -29,16 +29,32 @@ deps:
 	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # --- One bench at one corner, the dc bench at typical by default ----------------------
-sim mc: layout
+sim mc: layout trim-cells
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # --- Step with the booster quiet, a diagnostic recorded in the README ---------------
-quiet: layout
+quiet: layout trim-cells
 	$(SIGNOFF) sim $(CONFIG) step_quiet --corner $(CORNER) --samples 0
 
 # --- Layout -------------------------------------------------------------------------
 layout: deps
 	$(PYTHON) layout/chevlo_layout.py
+
+# --- Trim register as kit cells, for the benches that place the top cell ------------
+# Yosys maps the RTL onto the kit's cells at tt, and spice.py writes the mapped
+# netlist as one subcircuit followed by the kit's own subcircuits of the cells used.
+TRIM_CELLS   := build/trim/chevlo_trim_cells.sp
+TRIM_JSON    := build/trim/chevlo_trim.json
+CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+
+trim-cells: $(TRIM_CELLS)
+
+$(TRIM_CELLS): trim/rtl/chevlo_trim.sv trim/cells/synth.tcl trim/cells/spice.py
+	mkdir -p build/trim
+	TRIM_RTL=trim/rtl/chevlo_trim.sv TRIM_JSON=$(TRIM_JSON) \
+	  TRIM_LIBERTY=$(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+	  yosys -q -l build/trim/yosys.log -c trim/cells/synth.tcl
+	$(PYTHON) trim/cells/spice.py $(TRIM_JSON) $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
 
 # --- Verilog-A model, compiled to OSDI -----------------------------------------------
 model: build/model/chevlo.osdi
@@ -60,7 +76,7 @@ pytest: deps
 
 signoff: $(SIGNOFF_RUNS)
 
-$(SIGNOFF_RUNS): signoff-%: layout model
+$(SIGNOFF_RUNS): signoff-%: layout model trim-cells
 	@echo "== signoff run signoff/$*.toml"
 	$(SIGNOFF) run signoff/$*.toml
 
@@ -80,7 +96,7 @@ RUN_COMMIT ?= HEAD
 # that gave no figure.
 MISSED_OK := || [ $$? -eq 1 ]
 
-datasheet: layout
+datasheet: layout trim-cells
 	$(SIGNOFF) sim $(CONFIG) step --corner tt,ss_cold,ff_hot --at vdd=1.6 --samples 0 --out $(DATASHEET)/step -j 3 $(MISSED_OK)
 	$(SIGNOFF) sim $(CONFIG) low_step --corner tt,ss_cold,ff_hot --at vdd=1.6 --samples 0 --out $(DATASHEET)/low_step -j 3 $(MISSED_OK)
 	$(SIGNOFF) sim $(CONFIG) step_pulse --corner tt,ss_cold,ff_hot --at vdd=1.6 --samples 0 --out $(DATASHEET)/step_pulse -j 3 $(MISSED_OK)
@@ -100,9 +116,10 @@ curves: deps
 
 # --- Model records, fitted at tt and three temperatures ----------------------------------
 # The model bench fits the model at each temperature, and model.records sweeps
-# the load step and the supply rejection on the fitted model alone. One bench
-# at a time, because each runs six ngspice processes of its own.
-model-records: layout model
+# the load step, the supply rejection and the output against the trim code on
+# the fitted model alone. One bench at a time, because each runs six ngspice
+# processes of its own.
+model-records: layout model trim-cells
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=-40,27,105 --samples 0 --out build/model_records -j 1 $(MISSED_OK)
 	$(PYTHON) -m model.records --runs build/model_records/spec/model
 
@@ -112,7 +129,7 @@ model-records: layout model
 # gives its table, so only the other exit codes of signoff sim stop the target.
 AGREEMENT := build/model_agreement
 
-model-agreement: layout model
+model-agreement: layout model trim-cells
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	  rm -rf $(AGREEMENT)/$$corner; \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out $(AGREEMENT)/$$corner -j 1 \

@@ -1,11 +1,12 @@
 Chevlo start-up from an input ramp, low range, 5 uA
 * ============================================================================
-* start.sp : start-up time and regulation threshold
+* start.sp : start-up time, regulation threshold and power-on code
 * ============================================================================
 * The load ramps with the input because a real load draws nothing at 0 V.
 * settle_us counts from the end of the ramp to the last time VOUT was outside
 * 1.2 V +- 3 %. v_reg_v is the input at that moment, the lowest input from
-* which the output stays in the band.
+* which the output stays in the band. start_code is the code that the trim
+* register's cells hold on TRIM at the end of the run, read against VIN / 2.
 
 * --- Supply ramp and reference ----------------------------------------------------------
 vsup   vsup   0      pwl(0 0 {tramp} {vdd})
@@ -37,7 +38,17 @@ vtick  tick   0      pulse(0 1 {toff} {tgap} {tgap} {tgap} {3 * tgap} {ticks})
 rtick  tick   0      1k
 
 .include ../ip/chevlo.sp
-xdut   vin 0 vref range vout chevlo
+xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
+
+* --- Trim register, host idle -------------------------------------------------------
+* The register's cells run from VIN with TRIM_RESET_N high and the serial inputs
+* low, so READY alone must bring TRIM to code 16.
+.include ../build/trim/chevlo_trim_cells.sp
+xtrim  tclk tdata tlatch treset ready trim4 trim3 trim2 trim1 trim0 vin 0 chevlo_trim
+rtreset vsup   treset 1k
+rtclk   0      tclk   1k
+rtdata  0      tdata  1k
+rtlatch 0      tlatch 1k
 
 .csparam tr    = {tramp}
 .csparam tstep = {tfine}
@@ -50,7 +61,7 @@ xdut   vin 0 vref range vout chevlo
 
 .control
 set num_threads=1
-save v(vout) v(vin)
+save v(vout) v(vin) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let tstop = tr + 150u
 tran $&tstep $&tstop 0 $&tmax uic
 wrdata start_wave.txt v(vout) v(vin)
@@ -68,5 +79,12 @@ else
   echo "start: output never settled, no figure"
 end
 echo "v_reg_v = $&vreg"
+
+let last = length(time) - 1
+let half = v(vin)[last] / 2
+let code = 16 * (v(trim4)[last] gt half) + 8 * (v(trim3)[last] gt half)
+let code = code + 4 * (v(trim2)[last] gt half) + 2 * (v(trim1)[last] gt half)
+let code = code + (v(trim0)[last] gt half)
+echo "start_code = $&code"
 .endc
 .end
