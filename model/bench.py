@@ -46,7 +46,10 @@ SOURCE = ROOT / "model" / "chevlo.va"
 SPICE_WORKERS = 6
 FIT_WORKERS = 3
 DUT_INCLUDE = ".include ../ip/chevlo.sp"
-DUT_LINE = re.compile(r"^xdut\s+(vin\s+0\s+vref\s+range\s+vout)\s+chevlo\s*$", re.M)
+DUT_LINE = re.compile(r"^xdut\s+(vin\s+0\s+vref\s+range\s+trim4\s+trim3\s+trim2\s+trim1\s+trim0\s+vout\s+ready)"
+                      r"\s+chevlo\s*$", re.M)
+CODE_INCLUDE = ".include trim_code16.sp"
+CODE_DECK = ROOT / "benches" / "trim_code16.sp"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -341,10 +344,18 @@ def fit_comp_range(runs, ut, tag):
 
 def fit_div_block(runs):
     run = runs["div"]
-    dc = blocks.read_one(run.log, "div_dc")
+    points = blocks.read_echo(run.log, "div_dc")
+    transfers = blocks.read_echo(run.log, "div_ac")
+    if any(not {"code", "vout", "vfb", "iout"} <= set(point) for point in points) or any("code" not in t for t in transfers):
+        raise BlockLogError("div: a line without its code, vout, vfb or iout")
+    if len({point["vout"] for point in points}) != 1:
+        raise BlockLogError("div: VOUT differs from code to code")
+    ru, rtrim = fit.fit_divider_string(points[0]["vout"], [p["code"] for p in points],
+                                       [p["vfb"] for p in points], [p["iout"] for p in points])
     freq, (vfb, _) = blocks.read_complex(run.folder / "div_ac.txt", 2)
-    rtop, rbottom, cdiv, cpar = fit.fit_divider(1.2, dc["vfb"], dc["iout"], freq, vfb)
-    return {"rtop": rtop, "rbottom": rbottom, "cdiv": cdiv, "cfb": cpar}
+    pieces = blocks.split_restarts(freq, len(transfers))
+    cdiv, ctap, cfb, rsw = fit.fit_divider_caps(ru, rtrim, [(t["code"], freq[p], vfb[p]) for t, p in zip(transfers, pieces)])
+    return {"ru": ru, "rtrim": rtrim, "cdiv": cdiv, "ctap": ctap, "cfb": cfb, "rsw": rsw}
 
 
 # --- Model card ------------------------------------------------------------------------------
@@ -372,18 +383,22 @@ def model_parameters(fits, loads, ut):
 
 # --- Step decks ---------------------------------------------------------------------------------
 
-def transistor_step(header, netlist):
+def step_deck():
+    """The step bench with its code-16 include made absolute, because each
+    run has a folder of its own."""
     text = STEP_DECK.read_text()
-    if text.count(DUT_INCLUDE) != 1:
-        raise BenchError("step.sp: the regulator's include line is not there exactly once")
+    if text.count(DUT_INCLUDE) != 1 or text.count(CODE_INCLUDE) != 1 or len(DUT_LINE.findall(text)) != 1:
+        raise BenchError("step.sp: the regulator's include, code or instance line is not there exactly once")
+    return text.replace(CODE_INCLUDE, f".include {CODE_DECK}")
+
+
+def transistor_step(header, netlist):
     include = f".include {header}\n.include {netlist}\n.include {TOP_CELL}"
-    return text.replace(DUT_INCLUDE, include)
+    return step_deck().replace(DUT_INCLUDE, include)
 
 
 def model_step(vdd, card_file):
-    text = STEP_DECK.read_text()
-    if text.count(DUT_INCLUDE) != 1 or len(DUT_LINE.findall(text)) != 1:
-        raise BenchError("step.sp: the regulator's include or instance line is not there exactly once")
+    text = step_deck()
     title, rest = text.split("\n", 1)
     osdi = f".control\npre_osdi {OSDI}\n.endc\n"
     text = title + "\n" + osdi + f".param vdd = {vdd}\n" + rest
@@ -433,16 +448,20 @@ def deck_job(name, folder, deck, text, needs=()):
     return Job(name, lambda inputs: run_deck(folder, deck, text, name), needs)
 
 
-def bench_jobs(work, header, netlist, corner, loads):
-    """Every run and fit of the bench, each with the jobs whose results it reads."""
+BLOCK_RUNS = tuple(run for run in RUNS if run[1] != "step")
+
+
+def card_jobs(work, header, netlist, corner, loads, runs=BLOCK_RUNS):
+    """The runs and fits that give the model card, each with the jobs whose
+    results it reads, and the transistor step where `runs` lists it."""
     vdd, ut = corner["vdd"], fit.thermal_voltage(corner["temp"])
     for block in blocks.BLOCKS:
-        listed = sorted(str(part) for _, deck, part in RUNS if deck == block)
+        listed = sorted(str(part) for _, deck, part in runs if deck == block)
         if listed != sorted(str(part) for part in blocks.parts(block) or [None]):
             raise BenchError(f"{block}.sp: its parts and the bench's list of runs differ")
 
     jobs = []
-    for name, deck, part in RUNS:
+    for name, deck, part in runs:
         if deck == "step":
             text = transistor_step(header, netlist)
         else:
@@ -450,7 +469,7 @@ def bench_jobs(work, header, netlist, corner, loads):
         jobs.append(deck_job(name, work / name, deck, text))
 
     def block_runs(block):
-        return tuple(name for name, deck, _ in RUNS if deck == block)
+        return tuple(name for name, deck, _ in runs if deck == block)
 
     # the two booster fits run side by side, one a range
     fits = {
@@ -472,7 +491,14 @@ def bench_jobs(work, header, netlist, corner, loads):
         return params
 
     jobs.append(Job("card", write_card, tuple(fits), spice=False))
-    jobs.append(deck_job("step_model", work / "step_model", "step", model_step(vdd, card), ("card",)))
+    return jobs
+
+
+def bench_jobs(work, header, netlist, corner, loads):
+    """Every run and fit of the bench, each with the jobs whose results it reads."""
+    jobs = card_jobs(work, header, netlist, corner, loads, RUNS)
+    card = work / "chevlo_fit.inc"
+    jobs.append(deck_job("step_model", work / "step_model", "step", model_step(corner["vdd"], card), ("card",)))
     return jobs
 
 
@@ -522,6 +548,11 @@ def job_table(times):
 
 # --- Main ------------------------------------------------------------------------------------
 
+def check_osdi():
+    if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
+        raise BenchError(f"{OSDI.relative_to(ROOT)} missing or older than its source: run make model")
+
+
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -531,8 +562,7 @@ def main():
         temp = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         raise BenchError(f"sign-off environment incomplete: {error}") from None
-    if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
-        raise BenchError(f"{OSDI.relative_to(ROOT)} missing or older than its source: run make model")
+    check_osdi()
     corner = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": temp}
 
     results, times = run_jobs(bench_jobs(work, header, netlist, corner, wire_loads()))

@@ -4,16 +4,18 @@
 // The parameters belong to one corner and come from model/bench.py, which
 // fits them to block runs at that corner. The thermal voltage is a
 // parameter of that corner too, so the simulator's temperature is not used.
-// RANGE is a static pin: it selects the parameter set of a range and is not
-// meant to switch during a run.
+// RANGE and TRIM4 to TRIM0 are static pins: RANGE selects the parameter set
+// of a range and TRIM the divider's tap, and neither is meant to switch
+// during a run faster than the loop settles. READY has no start-up of its
+// own: it follows VIN once VIN passes vready.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module chevlo(VIN, VSS, VREF, RANGE, VOUT);
-    inout VIN, VSS, VREF, RANGE, VOUT;
-    electrical VIN, VSS, VREF, RANGE, VOUT;
-    electrical GATE, FB, SDN, SUP, YDN, YUP, HDN, HUP, SNK;
+module chevlo(VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, READY);
+    inout VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, READY;
+    electrical VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, READY;
+    electrical GATE, FB, TAP, SDN, SUP, YDN, YUP, HDN, HUP, SNK;
 
     // --- Corner -------------------------------------------------------------------
     parameter real ut = 0.025852 from (0:inf);
@@ -65,8 +67,14 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
     parameter real hi_ibound = 264e-6 from (0:inf), lo_ibound = 33e-6 from (0:inf);
 
     // --- Miller capacitor, wiring and divider ------------------------------------------------
+    // ru is a unit of the outer strings and rtrim a trim unit; rsw is the tap
+    // tree's path to FB, and ctap the string's capacitance at the tap
     parameter real cmiller = 3.9e-12, cgate = 0.4e-12, cvout = 0.6e-12;
-    parameter real rtop = 150e3, rbottom = 150e3, cdiv = 1e-12, cfb = 0.05e-12;
+    parameter real ru = 25e3 from (0:inf), rtrim = 314 from (0:inf), rsw = 10e3 from (0:inf);
+    parameter real cdiv = 1e-12, ctap = 0.15e-12, cfb = 0.05e-12;
+
+    // --- Ready, not fitted ---------------------------------------------------------------------
+    parameter real vready = 1.2 from (0:inf), rready = 2e3 from (0:inf);
 
     // --- Quiescent current, Iq0 + kq Ip ---------------------------------------------------------
     parameter real hi_iq0 = 35e-6, hi_kq = 0.013, lo_iq0 = 5e-6, lo_kq = 0.013;
@@ -76,6 +84,7 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
     localparam real pass_xlo = (0.45 - 0.9) / 0.4, pass_xhi = (1.3 - 0.9) / 0.4;
     localparam real boost_n = 1.3, boost_vsat = 0.1, bound_w = 0.1;
     localparam real amp_iref = 1e-3, amp_ifloor = 1e-7, gleak = 1e-12, gmirror = 1e-9, hold_g = 1e-9;
+    localparam real pin_w = 0.02;
 
     real vsg, vsd, x, xk, vsdk, vdsat, ip_hi, ip_lo, ip;
     real sel, level, gm, isrc, isnk, drive, vos, go, vg0, ia, toward_vin, toward_vss, share, amp;
@@ -84,7 +93,7 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
     real sink_c, sink_kd, sink_vt, sink_ib, sink_iz, sink_n, sink_rd, sink_rk;
     real d_cs, d_cx, d_ks, d_i0, d_idz, d_cy, d_ko, d_vto, d_m;
     real u_cs, u_cx, u_ks, u_i0, u_idz, u_cy, u_ko, u_vto, u_m;
-    real iq;
+    real iq, code, rabove, rbelow, ready;
 
     // ln(1 + exp(z)), taken as z itself where exp would overflow
     analog function real softplus;
@@ -125,6 +134,13 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
         end
     endfunction
 
+    // 0 to 1 as a logic pin passes half its supply
+    analog function real pin_high;
+        input v, supply, w;
+        real v, supply, w;
+        pin_high = 0.5 * (1.0 + tanh((v - 0.5 * supply) / w));
+    endfunction
+
     // v held inside [low, high] by a clamp smooth over a width w
     analog function real clamp;
         input v, low, high, w;
@@ -134,7 +150,7 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
 
     analog begin
         // --- Range select, a smooth step at mid-supply ---------------------------------------
-        sel = 0.5 * (1.0 + tanh((V(RANGE, VSS) - 0.5 * V(VIN, VSS)) / 0.02));
+        sel = pin_high(V(RANGE, VSS), V(VIN, VSS), pin_w);
 
         // --- Pass array ------------------------------------------------------------------------
         vsg = V(VIN, GATE);
@@ -266,8 +282,18 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
         I(GATE, VOUT) <+ ddt(cmiller * V(GATE, VOUT));
         I(GATE, VSS) <+ ddt(cgate * vg);
         I(VOUT, VSS) <+ ddt(cvout * V(VOUT, VSS));
-        I(VOUT, FB) <+ V(VOUT, FB) / rtop + ddt(cdiv * V(VOUT, FB));
-        I(FB, VSS) <+ V(FB, VSS) / rbottom + ddt(cfb * V(FB, VSS));
+
+        // divider tapped at the code on TRIM
+        code = 16 * pin_high(V(TRIM4, VSS), V(VIN, VSS), pin_w) + 8 * pin_high(V(TRIM3, VSS), V(VIN, VSS), pin_w)
+               + 4 * pin_high(V(TRIM2, VSS), V(VIN, VSS), pin_w) + 2 * pin_high(V(TRIM1, VSS), V(VIN, VSS), pin_w)
+               + pin_high(V(TRIM0, VSS), V(VIN, VSS), pin_w);
+        rabove = 6 * ru + code * rtrim;
+        rbelow = 6 * ru + (32 - code) * rtrim;
+        I(VOUT, TAP) <+ V(VOUT, TAP) / rabove;
+        I(TAP, VSS) <+ V(TAP, VSS) / rbelow + ddt(ctap * V(TAP, VSS));
+        I(TAP, FB) <+ V(TAP, FB) / rsw;
+        I(VOUT, FB) <+ ddt(cdiv * V(VOUT, FB));
+        I(FB, VSS) <+ ddt(cfb * V(FB, VSS));
 
         // --- Leak on the inner nodes, 1 pS, so that none floats in an operating point --------------
         I(GATE, VSS) <+ gleak * vg;
@@ -275,6 +301,13 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
         I(SDN) <+ gleak * V(SDN);
         I(SUP) <+ gleak * V(SUP);
         I(SNK) <+ gleak * V(SNK);
+
+        // the trim pins are gates and take the same leak, so an open pin reads low
+        I(TRIM4, VSS) <+ gleak * V(TRIM4, VSS);
+        I(TRIM3, VSS) <+ gleak * V(TRIM3, VSS);
+        I(TRIM2, VSS) <+ gleak * V(TRIM2, VSS);
+        I(TRIM1, VSS) <+ gleak * V(TRIM1, VSS);
+        I(TRIM0, VSS) <+ gleak * V(TRIM0, VSS);
 
         // A held mirror gate can sit where neither its dead zone nor its
         // output conducts, so the mirror gates take 1 nS, a hundred
@@ -285,5 +318,9 @@ module chevlo(VIN, VSS, VREF, RANGE, VOUT);
         // --- Quiescent current ----------------------------------------------------------------------
         iq = sel * (hi_iq0 + hi_kq * ip) + (1 - sel) * (lo_iq0 + lo_kq * ip);
         I(VIN, VSS) <+ iq;
+
+        // --- Ready, VIN through rready once VIN passes vready ------------------------------------------
+        ready = V(VIN, VSS) * 0.5 * (1.0 + tanh((V(VIN, VSS) - vready) / pin_w));
+        I(READY, VSS) <+ (V(READY, VSS) - ready) / rready;
     end
 endmodule

@@ -532,27 +532,84 @@ def bound_factor(current, bound):
 
 
 # --- Divider --------------------------------------------------------------------------------
-# FB / VOUT = (1/Rt + s Cd) / (1/Rt + 1/Rb + s (Cd + Cp)), unloaded FB
+# A tapped string: six units Ru above and below 32 trim units r. Code c puts
+# 6 Ru + c r above the tap and 6 Ru + (32 - c) r below it, and the tap tree
+# joins the tap to FB through Rsw. Cd is the speed-up capacitor from VOUT to
+# FB, Ct the string's capacitance at the tap and Cf the rest of FB's.
 
-def divider_transfer(rtop, rbottom, cdiv, cpar, freq):
-    s = 2j * np.pi * np.asarray(freq, float)
-    return (1 / rtop + s * cdiv) / (1 / rtop + 1 / rbottom + s * (cdiv + cpar))
+DIV_UNITS = 6
+DIV_CODES = 32
+DIV_MIDDLE = DIV_CODES // 2
+DIV_SPREAD = 1e-3
+DIV_TOLERANCE = 0.1
 
 
-def fit_divider(vout, vfb, current, freq, transfer):
-    if not (0 < vfb < vout) or current <= 0:
+def divider_resistors(ru, rtrim, code):
+    """Resistance above and below the tap at `code`."""
+    code = np.asarray(code, float)
+    return DIV_UNITS * ru + code * rtrim, DIV_UNITS * ru + (DIV_CODES - code) * rtrim
+
+
+def divider_ratio(ru, rtrim, code):
+    above, below = divider_resistors(ru, rtrim, code)
+    return below / (above + below)
+
+
+def fit_divider_string(vout, codes, vfb, current):
+    """(Ru, r) of the string from the unloaded FB at each code and the
+    current that VOUT drives into it. The middle code is the string's
+    midpoint, so the ratios fix r over the whole string and the current
+    fixes the whole string; a ratio off that law by more than a tenth of a
+    code step is refused."""
+    codes, vfb, current = (np.asarray(a, dtype=float) for a in (codes, vfb, current))
+    if not (len(codes) == len(vfb) == len(current)) or not {0, DIV_MIDDLE, DIV_CODES - 1} <= set(codes):
+        raise FitError(f"divider: codes 0, {DIV_MIDDLE} and {DIV_CODES - 1} each with FB and current needed")
+    if len(set(codes)) != len(codes) or codes.min() < 0 or codes.max() > DIV_CODES - 1:
+        raise FitError("divider: a code given twice or outside the trim range")
+    if not ((vfb > 0) & (vfb < vout)).all() or not (current > 0).all():
         raise FitError("divider: FB outside the supply or no current")
-    total = vout / current
-    rbottom = total * vfb / vout
-    rtop = total - rbottom
-    freq, transfer = np.asarray(freq, float), np.asarray(transfer, complex)
-    use = freq <= 200e6
+    total = vout / np.mean(current)
+    if np.ptp(current) > DIV_SPREAD * np.mean(current):
+        raise FitError("divider: the string's current moves with the code")
+    offset = DIV_MIDDLE - codes
+    ratio = vfb / vout
+    step = float(np.dot(offset, ratio - 0.5) / np.dot(offset, offset))
+    if step <= 0:
+        raise FitError("divider: FB does not fall as the code rises")
+    worst = np.abs(0.5 + step * offset - ratio).max()
+    if worst > DIV_TOLERANCE * step:
+        raise FitError(f"divider: a ratio {worst / step:.2f} code steps off the tapped string")
+    rtrim = step * total
+    ru = (total - DIV_CODES * rtrim) / (2 * DIV_UNITS)
+    if ru <= 0:
+        raise FitError("divider: trim units that take the whole string")
+    return ru, rtrim
+
+
+def divider_transfer(ru, rtrim, code, cdiv, ctap, cfb, rsw, freq):
+    """FB / VOUT at `code`, FB unloaded."""
+    above, below = divider_resistors(ru, rtrim, code)
+    s = 2j * np.pi * np.asarray(freq, float)
+    tap_self = 1 / above + 1 / below + s * ctap + 1 / rsw
+    fb_self = s * (cdiv + cfb) + 1 / rsw
+    return (s * cdiv * tap_self + 1 / (above * rsw)) / (tap_self * fb_self - 1 / rsw ** 2)
+
+
+def fit_divider_caps(ru, rtrim, runs):
+    """(Cd, Ct, Cf, Rsw) from the transfer of runs of (code, freq, transfer),
+    the string as fitted."""
+    if len(runs) < 2:
+        raise FitError("divider: the transfer at two codes or more needed")
+    scale = np.array([1e-12, 1e-12, 1e-12, 1e3])
 
     def residual(p):
-        diff = divider_transfer(rtop, rbottom, p[0] * 1e-12, p[1] * 1e-12, freq[use]) - transfer[use]
-        return np.concatenate([diff.real, diff.imag])
+        parts = []
+        for code, freq, transfer in runs:
+            diff = divider_transfer(ru, rtrim, code, *(p * scale), freq) - transfer
+            parts += [diff.real, diff.imag]
+        return np.concatenate(parts)
 
-    result = least_squares(residual, [1.0, 0.05], bounds=([0, 0], [20, 20]))
-    if np.abs(result.fun).max() > 0.05:
+    result = least_squares(residual, [1.0, 0.1, 0.02, 10.0], bounds=([0, 0, 0, 0.01], [20, 20, 20, 1000]))
+    if np.abs(result.fun).max() > 0.02:
         raise FitError(f"divider: worst transfer error {np.abs(result.fun).max():.3f}")
-    return rtop, rbottom, result.x[0] * 1e-12, result.x[1] * 1e-12
+    return tuple(result.x * scale)

@@ -1,7 +1,7 @@
 # ============================================================================
 # records.py : model sweeps too long for the sign-off, with plots
 # ============================================================================
-"""Load-step and supply-rejection sweeps of the fitted model, with transistor spot checks.
+"""Load-step, supply-rejection and trim sweeps of the fitted model, with transistor spot checks.
 
 Usage: python3 -m model.records --runs build/model_records/spec/model
 
@@ -24,7 +24,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from model.blocks import read_figure
+import numpy as np
+
+from model import blocks, fit
+from model.blocks import BlockLogError, read_figure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
@@ -36,11 +39,16 @@ STEPS_MA = (1.0, 2.5, 5.0, 10.0)
 EDGES_NS = (10.0, 100.0, 1000.0)
 PSR_CASES = (("high", 10e-3), ("low", 1e-3))
 PSR_POINTS_HZ = (100, 1e3, 10e3, 100e3, 1e6, 10e6, 100e6)
+TRIM_CASES = (("high", 50e-6), ("high", 10e-3), ("low", 5e-6), ("low", 1e-3))
+TRIM_START = {"high": 50e-6, "low": 5e-6}
+TRIM_CODES = tuple(range(32))
 SPOT_CASES = ((-40.0, 1.0, 1000.0), (-40.0, 10.0, 10.0), (27.0, 1.0, 1000.0), (27.0, 2.5, 100.0),
               (27.0, 10.0, 10.0), (105.0, 1.0, 100.0), (105.0, 1.0, 1000.0))
 TOP_CELL = ROOT / "ip" / "chevlo.sp"
 OSDI_LINES = ".control\npre_osdi chevlo.osdi\n.endc\n"
-MODEL_LINES = ".include chevlo_fit.inc\nndut   vin 0 vref range vout chevlo_fit\n"
+PORTS = "vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready"
+MODEL_LINES = f".include chevlo_fit.inc\nndut   {PORTS} chevlo_fit\n"
+CODE_DECK = ROOT / "benches" / "trim_code16.sp"
 GUESS_LINE = ".nodeset v(vout)=1.2\n.option itl1=500\n"
 
 
@@ -67,7 +75,7 @@ def run_model(folder, deck, params, card, transistors=False, env=None):
     if transistors:
         run = card.parent
         regulator = (f".include {run / 'header.spice'}\n.include {run / 'cells.spice'}\n"
-                     f".include {TOP_CELL}\nxdut   vin 0 vref range vout chevlo\n")
+                     f".include {TOP_CELL}\nxdut   {PORTS} chevlo\n")
         for old, new in ((OSDI_LINES, ""), (MODEL_LINES, regulator), (GUESS_LINE, "")):
             if text.count(old) != 1:
                 raise RecordError(f"{deck}: a model line to replace is not there exactly once")
@@ -75,6 +83,7 @@ def run_model(folder, deck, params, card, transistors=False, env=None):
     else:
         shutil.copy(card, folder / "chevlo_fit.inc")
         shutil.copy(OSDI, folder / "chevlo.osdi")
+    shutil.copy(CODE_DECK, folder / CODE_DECK.name)
     lines = text.splitlines()
     values = [f".param {name} = {value}" for name, value in params.items()]
     (folder / deck).write_text("\n".join(lines[:1] + values + lines[1:]) + "\n")
@@ -163,6 +172,50 @@ def psr_sweep(runs):
     return rows, curves
 
 
+# --- Output against the trim code ------------------------------------------------------------
+
+def trim_levels(log, path):
+    """VOUT by code from a trim sweep, at the last point of each code, which
+    for code 0 is the end of the load's ramp."""
+    blocks.check_log(log, "trim sweep")
+    _, (code, vout) = blocks.read_columns(path, 2)
+    if np.abs(code - np.round(code)).max() > 1e-6 or np.any(np.diff(code) < 0):
+        raise BlockLogError("trim sweep: a code that is not whole, or codes that do not rise")
+    levels = {int(round(c)): v for c, v in zip(code, vout)}
+    if sorted(levels) != list(TRIM_CODES):
+        raise BlockLogError("trim sweep: not every code in the sweep")
+    return levels
+
+
+def trim_sweep(runs):
+    """VOUT at every code, each range at two loads, with the level that the
+    fitted divider gives from the same run's code 16."""
+    rows = []
+    for card, meta in runs:
+        fitted = json.loads((card.parent / "chevlo_fit.json").read_text())["parameters"]
+        ratio = fit.divider_ratio(fitted["ru"], fitted["rtrim"], TRIM_CODES)
+        for name, load in TRIM_CASES:
+            folder = WORK / f"trim_{meta['temp']:g}C_{name}_{1e3 * load:g}mA"
+            vrange = meta["vdd"] if name == "high" else 0
+            params = {"vdd": meta["vdd"], "vrange": vrange, "istart": TRIM_START[name], "iout": load}
+            (folder / "trim_vout.txt").unlink(missing_ok=True)
+            code, log = run_model(folder, "model_trim.sp", params, card)
+            row = {"corner": meta["corner"], "vdd_v": meta["vdd"], "temp_c": meta["temp"],
+                   "range": name, "load_ma": 1e3 * load}
+            try:
+                if code != 0:
+                    raise BlockLogError(f"exit {code}")
+                levels = trim_levels(log, folder / "trim_vout.txt")
+            except BlockLogError as error:
+                rows += [dict(row, code=c, vout_v="", divider_v="", status=f"failed: {error}, see {folder.name}")
+                         for c in TRIM_CODES]
+                continue
+            for c in TRIM_CODES:
+                divider = levels[16] * ratio[16] / ratio[c]
+                rows.append(dict(row, code=c, vout_v=f"{levels[c]:.6f}", divider_v=f"{divider:.6f}", status="ok"))
+    return rows
+
+
 # --- Output ------------------------------------------------------------------------------------
 
 def write_csv(path, rows):
@@ -243,6 +296,44 @@ def plot_agreement(runs):
     plt.close(figure)
 
 
+def load_text(load):
+    return f"{1e3 * load:g} mA" if load >= 1e-3 else f"{1e6 * load:g} uA"
+
+
+def plot_trim(rows, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (levels, steps) = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100)
+    styles = {case: style for case, style in zip(TRIM_CASES, ("-", "--", ":", "-."))}
+    colours = dict(zip(sorted({r["temp_c"] for r in rows}), ("tab:blue", "tab:green", "tab:red")))
+    labelled = set()
+    for (name, load), style in styles.items():
+        for temp, colour in colours.items():
+            points = [(r["code"], float(r["vout_v"])) for r in rows if r["range"] == name and r["load_ma"] == 1e3 * load
+                      and r["temp_c"] == temp and r["status"] == "ok"]
+            if len(points) < 2:
+                continue
+            codes, vout = zip(*points)
+            levels.plot(codes, vout, style, color=colour, linewidth=1,
+                        label=None if temp in labelled else f"{temp:g} C")
+            steps.plot(codes[1:], [1e3 * (b - a) for a, b in zip(vout, vout[1:])], style, color=colour, linewidth=1,
+                       label=None if (name, load) in labelled else f"{name}, {load_text(load)}")
+            labelled |= {temp, (name, load)}
+    levels.set_ylabel("VOUT (V)", fontsize=8)
+    steps.set_ylabel("step from the code below (mV)", fontsize=8)
+    for axis in (levels, steps):
+        axis.set_xlabel("TRIM code", fontsize=8)
+        axis.grid(True, alpha=0.3)
+        axis.tick_params(labelsize=7)
+        axis.legend(fontsize=6)
+    figure.suptitle(f"Output against the trim code, both ranges at two loads, Verilog-A model\n({label})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "model_trim.png")
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--runs", required=True)
@@ -252,6 +343,7 @@ def main():
     runs = fitted_runs(args.runs)
     step_rows = step_sweep(runs)
     psr_rows, curves = psr_sweep(runs)
+    trim_rows = trim_sweep(runs)
     spice_init = Path(args.runs).resolve().parent.parent / "spice"
     if not (spice_init / ".spiceinit").is_file():
         raise RecordError(f"{spice_init}: no .spiceinit of the sign-off run")
@@ -260,12 +352,14 @@ def main():
     write_csv(RECORDS / "load_step.csv", step_rows)
     write_csv(RECORDS / "psr.csv", psr_rows)
     write_csv(RECORDS / "spot_check.csv", spot_rows)
+    write_csv(RECORDS / "trim.csv", trim_rows)
     corners = ", ".join(f"{m['corner']} {m['vdd']:g} V {m['temp']:g} C" for _, m in runs)
     plot(step_rows, curves, f"fitted at {corners}")
+    plot_trim(trim_rows, f"fitted at {corners}")
     plot_agreement(runs)
-    failed = [r for r in step_rows + psr_rows + spot_rows if r["status"] != "ok"]
+    failed = [r for r in step_rows + psr_rows + spot_rows + trim_rows if r["status"] != "ok"]
     print(f"model records: {len(step_rows)} load steps, {len(psr_rows)} rejection curves, "
-          f"{len(spot_rows)} transistor spot checks, {len(failed)} failed")
+          f"{len(trim_rows)} trim points, {len(spot_rows)} transistor spot checks, {len(failed)} failed")
     return 1 if failed else 0
 
 

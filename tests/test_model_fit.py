@@ -91,21 +91,102 @@ def test_gate_capacitance_fit_lets_one_notch_go_but_not_two():
         fit.fit_gate_capacitance(vsg, capacitance)
 
 
-def test_divider_fit_recovers_resistors_and_capacitors():
-    freq = np.logspace(3, 9, 31)
-    transfer = fit.divider_transfer(150e3, 150e3, 1.0e-12, 0.03e-12, freq)
-    rtop, rbottom, cdiv, cpar = fit.fit_divider(1.2, 0.6, 1.2 / 300e3, freq, transfer)
-    assert (rtop, rbottom) == pytest.approx((150e3, 150e3), rel=1e-9)
-    assert cdiv == pytest.approx(1.0e-12, rel=1e-3)
-    assert cpar == pytest.approx(0.03e-12, rel=1e-2)
+CODES = np.arange(32)
 
 
-def test_divider_fit_tells_the_two_resistors_apart():
+def divider_points(ru, rtrim, codes=CODES, vout=1.2):
+    vfb = vout * fit.divider_ratio(ru, rtrim, codes)
+    current = np.full(len(codes), vout / (12 * ru + 32 * rtrim))
+    return vout, codes, vfb, current
+
+
+def test_divider_string_fit_recovers_its_units():
+    assert fit.fit_divider_string(*divider_points(25e3, 314.0)) == pytest.approx((25e3, 314.0), rel=1e-9)
+    assert fit.fit_divider_string(*divider_points(25e3, 314.0, [0, 16, 31])) == pytest.approx((25e3, 314.0), rel=1e-9)
+
+
+def test_divider_string_fit_tells_a_double_trim_unit_apart():
+    ru, rtrim = fit.fit_divider_string(*divider_points(24e3, 628.0))
+    assert (ru, rtrim) == pytest.approx((24e3, 628.0), rel=1e-9)
+    assert fit.divider_ratio(ru, rtrim, 0) - fit.divider_ratio(ru, rtrim, 31) == pytest.approx(31 * 628.0 / 308096)
+
+
+def test_divider_ratio_falls_as_the_code_rises_and_is_a_half_at_code_16():
+    ratio = fit.divider_ratio(25e3, 314.0, CODES)
+    assert ratio[16] == 0.5 and np.all(np.diff(ratio) < 0)
+    assert 0.6 / ratio[0] == pytest.approx(1.1625, abs=1e-3) and 0.6 / ratio[31] == pytest.approx(1.2375, abs=1e-3)
+
+
+@pytest.mark.parametrize("change", ["reversed", "missing_31", "offset", "current", "twice", "outside"])
+def test_divider_string_fit_refuses_garbled_points(change):
+    vout, codes, vfb, current = divider_points(25e3, 314.0)
+    codes, vfb, current = codes.copy(), vfb.copy(), current.copy()
+    if change == "reversed":
+        vfb = vfb[::-1].copy()
+    elif change == "missing_31":
+        codes, vfb, current = codes[:-1], vfb[:-1], current[:-1]
+    elif change == "offset":
+        vfb[5] += 0.5 * 1.2 * 314.0 / 310048
+    elif change == "current":
+        current[20] *= 1.01
+    elif change == "twice":
+        codes[3] = 4
+    elif change == "outside":
+        vfb[0] = 1.3
+    with pytest.raises(FitError):
+        fit.fit_divider_string(vout, codes, vfb, current)
+
+
+def divider_runs(truth, ru=25e3, rtrim=314.0):
     freq = np.logspace(3, 9, 31)
-    for top, bottom in ((100e3, 200e3), (200e3, 100e3)):
-        transfer = fit.divider_transfer(top, bottom, 1e-12, 0.03e-12, freq)
-        vfb = 1.2 * bottom / (top + bottom)
-        assert fit.fit_divider(1.2, vfb, 1.2 / (top + bottom), freq, transfer)[:2] == pytest.approx((top, bottom))
+    return [(code, freq, fit.divider_transfer(ru, rtrim, code, *truth, freq)) for code in (0, 16, 31)]
+
+
+def test_divider_transfer_is_the_ratio_at_dc_and_the_capacitors_above_the_tree():
+    freq = np.array([1.0, 1e12])
+    low, high = fit.divider_transfer(25e3, 314.0, 0, 1e-12, 0.17e-12, 8e-15, 12e3, freq)
+    assert low.real == pytest.approx(fit.divider_ratio(25e3, 314.0, 0), rel=1e-6)
+    assert high.real == pytest.approx(1e-12 / (1e-12 + 8e-15), rel=1e-3)
+
+
+def test_divider_caps_fit_recovers_the_capacitors_and_the_tree():
+    truth = (0.95e-12, 0.17e-12, 8e-15, 11.7e3)
+    assert fit.fit_divider_caps(25e3, 314.0, divider_runs(truth)) == pytest.approx(truth, rel=1e-3)
+
+
+def test_divider_caps_fit_refuses_a_transfer_it_cannot_describe():
+    runs = divider_runs((0.95e-12, 0.17e-12, 8e-15, 11.7e3))
+    garbled = [(code, freq, transfer[::-1]) for code, freq, transfer in runs]
+    with pytest.raises(FitError):
+        fit.fit_divider_caps(25e3, 314.0, garbled)
+    with pytest.raises(FitError):
+        fit.fit_divider_caps(25e3, 314.0, runs[:1])
+
+
+def divider_log(folder, truth=(0.95e-12, 0.17e-12, 8e-15, 11.7e3)):
+    vout, codes, vfb, current = divider_points(25e3, 314.0)
+    log = "".join(f"div_dc code = {c} vout = {vout} vfb = {v:.9g} iout = {i:.9g}\n" for c, v, i in zip(codes, vfb, current))
+    rows = []
+    for code, freq, transfer in divider_runs(truth):
+        log += f"div_ac code = {code}\n"
+        rows.append(np.column_stack([freq, transfer.real, transfer.imag, freq, 0 * freq, 0 * freq]))
+    np.savetxt(folder / "div_ac.txt", np.vstack(rows))
+    return log
+
+
+def test_the_divider_block_fit_reads_every_code_and_transfer(tmp_path):
+    params = bench.fit_div_block({"div": bench.Run(tmp_path, divider_log(tmp_path), 1.0)})
+    assert params == pytest.approx({"ru": 25e3, "rtrim": 314.0, "cdiv": 0.95e-12, "ctap": 0.17e-12,
+                                    "cfb": 8e-15, "rsw": 11.7e3}, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [("vout = 1.2 vfb = 0.6 ", "vout = 1.3 vfb = 0.6 "), ("div_ac code = 31\n", ""),
+                                    (" iout", " iuot"), ("div_dc code = 7", "div_dc code = x7")])
+def test_a_garbled_divider_log_is_refused(tmp_path, change):
+    log = divider_log(tmp_path)
+    assert change[0] in log
+    with pytest.raises(BlockLogError):
+        bench.fit_div_block({"div": bench.Run(tmp_path, log.replace(*change, 1), 1.0)})
 
 
 def test_booster_response_turns_on_later_for_a_slower_droop():
@@ -400,6 +481,14 @@ def test_the_bench_runs_every_part_of_every_block_deck_once(tmp_path):
     assert jobs["step_model"].needs == ("card",) and not jobs["step_transistor"].needs
 
 
+def test_the_card_jobs_alone_run_no_step(tmp_path):
+    corner = {"corner": "tt", "vdd": 1.8, "temp": 27.0}
+    names = [job.name for job in bench.card_jobs(tmp_path, "HEADER", "NETLIST", corner, bench.wire_loads())]
+    assert names[-1] == "card" and not any(name.startswith("step") for name in names)
+    assert sorted(names) == sorted(n for n in (job.name for job in bench.bench_jobs(
+        tmp_path, "HEADER", "NETLIST", corner, bench.wire_loads())) if not n.startswith("step"))
+
+
 # --- Job runner ---------------------------------------------------------------------------------
 
 def test_jobs_start_after_what_they_need_and_get_its_results():
@@ -485,8 +574,9 @@ def test_hold_off_and_sink_ratios_come_from_the_comp_cell():
 
 def test_the_model_step_swaps_the_regulator_for_the_model(tmp_path):
     text = bench.model_step(1.8, tmp_path / "card.inc")
-    assert "ndut   vin 0 vref range vout chevlo_fit" in text
+    assert "ndut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo_fit" in text
     assert "xdut" not in text and bench.DUT_INCLUDE not in text
+    assert f".include {bench.CODE_DECK}" in text and bench.CODE_INCLUDE not in text
     assert "pre_osdi" in text and ".param vdd = 1.8" in text and ".option itl1=500" in text
 
 
@@ -505,3 +595,50 @@ def test_records_keep_a_failed_point_as_a_row(tmp_path):
     records.write_csv(tmp_path / "load_step.csv", rows)
     text = (tmp_path / "load_step.csv").read_text().splitlines()
     assert text[0].startswith("# generated") and text[-1].endswith("failed: exit 1")
+
+
+RUN_LOG = "Note: Simulation executed from .control section\n"
+
+
+def trim_file(path, levels, ramp=3):
+    """A trim sweep's data file: code 0 through the load's ramp, then each code."""
+    codes = [0] * ramp + list(levels)
+    vout = [1.0] * ramp + list(levels.values())
+    sweep = np.arange(len(codes))
+    np.savetxt(path, np.column_stack([sweep, codes, sweep, vout]))
+    return path
+
+
+def test_records_read_the_output_at_every_code_after_the_ramp(tmp_path):
+    from model import records
+    levels = {code: 1.1583 + 0.00242 * code for code in range(32)}
+    assert records.trim_levels(RUN_LOG, trim_file(tmp_path / "trim_vout.txt", levels)) == pytest.approx(levels)
+
+
+@pytest.mark.parametrize("change", ["missing", "fraction", "falling", "error", "no file"])
+def test_records_refuse_a_trim_sweep_with_a_missing_or_garbled_code(tmp_path, change):
+    from model import records
+    levels = {code: 1.1583 + 0.00242 * code for code in range(32)}
+    log = RUN_LOG
+    if change == "missing":
+        del levels[7]
+    elif change == "fraction":
+        levels = {(code + 0.3 if code == 7 else code): vout for code, vout in levels.items()}
+    elif change == "falling":
+        levels = dict(reversed(list(levels.items())))
+    elif change == "error":
+        log = "Error: no such vector vout\n" + log
+    path = trim_file(tmp_path / "trim_vout.txt", levels)
+    if change == "no file":
+        path.unlink()
+    with pytest.raises(BlockLogError):
+        records.trim_levels(log, path)
+
+
+@pytest.mark.parametrize("deck", ["model_step.sp", "model_psr.sp", "model_trim.sp"])
+def test_the_model_decks_place_the_model_with_the_top_cell_ports(deck):
+    from model import records
+    text = (records.DECKS / deck).read_text()
+    assert text.count(records.MODEL_LINES) == 1 and text.count(records.OSDI_LINES) == 1
+    assert text.count(records.GUESS_LINE) == 1
+    assert (text.count(bench.CODE_INCLUDE) == 1) == (deck != "model_trim.sp")

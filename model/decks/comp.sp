@@ -50,7 +50,7 @@ vsns   vsnsd  vsns   dc 0 ac 0
 vtick  tick   0      pulse(0 1 {tedge - 10 * tick} {tick} {tick} {tick} {3 * tick} 310)
 rtick  tick   0      1k
 
-xbias  vin 0 iea ibst iseq                        chevlo_bias
+xbias  vin 0 iea ibst iseq ready                  chevlo_bias
 xdut   vinb 0 vout vsns gate ibstc en             chevlo_comp
 
 .csparam tedge     = {tedge}

@@ -18,7 +18,7 @@ vsgp   vin    pgate  0.8
 vfb    fb     0      dc 0.6 ac 0
 vgh    gate   0      dc 1.0 ac 0
 
-xbias  vin 0 iea ibst iseq                           chevlo_bias
+xbias  vin 0 iea ibst iseq ready                     chevlo_bias
 xea    vin 0 vref fb gate iea tailhi snst snsf       chevlo_ea
 xpass  vin 0 pgate vout range iseq snst snsf tailhi  chevlo_pass
 

@@ -3,7 +3,7 @@ Chevlo model supply rejection, one range and load
 * model_psr.sp : model supply rejection from 100 Hz to 100 MHz
 * ============================================================================
 * The sweep script puts vdd, vrange and iout before this deck and the fitted
-* model card beside it.
+* model card and the code-16 include beside it.
 
 .control
 pre_osdi chevlo.osdi
@@ -19,7 +19,8 @@ cload  vout   0      200p
 iload  vout   0      {iout}
 
 .include chevlo_fit.inc
-ndut   vin 0 vref range vout chevlo_fit
+ndut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo_fit
+.include trim_code16.sp
 
 * Newton needs a guess for VOUT, or it can land in a false state with the
 * pull-up half of the booster on, and some cards take more than the default

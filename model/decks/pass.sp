@@ -14,7 +14,7 @@ vsd    vin    vout   dc 0.6 ac 0
 vst    snst   0      1.0
 vsf    snsf   0      1.0
 
-xbias  vin 0 iea ibst iseq                           chevlo_bias
+xbias  vin 0 iea ibst iseq ready                     chevlo_bias
 xpass  vin 0 gate vout range iseq snst snsf tailhi   chevlo_pass
 
 .csparam vhigh = {vdd}
