@@ -657,6 +657,7 @@ def rst_merit(run, commit):
 # --- Curves ------------------------------------------------------------------------------------
 
 CURVE_CORNERS = ("tt", "ss_cold", "ff_hot")
+TRIM_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS = ("#1f5fa8", "#c0392b", "#2a8a3e", "#8e44ad")
 LOADS = {1: "5 uA, low range", 2: "1 mA, low range", 3: "50 uA, high range", 4: "10 mA, high range"}
 
@@ -777,6 +778,7 @@ def curves(runs, signoff_commit=None):
     psr = [folder("psr", f"{corner}_vdd_1.6") for corner in ("tt", "ss_cold", "ss_hot", "ff_hot")]
     start = [folder("start", f"tt_tramp_{ramp}") for ramp in ("1u", "100u")]
     dc = folder("dc", "tt")
+    trim = [folder("trim", corner) for corner in TRIM_CORNERS]
     commit, date = stamp_of([*step, *low_step, *pulse, loop, *psr, *start, dc], signoff_commit)
     source = "sign-off run" if signoff else "make datasheet"
     footer = f"{source}, commit {commit}, {date}, transistor simulation, {extracted_text()}"
@@ -857,6 +859,29 @@ def curves(runs, signoff_commit=None):
     axes[1][0].set_ylabel("RANGE (V)", fontsize=9)
     finish(plt, figure, "range_switch", "Range switch, tt", footer)
 
+    # output against the trim code, 10 mA, each corner's own temperature and supply
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from trim import search
+
+    plt, figure, ((axis,),) = new_figure()
+    for folder, corner, colour in zip(trim, TRIM_CORNERS, COLOURS):
+        log = folder / "search.log"
+        if not log.is_file():
+            raise DatasheetError(f"{log}: missing")
+        try:
+            levels = search.read_sweep(log.read_text())
+        except (search.SearchError, search.BlockLogError) as error:
+            raise DatasheetError(f"{log}: {error}") from None
+        axis.plot(np.arange(levels.size), levels, color=colour, linewidth=1.0, marker=".", markersize=3,
+                  label=corner)
+    for level in (1.164, 1.236):
+        axis.axhline(level, color="#888888", linewidth=0.6)
+    axis.set_xlabel("TRIM[4:0]", fontsize=9)
+    axis.set_ylabel("VOUT (V)", fontsize=9)
+    axis.legend(fontsize=8, loc="lower right")
+    finish(plt, figure, "trim_code", "Output against trim code, 10 mA, high range", footer)
+
     return commit, date, source
 
 
@@ -897,6 +922,10 @@ def curve_section(commit, date, source="make datasheet"):
          f"The range switch below is the ``dc`` bench at tt, from {source} ({run}). The load is 1 mA "
          "from the rising edge and moves to 10 mA exactly t_RANGE later, and it is 50 uA from the "
          "falling edge and moves to 5 uA exactly t_RANGE later, both in 1 us."),
+        ("trim_code", "output against trim code",
+         f"The output against the trim code below is the ``trim`` bench's sweep of every code at 10 mA "
+         f"in the high range, at each corner's own temperature and supply, from {source} ({run}). "
+         "The grey lines are the 3 % band."),
     ]
     lines = []
     for name, alt, sentence in parts:

@@ -80,10 +80,18 @@ The top cell ``chevlo`` has the ports listed below.
      - input
      - CMOS at VIN levels
      - 0 selects the low range, 1 the high range
+   * - TRIM4 to TRIM0
+     - input
+     - CMOS at VIN levels
+     - trim code TRIM[4:0], static; code 16 is the untrimmed output (section 8)
    * - VOUT
      - output
      - 1.2 V
      - regulated output, into 200 pF and the load
+   * - READY
+     - output
+     - CMOS at VIN levels
+     - high once the bias has started; drives the trim register's reset
 
 After a rising edge on RANGE the pass segments are switched in one at a time.
 After a falling edge they are taken out and the high-range tail of the amplifier
@@ -998,7 +1006,132 @@ figures for edges of 1 us are not a design figure.
 .. image:: model_psr.png
    :alt: model supply rejection
 
-8. Known limitations
+8. Output trim
+==============
+
+The output is trimmed by the static code TRIM[4:0]. Code 16 is the untrimmed
+output, and each code moves VOUT by 2.1 mV to 2.6 mV, from about 1.155 V at code
+0 to about 1.229 V at code 31 at 10 mA. The divider places one of 32 taps of its
+trim string on FB through a binary tree of switches, so the output rises with the
+code by construction and no switch carries DC current. The switches leak less than
+0.1 nA into FB at ff_hot (row ``fb_leak``).
+
+8.1 Trim register
+-----------------
+
+The code comes from the register ``chevlo_trim``, supplied from VIN and hardened
+by the kit's OpenROAD flow on the sky130hd cells. Its pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - TRIM_CLK
+     - input
+     - shift clock, rising edge
+   * - TRIM_DATA
+     - input
+     - serial code, most significant bit first
+   * - TRIM_LATCH
+     - input
+     - low: a clock edge shifts TRIM_DATA in; high: a clock edge moves the
+       shifted code to TRIM[4:0] and leaves the shift register as it is
+   * - TRIM_RESET_N
+     - input
+     - asynchronous reset to code 16, active low
+   * - READY
+     - input
+     - from the regulator; low resets the register to code 16, so the code
+       is 16 from power-up until the bias has started
+   * - TRIM[4:0]
+     - output
+     - to the regulator's TRIM4 to TRIM0
+
+The register holds two 5-bit fields, both reset to code 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Field
+     - Bits
+     - Function
+   * - shift
+     - 4:0
+     - serial input, shifted left on each clock edge with TRIM_LATCH low
+   * - trim
+     - 4:0
+     - the code on TRIM[4:0], loaded from shift on a clock edge with
+       TRIM_LATCH high
+
+8.2 Interface timing
+--------------------
+
+The flow closes the register at the conditions below, with the slow Liberty at
+ss, -40 C and 1.60 V and the fast one at ff, -40 C and 1.95 V, and a 5 % derate
+on every delay. The slack and violations are those of the sign-off run of
+section 4 (bench ``trim_flow``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Parameter
+     - Value
+     - Note
+   * - TRIM_CLK period
+     - 100 ns or more
+     - 10 MHz at most
+   * - Input delay of TRIM_DATA, TRIM_LATCH, TRIM_RESET_N, READY
+     - 20 ns
+     - from the TRIM_CLK edge of the host
+   * - Output delay of TRIM[4:0]
+     - 20 ns
+     - into 50 fF
+   * - Worst setup slack
+     - SETUP_SLACK
+     - slow corner
+   * - Worst hold slack
+     - HOLD_SLACK
+     - fast corner
+   * - Routed DRC violations
+     - VIOLATIONS
+     -
+   * - Cell area
+     - AREA
+     - routed, with tap cells and buffers
+
+TRIM_RESET_N and READY are asynchronous. TRIM_CLK must be idle while either is
+released.
+
+8.3 Trim procedure
+------------------
+
+The code is found once, at 27 C and a 1.8 V input, as the ``trim`` bench does.
+
+1. Power up. READY rises once the bias has started, and TRIM is code 16.
+2. Read VOUT at code 16 at the end loads of both ranges (5 uA and 1 mA in the
+   low range, 50 uA and 10 mA in the high range) and take the centre of the
+   highest and lowest reading, V_c.
+3. The code is the nearest whole number to
+   32 - ((1 + 16 q) V_c / 1.2 V - 1) / q, limited to 0 to 31, where
+   q = 0.0020925 is one trim unit over the six 25 kOhm units below the trim
+   string at 27 C.
+4. Shift the five bits in, most significant first, with TRIM_LATCH low, one
+   rising edge of TRIM_CLK each.
+5. Raise TRIM_LATCH and give one more rising edge. TRIM[4:0] takes the code.
+
+8.4 Trimmed accuracy
+--------------------
+
+TRIMMED_TABLE
+
+The output against the code at each corner is the last curve of section 5.
+
+9. Known limitations
 ====================
 
 Seven rows of the project's own are missed and stand on the pending list. The
@@ -1054,8 +1187,12 @@ release of the step bench it overshoots by 1.5 to 2.0 times the transistors' fig
 at every corner (section 7.2), and its bound on the booster's pull-up half is only
 part of the difference.
 
-The output is not trimmed. The settled output of section 4 is the untrimmed
-figure, and the digital trim of the specification is not built yet.
+The trimmed output misses its 6 mV at every corner and over mismatch
+(section 8.4). A code moves every load by the same ratio, and the low range's
+droop from 5 uA to 1 mA, which sets the sense loop's sign at 1 mA, leaves more
+than 11 mV between the four end loads (failure note "Trimmed output held back by
+the sense-loop droop"). The settled output of section 4 is the untrimmed figure
+at code 16.
 
 RANGE must follow t_RANGE. A load outside 50 uA to 1 mA within 20 us of a RANGE
 edge is outside the conditions of section 3 and is not characterised.

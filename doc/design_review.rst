@@ -743,3 +743,134 @@ one: the whole circuit's rows take about 8,600 s of bench runs (wall times summe
 8 cores (1128 s), and the planted faults 196 s after them, whose model bench waits on
 the booster's block run and its fit. ``ci_time`` stays on the pending list.
 
+
+11. The trimmed output and the review of the sized regulator
+============================================================
+
+The trimmed output of section 9.5 of the plan was built on the sized regulator,
+with the two findings of the drawn core's review that bear on it (AR-4, AR-6),
+and with the repairs that the review of the sized regulator asked for (LR-1,
+LR-4, LR-5). The booster's regulated sense and the release landing of section 11
+of the plan come after the drawn regulator, so LR-2, LR-3, LR-6 and the findings
+on that section (LR-R1 to LR-R4) stay open here with the part that will cover
+each. Figures quoted here are from the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - AR-4
+     - medium
+     - Codes 0, 1 and 31 lie outside the 3 % band, so a register that powers
+       up at a random code breaks the untrimmed rows, and a start bench that
+       holds TRIM at code 16 never sees it.
+     - READY rises once the bias core carries current (a pfet copy of
+       0.18 uA against a 0.1 uA nfet unit, cleared while the start node is
+       high), and READY low resets the register to code 16. The start bench
+       runs the register as the kit's cells with TRIM_RESET_N idle, so the
+       power-on reset alone must bring the code to 16; the trim bench runs
+       codes 0 and 31 in its sweep.
+     - ``start`` at every corner and both ramps (row ``start_trim_code``);
+       ``trim`` (``trim_step_min``, ``trim_step_max``); ``trim_reset``.
+   * - AR-6
+     - medium
+     - A code step is 312 Ohm of the 150 kOhm lower string, below the
+       523 Ohm of the narrowest res_high_po unit with its heads.
+     - Trim units of 2.85 um by 1.5 um (314 Ohm at 27 C, 37 % of it head),
+       32 of them between the two 150 kOhm strings, so code 16 is the
+       middle tap; taps reach FB through a binary tree of nfet switches,
+       monotonic by construction, with no DC current in any switch. The
+       tree and the trim string add about 0.2 pF behind FB, so the speed-up
+       MIM grew from 1.0 pF to 1.2 pF.
+     - ``trim`` at every corner (code steps, trimmed error); ``div``
+       (``fb_leak``, ``div_phase``).
+   * - LR-1
+     - medium
+     - The step bench read the rebound as the highest VOUT up to 1 us after
+       the edge, so at ss_cold it printed 1.1934 V as the second minimum
+       while VOUT dips to 1.0919 V at 100 ns.
+     - The rebound is the first maximum after the undershoot that VOUT then
+       falls from by more than 1 mV; the second minimum is the lowest VOUT
+       from there to 1 us after the edge (``benches/step_measure.py``). At
+       ss_cold the bench now prints 1.0901 V.
+     - ``tests/test_step_measure.py`` (a rebound below the final level, a
+       single dip, both orders, ripple under the hysteresis, missing and
+       garbled input); ``step`` at every corner.
+   * - LR-4
+     - low
+     - The README's drawn-core table gave boost_delay as 20.42 ns, missed,
+       against 19.76 ns, met, in the same sign-off run as its results table.
+     - The table is written by ``doc/datasheet.py`` from the sign-off reports
+       of every configuration of kind analog, as the results table is.
+     - ``tests/test_datasheet.py`` (known answer, worst of two corners in
+       both orders, a missing or garbled report).
+   * - LR-5
+     - medium
+     - ``.ci/run`` took 23 min 22 s before the trim register's flow, the
+       trim search over mismatch and the register's cells in the start
+       bench were added.
+     - Each new bench was timed at one corner before its row was committed,
+       and the CI time of the clean-clone run is recorded below.
+     - ``.ci/run`` timed on an idle machine.
+   * - LR-2
+     - high
+     - Each booster half's sense node settles in 42 ns and 61 ns at ss_hot,
+       so the half fires on droop, not slope, and the rising step dips twice.
+     - Open: the regulated sense node of section 11.1 of the plan, after the
+       drawn regulator.
+     - ``boost`` with each sense node's lag; ``step`` and ``step_pulse``.
+   * - LR-3
+     - high
+     - After a release the output stays near 1.27 V for 500 ns and is
+       40.9 mV off 1.1 us after the edge at ss_hot.
+     - Open: the release landing of section 11.2 of the plan.
+     - ``step`` and ``low_step`` (``step_settle``, ``low_step_settle``).
+   * - LR-6
+     - medium
+     - A sense node held from VIN reads the slope of VIN less VOUT, and the
+       project has no line-step bench.
+     - Open: a reference for each sense stage that follows VSS, and a
+       line-step bench with a row in both ranges (section 11.1 of the plan).
+     - A line-step bench, to come with the regulated sense.
+   * - LR-R1
+     - high
+     - A fixed fraction of the tail cannot set the output sink's threshold,
+       because the rest ratio of sourcing to tail current moves from 0.06 at
+       10 mA to 0.46 at 5 uA.
+     - Open: the sink held on by the amplifier's net output current against
+       an offset set from 3 sigma (section 11.2 of the plan).
+     - ``step`` at every corner; ``dc`` and ``boost`` over 30 samples.
+   * - LR-R2
+     - high
+     - A slope sense leaves the pass 46 uA (high range) or 32 uA (low range)
+       above the load when the pull-up half stops.
+     - Open: the residue budgeted, the pull-up dead zone lowered as far as
+       the idle rows allow, the sink's gain bounded by a loop break at 50 uA
+       and 5 uA (section 11.2 of the plan).
+     - ``step`` and ``low_step``; a loop break of the sink path.
+   * - LR-R3
+     - high
+     - The regulated sense stack does not fit 1.6 V at ss -40 C as first
+       planned.
+     - Open: the pull-down diode and copy as pfet_01v8_lvt, the pull-up input
+       and common-gate device as pfet_01v8_lvt on their own n-well
+       (section 11.1 of the plan).
+     - ``start`` and ``step`` at ss_cold; ``boost`` over 30 samples.
+   * - LR-R4
+     - medium
+     - 1.5 uA a half cannot meet the lag budget of 5 ns to 8 ns.
+     - Open: about 4 uA a half in the high range, a fifth in the low range,
+       lag budgets of 10 ns and 14 ns at ss_hot (section 11.1 of the plan).
+     - ``boost`` at every corner with each sense node's lag.
+
+The trimmed error misses its 6 mV row at every corner and over mismatch. The
+best code leaves half the spread of the four end loads, and the low range's
+droop from 5 uA to 1 mA, the cost of the sense loop's sign at 1 mA, takes that
+spread over 11 mV at every corner. The attempts are in
+``doc/failures/trimmed-error-load-spread.rst``, and both rows stand on the
+pending list with their figures.

@@ -10,13 +10,14 @@ Chevlo trim search, both ranges' end loads and a sweep of every code
 * loads and then steps through every code at 10 mA.
 
 * --- Timing ------------------------------------------------------------------------
-* The windows of the dc bench: start-up settles by tfirst, a load edge of
-* tedge settles in tsettle, and the range sequence ends within trange.
+* As in the dc bench, start-up settles to 0.5 mV within 30 us of the end of
+* the 10 us input ramp, a load edge of tedge settles in tsettle, and the range
+* sequence ends within trange. Windows of 3 us hold a settled average.
 .param trange   = 20u
 .param tsettle  = 4u
 .param tedge    = 1u
-.param twindow  = 5u
-.param tfirst   = 50u
+.param twindow  = 3u
+.param tfirst   = 40u
 .param tlow1m   = {tfirst + twindow}
 .param tup      = {tlow1m + tedge + tsettle + twindow}
 .param thigh10m = {tup + trange}

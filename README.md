@@ -41,7 +41,9 @@ The top cell `chevlo` (`ip/chevlo.sp`) has these ports.
 | VSS   | ground    | 0 V                | ground and substrate              |
 | VREF  | input     | 0.6 V, MOS gate    | reference                         |
 | RANGE | input     | CMOS at VIN levels | 0 low range, 1 high range; switching time t_RANGE = 20 us |
+| TRIM4 to TRIM0 | input | CMOS at VIN levels | trim code TRIM[4:0], static; code 16 is the untrimmed output, one code about 2.4 mV |
 | VOUT  | output    | 1.2 V              | regulated output, 200 pF and load |
+| READY | output    | CMOS at VIN levels | high once the bias has started; holds the trim register in reset while low |
 
 RANGE switches the pass segments in one at a time after a rising edge, and takes them
 out and releases the amplifier's high-range tail after a falling edge. From each RANGE
@@ -58,11 +60,12 @@ beside the device. A group repeated in a block is one subcircuit in the block's 
 
 | Block         | Topology                                                                                   |
 |---------------|--------------------------------------------------------------------------------------------|
-| `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up; the amplifier's reference is PTAT plus CTAT, flat over temperature |
+| `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up; the amplifier's reference is PTAT plus CTAT, flat over temperature; READY rises once the core carries current |
 | `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.7 in the low range, with 2.5 % more under the mirror's diode (7.5 % in the low range) so that the sense loop is negative |
 | `chevlo_comp` | 3.6 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.5 pF pulling down, 4.4 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x14 (down) or x8 (up) onto the gate line; a fifth of that bias in the low range; each half holds the other off until about 25 ns after it stops; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range), and driving a sink on VOUT bounded at 1.2 mA (x60 of a 20 uA unit) |
 | `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each |
-| `chevlo_div`  | two strings of six matched res_high_po units, 300 kOhm in all, with a 1 pF speed-up MIM |
+| `chevlo_div`  | two strings of six matched 25 kOhm res_high_po units with 32 trim units of 314 Ohm between them, a binary tree of nfet switches that puts tap TRIM[4:0] on FB (`chevlo_div_sel`, placed 31 times), and a 1.2 pF speed-up MIM |
+| `chevlo_trim` | trim register in SystemVerilog (`trim/rtl/chevlo_trim.sv`): a 5-bit shift register on TRIM_CLK and TRIM_DATA, moved to TRIM[4:0] by a clock edge with TRIM_LATCH high, reset to code 16 by TRIM_RESET_N or READY low; hardened by the kit's OpenROAD flow on sky130hd |
 
 The booster's MIM widths, its output counts and the amplifier's two tail widths come
 from the sizing run recorded in `sizing/runs/chevlo/` (section 6).
@@ -220,6 +223,12 @@ rows. Each binds once met; an unmet one stands in `signoff/pending`.
 | boost_idle | at most 10 nA at every corner | 3 uA into the gate line moves VOUT out of its band at 5 uA, and 10 nA is the budget of the gate line at ff_hot |
 | boost_idle_mc | at most 10 nA, 30 samples | the dead zone rests on matched mirror ratios, so its residue is a mismatch figure |
 | sink_idle, sink_idle_mc | at most 100 nA at every corner and over 30 samples | the sink's idle current is drawn from the output on top of the load, and 100 nA keeps it a small part of the quiescent current at 5 uA |
+| trimmed_error | at most 6 mV at every corner | the output's error from 1.2 V at the end loads of both ranges, with the code found at 27 C and 1.8 V and held at the corner, because a trimmed lane supply is held to 0.5 % |
+| trimmed_error_mc | at most 6 mV, 10 samples, each trimmed | the trim takes out each part's own offset, so every sample trimmed as in production must hold the trimmed error |
+| trim_step_min, trim_step_max | 1.5 mV to 3.5 mV at every corner, codes 0 to 31 | the code is monotonic by construction, and the steps must spread the 32 codes over the 3 % band while half a step stays a small part of the trimmed error |
+| start_trim_code | exactly 16 at every corner and both ramps | the register runs as the kit's cells in the start bench with TRIM_RESET_N idle, and codes 0, 1 and 31 lie outside the 3 % band, so READY alone must bring the code to 16 |
+| fb_leak | at most 5 nA at every corner | leakage of the tap switches into FB, which 5 nA moves by 0.4 mV through the divider's 75 kOhm |
+| div_phase | at most 5 deg at every corner | the phase of FB/VOUT up to 10 MHz adds to the loop's at its crossover, and 5 degrees is a tenth of the margin |
 | pulse_undershoot, pulse_overshoot | at most 150 mV at every corner, 1.6 V | a load that reverses soon after an edge (100 ns edges, 0 ns to 300 ns apart, both orders) must find the booster's other half ready, so each edge keeps the limit of the single step |
 | step_second_min | at least 1.164 V at every corner, 1.6 V | once the booster has answered the undershoot, the output must stay inside its band while the load finishes rising |
 | step_settle | at most 12 mV at every corner | a step can stay inside its excursion limits and still leave the output off its level for microseconds, so the output must be within 12 mV (1%) of its final value from 1 us after each 100 ns edge ends |
@@ -336,6 +345,7 @@ Other targets:
 | Folder      | Contents                                                    |
 |-------------|-------------------------------------------------------------|
 | `ip/`       | the five blocks and the top cell                            |
+| `trim/`     | the trim register's RTL, its reset test and logic bench, its flow script, the Yosys script of its cells, and the trim search |
 | `benches/`  | ngspice testbenches, one a figure group, and their post scripts |
 | `layout/`   | the klayout.db script of the drawn core and its plot script |
 | `model/`    | Verilog-A model, its block decks, fits, bench and recorded sweeps |
