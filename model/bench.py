@@ -553,7 +553,8 @@ def check_osdi():
         raise BenchError(f"{OSDI.relative_to(ROOT)} missing or older than its source: run make model")
 
 
-def main():
+def signoff_environment():
+    """Header, netlist, run folder and corner that signoff gives a command bench."""
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -562,8 +563,12 @@ def main():
         temp = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         raise BenchError(f"sign-off environment incomplete: {error}") from None
+    return header, netlist, work, {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": temp}
+
+
+def main():
+    header, netlist, work, corner = signoff_environment()
     check_osdi()
-    corner = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": temp}
 
     results, times = run_jobs(bench_jobs(work, header, netlist, corner, wire_loads()))
     (work / "jobs.txt").write_text(job_table(times))

@@ -9,7 +9,6 @@ check is printed and counted in 'failures = N'. A failed run, fit or compile
 ends the bench with exit status 1 and no figure.
 """
 
-import os
 import random
 import shutil
 import subprocess
@@ -239,16 +238,8 @@ def read_wave(path):
 
 
 def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"sign-off environment incomplete: {error}") from None
+    header, netlist, work, corner = bench.signoff_environment()
     bench.check_osdi()
-    corner = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": temp}
     started = time.monotonic()
 
     codes = bench_codes()
@@ -256,7 +247,7 @@ def main():
     stop = windows[-1].end
     jobs = bench.card_jobs(work, header, netlist, corner, bench.wire_loads())
     jobs.append(Job("compile", lambda inputs: compile_register(work / "register")))
-    jobs.append(Job("logic", lambda inputs: run_logic(work / "logic", vdd, work / "chevlo_fit.inc",
+    jobs.append(Job("logic", lambda inputs: run_logic(work / "logic", corner["vdd"], work / "chevlo_fit.inc",
                                                       inputs["compile"], edges, stop), ("card", "compile")))
     results, times = bench.run_jobs(jobs)
     (work / "jobs.txt").write_text(bench.job_table(times))

@@ -11,14 +11,14 @@ the code that centres them on 1.2 V, then holds that code at the corner's own
 temperature and supply at the same loads and steps through every code.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model import blocks
+from model import bench, blocks
+from model.bench import BenchError
 from model.blocks import BlockLogError
 
 ROOT = Path.cwd()
@@ -106,14 +106,8 @@ def figures(log):
 # --- Main ------------------------------------------------------------------------------
 
 def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise SearchError(f"sign-off environment incomplete: {error}") from None
-    log = run(work, header, netlist, vdd)
+    header, netlist, work, corner = bench.signoff_environment()
+    log = run(work, header, netlist, corner["vdd"])
     values = figures(log)
     for name, value in values.items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
@@ -122,6 +116,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SearchError, BlockLogError, OSError) as error:
+    except (SearchError, BenchError, BlockLogError, OSError) as error:
         print(f"trim search: {error}", file=sys.stderr)
         sys.exit(1)
