@@ -692,7 +692,7 @@ The plots below are rendered from the same GDS.
 The Verilog-A model ``model/chevlo.va`` stands in for the transistor regulator in a
 lane-level deck, where a load step of the transistor circuit takes about 18 s and
 the model's takes under 0.1 s. Its module ``chevlo`` has the ports of the top cell,
-in the same order (VIN, VSS, VREF, RANGE, VOUT). ``make model`` compiles it with
+in the same order (VIN, VSS, VREF, RANGE, TRIM4 to TRIM0, VOUT, READY). ``make model`` compiles it with
 OpenVAF into ``build/model/chevlo.osdi``, which ngspice loads before it reads the
 netlist.
 
@@ -702,7 +702,7 @@ netlist.
    pre_osdi build/model/chevlo.osdi
    .endc
    .include chevlo_fit.inc
-   ndut vin 0 vref range vout chevlo_fit
+   ndut vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo_fit
    .nodeset v(vout)=1.2
    .option itl1=500
 
@@ -716,7 +716,9 @@ a parameter of the card, so the simulator's temperature does not change the
 model. RANGE is a static pin. It selects the high-range or the low-range
 parameter set, the booster's among them, and must not switch during a run,
 because the model holds no sequencer and moves the booster to the bias of the
-new range at once. The model covers regulation from the operating point onward
+new range at once. TRIM4 to TRIM0 are static pins too, each read against half of
+VIN, and set the divider's tap. READY follows VIN once VIN passes 1.2 V and has no
+start-up delay. The model covers regulation from the operating point onward
 and holds no start-up, mismatch or noise.
 
 7.1 Equations
@@ -775,8 +777,11 @@ corner of the card, as the table below lists. The block decks are in
      - not fitted: the enabled array's width over the 20 um finger, times the
        11 units of IBST in the sink, IBST read in the ``chevlo_comp`` runs
    * - Divider
-     - Rtop, Rbottom, speed-up Cdiv and the FB parasitic
-     - ``chevlo_div``, DC and AC from 1 kHz to 1 GHz
+     - FB/VOUT = (6 Ru + (32 - code) r) / (12 Ru + 32 r) at the tap, with
+       the tap tree's series resistance to FB, the string's capacitance at the
+       tap, the speed-up Cdiv and the FB parasitic
+     - ``chevlo_div``, DC at all 32 codes, AC from 1 kHz to 1 GHz at codes 0,
+       16 and 31
    * - Supply current
      - Iq0 + kq I_pass a range, plus the booster's own current in that range
      - the supply current of the ``chevlo_ea`` runs, and of ``chevlo_comp`` on a
@@ -933,11 +938,12 @@ range.
 --------------------------
 
 ``make model-records`` fits the model at tt and 1.8 V at -40 C, 27 C and 105 C and
-sweeps the load step and the supply rejection on the model alone
-(``model/records.py``). Its results are in ``model/records/load_step.csv`` and
-``model/records/psr.csv``, failures included, and in the plots below, which come
+sweeps the load step, the supply rejection and the output against the trim code on
+the model alone (``model/records.py``). Its results are in
+``model/records/load_step.csv``, ``model/records/psr.csv`` and
+``model/records/trim.csv``, failures included, and in the plots below, which come
 from the model and not from transistor simulation except where they say so. The
-run of 2026-12-19 on the model and the circuits of commit a7d538e had no failed
+run of 2026-12-20 on the model and the circuits of commit 339f267 had no failed
 point.
 
 .. image:: model_step_agreement.png
@@ -1005,6 +1011,17 @@ figures for edges of 1 us are not a design figure.
 
 .. image:: model_psr.png
    :alt: model supply rejection
+
+The output against the trim code, below, is the model at 50 uA and 10 mA in the
+high range and 5 uA and 1 mA in the low range, at each temperature. Each code
+lies within 8 uV of the fitted divider's ratio scaled from code 16, and the code
+steps are 2.23 mV to 2.61 mV. At code 16 the output falls by 4.6 mV to 5.8 mV in
+the high range and by 12 mV in the low range from -40 C to 105 C. The model puts
+only 0.6 mV between 5 uA and 1 mA in the low range at 27 C, against 12.7 mV on the
+transistors (section 8.4), so it is no figure for the trimmed error.
+
+.. image:: model_trim.png
+   :alt: model output against trim code
 
 8. Output trim
 ==============

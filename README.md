@@ -288,21 +288,58 @@ and runs the step bench's load step on the transistors and on the model. The blo
 decks are cut into parts (`* part NAME` in their control sections) that run side by
 side with the transistor step, at most six ngspice runs of one thread each, and each
 fit starts once its block's runs are done. `jobs.txt` in the run folder gives each
-run's start and seconds. RANGE is a static pin that selects a parameter set. The
+run's start and seconds. RANGE is a static pin that selects a parameter set, and
+TRIM4 to TRIM0 are static pins that set the divider's tap. The
 datasheet's section 7 gives the equations, the use in a deck and the agreement at each
 corner.
 
 The planted fault `model_sense_pin` (`tests/faults/model_sense_pin.patch`) puts the
 booster's sense pin on FB in the top cell. The block fits cannot see it, the transistor
-undershoot rises to 409 mV at tt (model bench in a patched copy of the circuits of
-97a68a5), and the row `model_undershoot` catches it.
+undershoot rises to 352.8 mV against the model's 125.8 mV at tt (model bench in a
+patched copy of the circuits of 339f267), and the row `model_undershoot` catches it.
 
 `make model-records` fits the model at tt at -40 C, 27 C and 105 C and sweeps the load
 step (1 mA to 10 mA from 50 uA, edges of 10 ns, 100 ns and 1 us) and the supply
 rejection from 100 Hz to 100 MHz in both ranges on the model alone. Its results are
 kept in `model/records/`, failures included, and plotted in `doc/model_*.png`.
 
-## 8. Set-up and use
+## 8. Trim
+
+The output is trimmed by TRIM[4:0], a static code from the register `chevlo_trim`
+(`trim/rtl/chevlo_trim.sv`), which the kit's OpenROAD flow hardens on the sky130hd
+cells and which is supplied from VIN. The register shifts a code in on TRIM_CLK and
+TRIM_DATA, most significant bit first, and a clock edge with TRIM_LATCH high moves it
+to TRIM[4:0]. TRIM_RESET_N low or READY low resets it to code 16, so the code is 16
+from power-up until the bias has started. The datasheet's section 8 gives the pins,
+the interface timing and the trim procedure.
+
+| Pin          | Direction | Function                                              |
+|--------------|-----------|-------------------------------------------------------|
+| TRIM_CLK     | input     | shift clock, rising edge, 100 ns or more              |
+| TRIM_DATA    | input     | serial code, most significant bit first               |
+| TRIM_LATCH   | input     | high: the next clock edge moves the code to TRIM[4:0] |
+| TRIM_RESET_N | input     | asynchronous reset to code 16, active low             |
+| READY        | input     | the regulator's READY; low resets to code 16          |
+| TRIM[4:0]    | output    | to the regulator's TRIM4 to TRIM0                     |
+
+Four benches of `signoff/chevlo.toml` check the trim and its logic.
+
+| Bench | What it runs | Rows |
+|-------|--------------|------|
+| `trim_reset` | `trim/tb/reset.py`: the register in Icarus with every input unknown or idle, reset by READY and by TRIM_RESET_N, every output bit counted that is x or z after reset and after its release | logic_reset |
+| `trim_logic` | `python3 -m model.trim_logic`: the model card fitted from block runs of its own, the register in Icarus through d_cosim driving the model's TRIM pins; it shifts in codes 0, 31, 16 and eight codes of a fixed seed and checks each code on TRIM, each settled VOUT against the fitted divider and each step's sign and size | logic_bench |
+| `trim_flow` | `trim/flow/flow.py`: the stock flow on sky130hd with slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5 % derate, TRIM_CLK at 100 ns; it prints the routed design's violations, worst setup and hold slack and cell area | flow_violations, flow_setup_slack, flow_hold_slack |
+| `trim` | `python3 -m trim.search`: the whole circuit at code 16 at the end loads of both ranges at 27 C and 1.8 V, the code that centres them, then that code held at the corner's own temperature and supply and a sweep of every code at 10 mA | trimmed_error, trimmed_error_mc, trim_step_min, trim_step_max |
+
+`make trim-cells` maps the register onto the kit's cells with Yosys and writes them as
+SPICE into `build/trim/`, before any bench runs. The start bench runs those cells with
+TRIM_RESET_N idle, so READY alone must bring the code to 16 (row `start_trim_code`).
+The planted fault `trim_output_reset` (`tests/faults/trim_output_reset.patch`) moves
+the output register into a process with no reset, and the reset test catches it. The
+`div` bench runs the divider alone for the tap switches' leakage into FB and the
+phase of FB/VOUT up to 10 MHz at codes 0, 16 and 31.
+
+## 9. Set-up and use
 
 The project needs ngspice 45, Magic, Netgen and KLayout, OpenVAF, the SKY130 kit under
 `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off tool. The Python
@@ -329,6 +366,7 @@ Other targets:
 | `make mc BENCH=dc` | one bench with its 30 mismatch samples |
 | `make quiet CORNER=ss_cold` | the step with the booster quiet, the diagnostic of section 4 |
 | `make layout` | the drawn core into `build/layout/` |
+| `make trim-cells` | the trim register mapped onto the kit's cells by Yosys and written as SPICE into `build/trim/` |
 | `make model` | the Verilog-A model compiled into `build/model/chevlo.osdi` |
 | `make model-records` | the model fitted at three temperatures, its load-step and supply-rejection sweeps, records and plots |
 | `make datasheet` | the transistor runs behind the curves of `doc/datasheet.rst`, then the curves themselves |
@@ -340,7 +378,7 @@ Other targets:
 | `make size` | the sizing run (87 minutes on six workers on 2026-12-20, not part of CI) |
 | `make compare` | the sizing method against Nelder-Mead (about 30 minutes on three workers, not part of CI) |
 
-## 9. Layout of the repository
+## 10. Layout of the repository
 
 | Folder      | Contents                                                    |
 |-------------|-------------------------------------------------------------|
