@@ -113,10 +113,15 @@ def run_flow(work):
         f"NUM_CORES={CORES}",
         str(target),
     ]
+    # Under make test the outer make's jobserver reaches the flow through
+    # MAKEFLAGS, and the flow's stages then ran out of order (a floorplan SDC
+    # wanted before it was written), so the flow gets a make of its own.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     start = time.monotonic()
     with open(work / "flow.log", "w") as log:
         try:
-            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
         except OSError as error:
             raise SystemExit(f"trim_flow: make did not start ({error}), no figure")
     seconds = time.monotonic() - start
