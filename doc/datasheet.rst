@@ -20,7 +20,7 @@ RANGE sets the enabled pass width and the fixed tail of the amplifier together. 
 sense finger in every pass segment returns a fixed fraction of the load current to
 the tail and the folding sinks of the amplifier, so the crossover frequency follows
 the output pole across each range. The folding sink under the mirror's diode takes
-2.5 % more of that sensed current than the other sink (7.5 % in the low range), which
+2.5 % more of that sensed current than the other sink (10 % in the low range), which
 gives the loop from the gate line through the sense fingers back to the gate line a
 negative sign at every corner and over mismatch. A class-B current-mode booster senses the slope
 of VOUT through MIM capacitors and drives the gate line during the first tens of

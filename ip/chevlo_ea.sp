@@ -63,11 +63,11 @@ xn2s  fold_b         sense_sink     VSS            VSS            sky130_fd_pr__
 xn1k  fold_a         sense_sink     VSS            VSS            sky130_fd_pr__nfet_01v8      w=1.6   l=1    nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * --- Folding sinks, low-range sensed part ----------------------------------------
-* 0.1 of SNSF a sink, and another 5 % on fold_a because the low range's
+* 0.1 of SNSF a sink, and another 7.5 % on fold_a because the low range's
 * common-mode slope spreads the sign further; both on switches that
-* low_range closes. With 2.5 % one sample of 30 at 1 mA kept a positive sign
+* low_range closes. With 5 % one sample of 30 at 1 mA kept a positive sign
 xn1l  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=6.4   l=1    nf=4  ad=0.928 as=1.392 pd=7.56 ps=11.34
-xn1m  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=3.2   l=1    nf=2  ad=0.464 as=0.928 pd=3.78 ps=7.56
+xn1m  fold_a         sense_sink     low_switch_a   VSS            sky130_fd_pr__nfet_01v8      w=4.8   l=1    nf=3  ad=0.928 as=0.928 pd=7.56 ps=7.56
 xn2l  fold_b         sense_sink     low_switch_b   VSS            sky130_fd_pr__nfet_01v8      w=6.4   l=1    nf=4  ad=0.928 as=1.392 pd=7.56 ps=11.34
 xnl1  low_switch_a   low_range      VSS            VSS            sky130_fd_pr__nfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xnl2  low_switch_b   low_range      VSS            VSS            sky130_fd_pr__nfet_01v8      w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58

@@ -125,3 +125,14 @@ with the booster at rest, the case that the 5 % had the least margin for. The
 low range's own excess on fold_a is now two fingers, 7.5 % of finger F with
 xn1k, and loop_sign_mc is at most 0.009 degrees over 30 samples at tt
 (``signoff sim`` of loop_mc, amplifier and booster extracted).
+
+The trimmed divider and the READY detector added devices again, and the next
+set of 30 samples (sign-off run of a clean clone of 622b6c9, amplifier and
+booster extracted) gave sample 6 a positive sign at 1 mA in the low range
+(179.84 degrees) with the booster at rest: both copy nodes sat at their rest
+levels, and SNSF stood 21 mV above SNST against about 11 mV in the other
+samples. A third finger on xn1m takes the low range's excess to 10 % of F. Over
+the same 30 samples ``loop_mc`` then gave at most 0.004 degrees, and the dc
+bench's ``vout_low_mc`` fell from 1.1699 V to 1.1667 V, because the excess
+lowers the output at 1 mA in the low range (``signoff sim`` at tt, amplifier
+and booster extracted, the amplifier redrawn with the third finger).

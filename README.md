@@ -61,7 +61,7 @@ beside the device. A group repeated in a block is one subcircuit in the block's 
 | Block         | Topology                                                                                   |
 |---------------|--------------------------------------------------------------------------------------------|
 | `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up; the amplifier's reference is PTAT plus CTAT, flat over temperature; READY rises once the core carries current |
-| `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.7 in the low range, with 2.5 % more under the mirror's diode (7.5 % in the low range) so that the sense loop is negative |
+| `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.7 in the low range, with 2.5 % more under the mirror's diode (10 % in the low range) so that the sense loop is negative |
 | `chevlo_comp` | 3.6 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.5 pF pulling down, 4.4 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x14 (down) or x8 (up) onto the gate line; a fifth of that bias in the low range; each half holds the other off until about 25 ns after it stops; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range), and driving a sink on VOUT bounded at 1.2 mA (x60 of a 20 uA unit) |
 | `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each |
 | `chevlo_div`  | two strings of six matched 25 kOhm res_high_po units with 32 trim units of 314 Ohm between them, a binary tree of nfet switches that puts tap TRIM[4:0] on FB (`chevlo_div_sel`, placed 31 times), and a 1.2 pF speed-up MIM |
@@ -201,7 +201,7 @@ L = 1 um for speed, which costs margin over mismatch: two samples of 30 idle at 
 and 16.7 nA on the gate line, and the low-range dead zone that keeps the sense loop's sign misses the
 low-range release at ff_hot (`doc/failures/booster-hold-off-and-sink.rst`). The sense
 loop has a negative sign from one more finger of the sensed sink under the mirror's
-diode, 2.5 % of the sensed current (7.5 % in the low range), inside a window of 1.1 % to
+diode, 2.5 % of the sensed current (10 % in the low range), inside a window of 1.1 % to
 6.5 % measured in the high range from the inner gain over 30 mismatch samples and from
 load_reg at ff_hot (`doc/failures/sense-loop-sign.rst`).
 
