@@ -814,9 +814,15 @@ each. Figures quoted here are from the sign-off run named in the README.
      - ``.ci/run`` took 23 min 22 s before the trim register's flow, the
        trim search over mismatch and the register's cells in the start
        bench were added.
-     - Each new bench was timed at one corner before its row was committed,
-       and the CI time of the clean-clone run is recorded below.
-     - ``.ci/run`` timed on an idle machine.
+     - Each new bench was timed at one corner before its row was committed
+       (trim search about 90 s a run, divider bench 6 s, flow 115 s alone on
+       two cores, logic bench 138 s alone, start bench 290 s and 135 s for
+       the two ramps against 157 s and 70 s), and the trim bench's windows
+       were cut to 3 us. ``.ci/run`` on a clean clone of 8c0730c with an
+       empty HOME took 25 min 7 s on an idle machine, inside the 30-minute
+       aim.
+     - ``.ci/run`` timed on an idle machine; the ``ci_time`` row of the
+       pending list.
    * - LR-2
      - high
      - Each booster half's sense node settles in 42 ns and 61 ns at ss_hot,
@@ -871,6 +877,16 @@ each. Figures quoted here are from the sign-off run named in the README.
 The trimmed error misses its 6 mV row at every corner and over mismatch. The
 best code leaves half the spread of the four end loads, and the low range's
 droop from 5 uA to 1 mA, the cost of the sense loop's sign at 1 mA, takes that
-spread over 11 mV at every corner. The attempts are in
+spread over 15 mV at every corner. The attempts are in
 ``doc/failures/trimmed-error-load-spread.rst``, and both rows stand on the
 pending list with their figures.
+
+The devices that the trim added drew a new set of mismatch samples, and in the
+first clean-clone run one sample lost the sense loop's sign at 1 mA in the low
+range (loop_sign_mc, 179.84 degrees in sample 6). The low range's excess on the
+fold went from 7.5 % to 10 % of finger F, which holds the sign in every sample
+of the set and lowers ``vout_low_mc`` from 1.1699 V to 1.1667 V against 1.164 V
+(failure note "Sense loop: a sign from one sink finger"). The first run also
+lost the flow's figures, because the outer make's jobserver reached the flow
+through MAKEFLAGS and one stage ran before its input was written; the flow
+script now runs its own make.
