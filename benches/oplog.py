@@ -32,14 +32,9 @@ def check_log(path):
 
 
 if __name__ == "__main__":
-    # The step bench's second minimum is read here, in its post script. The import
-    # stays inside, because step_measure reads through loop_pm, which imports this file.
-    import step_measure
-
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         check_log(folder / "run.log")
-        step_measure.measure_run(folder)
-    except (OperatingPointError, step_measure.StepMeasureError) as error:
+    except OperatingPointError as error:
         print(f"oplog: {error}", file=sys.stderr)
         sys.exit(1)

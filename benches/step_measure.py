@@ -2,10 +2,13 @@
 # =============================================================================
 # step_measure.py : second minimum of the rising load step
 # =============================================================================
-"""The step deck asks for this measure with one line in its log, so that the
-search for the first rebound, a loop over the samples with a hysteresis, is
-Python with tests of its own rather than ngspice control code."""
+"""The step bench's post script. It refuses a run whose operating point did
+not converge, as benches/oplog.py does, and then reads the second minimum that
+the step deck asks for with one line in its log, so that the search for the
+first rebound, a loop over the samples with a hysteresis, is Python with tests
+of its own rather than ngspice control code."""
 
+import os
 import re
 import sys
 from dataclasses import dataclass
@@ -16,6 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from loop_pm import LoopDataError, read_columns  # noqa: E402
+from oplog import OperatingPointError, check_log  # noqa: E402
 
 # A rebound counts once VOUT has fallen this far from it, so that the solver's
 # steps on a climbing VOUT are not taken for one.
@@ -127,3 +131,13 @@ def measure_run(folder):
         return None
     print(f"step_second_min_v = {result.value:.6g}")
     return result
+
+
+if __name__ == "__main__":
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        check_log(folder / "run.log")
+        measure_run(folder)
+    except (OperatingPointError, StepMeasureError) as error:
+        print(f"step_measure: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -4,6 +4,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,16 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def post_script(deck):
+    """The post script that signoff/chevlo.toml gives the bench of a deck."""
+    config = tomllib.loads((ROOT / "signoff" / "chevlo.toml").read_text())
+    posts = [bench["post"] for bench in config["bench"] if bench.get("deck") == f"benches/{deck}"]
+    assert len(posts) == 1, f"{deck}: {len(posts)} benches with a post script"
+    command = posts[0].split()
+    assert command[0] == "python3"
+    return [sys.executable, str(ROOT / command[1]), *command[2:]]
 
 
 def run_on_waveform(folder, deck, points):
@@ -25,8 +36,7 @@ def run_on_waveform(folder, deck, points):
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     (folder / "run.log").write_text(result.stdout)
-    post = subprocess.run([sys.executable, str(BENCHES / "oplog.py"), str(folder)], capture_output=True,
-                          text=True, timeout=60)
+    post = subprocess.run([*post_script(deck), str(folder)], capture_output=True, text=True, timeout=60)
     assert post.returncode == 0, post.stderr
     figures = {}
     for line in (result.stdout + post.stdout).splitlines():

@@ -136,7 +136,7 @@ def write_run(folder, log, corners=SS_COLD):
 
 
 def run_post(folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "oplog.py"), str(folder)],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "step_measure.py"), str(folder)],
                           capture_output=True, text=True, timeout=60)
 
 
@@ -182,3 +182,10 @@ def test_a_missing_or_garbled_input_fails(tmp_path, spoil, message):
 def test_a_missing_log_fails(tmp_path):
     with pytest.raises(step_measure.StepMeasureError, match="run.log: missing"):
         step_measure.measure_run(tmp_path)
+
+
+def test_an_unconverged_operating_point_fails(tmp_path):
+    write_run(tmp_path, "Warning: source stepping failed\n" + REQUEST)
+    done = run_post(tmp_path)
+    assert done.returncode == 1 and "step_second_min_v" not in done.stdout
+    assert "source stepping failed" in done.stderr
