@@ -43,74 +43,48 @@ xtailb_nb         tailb        lastoff      VSS          VSS  sky130_fd_pr__nfet
 xtailhi_p         TAILHI       tailb        VIN          VIN  sky130_fd_pr__pfet_01v8  w=2      l=0.25  nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
 xtailhi_n         TAILHI       tailb        VSS          VSS  sky130_fd_pr__nfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 
-* --- Segment gate switches ---------------------------------------------------
-* Transmission gates of 8 um keep each segment's gate pole at 78 MHz or
+* --- Segment 0 ---------------------------------------------------------------
+* Sized as a switched segment, with the gate line as its gate
+xseg0             VOUT         GATE         VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=10  ad=43.5    as=52.2    pd=302.9   ps=363.48
+xsenset0          SNST         GATE         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
+xsensef0          SNSF         GATE         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
+
+* --- Switched segments -------------------------------------------------------
+xsegment1         VIN          VSS          GATE         VOUT         close1       closeb1      release1     SNST         SNSF         chevlo_pass_segment
+xsegment2         VIN          VSS          GATE         VOUT         close2       closeb2      release2     SNST         SNSF         chevlo_pass_segment
+xsegment3         VIN          VSS          GATE         VOUT         close3       closeb3      release3     SNST         SNSF         chevlo_pass_segment
+xsegment4         VIN          VSS          GATE         VOUT         close4       closeb4      release4     SNST         SNSF         chevlo_pass_segment
+xsegment5         VIN          VSS          GATE         VOUT         close5       closeb5      release5     SNST         SNSF         chevlo_pass_segment
+xsegment6         VIN          VSS          GATE         VOUT         close6       closeb6      release6     SNST         SNSF         chevlo_pass_segment
+xsegment7         VIN          VSS          GATE         VOUT         close7       closeb7      release7     SNST         SNSF         chevlo_pass_segment
+
+.ends chevlo_pass
+
+* --- Switched segment --------------------------------------------------------
+.subckt chevlo_pass_segment VIN VSS GATE VOUT CLOSE CLOSEB RELEASE SNST SNSF
+
+* Pull-up at L = 0.5 um to keep its leakage off the gate line
+xpullup           segment_gate RELEASE      VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.5   nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* Transmission gate of 8 um keeps the segment's gate pole at 78 MHz or
 * more at the array's operating points from 50 uA to 10 mA. Both halves go
 * weak near 0.9 V on the gate line at 1.6 V and -40 C, which is above the
 * 0.68 V that 50 uA needs there.
-* Pull-ups at L = 0.5 um to keep their leakage off the gate line
-xpullup1          gate1        release1     VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.5   nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xtgn1             GATE         close1       gate1        VSS  sky130_fd_pr__nfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-xtgp1             GATE         closeb1      gate1        VIN  sky130_fd_pr__pfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
+xtgn              GATE         CLOSE        segment_gate VSS  sky130_fd_pr__nfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
+xtgp              GATE         CLOSEB       segment_gate VIN  sky130_fd_pr__pfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
 
-xpullup2          gate2        release2     VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.5   nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xtgn2             GATE         close2       gate2        VSS  sky130_fd_pr__nfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-xtgp2             GATE         closeb2      gate2        VIN  sky130_fd_pr__pfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
+* 300 um in 30 um fingers, which keeps the extracted array to 80 fingers.
+* 1.14 mA a segment at ss -40 C with the gate at 0.4 V and 0.4 V across.
+xseg              VOUT         segment_gate VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=10  ad=43.5    as=52.2    pd=302.9   ps=363.48
 
-xpullup3          gate3        release3     VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.5   nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xtgn3             GATE         close3       gate3        VSS  sky130_fd_pr__nfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-xtgp3             GATE         closeb3      gate3        VIN  sky130_fd_pr__pfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-
-xpullup4          gate4        release4     VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.5   nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xtgn4             GATE         close4       gate4        VSS  sky130_fd_pr__nfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-xtgp4             GATE         closeb4      gate4        VIN  sky130_fd_pr__pfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-
-xpullup5          gate5        release5     VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.5   nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xtgn5             GATE         close5       gate5        VSS  sky130_fd_pr__nfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-xtgp5             GATE         closeb5      gate5        VIN  sky130_fd_pr__pfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-
-xpullup6          gate6        release6     VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.5   nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xtgn6             GATE         close6       gate6        VSS  sky130_fd_pr__nfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-xtgp6             GATE         closeb6      gate6        VIN  sky130_fd_pr__pfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-
-xpullup7          gate7        release7     VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.5   nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xtgn7             GATE         close7       gate7        VSS  sky130_fd_pr__nfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-xtgp7             GATE         closeb7      gate7        VIN  sky130_fd_pr__pfet_01v8  w=8      l=0.25  nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
-
-* --- Pass segments -----------------------------------------------------------
-* 300 um each, 1.6 mA a segment at ss -40 C with the gate at 0.4 V and
-* 0.4 V across, as the kit bins 5 um fingers
-xseg0             VOUT         GATE         VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
-xseg1             VOUT         gate1        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
-xseg2             VOUT         gate2        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
-xseg3             VOUT         gate3        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
-xseg4             VOUT         gate4        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
-xseg5             VOUT         gate5        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
-xseg6             VOUT         gate6        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
-xseg7             VOUT         gate7        VIN          VIN  sky130_fd_pr__pfet_01v8  w=300    l=0.25  nf=60  ad=43.5    as=44.95   pd=317.4   ps=328
-
-* --- Sense fingers -----------------------------------------------------------
 * W = 1.335 um each. A lone narrow finger carries more than its share, so
-* against a 300 um segment the ratio is 148 to 181 near 10 mA and about 106
-* at 0.1 mA (block alone, tt, ss_cold and ff_hot near 10 mA, tt at 0.1 mA).
-xsenset0          SNST         GATE         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsensef0          SNSF         GATE         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsenset1          SNST         gate1        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsensef1          SNSF         gate1        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsenset2          SNST         gate2        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsensef2          SNSF         gate2        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsenset3          SNST         gate3        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsensef3          SNSF         gate3        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsenset4          SNST         gate4        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsensef4          SNSF         gate4        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsenset5          SNST         gate5        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsensef5          SNSF         gate5        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsenset6          SNST         gate6        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsensef6          SNSF         gate6        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsenset7          SNST         gate7        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
-xsensef7          SNSF         gate7        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
+* against a segment the ratio is 145 to 156 at 1.25 mA a segment and 104 at
+* 12.5 uA (one segment and one finger, 1.2 V on both drains, tt, ss -40 C at
+* 1.6 V and ff 105 C at 1.95 V, 12.5 uA at tt).
+xsenset           SNST         segment_gate VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
+xsensef           SNSF         segment_gate VIN          VIN  sky130_fd_pr__pfet_01v8  w=1.335  l=0.25  nf=1   ad=0.38715 as=0.38715 pd=3.25    ps=3.25
 
-.ends chevlo_pass
+.ends chevlo_pass_segment
 
 * --- Sequencer step ----------------------------------------------------------
 .subckt chevlo_pass_step VIN VSS ISEQ NBIAS START LATE CLOSE CLOSEB RELEASE

@@ -99,18 +99,6 @@ def sweep_values(deck, source):
     raise BenchError(f"{deck.name}: no dc line sweeping {source} second")
 
 
-def wire_loads():
-    """Estimated wire loads of the top cell, by the node they load."""
-    loads = {}
-    for line in TOP_CELL.read_text().splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0].lower().startswith("cw") and words[2] == "VSS":
-            loads[words[1]] = loads.get(words[1], 0.0) + spice_number(words[3])
-    if set(loads) != {"GATE", "FB", "VOUT"}:
-        raise BenchError(f"top cell wire loads on {sorted(loads)}, GATE, FB and VOUT expected")
-    return loads
-
-
 def _parameters(words):
     return dict(word.split("=", 1) for word in words if "=" in word)
 
@@ -122,17 +110,31 @@ def _instance(cell, name):
     return found[0]
 
 
+def _subckt(cell, name):
+    """Words of each instance line of one subcircuit."""
+    found = re.search(rf"(?ms)^\.subckt\s+{name}\s.*?\n(.*?)^\.ends", cell.read_text())
+    if not found:
+        raise BenchError(f"{cell.name}: no subcircuit {name}")
+    return [line.split() for line in found[1].splitlines() if line.split()[:1] and line[0] in "xX"]
+
+
 def bound_ratios():
     """Array current at the bound's trip, in units of IBST, by range: the
     enabled array's width over the replica finger's, times the sink's units,
     each unit of xbns carrying IBST."""
     replica = _parameters(_instance(COMP_CELL, "xbnd"))
     sink = _parameters(_instance(COMP_CELL, "xbns"))
-    segments = [line.split() for line in PASS_CELL.read_text().splitlines() if re.match(r"xseg\d+\s", line)]
-    high = sum(spice_number(_parameters(words)["w"]) for words in segments)
-    low = sum(spice_number(_parameters(words)["w"]) for words in segments if words[2] == "GATE")
+    top = _subckt(PASS_CELL, "chevlo_pass")
+    direct = [words for words in top if re.fullmatch(r"xseg\d+", words[0])]
+    switched = [words for words in top if words[-1] == "chevlo_pass_segment"]
+    unit = sum(spice_number(_parameters(words)["w"]) for words in _subckt(PASS_CELL, "chevlo_pass_segment")
+               if words[0] == "xseg")
+    low = sum(spice_number(_parameters(words)["w"]) for words in direct if words[2] == "GATE")
+    high = sum(spice_number(_parameters(words)["w"]) for words in direct) + len(switched) * unit
     if low <= 0:
         raise BenchError(f"{PASS_CELL.name}: no pass segment on GATE for the low range")
+    if switched and unit <= 0:
+        raise BenchError(f"{PASS_CELL.name}: chevlo_pass_segment holds no pass segment xseg")
     units = spice_number(sink.get("m", "1")) / spice_number(replica["w"])
     return {"hi": high * units, "lo": low * units}
 
@@ -367,15 +369,12 @@ def model_card(params, name="chevlo_fit"):
     return "\n".join(lines) + "\n"
 
 
-def model_parameters(fits, loads, ut):
-    """The card's parameters: every fitted value, with the top cell's wire loads
-    and the booster's supply current in each range added where they belong."""
+def model_parameters(fits, ut):
+    """The card's parameters: every fitted value, with the booster's supply
+    current in each range added where it belongs."""
     keep = {"ut": ut}
     for group in fits:
         keep.update({key: float(value) for key, value in group.items() if not key.endswith("_rms")})
-    keep["cgate"] += loads["GATE"]
-    keep["cvout"] += loads["VOUT"]
-    keep["cfb"] += loads["FB"]
     keep["hi_iq0"] += keep.pop("hi_boost_iq")
     keep["lo_iq0"] += keep.pop("lo_boost_iq")
     return keep
@@ -451,7 +450,7 @@ def deck_job(name, folder, deck, text, needs=()):
 BLOCK_RUNS = tuple(run for run in RUNS if run[1] != "step")
 
 
-def card_jobs(work, header, netlist, corner, loads, runs=BLOCK_RUNS):
+def card_jobs(work, header, netlist, corner, runs=BLOCK_RUNS):
     """The runs and fits that give the model card, each with the jobs whose
     results it reads, and the transistor step where `runs` lists it."""
     vdd, ut = corner["vdd"], fit.thermal_voltage(corner["temp"])
@@ -485,7 +484,7 @@ def card_jobs(work, header, netlist, corner, loads, runs=BLOCK_RUNS):
     card = work / "chevlo_fit.inc"
 
     def write_card(inputs):
-        params = model_parameters([inputs[name] for name in fits], loads, ut)
+        params = model_parameters([inputs[name] for name in fits], ut)
         card.write_text(model_card(params))
         (work / "chevlo_fit.json").write_text(json.dumps({"corner": corner, "parameters": params}, indent=1, sort_keys=True))
         return params
@@ -494,9 +493,9 @@ def card_jobs(work, header, netlist, corner, loads, runs=BLOCK_RUNS):
     return jobs
 
 
-def bench_jobs(work, header, netlist, corner, loads):
+def bench_jobs(work, header, netlist, corner):
     """Every run and fit of the bench, each with the jobs whose results it reads."""
-    jobs = card_jobs(work, header, netlist, corner, loads, RUNS)
+    jobs = card_jobs(work, header, netlist, corner, RUNS)
     card = work / "chevlo_fit.inc"
     jobs.append(deck_job("step_model", work / "step_model", "step", model_step(corner["vdd"], card), ("card",)))
     return jobs
@@ -570,7 +569,7 @@ def main():
     header, netlist, work, corner = signoff_environment()
     check_osdi()
 
-    results, times = run_jobs(bench_jobs(work, header, netlist, corner, wire_loads()))
+    results, times = run_jobs(bench_jobs(work, header, netlist, corner))
     (work / "jobs.txt").write_text(job_table(times))
 
     model_run, transistor_run = results["step_model"], results["step_transistor"]
