@@ -50,6 +50,13 @@ xstart12  start        cascode      start11      VIN  sky130_fd_pr__pfet_01v8_lv
 * pull-down, 13 mirror units of W/L so the chain never lifts the start node
 xsense    start        ngate        VSS          VSS  sky130_fd_pr__nfet_01v8      w=4     l=1.5  nf=1      ad=1.16   as=1.16   pd=8.58  ps=8.58
 
+* ramp kick, 130 fF from VIN to the start node
+* A fast input ramp lifts the cascode line to about 0.5 V through the chain's
+* gates, where xsense holds the start node down and the chain's own channel
+* charge takes about 10 us to arrive. The kick couples the ramp onto the start
+* node instead, so that the injector starts the core during the ramp.
+xkick     VIN          start        VIN          VIN  sky130_fd_pr__pfet_01v8      w=4     l=4    nf=1      ad=1.16   as=1.16   pd=8.58  ps=8.58
+
 * injector into the pfet mirror
 xinject   pgate        start        VSS          VSS  sky130_fd_pr__nfet_01v8      w=1     l=1.5  nf=1      ad=0.29   as=0.29   pd=2.58  ps=2.58
 
@@ -109,5 +116,11 @@ xrdyb_p   readyb       rdy_sense    VIN          VIN  sky130_fd_pr__pfet_01v8   
 xrdyb_n   readyb       rdy_sense    VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=0.25 nf=1      ad=0.145  as=0.145  pd=1.58  ps=1.58
 xrdy_p    READY        readyb       VIN          VIN  sky130_fd_pr__pfet_01v8      w=2     l=0.25 nf=1      ad=0.58   as=0.58   pd=4.58  ps=4.58
 xrdy_n    READY        readyb       VSS          VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.25 nf=1      ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* hold-down, 130 fF to VSS
+* The ramp couples rdy_sense up through the drain of xrdyp before either copy
+* conducts. The capacitor keeps it low, and delays READY's rise until IEA is
+* past half its value.
+xrdycap   VSS          rdy_sense    VSS          VSS  sky130_fd_pr__nfet_01v8      w=4     l=4    nf=1      ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 .ends chevlo_bias
