@@ -29,9 +29,9 @@ rtrim0   t0        trim0     1k
 
 xdiv     vin 0 vout fb trim4 trim3 trim2 trim1 trim0 chevlo_div
 
-* The amplifier's input gate and the top cell's wire load on FB
+* The amplifier's input gate, and the top cell's routing on FB from its extraction
 cgate    fb        0         1p
-cwfb     fb        0         20f
+cwfb     fb        0         53f
 itest    0         fb        {itest}
 
 * Leakage of pA across a 30 kOhm path is tens of nV, so the tolerances are

@@ -39,7 +39,7 @@ xcomp  vin 0 vout vout gate ibst tailhi              chevlo_comp
 xpass  vin 0 pgate vout range iseq snst snsf tailhi  chevlo_pass
 lpgate gate   pgate  1e9
 cpgate pgate  0      1
-cwgate gate   0      0.3p
+cwgate gate   0      78f
 
 * Source stepping failed at ss_cold on the extracted amplifier from the
 * default start, and the transient fallback settled with the amplifier dead.

@@ -38,10 +38,10 @@ xpass  vin 0 gate vout range iseq snst snsf tailhi  chevlo_pass
 xdiv   vin 0 vout fb trim4 trim3 trim2 trim1 trim0  chevlo_div
 .include trim_code16.sp
 
-* --- Estimated wire loads of the top cell ------------------------------------------------------
-cwgate gate   0      0.3p
-cwfb   fb     0      20f
-cwout  vout   0      0.5p
+* --- Routing of the top cell, from its extraction ------------------------------------------------
+cwgate gate   0      78f
+cwfb   fb     0      53f
+cwout  vout   0      96f
 
 .csparam trise = {trise}
 .csparam tfall = {tfall}

@@ -1,21 +1,6 @@
 * ============================================================================
 * chevlo_comp.sp : Miller capacitor and class-B slew booster
 * ============================================================================
-* Each booster half senses VSNS through a MIM into a diode held at 4 uA, so
-* the sense node is low impedance and the sensed current Cs dVOUT/dt flows
-* within a few nanoseconds. A copy of the diode at x2 runs against a sink or
-* source of 2.5 times the idle current, so the output mirror, and so the
-* gate line, sees nothing until the sensed current passes a quarter of the
-* idle current. Past that dead zone the excess is mirrored onto GATE.
-* EN (the high-range tail select) sets the bias, and the low range runs the
-* booster at a fifth of it. The pull-up half stops once a replica finger of
-* the pass array carries less than its fixed sink, so after a load release
-* the gate line stops near the level of a light load instead of near VIN.
-* A half that fires holds the other off for about 25 ns after it stops, and
-* the pull-up half also drives a bounded sink on VOUT.
-* VSNS is VOUT in the top cell. It is a pin of its own so that a bench can
-* quiet the booster without touching the Miller path.
-* Sizes marked (sized) come from the sizing run recorded in sizing/runs/chevlo.
 
 .subckt chevlo_comp VIN VSS VOUT VSNS GATE IBST EN
 

@@ -1,10 +1,6 @@
 * ============================================================================
 * chevlo_div.sp : tapped res_high_po divider with 5-bit trim
 * ============================================================================
-* Six 25 kOhm units above and below a string of 32 trim units. TRIM[4:0]
-* selects one of 32 taps through a binary tree of nfet switches, so the code
-* is monotonic by construction and no switch carries DC current. Code 16 is
-* the middle tap, FB/VOUT = 1/2. One code moves VOUT by 2.3 mV to 2.5 mV.
 
 .subckt chevlo_div VIN VSS VOUT FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 

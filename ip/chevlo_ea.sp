@@ -1,18 +1,6 @@
 * ============================================================================
 * chevlo_ea.sp : folded-cascode error amplifier, load-tracking bias
 * ============================================================================
-* FB drives the diode side of the fold, so GATE rises with FB. SNST is the
-* tail node itself: the sense fingers of the pass array source the sensed
-* load current straight into it. SNSF is a second sense current, mirrored into
-* the folding sinks at 0.6 of itself a sink, so each sink carries more sensed
-* current than its input device delivers. The sensed sinks and their diode are
-* unit fingers, so each ratio is a finger count and holds at every corner.
-* One finger more under the mirror's diode gives the loop from GATE through
-* the sense fingers, tail, sinks and mirror back to GATE a negative sign
-* (doc/failures/sense-loop-sign.rst). In the low range only the first
-* segment's two sense fingers carry the load, and their ratio spreads by 13 %
-* (one sigma) over mismatch, so the low range adds 0.1 of SNSF to each sink
-* (doc/failures/ea-low-range-sense-mismatch.rst).
 
 .subckt chevlo_ea VIN VSS VREF FB GATE IEA TAILHI SNST SNSF
 

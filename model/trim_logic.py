@@ -245,7 +245,7 @@ def main():
     codes = bench_codes()
     edges, windows = schedule(codes)
     stop = windows[-1].end
-    jobs = bench.card_jobs(work, header, netlist, corner, bench.wire_loads())
+    jobs = bench.card_jobs(work, header, netlist, corner)
     jobs.append(Job("compile", lambda inputs: compile_register(work / "register")))
     jobs.append(Job("logic", lambda inputs: run_logic(work / "logic", corner["vdd"], work / "chevlo_fit.inc",
                                                       inputs["compile"], edges, stop), ("card", "compile")))

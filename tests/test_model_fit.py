@@ -469,7 +469,7 @@ def test_an_unknown_part_is_refused():
 
 def test_the_bench_runs_every_part_of_every_block_deck_once(tmp_path):
     corner = {"corner": "tt", "vdd": 1.8, "temp": 27.0}
-    jobs = {job.name: job for job in bench.bench_jobs(tmp_path, "HEADER", "NETLIST", corner, bench.wire_loads())}
+    jobs = {job.name: job for job in bench.bench_jobs(tmp_path, "HEADER", "NETLIST", corner)}
     fits = [name for name in jobs["card"].needs]
     assert all(not jobs[name].spice for name in fits)
     for block in blocks.BLOCKS:
@@ -483,10 +483,10 @@ def test_the_bench_runs_every_part_of_every_block_deck_once(tmp_path):
 
 def test_the_card_jobs_alone_run_no_step(tmp_path):
     corner = {"corner": "tt", "vdd": 1.8, "temp": 27.0}
-    names = [job.name for job in bench.card_jobs(tmp_path, "HEADER", "NETLIST", corner, bench.wire_loads())]
+    names = [job.name for job in bench.card_jobs(tmp_path, "HEADER", "NETLIST", corner)]
     assert names[-1] == "card" and not any(name.startswith("step") for name in names)
     assert sorted(names) == sorted(n for n in (job.name for job in bench.bench_jobs(
-        tmp_path, "HEADER", "NETLIST", corner, bench.wire_loads())) if not n.startswith("step"))
+        tmp_path, "HEADER", "NETLIST", corner)) if not n.startswith("step"))
 
 
 # --- Job runner ---------------------------------------------------------------------------------
@@ -556,10 +556,6 @@ def test_spice_numbers_take_their_suffix():
     assert bench.spice_number("1meg") == pytest.approx(1e6)
     with pytest.raises(bench.BenchError):
         bench.spice_number("0.3pp")
-
-
-def test_wire_loads_come_from_the_top_cell():
-    assert bench.wire_loads() == pytest.approx({"GATE": 0.3e-12, "FB": 20e-15, "VOUT": 0.5e-12})
 
 
 def test_the_bound_trips_at_the_replica_ratio_of_each_enabled_array():
