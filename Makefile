@@ -37,8 +37,12 @@ quiet: layout trim-cells
 	$(SIGNOFF) sim $(CONFIG) step_quiet --corner $(CORNER) --samples 0
 
 # --- Layout -------------------------------------------------------------------------
+# The core cells first, then the leaf blocks, then the top cell that places
+# them all and its LEF abstract.
+LAYOUT_SCRIPTS := chevlo_layout chevlo_bias_layout chevlo_pass_layout chevlo_div_layout chevlo_top_layout
+
 layout: deps
-	$(PYTHON) layout/chevlo_layout.py
+	for script in $(LAYOUT_SCRIPTS); do $(PYTHON) layout/$$script.py || exit 1; done
 
 # --- Trim register as kit cells, for the benches that place the top cell ------------
 # Yosys maps the RTL onto the kit's cells at tt, and spice.py writes the mapped

@@ -21,6 +21,7 @@ LAYERS = {
     "lvtn": (125, 44), "li": (67, 20),    "mcon": (67, 44),  "met1": (68, 20),
     "via": (68, 44),   "met2": (69, 20),  "via2": (69, 44),  "met3": (70, 20),
     "capm": (89, 44),  "via3": (70, 44),  "met4": (71, 20),
+    "polyres": (66, 13), "rpm": (86, 20),
 }
 PIN, LABEL = 16, 5
 
@@ -103,9 +104,11 @@ class Device:
         return snap(self.size["l"])
 
 
-def read_cell(name):
-    """Ports and devices of the cell's .subckt in ip/, sizes in um."""
-    text = (ROOT / "ip" / f"{name}.sp").read_text()
+def read_cell(name, source=None):
+    """Ports and devices of the cell's .subckt in ip/ (in ip/SOURCE.sp for a
+    subcircuit of another cell), sizes in um. Instances of subcircuits are
+    left to the caller."""
+    text = (ROOT / "ip" / f"{source or name}.sp").read_text()
     text = re.sub(r"\n\+", " ", re.sub(r"(?m)^\s*\*.*$", "", text))
     body = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
     ports, devices = body[1].split(), {}
@@ -113,7 +116,9 @@ def read_cell(name):
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
             continue
-        at = next(i for i, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+        at = next((i for i, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+        if at is None:
+            continue
         size = {key.lower(): float(value) for key, value in (word.split("=") for word in words[at + 1:])}
         devices[words[0].lower()] = Device(words[0].lower(), words[1:at], words[at][14:], size)
     return ports, devices
@@ -155,6 +160,13 @@ class Canvas:
     def write(self, path):
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
+
+    def save(self):
+        """Writes build/layout/CELL.gds and prints the cell's size."""
+        path = OUT / f"{self.cell.name}.gds"
+        self.write(path)
+        box = self.cell.dbbox()
+        print(f"{self.cell.name}: {box.width():.1f} x {box.height():.1f} um, wrote {path.relative_to(ROOT)}")
 
 
 def contacts_along(low, high, size=CONT, pitch=CONT_PITCH, edge=CONT_EDGE):
@@ -397,6 +409,17 @@ def place_buses(sides, order, left, routing):
     return buses
 
 
+def settle_buses(name, channels, ports, order, left, routing, found):
+    """The buses of one pass of a cell drawn in two, with their span. The second
+    pass must find the buses of the first."""
+    sides = bused_nets(channels, ports)
+    buses = place_buses(sides, order, left, routing)
+    placed = [(bus.net, bus.side) for bus in buses]
+    if found and found != placed:
+        sys.exit(f"{name}: the buses moved between the two passes")
+    return sides, buses, placed, buses[-1].x + buses[-1].width // 2 - left
+
+
 def reached(buses, channel, net):
     return [bus for bus in buses if bus.net == net and (channel.side is None or bus.side in (channel.side, "both"))]
 
@@ -565,6 +588,7 @@ def draw_stack(canvas, devices, groups, top, channels, x, align, routing, side):
     for group, texts in groups:
         top, _ = draw_group(canvas, devices, group, texts, top, channels, x, align, routing, side)
         top -= GROUP_GAP
+    return top
 
 
 # =============================================================================
@@ -931,12 +955,7 @@ def draw_cell(name, left, right=(), mims=(), clear=0, routing=PLAIN, order=(), t
                 top -= GROUP_GAP
                 if at < clear:
                     bus_left = max(bus_left, edge + 1000)
-        sides = bused_nets(channels, ports)
-        buses = place_buses(sides, order, bus_left, routing)
-        if found and found != [(bus.net, bus.side) for bus in buses]:
-            sys.exit(f"{name}: the buses moved between the two passes")
-        found = [(bus.net, bus.side) for bus in buses]
-        span = buses[-1].x + buses[-1].width // 2 - bus_left
+        sides, buses, found, span = settle_buses(name, channels, ports, order, bus_left, routing, found)
         if not joined:
             crossing = {net for channel in channels if channel.side is None for net in channel.nets}
             joined = [bus.net for bus in buses if bus.side == "left" and sides[bus.net] == {"left", "right"}
@@ -944,9 +963,7 @@ def draw_cell(name, left, right=(), mims=(), clear=0, routing=PLAIN, order=(), t
 
     landings = draw_side_mims(canvas, devices, side_mims, channels, buses, top, edge) if side_mims else ()
     finish(canvas, channels, ports, buses, landings)
-    canvas.write(OUT / f"{name}.gds")
-    box = canvas.cell.dbbox()
-    print(f"{name}: {box.width():.1f} x {box.height():.1f} um, wrote {(OUT / f'{name}.gds').relative_to(ROOT)}")
+    canvas.save()
 
 
 if __name__ == "__main__":

@@ -6,7 +6,6 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,5 +43,5 @@ def render(cell, longest=1600):
 
 
 if __name__ == "__main__":
-    for name in sys.argv[1:] or ["chevlo_ea", "chevlo_comp"]:
+    for name in sys.argv[1:] or ["chevlo_ea", "chevlo_comp", "chevlo_bias", "chevlo_pass", "chevlo_div", "chevlo"]:
         render(name)
