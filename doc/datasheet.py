@@ -32,7 +32,8 @@ DATASHEET = DOC / "datasheet.rst"
 README = ROOT / "README.md"
 sys.path.insert(0, str(ROOT / "benches"))
 
-CONFIGS = ("signoff/chevlo.toml", "signoff/chevlo_ea.toml", "signoff/chevlo_comp.toml")
+CONFIGS = ("signoff/chevlo.toml", "signoff/chevlo_bias.toml", "signoff/chevlo_ea.toml", "signoff/chevlo_comp.toml",
+           "signoff/chevlo_pass.toml", "signoff/chevlo_div.toml", "signoff/chevlo_top.toml")
 README_CONFIG = "signoff/chevlo.toml"
 
 BLOCKS = {
@@ -41,7 +42,11 @@ BLOCKS = {
     "chevlo_comp": "compensation",
     "chevlo_pass": "pass array",
     "chevlo_div": "divider",
+    "chevlo": "whole regulator as one cell",
 }
+
+LAYOUT_CELLS = ("chevlo_bias", "chevlo_ea", "chevlo_comp", "chevlo_pass", "chevlo_div", "chevlo")
+TOP_METALS = {68: "met1", 69: "met2", 70: "met3", 71: "met4"}
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
@@ -937,18 +942,44 @@ def layout_table(root=ROOT):
     import klayout.db as db
 
     lines = [wrap("The drawn cells have the sizes below, read from the bounding box of their GDS by "
-                           "``doc/datasheet.py``.", 84), "", ".. list-table::", "   :header-rows: 1", "",
+                  "``doc/datasheet.py``.", 84), "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Cell", "     - Width", "     - Height", "     - Area"]
-    for cell in ("chevlo_ea", "chevlo_comp"):
+    pins = []
+    for cell in LAYOUT_CELLS:
         path = root / "build" / "layout" / f"{cell}.gds"
         if not path.is_file():
             raise DatasheetError(f"{path}: missing, run make layout first")
         layout = db.Layout()
         layout.read(str(path))
-        box = layout.top_cell().dbbox()
+        top = layout.top_cell()
+        box = top.dbbox()
         lines += [f"   * - ``{cell}``", f"     - {box.width():.1f} um", f"     - {box.height():.1f} um",
                   f"     - {box.width() * box.height():.0f} um2"]
+        if cell == "chevlo":
+            pins = top_pins(layout, top)
+    lines += ["", wrap("The top cell's pins leave its lower edge on met4, in the order below. Each place is "
+                       "the centre of the pin, from the cell's lower left corner, read from the same GDS.", 84),
+              "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - Pin", "     - Metal", "     - x", "     - Width"]
+    for name, metal, box in pins:
+        lines += [f"   * - {name}", f"     - {metal}", f"     - {box.center().x:.1f} um", f"     - {box.width():.1f} um"]
     return "\n".join(lines)
+
+
+def top_pins(layout, cell):
+    """Pin boxes of the top cell by the labels inside them, left to right."""
+    found = []
+    for number, metal in TOP_METALS.items():
+        texts = [shape.text for shape in cell.shapes(layout.layer(number, 5)).each() if shape.is_text()]
+        for shape in cell.shapes(layout.layer(number, 16)).each():
+            box = shape.dbbox()
+            names = [text.string for text in texts if shape.bbox().contains(text.trans.disp)]
+            if len(names) != 1:
+                raise DatasheetError(f"top cell pin {box} on {metal} holds labels {names}")
+            found.append((names[0], metal, box))
+    if not found:
+        raise DatasheetError("the top cell has no pins")
+    return sorted(found, key=lambda pin: pin[2].center().x)
 
 
 def figures(runs, signoff_commit=None):

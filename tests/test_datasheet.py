@@ -492,3 +492,39 @@ def test_the_agreement_table_reads_each_corners_model_log(tmp_path):
     (tmp_path / "ff_hot" / "spec" / "model" / "ff_hot" / "command.log").unlink()
     with pytest.raises(datasheet.DatasheetError, match="make model-agreement"):
         datasheet.rst_agreement(tmp_path, "abc1234")
+
+
+# --- Top cell pin map ----------------------------------------------------------------
+
+def pin_layout(pins):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("chevlo")
+    for name, layer, x0, width in pins:
+        box = db.Box(x0, 0, x0 + width, 1000)
+        cell.shapes(layout.layer(layer, 16)).insert(box)
+        if name:
+            cell.shapes(layout.layer(layer, 5)).insert(db.Text(name, db.Trans(x0 + width // 2, 500)))
+    return layout, cell
+
+
+def test_top_pins_left_to_right_with_metal_and_width():
+    layout, cell = pin_layout([("VOUT", 71, 300000, 6000), ("VREF", 71, 20000, 400), ("READY", 70, 90000, 400)])
+    found = datasheet.top_pins(layout, cell)
+    assert [(name, metal) for name, metal, _ in found] == [("VREF", "met4"), ("READY", "met3"), ("VOUT", "met4")]
+    assert found[2][2].center().x == pytest.approx(303.0)
+    assert found[2][2].width() == pytest.approx(6.0)
+
+
+def test_top_pin_without_its_label_fails():
+    layout, cell = pin_layout([("VREF", 71, 20000, 400), (None, 71, 90000, 400)])
+    with pytest.raises(datasheet.DatasheetError, match="holds labels"):
+        datasheet.top_pins(layout, cell)
+
+
+def test_top_cell_without_pins_fails():
+    layout, cell = pin_layout([])
+    with pytest.raises(datasheet.DatasheetError, match="no pins"):
+        datasheet.top_pins(layout, cell)
