@@ -60,6 +60,18 @@ cwgate gate   0      78f
 .nodeset v(xpass.close6)={vdd} v(xpass.closeb6)=0 v(xpass.release6)={vdd}
 .nodeset v(xpass.close7)={vdd} v(xpass.closeb7)=0 v(xpass.release7)={vdd}
 
+* Each switched segment's gate at the gate line's guess. With the segments in
+* 30 um fingers and the bias's kick capacitor, the search failed at ss_cold
+* from the states above alone, and the transient fallback left the segments
+* open (4.21 mA, gate at 0.03 V).
+.nodeset v(xpass.xsegment1.segment_gate)={vdd - 1.1}
+.nodeset v(xpass.xsegment2.segment_gate)={vdd - 1.1}
+.nodeset v(xpass.xsegment3.segment_gate)={vdd - 1.1}
+.nodeset v(xpass.xsegment4.segment_gate)={vdd - 1.1}
+.nodeset v(xpass.xsegment5.segment_gate)={vdd - 1.1}
+.nodeset v(xpass.xsegment6.segment_gate)={vdd - 1.1}
+.nodeset v(xpass.xsegment7.segment_gate)={vdd - 1.1}
+
 .control
 set num_threads=1
 save v(vout) v(vhold) v(gate) v(fb)
