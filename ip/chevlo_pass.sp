@@ -89,7 +89,9 @@ xsensef           SNSF         segment_gate VIN          VIN  sky130_fd_pr__pfet
 * --- Sequencer step ----------------------------------------------------------
 .subckt chevlo_pass_step VIN VSS ISEQ NBIAS START LATE CLOSE CLOSEB RELEASE
 
-* Slow ramp, 225 fF from 0.1 uA, about 1.8 us
+* Slow ramp, 175 fF from 0.1 uA. The drawn step adds about 26 fF of wiring
+* here and 14 fF on the skew node, so the capacitor is cut from 231 fF to
+* keep the seven steps inside t_RANGE at ss -40 C.
 * The sinks are 1.22 times the sources because the inverter threshold
 * sits below mid-supply. Rising and falling steps then take equal time.
 * The ramp capacitors return to VIN so the chain powers up disabled.
@@ -97,7 +99,7 @@ xslow_ps          slow_p       ISEQ         VIN          VIN  sky130_fd_pr__pfet
 xslow_p           slow         START        slow_p       VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 xslow_n           slow         START        slow_n       VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
 xslow_ns          slow_n       NBIAS        VSS          VSS  sky130_fd_pr__nfet_01v8  w=1.22   l=2     nf=1   ad=0.3538  as=0.3538  pd=3.02    ps=3.02
-xslow_c           slow         VIN                            sky130_fd_pr__cap_mim_m3_1 w=10.6   l=10.6
+xslow_c           slow         VIN                            sky130_fd_pr__cap_mim_m3_1 w=9.2    l=9.2
 xearly_p          early        slow         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 xearly_n          early        slow         VSS          VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
 

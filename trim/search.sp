@@ -24,7 +24,10 @@ Chevlo trim search, both ranges' end loads and a sweep of every code
 .param thigh50u = {thigh10m + tedge + tsettle + twindow}
 .param tsweep10m = {thigh50u + tedge + tsettle + twindow}
 .param tsweep   = {tsweep10m + tedge + tsettle}
-.param tcode    = 1u
+* One code every 2 us: a code change moves the tap tree's charge onto FB, and
+* with the divider extracted VOUT had not settled 1 us after the change of
+* all five bits at code 16 (steps of 1.33 mV and 3.41 mV around it at ss_hot).
+.param tcode    = 2u
 .param ttrim    = {tsweep10m}
 .param tend     = {tsweep + 32 * tcode}
 
