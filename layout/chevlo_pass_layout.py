@@ -107,8 +107,10 @@ def draw_block(canvas, devices, groups, ports, bus_left, order=(), slots=None, m
     buses = slotted_buses(sides, slots, bus_left) if slots else place_buses(sides, order, bus_left, routing)
 
     x0 = max(buses[-1].x + buses[-1].width // 2, canvas.cell.bbox().right) + SIDE_CLEAR + MIM_PLATE
+    below = None
     for name in sorted(mims, key=lambda name: devices[name].size["w"]):
-        x0 = draw_mim(canvas, devices[name], {bus.net: bus for bus in buses}, x0, -MIM_PLATE) + SIDE_CLEAR + MIM_PLATE
+        right, below = draw_mim(canvas, devices[name], {bus.net: bus for bus in buses}, x0, -MIM_PLATE, below)
+        x0 = right + SIDE_CLEAR + MIM_PLATE
     finish(canvas, channels, ports, buses)
 
     for number, _ in LAYERS.values():
@@ -122,14 +124,20 @@ def draw_block(canvas, devices, groups, ports, bus_left, order=(), slots=None, m
     return {bus.net: bus for bus in buses}, box
 
 
-def draw_mim(canvas, device, buses, x0, y1):
+def draw_mim(canvas, device, buses, x0, y1, below=None):
     """One MIM with its upper left corner at (x0, y1), right of the buses. The
-    top plate's met4 strap runs left to its bus across the plate's middle, and
-    the bottom plate's from a via3 pad on the plate's extension below it.
-    Returns the right edge of the plate."""
+    top plate's met4 strap runs left to its bus across the plate's middle, or
+    lower where the straps of the MIM before it (ending above `below`) pass,
+    and the bottom plate's from a via3 pad on the plate's extension below it.
+    Returns the right edge of the plate and the lowest strap's lower edge."""
     top_net, bottom_net = device.nets[:2]
     w, l = snap(device.size["w"]), snap(device.size["l"])
     x1, y0 = x0 + w, y1 - l
+    middle = (y0 + y1) // 2
+    if below is not None:
+        middle = min(middle, below - CLEAR4 - LINK // 2 - 100)
+    if middle - LINK // 2 < y0 + 500:
+        sys.exit(f"{device.name}: no room on the plate for its strap below the straps before it")
     canvas.box("capm", x0, y0, x1, y1)
     canvas.box("met4", x0, y0, x1, y1)
     for x in range(x0 + 500, x1 - 600, 1500):
@@ -138,13 +146,13 @@ def draw_mim(canvas, device, buses, x0, y1):
     low = y0 - MIM_PLATE - MIM_EXIT
     canvas.box("met3", x0 - MIM_PLATE, low, x1 + MIM_PLATE, y1 + MIM_PLATE)
 
-    for net, y, right in ((top_net, (y0 + y1) // 2, x0 + w // 2), (bottom_net, low + 600, x0 + 1000)):
+    for net, y, right in ((top_net, middle, x0 + w // 2), (bottom_net, low + 600, x0 + 1000)):
         bus = buses[net]
         canvas.box("met4", bus.x - bus.width // 2, y - LINK // 2, right, y + LINK // 2)
         canvas.cuts("via3", bus.x - bus.width // 2, y - LINK // 2, bus.x + bus.width // 2, y + LINK // 2,
                     VIA3, VIA3_PITCH, 100, 100)
     canvas.cuts("via3", x0, low + 300, x0 + 1000, low + 900, VIA3, VIA3_PITCH, 100, 100)
-    return x1 + MIM_PLATE
+    return x1 + MIM_PLATE, low + 600 - LINK // 2
 
 
 # =============================================================================
