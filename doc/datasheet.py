@@ -45,6 +45,7 @@ BLOCKS = {
     "chevlo": "whole regulator as one cell",
 }
 
+LEAF_BLOCKS = ("chevlo_bias", "chevlo_ea", "chevlo_comp", "chevlo_pass", "chevlo_div")
 LAYOUT_CELLS = ("chevlo_bias", "chevlo_ea", "chevlo_comp", "chevlo_pass", "chevlo_div", "chevlo")
 TOP_METALS = {68: "met1", 69: "met2", 70: "met3", 71: "met4"}
 
@@ -432,6 +433,9 @@ def md_results(run, commit):
     blocks = {tuple(drawn_blocks(run.config, row)) for row in run.config.rows}
     if blocks == {()}:
         sentence += " Every row was simulated from the schematics."
+    elif blocks == {tuple(BLOCKS[name] for name in LEAF_BLOCKS)}:
+        sentence += (f" Every row was simulated with every block ({joined(list(blocks.pop()))}) extracted "
+                     "from its layout.")
     elif len(blocks) == 1:
         sentence += (f" Every row was simulated with the {joined(list(blocks.pop()))} extracted from "
                      "their layout and the other blocks from their netlists.")
