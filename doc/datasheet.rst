@@ -57,6 +57,195 @@ The block diagram below shows the five blocks and their signals.
                       │                          │        │ trim taps ├─── TRIM[4:0]
         VSS ──────────┴──────────────────────────┴────────┴───────────┘
 
+1.1 Blocks
+----------
+
+The top cell places five blocks, each a subcircuit of its own file in ``ip/``, and
+their ports are listed below. The top cell joins VSNS of the compensation to VOUT
+and EN to TAILHI.
+
+The bias ``chevlo_bias`` is a constant-gm core with a cascoded 1:4 pair and a
+start-up chain. Its outputs sink fixed currents from the diode-connected pfets of
+the blocks they feed, and the amplifier's current adds a falling part from a CTAT
+string so that the amplifier's bias stays flat with temperature. A MOS capacitor
+from VIN couples the input ramp onto the start node, so the core starts during a
+fast ramp instead of waiting for the weak chain. READY rises once the core carries
+current, and a capacitor on its sense node holds it low while the ramp couples that
+node up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN, VSS
+     - supply
+     - input supply and ground
+   * - IEA
+     - current sink
+     - 0.5 uA from the amplifier's bias diode
+   * - IBST
+     - current sink
+     - 0.2 uA from the booster's bias diode
+   * - ISEQ
+     - current sink
+     - 0.1 uA from the range sequencer's starving reference
+   * - READY
+     - output
+     - high once the core carries current, CMOS at VIN levels
+
+The error amplifier ``chevlo_ea`` is a folded cascode with a pfet input pair. FB
+drives the diode side of the fold, so GATE rises with FB. SNST is the tail node
+itself, and the sense fingers of the pass array source the sensed load current
+straight into it. SNSF is a second sense current, mirrored into the folding sinks
+at 0.6 of itself a sink, so each sink carries more sensed current than its input
+device delivers. The sensed sinks and their diode are unit fingers, so each ratio
+is a finger count and holds at every corner. One finger more under the mirror's
+diode gives the loop from GATE through the sense fingers, tail, sinks and mirror
+back to GATE a negative sign. In the low range only the first segment's two sense
+fingers carry the load, and their ratio spreads by 13 % (one sigma) over mismatch,
+so the low range adds 0.1 of SNSF to each sink.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN, VSS
+     - supply
+     - input supply and ground
+   * - VREF
+     - input
+     - 0.6 V reference, input pair gate
+   * - FB
+     - input
+     - divider tap, input pair gate
+   * - GATE
+     - output
+     - gate line of the pass array
+   * - IEA
+     - bias
+     - bias diode, 0.5 uA drawn by the bias
+   * - TAILHI
+     - input
+     - high-range tail select from the sequencer
+   * - SNST
+     - input
+     - tail node, fed by the sense fingers of the pass array
+   * - SNSF
+     - input
+     - sense current for the folding sinks
+
+The compensation ``chevlo_comp`` holds the Miller capacitor from VOUT to the gate
+line and a class-B slew booster. Each booster half senses VSNS through a MIM into a
+diode held at 4 uA, so the sense node is low impedance and the sensed current
+Cs dVOUT/dt flows within a few nanoseconds. A copy of the diode at x2 runs against
+a sink or source of 2.5 times the idle current, so the output mirror, and so the
+gate line, sees nothing until the sensed current passes a quarter of the idle
+current. Past that dead zone the excess is mirrored onto GATE. EN sets the bias,
+and the low range runs the booster at a fifth of it. The pull-up half stops once a
+replica finger of the pass array carries less than its fixed sink, so after a load
+release the gate line stops near the level of a light load instead of near VIN. A
+half that fires holds the other off for about 25 ns after it stops, and the
+pull-up half also drives a bounded sink on VOUT. VSNS is a pin of its own so that a
+bench can quiet the booster without touching the Miller path. Sizes marked
+(sized) in its netlist come from the recorded sizing run (``sizing/runs/chevlo``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN, VSS
+     - supply
+     - input supply and ground
+   * - VOUT
+     - inout
+     - output, Miller capacitor and output sink
+   * - VSNS
+     - input
+     - booster sense, VOUT in the top cell
+   * - GATE
+     - inout
+     - gate line
+   * - IBST
+     - bias
+     - bias diode, 0.2 uA drawn by the bias
+   * - EN
+     - input
+     - high-range select, TAILHI in the top cell
+
+The pass array ``chevlo_pass`` holds eight pfet segments of 300 um. Segment 0 is
+always on, and segments 1 to 7 each have a transmission gate to the gate line and
+a pull-up that holds the segment off. Each segment has two sense fingers, one into
+SNST and one into SNSF. The range sequencer is a chain of seven steps starved from
+ISEQ, so a RANGE edge switches the segments in or out one at a time, and TAILHI
+follows RANGE only once segment 7 is pulled up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN, VSS
+     - supply
+     - input supply and ground
+   * - GATE
+     - input
+     - gate line from the amplifier and booster
+   * - VOUT
+     - output
+     - drains of the segments
+   * - RANGE
+     - input
+     - range select, CMOS at VIN levels
+   * - ISEQ
+     - bias
+     - starving reference diode, 0.1 uA drawn by the bias
+   * - SNST
+     - output
+     - sense current into the amplifier's tail
+   * - SNSF
+     - output
+     - sense current into the amplifier's folding sinks
+   * - TAILHI
+     - output
+     - high-range tail select
+
+The divider ``chevlo_div`` has six 25 kOhm units above and six below a string of
+32 trim units. TRIM[4:0] selects one of the 32 taps through a binary tree of nfet
+switches, so the code is monotonic by construction and no switch carries DC
+current. Code 16 is the middle tap (FB/VOUT = 1/2), and a speed-up MIM from VOUT to
+FB holds the ratio past the loop crossover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN, VSS
+     - supply
+     - supply of the trim inputs' inverters, and ground
+   * - VOUT
+     - input
+     - top of the string
+   * - FB
+     - output
+     - selected tap, to the amplifier
+   * - TRIM4 to TRIM0
+     - input
+     - trim code, CMOS at VIN levels
+
 2. Ports
 ========
 
@@ -194,17 +383,20 @@ ss_hot, 1.6 V).
 Each row of the sign-off configurations is listed with its limit, its worst
 figure over the corners and the corner where it occurs. A row marked pending is
 on the pending list of the sign-off, and a stretch row gates nothing. Rows of
-``signoff/chevlo.toml`` simulate the whole regulator with the amplifier
-(``chevlo_ea``) and the compensation (``chevlo_comp``) extracted from their
-layout and the bias, pass array and divider from their netlists. The rows of the
-two drawn cells simulate the extracted cell alone.
+``signoff/chevlo.toml`` simulate the whole regulator with every block (bias,
+amplifier, compensation, pass array and divider) extracted from its layout. The
+row of each drawn block's configuration simulates the extracted block alone, and
+the row of ``signoff/chevlo_top.toml`` the whole regulator extracted as one cell.
 
 .. begin generated characteristics (doc/datasheet.py)
 
 The table below is generated by ``doc/datasheet.py`` from the sign-off reports of
 ``signoff run`` on ``signoff/chevlo.toml`` (SIGNOFF OPEN),
-``signoff/chevlo_ea.toml`` (SIGNOFF PASS) and ``signoff/chevlo_comp.toml`` (SIGNOFF
-PASS), on the circuits of commit 8c0730c, 2026-12-20.
+``signoff/chevlo_bias.toml`` (SIGNOFF PASS), ``signoff/chevlo_ea.toml`` (SIGNOFF
+PASS), ``signoff/chevlo_comp.toml`` (SIGNOFF PASS), ``signoff/chevlo_pass.toml``
+(SIGNOFF PASS), ``signoff/chevlo_div.toml`` (SIGNOFF PASS) and
+``signoff/chevlo_top.toml`` (SIGNOFF PASS), on the circuits of commit 4d6d793,
+2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -220,374 +412,402 @@ PASS), on the circuits of commit 8c0730c, 2026-12-20.
    * - ``function_tt``
      - whole circuit regulates, worst settled error from 1.2 V, typical
      - at most 36 mV
-     - 19.704 mV
+     - 19.85 mV
      - tt
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``vout_low``
      - lowest settled output over both load ranges, before trim
      - at least 1.164 V
-     - 1.1775 V
+     - 1.1773 V
      - ff_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``vout_high``
      - highest settled output over both load ranges, before trim
      - at most 1.236 V
-     - 1.2003 V
+     - 1.2001 V
      - ff_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``vout_low_mc``
      - lowest settled output, mean - 3 sigma over mismatch
      - at least 1.164 V
-     - 1.1667 V
+     - 1.167 V
      - tt, 3 sigma of 30 samples
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``vout_high_mc``
      - highest settled output, mean + 3 sigma over mismatch
      - at most 1.236 V
-     - 1.2119 V
+     - 1.2099 V
      - tt, 3 sigma of 30 samples
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``load_reg``
      - output change from 50 uA to 10 mA, high range
      - at most 20 mV
-     - 9.193 mV
+     - 9.249 mV
      - ff_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``iq_low``
      - quiescent current with bias, amplifier and divider, low range at 5 uA
      - at most 30 uA
-     - 15.924 uA
+     - 15.985 uA
      - tt
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``iq_high``
      - quiescent current, high range at 50 uA
      - at most 100 uA
-     - 38.623 uA
+     - 38.727 uA
      - tt
      - met (stretch)
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``range_glitch``
      - largest output excursion at a range switch, either direction
      - at most 50 mV
-     - 37.669 mV
+     - 39.812 mV
      - ss_hot
      - met (stretch)
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``dropout``
      - input minus output at 10 mA where the output has fallen 1% from its regulated value
      - at most 400 mV
-     - 133.57 mV
+     - 135.09 mV
      - ss_cold
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``undershoot``
      - undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input, amplifier and compensation extracted
      - at most 150 mV
-     - 124.75 mV
+     - 125.11 mV
      - ss_cold, 1.6 V
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``pm_low_5u``
      - loop phase margin, low range, 5 uA
      - at least 45 deg
-     - 50.122 deg
+     - 50.17 deg
      - ff_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``pm_low_1m``
      - loop phase margin, low range, 1 mA
      - at least 45 deg
-     - 79.473 deg
+     - 78.394 deg
      - ss_cold
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``pm_high_50u``
      - loop phase margin, high range, 50 uA
      - at least 45 deg
-     - 61.048 deg
+     - 61.011 deg
      - ff_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``pm_high_10m``
      - loop phase margin, high range, 10 mA
      - at least 45 deg
-     - 61.266 deg
+     - 62.701 deg
      - ss_cold
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``psr_10k``
      - supply rejection at 10 kHz, 10 mA, 1.6 V input
      - at least 40 dB
-     - 52.204 dB
-     - ss_hot, 1.6 V
+     - 52.754 dB
+     - ss_cold, 1.6 V
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``startup``
      - end of the input ramp to output settled within 3%, low range at 5 uA, bias self-started
      - at most 100 us
-     - 17.494 us
-     - ss_hot, 1 us ramp
+     - 16.041 us
+     - ss_hot, 100 us ramp
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``leakage_hot``
      - pass array current with its gates at the input, low range, a tenth of the 5 uA minimum load
      - at most 500 nA
-     - 2.5909 nA
+     - 2.8417 nA
      - ff_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``model_undershoot``
      - model undershoot against the transistors on the same load step
      - at most 15 %
-     - 5.235 %
+     - 5.476 %
      - tt
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``logic_bench``
      - failed checks of the trim register's self-checking bench around the Verilog-A model
      - at most 0
      - 0
      - tt
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``logic_reset``
      - outputs of the trim register that are unknown after reset, in Icarus
      - at most 0
      - 0
      - tt
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``flow_violations``
      - DRC violations of the trim register after routing in the stock OpenROAD flow
      - at most 0
      - 0
      - tt
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``flow_setup_slack``
      - worst setup slack of the routed trim register, slow and fast corners, 5% derate
      - at least 0 ns
      - 76.64 ns
      - tt
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``flow_hold_slack``
      - worst hold slack of the routed trim register, slow and fast corners, 5% derate
      - at least 0 ns
      - 0.30794 ns
      - tt
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``trimmed_error``
      - output error from 1.2 V at the end loads of both ranges, code found at 27 C and 1.8 V and held at the corner
      - at most 6 mV
-     - 13.07 mV
+     - 13.26 mV
      - ff_hot
      - missed, pending
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``trimmed_error_mc``
      - trimmed output error, each mismatch sample trimmed at 27 C and 1.8 V
      - at most 6 mV
-     - 10.77 mV
-     - tt, sample 2
+     - 15.78 mV
+     - tt, sample 5
      - missed, pending
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``trim_step_min``
      - smallest step of VOUT between adjacent codes, codes 0 to 31, 10 mA
      - at least 1.5 mV
-     - 2.06 mV
-     - ss_hot
+     - 2.22 mV
+     - ff_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``trim_step_max``
      - largest step of VOUT between adjacent codes, codes 0 to 31, 10 mA
      - at most 3.5 mV
-     - 2.66 mV
+     - 2.61 mV
      - ss_cold
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``fb_leak``
      - leakage of the tap switches into FB, codes 0, 16 and 31, divider alone
      - at most 5 nA
-     - 0.02789 nA
+     - 0.016625 nA
      - ff_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``div_phase``
      - phase of FB/VOUT up to 10 MHz, codes 0, 16 and 31, FB loaded by 1 pF of amplifier gate
      - at most 5 deg
-     - 2.8229 deg
+     - 3.9391 deg
      - ff_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``pulse_undershoot``
      - worst undershoot of eight load pulses, 100 ns edges between 50 uA and 10 mA in both orders, 0 ns to 300 ns apart, into 200 pF, 1.6 V input
      - at most 150 mV
-     - 159.94 mV
+     - 158.99 mV
      - ss_hot, 1.6 V
      - missed, pending
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``pulse_overshoot``
      - worst overshoot of eight load pulses, 100 ns edges between 50 uA and 10 mA in both orders, 0 ns to 300 ns apart, into 200 pF, 1.6 V input
      - at most 150 mV
-     - 126.53 mV
+     - 117.06 mV
      - ff_hot, 1.6 V
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``undershoot_corners``
      - undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input, the other corners
      - at most 150 mV
-     - 159.93 mV
+     - 158.93 mV
      - ss_hot, 1.6 V
      - missed, pending
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``step_peak``
      - highest output during the rising load step, 50 uA to 10 mA in 100 ns
      - at most 1.236 V
-     - 1.2301 V
+     - 1.2242 V
      - ss_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``step_second_min``
      - lowest output after the rebound that follows the undershoot, rising load step 50 uA to 10 mA in 100 ns, 1.6 V input
      - at least 1.164 V
      - 1.0928 V
      - tt, 1.6 V
      - missed, pending
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``release_overshoot``
      - overshoot, 10 mA to 50 uA in 100 ns into 200 pF, 1.6 V input
      - at most 150 mV
-     - 99.683 mV
+     - 99.967 mV
      - ff_hot, 1.6 V
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``release_low``
      - lowest output after the falling load step, 10 mA to 50 uA in 100 ns, 1.6 V input
      - at least 1.164 V
-     - 1.1781 V
+     - 1.1763 V
      - ss_cold, 1.6 V
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``low_step``
      - undershoot and overshoot, 5 uA to 1 mA and back in 1 us into 200 pF, low range, 1.6 V input
      - at most 150 mV
-     - 159.14 mV
+     - 153.11 mV
      - ff_hot, 1.6 V
      - missed, pending
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``low_step_settle``
      - end of each 1 us low-range load step to the output back inside 1.164 V to 1.236 V, 1.6 V input
      - at most 5 us
-     - 8.465 us
+     - 7.565 us
      - ff_hot, 1.6 V
      - missed, pending
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``range_up_time``
      - RANGE rise to the last segment's gate switch closed
      - at most 20 us
-     - 19.218 us
+     - 17.366 us
      - ss_cold
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``range_down_time``
      - RANGE fall to the amplifier's high-range tail released
      - at most 20 us
-     - 18.482 us
+     - 18.044 us
      - ss_cold
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``start_trim_code``
      - code on TRIM at the end of the start-up run, from the trim register's power-on reset with its host idle
      - at least 16, at most 16
      - 16
      - tt, 1 us ramp
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``pm_high_10m_mc``
      - loop phase margin, high range, 10 mA, every mismatch sample
      - at least 45 deg
-     - 59.708 deg
+     - 60.11 deg
      - tt, sample 21
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``iq_high_corners``
      - quiescent current, high range at 50 uA, every corner
      - at most 100 uA
-     - 48.207 uA
+     - 48.289 uA
      - ff_hot
      - met (stretch)
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``boost_idle``
      - booster current into a gate line held at 0.9 V, output at rest
      - at most 10 nA
-     - 5.8907 nA
+     - 5.8921 nA
      - ff_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``boost_idle_mc``
      - booster current into the held gate line at rest, every mismatch sample
      - at most 10 nA
-     - 33.325 nA
-     - tt, sample 16
-     - missed, pending
-     - amplifier and compensation extracted
+     - 3.0641 nA
+     - tt, sample 27
+     - met
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``sink_idle``
      - output sink current from VOUT at rest, both ranges
      - at most 100 nA
      - 0.43742 nA
      - ff_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``sink_idle_mc``
      - output sink current from VOUT at rest, every mismatch sample
      - at most 100 nA
-     - 0.090065 nA
-     - tt, sample 2
+     - 0.073925 nA
+     - tt, sample 4
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``step_settle``
      - rising and falling 100 ns steps, high range, back within 12 mV of the final value 1 us after the edge ends
      - at most 12 mV
-     - 42.386 mV
+     - 35.559 mV
      - ss_hot
      - missed, pending
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``loop_sign``
      - phase of the return ratio at 10 mHz from negative feedback, worst of the four loads
      - at most 30 deg
      - 0.004 deg
      - ss_hot
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
    * - ``loop_sign_mc``
      - phase of the return ratio at 10 mHz from negative feedback, 1 mA low and 10 mA high, every mismatch sample
      - at most 30 deg
-     - 0.004 deg
-     - tt, sample 18
+     - 0.006 deg
+     - tt, sample 5
      - met
-     - amplifier and compensation extracted
+     - bias, amplifier, compensation, pass array and divider extracted
+   * - ``bias_start``
+     - start of a 1 us input ramp to IEA within 3 % of its settled value and READY high, each output into its next stage's input diode
+     - at most 10 us
+     - 6.3845 us
+     - ff_hot
+     - met
+     - bias extracted
    * - ``ea_gain``
      - amplifier DC gain, FB to GATE, at the sense bias of a 10 mA load, high range
      - at least 60 dB
-     - 62.727 dB
+     - 62.471 dB
      - ss_cold
      - met
      - amplifier extracted
    * - ``boost_delay``
      - droop start to 100 uA sunk from the held gate line, droop of a 100 uA/ns load step into 200.5 pF
      - at most 20 ns
-     - 19.76 ns
+     - 19.74 ns
      - ss_hot
      - met
      - compensation extracted
+   * - ``gate_cap``
+     - gate-line capacitance of the array, every segment closed, 10 mA into VOUT held at 1.2 V, 1 MHz
+     - at most 6.5 pF
+     - 4.4141 pF
+     - ss_cold
+     - met
+     - pass array extracted
+   * - ``div_phase``
+     - phase of FB/VOUT up to 10 MHz, codes 0, 16 and 31, FB loaded by 1 pF of amplifier gate
+     - at most 5 deg
+     - 3.9391 deg
+     - ff_hot
+     - met
+     - divider extracted
+   * - ``undershoot_top``
+     - undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input, the whole regulator extracted as one cell
+     - at most 150 mV
+     - 125.37 mV
+     - ss_cold, 1.6 V
+     - met
+     - whole regulator as one cell extracted
 
 .. end generated characteristics
 
@@ -603,12 +823,12 @@ output capacitors and load steps.
 The table below gives the transient figure of merit K = C_L dV_out I_q / dI_load^2
 at each corner. It is generated by ``doc/datasheet.py`` from the sign-off report of
 ``signoff run`` on ``signoff/chevlo.toml`` (SIGNOFF OPEN), on the circuits of commit
-8c0730c, 2026-12-20. C_L is 200 pF and dI_load is 9.95 mA (10 mA less 50 uA). dV_out
+4d6d793, 2026-12-20. C_L is 200 pF and dI_load is 9.95 mA (10 mA less 50 uA). dV_out
 is the corner's undershoot at a 1.6 V input (figure ``step.undershoot_mv``, rows
 ``undershoot`` and ``undershoot_corners``), and I_q is the high-range quiescent
 current at 50 uA (figure ``dc.iq_high_ua``, rows ``iq_high`` and
-``iq_high_corners``). Both figures come from the transistor circuit with the
-amplifier and compensation extracted from their layout.
+``iq_high_corners``). Both figures come from the transistor circuit with the bias,
+amplifier, compensation, pass array and divider extracted from their layout.
 
 .. list-table::
    :header-rows: 1
@@ -619,21 +839,21 @@ amplifier and compensation extracted from their layout.
      - I_q, high range at 50 uA
      - K
    * - tt
-     - 138.181 mV
-     - 38.6234 uA
+     - 138.114 mV
+     - 38.7265 uA
      - 10.8 ps
    * - ss_cold
-     - 124.745 mV
-     - 32.2679 uA
-     - 8.13 ps
+     - 125.113 mV
+     - 32.3938 uA
+     - 8.19 ps
    * - ss_hot
-     - 159.925 mV
-     - 38.1272 uA
+     - 158.932 mV
+     - 38.3837 uA
      - 12.3 ps
    * - ff_hot
-     - 144.346 mV
-     - 48.207 uA
-     - 14.1 ps
+     - 143.742 mV
+     - 48.2889 uA
+     - 14 ps
 
 .. end generated merit
 
@@ -643,66 +863,68 @@ amplifier and compensation extracted from their layout.
 .. begin generated curves (doc/datasheet.py)
 
 The load step below is the ``step`` bench at tt, ss_cold and ff_hot with a 1.6 V
-input, from transistor simulation, amplifier and compensation extracted (the
-sign-off run of ``.ci/run`` on a clean clone of commit 8c0730c, 2026-12-20).
+input, from transistor simulation, bias, amplifier, compensation, pass array and
+divider extracted (the sign-off run of ``.ci/run`` on a clean clone of commit
+4d6d793, 2026-12-20).
 
 .. image:: curve_load_step.png
    :alt: load step
 
 The load pulse below is the ``step_pulse`` bench at tt, ss_cold and ff_hot with a
 1.6 V input, the up and down pulses whose edges are 100 ns apart, from transistor
-simulation, amplifier and compensation extracted (the sign-off run of ``.ci/run`` on
-a clean clone of commit 8c0730c, 2026-12-20).
+simulation, bias, amplifier, compensation, pass array and divider extracted (the
+sign-off run of ``.ci/run`` on a clean clone of commit 4d6d793, 2026-12-20).
 
 .. image:: curve_load_pulse.png
    :alt: load pulse
 
 The low-range load step below is the ``low_step`` bench at tt, ss_cold and ff_hot
-with a 1.6 V input, from transistor simulation, amplifier and compensation extracted
-(the sign-off run of ``.ci/run`` on a clean clone of commit 8c0730c, 2026-12-20).
+with a 1.6 V input, from transistor simulation, bias, amplifier, compensation, pass
+array and divider extracted (the sign-off run of ``.ci/run`` on a clean clone of
+commit 4d6d793, 2026-12-20).
 
 .. image:: curve_low_step.png
    :alt: low-range load step
 
 The loop gain and phase below are the ``loop`` bench at tt at its four loads, from
-transistor simulation, amplifier and compensation extracted (the sign-off run of
-``.ci/run`` on a clean clone of commit 8c0730c, 2026-12-20). The two injections are
-combined by Tian's method.
+transistor simulation, bias, amplifier, compensation, pass array and divider
+extracted (the sign-off run of ``.ci/run`` on a clean clone of commit 4d6d793,
+2026-12-20). The two injections are combined by Tian's method.
 
 .. image:: curve_loop_gain.png
    :alt: loop gain and phase
 
 The supply rejection below is the ``psr`` bench at the four corners with a 1.6 V
-input and a 10 mA load, from transistor simulation, amplifier and compensation
-extracted (the sign-off run of ``.ci/run`` on a clean clone of commit 8c0730c,
-2026-12-20).
+input and a 10 mA load, from transistor simulation, bias, amplifier, compensation,
+pass array and divider extracted (the sign-off run of ``.ci/run`` on a clean clone
+of commit 4d6d793, 2026-12-20).
 
 .. image:: curve_psr.png
    :alt: supply rejection
 
 The start-up below is the ``start`` bench at tt with input ramps of 1 us and 100 us,
-from transistor simulation, amplifier and compensation extracted (the sign-off run
-of ``.ci/run`` on a clean clone of commit 8c0730c, 2026-12-20). The bench loads VOUT
-with an ideal current source that ramps with the input, which pulls VOUT below
-ground before the bias starts on the slow ramp.
+from transistor simulation, bias, amplifier, compensation, pass array and divider
+extracted (the sign-off run of ``.ci/run`` on a clean clone of commit 4d6d793,
+2026-12-20). The bench loads VOUT with an ideal current source that ramps with the
+input, which pulls VOUT below ground before the bias starts on the slow ramp.
 
 .. image:: curve_startup.png
    :alt: start-up
 
-The range switch below is the ``dc`` bench at tt, from transistor simulation,
-amplifier and compensation extracted (the sign-off run of ``.ci/run`` on a clean
-clone of commit 8c0730c, 2026-12-20). The load is 1 mA from the rising edge and
-moves to 10 mA exactly t_RANGE later, and it is 50 uA from the falling edge and
-moves to 5 uA exactly t_RANGE later, both in 1 us.
+The range switch below is the ``dc`` bench at tt, from transistor simulation, bias,
+amplifier, compensation, pass array and divider extracted (the sign-off run of
+``.ci/run`` on a clean clone of commit 4d6d793, 2026-12-20). The load is 1 mA from
+the rising edge and moves to 10 mA exactly t_RANGE later, and it is 50 uA from the
+falling edge and moves to 5 uA exactly t_RANGE later, both in 1 us.
 
 .. image:: curve_range_switch.png
    :alt: range switch
 
 The output against the trim code below is the ``trim`` bench's sweep of every code
 at 10 mA in the high range, at each corner's own temperature and supply, from
-transistor simulation, amplifier and compensation extracted (the sign-off run of
-``.ci/run`` on a clean clone of commit 8c0730c, 2026-12-20). The grey lines are the
-3 % band.
+transistor simulation, bias, amplifier, compensation, pass array and divider
+extracted (the sign-off run of ``.ci/run`` on a clean clone of commit 4d6d793,
+2026-12-20). The grey lines are the 3 % band.
 
 .. image:: curve_trim_code.png
    :alt: output against trim code
@@ -712,12 +934,30 @@ transistor simulation, amplifier and compensation extracted (the sign-off run of
 6. Layout
 =========
 
-The amplifier and the compensation are drawn by the klayout.db script of the
-project (``make layout``) as plain shapes from their netlists. Rows of fingers
-carry dummies at both ends. The input pair is common centroid over two rows and
-the sensed sinks over four, with their diode in the middle of each row, the other
-matched pairs are interdigitated around a shared source, and the MIM array is common centroid inside a dummy ring tied to
-VSS. The bias, the pass array and the divider are not drawn yet.
+Every block is drawn by the klayout.db scripts of the project (``make layout``) as
+plain shapes from its netlist, and the top cell ``chevlo`` places the five blocks and
+wires them. Rows of fingers carry dummies at both ends. In the amplifier the input
+pair is common centroid over two rows and the sensed sinks over four, with their
+diode in the middle of each row, and the other matched pairs are interdigitated
+around a shared source. The booster's MIM array is common centroid inside a dummy
+ring tied to VSS. The bias has its 1:4 pair common centroid over three rows and each
+of its resistors in a row with a dummy on either side. The pass array is one segment
+of ten 30 um fingers, with its two sense fingers in the middle of the row between
+dummies of their own width, drawn once and placed eight times, beside the gate switch
+and the sequencer step, each drawn once and placed seven times. VIN and VOUT run on
+4 um met4 straps along the array. The straps, each segment's tracks and the top
+cell's VIN and VOUT wiring are sized for 10 mA at 105 C with half the current density
+that the kit's technology LEF gives at 90 C (2.8 mA/um on met1 and met2, 6.8 mA/um on
+met3 and met4, 0.29 mA a via and 0.48 mA a via2 or via3). The tightest place is each
+segment's 1 um met2 track, 1.25 mA against 1.4 mA. The divider interleaves its twelve
+25 kOhm units in one row and its 32 trim units in another, each with dummies, and the
+speed-up MIM has no metal of another net over or under it.
+
+In the top cell a channel of met3 tracks runs below the blocks. Each block pin drops
+to its track on met4, and the ports leave the lower edge of the cell on met4. VIN and
+VOUT leave next to the pass array's straps, so the load current does not run along
+the channel. The LEF abstract ``build/layout/chevlo.lef`` gives the ports on met4 and
+every other shape of li1 to met4 as an obstruction.
 
 .. begin generated layout (doc/datasheet.py)
 
@@ -731,6 +971,10 @@ The drawn cells have the sizes below, read from the bounding box of their GDS by
      - Width
      - Height
      - Area
+   * - ``chevlo_bias``
+     - 254.6 um
+     - 87.7 um
+     - 22320 um2
    * - ``chevlo_ea``
      - 54.9 um
      - 181.7 um
@@ -739,16 +983,95 @@ The drawn cells have the sizes below, read from the bounding box of their GDS by
      - 145.8 um
      - 210.9 um
      - 30756 um2
+   * - ``chevlo_pass``
+     - 71.2 um
+     - 323.6 um
+     - 23025 um2
+   * - ``chevlo_div``
+     - 144.5 um
+     - 45.6 um
+     - 6589 um2
+   * - ``chevlo``
+     - 390.2 um
+     - 374.6 um
+     - 146138 um2
+
+The top cell's pins leave its lower edge on met4, in the order below. Each place is
+the centre of the pin, from the cell's lower left corner, read from the same GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - x
+     - Width
+   * - VSS
+     - met4
+     - 22.2 um
+     - 6.0 um
+   * - VREF
+     - met4
+     - 58.7 um
+     - 0.4 um
+   * - READY
+     - met4
+     - 94.4 um
+     - 0.4 um
+   * - RANGE
+     - met4
+     - 130.1 um
+     - 0.4 um
+   * - TRIM4
+     - met4
+     - 165.9 um
+     - 0.4 um
+   * - TRIM3
+     - met4
+     - 201.6 um
+     - 0.4 um
+   * - TRIM2
+     - met4
+     - 238.9 um
+     - 0.4 um
+   * - TRIM1
+     - met4
+     - 273.0 um
+     - 0.4 um
+   * - TRIM0
+     - met4
+     - 308.7 um
+     - 0.4 um
+   * - VOUT
+     - met4
+     - 321.0 um
+     - 6.0 um
+   * - VIN
+     - met4
+     - 327.6 um
+     - 6.0 um
 
 .. end generated layout
 
-The plots below are rendered from the same GDS.
+The plots below are rendered from the same GDS, the top cell first.
+
+.. image:: layout_chevlo.png
+   :alt: chevlo top cell layout
 
 .. image:: layout_chevlo_ea.png
    :alt: chevlo_ea layout
 
 .. image:: layout_chevlo_comp.png
    :alt: chevlo_comp layout
+
+.. image:: layout_chevlo_bias.png
+   :alt: chevlo_bias layout
+
+.. image:: layout_chevlo_pass.png
+   :alt: chevlo_pass layout
+
+.. image:: layout_chevlo_div.png
+   :alt: chevlo_div layout
 
 7. Model use
 ============
@@ -1154,8 +1477,8 @@ The register holds two 5-bit fields, both reset to code 16.
 The flow closes the register at the conditions below, with the slow Liberty at
 ss, -40 C and 1.60 V and the fast one at ff, -40 C and 1.95 V, and a 5 % derate
 on every delay. The slack, violations and area are those of the sign-off run of
-section 4 (bench ``trim_flow``, clean clone of commit 8c0730c); the flow took
-230 s there on two cores.
+section 4 (bench ``trim_flow``, clean clone of commit 4d6d793), the same as those of
+the run of 8c0730c, whose flow took 230 s on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -1210,10 +1533,10 @@ The code is found once, at 27 C and a 1.8 V input, as the ``trim`` bench does.
 --------------------
 
 The table below gives the ``trim`` bench at each corner from the sign-off run of
-section 4 (clean clone of commit 8c0730c, amplifier and compensation extracted).
-The code is found at 27 C and 1.8 V at the corner's process and held at the
-corner's own temperature and supply. The errors are the worst of the four end
-loads from 1.2 V, and the spread is the highest less the lowest of them.
+section 4 (clean clone of commit 4d6d793, every block extracted). The code is found
+at 27 C and 1.8 V at the corner's process and held at the corner's own temperature
+and supply. The errors are the worst of the four end loads from 1.2 V, and the
+spread is the highest less the lowest of them.
 
 .. list-table::
    :header-rows: 1
@@ -1227,31 +1550,31 @@ loads from 1.2 V, and the spread is the highest less the lowest of them.
      - Code steps
    * - tt
      - 20
-     - 19.70 mV
-     - 10.07 mV
-     - 18.56 mV
-     - 2.21 mV to 2.59 mV
+     - 19.85 mV
+     - 10.22 mV
+     - 18.62 mV
+     - 2.26 mV to 2.56 mV
    * - ss_cold
      - 20
-     - 19.31 mV
-     - 8.58 mV
+     - 19.46 mV
+     - 8.51 mV
      - 15.32 mV
-     - 2.14 mV to 2.66 mV
+     - 2.30 mV to 2.61 mV
    * - ss_hot
      - 20
-     - 19.31 mV
-     - 11.93 mV
-     - 20.12 mV
-     - 2.06 mV to 2.57 mV
+     - 19.46 mV
+     - 12.14 mV
+     - 20.17 mV
+     - 2.24 mV to 2.54 mV
    * - ff_hot
      - 20
-     - 20.18 mV
-     - 13.07 mV
-     - 22.63 mV
-     - 2.21 mV to 2.51 mV
+     - 20.28 mV
+     - 13.26 mV
+     - 22.71 mV
+     - 2.22 mV to 2.51 mV
 
-Over 10 mismatch samples at tt, each trimmed on its own, the codes were 16 to 21
-and the trimmed error 7.44 mV to 10.77 mV. Every figure misses the 6 mV of row
+Over 10 mismatch samples at tt, each trimmed on its own, the codes were 18 to 24
+and the trimmed error 8.22 mV to 15.78 mV. Every figure misses the 6 mV of row
 ``trimmed_error``. A code moves the four loads by one ratio, so the trim leaves
 half their spread, and the spread is set by the low range's droop from 5 uA to
 1 mA, 16.7 mV at tt, which the sense loop's 10 % excess at 1 mA costs (section 9).
@@ -1261,8 +1584,9 @@ The output against the code at each corner is the last curve of section 5.
 9. Known limitations
 ====================
 
-Nine rows of the project's own are missed and stand on the pending list. The
-table below gives the best figure of each from the sign-off run of section 4.
+Eight rows of the project's own are missed and stand on the pending list. The
+table below gives the figure of each from the sign-off run of section 4, with every
+block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1274,7 +1598,7 @@ table below gives the best figure of each from the sign-off run of section 4.
      - Reason
    * - ``undershoot_corners``
      - at most 150 mV at tt, ss_hot and ff_hot, 1.6 V input
-     - 159.9 mV at ss_hot (144.3 mV at ff_hot, 138.2 mV at tt)
+     - 158.9 mV at ss_hot (143.7 mV at ff_hot, 138.1 mV at tt)
      - The booster answers a 100 uA/ns droop after 17.3 ns to 19.8 ns,
        because its sense node follows the droop for about 30 ns, and a gate
        drive that answers the error itself limit-cycles against 200 pF
@@ -1282,35 +1606,29 @@ table below gives the best figure of each from the sign-off run of section 4.
        "Error-driven class-B gate drive oscillates with 200 pF").
    * - ``pulse_undershoot``
      - at most 150 mV at every corner, 1.6 V input
-     - 159.9 mV at ss_hot
+     - 159.0 mV at ss_hot
      - The worst pulse is the first edge of an up pulse, the droop of
-       ``undershoot_corners``. The reversals stay at or below 105 mV.
+       ``undershoot_corners``.
    * - ``step_second_min``
      - at least 1.164 V at every corner, 1.6 V input
-     - 1.0928 V at tt (1.0928 V to 1.1004 V, below 1.164 V at every corner)
+     - 1.0928 V at tt (1.0928 V to 1.0981 V, below 1.164 V at every corner)
      - After the first recovery the load still rises for about 60 ns, and
        the pull-down half fires again only on a new droop.
    * - ``step_settle``
      - within 12 mV of the final value 1 us after each 100 ns edge ends
-     - 42.4 mV at ss_hot (8.1 mV to 42.4 mV over the corners)
+     - 35.6 mV at ss_hot (7.8 mV to 35.6 mV over the corners)
      - After a release the gate line lands where the bound stops the pull-up
        half, and the bound follows the constant-gm bias, so the light-load
        amplifier is left to correct the landing at 20 mV/us to 50 mV/us.
    * - ``low_step``, ``low_step_settle``
      - at most 150 mV and 5 us at every corner, 1.6 V input
-     - 159.1 mV and 8.47 us at ff_hot, on the 1 mA to 5 uA release
+     - 153.1 mV and 7.57 us at ff_hot, on the 1 mA to 5 uA release
      - The pull-up half's low-range dead zone was widened to keep the sense
        loop's sign over mismatch, which weakens its answer to a low-range
        release.
-   * - ``boost_idle_mc``
-     - at most 10 nA into the gate line, 30 samples
-     - 33.3 nA in one sample (the next 3.5 nA)
-     - The pull-down half's dead zone at L = 1 um does not cover the
-       mismatch of its copy in every sample. At L = 2 um it does, and the
-       rising step misses ``step_peak``.
    * - ``trimmed_error``, ``trimmed_error_mc``
      - at most 6 mV at every corner and in each of 10 trimmed samples
-     - 13.07 mV at ff_hot (8.58 mV at ss_cold); 10.77 mV in one sample
+     - 13.26 mV at ff_hot (8.51 mV at ss_cold); 15.78 mV in one sample
      - The trim leaves half the spread of the four end loads, and the low
        range's droop from 5 uA to 1 mA, the cost of the sense loop's excess,
        sets that spread (failure note "Trimmed output held back by the
@@ -1330,3 +1648,17 @@ at code 16.
 
 RANGE must follow t_RANGE. A load outside 50 uA to 1 mA within 20 us of a RANGE
 edge is outside the conditions of section 3 and is not characterised.
+
+The rows of the whole circuit simulate every block extracted, but not the top cell's
+own wiring between the blocks (78 fF on the gate line, 53 fF on FB and 96 fF on VOUT).
+The row ``undershoot_top`` runs the load step on the whole regulator extracted as one
+cell.
+
+With a 100 us input ramp at ss_hot the output settles 16.0 us after the ramp ends,
+inside the 100 us of the start-up row but later than with a fast ramp (11.8 us). The
+likely reason, not run apart, is that the bias's kick capacitor helps only a fast ramp
+and loads the start node that the weak chain charges on a slow one.
+
+Magic's extraction adds met4-over-met3 capacitance inside each MIM's footprint, where
+the geometry holds none (the pending list's 'tool:' row). The extracted figures, which
+carry it, are the sign-off's.

@@ -448,11 +448,15 @@ that made them.
        metal4, so its met4-over-met3 area rule sees no shield and adds 155 fF
        from the gate line to VOUT, 182.5 fF on sense_up and 100.9 fF on sense_down,
        4.1 % to 4.2 % of each MIM. This stands on the pending list as a
-       'tool:' row and the design is not changed for it. The other blocks are
-       drawn with the drawn regulator.
-     - ``signoff run`` on ``signoff/chevlo_ea.toml`` and
-       ``signoff/chevlo_comp.toml``; the drawn regulator's configurations
-       are on the pending list.
+       'tool:' row and the design is not changed for it. The bias, pass
+       array and divider are drawn too, every row of the whole circuit runs
+       all five blocks extracted, and the top cell places them with its
+       wiring (section 12).
+     - ``signoff run`` on ``signoff/chevlo_bias.toml``,
+       ``signoff/chevlo_ea.toml``, ``signoff/chevlo_comp.toml``,
+       ``signoff/chevlo_pass.toml``, ``signoff/chevlo_div.toml`` and
+       ``signoff/chevlo_top.toml``, and on ``signoff/chevlo.toml`` with every
+       block extracted.
    * - AR-1
      - high
      - A fixed upper bound on the gate line at VIN - abs(Vtp) + 50 mV holds
@@ -890,3 +894,101 @@ of the set and lowers ``vout_low_mc`` from 1.1699 V to 1.1667 V against 1.164 V
 lost the flow's figures, because the outer make's jobserver reached the flow
 through MAKEFLAGS and one stage ran before its input was written; the flow
 script now runs its own make.
+
+12. The drawn regulator
+=======================
+
+The drawing of section 9.6 of the plan covers CR-5. The bias, the pass array
+and the divider are drawn by scripts of their own beside the core's, each with
+a configuration of kind analog and one row on the block alone, and the top
+cell places the five blocks with its wiring, its labelled pins and a LEF
+abstract. Every row of ``signoff/chevlo.toml`` now runs all five blocks
+extracted. The findings below came up while the blocks were drawn. Figures
+quoted here as met or missed are in the README, with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - BR-1
+     - high
+     - The pass array drawn with the netlist's 5 um fingers extracts to 789
+       devices against 247, and the whole circuit's dc and step runs at tt
+       took 69 % and 74 % longer, which would take CI well past 30 minutes.
+     - Each segment is ten fingers of 30 um (failure note "Extracted pass
+       array too slow for the runs"). The gate resistance of the wider
+       fingers is shown by the loop bench with the array extracted with
+       resistance: at tt the phase margins move by less than 1 degree.
+     - ``loop`` at tt with ``parasitics = "rc"`` on the pass array (README,
+       section 3); ``.ci/run`` time (pending row ``ci_time``).
+   * - BR-2
+     - high
+     - The bias alone missed its start-up row at ss_hot even on the
+       schematic (14.25 us against 10 us, 17.74 us extracted): the fast ramp
+       couples the cascode line up to about 0.45 V, where xsense drains the
+       weak chain. READY rose during the ramp while the core crept at a few
+       nA, and fell again before its final rise.
+     - A 4 um by 4 um pfet from VIN couples the ramp onto the start node, and
+       a 4 um by 4 um nfet capacitor holds READY's sense node low through the
+       ramp (failure note "Bias starts late after a fast ramp, and READY
+       rises early").
+     - ``bias_start`` and ``ready_early_us`` on ``signoff/chevlo_bias.toml``;
+       ``start`` and ``start_trim_code`` on the whole circuit.
+   * - BR-3
+     - medium
+     - With the blocks drawn, the top cell's estimated wire loads are gone,
+       and the wiring between the blocks lies in no block's extraction: 78 fF
+       on the gate line, 53 fF on FB and 96 fF on VOUT are not in the rows of
+       ``signoff/chevlo.toml``.
+     - The row ``undershoot_top`` runs the load step at ss_cold on the whole
+       regulator extracted as one cell. The benches that place the blocks
+       without the top cell (``div``, ``ea_gain``, ``step_quiet``) load the
+       nets with the top cell's extracted routing, and the model adds no wire
+       load of its own.
+     - ``signoff run`` on ``signoff/chevlo_top.toml``.
+   * - BR-4
+     - low
+     - The divider's speed-up MIM has FB on its bottom plate, so FB carries
+       the plate's capacitance to the substrate (part of its 13.4 fF to VSS).
+     - Not changed: div_phase holds at every corner with it. Turning the
+       capacitor over would move that load onto VOUT.
+     - ``div_phase`` on ``signoff/chevlo_div.toml``.
+   * - BR-5
+     - medium
+     - With the blocks extracted the range sequence at ss_cold took 21.7 us
+       up and 21.9 us down against 20 us: the drawn step adds about 26 fF on
+       each slow ramp node and 14 fF on each skew node.
+     - The ramp capacitor of each step is cut from 231 fF to 175 fF (MIM of
+       9.2 um by 9.2 um).
+     - ``range_up_time`` and ``range_down_time`` on the dc bench.
+   * - BR-6
+     - medium
+     - The trim bench's sweep read a step of 1.33 mV below code 16 and
+       3.41 mV above it at ss_hot with the divider extracted: a code change
+       moves the tap tree's charge onto FB, and one code every 1 us left
+       VOUT unsettled after all five bits changed.
+     - One code every 2 us (2.24 mV to 2.54 mV at ss_hot).
+     - ``trim_step_min`` and ``trim_step_max`` on the trim bench.
+   * - BR-7
+     - medium
+     - The start-up fault patched the bias's netlist only, and with the bias
+       drawn every row simulates its extraction, so the fault no longer
+       reached the simulation and function_tt passed with it.
+     - The fault's build redraws the bias from the patched netlist. The kick
+       capacitor, new with BR-2, has a fault of its own (its gate on VIN),
+       which the bias's start-up row catches (18.0 us at ss_hot).
+     - ``faults`` of ``signoff/chevlo.toml`` and of
+       ``signoff/chevlo_bias.toml``.
+
+With every block extracted the sign-off run of 4d6d793 meets every locked row and
+every row of the project's own that was met before, and the block configurations
+and the top cell's say SIGNOFF PASS. The rows that stay on the pending list are the
+booster's transient rows and the trimmed error, each with its figure from that run.
+``.ci/run`` on a clean clone of that commit took 38 min 30 s on an idle machine, over
+the 30-minute aim, because every finger, unit and dummy of the drawn blocks is a
+device of its own in the simulation (pending row ``ci_time``).

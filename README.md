@@ -52,7 +52,7 @@ RANGE switches the pass segments in one at a time after a rising edge, and takes
 out and releases the amplifier's high-range tail after a falling edge. From each RANGE
 edge until t_RANGE = 20 us later, the load must stay inside the overlap of the two
 ranges, 50 uA to 1 mA. After t_RANGE the load may go anywhere in the new range. The
-longest sequence over the corners is 19.2 us after the rise and 18.5 us after the fall,
+longest sequence over the corners is 17.4 us after the rise and 18.0 us after the fall,
 both at ss_cold (rows range_up_time and range_down_time). The dc bench moves the load
 to 10 mA exactly t_RANGE after the rise and to 5 uA exactly t_RANGE after the fall.
 
@@ -63,58 +63,132 @@ beside the device. A group repeated in a block is one subcircuit in the block's 
 
 | Block         | Topology                                                                                   |
 |---------------|--------------------------------------------------------------------------------------------|
-| `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up; the amplifier's reference is PTAT plus CTAT, flat over temperature; READY rises once the core carries current |
+| `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up and a kick capacitor that couples the input ramp onto the start node; the amplifier's reference is PTAT plus CTAT, flat over temperature; READY rises once the core carries current, held low through the ramp by a capacitor on its sense node |
 | `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.7 in the low range, with 2.5 % more under the mirror's diode (10 % in the low range) so that the sense loop is negative |
 | `chevlo_comp` | 3.6 pF MIM Miller capacitor; class-B current-mode booster: each half a 4 uA sense diode behind a MIM (2.5 pF pulling down, 4.4 pF pulling up), a x2 copy against a dead-zone sink of 2.5 times the idle current, and x14 (down) or x8 (up) onto the gate line; a fifth of that bias in the low range; each half holds the other off until about 25 ns after it stops; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range), and driving a sink on VOUT bounded at 1.2 mA (x60 of a 20 uA unit) |
-| `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each |
+| `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um in ten 30 um fingers, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each |
 | `chevlo_div`  | two strings of six matched 25 kOhm res_high_po units with 32 trim units of 314 Ohm between them, a binary tree of nfet switches that puts tap TRIM[4:0] on FB (`chevlo_div_sel`, placed 31 times), and a 1.2 pF speed-up MIM |
 | `chevlo_trim` | trim register in SystemVerilog (`trim/rtl/chevlo_trim.sv`): a 5-bit shift register on TRIM_CLK and TRIM_DATA, moved to TRIM[4:0] by a clock edge with TRIM_LATCH high, reset to code 16 by TRIM_RESET_N or READY low; hardened by the kit's OpenROAD flow on sky130hd |
 
 The booster's MIM widths, its output counts and the amplifier's two tail widths come
 from the sizing run recorded in `sizing/runs/chevlo/` (section 6).
 
-## 3. Drawn core
+## 3. Drawn blocks
 
-`make layout` runs `layout/chevlo_layout.py`, one klayout.db script that draws
-`chevlo_ea` and `chevlo_comp` from their netlists into `build/layout/`: every device as
-plain shapes (the kit's PCells are not used), rows of fingers with dummies at both
-ends, the input pair common centroid over two rows, the sensed sinks common centroid
-over four rows (their diode in the middle of every row) with the sign and low-range
-fingers in a row just below them, the other matched pairs interdigitated around a
-shared source, and the MIM array common centroid with a dummy ring tied to VSS. The
-two 1.8 pF reference capacitors of the booster need no matching and sit beside the
-stacks.
-`layout/chevlo_png.py` renders the plots below from the same GDS.
+`make layout` runs the scripts in `layout/`, which draw every block from its netlist into
+`build/layout/` as plain shapes (the kit's PCells are not used), then the top cell
+`chevlo`, which places the five blocks and wires them, and its LEF abstract
+`build/layout/chevlo.lef`. `layout/chevlo_layout.py` holds the device rows, channels,
+buses and MIM arrays and draws the amplifier and the compensation. Each other block has
+a script of its own with its placement tables, and `layout/chevlo_resistor.py` draws
+the res_high_po units of the bias and the divider. Every row of fingers carries dummies
+at both ends. `layout/chevlo_png.py` renders the plots in `doc/` from the same GDS.
 
-| Cell          | Size              | Plot                         |
-|---------------|-------------------|------------------------------|
-| `chevlo_ea`   | 54.9 um x 181.7 um | `doc/layout_chevlo_ea.png`  |
-| `chevlo_comp` | 145.8 um x 210.9 um | `doc/layout_chevlo_comp.png` |
+| Cell          | Drawing |
+|---------------|---------|
+| `chevlo_ea`   | input pair common centroid over two rows, sensed sinks common centroid over four rows with their diode in the middle of every row, the sign and low-range fingers in a row below them, the other matched pairs interdigitated around a shared source |
+| `chevlo_comp` | booster mirrors interdigitated as their unit ratios, the MIM array common centroid with a dummy ring tied to VSS, the two reference capacitors beside the stacks |
+| `chevlo_bias` | the 1:4 pair common centroid over three rows, the pfet mirror interdigitated, the output copies beside the core's units in the same orientation, xrdeg, xrcas and the ten-unit CTAT string each in a row with a dummy on either side |
+| `chevlo_pass` | one segment (ten fingers of 30 um, its two sense fingers in the middle of the row between dummies of their own width, in its own n-well and ring) drawn once and placed eight times; the gate switch with its pull-up and the sequencer step each drawn once and placed seven times; VIN and VOUT on 4 um met4 straps along the array |
+| `chevlo_div`  | the twelve 25 kOhm units interleaved (T B B T T B B T T B B T) in one row and the 32 trim units in another, each with dummies; the tap selector and the input inverter drawn once and placed 31 and 5 times; the speed-up MIM with no metal of another net over or under it |
+| `chevlo`      | the five blocks above a channel of met3 tracks; each block pin drops to its track on met4, and the ports leave the lower edge on met4, VIN and VOUT next to the pass array's straps |
 
 Each drawn cell has an analog configuration of its own, with the locked corners of its
-name and one row on the cell alone. `signoff run` on it checks DRC (KLayout on one
-thread and Magic, zero errors), LVS against the netlist (match) and a
-capacitance-only extraction, and simulates the row on the extracted netlist.
+name and one row on the cell alone, and the top cell's configuration runs one row on
+the whole regulator extracted as one cell. `signoff run` on each checks DRC (KLayout on
+one thread and Magic, zero errors), LVS against the netlist (match) and a
+capacitance-only extraction, and simulates the row on the extracted netlist; the top
+cell's also checks its LEF abstract.
 
 <!-- begin generated drawn (doc/datasheet.py) -->
 
 The table below is generated by `doc/datasheet.py` from the sign-off reports of
-`signoff run` on `signoff/chevlo_ea.toml` (SIGNOFF PASS) and `signoff/chevlo_comp.toml`
-(SIGNOFF PASS), on the circuits of commit 8c0730c, 2026-12-20.
+`signoff run` on `signoff/chevlo_bias.toml` (SIGNOFF PASS), `signoff/chevlo_ea.toml`
+(SIGNOFF PASS), `signoff/chevlo_comp.toml` (SIGNOFF PASS), `signoff/chevlo_pass.toml`
+(SIGNOFF PASS), `signoff/chevlo_div.toml` (SIGNOFF PASS) and `signoff/chevlo_top.toml`
+(SIGNOFF PASS), on the circuits of commit 4d6d793, 2026-12-20.
 
-| Configuration              | Row                                                                                                           | Limit          | Reason                                                                                                                                           | Result (extracted)                                               |
-|----------------------------|---------------------------------------------------------------------------------------------------------------|----------------|--------------------------------------------------------------------------------------------------------------------------------------------------|------------------------------------------------------------------|
-| `signoff/chevlo_ea.toml`   | ea_gain: amplifier DC gain, FB to GATE, at the sense bias of a 10 mA load, high range                         | at least 60 dB | the supply rejection at 10 mA and 1.6 V rests on the amplifier, because the pass device is near triode there                                     | 62.727 dB at ss_cold (62.727 dB to 65.018 dB), met; SIGNOFF PASS |
-| `signoff/chevlo_comp.toml` | boost_delay: droop start to 100 uA sunk from the held gate line, droop of a 100 uA/ns load step into 200.5 pF | at most 20 ns  | with no pass response until a delay t_d the load step drops VOUT by S t_d^2 / 2C, 100 mV at 20 ns, the schematic target of the undershoot budget | 19.76 ns at ss_hot (17.32 ns to 19.76 ns), met; SIGNOFF PASS     |
+| Configuration              | Row                                                                                                                                         | Limit          | Reason                                                                                                                                                                                                               | Result (extracted)                                                 |
+|----------------------------|---------------------------------------------------------------------------------------------------------------------------------------------|----------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------------------------------------------------------------|
+| `signoff/chevlo_bias.toml` | bias_start: start of a 1 us input ramp to IEA within 3 % of its settled value and READY high, each output into its next stage's input diode | at most 10 us  | the regulator's start-up row allows 100 us from the end of the input ramp to the output settled, and the bias takes a tenth of it, leaving the rest to the amplifier and the output, which start only once IEA flows | 6.3845 us at ff_hot (3.0751 us to 6.3845 us), met; SIGNOFF PASS    |
+| `signoff/chevlo_ea.toml`   | ea_gain: amplifier DC gain, FB to GATE, at the sense bias of a 10 mA load, high range                                                       | at least 60 dB | the supply rejection at 10 mA and 1.6 V rests on the amplifier, because the pass device is near triode there                                                                                                         | 62.471 dB at ss_cold (62.471 dB to 64.635 dB), met; SIGNOFF PASS   |
+| `signoff/chevlo_comp.toml` | boost_delay: droop start to 100 uA sunk from the held gate line, droop of a 100 uA/ns load step into 200.5 pF                               | at most 20 ns  | with no pass response until a delay t_d the load step drops VOUT by S t_d^2 / 2C, 100 mV at 20 ns, the schematic target of the undershoot budget                                                                     | 19.74 ns at ss_hot (17.32 ns to 19.74 ns), met; SIGNOFF PASS       |
+| `signoff/chevlo_pass.toml` | gate_cap: gate-line capacitance of the array, every segment closed, 10 mA into VOUT held at 1.2 V, 1 MHz                                    | at most 6.5 pF | the gate-line budget of 6.5 pF is for the whole line, so the array and its wiring alone must fit inside it: p2 falls with Cc / (Cc + C_gate), and the booster slews that capacitance                                 | 4.4141 pF at ss_cold (4.1795 pF to 4.4141 pF), met; SIGNOFF PASS   |
+| `signoff/chevlo_div.toml`  | div_phase: phase of FB/VOUT up to 10 MHz, codes 0, 16 and 31, FB loaded by 1 pF of amplifier gate                                           | at most 5 deg  | the divider's lag adds to the loop's at the crossover, 5.5 MHz to 8.1 MHz at 10 mA, and 5 degrees is a tenth of the margin                                                                                           | 3.9391 deg at ff_hot (2.0723 deg to 3.9391 deg), met; SIGNOFF PASS |
+| `signoff/chevlo_top.toml`  | undershoot_top: undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input, the whole regulator extracted as one cell                    | at most 150 mV | the specification sets the load step at the slow cold corner with a 1.6 V input, and the assembled cell is the one an integrator places                                                                              | 125.37 mV at ss_cold, 1.6 V, met; SIGNOFF PASS                     |
 
 <!-- end generated drawn -->
 
-In `signoff/chevlo.toml` both cells have their layout keys, so every row of the whole
-circuit simulates the extracted amplifier and compensation, with the other three blocks
-from their netlists. The planted layout fault `layout_ea_well`
-(`tests/faults/layout_ea_well.patch`, applied by the sign-off to a copy of the layout
-script) ties the input pair's n-well to VIN instead of its common source, and LVS
-catches it.
+In `signoff/chevlo.toml` every block has its layout key, so every row of the whole
+circuit simulates all five blocks extracted, and the estimated wire loads of the top cell
+are gone. The top cell's own wiring is not in those runs. Its extraction adds 78 fF on
+the gate line, 53 fF on FB and 96 fF on VOUT to what the blocks' extractions hold
+(`signoff extract signoff/chevlo_top.toml chevlo` against each block's, 2026-12-20), and
+the row `undershoot_top` runs the load step on the whole regulator extracted as one cell.
+The planted layout fault `layout_ea_well` (`tests/faults/layout_ea_well.patch`, applied
+by the sign-off to a copy of the layout script) ties the input pair's n-well to VIN
+instead of its common source, and LVS catches it.
+
+The pass array was first drawn with 5 um fingers, 60 a segment. Its extraction held 789
+devices against 247 in the netlist, because Magic writes each finger and each dummy as a
+device of its own, and the whole circuit's dc and step runs at tt took 115.7 s and
+125.7 s against 68.5 s and 72.2 s with the array from its netlist. Each segment is
+therefore ten fingers of 30 um. Wider fingers cost gate resistance, which the
+capacitance-only extraction does not see, so the loop bench was run at tt with the pass
+array extracted with resistance (`parasitics = "rc"`) as well, every other block
+extracted with capacitance only (`signoff sim` on a copy of `signoff/chevlo.toml`, on the
+working tree of 2026-12-20 before the bias's kick capacitor and the smaller sequencer
+capacitor, which the loop does not see). The phase margins move by less than 1 degree.
+
+| Loop bench at tt        | Pass array, capacitance | Pass array, resistance and capacitance |
+|-------------------------|-------------------------|----------------------------------------|
+| pm_low_5u               | 50.92 deg               | 50.90 deg                              |
+| pm_low_1m               | 80.00 deg               | 79.17 deg                              |
+| pm_high_50u             | 62.29 deg               | 62.26 deg                              |
+| pm_high_10m             | 66.20 deg               | 65.28 deg                              |
+| loop gain at 10 mA      | 65.17 dB                | 64.96 dB                               |
+| crossover at 10 mA      | 6.78 MHz                | 6.85 MHz                               |
+
+Magic writes every unit of the bias's m-multiplied mirrors and every dummy as a device too,
+so with every block extracted the whole circuit holds 1136 devices against 840 with only
+the amplifier and compensation extracted. The step run at tt took 94.1 s against 64.8 s
+(ngspice on the sign-off's run folders, two runs at a time on an otherwise idle machine),
+and dropping the 138 shorted dummies of the five blocks, or the 1623 coupling capacitors
+of the three new blocks, took about 14 s off it either way. CI's time is given in
+section 9.
+
+The figures below moved by more than 10 % from the sign-off run of 7cf4ada (only the
+amplifier and compensation extracted, the other blocks from their netlists) to the
+sign-off run of 4d6d793 (every block extracted), corner by corner. The mismatch rows
+are left out, because the extracted blocks hold more devices and so draw another set of
+samples: there the worst of boost_idle_mc went from 33.3 nA to 3.1 nA, of sink_idle_mc
+from 0.090 nA to 0.074 nA, of loop_sign_mc from 0.004 deg to 0.006 deg and of
+trimmed_error_mc from 10.77 mV to 15.78 mV. The causes given are readings of the two
+runs, and no cause was run apart.
+
+| Row             | Corner              | Core extracted | Every block extracted | Reading |
+|-----------------|---------------------|----------------|-----------------------|---------|
+| div_phase       | tt                  | 1.15 deg       | 2.23 deg              | the divider's drawn wiring, and 53 fF of the top cell's routing on FB in the bench in place of the 20 fF estimate |
+| div_phase       | ss_cold             | 2.39 deg       | 2.07 deg              | as above |
+| div_phase       | ff_hot              | 2.82 deg       | 3.94 deg              | as above |
+| fb_leak         | ss_hot              | 0.0279 nA      | 0.0165 nA             | the drawn switches' junctions |
+| fb_leak         | ff_hot              | 0.0279 nA      | 0.0166 nA             | as above |
+| startup         | tt, 1 us ramp       | 11.64 us       | 9.78 us               | the bias's kick capacitor starts the core during a fast ramp |
+| startup         | ss_hot, 1 us ramp   | 17.49 us       | 11.75 us              | as above |
+| startup         | ff_hot, 1 us ramp   | 8.22 us        | 7.28 us               | as above |
+| startup         | ss_hot, 100 us ramp | 0.63 us        | 16.04 us              | the kick capacitor's gate on the start node, which the weak chain charges on a slow ramp |
+| range_glitch    | ss_cold             | 32.4 mV        | 38.5 mV               | the smaller ramp capacitor switches the segments in faster |
+| range_glitch    | ff_hot              | 25.1 mV        | 31.5 mV               | as above |
+| step_settle     | ss_hot              | 42.4 mV        | 35.6 mV               | the drawn pass array and bias |
+| low_step_settle | ff_hot, 1.6 V       | 8.47 us        | 7.57 us               | as above |
+| leakage_hot     | tt                  | 0.021 nA       | 0.064 nA              | the drawn array's junctions, at a level far below the row's 500 nA |
+| leakage_hot     | ss_cold             | 0.015 nA       | 0.044 nA              | as above |
+| leakage_hot     | ss_hot              | 0.70 nA        | 1.19 nA               | as above |
+| boost_idle      | tt                  | 0.016 nA       | 0.057 nA              | leakage into the held gate line, far below the row's 10 nA |
+| boost_idle      | ss_cold             | 0.034 nA       | 0.057 nA              | as above |
+| boost_idle      | ss_hot              | 0.149 nA       | 0.180 nA              | as above |
+| sink_idle       | tt                  | 0.089 nA       | 0.074 nA              | as above, against the row's 100 nA |
+| loop_sign       | ss_cold             | 0.003 deg      | 0.002 deg             | the last printed digit |
 
 ## 4. Results
 
@@ -126,70 +200,70 @@ occurs, with the input or the sample where the row names one.
 
 The table below is generated by `doc/datasheet.py` from the sign-off report of
 `signoff run` on `signoff/chevlo.toml` (SIGNOFF OPEN), on the circuits of commit
-8c0730c, 2026-12-20. Every row was simulated with the amplifier and compensation
-extracted from their layout and the other blocks from their netlists.
+4d6d793, 2026-12-20. Every row was simulated with every block (bias, amplifier,
+compensation, pass array and divider) extracted from its layout.
 
 | Row                  | Figure                                                                                                                                     | Limit                   | Worst       | Corner                    | Status          |
 |----------------------|--------------------------------------------------------------------------------------------------------------------------------------------|-------------------------|-------------|---------------------------|-----------------|
-| `function_tt`        | whole circuit regulates, worst settled error from 1.2 V, typical                                                                           | at most 36 mV           | 19.704 mV   | tt                        | met             |
-| `vout_low`           | lowest settled output over both load ranges, before trim                                                                                   | at least 1.164 V        | 1.1775 V    | ff_hot                    | met             |
-| `vout_high`          | highest settled output over both load ranges, before trim                                                                                  | at most 1.236 V         | 1.2003 V    | ff_hot                    | met             |
-| `vout_low_mc`        | lowest settled output, mean - 3 sigma over mismatch                                                                                        | at least 1.164 V        | 1.1667 V    | tt, 3 sigma of 30 samples | met             |
-| `vout_high_mc`       | highest settled output, mean + 3 sigma over mismatch                                                                                       | at most 1.236 V         | 1.2119 V    | tt, 3 sigma of 30 samples | met             |
-| `load_reg`           | output change from 50 uA to 10 mA, high range                                                                                              | at most 20 mV           | 9.193 mV    | ff_hot                    | met             |
-| `iq_low`             | quiescent current with bias, amplifier and divider, low range at 5 uA                                                                      | at most 30 uA           | 15.924 uA   | tt                        | met             |
-| `iq_high`            | quiescent current, high range at 50 uA                                                                                                     | at most 100 uA          | 38.623 uA   | tt                        | met (stretch)   |
-| `range_glitch`       | largest output excursion at a range switch, either direction                                                                               | at most 50 mV           | 37.669 mV   | ss_hot                    | met (stretch)   |
-| `dropout`            | input minus output at 10 mA where the output has fallen 1% from its regulated value                                                        | at most 400 mV          | 133.57 mV   | ss_cold                   | met             |
-| `undershoot`         | undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input, amplifier and compensation extracted                                        | at most 150 mV          | 124.75 mV   | ss_cold, 1.6 V            | met             |
-| `pm_low_5u`          | loop phase margin, low range, 5 uA                                                                                                         | at least 45 deg         | 50.122 deg  | ff_hot                    | met             |
-| `pm_low_1m`          | loop phase margin, low range, 1 mA                                                                                                         | at least 45 deg         | 79.473 deg  | ss_cold                   | met             |
-| `pm_high_50u`        | loop phase margin, high range, 50 uA                                                                                                       | at least 45 deg         | 61.048 deg  | ff_hot                    | met             |
-| `pm_high_10m`        | loop phase margin, high range, 10 mA                                                                                                       | at least 45 deg         | 61.266 deg  | ss_cold                   | met             |
-| `psr_10k`            | supply rejection at 10 kHz, 10 mA, 1.6 V input                                                                                             | at least 40 dB          | 52.204 dB   | ss_hot, 1.6 V             | met             |
-| `startup`            | end of the input ramp to output settled within 3%, low range at 5 uA, bias self-started                                                    | at most 100 us          | 17.494 us   | ss_hot, 1 us ramp         | met             |
-| `leakage_hot`        | pass array current with its gates at the input, low range, a tenth of the 5 uA minimum load                                                | at most 500 nA          | 2.5909 nA   | ff_hot                    | met             |
-| `model_undershoot`   | model undershoot against the transistors on the same load step                                                                             | at most 15 %            | 5.235 %     | tt                        | met             |
+| `function_tt`        | whole circuit regulates, worst settled error from 1.2 V, typical                                                                           | at most 36 mV           | 19.85 mV    | tt                        | met             |
+| `vout_low`           | lowest settled output over both load ranges, before trim                                                                                   | at least 1.164 V        | 1.1773 V    | ff_hot                    | met             |
+| `vout_high`          | highest settled output over both load ranges, before trim                                                                                  | at most 1.236 V         | 1.2001 V    | ff_hot                    | met             |
+| `vout_low_mc`        | lowest settled output, mean - 3 sigma over mismatch                                                                                        | at least 1.164 V        | 1.167 V     | tt, 3 sigma of 30 samples | met             |
+| `vout_high_mc`       | highest settled output, mean + 3 sigma over mismatch                                                                                       | at most 1.236 V         | 1.2099 V    | tt, 3 sigma of 30 samples | met             |
+| `load_reg`           | output change from 50 uA to 10 mA, high range                                                                                              | at most 20 mV           | 9.249 mV    | ff_hot                    | met             |
+| `iq_low`             | quiescent current with bias, amplifier and divider, low range at 5 uA                                                                      | at most 30 uA           | 15.985 uA   | tt                        | met             |
+| `iq_high`            | quiescent current, high range at 50 uA                                                                                                     | at most 100 uA          | 38.727 uA   | tt                        | met (stretch)   |
+| `range_glitch`       | largest output excursion at a range switch, either direction                                                                               | at most 50 mV           | 39.812 mV   | ss_hot                    | met (stretch)   |
+| `dropout`            | input minus output at 10 mA where the output has fallen 1% from its regulated value                                                        | at most 400 mV          | 135.09 mV   | ss_cold                   | met             |
+| `undershoot`         | undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input, amplifier and compensation extracted                                        | at most 150 mV          | 125.11 mV   | ss_cold, 1.6 V            | met             |
+| `pm_low_5u`          | loop phase margin, low range, 5 uA                                                                                                         | at least 45 deg         | 50.17 deg   | ff_hot                    | met             |
+| `pm_low_1m`          | loop phase margin, low range, 1 mA                                                                                                         | at least 45 deg         | 78.394 deg  | ss_cold                   | met             |
+| `pm_high_50u`        | loop phase margin, high range, 50 uA                                                                                                       | at least 45 deg         | 61.011 deg  | ff_hot                    | met             |
+| `pm_high_10m`        | loop phase margin, high range, 10 mA                                                                                                       | at least 45 deg         | 62.701 deg  | ss_cold                   | met             |
+| `psr_10k`            | supply rejection at 10 kHz, 10 mA, 1.6 V input                                                                                             | at least 40 dB          | 52.754 dB   | ss_cold, 1.6 V            | met             |
+| `startup`            | end of the input ramp to output settled within 3%, low range at 5 uA, bias self-started                                                    | at most 100 us          | 16.041 us   | ss_hot, 100 us ramp       | met             |
+| `leakage_hot`        | pass array current with its gates at the input, low range, a tenth of the 5 uA minimum load                                                | at most 500 nA          | 2.8417 nA   | ff_hot                    | met             |
+| `model_undershoot`   | model undershoot against the transistors on the same load step                                                                             | at most 15 %            | 5.476 %     | tt                        | met             |
 | `logic_bench`        | failed checks of the trim register's self-checking bench around the Verilog-A model                                                        | at most 0               | 0           | tt                        | met             |
 | `logic_reset`        | outputs of the trim register that are unknown after reset, in Icarus                                                                       | at most 0               | 0           | tt                        | met             |
 | `flow_violations`    | DRC violations of the trim register after routing in the stock OpenROAD flow                                                               | at most 0               | 0           | tt                        | met             |
 | `flow_setup_slack`   | worst setup slack of the routed trim register, slow and fast corners, 5% derate                                                            | at least 0 ns           | 76.64 ns    | tt                        | met             |
 | `flow_hold_slack`    | worst hold slack of the routed trim register, slow and fast corners, 5% derate                                                             | at least 0 ns           | 0.30794 ns  | tt                        | met             |
-| `trimmed_error`      | output error from 1.2 V at the end loads of both ranges, code found at 27 C and 1.8 V and held at the corner                               | at most 6 mV            | 13.07 mV    | ff_hot                    | missed, pending |
-| `trimmed_error_mc`   | trimmed output error, each mismatch sample trimmed at 27 C and 1.8 V                                                                       | at most 6 mV            | 10.77 mV    | tt, sample 2              | missed, pending |
-| `trim_step_min`      | smallest step of VOUT between adjacent codes, codes 0 to 31, 10 mA                                                                         | at least 1.5 mV         | 2.06 mV     | ss_hot                    | met             |
-| `trim_step_max`      | largest step of VOUT between adjacent codes, codes 0 to 31, 10 mA                                                                          | at most 3.5 mV          | 2.66 mV     | ss_cold                   | met             |
-| `fb_leak`            | leakage of the tap switches into FB, codes 0, 16 and 31, divider alone                                                                     | at most 5 nA            | 0.02789 nA  | ff_hot                    | met             |
-| `div_phase`          | phase of FB/VOUT up to 10 MHz, codes 0, 16 and 31, FB loaded by 1 pF of amplifier gate                                                     | at most 5 deg           | 2.8229 deg  | ff_hot                    | met             |
-| `pulse_undershoot`   | worst undershoot of eight load pulses, 100 ns edges between 50 uA and 10 mA in both orders, 0 ns to 300 ns apart, into 200 pF, 1.6 V input | at most 150 mV          | 159.94 mV   | ss_hot, 1.6 V             | missed, pending |
-| `pulse_overshoot`    | worst overshoot of eight load pulses, 100 ns edges between 50 uA and 10 mA in both orders, 0 ns to 300 ns apart, into 200 pF, 1.6 V input  | at most 150 mV          | 126.53 mV   | ff_hot, 1.6 V             | met             |
-| `undershoot_corners` | undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input, the other corners                                                           | at most 150 mV          | 159.93 mV   | ss_hot, 1.6 V             | missed, pending |
-| `step_peak`          | highest output during the rising load step, 50 uA to 10 mA in 100 ns                                                                       | at most 1.236 V         | 1.2301 V    | ss_hot                    | met             |
+| `trimmed_error`      | output error from 1.2 V at the end loads of both ranges, code found at 27 C and 1.8 V and held at the corner                               | at most 6 mV            | 13.26 mV    | ff_hot                    | missed, pending |
+| `trimmed_error_mc`   | trimmed output error, each mismatch sample trimmed at 27 C and 1.8 V                                                                       | at most 6 mV            | 15.78 mV    | tt, sample 5              | missed, pending |
+| `trim_step_min`      | smallest step of VOUT between adjacent codes, codes 0 to 31, 10 mA                                                                         | at least 1.5 mV         | 2.22 mV     | ff_hot                    | met             |
+| `trim_step_max`      | largest step of VOUT between adjacent codes, codes 0 to 31, 10 mA                                                                          | at most 3.5 mV          | 2.61 mV     | ss_cold                   | met             |
+| `fb_leak`            | leakage of the tap switches into FB, codes 0, 16 and 31, divider alone                                                                     | at most 5 nA            | 0.016625 nA | ff_hot                    | met             |
+| `div_phase`          | phase of FB/VOUT up to 10 MHz, codes 0, 16 and 31, FB loaded by 1 pF of amplifier gate                                                     | at most 5 deg           | 3.9391 deg  | ff_hot                    | met             |
+| `pulse_undershoot`   | worst undershoot of eight load pulses, 100 ns edges between 50 uA and 10 mA in both orders, 0 ns to 300 ns apart, into 200 pF, 1.6 V input | at most 150 mV          | 158.99 mV   | ss_hot, 1.6 V             | missed, pending |
+| `pulse_overshoot`    | worst overshoot of eight load pulses, 100 ns edges between 50 uA and 10 mA in both orders, 0 ns to 300 ns apart, into 200 pF, 1.6 V input  | at most 150 mV          | 117.06 mV   | ff_hot, 1.6 V             | met             |
+| `undershoot_corners` | undershoot, 50 uA to 10 mA in 100 ns into 200 pF, 1.6 V input, the other corners                                                           | at most 150 mV          | 158.93 mV   | ss_hot, 1.6 V             | missed, pending |
+| `step_peak`          | highest output during the rising load step, 50 uA to 10 mA in 100 ns                                                                       | at most 1.236 V         | 1.2242 V    | ss_hot                    | met             |
 | `step_second_min`    | lowest output after the rebound that follows the undershoot, rising load step 50 uA to 10 mA in 100 ns, 1.6 V input                        | at least 1.164 V        | 1.0928 V    | tt, 1.6 V                 | missed, pending |
-| `release_overshoot`  | overshoot, 10 mA to 50 uA in 100 ns into 200 pF, 1.6 V input                                                                               | at most 150 mV          | 99.683 mV   | ff_hot, 1.6 V             | met             |
-| `release_low`        | lowest output after the falling load step, 10 mA to 50 uA in 100 ns, 1.6 V input                                                           | at least 1.164 V        | 1.1781 V    | ss_cold, 1.6 V            | met             |
-| `low_step`           | undershoot and overshoot, 5 uA to 1 mA and back in 1 us into 200 pF, low range, 1.6 V input                                                | at most 150 mV          | 159.14 mV   | ff_hot, 1.6 V             | missed, pending |
-| `low_step_settle`    | end of each 1 us low-range load step to the output back inside 1.164 V to 1.236 V, 1.6 V input                                             | at most 5 us            | 8.465 us    | ff_hot, 1.6 V             | missed, pending |
-| `range_up_time`      | RANGE rise to the last segment's gate switch closed                                                                                        | at most 20 us           | 19.218 us   | ss_cold                   | met             |
-| `range_down_time`    | RANGE fall to the amplifier's high-range tail released                                                                                     | at most 20 us           | 18.482 us   | ss_cold                   | met             |
+| `release_overshoot`  | overshoot, 10 mA to 50 uA in 100 ns into 200 pF, 1.6 V input                                                                               | at most 150 mV          | 99.967 mV   | ff_hot, 1.6 V             | met             |
+| `release_low`        | lowest output after the falling load step, 10 mA to 50 uA in 100 ns, 1.6 V input                                                           | at least 1.164 V        | 1.1763 V    | ss_cold, 1.6 V            | met             |
+| `low_step`           | undershoot and overshoot, 5 uA to 1 mA and back in 1 us into 200 pF, low range, 1.6 V input                                                | at most 150 mV          | 153.11 mV   | ff_hot, 1.6 V             | missed, pending |
+| `low_step_settle`    | end of each 1 us low-range load step to the output back inside 1.164 V to 1.236 V, 1.6 V input                                             | at most 5 us            | 7.565 us    | ff_hot, 1.6 V             | missed, pending |
+| `range_up_time`      | RANGE rise to the last segment's gate switch closed                                                                                        | at most 20 us           | 17.366 us   | ss_cold                   | met             |
+| `range_down_time`    | RANGE fall to the amplifier's high-range tail released                                                                                     | at most 20 us           | 18.044 us   | ss_cold                   | met             |
 | `start_trim_code`    | code on TRIM at the end of the start-up run, from the trim register's power-on reset with its host idle                                    | at least 16, at most 16 | 16          | tt, 1 us ramp             | met             |
-| `pm_high_10m_mc`     | loop phase margin, high range, 10 mA, every mismatch sample                                                                                | at least 45 deg         | 59.708 deg  | tt, sample 21             | met             |
-| `iq_high_corners`    | quiescent current, high range at 50 uA, every corner                                                                                       | at most 100 uA          | 48.207 uA   | ff_hot                    | met (stretch)   |
-| `boost_idle`         | booster current into a gate line held at 0.9 V, output at rest                                                                             | at most 10 nA           | 5.8907 nA   | ff_hot                    | met             |
-| `boost_idle_mc`      | booster current into the held gate line at rest, every mismatch sample                                                                     | at most 10 nA           | 33.325 nA   | tt, sample 16             | missed, pending |
+| `pm_high_10m_mc`     | loop phase margin, high range, 10 mA, every mismatch sample                                                                                | at least 45 deg         | 60.11 deg   | tt, sample 21             | met             |
+| `iq_high_corners`    | quiescent current, high range at 50 uA, every corner                                                                                       | at most 100 uA          | 48.289 uA   | ff_hot                    | met (stretch)   |
+| `boost_idle`         | booster current into a gate line held at 0.9 V, output at rest                                                                             | at most 10 nA           | 5.8921 nA   | ff_hot                    | met             |
+| `boost_idle_mc`      | booster current into the held gate line at rest, every mismatch sample                                                                     | at most 10 nA           | 3.0641 nA   | tt, sample 27             | met             |
 | `sink_idle`          | output sink current from VOUT at rest, both ranges                                                                                         | at most 100 nA          | 0.43742 nA  | ff_hot                    | met             |
-| `sink_idle_mc`       | output sink current from VOUT at rest, every mismatch sample                                                                               | at most 100 nA          | 0.090065 nA | tt, sample 2              | met             |
-| `step_settle`        | rising and falling 100 ns steps, high range, back within 12 mV of the final value 1 us after the edge ends                                 | at most 12 mV           | 42.386 mV   | ss_hot                    | missed, pending |
+| `sink_idle_mc`       | output sink current from VOUT at rest, every mismatch sample                                                                               | at most 100 nA          | 0.073925 nA | tt, sample 4              | met             |
+| `step_settle`        | rising and falling 100 ns steps, high range, back within 12 mV of the final value 1 us after the edge ends                                 | at most 12 mV           | 35.559 mV   | ss_hot                    | missed, pending |
 | `loop_sign`          | phase of the return ratio at 10 mHz from negative feedback, worst of the four loads                                                        | at most 30 deg          | 0.004 deg   | ss_hot                    | met             |
-| `loop_sign_mc`       | phase of the return ratio at 10 mHz from negative feedback, 1 mA low and 10 mA high, every mismatch sample                                 | at most 30 deg          | 0.004 deg   | tt, sample 18             | met             |
+| `loop_sign_mc`       | phase of the return ratio at 10 mHz from negative feedback, 1 mA low and 10 mA high, every mismatch sample                                 | at most 30 deg          | 0.006 deg   | tt, sample 5              | met             |
 
 <!-- end generated results -->
 
-The undershoot at the other corners is 138.2 mV at tt and 144.3 mV at ff_hot, and the
-peak during the rising load 1.2300 V at ss_hot. The loop bench also prints the loop gain at
-10 mHz at 10 mA, 62.9 dB at its lowest, the crossover at 10 mA, 5.36 MHz to 7.96 MHz, and
+The undershoot at the other corners is 138.1 mV at tt and 143.7 mV at ff_hot, and the
+peak during the rising load 1.2242 V at ss_hot. The loop bench also prints the loop gain at
+10 mHz at 10 mA, 62.6 dB at its lowest, the crossover at 10 mA, 5.28 MHz to 7.77 MHz, and
 the gain of the inner sense loop at 10 mA (the amplifier's gain with the pass array's
-gate free against held), -8.1 to -15.3 over the corners, negative at every one (the
+gate free against held), -7.8 to -14.5 over the corners, negative at every one (the
 same sign-off run).
 
 Without the booster the step bench's diagnostic deck (`make quiet CORNER=ss_cold`,
@@ -204,17 +278,19 @@ undershoot at ss_hot above its row; two gate drives that answer the error itself
 limit-cycled against 200 pF (`doc/failures/gate-drive-error-class-b.rst`). Each booster
 half holds the other off until about 25 ns after it stops, and the pull-up half drives a
 bounded sink on VOUT, which takes the release overshoot from 143 mV to about 100 mV. The
-output is still up to 42.4 mV from its final value 1 us after a release (row
+output is still up to 35.6 mV from its final value 1 us after a release (row
 `step_settle`), because the gate line lands where the bound stops the pull-up half and
 the bound follows the constant-gm bias. The references of the booster moved to
-L = 1 um for speed, which costs margin over mismatch: one sample of 30 idles at 33.3 nA
-on the gate line (the next at 3.5 nA), and the low-range dead zone that keeps the sense loop's sign misses the
-low-range release at ff_hot (`doc/failures/booster-hold-off-and-sink.rst`). The sense
+L = 1 um for speed, which costs margin over mismatch: with only the amplifier and
+booster extracted one sample of 30 idled at 33.3 nA on the gate line, and with every
+block extracted, whose devices draw another sample set, the worst idles at 3.1 nA. The
+low-range dead zone that keeps the sense loop's sign misses the low-range release at
+ff_hot (`doc/failures/booster-hold-off-and-sink.rst`). The sense
 loop has a negative sign from one more finger of the sensed sink under the mirror's
 diode, 2.5 % of the sensed current (10 % in the low range), inside a window of 1.1 % to
 6.5 % measured in the high range from the inner gain over 30 mismatch samples and from
 load_reg at ff_hot (`doc/failures/sense-loop-sign.rst`). The same excess sets the low
-range's droop from 5 uA to 1 mA, 16.7 mV at tt, which leaves 15.3 mV to 22.6 mV between
+range's droop from 5 uA to 1 mA, 16.7 mV at tt, which leaves 15.3 mV to 22.7 mV between
 the four end loads after trim, so the trimmed error misses its 6 mV at every corner
 (`doc/failures/trimmed-error-load-spread.rst`).
 
@@ -368,8 +444,12 @@ On a fresh machine two commands do all the set-up and work:
 
 | Command        | Action                                                                        |
 |----------------|-------------------------------------------------------------------------------|
-| `make sim`     | main job: installs the Python packages, draws the core, then runs the whole circuit at typical through the dc bench, with its table |
+| `make sim`     | main job: installs the Python packages, draws every block and the top cell, then runs the whole circuit at typical through the dc bench, every block extracted, with its table |
 | `bash .ci/run` | installs make and the Python packages, checks the tools, runs the tests and `signoff run` on every configuration, prints the pending list |
+
+`.ci/run` on a clean clone of 4d6d793 with an empty HOME took 38 min 30 s on an idle
+machine, every block extracted, which is over its 30-minute aim (pending row
+`ci_time`). Most of it is the whole circuit's rows, about 16,000 CPU-seconds on 8 cores.
 
 Other targets:
 
@@ -378,7 +458,7 @@ Other targets:
 | `make sim BENCH=step CORNER=ss_hot` | one bench at one corner |
 | `make mc BENCH=dc` | one bench with its 30 mismatch samples |
 | `make quiet CORNER=ss_cold` | the step with the booster quiet, the diagnostic of section 4 |
-| `make layout` | the drawn core into `build/layout/` |
+| `make layout` | every block, the top cell and its LEF abstract into `build/layout/` |
 | `make trim-cells` | the trim register mapped onto the kit's cells by Yosys and written as SPICE into `build/trim/` |
 | `make model` | the Verilog-A model compiled into `build/model/chevlo.osdi` |
 | `make model-records` | the model fitted at three temperatures, its load-step and supply-rejection sweeps, records and plots |
@@ -398,7 +478,7 @@ Other targets:
 | `ip/`       | the five blocks and the top cell                            |
 | `trim/`     | the trim register's RTL, its reset test and logic bench, its flow script, the Yosys script of its cells, and the trim search |
 | `benches/`  | ngspice testbenches, one a figure group, and their post scripts |
-| `layout/`   | the klayout.db script of the drawn core and its plot script |
+| `layout/`   | the klayout.db scripts of the blocks and the top cell, the LEF writer and the plot script |
 | `model/`    | Verilog-A model, its block decks, fits, bench and recorded sweeps |
 | `signoff/`  | sign-off configurations, the locked limits and the pending list |
 | `sizing/`   | response-surface sizing tool, the regulator problem, the comparison problem and their recorded runs |
