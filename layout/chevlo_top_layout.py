@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from chevlo_layout import LAYERS, OUT, PIN, LABEL, ROOT, snap  # noqa: E402
+from chevlo_layout import LAYERS, OUT, ROOT, Canvas, snap  # noqa: E402
 from chevlo_lef import pins_of, write_lef  # noqa: E402
 
 # --- Top-level wiring rules in nm -------------------------------------------------------
@@ -77,17 +77,14 @@ class Placed:
     box: db.Box
 
 
-class Top:
+class Top(Canvas):
+    """The top cell, drawn on the core's canvas, with the block placement and
+    the cut arrays of the top-level wiring."""
+
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell("chevlo")
-        self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        super().__init__("chevlo")
 
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.layers[layer]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def cuts(self, layer, box, size, pitch, margin):
+    def cut_array(self, layer, box, size, pitch, margin):
         """An array of cuts inside a box, kept margin from its edges."""
         x0, y0, x1, y1 = box.left + margin, box.bottom + margin, box.right - margin, box.top - margin
         if x1 - x0 < size or y1 - y0 < size:
@@ -98,12 +95,12 @@ class Top:
 
     def via3(self, x0, y0, x1, y1):
         """via3 array in the overlap of a met3 and a met4 box."""
-        self.cuts("via3", db.Box(x0, y0, x1, y1), VIA3, VIA3_PITCH, VIA3_IN_M3)
+        self.cut_array("via3", db.Box(x0, y0, x1, y1), VIA3, VIA3_PITCH, VIA3_IN_M3)
 
     def stack(self, metal, box):
         """Cuts and pads from a pin's metal up to met4, all inside the pin box."""
         for lower, cut, upper, size, pitch in STACK[METALS.index(metal):]:
-            self.cuts(cut, box, size, pitch, CUT_MARGIN)
+            self.cut_array(cut, box, size, pitch, CUT_MARGIN)
             self.box(upper, box.left, box.bottom, box.right, box.top)
 
     def pad_outside(self, metal, box, frame):
@@ -140,11 +137,6 @@ class Top:
         trans = db.Trans(rotation, mirror, x - moved.left, y - moved.bottom)
         self.cell.insert(db.CellInstArray(block.cell_index(), trans))
         return Placed(name, trans, frame.transformed(trans)), block
-
-    def label(self, metal, text, box):
-        number = LAYERS[metal][0]
-        self.cell.shapes(self.layout.layer(number, PIN)).insert(box)
-        self.cell.shapes(self.layout.layer(number, LABEL)).insert(db.Text(text, db.Trans(box.center().x, box.center().y)))
 
 
 def met4_of(layout, block, trans):
@@ -285,7 +277,7 @@ def draw(placements):
         # column's cuts already reach the track.
         if (own[net] & db.Region(stub)).is_empty():
             top.via3(stub.left, low, stub.right, high)
-        top.label("met4", net, db.Box(stub.left, floor, stub.right, floor + 1000))
+        top.label("met4", net, stub.left, floor, stub.right, floor + 1000)
         spans[net] += [stub.left, stub.right]
 
     for net, (low, high) in tracks.items():
@@ -296,9 +288,7 @@ def draw(placements):
     # Move the cell so its lower left is the origin
     frame = top.cell.bbox()
     top.cell.transform(db.Trans(-frame.left, -frame.bottom))
-    top.layout.write(str(OUT / "chevlo.gds"))
-    box = top.cell.dbbox()
-    print(f"chevlo: {box.width():.1f} x {box.height():.1f} um, wrote {(OUT / 'chevlo.gds').relative_to(ROOT)}")
+    top.save()
     write_lef("chevlo", OUT / "chevlo.gds", OUT / "chevlo.lef", ports)
 
 
