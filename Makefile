@@ -76,7 +76,7 @@ test:
 
 # pytest exits 5 when it collects nothing, which must fail too
 pytest: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 signoff: $(SIGNOFF_RUNS)
 

@@ -11,10 +11,21 @@ Chevlo booster turn-on delay and idle current into a held gate line
 * reaches 100 mV. The run is repeated in the low range, where the booster
 * runs at a fifth of its bias, and the idle current is the worse of both.
 * The output sink's idle current is what the held VOUT source delivers.
+* The lag of each half's sense is read from a slow ramp on VSNS, below the
+* half's slope threshold, so that the sensed current is a small step of
+* C_s times the slope. The lag is the time the half's diode node takes to
+* move by 63.2 % of its settled move, and the ringing is how far the sense
+* and diode nodes overshoot that move. The pull-up half's sense node is its
+* own diode node. The lag runs only with lag = 1, because the mismatch rows
+* run this deck thirty times and need none of it.
 
 .param tdroop = 30u
 .param slope  = {100u / 1n / 200.5p}
 .param hirange = 1
+.param ramp    = 0
+.param lagslope = 0
+.param lag     = 0
+.param tickp   = {hirange ? 1n : 5n}
 
 * --- Supply and enable ---------------------------------------------------------------
 vsup   vsup   0      pwl(0 0 10u {vdd})
@@ -26,12 +37,14 @@ ren    en0    en     1k
 vgate  ghold  0      0.9
 rgate  ghold  gate   10
 vout   vout   0      1.2
-bdroop vdroop 0      v = time > tdroop ? 1.2 - 0.5 * slope * (time - tdroop) * (time - tdroop) : 1.2
+bdroop vdroop 0      v = time > tdroop ? (ramp ? 1.2 + lagslope * (time - tdroop) : 1.2 - 0.5 * slope * (time - tdroop) * (time - tdroop)) : 1.2
 rsns   vdroop vsns   1
 
 * --- Breakpoints every 0.2 ns over the droop -------------------------------------------
 vtick  tick   0      pulse(0 1 {tdroop-2n} 0.2n 0.2n 0.2n 0.6n 80)
 rtick  tick   0      1k
+vtickl tickl  0      pulse(0 {ramp} {tdroop-2n} {tickp/4} {tickp/4} {tickp/4} {tickp} 640)
+rtickl tickl  0      1k
 
 .include ../ip/chevlo_bias.sp
 .include ../ip/chevlo_comp.sp
@@ -39,6 +52,7 @@ xbias  vin 0 iea ibst iseq ready                  chevlo_bias
 xdut   vin 0 vout vsns gate ibst en               chevlo_comp
 
 .csparam tdroop = {tdroop}
+.csparam lag    = {lag}
 
 * The KLU solver: this run at tt took 16 s against 18 s with the default
 * sparse solver, with the same figures to the printed digits.
@@ -46,7 +60,7 @@ xdut   vin 0 vout vsns gate ibst en               chevlo_comp
 
 .control
 set num_threads=1
-save i(vgate) i(vout)
+save i(vgate) i(vout) v(xdut.sense_down) v(xdut.diode_down) v(xdut.sense_up)
 
 * A failed meas keeps the value held before it, so every measure starts
 * from a sentinel and is checked.
@@ -82,6 +96,79 @@ while range >= 0
     end
   end
   let range = range - 1
+end
+
+* --- Sense lag, each half in each range ----------------------------------------------
+* Slopes of about half the threshold: 0.2 mV/ns pulling down and 0.1 mV/ns
+* pulling up in the high range, a fifth of that in the low range. The
+* settled move is read 600 ns after the ramp starts, 3 us in the low range.
+* Every counter lives in the const plot, which each new run's plot still sees.
+if lag
+  alterparam ramp = 1
+  setplot const
+  let lags = vector(4)
+  let rings = vector(4)
+  let case = 0
+  while case < 4
+    setplot const
+    let half = case - 2 * floor(case / 2)
+    let range = 1 - floor(case / 2)
+    let window = range * 600n + (1 - range) * 3u
+    let step = (half * 1e5 - (1 - half) * 2e5) * (range + (1 - range) * 0.2)
+    alterparam hirange = $&range
+    alterparam lagslope = $&step
+    reset
+    let tstop = tdroop + window + 10n
+    tran 0.2n $&tstop 0 100n
+    if half
+      let node = v(xdut.sense_up)
+      let sense = v(xdut.sense_up)
+    else
+      let node = v(xdut.diode_down)
+      let sense = v(xdut.sense_down)
+    end
+    let tsettled = tdroop + window
+    let v0 = -9
+    let v1 = -9
+    let s0 = -9
+    let s1 = -9
+    meas tran v0 find node at=$&tdroop
+    meas tran v1 find node at=$&tsettled
+    meas tran s0 find sense at=$&tdroop
+    meas tran s1 find sense at=$&tsettled
+    let finished = time[length(time) - 1] ge tsettled
+    let lags[case] = -1
+    let rings[case] = -1
+    if finished and v0 gt -9 and v1 gt -9 and s0 gt -9 and s1 gt -9 and abs(v1 - v0) gt 1u
+      let moved = (node - v0) / (v1 - v0)
+      let smoved = (sense - s0) / (s1 - s0)
+      let after = time ge tdroop
+      let tlag = -1
+      meas tran tlag when moved=0.632 cross=1 td=$&tdroop
+      if tlag gt tdroop
+        let lags[case] = 1e9 * (tlag - tdroop)
+        let rings[case] = 100 * max(max(vecmax(moved * after), vecmax(smoved * after)) - 1, 0)
+      end
+    end
+    let case = case + 1
+  end
+
+  if vecmin(lags) ge 0
+    let lag_down_high = lags[0]
+    let lag_up_high = lags[1]
+    let lag_down_low = lags[2]
+    let lag_up_low = lags[3]
+    echo "lag_down_high_ns = $&lag_down_high"
+    echo "lag_up_high_ns = $&lag_up_high"
+    echo "lag_down_low_ns = $&lag_down_low"
+    echo "lag_up_low_ns = $&lag_up_low"
+    let ring_down = max(rings[0], rings[2])
+    let ring_up = max(rings[1], rings[3])
+    echo "ring_down_pct = $&ring_down"
+    echo "ring_up_pct = $&ring_up"
+  else
+    echo "boost: a sense node's lag not measured"
+  end
 end
 
 if idles[0] ge 0 and idles[1] ge 0

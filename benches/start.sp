@@ -1,4 +1,4 @@
-Chevlo start-up from an input ramp, low range, 5 uA
+Chevlo start-up from an input ramp, low range at 5 uA or high range at 50 uA
 * ============================================================================
 * start.sp : start-up time, regulation threshold and power-on code
 * ============================================================================
@@ -7,17 +7,21 @@ Chevlo start-up from an input ramp, low range, 5 uA
 * 1.2 V +- 3 %. v_reg_v is the input at that moment, the lowest input from
 * which the output stays in the band. start_code is the code that the trim
 * register's cells hold on TRIM at the end of the run, read against VIN / 2.
+* With hirange = 1 RANGE rises with the input and the load ramps to 50 uA, so
+* that the booster comes up from a dead supply in the high range too.
+
+.param hirange = 0
 
 * --- Supply ramp and reference ----------------------------------------------------------
 vsup   vsup   0      pwl(0 0 {tramp} {vdd})
 rsup   vsup   vin    0.5
 vref0  vref0  0      0.6
 rref   vref0  vref   1k
-vrng   range  0      0
+vrng   range  0      pwl(0 0 {tramp} {hirange * vdd})
 
 * --- Load ----------------------------------------------------------------------------------
 cload  vout   0      200p
-iload  vout   0      pwl(0 0 {tramp} 5u)
+iload  vout   0      pwl(0 0 {tramp} {hirange ? 50u : 5u})
 
 * --- Breakpoints over the ramp and the bias start -------------------------------------
 * The tran step limit holds for the whole run, so it is set for the settled output

@@ -35,20 +35,42 @@ xbpd  pfet_ref   pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=
 xsd1  sense_down VSNS                             sky130_fd_pr__cap_mim_m3_1  w=28.12 l=22
 xsd2  sense_down VSNS                             sky130_fd_pr__cap_mim_m3_1  w=28.12 l=22
 xd0   sense_down nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=4    l=1     nf=2   ad=0.58   as=1.16   pd=4.58   ps=9.16
-* wide for weak inversion at 4 uA, and L = 0.5 um so that the copy's higher
-* drain voltage moves its current by less than the dead zone
-xd1   sense_down sense_down VIN        VIN        sky130_fd_pr__pfet_01v8     w=20   l=0.5   nf=1   ad=5.8    as=5.8    pd=40.58  ps=40.58
-xd2   copy_down  sense_down VIN        VIN        sky130_fd_pr__pfet_01v8     w=40   l=0.5   nf=2   ad=5.8    as=11.6   pd=40.58  ps=81.16
-* dead zone, 10.2 uA against the 8 uA idle of xd2, and 3 uA against 1.6 uA
+* common-gate device, lvt to keep 0.3 V across it at ss_cold
+xdc   diode_down stage_down sense_down VSS        sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5   nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58
+* lvt diode and copy in 2 um fingers at L = 1 um. The copy's higher drain
+* voltage adds 14 % to 18 % to its current, so nine fingers against five
+* carry 2.06 to 2.19 times the diode's current at rest, as the 2x copy at
+* L = 0.5 um did. At L = 2 um the diode node alone took 11 ns at ss_hot
+xd1   diode_down diode_down VIN        VIN        sky130_fd_pr__pfet_01v8_lvt w=10   l=1     nf=5   ad=1.45   as=1.74   pd=11.45  ps=13.74
+xd2   copy_down  diode_down VIN        VIN        sky130_fd_pr__pfet_01v8_lvt w=18   l=1     nf=9   ad=2.61   as=2.9    pd=20.61  ps=22.9
+* dead zone, 12 uA against the 8 uA idle of xd2, and 3.4 uA against 1.6 uA
 * in the low range: at a fifth of the bias the copy's higher drain voltage
 * adds a quarter to its current at ff_hot, so 1.2 uA of the sink is fixed.
-* At L = 1 um the fixed part is 0.2 uA above its old 1 uA, which brings the
-* copy node's rest at ff_hot back to 6 nA on the gate line
-xd3   copy_down  nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=9    l=1     nf=3   ad=1.305  as=1.74   pd=10.74  ps=13.98
+* With the regulated sense the half fires on slope alone, and at 10.2 uA
+* and 11.1 uA it fired on the output's fall after a release at ff_hot,
+* which left VOUT at 1.146 V and 1.145 V
+xd3   copy_down  nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=10.8 l=1     nf=3   ad=1.305  as=1.74   pd=10.74  ps=13.98
 xd3f  copy_down  fixed_ref  VSS        VSS        sky130_fd_pr__nfet_01v8     w=6    l=1     nf=2   ad=0.87   as=1.74   pd=6.58   ps=13.16
 xd4   copy_down  copy_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
-* x14 onto the gate line, units of xd4 (sized)
-xd5   GATE       copy_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   m=14  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* x5 onto the gate line, units of xd4. Behind the regulated sense, x7 and
+* more rang between the halves in the rising step at ss_hot
+xd5   GATE       copy_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   m=5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* --- Pull-down sense stage ---------------------------------------------------------------------
+* Own reference from nfet_ref, because pfet_ref is still settling 20 us
+* after the supply ramp in the low range at ss_cold. The MOS capacitor keeps
+* the copy node's kick on nfet_ref out of the stage's bias
+xdb   stage_ref  nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xdp   stage_ref  stage_ref  VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=1     nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
+xdpc  VIN        stage_ref  VIN        VIN        sky130_fd_pr__pfet_01v8     w=8    l=8     nf=1   ad=2.32   as=2.32   pd=16.58  ps=16.58
+* inverting stage, 4 uA at ss_hot
+xds   stage_down sense_down VSS        VSS        sky130_fd_pr__nfet_01v8_lvt w=6    l=0.5   nf=1   ad=1.74   as=1.74   pd=12.58  ps=12.58
+xdl   stage_down stage_ref  VIN        VIN        sky130_fd_pr__pfet_01v8     w=8    l=1     nf=4   ad=1.16   as=1.74   pd=9.16   ps=13.74
+* load of replicas of xds and xdc, so that the stage's level follows the
+* stack. Their share of the current sets a gain of 4.7 at ss_hot and a
+* damping near 0.65 against the sense capacitor
+xdr1  load_down  load_down  VSS        VSS        sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.5   nf=1   ad=0.7975 as=0.7975 pd=6.08   ps=6.08
+xdr2  stage_down stage_down load_down  VSS        sky130_fd_pr__nfet_01v8_lvt w=1.8  l=0.5   nf=1   ad=0.522  as=0.522  pd=4.18   ps=4.18
 
 * --- Pull-up half, 4.4 pF sense (sized) ------------------------------------------------------------
 xsu1  sense_up   VSNS                             sky130_fd_pr__cap_mim_m3_1  w=25.14  l=22

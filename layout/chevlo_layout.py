@@ -874,12 +874,17 @@ EA_GROUPS = [
 # hold timers, their clamps and the sink's bound need no matching.
 COMP_LEFT = [
     ("nfet references",  ["dummy xd3 xd0 xbn xd3 xbp xd0 xd3 dummy",
-                          "dummy xbns xbfn xbns xd3f dummy"]),
+                          "dummy xbns xbfn xbns xd3f dummy",
+                          "xdb"]),
     ("pull-down output", ["dummy xd5 xhd1 xd4 xskk xd5 dummy",
                           "xenn xhu3 xhu2 xhuc xhuk"]),
     ("output sink",      ["dummy xsk3 xsk2 xsk3 dummy",
                           "xskz"]),
-    ("pull-down sense",  ["dummy xd2 xd1 xd2 dummy"]),
+    ("pull-down stage",  ["dummy xdr2 xds xdc xdr1 dummy"]),
+    ("pull-down sense",  ["dummy xd2 xd1 xd2 dummy",
+                          "dummy xd2 dummy"]),
+    ("stage bias",       ["dummy xdl xdp xdl dummy",
+                          "xdpc"]),
     ("bias mirror",      ["dummy xbr2 xbrl xbr xbfp xbr2 dummy",
                           "dummy xbr2 xbfp xbr xbrl xbr2 dummy"]),
 ]
@@ -908,15 +913,17 @@ COMP_MIMS = [["xcc1", "xcc2"], ["xsu1", "xsu2"], ["xsd1", "xsd2"], ["xsu3", "xsu
 # sense nodes take the outer places, next to their own stacks, and the gate
 # line the middle. A supply bus separates each sense node from its copy output,
 # and that from the biases.
-COMP_BUSES = ["sense_down", "sense_up", "VSS", "copy_down", "copy_up", "VIN", "nfet_ref", "pfet_ref",
-              "fixed_ref", "allow", "low_range", "EN", "IBST", "high_bias", "VSNS", "VOUT", "GATE"]
+COMP_BUSES = ["sense_down", "sense_up", "diode_down", "stage_down", "load_down",
+              "VSS", "copy_down", "copy_up", "VIN", "nfet_ref", "pfet_ref", "stage_ref",
+              "fixed_ref", "allow", "low_range", "EN", "IBST", "high_bias", "VSNS", "VOUT",
+              "GATE"]
 
 # tracks under the MIM array, top down
 COMP_TRACKS = ["sense_down", "sense_up", "VSNS", "VOUT", "GATE"]
 
 COMP_ROUTING = Routing(wide=frozenset({"GATE", "VOUT"}),
-                       quiet=frozenset({"sense_down", "sense_up", "copy_down", "copy_up", "nfet_ref",
-                                        "pfet_ref", "fixed_ref", "allow"}))
+                       quiet=frozenset({"sense_down", "sense_up", "diode_down", "stage_down", "copy_down",
+                                        "copy_up", "nfet_ref", "pfet_ref", "fixed_ref", "allow"}))
 
 
 def draw_cell(name, left, right=(), mims=(), clear=0, routing=PLAIN, order=(), tracks=(), side_mims=()):

@@ -415,15 +415,15 @@ def undershoot(log, who):
 # --- Jobs ---------------------------------------------------------------------------------
 # Runs in the order the pool starts them, the longest chains first. At tt the
 # amplifier's input sweeps take 40 s to 60 s each, each range's booster run
-# about 8 s and its fit 13 s to 21 s, and the pass sweeps and the transistor
-# step about 20 s each.
+# about 8 s and its fit 220 s (high range) to 350 s (low range), and the pass
+# sweeps and the transistor step about 20 s each.
 
 RUNS = (
     # job               deck    part
-    ("ea_dc_high",      "ea",   "dc_high"),
-    ("ea_dc_low",       "ea",   "dc_low"),
     ("comp_low",        "comp", "low"),
     ("comp_high",       "comp", "high"),
+    ("ea_dc_high",      "ea",   "dc_high"),
+    ("ea_dc_low",       "ea",   "dc_low"),
     ("pass_low",        "pass", "low"),
     ("pass_high",       "pass", "high"),
     ("step_transistor", "step", None),

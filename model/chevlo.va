@@ -15,7 +15,7 @@
 module chevlo(VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, READY);
     inout VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, READY;
     electrical VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, READY;
-    electrical GATE, FB, TAP, SDN, SUP, YDN, YUP, HDN, HUP, SNK;
+    electrical GATE, FB, TAP, SDN, SUP, DDN, DUP, YDN, YUP, HDN, HUP, SNK;
 
     // --- Corner -------------------------------------------------------------------
     parameter real ut = 0.025852 from (0:inf);
@@ -46,12 +46,16 @@ module chevlo(VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, RE
     // --- Booster, pull-down half (d) and pull-up half (u), high and low range ------------------
     parameter real hi_d_cs = 2.4e-12, hi_d_cx = 0.3e-12, hi_d_ks = 5e-6, hi_d_i0 = 4e-6, hi_d_idz = 10e-6;
     parameter real hi_d_cy = 0.2e-12, hi_d_ko = 150e-6, hi_d_vto = 0.45, hi_d_m = 15.0;
+    parameter real hi_d_a = 4.0, hi_d_cd = 0.2e-12, hi_d_vst = 0.3;
     parameter real hi_u_cs = 4.3e-12, hi_u_cx = 0.3e-12, hi_u_ks = 5e-6, hi_u_i0 = 4e-6, hi_u_idz = 10e-6;
     parameter real hi_u_cy = 0.2e-12, hi_u_ko = 150e-6, hi_u_vto = 0.45, hi_u_m = 4.0;
+    parameter real hi_u_a = 4.0, hi_u_cd = 0.2e-12, hi_u_vst = 0.3;
     parameter real lo_d_cs = 2.4e-12, lo_d_cx = 0.3e-12, lo_d_ks = 5e-6, lo_d_i0 = 0.8e-6, lo_d_idz = 2.8e-6;
     parameter real lo_d_cy = 0.2e-12, lo_d_ko = 150e-6, lo_d_vto = 0.45, lo_d_m = 15.0;
+    parameter real lo_d_a = 4.0, lo_d_cd = 0.2e-12, lo_d_vst = 0.3;
     parameter real lo_u_cs = 4.3e-12, lo_u_cx = 0.3e-12, lo_u_ks = 5e-6, lo_u_i0 = 0.8e-6, lo_u_idz = 2e-6;
     parameter real lo_u_cy = 0.2e-12, lo_u_ko = 150e-6, lo_u_vto = 0.45, lo_u_m = 4.0;
+    parameter real lo_u_a = 4.0, lo_u_cd = 0.2e-12, lo_u_vst = 0.3;
 
     // --- Hold-off, both ranges: each half's hold node, discharged by the other half --------------
     parameter real d_ch = 40e-15, d_kh = 5e-6, d_kc = 0.1e-6, d_vh = 0.45, d_rh = 1.0, d_irec = 0.4e-6;
@@ -88,11 +92,11 @@ module chevlo(VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, RE
 
     real vsg, vsd, x, xk, vsdk, vdsat, ip_hi, ip_lo, ip;
     real sel, level, gm, isrc, isnk, drive, vos, go, vg0, ia, toward_vin, toward_vss, share, amp;
-    real us_d, us_u, id_d, id_u, out_d, out_u, vg, qg_hi, qg_lo, ibound, bound;
+    real us_d, us_u, ic_d, ic_u, id_d, id_u, out_d, out_u, vg, qg_hi, qg_lo, ibound, bound;
     real out_ub, hold_d, hold_u, swing, id_sk;
     real sink_c, sink_kd, sink_vt, sink_ib, sink_iz, sink_n, sink_rd, sink_rk;
-    real d_cs, d_cx, d_ks, d_i0, d_idz, d_cy, d_ko, d_vto, d_m;
-    real u_cs, u_cx, u_ks, u_i0, u_idz, u_cy, u_ko, u_vto, u_m;
+    real d_cs, d_cx, d_ks, d_i0, d_idz, d_cy, d_ko, d_vto, d_m, d_a, d_cd, d_vst;
+    real u_cs, u_cx, u_ks, u_i0, u_idz, u_cy, u_ko, u_vto, u_m, u_a, u_cd, u_vst;
     real iq, code, rabove, rbelow, ready;
 
     // ln(1 + exp(z)), taken as z itself where exp would overflow
@@ -203,10 +207,10 @@ module chevlo(VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, RE
         I(FB, VSS) <+ ddt(cin * V(FB, VSS));
 
         // --- Booster, both ranges -------------------------------------------------------------------
-        // SDN and SUP hold the sense nodes' moves from idle; YDN and YUP the
-        // output mirror gates above VSS and below VIN; HDN and HUP the hold
-        // nodes' moves from their rest rails, VSS and VIN; SNK the sink's
-        // drive above VSS.
+        // SDN and SUP hold the sense nodes' moves from idle, DDN and DUP the
+        // diode nodes' moves; YDN and YUP the output mirror gates above VSS
+        // and below VIN; HDN and HUP the hold nodes' moves from their rest
+        // rails, VSS and VIN; SNK the sink's drive above VSS.
 
         // parameter set of the range
         d_cs = sel * hi_d_cs + (1 - sel) * lo_d_cs;
@@ -218,6 +222,9 @@ module chevlo(VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, RE
         d_ko = sel * hi_d_ko + (1 - sel) * lo_d_ko;
         d_vto = sel * hi_d_vto + (1 - sel) * lo_d_vto;
         d_m = sel * hi_d_m + (1 - sel) * lo_d_m;
+        d_a = sel * hi_d_a + (1 - sel) * lo_d_a;
+        d_cd = sel * hi_d_cd + (1 - sel) * lo_d_cd;
+        d_vst = sel * hi_d_vst + (1 - sel) * lo_d_vst;
         u_cs = sel * hi_u_cs + (1 - sel) * lo_u_cs;
         u_cx = sel * hi_u_cx + (1 - sel) * lo_u_cx;
         u_ks = sel * hi_u_ks + (1 - sel) * lo_u_ks;
@@ -227,13 +234,23 @@ module chevlo(VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, RE
         u_ko = sel * hi_u_ko + (1 - sel) * lo_u_ko;
         u_vto = sel * hi_u_vto + (1 - sel) * lo_u_vto;
         u_m = sel * hi_u_m + (1 - sel) * lo_u_m;
+        u_a = sel * hi_u_a + (1 - sel) * lo_u_a;
+        u_cd = sel * hi_u_cd + (1 - sel) * lo_u_cd;
+        u_vst = sel * hi_u_vst + (1 - sel) * lo_u_vst;
 
         us_d = 2 * boost_n * ut * ln(exp(sqrt(d_i0 / d_ks)) - 1);
         us_u = 2 * boost_n * ut * ln(exp(sqrt(u_i0 / u_ks)) - 1);
-        id_d = d_ks * ekv(V(SDN) + us_d, 2 * boost_n * ut);
-        id_u = u_ks * ekv(V(SUP) + us_u, 2 * boost_n * ut);
-        I(SDN) <+ ddt((d_cs + d_cx) * V(SDN)) + d_cs * ddt(V(VOUT, VSS)) + (id_d - d_i0);
-        I(SUP) <+ ddt((u_cs + u_cx) * V(SUP)) - u_cs * ddt(V(VOUT, VSS)) + (id_u - u_i0);
+
+        // sense nodes held by the stage's gain up to its swing, each feeding
+        // its diode node
+        ic_d = d_ks * ekv(V(SDN) + d_vst * tanh(d_a * V(SDN) / d_vst) + us_d, 2 * boost_n * ut);
+        ic_u = u_ks * ekv(V(SUP) + u_vst * tanh(u_a * V(SUP) / u_vst) + us_u, 2 * boost_n * ut);
+        id_d = d_ks * ekv(V(DDN) + us_d, 2 * boost_n * ut);
+        id_u = u_ks * ekv(V(DUP) + us_u, 2 * boost_n * ut);
+        I(SDN) <+ ddt((d_cs + d_cx) * V(SDN)) + d_cs * ddt(V(VOUT, VSS)) + (ic_d - d_i0);
+        I(SUP) <+ ddt((u_cs + u_cx) * V(SUP)) - u_cs * ddt(V(VOUT, VSS)) + (ic_u - u_i0);
+        I(DDN) <+ ddt(d_cd * V(DDN)) - ic_d + id_d;
+        I(DUP) <+ ddt(u_cd * V(DUP)) - ic_u + id_u;
         I(VOUT, VSS) <+ d_cs * ddt(V(VOUT, VSS) + V(SDN)) + u_cs * ddt(V(VOUT, VSS) - V(SUP));
 
         // the hold device of a half swamps its mirror gate beside the dead zone
@@ -300,6 +317,8 @@ module chevlo(VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, RE
         I(FB, VSS) <+ gleak * V(FB, VSS);
         I(SDN) <+ gleak * V(SDN);
         I(SUP) <+ gleak * V(SUP);
+        I(DDN) <+ gleak * V(DDN);
+        I(DUP) <+ gleak * V(DUP);
         I(SNK) <+ gleak * V(SNK);
 
         // the trim pins are gates and take the same leak, so an open pin reads low

@@ -170,10 +170,11 @@ def load_law_value(coef, load):
 
 
 # --- Booster -----------------------------------------------------------------------------
-# Pull-down half: sense node u (volts from its idle level), mirror node y and
-# hold node h (volts from their rest rails)
-#   (Cs + Cx) du/dt = -Cs dVs/dt - (Id(u) - I0),  Id(u) = Ks ekv(u + us)
-#   Cy dy/dt = 2 Id(u) - (Idz + Ih(h)) tanh(y / Vsat) - Iout(y) / M,  Iout(y) = Ko ekv(y - Vto)
+# Pull-down half: sense node u and diode node d (volts from their idle levels),
+# mirror node y and hold node h (volts from their rest rails)
+#   (Cs + Cx) du/dt = -Cs dVs/dt - (Ic(u) - I0),  Ic(u) = Ks ekv(u + Vst tanh(A u / Vst) + us)
+#   Cd dd/dt = Ic(u) - Id(d),  Id(d) = Ks ekv(d + us)
+#   Cy dy/dt = 2 Id(d) - (Idz + Ih(h)) tanh(y / Vsat) - Iout(y) / M,  Iout(y) = Ko ekv(y - Vto)
 #   Ch dh/dt = Rh Iout'(y') / M' tanh((Vin - h) / Vsat) - Irec tanh(h / Vsat) - Kc ekv(h - Vh) - Gh h
 #   Ih(h) = Kh ln(1 + exp((h - Vh) / 2 n Ut))
 # The pull-up half is the same with dVs/dt of the other sign; its output sources
@@ -187,18 +188,26 @@ def load_law_value(coef, load):
 # hold is fitted as their threshold Vh. Between the rails both currents on a
 # hold node can saturate, so Gh (1 nS) gives the node a conductance there,
 # without which an operating point finds it floating.
+# Each half's stage moves the common-gate device's gate against the sense
+# node, by A times the node's move up to the stage's swing Vst, so the sense
+# node's conductance is (1 + A) times the diode's until the stage runs out of
+# swing. The diode node takes the common-gate device's law at the same I0,
+# and Cd gives it a pole of its own.
 
 # The fit varies the dead zone as dz = Idz / 2 I0, which must stay above one:
 # below it the mirror idles on and the half drives the gate line at rest.
 # Its residual has nearby minima, so it starts from each output threshold of
 # BOOST_VTO_STARTS and keeps the better result.
-BOOST_NAMES = ("cs", "cx", "ks", "i0", "dz", "cy", "ko", "vto", "m")
+BOOST_NAMES = ("cs", "cx", "ks", "i0", "dz", "cy", "ko", "vto", "m", "a", "cd", "vst")
 BOOST_START = {"cs": 2.4e-12, "cx": 0.3e-12, "ks": 5e-6, "i0": 4e-6, "dz": 1.25,
-               "cy": 0.2e-12, "ko": 150e-6, "vto": 0.6, "m": 15.0}
+               "cy": 0.2e-12, "ko": 150e-6, "vto": 0.6, "m": 15.0, "a": 4.0, "cd": 0.2e-12,
+               "vst": 0.3}
 BOOST_LOWER = {"cs": 0.5e-12, "cx": 0.01e-12, "ks": 0.1e-6, "i0": 0.5e-6, "dz": 1.02,
-               "cy": 0.01e-12, "ko": 1e-6, "vto": 0.1, "m": 3.0}
+               "cy": 0.01e-12, "ko": 1e-6, "vto": 0.1, "m": 3.0, "a": 0.0, "cd": 0.005e-12,
+               "vst": 0.01}
 BOOST_UPPER = {"cs": 10e-12, "cx": 5e-12, "ks": 200e-6, "i0": 20e-6, "dz": 3.0,
-               "cy": 5e-12, "ko": 10e-3, "vto": 1.0, "m": 60.0}
+               "cy": 5e-12, "ko": 10e-3, "vto": 1.0, "m": 60.0, "a": 20.0, "cd": 5e-12,
+               "vst": 2.0}
 BOOST_VTO_STARTS = (0.6, 0.45)
 
 # Hold-off of each half: Ch, Kh and Kc are fitted to the turns, Rh and Irec
@@ -258,6 +267,11 @@ def sense_offset(half, ut):
     return 2.0 * BOOST_SLOPE * ut * np.log(np.expm1(root))
 
 
+def regulated(half, u):
+    """The stage's move of the common-gate device's gate for a sense node move u."""
+    return half["vst"] * math.tanh(half["a"] * u / half["vst"])
+
+
 def mirror_idle(half, ut):
     sink = half["idz"] + half["kh"] * np.logaddexp(0.0, -half["vh"] / (2.0 * BOOST_SLOPE * ut))
 
@@ -287,44 +301,49 @@ def booster_states(down, up, ut, time, rate, vin=NOMINAL_VIN, hold=True):
 
     # scalar math, because the fits spend most of their time in this function
     def derivative(state, t):
-        u, w, ydown, yup, *nodes = state
+        u, w, ddown, dup, ydown, yup, *nodes = state
         hdown, hup = nodes if hold else (0.0, 0.0)
         slope = rate(t)
-        id_down = down["ks"] * _softplus((u + us_down) * inverse) ** 2
-        id_up = up["ks"] * _softplus((w + us_up) * inverse) ** 2
+        ic_down = down["ks"] * _softplus((u + regulated(down, u) + us_down) * inverse) ** 2
+        ic_up = up["ks"] * _softplus((w + regulated(up, w) + us_up) * inverse) ** 2
+        id_down = down["ks"] * _softplus((ddown + us_down) * inverse) ** 2
+        id_up = up["ks"] * _softplus((dup + us_up) * inverse) ** 2
         out_down = down["ko"] * _softplus((ydown - down["vto"]) * inverse) ** 2
         out_up = up["ko"] * _softplus((yup - up["vto"]) * inverse) ** 2
         held_down = down["idz"] + down["kh"] * _softplus((hdown - down["vh"]) * inverse)
         held_up = up["idz"] + up["kh"] * _softplus((hup - up["vh"]) * inverse)
-        du = (-down["cs"] * slope - (id_down - down["i0"])) / (down["cs"] + down["cx"])
-        dw = (up["cs"] * slope - (id_up - up["i0"])) / (up["cs"] + up["cx"])
+        du = (-down["cs"] * slope - (ic_down - down["i0"])) / (down["cs"] + down["cx"])
+        dw = (up["cs"] * slope - (ic_up - up["i0"])) / (up["cs"] + up["cx"])
+        ddd = (ic_down - id_down) / down["cd"]
+        ddu = (ic_up - id_up) / up["cd"]
         dyd = (2 * id_down - held_down * math.tanh(ydown / BOOST_VSAT) - out_down / down["m"]) / down["cy"]
         dyu = (2 * id_up - held_up * math.tanh(yup / BOOST_VSAT) - out_up / up["m"]) / up["cy"]
         if not hold:
-            return [du, dw, dyd, dyu]
+            return [du, dw, ddd, ddu, dyd, dyu]
         clamp_down = down["kc"] * _softplus((hdown - down["vh"]) * inverse) ** 2
         clamp_up = up["kc"] * _softplus((hup - up["vh"]) * inverse) ** 2
         dhd = (down["rh"] * out_up / up["m"] * math.tanh((vin - hdown) / BOOST_VSAT)
                - down["irec"] * math.tanh(hdown / BOOST_VSAT) - clamp_down - HOLD_LEAK * hdown) / down["ch"]
         dhu = (up["rh"] * out_down / down["m"] * math.tanh((vin - hup) / BOOST_VSAT)
                - up["irec"] * math.tanh(hup / BOOST_VSAT) - clamp_up - HOLD_LEAK * hup) / up["ch"]
-        return [du, dw, dyd, dyu, dhd, dhu]
+        return [du, dw, ddd, ddu, dyd, dyu, dhd, dhu]
 
     # the hold nodes swing rail to rail within a nanosecond, so they take
     # a ten times looser tolerance than the other nodes
-    count = 6 if hold else 4
-    state0 = [0.0, 0.0, mirror_idle(down, ut), mirror_idle(up, ut), 0.0, 0.0][:count]
-    states, info = odeint(derivative, state0, time, rtol=([1e-6] * 4 + [1e-5] * 2)[:count],
-                          atol=([1e-7] * 4 + [1e-6] * 2)[:count],
+    count = 8 if hold else 6
+    state0 = [0.0, 0.0, 0.0, 0.0, mirror_idle(down, ut), mirror_idle(up, ut), 0.0, 0.0][:count]
+    states, info = odeint(derivative, state0, time, rtol=([1e-6] * 6 + [1e-5] * 2)[:count],
+                          atol=([1e-7] * 6 + [1e-6] * 2)[:count],
                           hmax=(time[-1] - time[0]) / 90, full_output=True)
     if info["message"] != "Integration successful.":
         raise FitError(f"booster response: {info['message']}")
-    u, w, ydown, yup = states.T[:4]
-    hdown, hup = states.T[4:] if hold else np.zeros((2, len(time)))
+    u, w, ddown, dup, ydown, yup = states.T[:6]
+    hdown, hup = states.T[6:] if hold else np.zeros((2, len(time)))
     slope = np.array([rate(t) for t in time])
     out_down = down["ko"] * ekv(ydown - down["vto"], ut, BOOST_SLOPE)
     out_up = up["ko"] * ekv(yup - up["vto"], ut, BOOST_SLOPE)
-    return {"u": u, "w": w, "ydown": ydown, "yup": yup, "hdown": hdown, "hup": hup,
+    return {"u": u, "w": w, "ddown": ddown, "dup": dup, "ydown": ydown, "yup": yup,
+            "hdown": hdown, "hup": hup,
             "out_down": out_down, "out_up": out_up, "gate": out_up - out_down,
             "sense": down["cs"] * (slope + np.gradient(u, time)) + up["cs"] * (slope - np.gradient(w, time))}
 

@@ -202,6 +202,45 @@ def test_booster_response_turns_on_later_for_a_slower_droop():
     assert onset[0] < onset[1] < onset[2]
 
 
+def sense_lag(name, gain, diode_capacitance):
+    """Mean delay of one half's diode current after VSNS starts moving at a
+    constant small rate that fires that half, from the integral of the part
+    still to come."""
+    halves = {"down": fit.booster_half(), "up": fit.booster_half(cs=4.3e-12, m=8.0)}
+    halves[name] = dict(halves[name], a=gain, cd=diode_capacitance)
+    half = halves[name]
+    rate = (0.02 if name == "up" else -0.02) * half["i0"] / half["cs"]
+    time = np.linspace(0.0, 400e-9, 4001)
+    states = fit.booster_states(halves["down"], halves["up"], UT, time, lambda t: rate if t > 0 else 0.0, hold=False)
+    current = half["ks"] * fit.ekv(states[f"d{name}"] + fit.sense_offset(half, UT), UT, fit.BOOST_SLOPE)
+    rise = current - half["i0"]
+    assert rise[-1] == pytest.approx(abs(half["cs"] * rate), rel=0.02)
+    return np.trapezoid(1.0 - rise / rise[-1], time), half
+
+
+def diode_conductance(half):
+    step = 1e-6
+    offset = fit.sense_offset(half, UT)
+    levels = half["ks"] * fit.ekv(np.array([offset - step, offset + step]), UT, fit.BOOST_SLOPE)
+    return (levels[1] - levels[0]) / (2 * step)
+
+
+@pytest.mark.parametrize("name, gain, diode_capacitance", [("down", 4.0, 0.3e-12), ("down", 9.0, 0.3e-12),
+                                                          ("down", 4.0, 1.2e-12), ("up", 4.0, 0.3e-12)])
+def test_a_regulated_sense_node_and_its_diode_node_lag_by_their_own_poles(name, gain, diode_capacitance):
+    lag, half = sense_lag(name, gain, diode_capacitance)
+    conductance = diode_conductance(half)
+    sense_pole = (half["cs"] + half["cx"]) / ((1 + gain) * conductance)
+    assert lag == pytest.approx(sense_pole + diode_capacitance / conductance, rel=0.03)
+
+
+def test_the_stage_swing_bounds_the_sense_node_conductance():
+    down = fit.booster_half(vst=0.3)
+    assert fit.regulated(down, 1e-4) == pytest.approx(down["a"] * 1e-4, rel=1e-3)
+    assert fit.regulated(down, 1.0) == pytest.approx(0.3, rel=1e-3)
+    assert fit.regulated(down, -1.0) == pytest.approx(-0.3, rel=1e-3)
+
+
 def booster_runs(down, up, accel, time, rates):
     runs = []
     for k in rates:
@@ -240,8 +279,15 @@ def test_booster_fit_recovers_a_known_low_range_booster():
     runs = booster_runs(down, up, accel, time, (-2.0, -4.0, 2.0, 4.0))
     fitted_down, fitted_up, rms = fit.fit_booster(runs, UT, 6.7e-12, "low")
     assert rms < 0.01
-    assert (fitted_down["i0"], fitted_up["i0"]) == pytest.approx((0.8e-6, 0.8e-6), rel=0.02)
-    assert (fitted_down["idz"], fitted_up["idz"]) == pytest.approx((2.8e-6, 2.0e-6), rel=0.02)
+
+    # A half's currents and capacitances can scale together, and the pin
+    # capacitance ties only the two halves' sum, so the fit is held to each
+    # half's dead zone over twice its idle current and to its slope threshold.
+    for truth, fitted in ((down, fitted_down), (up, fitted_up)):
+        assert fitted["i0"] == pytest.approx(0.8e-6, rel=0.15)
+        assert fitted["idz"] / fitted["i0"] == pytest.approx(truth["idz"] / truth["i0"], rel=0.02)
+        threshold = (truth["idz"] / 2 - truth["i0"]) / truth["cs"]
+        assert (fitted["idz"] / 2 - fitted["i0"]) / fitted["cs"] == pytest.approx(threshold, rel=0.02)
     for accel_run, _, truth, _ in (runs[0], runs[2]):
         gate, _ = fit.booster_response(fitted_down, fitted_up, UT, time, lambda t: accel_run * max(t, 0.0))
         level = 20e-6 if accel_run > 0 else -20e-6

@@ -343,6 +343,16 @@ sized instance holds them. `sizing/README.md` describes the method, the problem,
 run and the sizes against the earlier run's; the comments beside the sized devices name
 it.
 
+The booster's regulated pull-down sense (section 11.1 of the plan) moved rows that the
+recorded run held. Behind it the run's x14 output rang between the two halves in the
+rising step at ss_hot (266.3 mV of undershoot, peak 1.490 V on the schematic), so the
+output count went to x5 by hand, and the half's dead zone from 10.2 uA to 12 uA for
+the release at ff_hot (`doc/failures/booster-regulated-sense-down.rst`). The devices new
+with that sense are sized by hand too, with the reason beside each. The sizing run was
+not repeated for this circuit: the test that every sized instance holds the run's size
+is a listed miss (pytest prints it as XFAIL), and the pending row `sizing_rerun` says
+so. The other seven factors keep the run's sizes.
+
 `make compare` measures the sizing method against scipy's Nelder-Mead on a smaller
 problem, `sizing/booster.toml`: both sense MIM widths and both output counts of the
 booster, the sizing step deck alone at tt and ss_hot, and the step targets, scales and p
