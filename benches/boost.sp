@@ -14,10 +14,13 @@ Chevlo booster turn-on delay and idle current into a held gate line
 * The lag of each half's sense is read from a slow ramp on VSNS, below the
 * half's slope threshold, so that the sensed current is a small step of
 * C_s times the slope. The lag is the time the half's diode node takes to
-* move by 63.2 % of its settled move, and the ringing is how far the sense
-* and diode nodes overshoot that move. The pull-up half's sense node is its
-* own diode node. The lag runs only with lag = 1, because the mismatch rows
-* run this deck thirty times and need none of it.
+* move by 63.2 % of its settled move, and the ringing is how far the diode
+* node overshoots that move. The pull-down half's regulated sense node is
+* the local loop's error, which moves first and is then pulled back to a
+* fraction of that move, so its own overshoot is no reading of the ringing.
+* The pull-up half's sense node is its own diode node. The lag runs only
+* with lag = 1, because the mismatch rows run this deck thirty times and need
+* none of it.
 
 .param tdroop = 30u
 .param slope  = {100u / 1n / 200.5p}
@@ -60,7 +63,7 @@ xdut   vin 0 vout vsns gate ibst en               chevlo_comp
 
 .control
 set num_threads=1
-save i(vgate) i(vout) v(xdut.sense_down) v(xdut.diode_down) v(xdut.sense_up)
+save i(vgate) i(vout) v(xdut.diode_down) v(xdut.sense_up)
 
 * A failed meas keeps the value held before it, so every measure starts
 * from a sentinel and is checked.
@@ -122,32 +125,25 @@ if lag
     tran 0.2n $&tstop 0 100n
     if half
       let node = v(xdut.sense_up)
-      let sense = v(xdut.sense_up)
     else
       let node = v(xdut.diode_down)
-      let sense = v(xdut.sense_down)
     end
     let tsettled = tdroop + window
     let v0 = -9
     let v1 = -9
-    let s0 = -9
-    let s1 = -9
     meas tran v0 find node at=$&tdroop
     meas tran v1 find node at=$&tsettled
-    meas tran s0 find sense at=$&tdroop
-    meas tran s1 find sense at=$&tsettled
     let finished = time[length(time) - 1] ge tsettled
     let lags[case] = -1
     let rings[case] = -1
-    if finished and v0 gt -9 and v1 gt -9 and s0 gt -9 and s1 gt -9 and abs(v1 - v0) gt 1u
+    if finished and v0 gt -9 and v1 gt -9 and abs(v1 - v0) gt 1u
       let moved = (node - v0) / (v1 - v0)
-      let smoved = (sense - s0) / (s1 - s0)
       let after = time ge tdroop
       let tlag = -1
       meas tran tlag when moved=0.632 cross=1 td=$&tdroop
       if tlag gt tdroop
         let lags[case] = 1e9 * (tlag - tdroop)
-        let rings[case] = 100 * max(max(vecmax(moved * after), vecmax(smoved * after)) - 1, 0)
+        let rings[case] = 100 * max(vecmax(moved * after) - 1, 0)
       end
     end
     let case = case + 1

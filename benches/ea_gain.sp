@@ -72,6 +72,12 @@ cwgate gate   0      78f
 .nodeset v(xpass.xsegment6.segment_gate)={vdd - 1.1}
 .nodeset v(xpass.xsegment7.segment_gate)={vdd - 1.1}
 
+* The booster's regulated pull-down sense at its levels of a boost run at
+* ss_cold. Without them every stepping failed there and the transient
+* fallback left the segments open (3.98 mA, gate at 0.04 V).
+.nodeset v(xcomp.sense_down)=0.55 v(xcomp.stage_down)=1.23 v(xcomp.load_down)=0.56
+.nodeset v(xcomp.diode_down)={vdd - 0.74} v(xcomp.stage_ref)={vdd - 1.17}
+
 .control
 set num_threads=1
 save v(vout) v(vhold) v(gate) v(fb)

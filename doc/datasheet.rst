@@ -142,8 +142,12 @@ so the low range adds 0.1 of SNSF to each sink.
 
 The compensation ``chevlo_comp`` holds the Miller capacitor from VOUT to the gate
 line and a class-B slew booster. Each booster half senses VSNS through a MIM into a
-diode held at 4 uA, so the sense node is low impedance and the sensed current
-Cs dVOUT/dt flows within a few nanoseconds. A copy of the diode at x2 runs against
+node held at 4 uA. The pull-down half's node is regulated: a common-gate device
+passes the sensed current into an lvt diode, and an inverting stage from the node,
+damped against the sense capacitor, drives that device's gate, so the node's
+conductance is the diode's times the stage's gain of about 4.7 and the node sits a
+gate voltage above VSS. The pull-up half senses into an nfet diode from VSS. A
+copy of the diode at x2 runs against
 a sink or source of 2.5 times the idle current, so the output mirror, and so the
 gate line, sees nothing until the sensed current passes a quarter of the idle
 current. Past that dead zone the excess is mirrored onto GATE. EN sets the bias,
@@ -1138,10 +1142,12 @@ corner of the card, as the table below lists. The block decks are in
      - ``chevlo_ea`` with the bias and the pass array held at six loads a range,
        DC over FB and over the held gate line, AC at 1 mA
    * - Booster
-     - per half, a sense node (Cs + Cx) du/dt = -Cs dV_OUT/dt - (I_D(u) - I0), a
-       mirror node Cy dy/dt = 2 I_D(u) - Idz tanh(y / 0.1 V) - I_O(y) / M, and the
-       output I_O(y) onto the gate line, I_D and I_O in the EKV form, one set a
-       range, each half's own idle output held near zero
+     - per half, a sense node (Cs + Cx) du/dt = -Cs dV_OUT/dt - (I_C(u) - I0)
+       with I_C(u) = I_D(u + Vst tanh(A u / Vst)), the local stage's gain A up to
+       its swing Vst, a diode node Cd dd/dt = I_C(u) - I_D(d), a mirror node
+       Cy dy/dt = 2 I_D(d) - Idz tanh(y / 0.1 V) - I_O(y) / M, and the output
+       I_O(y) onto the gate line, I_D and I_O in the EKV form, one set a range,
+       each half's own idle output held near zero
      - ``chevlo_comp`` with the bias, VSNS moved by three droops and three rises
        in each range (S = 100 uA/ns read for 45 ns with EN high, 1 uA/ns read
        for 450 ns with EN low), the gate line held at 0.9 V for the droops and
@@ -1174,10 +1180,9 @@ corner of the card, as the table below lists. The block decks are in
      - the supply current of the ``chevlo_ea`` runs, and of ``chevlo_comp`` on a
        supply of its own in each range
 
-The estimated wire loads of the top cell are added to the gate line, FB and VOUT
-from ``ip/chevlo.sp``. In the card the booster's parameters are named by range
+In the card the booster's parameters are named by range
 and half (``hi_d_``, ``hi_u_``, ``lo_d_`` and ``lo_u_`` before cs, cx, ks, i0,
-idz, cy, ko, vto and m), and the bound currents are ``hi_ibound`` and
+idz, cy, ko, vto, m, a, cd and vst), and the bound currents are ``hi_ibound`` and
 ``lo_ibound``, 264 uA and 33 uA at tt.
 
 The rises of the booster runs hold the gate line where the replica finger

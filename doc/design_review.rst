@@ -992,3 +992,101 @@ booster's transient rows and the trimmed error, each with its figure from that r
 ``.ci/run`` on a clean clone of that commit took 38 min 30 s on an idle machine, over
 the 30-minute aim, because every finger, unit and dummy of the drawn blocks is a
 device of its own in the simulation (pending row ``ci_time``).
+
+13. The booster's regulated sense
+=================================
+
+Section 11 of the plan was built on the drawn regulator, every block extracted. The
+pull-down half got the regulated sense of 11.1, and the line-step bench and the start
+bench's high range came with it. The pull-up half's regulated sense and the held
+output sink of 11.2 were built and run on the schematic, and neither was kept: the
+failure notes give each attempt. Figures quoted here as met or missed are in the
+README, with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR-2
+     - high
+     - Each booster half's sense node settled in 42 ns and 61 ns at ss_hot, so
+       the half fired on droop, not slope, and the rising step dipped twice.
+     - Pull-down half: the sensed current passes a common-gate nfet_01v8_lvt
+       into an lvt diode, and an nfet_01v8_lvt stage with a replica load
+       (gain about 4.7) drives that device's gate from the sense node; its
+       output went from x14 to x5, because x7 and more rang between the
+       halves. The undershoot rows are met. The pull-up half's regulated
+       sense cycled against the new pull-down half at ff_hot, or with half
+       the gain cost the release overshoot (146 mV to 170 mV), so the
+       pull-up half keeps its diode sense and misses its lag row. The second
+       minimum of the rising step stays below its row.
+     - ``boost`` of ``signoff/chevlo_comp.toml`` with ``lag = 1`` (rows
+       ``lag_down``, ``lag_up``, ``sense_ring_down``, ``sense_ring_up``);
+       ``step`` and ``step_pulse`` (``undershoot_corners``,
+       ``pulse_undershoot``, ``step_second_min``).
+   * - LR-3
+     - high
+     - After a release the output stayed near 1.27 V for 500 ns and was
+       40.9 mV off 1.1 us after the edge at ss_hot.
+     - Not closed. The fast pull-down half fired on the output's fall after
+       a release and left VOUT out of its band at ff_hot, so its dead zone
+       went from 10.2 uA to 12 uA. The held sink of 11.2 was not kept (LR-R1).
+       ``step_settle`` and the low-range release rows stay on the pending
+       list.
+     - ``step`` and ``low_step`` (``step_settle``, ``release_overshoot``,
+       ``release_low``, ``low_step``, ``low_step_settle``).
+   * - LR-6
+     - medium
+     - A sense node held from VIN read the slope of VIN less VOUT, and the
+       project had no line-step bench.
+     - The pull-down half's sense node sits a gate voltage above VSS, held by
+       its stage, and its diode node alone hangs from VIN behind the
+       common-gate device. The pull-up half's sense node is its nfet diode
+       from VSS. A line-step bench steps the input from 1.6 V to 1.95 V and
+       back in 1 us at 1 mA in the low range and 10 mA in the high range. The
+       low range leaves the 3 % band with the booster's halves quiet, for a
+       cause not found (failure note "Line step: the output in the low
+       range").
+     - ``line_step`` at every corner (rows ``line_low``, ``line_high``).
+   * - LR-R1
+     - high
+     - A fixed fraction of the tail cannot set the output sink's threshold.
+     - Built on the schematic and not kept: a fifth of each of the
+       amplifier's output branches met on a node whose sourcing excess held
+       a x980 sink on VOUT. An offset from the mean and 3 sigma of that
+       node's rest set the threshold at 23.0 mV to 28.7 mV against 12 mV,
+       and a lower offset idled the sink on in some samples.
+     - Failure note "Booster: output sink held by the amplifier";
+       no row of the sign-off runs it.
+   * - LR-R2
+     - high
+     - A slope sense leaves the pass 46 uA (high range) or 32 uA (low range)
+       above the load when the pull-up half stops.
+     - Not closed. The lower pull-up dead zone went with the regulated
+       pull-up half, which was not kept. The held sink's loop through the
+       amplifier kept 80 degrees to 97 degrees at 50 uA and stayed under
+       unity at 5 uA on the schematic, and went with the sink.
+     - ``step`` and ``low_step``; the failure notes of the pull-up half and
+       of the held sink.
+   * - LR-R3
+     - high
+     - The regulated stack did not fit 1.6 V at ss -40 C as first planned.
+     - The pull-down diode and copy are pfet_01v8_lvt, the common-gate
+       device and stage nfet_01v8_lvt; at ss_cold and 1.6 V the common-gate
+       device keeps 0.31 V (0.47 V in the low range) and the stage's source
+       0.36 V on the schematic.
+     - ``start`` at ss_cold in both ranges (rows ``startup``,
+       ``startup_high``); ``step`` at ss_cold; ``boost`` over 30 samples
+       (``boost_idle_mc``).
+   * - LR-R4
+     - medium
+     - 1.5 uA a half could not meet a lag of 5 ns to 8 ns.
+     - The pull-down stage runs at about 4.2 uA at ss_hot and a fifth in the
+       low range, from a reference of its own on nfet_ref; the added current
+       is in the README's results (``iq_low``, ``iq_high``).
+     - ``boost`` with ``lag = 1`` (``lag_down``); ``dc``.

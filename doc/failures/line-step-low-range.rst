@@ -1,6 +1,6 @@
-=====================================
+======================================
 Line step: the output in the low range
-=====================================
+======================================
 
 Symptom
 =======

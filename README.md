@@ -324,6 +324,16 @@ rows. Each binds once met; an unmet one stands in `signoff/pending`.
 | low_step | at most 150 mV at every corner, 1.6 V | the low range gets the same bound as the high range for its 1 us step of 5 uA to 1 mA, which the booster answers at a fifth of its high-range bias |
 | low_step_settle | at most 5 us at every corner, 1.6 V | the light-load loop crosses over near 80 kHz, and the output must be back inside its 3% band 5 us after each edge ends |
 | loop_sign | at most 30 deg at every corner | the return ratio at 10 mHz must have the phase of negative feedback at each of the four loads, because a phase near 180 degrees means a positive-feedback loop through the load-tracking path, which leaves the regulator only conditionally stable |
+| line_low, line_high | 1.164 V to 1.236 V at every corner | the input steps from 1.6 V to 1.95 V and back in 1 us at 1 mA in the low range and 10 mA in the high range, whatever the corner's supply, and the output keeps its 3% band through them; a booster half that read the input's slope as the output's would drive the gate line |
+| startup_high | at most 100 us at every corner, 1 us ramp | RANGE rises with the input into 50 uA, so the booster's sense stages and references must come up from a dead supply in the high range as in the low range |
+
+The booster's own configuration, `signoff/chevlo_comp.toml`, adds four rows of the
+project's own on the boost bench run with `lag = 1` (the slow ramps on VSNS of section
+11.3 of the plan): `lag_down` at most 10 ns and `lag_up` at most 14 ns, from the ramp's
+start to 63.2 % of the half's diode node move in the high range, and `sense_ring_down`
+and `sense_ring_up` at most 10 %, the diode node's overshoot past its settled move in
+either range, which a local loop damped at 0.6 or more keeps under 9.5 %. Their figures
+are in the drawn-blocks table of section 3.
 
 ## 6. Sizing
 
@@ -392,10 +402,16 @@ TRIM4 to TRIM0 are static pins that set the divider's tap. The
 datasheet's section 7 gives the equations, the use in a deck and the agreement at each
 corner.
 
+Each booster half's sense node carries the local loop's gain A up to the stage's
+swing, and a diode node of its own, so the regulated pull-down sense and the pull-up
+half's plain diode fit one form (A near zero for the pull-up half); the attempts are in
+`doc/failures/model-booster-regulated-sense.rst`.
+
 The planted fault `model_sense_pin` (`tests/faults/model_sense_pin.patch`) puts the
 booster's sense pin on FB in the top cell. The block fits cannot see it, the transistor
-undershoot rises to 352.8 mV against the model's 125.8 mV at tt (model bench in a
-patched copy of the circuits of 339f267), and the row `model_undershoot` catches it.
+undershoot rises to 430.6 mV against the model's 104.0 mV at tt (model bench on the
+schematic in a patched copy of the working tree with the regulated pull-down sense,
+before its dead zone went to 12 uA), and the row `model_undershoot` catches it.
 
 `make model-records` fits the model at tt at -40 C, 27 C and 105 C and sweeps the load
 step (1 mA to 10 mA from 50 uA, edges of 10 ns, 100 ns and 1 us) and the supply
