@@ -1589,9 +1589,9 @@ The output against the code at each corner is the last curve of section 5.
 9. Known limitations
 ====================
 
-Eight rows of the project's own are missed and stand on the pending list. The
+Twelve rows of the project's own are missed and stand on the pending list. The
 table below gives the figure of each from the sign-off run of section 4, with every
-block extracted.
+block extracted, and for the booster's own rows from the run of its configuration.
 
 .. list-table::
    :header-rows: 1
@@ -1601,43 +1601,50 @@ block extracted.
      - Limit
      - Best figure
      - Reason
-   * - ``undershoot_corners``
-     - at most 150 mV at tt, ss_hot and ff_hot, 1.6 V input
-     - 158.9 mV at ss_hot (143.7 mV at ff_hot, 138.1 mV at tt)
-     - The booster answers a 100 uA/ns droop after 17.3 ns to 19.8 ns,
-       because its sense node follows the droop for about 30 ns, and a gate
-       drive that answers the error itself limit-cycles against 200 pF
-       (failure notes "Booster: hold-off, output sink and settling" and
-       "Error-driven class-B gate drive oscillates with 200 pF").
-   * - ``pulse_undershoot``
-     - at most 150 mV at every corner, 1.6 V input
-     - 159.0 mV at ss_hot
-     - The worst pulse is the first edge of an up pulse, the droop of
-       ``undershoot_corners``.
    * - ``step_second_min``
      - at least 1.164 V at every corner, 1.6 V input
-     - 1.0928 V at tt (1.0928 V to 1.0981 V, below 1.164 V at every corner)
-     - After the first recovery the load still rises for about 60 ns, and
-       the pull-down half fires again only on a new droop.
+     - 1.0590 V at ss_hot (1.0590 V to 1.1614 V over the corners)
+     - The regulated pull-down half's x5 output stops once the first droop
+       recovers while the load still rises, and the output droops again.
    * - ``step_settle``
      - within 12 mV of the final value 1 us after each 100 ns edge ends
-     - 35.6 mV at ss_hot (7.8 mV to 35.6 mV over the corners)
+     - 35.2 mV at ss_hot (9.1 mV to 35.2 mV over the corners)
      - After a release the gate line lands where the bound stops the pull-up
-       half, and the bound follows the constant-gm bias, so the light-load
-       amplifier is left to correct the landing at 20 mV/us to 50 mV/us.
+       half, and the light-load amplifier corrects the landing. A sink held
+       on by the amplifier's net output current set its threshold at 23 mV
+       to 29 mV over mismatch and was not kept (failure note "Booster: output
+       sink held by the amplifier").
    * - ``low_step``, ``low_step_settle``
      - at most 150 mV and 5 us at every corner, 1.6 V input
-     - 153.1 mV and 7.57 us at ff_hot, on the 1 mA to 5 uA release
-     - The pull-up half's low-range dead zone was widened to keep the sense
-       loop's sign over mismatch, which weakens its answer to a low-range
-       release.
+     - 161.8 mV at ss_hot and 7.64 us at ff_hot
+     - The pull-down half's dead zone, raised to 12 uA for the high-range
+       release, slows its low-range answer, and the pull-up half's low-range
+       dead zone keeps the sense loop's sign over mismatch.
+   * - ``line_low``, ``line_high``
+     - 1.164 V to 1.236 V at every corner
+     - 1.1113 V and 1.2384 V at ss_hot, in the low range at 1 mA
+     - The output leaves its band while the input moves in the low range,
+       with the booster's halves off the input's slope; the cause is not
+       found (failure note "Line step: the output in the low range").
+   * - ``start_trim_code``
+     - exactly 16 at every corner and both ramps
+     - 19 at ss_cold on the 100 us ramp, 16 elsewhere
+     - READY rises at a 1.13 V input there, where the register's cells come
+       out of reset with two bits set.
    * - ``trimmed_error``, ``trimmed_error_mc``
      - at most 6 mV at every corner and in each of 10 trimmed samples
-     - 13.26 mV at ff_hot (8.51 mV at ss_cold); 15.78 mV in one sample
+     - 13.26 mV at ff_hot (8.50 mV at ss_cold); 13.07 mV in one sample
      - The trim leaves half the spread of the four end loads, and the low
        range's droop from 5 uA to 1 mA, the cost of the sense loop's excess,
        sets that spread (failure note "Trimmed output held back by the
        sense-loop droop").
+   * - ``lag_down``, ``lag_up``, ``sense_ring_down``
+     - 10 ns, 14 ns and 10 % at every corner (``signoff/chevlo_comp.toml``)
+     - 10.67 ns at ss_hot, 84.08 ns at ss_cold, 10.01 % at tt
+     - The drawn pull-down sense adds its wiring to the regulated node. The
+       pull-up half keeps its diode sense, because its regulated sense
+       cycled against the pull-down half or cost the release overshoot
+       (failure note "Booster: regulated sense node of the pull-up half").
 
 The model departs from the transistors after a fast load release. On the 100 ns
 release of the step bench it overshoots by 1.5 to 2.0 times the transistors' figure

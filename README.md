@@ -259,12 +259,12 @@ compensation, pass array and divider) extracted from its layout.
 
 <!-- end generated results -->
 
-The undershoot at the other corners is 138.1 mV at tt and 143.7 mV at ff_hot, and the
-peak during the rising load 1.2242 V at ss_hot. The loop bench also prints the loop gain at
-10 mHz at 10 mA, 62.6 dB at its lowest, the crossover at 10 mA, 5.28 MHz to 7.77 MHz, and
-the gain of the inner sense loop at 10 mA (the amplifier's gain with the pass array's
-gate free against held), -7.8 to -14.5 over the corners, negative at every one (the
-same sign-off run).
+The undershoot at the other corners is 135.2 mV at tt, 143.3 mV at ss_hot and 145.5 mV
+at ff_hot, and the peak during the rising load 1.1986 V at ss_cold. The loop bench also
+prints the loop gain at 10 mHz at 10 mA, 62.7 dB at its lowest, the crossover at 10 mA,
+5.27 MHz to 7.76 MHz, and the gain of the inner sense loop at 10 mA (the amplifier's
+gain with the pass array's gate free against held), -7.8 to -14.7 over the corners,
+negative at every one (the same sign-off run).
 
 Without the booster the step bench's diagnostic deck (`make quiet CORNER=ss_cold`,
 `benches/step_quiet.sp`, the booster's sense pin tied to a quiet node) undershoots by
@@ -272,26 +272,34 @@ Without the booster the step bench's diagnostic deck (`make quiet CORNER=ss_cold
 (`signoff sim signoff/chevlo.toml step_quiet`, same core, extracted, 2026-12-19).
 
 Rows not met are listed with their reasons in `signoff/pending`, which CI prints at the
-end of every run. The booster answers a 100 uA/ns droop after 17.3 ns to 19.8 ns
-extracted, because its sense node follows the droop for about 30 ns, and that holds the
-undershoot at ss_hot above its row; two gate drives that answer the error itself
-limit-cycled against 200 pF (`doc/failures/gate-drive-error-class-b.rst`). Each booster
-half holds the other off until about 25 ns after it stops, and the pull-up half drives a
-bounded sink on VOUT, which takes the release overshoot from 143 mV to about 100 mV. The
-output is still up to 35.6 mV from its final value 1 us after a release (row
-`step_settle`), because the gate line lands where the bound stops the pull-up half and
-the bound follows the constant-gm bias. The references of the booster moved to
-L = 1 um for speed, which costs margin over mismatch: with only the amplifier and
-booster extracted one sample of 30 idled at 33.3 nA on the gate line, and with every
-block extracted, whose devices draw another sample set, the worst idles at 3.1 nA. The
-low-range dead zone that keeps the sense loop's sign misses the low-range release at
-ff_hot (`doc/failures/booster-hold-off-and-sink.rst`). The sense
-loop has a negative sign from one more finger of the sensed sink under the mirror's
-diode, 2.5 % of the sensed current (10 % in the low range), inside a window of 1.1 % to
-6.5 % measured in the high range from the inner gain over 30 mismatch samples and from
-load_reg at ff_hot (`doc/failures/sense-loop-sign.rst`). The same excess sets the low
-range's droop from 5 uA to 1 mA, 16.7 mV at tt, which leaves 15.3 mV to 22.7 mV between
-the four end loads after trim, so the trimmed error misses its 6 mV at every corner
+end of every run. The booster's pull-down half senses through a regulated node (section
+11.1 of the plan): a common-gate device passes the sensed current into an lvt diode, and
+an nfet stage from the sense node drives that device's gate, so the node follows the
+droop's slope within 8.3 ns to 10.7 ns extracted instead of about 30 ns. It answers a
+100 uA/ns droop after 15.9 ns to 16.6 ns, and the undershoot is 143.3 mV at ss_hot and
+145.5 mV at ff_hot, inside its row at every corner. Its output mirror went from x14 to
+x5, because more rang between the halves, so after the first recovery it stops while the
+load still rises and the output droops a second time (row `step_second_min`). Its dead
+zone went from 10.2 uA to 12 uA, because with the fast sense it fired on the output's
+fall after a release and left VOUT below its band at ff_hot; that slows its low-range
+answer (row `low_step`). The pull-up half keeps its diode sense: a regulated pull-up
+half cycled against the new pull-down half at ff_hot, and at half the gain cost the
+release overshoot (`doc/failures/booster-regulated-sense-up.rst`). The output is still
+up to 35.2 mV from its final value 1 us after a release (row `step_settle`), because
+the gate line lands where the bound stops the pull-up half; a sink held on by the
+amplifier's own net output current was built on the schematic and not kept, since an
+offset from 3 sigma of its rest put its threshold at 23 mV to 29 mV against 12 mV
+(`doc/failures/booster-release-sink.rst`). The line step leaves the band in the low
+range at 1 mA at every corner (1.1113 V to 1.2384 V at ss_hot) while the booster's
+halves stay off the input's slope, for a cause not found
+(`doc/failures/line-step-low-range.rst`). At ss_cold on the 100 us ramp the trim
+register came out of reset at code 19 (row `start_trim_code`). The sense loop has a
+negative sign from one more finger of the sensed sink under the mirror's diode, 2.5 % of
+the sensed current (10 % in the low range), inside a window of 1.1 % to 6.5 % measured
+in the high range from the inner gain over 30 mismatch samples and from load_reg at
+ff_hot (`doc/failures/sense-loop-sign.rst`). The same excess sets the low range's droop
+from 5 uA to 1 mA, 16.7 mV at tt, which leaves 15 mV to 23 mV between the four end loads
+after trim, so the trimmed error misses its 6 mV at every corner
 (`doc/failures/trimmed-error-load-spread.rst`).
 
 ## 5. Rows of the project's own
