@@ -21,8 +21,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from loop_pm import LoopDataError, read_columns  # noqa: E402
 from oplog import OperatingPointError, check_log  # noqa: E402
 
-# A rebound counts once VOUT has fallen this far from it, so that the solver's
-# steps on a climbing VOUT are not taken for one.
+# A dip counts once VOUT has climbed this far from its lowest point, and a
+# rebound once VOUT has fallen this far from its highest, so that the solver's
+# steps on a falling or climbing VOUT are taken for neither.
+DIP_RISE = 5e-3
 HYSTERESIS = 1e-3
 
 PREFIX = "step: second minimum from "
@@ -36,7 +38,7 @@ class StepMeasureError(RuntimeError):
 
 @dataclass
 class SecondMinimum:
-    undershoot_time: float
+    dip_time: float
     rebound_time: float
     rebound: float
     time: float
@@ -45,15 +47,16 @@ class SecondMinimum:
 
 # --- Measure ---------------------------------------------------------------------------
 
-def second_minimum(time, vout, rise, window_end, fall, hysteresis=HYSTERESIS):
-    """The lowest VOUT after the first rebound that follows the undershoot, or None
-    when the undershoot comes at or after window_end.
+def second_minimum(time, vout, rise, window_end, fall, dip_rise=DIP_RISE, hysteresis=HYSTERESIS):
+    """The lowest VOUT after the rebound that follows the first dip, or None when
+    VOUT has made no dip by window_end.
 
-    The undershoot is the lowest VOUT from the rising edge to the falling one. The
-    rebound is the first highest point after it that VOUT then falls from by more
-    than the hysteresis before window_end. A recovery without one has no rebound
-    (rebound_time is None), and its figure is the lowest VOUT from its highest
-    point to window_end, which is VOUT at window_end when it climbs all the way.
+    The first dip is the lowest VOUT from the rising edge up to the first time VOUT
+    stands dip_rise above it. The rebound is the first highest point after that which
+    VOUT then falls from by more than the hysteresis before window_end. A recovery
+    without one has no rebound (rebound_time is None), and its figure is the lowest
+    VOUT from its highest point to window_end, which is VOUT at window_end when it
+    climbs all the way.
     """
     time = np.asarray(time, dtype=float)
     vout = np.asarray(vout, dtype=float)
@@ -69,14 +72,16 @@ def second_minimum(time, vout, rise, window_end, fall, hysteresis=HYSTERESIS):
         raise StepMeasureError(f"the waveform ({time[0]:g} s to {time[-1]:g} s) does not cover "
                                f"{rise:g} s to {fall:g} s")
 
-    edge = np.flatnonzero((time >= rise) & (time <= fall))
-    low = edge[np.argmin(vout[edge])]
-    if time[low] >= window_end:
+    window = np.flatnonzero((time >= rise) & (time <= window_end))
+    lowest = np.minimum.accumulate(vout[window])
+    climbed = np.flatnonzero(vout[window] - lowest > dip_rise)
+    if climbed.size == 0:
         return None
-    last = np.flatnonzero(time <= window_end)[-1]
+    first = window[0] + int(np.argmin(vout[window[:climbed[0] + 1]]))
+    last = window[-1]
 
-    peak, rebound = low, None
-    for index in range(low + 1, last + 1):
+    peak, rebound = window[climbed[0]], None
+    for index in range(peak + 1, last + 1):
         if vout[index] > vout[peak]:
             peak = index
         elif vout[peak] - vout[index] > hysteresis:
@@ -85,7 +90,7 @@ def second_minimum(time, vout, rise, window_end, fall, hysteresis=HYSTERESIS):
 
     start = peak if rebound is None else rebound
     dip = start + int(np.argmin(vout[start:last + 1]))
-    return SecondMinimum(float(time[low]), None if rebound is None else float(time[rebound]),
+    return SecondMinimum(float(time[first]), None if rebound is None else float(time[rebound]),
                          float(vout[start]), float(time[dip]), float(vout[dip]))
 
 
@@ -115,7 +120,7 @@ def request(log):
 
 def measure_run(folder):
     """Print step_second_min_v for a run whose log asks for it. Returns the result,
-    None for a run that asks nothing or whose undershoot comes too late."""
+    None for a run that asks nothing or whose first dip comes too late."""
     folder = Path(folder)
     asked = request(folder / "run.log")
     if asked is None:
@@ -127,7 +132,7 @@ def measure_run(folder):
         raise StepMeasureError(str(error)) from None
     result = second_minimum(time, vout, rise, window_end, fall)
     if result is None:
-        print("step: no second minimum, the undershoot comes later than 1 us after the edge ends")
+        print("step: no second minimum, VOUT makes no dip until 1 us after the edge ends")
         return None
     print(f"step_second_min_v = {result.value:.6g}")
     return result

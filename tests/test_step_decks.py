@@ -29,6 +29,7 @@ def run_on_waveform(folder, deck, points):
     place of the regulator, the deck's log kept as run.log as the sign-off keeps it."""
     title, _, body = (BENCHES / deck).read_text().partition("\n")
     body = body.replace(".include ../ip/chevlo.sp\n", "").replace(".include trim_code16.sp\n", "")
+    body = body.replace(".include ticks.sp\n", f".include {BENCHES / 'ticks.sp'}\n")
     body, count = re.subn(r"^xdut .*$", "vforce vout 0 pwl(" + " ".join(f"{t} {v}" for t, v in points) + ")",
                           body, flags=re.MULTILINE)
     assert count == 1
@@ -97,6 +98,15 @@ def test_second_minimum_is_the_dip_after_the_rebound(tmp_path):
     assert figures["step_second_min_v"] == pytest.approx(1.092, abs=1e-4)
     assert figures["undershoot_mv"] == pytest.approx(164.0, abs=0.5)
     assert figures["step_peak_v"] == pytest.approx(1.234, abs=1e-4)
+
+
+def test_second_minimum_is_the_deeper_second_dip(tmp_path):
+    # the ss_cold case of the drawn regulator: first dip 1.0883 V at 24 ns, second
+    # dip 1.0730 V at 93 ns, so the undershoot and the second minimum are one point
+    rise = [("3.024u", 1.0883), ("3.052u", 1.142), ("3.093u", 1.073), ("3.16u", 1.1614), ("3.5u", 1.19)]
+    figures, _ = run_on_waveform(tmp_path, "step.sp", rebound_waveform(rise))
+    assert figures["step_second_min_v"] == pytest.approx(1.073, abs=1e-4)
+    assert figures["undershoot_mv"] == pytest.approx(127.0, abs=0.5)
 
 
 def test_second_minimum_of_a_monotonic_recovery_is_the_level_after_it(tmp_path):

@@ -42,7 +42,7 @@ def test_a_rebound_below_the_final_level_gives_the_dip_after_it():
     assert result.time == pytest.approx(RISE + 100e-9, abs=1e-12)
     assert (result.rebound, result.rebound_time) == (pytest.approx(1.172, abs=1e-6),
                                                      pytest.approx(RISE + 39e-9, abs=1e-12))
-    assert result.undershoot_time == pytest.approx(RISE + 24e-9, abs=1e-12)
+    assert result.dip_time == pytest.approx(RISE + 24e-9, abs=1e-12)
 
 
 def test_a_single_dip_with_a_monotonic_recovery_gives_vout_at_the_window_end():
@@ -95,13 +95,41 @@ def test_the_first_rebound_counts_whichever_is_higher(first, second):
     assert result.value == pytest.approx(1.10, abs=1e-6)
 
 
-def test_the_undershoot_is_the_lowest_dip_in_either_order():
+def test_the_second_dip_counts_when_it_is_the_deeper_one():
+    # the ss_cold waveform of the drawn regulator: first dip 1.0883 V at 24 ns,
+    # second dip 1.0730 V at 93 ns, the deepest point of the whole step
+    result = measure([(24e-9, 1.0883), (52e-9, 1.1420), (93e-9, 1.0730), (160e-9, 1.1614),
+                      (0.5e-6, 1.185), (1.5e-6, 1.195)])
+    assert result.dip_time == pytest.approx(RISE + 24e-9, abs=1e-12)
+    assert result.rebound_time == pytest.approx(RISE + 52e-9, abs=1e-12)
+    assert result.value == pytest.approx(1.0730, abs=1e-6)
+    assert result.time == pytest.approx(RISE + 93e-9, abs=1e-12)
+
+
+def test_the_first_dip_comes_first_in_either_order():
     early = measure([(24e-9, 1.05), (40e-9, 1.15), (100e-9, 1.09), (0.6e-6, 1.195)])
     late = measure([(24e-9, 1.09), (40e-9, 1.15), (100e-9, 1.05), (0.6e-6, 1.195)])
-    assert early.undershoot_time == pytest.approx(RISE + 24e-9, abs=1e-12)
+    assert early.dip_time == pytest.approx(RISE + 24e-9, abs=1e-12)
     assert early.value == pytest.approx(1.09, abs=1e-6)
-    assert late.undershoot_time == pytest.approx(RISE + 100e-9, abs=1e-12)
-    assert late.rebound_time is None and late.value == pytest.approx(1.195, abs=1e-6)
+    assert late.dip_time == pytest.approx(RISE + 24e-9, abs=1e-12)
+    assert late.value == pytest.approx(1.05, abs=1e-6)
+    assert late.time == pytest.approx(RISE + 100e-9, abs=1e-12)
+
+
+def test_a_climb_under_the_dip_rise_makes_no_dip():
+    # a shelf 4 mV above a first low point is part of the same fall, so the dip is
+    # the deeper point after it and the shelf is no rebound
+    shelf = measure([(20e-9, 1.10), (30e-9, 1.104), (50e-9, 1.06), (80e-9, 1.15), (120e-9, 1.12),
+                     (0.6e-6, 1.195)])
+    assert shelf.dip_time == pytest.approx(RISE + 50e-9, abs=1e-12)
+    assert shelf.rebound_time == pytest.approx(RISE + 80e-9, abs=1e-12)
+    assert shelf.value == pytest.approx(1.12, abs=1e-6)
+    # 6 mV above it the first low point is a dip of its own
+    dip = measure([(20e-9, 1.10), (30e-9, 1.106), (50e-9, 1.06), (80e-9, 1.15), (120e-9, 1.12),
+                   (0.6e-6, 1.195)])
+    assert dip.dip_time == pytest.approx(RISE + 20e-9, abs=1e-12)
+    assert dip.rebound_time == pytest.approx(RISE + 30e-9, abs=1e-12)
+    assert dip.value == pytest.approx(1.06, abs=1e-6)
 
 
 def test_no_second_minimum_when_the_undershoot_comes_after_the_window():
