@@ -296,36 +296,51 @@ def booster_states(down, up, ut, time, rate, vin=NOMINAL_VIN, hold=True):
     gate current (positive into the gate line) and the sense-pin current.
     Without `hold` the hold nodes stay at rest, which the edges cannot tell
     apart, and the run takes half the time."""
-    us_down, us_up = sense_offset(down, ut), sense_offset(up, ut)
+    us_down, us_up = float(sense_offset(down, ut)), float(sense_offset(up, ut))
     inverse = 1.0 / (2.0 * BOOST_SLOPE * ut)
 
-    # scalar math, because the fits spend most of their time in this function
+    # Scalar math on Python floats with every parameter bound once, because
+    # the fits spend most of their time in this function: unpacking odeint's
+    # array gave numpy scalars, whose arithmetic took several times longer for
+    # the same IEEE results.
+    softplus, tanh = _softplus, math.tanh
+    ks_d, ks_u, i0_d, i0_u = down["ks"], up["ks"], down["i0"], up["i0"]
+    cs_d, cs_u, cx_d, cx_u = down["cs"], up["cs"], down["cx"], up["cx"]
+    cd_d, cd_u, cy_d, cy_u = down["cd"], up["cd"], down["cy"], up["cy"]
+    ko_d, ko_u, vto_d, vto_u = down["ko"], up["ko"], down["vto"], up["vto"]
+    m_d, m_u, idz_d, idz_u = down["m"], up["m"], down["idz"], up["idz"]
+    kh_d, kh_u, vh_d, vh_u = down["kh"], up["kh"], down["vh"], up["vh"]
+    vst_d, vst_u, a_d, a_u = down["vst"], up["vst"], down["a"], up["a"]
+    if hold:
+        kc_d, kc_u, rh_d, rh_u = down["kc"], up["kc"], down["rh"], up["rh"]
+        irec_d, irec_u, ch_d, ch_u = down["irec"], up["irec"], down["ch"], up["ch"]
+
     def derivative(state, t):
-        u, w, ddown, dup, ydown, yup, *nodes = state
+        u, w, ddown, dup, ydown, yup, *nodes = state.tolist()
         hdown, hup = nodes if hold else (0.0, 0.0)
         slope = rate(t)
-        ic_down = down["ks"] * _softplus((u + regulated(down, u) + us_down) * inverse) ** 2
-        ic_up = up["ks"] * _softplus((w + regulated(up, w) + us_up) * inverse) ** 2
-        id_down = down["ks"] * _softplus((ddown + us_down) * inverse) ** 2
-        id_up = up["ks"] * _softplus((dup + us_up) * inverse) ** 2
-        out_down = down["ko"] * _softplus((ydown - down["vto"]) * inverse) ** 2
-        out_up = up["ko"] * _softplus((yup - up["vto"]) * inverse) ** 2
-        held_down = down["idz"] + down["kh"] * _softplus((hdown - down["vh"]) * inverse)
-        held_up = up["idz"] + up["kh"] * _softplus((hup - up["vh"]) * inverse)
-        du = (-down["cs"] * slope - (ic_down - down["i0"])) / (down["cs"] + down["cx"])
-        dw = (up["cs"] * slope - (ic_up - up["i0"])) / (up["cs"] + up["cx"])
-        ddd = (ic_down - id_down) / down["cd"]
-        ddu = (ic_up - id_up) / up["cd"]
-        dyd = (2 * id_down - held_down * math.tanh(ydown / BOOST_VSAT) - out_down / down["m"]) / down["cy"]
-        dyu = (2 * id_up - held_up * math.tanh(yup / BOOST_VSAT) - out_up / up["m"]) / up["cy"]
+        ic_down = ks_d * softplus((u + vst_d * tanh(a_d * u / vst_d) + us_down) * inverse) ** 2
+        ic_up = ks_u * softplus((w + vst_u * tanh(a_u * w / vst_u) + us_up) * inverse) ** 2
+        id_down = ks_d * softplus((ddown + us_down) * inverse) ** 2
+        id_up = ks_u * softplus((dup + us_up) * inverse) ** 2
+        out_down = ko_d * softplus((ydown - vto_d) * inverse) ** 2
+        out_up = ko_u * softplus((yup - vto_u) * inverse) ** 2
+        held_down = idz_d + kh_d * softplus((hdown - vh_d) * inverse)
+        held_up = idz_u + kh_u * softplus((hup - vh_u) * inverse)
+        du = (-cs_d * slope - (ic_down - i0_d)) / (cs_d + cx_d)
+        dw = (cs_u * slope - (ic_up - i0_u)) / (cs_u + cx_u)
+        ddd = (ic_down - id_down) / cd_d
+        ddu = (ic_up - id_up) / cd_u
+        dyd = (2 * id_down - held_down * tanh(ydown / BOOST_VSAT) - out_down / m_d) / cy_d
+        dyu = (2 * id_up - held_up * tanh(yup / BOOST_VSAT) - out_up / m_u) / cy_u
         if not hold:
             return [du, dw, ddd, ddu, dyd, dyu]
-        clamp_down = down["kc"] * _softplus((hdown - down["vh"]) * inverse) ** 2
-        clamp_up = up["kc"] * _softplus((hup - up["vh"]) * inverse) ** 2
-        dhd = (down["rh"] * out_up / up["m"] * math.tanh((vin - hdown) / BOOST_VSAT)
-               - down["irec"] * math.tanh(hdown / BOOST_VSAT) - clamp_down - HOLD_LEAK * hdown) / down["ch"]
-        dhu = (up["rh"] * out_down / down["m"] * math.tanh((vin - hup) / BOOST_VSAT)
-               - up["irec"] * math.tanh(hup / BOOST_VSAT) - clamp_up - HOLD_LEAK * hup) / up["ch"]
+        clamp_down = kc_d * softplus((hdown - vh_d) * inverse) ** 2
+        clamp_up = kc_u * softplus((hup - vh_u) * inverse) ** 2
+        dhd = (rh_d * out_up / m_u * tanh((vin - hdown) / BOOST_VSAT)
+               - irec_d * tanh(hdown / BOOST_VSAT) - clamp_down - HOLD_LEAK * hdown) / ch_d
+        dhu = (rh_u * out_down / m_d * tanh((vin - hup) / BOOST_VSAT)
+               - irec_u * tanh(hup / BOOST_VSAT) - clamp_up - HOLD_LEAK * hup) / ch_u
         return [du, dw, ddd, ddu, dyd, dyu, dhd, dhu]
 
     # the hold nodes swing rail to rail within a nanosecond, so they take
