@@ -36,7 +36,7 @@ itest    0         fb        {itest}
 
 * Leakage of pA across a 30 kOhm path is tens of nV, so the tolerances are
 * set well below it.
-.options reltol=1e-6 vntol=1e-10 abstol=1e-16
+.options reltol=1e-6 vntol=1e-10 abstol=1e-16 klu
 
 .control
 set num_threads=1

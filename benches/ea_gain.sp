@@ -45,6 +45,8 @@ cwgate gate   0      78f
 * default start, and the transient fallback settled with the amplifier dead.
 * A guess of the gate line at its 10 mA level, the tail near 1.2 V and the
 * tail select at its level lets the search converge, as in the loop decks.
+* The bench keeps the default sparse solver, because with KLU source stepping
+* failed at ss_cold again from the same guess.
 .nodeset v(vout)=1.2 v(fb)=0.6 v(gate)={vdd - 1.1} v(pgate)={vdd - 1.1} v(snst)=1.2 v(tailhi)={vdd}
 .options itl1=1000
 

@@ -22,6 +22,8 @@ ctail    tailhi   0        20f
 
 xpass    vin 0 gate vout range iseq snst snsf tailhi chevlo_pass
 
+.options klu
+
 .control
 set num_threads=1
 save i(vout) i(vsnst) i(vsnsf)

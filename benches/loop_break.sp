@@ -36,7 +36,7 @@ iinj     0         fbd       dc 0 ac 0
 * to the last printed digit.
 .nodeset v(vout)=1.2 v(fbd)=0.6
 .nodeset v(xloop.gate)={vdd - vsg} v(xloop.snst)=1.2 v(xloop.tailhi)={hirange * vdd}
-.options itl1=1000 noopiter
+.options itl1=1000 noopiter klu
 
 * Sequencer steps at the state of their range
 * With the drawn amplifier of 1 um sensed sinks, Newton at ss_cold and 10 mA

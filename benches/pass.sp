@@ -25,6 +25,8 @@ xpass  vin 0 gate vout range iseq snst snsf tailhi   chevlo_pass
 .nodeset v(xpass.close6)={vdd} v(xpass.closeb6)=0 v(xpass.release6)={vdd}
 .nodeset v(xpass.close7)={vdd} v(xpass.closeb7)=0 v(xpass.release7)={vdd}
 
+.options klu
+
 .control
 set num_threads=1
 save i(vg) i(vload) v(gate)

@@ -22,6 +22,8 @@ bload  vout   0      i = 10m * (1 + tanh((v(vout) - 0.6) / 0.05)) / 2
 xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
 .include trim_code16.sp
 
+.options klu
+
 .control
 set num_threads=1
 op

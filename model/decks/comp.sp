@@ -64,6 +64,8 @@ xdut   vinb 0 vout vsns gate ibstc en             chevlo_comp
 .csparam tsinklow  = {tedge + 2u}
 .csparam turnnow   = {turn}
 
+.options klu
+
 .control
 set num_threads=1
 save i(vgate) i(vsns) i(vout) i(vsup) i(vboost) i(vibst)

@@ -19,6 +19,8 @@ xdiv   vin 0 vout fb trim4 trim3 trim2 trim1 trim0  chevlo_div
 
 .csparam vhigh = {vdd}
 
+.options klu
+
 .control
 set num_threads=1
 save v(fb) v(vout) i(vout)

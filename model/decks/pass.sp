@@ -19,6 +19,8 @@ xpass  vin 0 gate vout range iseq snst snsf tailhi   chevlo_pass
 
 .csparam vhigh = {vdd}
 
+.options klu
+
 .control
 set num_threads=1
 save i(vsd) i(vsg) i(vst) i(vsf) i(vsup)
