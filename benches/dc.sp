@@ -11,6 +11,9 @@ Chevlo whole-circuit settled output, load and range sequence
 * opens tsettlelow after it (4.9 to 9.2 us into 1 % over the corners,
 * rounded up). All three are measured values and must be renewed when the
 * sequencer, the booster or the light-load loop changes.
+* The 100 ns step limit holds for the whole run: 500 ns read the range glitch
+* 0.93 mV low at tt and the range's fall 0.34 us late at ff_hot.
+.param tcap       = 100n
 .param trange     = 20u
 .param tsettle    = 4u
 .param tsettlelow = 10u
@@ -77,6 +80,7 @@ xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
 .csparam tdown    = {tdown}
 .csparam tlow5u   = {tlow5u}
 .csparam tend     = {tend}
+.csparam tcap     = {tcap}
 .csparam vhalf    = {vdd / 2}
 
 * The KLU solver: this run at tt took 41 s against 64 s with the default
@@ -95,7 +99,7 @@ set lastclose = xdut.xpass.close7
 set tailhigh  = xdut.tailhi
 
 save v(vout) i(vimeas) v(range) v($lastclose) v($tailhigh)
-tran 20n $&tend 0 100n
+tran 20n $&tend 0 $&tcap
 wrdata dc_wave.txt v(vout) v(range)
 
 * --- Windows ------------------------------------------------------------------------

@@ -27,11 +27,13 @@ iload  vout   0      pwl(0 50u {trise} 50u {trise+100n} 10m {tfall} 10m {tfall+1
 * The undershoot is a dip about 10 ns wide, and 5 ns steps read it 15 mV
 * low. These sources only place a breakpoint every nanosecond from 10 ns
 * before each edge to 300 ns after it, and the rest of the run keeps a
-* 10 ns step.
-vtickr tickr  0      pulse(0 1 {trise-10n} 1n 1n 1n 3n 104)
-rtickr tickr  0      1k
-vtickf tickf  0      pulse(0 1 {tfall-10n} 1n 1n 1n 3n 104)
-rtickf tickf  0      1k
+* 10 ns step: 20 ns there read step_settle 0.56 mV low at ss_hot, and
+* breakpoints 2.5 ns apart read it 0.63 mV low at tt.
+.param ttick = 1n
+.param tcap  = 10n
+.include ticks.sp
+xtickr ticks start={trise - 10n} span=312n spacing={ttick}
+xtickf ticks start={tfall - 10n} span=312n spacing={ttick}
 
 .include ../ip/chevlo.sp
 xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
@@ -40,6 +42,7 @@ xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
 .csparam trise = {trise}
 .csparam tfall = {tfall}
 .csparam tend  = {tend}
+.csparam tcap  = {tcap}
 
 * The KLU solver: this run at tt took 50 s against 61 s with the default
 * sparse solver, with the same figures to the printed digits.
@@ -48,7 +51,7 @@ xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
 .control
 set num_threads=1
 save v(vout)
-tran 1n $&tend 0 10n
+tran 1n $&tend 0 $&tcap
 wrdata step_wave.txt v(vout)
 
 * --- Before the edge ------------------------------------------------------------------

@@ -47,22 +47,24 @@ iload  vout   0      pwl(0 50u
 + {down200} 10m  {down200+tedge} 50u  {down200+tedge+200n} 50u  {down200+2*tedge+200n} 10m
 + {down300} 10m  {down300+tedge} 50u  {down300+tedge+300n} 50u  {down300+2*tedge+300n} 10m)
 
-* --- Time step under 1 ns while the edges act -------------------------------------------
-* As in the step bench, each source places a breakpoint every nanosecond,
-* here from 10 ns before a pulse's first edge to 300 ns after its second
-* edge starts. The step to 10 mA between the groups gives no figure.
-.subckt tick start=0 span=0
-vtick  tick  0  pulse(0 1 {start-10n} 1n 1n 1n 3n {ceil((span + 10n + tedge) / 3n)})
-rtick  tick  0  1k
-.ends tick
-xtu0     tick  start={up0} span=300n
-xtu100   tick  start={up100} span=400n
-xtu200   tick  start={up200} span=500n
-xtu300   tick  start={up300} span=600n
-xtd0     tick  start={down0} span=300n
-xtd100   tick  start={down100} span=400n
-xtd200   tick  start={down200} span=500n
-xtd300   tick  start={down300} span=600n
+* --- Time step near 1 ns while the edges act -------------------------------------------
+* Each source places a breakpoint every 2.5 ns, which holds the step to about
+* 1 ns, from 10 ns before a pulse's first edge to 300 ns after its second edge
+* starts, and the rest of the run keeps a 50 ns step. Against breakpoints
+* every nanosecond and a 10 ns step, the worst undershoot moved by 0.1 mV at
+* tt and 0.02 mV at ff_hot and the worst overshoot by 0.31 mV and 0.59 mV.
+* The step to 10 mA between the groups gives no figure.
+.param ttick = 2.5n
+.param tcap  = 50n
+.include ticks.sp
+xtu0     ticks  start={up0 - 10n}     span={310n + tedge} spacing={ttick}
+xtu100   ticks  start={up100 - 10n}   span={410n + tedge} spacing={ttick}
+xtu200   ticks  start={up200 - 10n}   span={510n + tedge} spacing={ttick}
+xtu300   ticks  start={up300 - 10n}   span={610n + tedge} spacing={ttick}
+xtd0     ticks  start={down0 - 10n}   span={310n + tedge} spacing={ttick}
+xtd100   ticks  start={down100 - 10n} span={410n + tedge} spacing={ttick}
+xtd200   ticks  start={down200 - 10n} span={510n + tedge} spacing={ttick}
+xtd300   ticks  start={down300 - 10n} span={610n + tedge} spacing={ttick}
 
 .include ../ip/chevlo.sp
 xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
@@ -75,6 +77,7 @@ xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
 .csparam down0    = {down0}
 .csparam downslot = {downslot}
 .csparam tend     = {tend}
+.csparam tcap  = {tcap}
 
 * The KLU solver: this run at tt took 239 s against 292 s with the default
 * sparse solver, with the same figures to the printed digits.
@@ -83,7 +86,7 @@ xdut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo
 .control
 set num_threads=1
 save v(vout)
-tran 1n $&tend 0 10n
+tran 1n $&tend 0 $&tcap
 wrdata step_pulse_wave.txt v(vout)
 
 * --- Before the first pulse ----------------------------------------------------------

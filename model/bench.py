@@ -50,6 +50,7 @@ DUT_LINE = re.compile(r"^xdut\s+(vin\s+0\s+vref\s+range\s+trim4\s+trim3\s+trim2\
                       r"\s+chevlo\s*$", re.M)
 CODE_INCLUDE = ".include trim_code16.sp"
 CODE_DECK = ROOT / "benches" / "trim_code16.sp"
+BENCH_INCLUDE = re.compile(r"^\.include ([\w.]+\.sp)$", re.MULTILINE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -383,12 +384,12 @@ def model_parameters(fits, ut):
 # --- Step decks ---------------------------------------------------------------------------------
 
 def step_deck():
-    """The step bench with its code-16 include made absolute, because each
-    run has a folder of its own."""
+    """The step bench with the includes of its own folder made absolute, the
+    code-16 one among them, because each run has a folder of its own."""
     text = STEP_DECK.read_text()
     if text.count(DUT_INCLUDE) != 1 or text.count(CODE_INCLUDE) != 1 or len(DUT_LINE.findall(text)) != 1:
         raise BenchError("step.sp: the regulator's include, code or instance line is not there exactly once")
-    return text.replace(CODE_INCLUDE, f".include {CODE_DECK}")
+    return BENCH_INCLUDE.sub(lambda match: f".include {STEP_DECK.parent / match.group(1)}", text)
 
 
 def transistor_step(header, netlist):
