@@ -2,9 +2,7 @@ Chevlo bias start-up from an input ramp, outputs into their next stages' diodes
 * ============================================================================
 * bias.sp : bias start-up time and settled output currents
 * ============================================================================
-* Each output sinks from a pfet diode the size of the device that takes it:
-* IEA the amplifier's reference xpr, IBST the booster's bias input xbr and
-* ISEQ the pass array's sequencer input xiseq. bias_start_us counts from the
+* Each output sinks from its next stage's input diode. bias_start_us counts from the
 * start of the ramp to the later of IEA entering 3 % of its value at the end
 * of the run and READY's last rise through half the input. ready_early_us is
 * the longest time READY stays above half the input before IEA first reaches
@@ -18,10 +16,9 @@ Chevlo bias start-up from an input ramp, outputs into their next stages' diodes
 vsup   vsup   0      pwl(0 0 {tramp} {vdd})
 rsup   vsup   vin    0.5
 
-* --- Next stages' input diodes ---------------------------------------------------------
-xpea   pea    pea    vin    vin  sky130_fd_pr__pfet_01v8  w=1  l=4  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xpbst  pbst   pbst   vin    vin  sky130_fd_pr__pfet_01v8  w=2  l=4  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
-xpseq  pseq   pseq   vin    vin  sky130_fd_pr__pfet_01v8  w=1  l=2  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* --- Next stages' input diodes, each behind its meter -----------------------------------
+.include bias_loads.sp
+xloads vin    pea    pbst   pseq   bias_loads
 vmea   pea    iea    0
 vmbst  pbst   ibst   0
 vmseq  pseq   iseq   0

@@ -17,9 +17,10 @@ def run_on_waveforms(folder, iea, ready, ibst=((0, 0), ("10u", "200n")), iseq=((
     outputs and a PWL source on READY. The input diodes become resistors, so
     that the deck needs no device models."""
     title, _, body = DECK.read_text().partition("\n")
-    body = body.replace(".include ../ip/chevlo_bias.sp\n", "")
-    body, diodes = re.subn(r"^xp(\w+)\s+(\w+)\s+\S+\s+vin\s.*$", r"rp\1 \2 vin 1k", body, flags=re.MULTILINE)
-    assert diodes == 3
+    body = body.replace(".include ../ip/chevlo_bias.sp\n", "").replace(".include bias_loads.sp\n", "")
+    body, diodes = re.subn(r"^xloads\s+vin\s+(\w+)\s+(\w+)\s+(\w+)\s+bias_loads$",
+                           r"rpea \1 vin 1k\nrpbst \2 vin 1k\nrpseq \3 vin 1k", body, flags=re.MULTILINE)
+    assert diodes == 1
 
     def pwl(points):
         return "pwl(" + " ".join(f"{t} {v}" for t, v in points) + ")"
