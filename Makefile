@@ -19,7 +19,7 @@ sim: SAMPLES = 0
 mc:  SAMPLES = 30
 endif
 
-.PHONY: deps sim mc quiet layout model test pytest signoff $(SIGNOFF_RUNS) pending size compare datasheet tables curves model-records model-agreement trim-cells clean
+.PHONY: deps sim mc quiet layout merged model test pytest signoff $(SIGNOFF_RUNS) pending profile size compare datasheet tables curves model-records model-agreement start-1ms trim-cells clean
 
 # --- Python packages ---------------------------------------------------------------------
 # Every target that runs Python installs requirements.txt first, into the
@@ -29,11 +29,11 @@ deps:
 	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # --- One bench at one corner, the dc bench at typical by default ----------------------
-sim mc: layout trim-cells
+sim mc: merged trim-cells
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # --- Step with the booster quiet, a diagnostic recorded in the README ---------------
-quiet: layout trim-cells
+quiet: merged trim-cells
 	$(SIGNOFF) sim $(CONFIG) step_quiet --corner $(CORNER) --samples 0
 
 # --- Layout -------------------------------------------------------------------------
@@ -43,6 +43,12 @@ LAYOUT_SCRIPTS := chevlo_layout chevlo_bias_layout chevlo_pass_layout chevlo_div
 
 layout: deps
 	for script in $(LAYOUT_SCRIPTS); do $(PYTHON) layout/$$script.py || exit 1; done
+
+# --- Extracted blocks with parallel fingers merged ------------------------------------
+# The whole circuit's configuration simulates these through each cell's
+# extracted key, so they are built after the layout and before any run.
+merged: layout
+	$(PYTHON) layout/chevlo_merge.py
 
 # --- Trim register as kit cells, for the benches that place the top cell ------------
 # Yosys maps the RTL onto the kit's cells at tt, and spice.py writes the mapped
@@ -80,7 +86,7 @@ pytest: deps
 
 signoff: $(SIGNOFF_RUNS)
 
-$(SIGNOFF_RUNS): signoff-%: layout model trim-cells
+$(SIGNOFF_RUNS): signoff-%: merged model trim-cells
 	@echo "== signoff run signoff/$*.toml"
 	$(SIGNOFF) run signoff/$*.toml
 
@@ -100,7 +106,7 @@ RUN_COMMIT ?= HEAD
 # that gave no figure.
 MISSED_OK := || [ $$? -eq 1 ]
 
-datasheet: layout trim-cells
+datasheet: merged trim-cells
 	$(SIGNOFF) sim $(CONFIG) step --corner tt,ss_cold,ff_hot --at vdd=1.6 --samples 0 --out $(DATASHEET)/step -j 3 $(MISSED_OK)
 	$(SIGNOFF) sim $(CONFIG) low_step --corner tt,ss_cold,ff_hot --at vdd=1.6 --samples 0 --out $(DATASHEET)/low_step -j 3 $(MISSED_OK)
 	$(SIGNOFF) sim $(CONFIG) step_pulse --corner tt,ss_cold,ff_hot --at vdd=1.6 --samples 0 --out $(DATASHEET)/step_pulse -j 3 $(MISSED_OK)
@@ -123,7 +129,7 @@ curves: deps
 # the load step, the supply rejection and the output against the trim code on
 # the fitted model alone. One bench at a time, because each runs six ngspice
 # processes of its own.
-model-records: layout model trim-cells
+model-records: merged model trim-cells
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=-40,27,105 --samples 0 --out build/model_records -j 1 $(MISSED_OK)
 	$(PYTHON) -m model.records --runs build/model_records/spec/model
 
@@ -133,13 +139,23 @@ model-records: layout model trim-cells
 # gives its table, so only the other exit codes of signoff sim stop the target.
 AGREEMENT := build/model_agreement
 
-model-agreement: layout model trim-cells
+model-agreement: merged model trim-cells
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	  rm -rf $(AGREEMENT)/$$corner; \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out $(AGREEMENT)/$$corner -j 1 \
 	    || [ $$? -eq 1 ] || exit 1; \
 	done
 	$(PYTHON) doc/datasheet.py agreement --runs $(AGREEMENT) --commit $(RUN_COMMIT)
+
+# --- Whole circuit's 1 ms input ramp, recorded in benches/records ----------------------
+# A run takes 15 to 45 minutes, too long for the sign-off, whose brownout bench
+# runs the bias and the trim register's cells alone on the same ramp.
+START_1MS := build/start_1ms
+
+start-1ms: merged trim-cells
+	rm -rf $(START_1MS)
+	$(SIGNOFF) sim $(CONFIG) start --corner tt,ss_cold,ss_hot,ff_hot --at tramp=1m --samples 0 --out $(START_1MS) -j 8 $(MISSED_OK)
+	$(PYTHON) benches/start_record.py --runs $(START_1MS)/spec/start --commit $$(git rev-parse --short $(RUN_COMMIT))
 
 # --- Sizing run, recorded under sizing/runs ------------------------------------------
 size: deps
