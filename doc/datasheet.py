@@ -19,6 +19,7 @@ import json
 import math
 import os
 import re
+import statistics
 import subprocess
 import sys
 import textwrap
@@ -1079,6 +1080,195 @@ def agreement(runs, commit):
 
 # --- Command line ------------------------------------------------------------------------------
 
+# --- Full and merged extraction --------------------------------------------------------------
+# Every row at tt and ss_hot on the netlists of two runs, the sign-off's own
+# extraction and the merged one. A figure agrees within 1 % or an absolute
+# step of its unit, whichever is larger. A mismatch row draws another sample
+# set on the merged netlist. A 3-sigma row agrees within twice the sampling
+# spread of its figure, 0.43 of the samples' sigma for 30 samples, and an
+# every-sample row by its samples' mean, within 0.43 sigma or 1 %.
+
+AGREE_STEP = {"mV": 0.5, "V": 0.5e-3, "deg": 0.5, "ns": 0.2, "us": 0.2e-3}
+SAMPLING_SIGMAS = 0.43
+
+
+def row_values(path):
+    """{(row, where): [values]} of a run's spec/values.csv."""
+    with open(path, newline="", errors="replace") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: not a sign-off values file")
+    values = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}: line {number} has {len(fields)} fields")
+        try:
+            values.setdefault((fields[0], fields[1]), []).append(float(fields[2]))
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number} has value '{fields[2]}'") from None
+    return values
+
+
+def at_corner(values, row, corner):
+    """Plain points of a row at a corner, {where: value}, and its samples' values."""
+    plain, samples = {}, []
+    for (name, where), found in values.items():
+        if name != row or where.split()[0].rstrip(",") != corner:
+            continue
+        if "sample" in where:
+            samples += found
+        else:
+            plain[where] = found[0]
+    return plain, samples
+
+
+def agreement_text(full, merged, unit):
+    change = merged - full
+    within = abs(change) <= max(0.01 * abs(full), AGREE_STEP.get(unit, 0.0))
+    return f"{change:+.4g}", "yes" if within else "no"
+
+
+def sample_figures(values, bound):
+    """(figure, centre, sigma) of a mismatch row: a 3-sigma row's statistic, the
+    mean of its bounds and its sigma, or an every-sample row's worst sample, the
+    samples' mean and their sigma."""
+    if len(values) == 2:
+        low, high = sorted(values)
+        return (low if bound == "min" else high), (low + high) / 2, (high - low) / 6
+    return (min(values) if bound == "min" else max(values)), statistics.mean(values), statistics.stdev(values)
+
+
+def md_netlists(full_path, merged_path, config_path, changed, corners=("tt", "ss_hot"), root=ROOT):
+    full, merged = row_values(full_path), row_values(merged_path)
+    _, parts = config_parts(config_path, root)
+    header = ["Row", "Where", "Full", "Merged", "Change", "Agrees"]
+    body = []
+    for spec in (spec for part in parts for spec in part.get("spec", [])):
+        name, unit = spec["name"], spec.get("unit", "")
+        bound = "min" if "min" in spec else "max"
+        for corner in corners:
+            old, old_samples = at_corner(full, name, corner)
+            new, new_samples = at_corner(merged, name, corner)
+            if old_samples or new_samples:
+                if not old_samples or not new_samples:
+                    raise DatasheetError(f"row {name}: samples at {corner} in one run only")
+                first, first_centre, sigma = sample_figures(old_samples, bound)
+                second, second_centre, _ = sample_figures(new_samples, bound)
+                statistic = spec.get("statistic") == "3sigma"
+                if statistic:
+                    shift = second - first
+                    step = max(2 * SAMPLING_SIGMAS * sigma, AGREE_STEP.get(unit, 0.0))
+                else:
+                    shift = second_centre - first_centre
+                    step = max(SAMPLING_SIGMAS * sigma, 0.01 * abs(first_centre), AGREE_STEP.get(unit, 0.0))
+                where = f"{corner}, {'3 sigma' if statistic else 'worst'} of {spec['samples']} samples"
+                change = f"{shift:+.3g} ({shift / sigma:+.2f} sigma{'' if statistic else ' in the mean'})"
+                body.append([f"`{name}`", where, f"{first:.5g} {unit}".strip(), f"{second:.5g} {unit}".strip(),
+                             change, "yes" if abs(shift) <= step else "no"])
+                continue
+            for where in sorted(set(old) | set(new)):
+                if where not in new:
+                    raise DatasheetError(f"row {name}: no figure at {where} on the merged netlist")
+                figure = f"{new[where]:.5g} {unit}".strip()
+                if where not in old:
+                    body.append([f"`{name}`", where, "", figure, "", "new row"])
+                    continue
+                change, verdict = agreement_text(old[where], new[where], unit)
+                body.append([f"`{name}`", where, f"{old[where]:.5g} {unit}".strip(), figure, change,
+                             "bench fix" if name in changed else verdict])
+    return md_table(header, body)
+
+
+def netlists(full, merged, sentence, changed, readme=README, config=README_CONFIG):
+    needed(readme)
+    text = sentence.strip() + "\n\n" + md_netlists(full, merged, config, set(changed))
+    notes = replace_block(readme.read_text(), md_markers("netlists"), text, readme)
+    write_all([(readme, notes)])
+
+
+# --- Sign-off profile -----------------------------------------------------------------------
+# Each run folder of a sign-off run holds its deck first and its last output
+# last, so the span of the files' modification times is the run's wall time.
+
+@dataclass
+class BenchTime:
+    bench: str
+    corners: dict
+    samples: list
+
+    def total(self):
+        return sum(sum(times) for times in self.corners.values()) + sum(self.samples)
+
+    def runs(self):
+        return sum(len(times) for times in self.corners.values()) + len(self.samples)
+
+
+def folder_seconds(folder):
+    stamps = [path.stat().st_mtime for path in Path(folder).rglob("*") if path.is_file()]
+    if len(stamps) < 2:
+        raise DatasheetError(f"{folder}: fewer than two files, no run time")
+    return max(stamps) - min(stamps)
+
+
+def corner_of(folder_name, corners):
+    """The corner a run folder belongs to and whether it is a mismatch sample."""
+    for corner in sorted(corners, key=len, reverse=True):
+        if folder_name == corner or folder_name.startswith(corner + "_"):
+            return corner, folder_name.startswith(corner + "_sample_")
+    raise DatasheetError(f"run folder {folder_name} names no corner of {', '.join(corners)}")
+
+
+def bench_times(run_root, corners):
+    spec = Path(run_root) / "spec"
+    if not spec.is_dir():
+        raise DatasheetError(f"{spec}: missing")
+    benches = []
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        entry = BenchTime(bench.name, {corner: [] for corner in corners}, [])
+        for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
+            corner, sample = corner_of(folder.name, corners)
+            seconds = folder_seconds(folder)
+            (entry.samples if sample else entry.corners[corner]).append(seconds)
+        if entry.runs() == 0:
+            raise DatasheetError(f"{bench}: no run folders")
+        benches.append(entry)
+    if not benches:
+        raise DatasheetError(f"{spec}: no bench folders")
+    return sorted(benches, key=lambda entry: -entry.total())
+
+
+def seconds_text(times):
+    if not times:
+        return ""
+    total = f"{sum(times):,.0f}"
+    return total if len(times) == 1 else f"{total} ({len(times)})"
+
+
+def md_profile(run_root, config_path, run_name):
+    corners = list(config_corners(config_path))
+    benches = bench_times(run_root, corners)
+    header = ["Bench", "Runs", *corners, "Samples", "Sum (s)"]
+    body = [[f"`{entry.bench}`", str(entry.runs()), *(seconds_text(entry.corners[corner]) for corner in corners),
+             seconds_text(entry.samples), f"{entry.total():,.0f}"] for entry in benches]
+    body.append(["all benches", str(sum(entry.runs() for entry in benches)), *[""] * len(corners), "",
+                 f"{sum(entry.total() for entry in benches):,.0f}"])
+    faults = Path(run_root) / "faults"
+    for fault in sorted(faults.iterdir()) if faults.is_dir() else []:
+        body.append([f"fault `{fault.name}`", "", *[""] * len(corners), "", f"{folder_seconds(fault):,.0f}"])
+    intro = (f"The table below is generated by `doc/datasheet.py` from the run folders of {run_name}. "
+             "Each figure is the wall time of the bench's runs at that corner in seconds, summed over the "
+             "runs of its conditions (their count in parentheses), on 8 cores shared by every run. "
+             "A planted fault's figure is the wall time of its whole rerun.")
+    return wrap(intro, 88) + "\n\n" + md_table(header, body)
+
+
+def profile(run_root, block, run_name, readme=README, config=README_CONFIG):
+    needed(readme)
+    notes = replace_block(readme.read_text(), md_markers(f"profile {block}"),
+                          md_profile(run_root, config, run_name), readme)
+    write_all([(readme, notes)])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="generate the datasheet curves and tables")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -1095,6 +1285,15 @@ def main(argv=None):
     cells = commands.add_parser("drawn", help="drawn-core table alone, from the drawn cells' sign-off reports")
     cells.add_argument("--reports", default=str(ROOT / "build" / "signoff"))
     cells.add_argument("--commit", default="HEAD", help="commit of the runs' circuits")
+    timing = commands.add_parser("profile", help="run time of every bench from a sign-off run's folders")
+    timing.add_argument("--runs", default=str(ROOT / "build" / "signoff" / "chevlo"))
+    timing.add_argument("--block", required=True, help="name of the README block, before or after")
+    timing.add_argument("--run", required=True, help="the run's description, as the table's sentence gives it")
+    compare = commands.add_parser("netlists", help="every row at tt and ss_hot on the full and merged netlists")
+    compare.add_argument("--full", required=True, help="values.csv of the run on the sign-off's own extraction")
+    compare.add_argument("--merged", required=True, help="values.csv of the run on the merged extraction")
+    compare.add_argument("--sentence", required=True, help="the sentence that names both runs")
+    compare.add_argument("--changed", nargs="*", default=[], help="rows whose measure the bench fixes changed")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "figures":
@@ -1103,6 +1302,10 @@ def main(argv=None):
             agreement(arguments.runs, arguments.commit)
         elif arguments.command == "drawn":
             drawn(arguments.reports, arguments.commit)
+        elif arguments.command == "netlists":
+            netlists(arguments.full, arguments.merged, arguments.sentence, arguments.changed)
+        elif arguments.command == "profile":
+            profile(arguments.runs, arguments.block, arguments.run)
         else:
             tables(arguments.reports, arguments.commit)
     except DatasheetError as error:
