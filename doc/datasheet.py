@@ -1181,7 +1181,7 @@ def md_netlists(full_path, merged_path, config_path, changed, corners=("tt", "ss
 
 def netlists(full, merged, sentence, changed, readme=README, config=README_CONFIG):
     needed(readme)
-    text = sentence.strip() + "\n\n" + md_netlists(full, merged, config, set(changed))
+    text = wrap(" ".join(sentence.split()), 88) + "\n\n" + md_netlists(full, merged, config, set(changed))
     notes = replace_block(readme.read_text(), md_markers("netlists"), text, readme)
     write_all([(readme, notes)])
 

@@ -1090,3 +1090,119 @@ README, with the run that made them.
        low range, from a reference of its own on nfet_ref; the added current
        is in the README's results (``iq_low``, ``iq_high``).
      - ``boost`` with ``lag = 1`` (``lag_down``); ``dc``.
+
+14. The sign-off time and the bench fixes
+=========================================
+
+Sections 12.1 and 12.2 of the plan were built on the drawn regulator. Every row of
+``signoff/chevlo.toml`` now simulates each block's extraction with its parallel
+fingers merged, the solver and time steps of the longer benches were cut where their
+figures allow, and the step and start benches read their waveforms as the review
+asked. The runs are named in the README, section 10. The review's own findings on
+the transient path (ER-2 to ER-4, ER-7 to ER-9 and the reviewer's ER-R2, ER-R3,
+ER-R4 and ER-R6) belong to later work and have no row here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - ER-1
+     - high
+     - The step bench read its second minimum after the lowest point of the
+       rising step, so where the second dip is the deeper one it printed the
+       third dip or the level after it (1.1614 V at ss_cold, where the
+       waveform dips to 1.0730 V at 93 ns).
+     - The second minimum is the lowest VOUT after the rebound that follows
+       the first dip, a dip being a fall followed by a 5 mV rise
+       (``benches/step_measure.py``). The row now reads 1.0633 V at tt,
+       1.0730 V at ss_cold, 1.0590 V at ss_hot and 1.0529 V at ff_hot, the
+       second dip the deeper one at tt, ss_cold and ff_hot, against
+       1.0703 V, 1.1614 V, 1.0590 V and 1.0696 V before.
+     - ``tests/test_step_measure.py`` and ``tests/test_step_decks.py``, with a
+       known-answer waveform whose second dip is the deeper one; ``step`` at
+       every corner (row ``step_second_min``, pending).
+   * - ER-5
+     - medium
+     - start_trim_code read 19 at ss_cold on the 100 us ramp, because READY's
+       rise fell inside one 50 ns step and the solver settled two slave
+       latches wrongly.
+     - The start bench takes steps of about 1 ns while READY moves between
+       10 % and 90 % of VIN and about 10 ns while the bias's rdy_sense nears
+       READY's trip point (``benches/ready_steps.sp``), and gives no code when
+       a TRIM output ends 10 mV or more off its rail
+       (``benches/trim_code.py``). The code is 16 at every corner on the 1 us
+       and 100 us ramps and on the high range's 1 us ramp, and the settling
+       times moved by 21 ns at most.
+     - ``start`` at every corner on the 1 us and 100 us ramps (row
+       ``start_trim_code``); ``tests/test_trim_code.py``; failure note "Trim
+       register cells settling wrongly in a run".
+   * - ER-6
+     - high
+     - ``.ci/run`` took 55 min 21 s on an idle machine, against the 30-minute
+       aim.
+     - A profile of every bench from the run folders, the merged extraction,
+       the KLU solver where it is valid, coarser steps only where the
+       figures allow, and the booster fit on Python floats. CI_FIGURES
+     - The README's profiles before and after and the table of every row on
+       both netlists; ``.ci/run`` on a clean clone.
+   * - ER-R1
+     - high
+     - Magic writes a merged device with ``M=n`` alone, which ngspice takes as
+       a plain multiplier, so the device gets one finger's mismatch drawn once.
+     - Every merged device carries mult equal to its M
+       (``layout/chevlo_merge.py``). Over 50 samples of an nfet_01v8 1/1 at
+       0.6 V the four fingers spread 3.59 %, the merged device 4.11 % and
+       ``M=4`` alone 9.52 %.
+     - ``tests/test_merge.py``; the mismatch rows on both netlists (README,
+       section 10).
+   * - ER-R5
+     - medium
+     - A 1 ms ramp and a brown-out case at every corner on the whole circuit
+       cost 15 to 45 minutes a run.
+     - The bias and the register's cells run alone on a deck of their own at
+       every corner in CI (``benches/brownout.sp``, rows ``reset_ramp_1ms``
+       and ``brownout_code``), and the whole circuit's 1 ms ramp is the make
+       target ``start-1ms``, recorded in ``benches/records/start_1ms.csv``.
+       The deck gives code 16 after the 1 ms ramp at every corner. With the
+       merged extraction the whole circuit's ramp took 3.5 minutes a run,
+       and gave code 16 at every corner in both ranges.
+     - The brown-out bench at every corner; the record of ``make start-1ms``.
+   * - ER-R7
+     - medium
+     - A brown-out starting from code 16 reads 16 whether READY reset the
+       flops or they held their state.
+     - Code 5 is shifted in and latched first, the input dips for 10 us to
+       0.3 V to 1.3 V and returns in 1 us, READY's time below half the input is
+       printed, and the code afterwards must be 5 or 16. Dips to 0.3 V and
+       0.5 V reset the register at every corner (READY low 1.5 us to
+       11.8 us), and so does 0.7 V at tt; shallower dips leave code 5 with
+       READY high throughout.
+     - ``brownout`` at every corner and depth (row ``brownout_code``).
+   * - SR-1
+     - medium
+     - The first brown-out runs latched codes 21, 1 and 31 for a shifted-in 5
+       with READY high throughout. The register alone on an ideal supply did
+       the same at ss_cold, ss_hot or ff_hot with steps of 200 ns, 5 ns and
+       1 ns, under either integration method: the kit's cell netlists carry
+       no junction or wiring capacitance.
+     - TRIM_DATA changes a quarter period after the clock's falling edge, and
+       the brown-out deck gives every node 1 fF to ground; the register then
+       latched 5 at every corner. The whole-circuit benches keep their
+       netlists as they are.
+     - ``brownout`` at every corner; failure note "Trim register cells
+       settling wrongly in a run".
+   * - SR-2
+     - low
+     - With the merged extraction the model bench's booster fit landed on
+       other parameters (the pull-up half's gain 1.65 against 0.149, for one),
+       and the row model_undershoot went from 5.946 % to 5.746 %: the model's
+       undershoot moved from 119.5 mV to 119.7 mV against the transistors'
+       127 mV. The fit is that sensitive to its block runs.
+     - None here. The model is refitted on the final circuit with the sizing
+       run (ER-8).
+     - ``model`` at tt (row ``model_undershoot``).

@@ -28,7 +28,8 @@ def read(path):
 
 def test_each_run_gives_its_figures_or_its_failure(tmp_path):
     runs = tmp_path / "start"
-    run_folder(runs, "tt_tramp_1m", "settle_us = 0\nv_reg_v = 1.1713\n", "start_code = 16\n")
+    run_folder(runs, "tt_tramp_1m", "settle_us = 0\nstart: steps of about 2E-07 s\nv_reg_v = 1.1713\n",
+               "start_code = 16\n")
     run_folder(runs, "ss_cold_tramp_1m", "start: output never settled, no figure\n",
                "trim_code: trim0 ends 32.0 mV off its rail, no code\n")
     record = tmp_path / "start_1ms.csv"
