@@ -1149,7 +1149,8 @@ ER-R4 and ER-R6) belong to later work and have no row here yet.
        the KLU solver where it is valid, coarser steps only where the
        figures allow, and the booster fit on Python floats. The whole
        circuit's configuration went from 60 min 41 s (24,681 s of runs) to
-       19 min 43 s (7,540 s of runs) on an idle machine.
+       19 min 43 s (7,540 s of runs) on an idle machine, and ``.ci/run`` on a
+       clean clone of 88fb89b took 26 min 45 s.
      - The README's profiles before and after and the table of every row on
        both netlists; ``.ci/run`` on a clean clone.
    * - ER-R1
