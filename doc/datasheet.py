@@ -1092,20 +1092,11 @@ AGREE_STEP = {"mV": 0.5, "V": 0.5e-3, "deg": 0.5, "ns": 0.2, "us": 0.2e-3}
 SAMPLING_SIGMAS = 0.43
 
 
-def row_values(path):
-    """{(row, where): [values]} of a run's spec/values.csv."""
-    with open(path, newline="", errors="replace") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise DatasheetError(f"{path}: not a sign-off values file")
+def row_values(path, config):
+    """{(row, where): [values]} of a run's spec/values.csv, read as the tables read it."""
     values = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(VALUES_HEADER):
-            raise DatasheetError(f"{path}: line {number} has {len(fields)} fields")
-        try:
-            values.setdefault((fields[0], fields[1]), []).append(float(fields[2]))
-        except ValueError:
-            raise DatasheetError(f"{path}: line {number} has value '{fields[2]}'") from None
+    for value in read_values(path, config):
+        values.setdefault((value.row.name, value.where), []).append(value.number)
     return values
 
 
@@ -1139,7 +1130,8 @@ def sample_figures(values, bound):
 
 
 def md_netlists(full_path, merged_path, config_path, changed, corners=("tt", "ss_hot"), root=ROOT):
-    full, merged = row_values(full_path), row_values(merged_path)
+    config = load_config(config_path, root)
+    full, merged = row_values(full_path, config), row_values(merged_path, config)
     _, parts = config_parts(config_path, root)
     header = ["Row", "Where", "Full", "Merged", "Change", "Agrees"]
     body = []
