@@ -35,7 +35,8 @@ MULT_MODELS = {
     "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
     "sky130_fd_pr__cap_mim_m3_1",
 }
-MOS_AREAS = ("ad", "as", "pd", "ps")
+# Each junction of a MOS device: its terminal in the node list, area and perimeter
+JUNCTIONS = ((0, "ad", "pd"), (2, "as", "ps"))
 
 EXTRACT_TCL = """crashbackups stop
 drc off
@@ -188,11 +189,10 @@ def finger_areas(devices):
         entry = groups[group_key(device)]
         entry[0] += device.multiplier()
         if device.mos:
-            drain, _, source, _ = device.nodes
-            entry[1][(drain, "a")] += device.params.get("ad", 0) * device.multiplier()
-            entry[1][(drain, "p")] += device.params.get("pd", 0) * device.multiplier()
-            entry[1][(source, "a")] += device.params.get("as", 0) * device.multiplier()
-            entry[1][(source, "p")] += device.params.get("ps", 0) * device.multiplier()
+            for terminal, area, perimeter in JUNCTIONS:
+                net = device.nodes[terminal]
+                entry[1][(net, "a")] += device.params.get(area, 0) * device.multiplier()
+                entry[1][(net, "p")] += device.params.get(perimeter, 0) * device.multiplier()
     return groups
 
 
@@ -200,14 +200,15 @@ def shorted(device):
     return len(set(device.nodes)) == 1
 
 
+def renamed(devices, names):
+    return [Device(d.name, [rename(n, names) for n in d.nodes], d.model, dict(d.params)) for d in devices]
+
+
 def merge(fingers, merged, names):
     """The merged devices and capacitors under the schematic's names, with mult and
     the fingers' own areas, shorted devices dropped."""
-    fingers_named = [Device(d.name, [rename(n, names) for n in d.nodes], d.model, dict(d.params))
-                     for d in fingers.devices]
-    groups = finger_areas(fingers_named)
-    merged_named = [Device(d.name, [rename(n, names) for n in d.nodes], d.model, dict(d.params))
-                    for d in merged.devices]
+    groups = finger_areas(renamed(fingers.devices, names))
+    merged_named = renamed(merged.devices, names)
 
     counts = defaultdict(float)
     for device in merged_named:
@@ -231,13 +232,12 @@ def merge(fingers, merged, names):
             device.params["mult"] = count
         if device.mos:
             total, areas = groups[group_key(device)]
-            drain, _, source, _ = device.nodes
             # a MOS capacitor's drain and source share the net's total
-            share = 2 * total if drain == source else total
-            device.params["ad"] = areas[(drain, "a")] / share
-            device.params["pd"] = areas[(drain, "p")] / share
-            device.params["as"] = areas[(source, "a")] / share
-            device.params["ps"] = areas[(source, "p")] / share
+            share = 2 * total if device.nodes[0] == device.nodes[2] else total
+            for terminal, area, perimeter in JUNCTIONS:
+                net = device.nodes[terminal]
+                device.params[area] = areas[(net, "a")] / share
+                device.params[perimeter] = areas[(net, "p")] / share
         devices.append(device)
 
     capacitors = defaultdict(float)
