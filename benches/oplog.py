@@ -4,7 +4,8 @@
 # =============================================================================
 """ngspice goes on with an unconverged operating point after its last
 stepping method fails, and every AC run solves its own, so a bench with an
-.op and AC runs can print figures taken at the wrong state."""
+.op and AC runs can print figures taken at the wrong state. The post scripts
+read the line of the run log that asks them for a figure here too."""
 
 import os
 import sys
@@ -21,6 +22,10 @@ class OperatingPointError(RuntimeError):
     pass
 
 
+class RunLogError(RuntimeError):
+    pass
+
+
 def check_log(path):
     path = Path(path)
     if not path.is_file():
@@ -29,6 +34,19 @@ def check_log(path):
     if found:
         number, line = found
         raise OperatingPointError(f"{path}: line {number}: {line}")
+
+
+def asked_line(path, prefix, what):
+    """The one line of a run log that starts with prefix, stripped, or None for a
+    log without one: a deck asks its post script for a figure with such a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunLogError(f"{path}: missing")
+    asked = [line.strip() for line in path.read_text(errors="replace").splitlines()
+             if line.strip().startswith(prefix)]
+    if len(asked) > 1:
+        raise RunLogError(f"{path}: asks for {what} {len(asked)} times")
+    return asked[0] if asked else None
 
 
 if __name__ == "__main__":

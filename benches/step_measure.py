@@ -19,7 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from loop_pm import LoopDataError, read_columns  # noqa: E402
-from oplog import OperatingPointError, check_log  # noqa: E402
+from oplog import OperatingPointError, RunLogError, asked_line, check_log  # noqa: E402
 
 # A dip counts once VOUT has climbed this far from its lowest point, and a
 # rebound once VOUT has fallen this far from its highest, so that the solver's
@@ -99,22 +99,19 @@ def second_minimum(time, vout, rise, window_end, fall, dip_rise=DIP_RISE, hyster
 def request(log):
     """(wave file, rising edge, window end, falling edge) that the step deck's log asks
     for, or None for a log that asks nothing."""
-    log = Path(log)
-    if not log.is_file():
-        raise StepMeasureError(f"{log}: missing")
-    lines = [line.strip() for line in log.read_text(errors="replace").splitlines()]
-    asked = [line for line in lines if line.startswith(PREFIX)]
-    if not asked:
+    try:
+        asked = asked_line(log, PREFIX, "the second minimum")
+    except RunLogError as error:
+        raise StepMeasureError(str(error)) from None
+    if asked is None:
         return None
-    if len(asked) > 1:
-        raise StepMeasureError(f"{log}: asks for the second minimum {len(asked)} times")
-    match = REQUEST.fullmatch(asked[0])
+    match = REQUEST.fullmatch(asked)
     try:
         times = [float(text) for text in match.groups()[1:]] if match else None
     except ValueError:
         times = None
     if times is None:
-        raise StepMeasureError(f"{log}: garbled request '{asked[0]}'")
+        raise StepMeasureError(f"{log}: garbled request '{asked}'")
     return (match.group(1), *times)
 
 

@@ -22,6 +22,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from loop_pm import LoopDataError, read_columns  # noqa: E402
+from oplog import RunLogError, asked_line  # noqa: E402
 
 RAIL_TOLERANCE = 10e-3
 READY_HIGH = 0.9
@@ -103,22 +104,19 @@ def read_code(time, vin, ready, bits, latched=None):
 
 def request(log):
     """(wave file, latch time or None) that the deck's log asks for, or None."""
-    log = Path(log)
-    if not log.is_file():
-        raise TrimCodeError(f"{log}: missing")
-    asked = [line.strip() for line in log.read_text(errors="replace").splitlines()
-             if line.strip().startswith(PREFIX)]
-    if not asked:
+    try:
+        asked = asked_line(log, PREFIX, "the code")
+    except RunLogError as error:
+        raise TrimCodeError(str(error)) from None
+    if asked is None:
         return None
-    if len(asked) > 1:
-        raise TrimCodeError(f"{log}: asks for the code {len(asked)} times")
-    match = REQUEST.fullmatch(asked[0])
+    match = REQUEST.fullmatch(asked)
     if not match:
-        raise TrimCodeError(f"{log}: garbled request '{asked[0]}'")
+        raise TrimCodeError(f"{log}: garbled request '{asked}'")
     try:
         latched = None if match.group(2) is None else float(match.group(2))
     except ValueError:
-        raise TrimCodeError(f"{log}: garbled request '{asked[0]}'") from None
+        raise TrimCodeError(f"{log}: garbled request '{asked}'") from None
     return match.group(1), latched
 
 
