@@ -1078,8 +1078,6 @@ def agreement(runs, commit):
     write_all([(DATASHEET, text)])
 
 
-# --- Command line ------------------------------------------------------------------------------
-
 # --- Full and merged extraction --------------------------------------------------------------
 # Every row at tt and ss_hot on the netlists of two runs, the sign-off's own
 # extraction and the merged one. A figure agrees within 1 % or an absolute
@@ -1260,6 +1258,8 @@ def profile(run_root, block, run_name, readme=README, config=README_CONFIG):
                           md_profile(run_root, config, run_name), readme)
     write_all([(readme, notes)])
 
+
+# --- Command line ------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="generate the datasheet curves and tables")
