@@ -310,7 +310,6 @@ def booster_states(down, up, ut, time, rate, vin=NOMINAL_VIN, hold=True):
     ko_d, ko_u, vto_d, vto_u = down["ko"], up["ko"], down["vto"], up["vto"]
     m_d, m_u, idz_d, idz_u = down["m"], up["m"], down["idz"], up["idz"]
     kh_d, kh_u, vh_d, vh_u = down["kh"], up["kh"], down["vh"], up["vh"]
-    vst_d, vst_u, a_d, a_u = down["vst"], up["vst"], down["a"], up["a"]
     if hold:
         kc_d, kc_u, rh_d, rh_u = down["kc"], up["kc"], down["rh"], up["rh"]
         irec_d, irec_u, ch_d, ch_u = down["irec"], up["irec"], down["ch"], up["ch"]
@@ -319,8 +318,8 @@ def booster_states(down, up, ut, time, rate, vin=NOMINAL_VIN, hold=True):
         u, w, ddown, dup, ydown, yup, *nodes = state.tolist()
         hdown, hup = nodes if hold else (0.0, 0.0)
         slope = rate(t)
-        ic_down = ks_d * softplus((u + vst_d * tanh(a_d * u / vst_d) + us_down) * inverse) ** 2
-        ic_up = ks_u * softplus((w + vst_u * tanh(a_u * w / vst_u) + us_up) * inverse) ** 2
+        ic_down = ks_d * softplus((u + regulated(down, u) + us_down) * inverse) ** 2
+        ic_up = ks_u * softplus((w + regulated(up, w) + us_up) * inverse) ** 2
         id_down = ks_d * softplus((ddown + us_down) * inverse) ** 2
         id_up = ks_u * softplus((dup + us_up) * inverse) ** 2
         out_down = ko_d * softplus((ydown - vto_d) * inverse) ** 2
