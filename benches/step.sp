@@ -86,6 +86,12 @@ meas tran vfinal avg v(vout) from=$&tquiet to=$&tend
 let outside = (abs(v(vout) - vfinal) gt 0.01 * vfinal) * (time ge tfall)
 let tlastfall = max(vecmax(time * outside), tfall)
 
+* VOUT at the end of the falling edge. The light-load loop decays no faster
+* than its own rate after it, so this excess bounds what is left 1 us later.
+let tfallend = tfall + 100n
+let vfallend = -1
+meas tran vfallend find v(vout) at=$&tfallend
+
 * --- Settling error, from 1 us after each edge ends -------------------------------------------
 let tsettlerise = trise + 1.1u
 let tsettlefall = tfall + 1.1u
@@ -110,7 +116,7 @@ let finished = time[length(time) - 1] ge tend - 1n
 let before = finished and vpre gt 0 and prelow gt 0 and prehigh gt 0
 let flat = before and abs(vpre - 1.2) lt 0.036 and prehigh - prelow lt 1m
 let rising = flat and vlow gt 0 and vpeak gt 0 and vhigh gt 0 and tlast lt tsettled
-let falling = rising and vrelease gt 0 and vdip gt 0 and vfinal gt 0 and tlastfall lt tquiet
+let falling = rising and vrelease gt 0 and vdip gt 0 and vfinal gt 0 and vfallend gt 0 and tlastfall lt tquiet
 let settling = falling and risemax gt 0 and risemin gt 0 and fallmax gt 0 and fallmin gt 0
 
 if rising
@@ -130,6 +136,8 @@ if falling
   echo "release_overshoot_mv = $&overshoot"
   echo "release_low_v = $&vdip"
   echo "release_settle_us = $&settlefall"
+  let excess = 1000 * (vfallend - vfinal)
+  echo "release_excess_mv = $&excess"
 else
   echo "step: falling step not measured or not settled by the end of the run"
 end

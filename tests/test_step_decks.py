@@ -69,6 +69,19 @@ def test_settle_error_is_the_worse_edge(tmp_path, rise_bump, fall_bump):
     assert figures["undershoot_mv"] == pytest.approx(140.0, abs=0.5)
 
 
+def test_release_excess_is_read_at_the_end_of_the_falling_edge(tmp_path):
+    figures, _ = run_on_waveform(tmp_path, "step.sp", step_waveform(0.004, 0.004))
+    assert figures["release_excess_mv"] == pytest.approx(80.0, abs=0.05)
+    assert figures["release_overshoot_mv"] == pytest.approx(105.0, abs=0.5)
+
+
+def test_release_excess_needs_a_settled_final_value(tmp_path):
+    points = step_waveform(0.004, 0.004)[:-1] + [("12u", 1.2), ("14u", 1.3)]
+    figures, out = run_on_waveform(tmp_path, "step.sp", points)
+    assert "release_excess_mv" not in figures
+    assert "falling step not measured" in out
+
+
 def test_settle_error_needs_a_settled_final_value(tmp_path):
     points = step_waveform(0.004, 0.004)[:-1] + [("12u", 1.2), ("14u", 1.3)]
     figures, out = run_on_waveform(tmp_path, "step.sp", points)
