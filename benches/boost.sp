@@ -21,6 +21,14 @@ Chevlo booster turn-on delay and idle current into a held gate line
 * The pull-up half's sense node is its own diode node. The lag runs only
 * with lag = 1, because the mismatch rows run this deck thirty times and need
 * none of it.
+* With rebound = 1 VSNS droops, rebounds and droops again, 40 ns apart, as
+* VOUT does in the rising load step: the droop above for 20 ns, a rise at
+* 4 mV/ns for 15 ns, then the same droop again. The rebound pushes
+* C_s dVSNS/dt, 10 uA, into the pull-down half's sense node, more than its
+* 4 uA sink. The case prints the common-gate device's lowest current and the
+* sense node's largest excursion from rest between the rebound's start and
+* the second droop, and the time from the second droop's start until 100 uA
+* is sunk from the held gate line.
 
 .param tdroop = 30u
 .param slope  = {100u / 1n / 200.5p}
@@ -28,6 +36,13 @@ Chevlo booster turn-on delay and idle current into a held gate line
 .param ramp    = 0
 .param lagslope = 0
 .param lag     = 0
+.param rebound = 0
+.param sequence = 0
+.param droopw  = 20n
+.param rbrate  = 4m / 1n
+.param rbw     = 15n
+.param tstart1 = {tdroop + 40n}
+.param tstart2 = {tdroop + 80n}
 .param tickp   = {hirange ? 1n : 5n}
 
 * --- Supply and enable ---------------------------------------------------------------
@@ -40,11 +55,14 @@ ren    en0    en     1k
 vgate  ghold  0      0.9
 rgate  ghold  gate   10
 vout   vout   0      1.2
-bdroop vdroop 0      v = time > tdroop ? (ramp ? 1.2 + lagslope * (time - tdroop) : 1.2 - 0.5 * slope * (time - tdroop) * (time - tdroop)) : 1.2
+bdroop vdroop 0      v = time > tdroop ? (ramp ? 1.2 + lagslope * (time - tdroop) : (sequence ? 1.2 - v(vdrop1) + v(vrise) - v(vdrop2) : 1.2 - 0.5 * slope * (time - tdroop) * (time - tdroop))) : 1.2
+bdrop1 vdrop1 0      v = time > tdroop ? 0.5 * slope * min(time - tdroop, droopw) * min(time - tdroop, droopw) : 0
+brise  vrise  0      v = time > tstart1 ? rbrate * min(time - tstart1, rbw) : 0
+bdrop2 vdrop2 0      v = time > tstart2 ? 0.5 * slope * min(time - tstart2, droopw) * min(time - tstart2, droopw) : 0
 rsns   vdroop vsns   1
 
 * --- Breakpoints every 0.2 ns over the droop -------------------------------------------
-vtick  tick   0      pulse(0 1 {tdroop-2n} 0.2n 0.2n 0.2n 0.6n 80)
+vtick  tick   0      pulse(0 1 {tdroop-2n} 0.2n 0.2n 0.2n 0.6n {sequence ? 230 : 80})
 rtick  tick   0      1k
 vtickl tickl  0      pulse(0 {ramp} {tdroop-2n} {tickp/4} {tickp/4} {tickp/4} {tickp} 640)
 rtickl tickl  0      1k
@@ -54,8 +72,23 @@ rtickl tickl  0      1k
 xbias  vin 0 iea ibst iseq ready                  chevlo_bias
 xdut   vin 0 vout vsns gate ibst en               chevlo_comp
 
+* --- Copy of the common-gate device for its current -----------------------------------
+* The extracted cell names its devices by number, so the current of xdc is
+* read from a device of its size across its three node voltages. Its drain
+* current holds the charging of its own capacitances too, which reads up to
+* about 0.2 uA either way while the stage swings, so a figure near zero is
+* no proof of conduction.
+ecgd   cgd1   0      xdut.diode_down 0 1
+vcgd   cgd1   cgd    0
+ecgg   cgg    0      xdut.stage_down 0 1
+ecgs   cgs    0      xdut.sense_down 0 1
+xcg    cgd    cgg    cgs    0     sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .csparam tdroop = {tdroop}
 .csparam lag    = {lag}
+.csparam rebound = {rebound}
+.csparam tstart1 = {tstart1}
+.csparam tstart2 = {tstart2}
 
 * The KLU solver: this run at tt took 16 s against 18 s with the default
 * sparse solver, with the same figures to the printed digits.
@@ -63,7 +96,7 @@ xdut   vin 0 vout vsns gate ibst en               chevlo_comp
 
 .control
 set num_threads=1
-save i(vgate) i(vout) v(xdut.diode_down) v(xdut.sense_up)
+save i(vgate) i(vout) v(xdut.diode_down) v(xdut.sense_up) v(xdut.sense_down) i(vcgd)
 
 * A failed meas keeps the value held before it, so every measure starts
 * from a sentinel and is checked.
@@ -99,6 +132,54 @@ while range >= 0
     end
   end
   let range = range - 1
+end
+
+* --- Droop, rebound and droop, high range ------------------------------------------------
+if rebound
+  setplot const
+  alterparam hirange = 1
+  alterparam sequence = 1
+  reset
+  let tstop = tstart2 + 60n
+  tran 0.2n $&tstop 0 20n
+  let vrest = -9
+  let icgmin = 1
+  let excursion = -1
+  let gate2 = 1
+  let tsink1 = -1
+  let tsink2 = -1
+  meas tran vrest find v(xdut.sense_down) at=$&tdroop
+  meas tran icgmin min i(vcgd) from=$&tstart1 to=$&tstart2
+  let moved = abs(v(xdut.sense_down) - vrest)
+  meas tran excursion max moved from=$&tstart1 to=$&tstart2
+  meas tran gate2 find i(vgate) at=$&tstart2
+  meas tran tsink1 when i(vgate)=-100u fall=1 td=$&tdroop
+  meas tran tsink2 when i(vgate)=-100u fall=1 td=$&tstart2
+  let finished = time[length(time) - 1] ge tstop - 1n
+  if finished and vrest gt 0 and icgmin lt 1
+    let icg_na = 1e9 * icgmin
+    echo "rebound_icg_min_na = $&icg_na"
+  else
+    echo "boost: the common-gate device's current through the rebound not measured"
+  end
+  if finished and vrest gt 0 and excursion ge 0
+    let excursion_mv = 1000 * excursion
+    echo "rebound_sense_mv = $&excursion_mv"
+  else
+    echo "boost: the sense node's excursion through the rebound not measured"
+  end
+  if finished and tsink1 gt tdroop and tsink1 lt tstart1
+    let delay1 = 1e9 * (tsink1 - tdroop)
+    echo "rebound_first_delay_ns = $&delay1"
+  else
+    echo "boost: the booster never sank 100 uA before the rebound"
+  end
+  if finished and gate2 gt -100u and tsink2 gt tstart2
+    let delay2 = 1e9 * (tsink2 - tstart2)
+    echo "rebound_delay_ns = $&delay2"
+  else
+    echo "boost: the booster never sank 100 uA after the second droop"
+  end
 end
 
 * --- Sense lag, each half in each range ----------------------------------------------
