@@ -52,8 +52,8 @@ droop the stage has recovered by then (stage_down back at 0.97 V at ss_hot),
 so the second droop's delay does not show the blind half, and the case is
 read from the move of sense_down and the current of xdc.
 
-Attempt
-=======
+Sink woken by the load branch
+=============================
 
 A sink was added beside the stage. A copy of the load diode xdr1 (gate on
 load_down) pulls a node wake_down against two fingers of xdl from
@@ -106,25 +106,179 @@ changed cell, schematic.
      - the false firing after each rise of VOUT starts a cycle between the
        halves, so the sink was taken out
 
+nfet from sense_down to stage_down
+==================================
+
+The device sinks from sense_down into the stage's output once the stage has
+swung, and the stage's input device xds must then carry that current. By
+hand, with single-device runs of an nfet_01v8_lvt of 6 um by 0.5 um at
+0.9 V across, xds needs its gate raised by 79 mV (tt), 69 mV (ss_cold),
+93 mV (ss_hot) and 92 mV (ff_hot) to go from its rest of 3.1 uA to 14.2 uA
+(the stage's 4.2 uA and 10 uA of sink), and 9 mV more at 0.3 V across. A
+sink through the stage therefore holds sense_down no closer than today's
+34 mV to 42 mV, which the rebound's length sets, and xdc stays off.
+
+The run shows a second limit. At rest stage_down (0.97 V to 1.24 V) sits
+above sense_down (0.44 V to 0.55 V), so sense_down is the device's source.
+Its gate must stay below sense_down plus a threshold to keep it off, and
+it can sink only after stage_down has fallen below that gate less a
+threshold, which is below sense_down itself. It is a clamp on stage_down
+that acts long after xdc has cut off. Scratch figures come from a copy of
+the boost run folder (``signoff sim signoff/chevlo_comp.toml boost --corner
+C --schematic --at rebound=1``) with the changed cell, schematic, and an
+ideal gate bias for a device of 2 um by 0.5 um (nfet_01v8_lvt).
+
+The gate current once VSNS is flat is the largest current on the held gate
+line from the rebound's end to the second droop (55 ns to 80 ns after the
+first droop starts), read from the saved waveform.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Gate bias, corner
+     - sense_down's move
+     - xdc's lowest current
+     - stage_down's lowest level
+   * - committed circuit, ss_hot
+     - 41.2 mV
+     - -99 nA
+     - 0.317 V
+   * - 0.80 V, ss_hot
+     - 41.3 mV
+     - -94 nA
+     - 0.364 V
+   * - 0.90 V, ss_hot
+     - 41.5 mV
+     - -86 nA
+     - 0.406 V
+   * - 0.80 V, ff_hot
+     - 33.9 mV
+     - -110 nA
+     - not saved
+
+The gate line carried 0.01 uA at most once VSNS was flat in the ss_hot
+runs. The ff_hot run saved no waveform, so its gate current was not read.
+
+Unit of the pull-up copy
+========================
+
+A pfet unit on copy_up (2 um by 0.25 um, as xhu1) fed an nfet mirror of
+3 to 1 onto sense_down, which would sink about 0.3 of the pull-up half's
+unit current, near C_s dVSNS/dt. In the case the pull-up half never fires.
+The first droop pulls its sense node down (sense_up from 0.524 V to 0.435 V
+at ss_hot), and the rebound only brings it back to 0.511 V, below its rest,
+so xu1 carries less than its 4 uA throughout and copy_up stays within 75 mV
+of VIN. The unit carried nothing, and the figures are those of the
+committed circuit to the printed digits (41.2 mV and -99 nA at ss_hot,
+33.6 mV and -117 nA at ff_hot, scratch runs as above). A second copy of the
+sense node against a dead zone reads the same node, so the waveform rules it
+out as well. It was not simulated.
+
+Replica of the common-gate device
+=================================
+
+The stage's own output is given a complement that sinks. A replica xdw of
+half the size of xdc shares its gate (stage_down) and source (sense_down),
+and its drain is fed by a source I_w of 1.5 uA from pfet_ref. At rest the
+replica could carry 2.2 uA, so it takes all of I_w in its linear region,
+and an nfet of 1.5 um on nfet_ref returns that current from sense_down.
+Once xdc falls below about two thirds of its rest, the replica's
+shortfall flows into an nfet diode, and the diode's mirror sinks from
+sense_down. The sink cannot act while xdc carries its rest current or more,
+so it never takes sense_down below its rest by itself. Every figure is a
+scratch run as above, and the idle figures are those the bench prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Change, corner
+     - sense_down's move, up and down
+     - xdc's lowest current
+     - gate current once VSNS is flat, and the rest
+   * - diode on the replica's drain, x8 of 1 um by 0.15 um, 2 um returning
+       I_w, ss_hot
+     - 18.8 mV, 6.0 mV
+     - 559 nA
+     - 0.08 uA; the diode cannot fall below sense_down and idles, and xdc
+       rests at 5.92 uA against 4.42 uA
+   * - pfet from the replica's drain to the diode, gate on VSS, 1 um by
+       0.15 um, tt
+     - 19.7 mV, 9.3 mV
+     - 129 nA
+     - 0.17 uA; sink idles at 20 nA
+   * - the same, ss_cold
+     - 29.0 mV, 17.1 mV
+     - -121 nA
+     - 17.65 uA, fires
+   * - the same, ss_hot
+     - 21.3 mV, 9.9 mV
+     - 216 nA
+     - 0.31 uA; sink idles at 157 nA, boost_idle 0.106 nA
+   * - the same, ff_hot
+     - 13.8 mV, 2.8 mV
+     - 1346 nA
+     - 0.04 uA; sink idles at 649 nA, xdc rests at 5.60 uA against
+       4.79 uA and copy_down at 0.113 V against 0.080 V, so the idle eats
+       the dead zone
+   * - the same, I_w 1.1 uA and x11, ss_hot
+     - 24.0 mV, 13.5 mV
+     - 70 nA
+     - 8.67 uA, fires
+   * - full-size replica, I_w 2 uA, 0.2 uA pulling the diode down, 0.42 um
+       fingers, ss_hot
+     - 29.5 mV, 15.2 mV
+     - -16 nA
+     - 10.58 uA, fires
+   * - pfet of L = 0.5 um, ff_hot
+     - 17.3 mV, 4.4 mV
+     - 532 nA
+     - 0.03 uA; sink idles at 14 nA, but I_w exceeds the replica's share
+       and its drain rests at 0.70 V, at the threshold
+   * - the same, I_w 1 uA and x12, ss_hot
+     - 34.3 mV, 23.9 mV
+     - -127 nA
+     - 46.9 uA, fires; sink idles at 0.45 nA
+   * - the same, ff_hot
+     - 23.1 mV, 18.7 mV
+     - 22 nA
+     - 41.1 uA, fires; sink idles at 0.9 nA
+
+With the level shift at L = 0.15 um the sink came on about 7 ns after the
+rebound started and stopped about 8 ns after it ended (ss_hot). With the
+diode held off at rest it came on 13 ns after the start, when xdc was
+already at 0.14 uA, and stopped 11 ns to 13 ns after the end. The surplus
+then pulled sense_down 19 mV to 24 mV below its rest, xdc overshot to
+13 uA to 14.5 uA and the half fired. No variant met the case at all four
+corners without idling, so none went on to the lag, mismatch or step runs.
+
 Cause
 =====
 
 A sink switched on by the stage's swing keeps sinking once the rebound's
 current stops, because its wake node discharges only as the stage comes
 back. The surplus then flows through xdc and the diode and fires the half,
-which is the very answer the sink was meant to prevent. The load branch's
-current is also a weak signal of the stage's fall (two stacked diodes), so
-a margin that keeps the sink off at rest over the corners wakes it only
-after xdc has nearly cut off.
+which is the very answer the sink was meant to prevent. Every form tried
+reads the stage, whose level lags sense_down by the local loop's own time
+(lag_down 7.0 ns to 8.9 ns), and the wake node adds its own charging time
+to that. A wake node held near its threshold at rest answers within about
+7 ns but idles at the hot corners, where the idle eats the pull-down dead
+zone. One held off at rest answers too late on both edges. The pull-up
+half's sense is no better source, because the first droop leaves it below
+its rest through the rebound. An nfet from sense_down into the stage's
+output can only load the stage, which needs 69 mV to 93 mV more on its input
+to carry the sink's current.
 
 Status
 ======
 
 The committed circuit has no sink, and the boost bench keeps the droop,
-rebound and droop case (``rebound = 1``). A sink that serves must follow the
-rebound's current rather than switch on a level, for example a current
-taken from the rate of VSNS and bounded by it, and must fall to zero within
-a nanosecond or two of the rebound's end. Whatever its form, the case above
-must show no current into the held gate line between the rebound and the
-second droop, and the whole circuit's release_overshoot must stay where it
-is.
+rebound and droop case (``rebound = 1``). No row was added. A sink that
+serves must take its current from the rate of VSNS through a path that the
+first droop does not leave blind, for example a small capacitor of its own
+on VSNS against a diode, and must stop within a nanosecond or two of the
+rebound's end. That was not tried. Whatever its form, the case above must
+show no current into the held gate line between the rebound and the second
+droop, the sink's idle must stay near zero at ff_hot, and the whole
+circuit's release_overshoot must stay where it is.
