@@ -41,10 +41,6 @@ xpn   sink_bias      IEA            VIN            VIN            sky130_fd_pr__
 xnb   sink_bias      sink_bias      VSS            VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 xn1   fold_a         sink_bias      VSS            VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 xn2   fold_b         sink_bias      VSS            VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-* 1.8 uA more in each folding branch, so that xn4 takes the input slope's
-* current out of fold_b within about 40 ns at 1 mA in the low range
-xn1f  fold_a         sink_bias      VSS            VSS            sky130_fd_pr__nfet_01v8      w=2     l=12   nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xn2f  fold_b         sink_bias      VSS            VSS            sky130_fd_pr__nfet_01v8      w=2     l=12   nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * --- Folding sinks, high-range part --------------------------------------------
 xn1h  fold_a         sink_bias      sink_switch_a  VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=12   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -104,15 +100,5 @@ xp2   mirror_b       mirror_gate    VIN            VIN            sky130_fd_pr__
 * --- Range inverter ----------------------------------------------------------
 xpi   low_range      TAILHI         VIN            VIN            sky130_fd_pr__pfet_01v8      w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xni   low_range      TAILHI         VSS            VSS            sky130_fd_pr__nfet_01v8      w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-
-* --- Input slope onto the gate line ---------------------------------------------
-* The gate line must follow VIN, and the Miller capacitor then asks C_c dVIN/dt
-* of it. A MIM of C_c from VIN into fold_b hands that current to the gate line
-* through xn4, so it needs no error at FB. fold_b stays put as VIN moves, where
-* the pfet side and the gate line follow VIN and would carry nothing.
-xff1  VIN            fold_b                                        sky130_fd_pr__cap_mim_m3_1   w=21.22 l=22
-xff2  VIN            fold_b                                        sky130_fd_pr__cap_mim_m3_1   w=21.22 l=22
-xff3  VIN            fold_b                                        sky130_fd_pr__cap_mim_m3_1   w=21.22 l=22
-xff4  VIN            fold_b                                        sky130_fd_pr__cap_mim_m3_1   w=21.22 l=22
 
 .ends chevlo_ea
