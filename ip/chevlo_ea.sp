@@ -33,7 +33,7 @@ xrr1  VREF           vref_r1        VSS                           sky130_fd_pr__
 xrr2  vref_r1        vref_r2        VSS                           sky130_fd_pr__res_high_po    w=0.69  l=52
 xrr3  vref_r2        vref_r3        VSS                           sky130_fd_pr__res_high_po    w=0.69  l=52
 xrr4  vref_r3        vref_input     VSS                           sky130_fd_pr__res_high_po    w=0.69  l=52
-xcr   vref_input     VSS                                          sky130_fd_pr__cap_mim_m3_1   w=24    l=28
+xcr   vref_input     VSS                                          sky130_fd_pr__cap_mim_m3_1   w=30.55 l=22
 
 * --- Folding sinks, fixed part -------------------------------------------------
 * long and narrow: strong inversion keeps their offset weight low
