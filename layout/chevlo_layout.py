@@ -894,7 +894,6 @@ EA_GROUPS = [
                        "dummy xpc1 xpn xpc2 dummy xps1 xpi"]),
     ("cascodes",      ["dummy xn3 xn4 dummy"]),
     ("folding sinks", ["dummy xn1 xn2 dummy",
-                       "dummy xn2f xn1f dummy",
                        "dummy xn1h xn2h dummy",
                        "dummy xnb xnc2 dummy"]),
     ("sensed sinks",  ["dummy xn1s xn2s xnsd xn2s xn1s dummy",
@@ -907,14 +906,12 @@ EA_GROUPS = [
                        "xnl1 xnl2"]),
 ]
 
-# The feedforward capacitors from VIN into fold_b take the outer columns of one
-# array above the stack, either side of the reference gate's capacitor xcr, so
-# that only their own VIN plates lie over fold_b's. The reference gate's string
-# runs between the array and the input pair, which keeps vref_input short.
-EA_MIMS = [["xff1", "xff2"], ["xcr"], ["xff3", "xff4"]]
+# The reference gate's capacitor sits above the stack in a dummy ring, and its
+# string runs between it and the input pair, which keeps vref_input short.
+EA_MIMS = [["xcr"]]
 
 # tracks under the MIM array, top down
-EA_TRACKS = ["VIN", "fold_b", "VSS", "vref_input"]
+EA_TRACKS = ["VSS", "vref_input"]
 
 EA_STRING = ["xrr1", "xrr2", "xrr3", "xrr4"]
 

@@ -64,7 +64,7 @@ beside the device. A group repeated in a block is one subcircuit in the block's 
 | Block         | Topology                                                                                   |
 |---------------|--------------------------------------------------------------------------------------------|
 | `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up and a kick capacitor that couples the input ramp onto the start node; the amplifier's reference is PTAT plus CTAT, flat over temperature; READY rises once the core carries current, held low through the ramp by a capacitor on its sense node |
-| `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.7 in the low range, with 2.5 % more under the mirror's diode (10 % in the low range) so that the sense loop is negative |
+| `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.7 in the low range, with 2.5 % more under the mirror's diode (10 % in the low range) so that the sense loop is negative; the reference gate behind four 25 kOhm res_high_po units and 1.4 pF, so that the charge of the tail's step on SNST drains from both gates alike |
 | `chevlo_comp` | 3.6 pF MIM Miller capacitor; class-B current-mode booster, each half behind a MIM on VSNS (2.5 pF pulling down, 4.4 pF pulling up) with its sense node at 4 uA: the pull-down half's node regulated by a common-gate lvt device into an lvt diode, its gate driven by an inverting stage from the node (gain about 4.7), a copy of 2.06 to 2.19 times the diode against a 12 uA dead-zone sink and x5 onto the gate line; the pull-up half an nfet sense diode, a x2 copy against a 10 uA dead-zone source and x8 onto the gate line; a fifth of that bias in the low range; each half holds the other off until about 25 ns after it stops; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range), and driving a sink on VOUT bounded at 1.2 mA (x60 of a 20 uA unit) |
 | `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um in ten 30 um fingers, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each |
 | `chevlo_div`  | two strings of six matched 25 kOhm res_high_po units with 32 trim units of 314 Ohm between them, a binary tree of nfet switches that puts tap TRIM[4:0] on FB (`chevlo_div_sel`, placed 31 times), and a 1.2 pF speed-up MIM |
@@ -349,6 +349,8 @@ rows. Each binds once met; an unmet one stands in `signoff/pending`.
 | low_step_settle | at most 5 us at every corner, 1.6 V | the light-load loop crosses over near 80 kHz, and the output must be back inside its 3% band 5 us after each edge ends |
 | loop_sign | at most 30 deg at every corner | the return ratio at 10 mHz must have the phase of negative feedback at each of the four loads, because a phase near 180 degrees means a positive-feedback loop through the load-tracking path, which leaves the regulator only conditionally stable |
 | line_low, line_high | 1.164 V to 1.236 V at every corner | the input steps from 1.6 V to 1.95 V and back in 1 us at 1 mA in the low range and 10 mA in the high range, whatever the corner's supply, and the output keeps its 3% band through them; a booster half that read the input's slope as the output's would drive the gate line |
+| line_light_high | at most 1.236 V at every corner | the input's 1 us rise at 50 uA in the high range, the weakest loop with the widest pass array on the gate line, keeps the output inside its band as at full load, whatever the corner's supply |
+| drive_gain_50u | at most 8.1 uS at ss_hot | the amplifier's current into a held gate line per volt of output error, 0 mV to 150 mV at 50 uA in the high range, stays below C_c^2 gm_pass / (C_g C_L), the bound above which an error-driven drive limit-cycles on 200 pF whatever its small-signal loop |
 | startup_high | at most 100 us at every corner, 1 us ramp | RANGE rises with the input into 50 uA, so the booster's sense stages and references must come up from a dead supply in the high range as in the low range |
 
 The booster's own configuration, `signoff/chevlo_comp.toml`, adds four rows of the
