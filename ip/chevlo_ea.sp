@@ -18,22 +18,7 @@ xpt1  SNST           IEA            tail_switch    VIN            sky130_fd_pr__
 * 120 um2 each for offset; n-well on the sources so the pair keeps its
 * headroom at 1.3 V during start-up
 xm1   fold_a         FB             SNST           SNST           sky130_fd_pr__pfet_01v8_lvt  w=80    l=1.5  nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
-xm2   fold_b         vref_input     SNST           SNST           sky130_fd_pr__pfet_01v8_lvt  w=80    l=1.5  nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
-
-* --- Reference input, matched to FB --------------------------------------------
-* A load step moves SNST with the tail's Vsg, and each gate of the pair takes
-* that move as charge through its Cgs. FB sheds it only through the divider,
-* a few hundred nanoseconds, so the output held a slow offset after every
-* step at 10 mA. The reference gate sits behind a like R and C, so the charge
-* lands on both gates alike and cancels. 1.4 pF of MIM stands for the
-* speed-up MIM and the tap tree. Four 25 kOhm units of the divider's own
-* size matched FB's decay at ss_hot, where three left twice the residue,
-* because the tap tree and the gate area add to the divider's 78 kOhm.
-xrr1  VREF           vref_r1        VSS                           sky130_fd_pr__res_high_po    w=0.69  l=52
-xrr2  vref_r1        vref_r2        VSS                           sky130_fd_pr__res_high_po    w=0.69  l=52
-xrr3  vref_r2        vref_r3        VSS                           sky130_fd_pr__res_high_po    w=0.69  l=52
-xrr4  vref_r3        vref_input     VSS                           sky130_fd_pr__res_high_po    w=0.69  l=52
-xcr   vref_input     VSS                                          sky130_fd_pr__cap_mim_m3_1   w=30.55 l=22
+xm2   fold_b         VREF           SNST           SNST           sky130_fd_pr__pfet_01v8_lvt  w=80    l=1.5  nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
 
 * --- Folding sinks, fixed part -------------------------------------------------
 * long and narrow: strong inversion keeps their offset weight low

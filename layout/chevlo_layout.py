@@ -703,11 +703,7 @@ def draw_mims(canvas, devices, columns, top, channels, tracks, routing):
         for r, name in enumerate(names):
             y0 = y_first - (len(names) - 1 - r) * y_step
             if name is None:
-                # Join it on met3 to the plate above, so that it is tied to VSS
-                # with the ring. A floating dummy leaves the extracted cell with
-                # a node of capacitors alone.
                 dummy(x0, y0, x0 + w, y0 + l, "l")
-                canvas.box("met3", x0 + 1000, y0 + l, x0 + w - 1000, y0 + l + MIM_GAP)
                 continue
             unit(x0, y0, x0 + w, y0 + l)
             foot = r == 0
@@ -829,49 +825,6 @@ def draw_side_mims(canvas, devices, placements, channels, buses, top, right):
 
 
 # =============================================================================
-# Resistor strings
-# =============================================================================
-
-STRING_GAP = 1500     # rpm to the shapes above and below the row
-
-
-def draw_string(canvas, devices, names, top, channels):
-    """The units of one series string in a row below top, bodies along x from
-    x = 0, with a dummy at each end. Neighbours are joined head to head on met1
-    at alternating ends, so the string's open ends come out at the right, where
-    the buses run. Each open end and each shorted dummy takes a one-track
-    channel at its own height. Returns the lower edge."""
-    from chevlo_resistor import draw_resistor_row, resistor_height, row_width
-
-    size = devices[names[0]].size
-    if any(devices[name].size != size for name in names) or len(names) % 2:
-        sys.exit(f"string {names}: units of more than one size, or an odd count with one open end at the left")
-    height = resistor_height(size["l"])
-    y = top - STRING_GAP - row_width(size["w"], len(names), dummies=1)
-    canvas.trans = db.Trans(db.Trans.R90, height, y)
-    units, spare = draw_resistor_row(canvas, 0, 0, size["w"], size["l"], len(names), dummies=1)
-    trans, canvas.trans = canvas.trans, db.Trans()
-
-    def heads(unit):
-        return sorted((db.Box(*unit.bottom).transformed(trans), db.Box(*unit.top).transformed(trans)),
-                      key=lambda box: box.center().x)
-
-    for k, (lower, upper) in enumerate(zip(units, units[1:])):
-        a, b = heads(lower)[k % 2], heads(upper)[k % 2]
-        canvas.box("met1", min(a.left, b.left), min(a.bottom, b.bottom), max(a.right, b.right), max(a.top, b.top))
-
-    ends = [(spare[0], "VSS"), (units[0], devices[names[0]].nets[0]),
-            (units[-1], devices[names[-1]].nets[1]), (spare[-1], "VSS")]
-    for unit, net in ends:
-        box = heads(unit)[1]
-        x, y_head = box.center().x // GRID * GRID, box.center().y // GRID * GRID
-        channel = Channel(y_head + CHANNEL_TOP + TRACK // 2, [net])
-        channel.straps.append((x, net, y_head - 165, STRAP))
-        channels.append(channel)
-    return y - STRING_GAP
-
-
-# =============================================================================
 # Placement
 # =============================================================================
 # A row lists its devices left to right, and each mention of a device takes an
@@ -905,15 +858,6 @@ EA_GROUPS = [
                        "xns1 xni xns2",
                        "xnl1 xnl2"]),
 ]
-
-# The reference gate's capacitor sits above the stack in a dummy ring, and its
-# string runs between it and the input pair, which keeps vref_input short.
-EA_MIMS = [["xcr"]]
-
-# tracks under the MIM array, top down
-EA_TRACKS = ["VSS", "vref_input"]
-
-EA_STRING = ["xrr1", "xrr2", "xrr3", "xrr4"]
 
 # Booster: the pull-down half stacks on the left and the pull-up half on the
 # right, with the buses between them. Each reference shares its rows with its
@@ -982,17 +926,16 @@ COMP_ROUTING = Routing(wide=frozenset({"GATE", "VOUT"}),
                                         "copy_up", "nfet_ref", "pfet_ref", "fixed_ref", "allow"}))
 
 
-def draw_cell(name, left, right=(), mims=(), clear=0, routing=PLAIN, order=(), tracks=(), side_mims=(), string=()):
-    """One stack of groups below the MIM array and a resistor string, with buses
-    over its devices that start 2 um in or clear of its first clear groups; or
-    two stacks, with the buses between them under the middle of the array and
-    the side capacitors beside them. Nets that both stacks use and the array
-    does not are joined in a channel above the stacks."""
+def draw_cell(name, left, right=(), mims=(), clear=0, routing=PLAIN, order=(), tracks=(), side_mims=()):
+    """One stack of groups below the MIM array, with buses over its devices that
+    start 2 um in or clear of its first clear groups; or two stacks, with the
+    buses between them under the middle of the array and the side capacitors
+    beside them. Nets that both stacks use and the array does not are joined in
+    a channel above the stacks."""
     ports, devices = read_cell(name)
     placed = [word for _, texts in [*left, *right] for text in texts for word in text.split() if word != "dummy"]
     placed += [unit for column in mims for unit in column if unit]
     placed += [unit for unit, _ in side_mims]
-    placed += list(string)
     if sorted(set(placed)) != sorted(devices):
         sys.exit(f"{name}: placed {sorted(set(placed) ^ set(devices))} differ from the netlist")
 
@@ -1004,8 +947,6 @@ def draw_cell(name, left, right=(), mims=(), clear=0, routing=PLAIN, order=(), t
             top, edge = draw_mims(canvas, devices, mims, top, channels, tracks, routing)
             top -= GROUP_GAP
             middle = edge // 2 // GRID * GRID
-        if string:
-            top = draw_string(canvas, devices, string, top, channels) - GROUP_GAP
         if right:
             bus_left = middle - span // 2 // GRID * GRID
             if joined:
@@ -1033,6 +974,6 @@ def draw_cell(name, left, right=(), mims=(), clear=0, routing=PLAIN, order=(), t
 
 
 if __name__ == "__main__":
-    draw_cell("chevlo_ea", EA_GROUPS, mims=EA_MIMS, clear=2, tracks=EA_TRACKS, string=EA_STRING)
+    draw_cell("chevlo_ea", EA_GROUPS, clear=2)
     draw_cell("chevlo_comp", COMP_LEFT, COMP_RIGHT, COMP_MIMS, routing=COMP_ROUTING, order=COMP_BUSES, tracks=COMP_TRACKS,
               side_mims=COMP_SIDE_MIMS)

@@ -307,8 +307,8 @@ PLACEMENTS = [
     ("chevlo_bias",   0.0,   0.0, 1, False),
     ("chevlo_div",   95.0,   0.0, 2, True),
     ("chevlo_ea",    95.0,  52.0, 0, False),
-    ("chevlo_comp", 158.0,  52.0, 0, False),
-    ("chevlo_pass", 309.0,   0.0, 0, False),
+    ("chevlo_comp", 155.0,  52.0, 0, False),
+    ("chevlo_pass", 306.0,   0.0, 0, False),
 ]
 
 
