@@ -1209,3 +1209,142 @@ ER-R4 and ER-R6) belong to later work and have no row here yet.
      - None here. The model is refitted on the final circuit with the sizing
        run (ER-8).
      - ``model`` at tt (row ``model_undershoot``).
+
+15. The transient path
+======================
+
+Sections 12.3 to 12.5 of the plan were worked on the drawn regulator. Each
+finding of the review on the transient path got its bench or case, its
+cause was read from saved nodes, and each fix was built on the schematic
+and run at the four corners. None of the fixes is in the committed circuit:
+the sink on the pull-down sense fired the half or idled, the amplifier's
+reference input met its aim on the schematic but not on the extracted
+netlist, and both forms of input-slope feedforward broke a met row. The
+circuits are those of the previous record, and every figure marked
+extracted comes from ``signoff run signoff/chevlo.toml`` with every block's
+merged extraction, on commit 5a55215 for the reference input and on
+commit 9b7eb53, whose circuits are the committed ones, otherwise. The failure notes give
+every attempt with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - ER-2
+     - high
+     - The first rebound of the rising step cuts off the pull-down half's
+       regulated sense, and the half is blind while VOUT falls again
+       (second minimum 1.0529 V at ff_hot).
+     - Not built. Four sinks on sense_down were tried on the schematic: one
+       woken by the stage's load branch (it held sense_down to 28 mV to
+       36 mV but outlasted the rebound, sank 65 uA from the held gate line
+       with VSNS flat and set the halves ringing, step_peak 1.48 V at
+       ss_hot), an nfet from sense_down into the stage's output (no better,
+       because xds needs 69 mV to 93 mV more to carry 14 uA), a unit of the
+       pull-up half's copy node (no effect, the pull-up sense is itself
+       blind after a droop) and a half-size replica of the common-gate
+       device (idled 649 nA at ff_hot, or fired at ss_cold).
+     - ``boost`` with ``rebound = 1``: sense_down moves 33.6 mV to 41.5 mV
+       and the common-gate device is off (schematic); failure note
+       "Booster: sink on the pull-down sense node"; pending item
+       ``rebound_sense`` and row ``step_second_min``.
+   * - ER-R4
+     - high
+     - A keep-alive current or a clamp on stage_down cannot keep the
+       common-gate device on through a rebound of 3.5 mV/ns.
+     - The case is judged by the common-gate device's current and
+       sense_down's move, as the reviewer asked. A sink that follows the
+       rebound's rate from a capacitor of its own on VSNS and stops within
+       a nanosecond or two of its end was not tried.
+     - The same case and note.
+   * - ER-3
+     - high
+     - After the rising step the amplifier gave 0.5 uA to 3 uA while VOUT
+       sat 40 mV low, and after the release VOUT fell from 1.27 V at
+       0.04 V/us.
+     - Cause shown with ``step_small`` (10 mA to 10.5 mA and 50 uA to
+       100 uA with the sensed currents saved): the sensed currents settle by
+       the edge's end, and the slow return is the tail's Vsg step on SNST,
+       which both gates of the pair take through their Cgs and which FB
+       sheds only through the divider. The reference gate behind four
+       25 kOhm units and 1.41 pF brought the 10 mA return from 0.617 mV to
+       0.115 mV at 300 ns and step_settle at ss_hot from 46.1 mV to 32.9 mV
+       on the schematic. Extracted it gave 30.6 mV, 37.3 mV, 20.3 mV and
+       21.1 mV at tt, ss_cold, ss_hot and ff_hot against 16.7 mV, 22.9 mV,
+       35.0 mV and 9.1 mV, and release_low 1.1608 V at ss_cold, so it was
+       not kept.
+     - ``step_small`` (no row); failure note "Gate line after the booster:
+       the tail's charge on FB"; row ``step_settle``, pending.
+   * - ER-R2
+     - high
+     - After a release the loop's decay C_c gm_pass / (2 C_g C_L) bounds
+       the settling whatever the gate-line drive.
+     - The step bench prints release_excess_mv, the output over its final
+       value at the end of the falling edge. Extracted it reads 63.9 mV to
+       101.9 mV over the corners at their own input (71.4 mV at ss_hot),
+       against the 27 mV that step_settle's 12 mV allows at that rate. Neither the pull-up half's
+       landing nor a path on VOUT was changed.
+     - ``step`` at every corner; known-answer tests of the figure in
+       ``tests/test_step_decks.py``; row ``step_settle``, pending with this
+       bound as its analysis.
+   * - ER-R3
+     - high
+     - A class-AB output could pass a small-signal loop break and still
+       limit-cycle on 200 pF.
+     - ``benches/ea_drive.sp`` sweeps the amplifier's current into the held
+       gate line against 0 mV to 150 mV of output error at 50 uA: it grows
+       with the error over the whole sweep and compresses a little, so the
+       amplifier is not slew-limited, and no class-AB output was built.
+       ``benches/release_watch.sp`` shows no cycling for 20 us after a
+       release in either range at ss_hot and ff_hot (schematic).
+     - Row ``drive_gain_50u`` at ss_hot, at most 8.1 uS; ``release_watch``
+       (no row).
+   * - ER-4
+     - high
+     - The input step at 1 mA in the low range leaves the band (line_low
+       1.1104 V at ss_hot, extracted), because the Miller capacitor's
+       C_c dVIN/dt comes from an error at FB.
+     - Not built. The class-AB copy of a MIM's current onto the gate line
+       met the line step on the schematic, and its rest residue put all 30
+       samples over boost_idle_mc's 10 nA at ff_hot. A MIM of 3.78 pF from
+       VIN onto the folding node fold_b, carried to the gate line by the
+       cascode, met line_low and line_high at tt, ss_cold and ff_hot on the
+       schematic and came 0.6 mV short at ss_hot, but only with 1.8 uA more
+       in each folding branch, which broke vout_high_mc (1.2539 V over 30
+       samples) and ea_gain (59.20 dB at ss_cold, extracted). Without that
+       current the step from 50 uA undershot by 172 mV at tt.
+     - Failure note "Line step: the input's slope fed forward"; rows
+       ``line_low`` and ``line_high``, pending.
+   * - ER-9
+     - medium
+     - vout_low_mc had 2.7 mV of margin, so an offset added to the low
+       range's gate line could break it.
+     - The committed circuit is unchanged, and vout_low_mc is 1.1665 V
+       (extracted). The feedforward that was dropped would have held it
+       (1.1651 V on the schematic) and broken vout_high_mc instead.
+     - ``dc`` over 30 samples (rows ``vout_low_mc``, ``vout_high_mc``).
+   * - ER-R6
+     - medium
+     - A change that adds devices draws another sample set, whose 3-sigma
+       figure moves by about 1.9 mV from the draw alone.
+     - The MIM onto fold_b was judged on paired dc runs of 30 samples, the
+       same netlist and seed, its plate on fold_b and on VSS: per sample it
+       moved vout_min_v by -0.16 mV to +0.01 mV and vout_max_v by 0 mV to
+       +0.34 mV, so its own residue is nil and the offset came from the
+       added branch current. The reference input's new devices drew a set
+       in which sample 11 of 30 gave loop_sign_mc 179.97 degrees at tt.
+     - The two paired runs (failure note on the feedforward); the failure
+       note on the gate line's return.
+   * - SR-3
+     - medium
+     - The line step at 50 uA in the high range, which no locked row
+       covers, lifts the output to 1.364 V to 1.396 V (extracted) while
+       the input rises, because the widest pass array and the lightest load
+       leave the gate line furthest behind VIN.
+     - None in the circuit. A row of the project's own now prints it.
+     - Row ``line_light_high``, pending.

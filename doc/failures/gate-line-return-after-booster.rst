@@ -114,7 +114,7 @@ copies of the 10 mA run at ss_hot (VOUT at 100 ns, 300 ns, 500 ns):
      - -0.32 mV, -0.20 mV, -0.11 mV
    * - three units and 9.4 kOhm, 1.81 pF
      - -0.43 mV, -0.19 mV, -0.08 mV
-   * - four units, 1.41 pF (kept)
+   * - four units, 1.41 pF (drawn and extracted)
      - -0.26 mV, -0.12 mV, -0.05 mV
    * - four units, 1.81 pF
      - -0.38 mV, -0.11 mV, -0.02 mV, +0.01 mV at 1 us
@@ -154,12 +154,58 @@ ss_hot, counted from the end of the edge, 17.0 mV low at 9 us, 1.6 mV high at
 15.5 us and 0.1 mV at 20 us, so its peak-to-peak over the last 10 us reads
 15.1 mV at ss_hot and 6.8 mV at ff_hot).
 
+Extracted
+=========
+
+The reference input was drawn (the four units in one row with a dummy at
+each end, the MIM in a dummy ring above the amplifier's stack) and the whole
+circuit's configuration was run with every block's merged extraction
+(``signoff run signoff/chevlo.toml`` on commit 5a55215). The table gives
+the step bench's figures against the same run on the circuit before the fix
+(commit ddd3e1e).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Row, extracted
+     - before the fix
+     - with the reference input
+   * - step_settle, tt, ss_cold, ss_hot, ff_hot
+     - 16.7 mV, 22.9 mV, 35.0 mV, 9.1 mV
+     - 30.6 mV, 37.3 mV, 20.3 mV, 21.1 mV
+   * - release_low, worst
+     - 1.1754 V at ss_cold
+     - 1.1608 V at ss_cold, against 1.164 V
+   * - ea_gain at ss_cold (amplifier's configuration)
+     - 62.47 dB
+     - 62.47 dB
+
+At ss_cold the release now overshoots to 1.263 V and VOUT then falls
+through its level to 1.161 V 0.9 us after the edge, where the schematic
+gives 1.1923 V and a settling error of 6.45 mV. The resistor and MIM were
+matched to FB's decay at ss_hot on the schematic. FB drains through the
+divider and its speed-up MIM onto VOUT, and vref_input through its string
+to VREF, so the two decays part at the other corners, and in the extraction
+vref_input also takes 15.2 fF from SNST, 7.2 fF from FB and 70.8 fF to VSS.
+The tail's fall after a release then leaves the reference gate's charge
+larger than FB's, and the loop pulls VOUT below its band.
+
+The added devices also drew another set of mismatch samples. In that set
+sample 11 of 30 gave loop_sign_mc 179.97 degrees at tt (every other sample
+0.001 degrees to 0.003 degrees): the sense loop's sign, which rests on the
+2.5 % excess under the mirror's diode, did not hold there. The reference
+input has no part in the sign at 10 mHz, so the sample shows how thin that
+margin is rather than a fault of the fix.
+
 Status
 ======
 
-The 10 mA return is fixed on the schematic. step_settle is still missed at
-tt, ss_hot and ff_hot. It needs the release's excess at the edge's end under
-about 27 mV, which is the pull-up half's landing, or a path on VOUT. The
-amplifier has no VOUT pin, so no such path was tried in its file. The
-amplifier's layout does not hold the reference input's four resistors and
-MIM yet.
+Not kept. The amplifier is back to its circuit before the fix, and the
+cause above stands: the 10 mA return is set by the tail's charge on FB.
+A cancellation of that charge must hold at every corner on the extracted
+netlist, for example by a charge from the tail's own Vsg step injected into
+FB through a matched capacitor rather than an RC matched to the divider.
+step_settle is still missed. It needs the release's excess at the edge's
+end under about 27 mV, which is the pull-up half's landing, or a path on
+VOUT. The amplifier has no VOUT pin, so no such path was tried in its file.
