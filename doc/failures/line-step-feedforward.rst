@@ -10,7 +10,7 @@ out of its band (1.1351 V to 1.2221 V at tt and 1.1157 V to 1.2371 V at
 ss_hot, schematic). The gate line must follow VIN to hold the pass device's
 Vsg, so the Miller capacitor asks C_c dVIN/dt of it, 1.32 uA at 0.35 V/us,
 which the amplifier gave only from an error at FB. Two forms of
-feedforward were tried. Figures are ``signoff sim signoff/chevlo.toml
+feedforward and a cascode Miller capacitor were tried. Figures are ``signoff sim signoff/chevlo.toml
 line_step --corner C --schematic`` runs, the low range at 1 mA, unless a
 row names another bench.
 
@@ -169,6 +169,115 @@ return.
        1.1731 V at tt
      - half the branch current still leaves the light-load step short
 
+3. Cascode Miller capacitor
+===========================
+
+The four Miller units (xcc1 to xcc4, 0.945 pF each) were moved from GATE
+onto fold_b, the source of the nfet cascode xn4, through a new port of the
+amplifier. The MIM then sees VOUT and a node that stays put while VIN moves,
+so it asks nothing of the gate line on the input's edge. Figures in the
+first and last rows come from ``signoff sim signoff/chevlo.toml loop
+line_step step --corner C --schematic -j 2`` at tt and ss_hot. The other
+rows reran the run folders of those runs with ngspice, with only the named
+devices changed, and the before figures come from the same folders with
+all four units back on GATE. The step's rows read the tt run at 1.6 V, as
+their limits do.
+
+The following table gives the circuit before the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Row
+     - tt
+     - ss_hot
+   * - phase margin at 5 uA, 1 mA, 50 uA, 10 mA
+     - 51.8, 82.6, 63.6, 67.5 deg
+     - 57.4, 85.1, 70.3, 71.3 deg
+   * - line_low, line_high
+     - 1.1351 V, 1.2221 V
+     - 1.1157 V, 1.2371 V
+   * - undershoot, step_peak
+     - 137.2 mV, 1.1985 V
+     - 125.5 mV, 1.1986 V
+   * - release_overshoot, release_low
+     - 84.7 mV, 1.1920 V
+     - 92.5 mV, 1.1918 V
+   * - step_settle, step_second_min
+     - 35.1 mV, 1.0613 V
+     - 46.1 mV, 1.0775 V
+   * - line_light_max_v, line_load_step_min_v
+     - 1.3600 V, 1.1683 V
+     - 1.3858 V, 1.1917 V
+
+The attempts are listed in order in the next table. The split names the
+units on GATE and on fold_b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 38 32
+
+   * - Change
+     - Result
+     - Reading
+   * - all four units on fold_b
+     - phase margins at tt 87.0, -47.0, 76.7 and -37.4 deg, crossovers at
+       1 mA and 10 mA 10.6 MHz and 23.2 MHz; the line step and the load
+       step oscillate, so no line or step figure was printed
+     - xn4 carries about 1.5 uA at 1 mA, and above gm/C_c (about 2 MHz)
+       the MIM's current is set by xn4's 1/gm and no longer splits the
+       poles. ss_hot was not run
+   * - split 3/1, 2/2 and 1/3, loop deck at tt
+     - 3/1: 54.4, 80.8, 63.4, 61.7 deg; 2/2: 59.3, 84.2, 65.0, 61.7 deg;
+       1/3: 68.7, 94.1, 69.1, 41.4 deg
+     - the 10 mA loop needs a Miller part on GATE, about 1.8 pF of it
+   * - split 1/3, 10 kohm and 20 kohm in series with the GATE unit, loop
+       deck at tt
+     - pm_high_10m 18.9 deg and -17.7 deg
+     - the resistor takes away the GATE part's high-frequency feedback that
+       the 10 mA loop needs
+   * - split 2/2
+     - line_low 1.1578 V at tt, 1.1473 V at ss_hot; line_high 1.2010 V and
+       1.2083 V; ss_hot phase margins 64.8, 86.4, 71.6 and 67.0 deg,
+       loop_sign 0.004 deg. Step at tt: undershoot 98.1 mV, release_overshoot
+       148.5 mV, release_low 1.1652 V. Step at ss_hot: undershoot
+       274.2 mV, step_peak 1.3582 V, step_second_min 0.9244 V,
+       release_overshoot 165.6 mV, release_low 1.1608 V
+     - the line step halves, but with half the capacitance on GATE the
+       booster's halves ring on the rising load step at ss_hot (0.924 V
+       to 1.358 V within 250 ns of the edge, read on the waveform)
+   * - split 2/2, 30 kohm in series with the fold_b half, step at ss_hot
+     - undershoot 281.0 mV, step_peak 1.3603 V, release_low 1.1603 V
+     - the ringing is on the gate line, not on fold_b
+   * - split 2/2, booster outputs xd5 x3 and xu5 x4, step at ss_hot
+     - undershoot 145.4 mV, release_overshoot 106.2 mV, release_low
+       1.1918 V, step_settle 52.0 mV
+     - the ringing is gone, the release is as slow as before
+   * - split 2/2, xd5 x3 and xu5 x8 as now
+     - tt: phase margins 59.3, 84.2, 65.0 and 61.7 deg; line_low 1.1579 V,
+       line_high 1.2010 V; undershoot 147.8 mV, step_peak 1.1985 V,
+       release_overshoot 108.8 mV, release_low 1.1823 V, step_settle
+       33.2 mV. ss_hot: 64.8, 86.4, 71.6 and 66.9 deg; line_low 1.1473 V,
+       line_high 1.2083 V; undershoot 145.5 mV, step_peak 1.1986 V,
+       release_overshoot 128.4 mV, release_low 1.1795 V, step_settle
+       2.9 mV. loop_sign 0.002 deg and 0.004 deg
+     - every row of the trial but line_low is met at both corners.
+       step_second_min falls to 1.0508 V and 1.0531 V,
+       line_light_max_v is 1.3020 V and 1.3273 V, and
+       line_load_step_min_v falls to 1.1091 V and 1.1294 V
+
+The part of C_c left on GATE still draws on the gate line on the input's
+edge. With a quarter of C_c on GATE the 10 mA loop fell to 41.4 deg, so
+half stays there, and line_low gains 23 mV at tt and 32 mV at ss_hot but
+stays 6 mV and 17 mV short. A larger share on fold_b would need a larger gm
+in xn4, that is more branch current, the cost that broke vout_high_mc and
+ea_gain in section 2. xn4's gm at 10 mA was not read. The
+booster's pull-down output had to drop from x5 to x3 against the smaller
+gate-line capacitance, and the high range's load step after the input's
+edge became deeper. The trial was not run at ss_cold or ff_hot, nor over
+mismatch samples.
+
 Status
 ======
 
@@ -180,5 +289,7 @@ folding branches as they were. A MIM onto fold_b needs a branch current
 that follows the load at the light loads' end and holds xn4's pole above the
 crossover there, or a connection made only above light load. The class-AB
 copy needs a rest residue below its dead zone over mismatch. The cascode
-Miller capacitor of the plan was not tried, because it redoes the
-compensation at the four loads and the booster's drive of the gate line.
+Miller capacitor was not kept either. Split 2/2 with the booster's
+pull-down at x3 met the loop and the step's rows at tt and ss_hot on the
+schematic, but line_low stayed at 1.1579 V and 1.1473 V. The circuit was
+left as it was.
