@@ -1219,7 +1219,8 @@ cause was read from saved nodes, and each fix was built on the schematic
 and run at the four corners. None of the fixes is in the committed circuit:
 the sink on the pull-down sense fired the half or idled, the amplifier's
 reference input met its aim on the schematic but not on the extracted
-netlist, and both forms of input-slope feedforward broke a met row. The
+netlist, both forms of input-slope feedforward broke a met row, and the
+cascode Miller capacitor left line_low short. The
 circuits are those of the previous record, and every figure marked
 extracted comes from ``signoff run signoff/chevlo.toml`` with every block's
 merged extraction, on commit 5a55215 for the reference input and on
@@ -1317,7 +1318,11 @@ every attempt with its run.
        schematic and came 0.6 mV short at ss_hot, but only with 1.8 uA more
        in each folding branch, which broke vout_high_mc (1.2539 V over 30
        samples) and ea_gain (59.20 dB at ss_cold, extracted). Without that
-       current the step from 50 uA undershot by 172 mV at tt.
+       current the step from 50 uA undershot by 172 mV at tt. The plan's
+       second choice, a cascode Miller capacitor onto fold_b, was unstable
+       at 1 mA and 10 mA with all of C_c there, and with half of it there
+       and the pull-down output at x3 it met the loop and the step at tt
+       and ss_hot and left line_low at 1.1579 V and 1.1473 V (schematic).
      - Failure note "Line step: the input's slope fed forward"; rows
        ``line_low`` and ``line_high``, pending.
    * - ER-9
