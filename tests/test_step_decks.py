@@ -75,18 +75,13 @@ def test_release_excess_is_read_at_the_end_of_the_falling_edge(tmp_path):
     assert figures["release_overshoot_mv"] == pytest.approx(105.0, abs=0.5)
 
 
-def test_release_excess_needs_a_settled_final_value(tmp_path):
-    points = step_waveform(0.004, 0.004)[:-1] + [("12u", 1.2), ("14u", 1.3)]
-    figures, out = run_on_waveform(tmp_path, "step.sp", points)
-    assert "release_excess_mv" not in figures
-    assert "falling step not measured" in out
-
-
-def test_settle_error_needs_a_settled_final_value(tmp_path):
+def test_settle_error_and_release_excess_need_a_settled_final_value(tmp_path):
     points = step_waveform(0.004, 0.004)[:-1] + [("12u", 1.2), ("14u", 1.3)]
     figures, out = run_on_waveform(tmp_path, "step.sp", points)
     assert "settle_error_mv" not in figures
     assert "settling error not measured" in out
+    assert "release_excess_mv" not in figures
+    assert "falling step not measured" in out
 
 
 # --- High-range step: second minimum -------------------------------------------
