@@ -12,6 +12,7 @@ The runs and fits are jobs that start as soon as the jobs they need are done,
 and jobs.txt in the run folder gives each one's start and seconds.
 """
 
+import dataclasses
 import json
 import os
 import re
@@ -56,6 +57,10 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 
 class BenchError(RuntimeError):
     pass
+
+
+# each fit job's list of fit.Convergence, beside its parameters
+CONVERGENCE = "convergence"
 
 
 # --- Runs ------------------------------------------------------------------------------
@@ -170,7 +175,7 @@ GATE_SPAN = (0.5, 1.4)
 def fit_pass_block(runs, vdd, ut):
     deck = blocks.DECKS / "pass.sp"
     vsd_values = sweep_values(deck, "vsd")
-    params = {}
+    params, fits = {}, []
     for tag, prefix in (("high", "hi"), ("low", "lo")):
         vsg, (ivsd, _, _) = blocks.read_columns(runs[f"pass_{tag}"].folder / f"pass_dc_{tag}.txt", 3)
         if vsg.min() > fit.PASS_VSG_LOW + 1e-6 or vsg.max() < fit.PASS_VSG_HIGH - 1e-6:
@@ -180,7 +185,7 @@ def fit_pass_block(runs, vdd, ut):
         vsd = np.concatenate([np.full(len(p), v) for p, v in zip(pieces, vsd_values)])
         if np.median(current) <= 0:
             raise BlockLogError("pass: the array's current flows the wrong way")
-        values, rms, worst = fit.fit_pass(vsg, vsd, current, ut)
+        values, rms, worst = fit.fit_pass(vsg, vsd, current, ut, fits)
         for name, value in zip([f"p{k}" for k in range(7)] + ["k0", "k1", "a", "b", "vt"], values):
             params[f"{prefix}_{name}"] = value
         params[f"{prefix}_pass_rms"] = rms
@@ -194,24 +199,27 @@ def fit_pass_block(runs, vdd, ut):
         rows = [(c, d) for c, d in zip(caps, drains) if abs(c["range"] - level) < 1e-6]
         vsg = np.array([c["vsg"] for c, _ in rows])
         cgs = np.array([c["cgg"] - d["cgd"] for c, d in rows])
-        c0, c1, centre, width = fit.fit_gate_capacitance(vsg, cgs)
+        c0, c1, centre, width = fit.fit_gate_capacitance(vsg, cgs, fits)
         params.update({f"{prefix}_cg0": c0, f"{prefix}_cg1": c1, f"{prefix}_cgv": centre, f"{prefix}_cgw": width})
         params[f"{prefix}_cgd"] = float(np.median([d["cgd"] for _, d in rows]))
         if prefix == "hi":
             # lowest current only, where no transconductance leaks into the reading
             params["cdb"] = float(min(d["cdd"] - d["cgd"] for _, d in rows))
+    params[CONVERGENCE] = [dataclasses.replace(entry, fit=name) for entry, name
+                           in zip(fits, ("pass_high", "pass_low", "gate_capacitance_high", "gate_capacitance_low"))]
     return params
 
 
 def fit_ea_block(runs):
-    params, bounds = {}, []
+    params, bounds, log = {}, [], []
     for tag, prefix in (("high", "hi"), ("low", "lo")):
         vfb, (igate, iload, isupply) = blocks.read_columns(runs[f"ea_dc_{tag}"].folder / f"ea_dc_{tag}.txt", 3)
         pieces = blocks.split_restarts(vfb)
         loads, gms, sources, sinks, offsets, quiescent = [], [], [], [], [], []
         for piece in pieces:
             vd = vfb[piece] - 0.6
-            isource, isink, gm, vos = fit.fit_tanh(vd, igate[piece])
+            isource, isink, gm, vos = fit.fit_tanh(vd, igate[piece], log)
+            log[-1] = dataclasses.replace(log[-1], fit=f"amplifier_{tag}_{len(loads) + 1}")
             centre = piece[np.argmin(np.abs(vd))]
             loads.append(iload[centre])
             gms.append(gm)
@@ -255,6 +263,7 @@ def fit_ea_block(runs):
     params["cin"], params["cout"] = cap["cin"], cap["cout"]
     params["amp_lmin"] = float(min(low for low, _ in bounds))
     params["amp_lmax"] = float(max(high for _, high in bounds))
+    params[CONVERGENCE] = log
     return params
 
 
@@ -270,12 +279,13 @@ def fit_comp_booster(edges, turns, sinks, ut, csense, tag, vin, ratios):
     """The booster's fits in turn: the halves to the edges, their hold-off to
     the turns where the range has them, and the sink to the sink runs."""
     down_ratios, up_ratios, sink_ratios = ratios
-    down, up, rms = fit.fit_booster(edges, ut, csense, tag, vin)
+    log = []
+    down, up, rms = fit.fit_booster(edges, ut, csense, tag, vin, log)
     rms = {"boost": rms}
     if turns:
-        down, up, rms["hold"] = fit.fit_hold(turns, dict(down, **down_ratios), dict(up, **up_ratios), ut, vin)
-    sink, rms["sink"] = fit.fit_sink(sinks, down, up, ut, tag, vin, **sink_ratios)
-    return down, up, sink, rms
+        down, up, rms["hold"] = fit.fit_hold(turns, dict(down, **down_ratios), dict(up, **up_ratios), ut, vin, log)
+    sink, rms["sink"] = fit.fit_sink(sinks, down, up, ut, tag, vin, log, **sink_ratios)
+    return down, up, sink, rms, log
 
 
 def _comp_records(run, tag, key, vectors, window):
@@ -286,7 +296,7 @@ def _comp_records(run, tag, key, vectors, window):
     time_axis, columns = blocks.read_columns(run.folder / f"{key}_{tag}.txt", vectors)
     records = [(line["k"] * line["a"], line["turn"], time_axis[p] - line["tedge"], *(c[p] for c in columns))
                for line, p in zip(lines, blocks.split_restarts(time_axis, len(lines)))]
-    if any(record[2].max() < window for record in records):
+    if any(record[2].max() < window - fit.TIME_SLACK for record in records):
         raise BlockLogError(f"comp {tag}: a {key} run that ends before the fit's window")
     return records
 
@@ -308,7 +318,7 @@ def fit_comp_range(runs, ut, tag):
     pieces = blocks.split_restarts(time_axis, len(edges))
     records = [(edge["k"] * edge["a"], time_axis[p] - edge["tedge"], igate[p], isense[p])
                for edge, p in zip(edges, pieces)]
-    if any(record[1].max() < fit.BOOST_RANGES[tag].window for record in records):
+    if any(record[1].max() < fit.BOOST_RANGES[tag].window - fit.TIME_SLACK for record in records):
         raise BlockLogError(f"comp {tag}: a run that ends before the fit's window")
 
     # The hold-off's nodes, devices and currents are the same in both ranges,
@@ -322,7 +332,7 @@ def fit_comp_range(runs, ut, tag):
     if "vin" not in supply:
         raise BlockLogError(f"comp {tag}: no vin in the log")
 
-    down, up, sink, rms = in_process(fit_comp_booster, records, turns, sinks, ut, cap["csense"], tag,
+    down, up, sink, rms, log = in_process(fit_comp_booster, records, turns, sinks, ut, cap["csense"], tag,
                                      supply["vin"], booster_ratios(supply["ibst"]))
     params = {}
     for letter, half in (("d", down), ("u", up)):
@@ -333,6 +343,7 @@ def fit_comp_range(runs, ut, tag):
                 params[f"{letter}_{name}"] = value
     params.update({f"{prefix}_sink_{name}": value for name, value in sink.items()})
     params.update({f"{prefix}_{name}_rms": value for name, value in rms.items()})
+    params[CONVERGENCE] = log
     params[f"{prefix}_boost_iq"] = supply["icomp"]
     params[f"{prefix}_ibound"] = bound_ratios()[prefix] * supply["ibst"]
     if tag == "high":
@@ -357,8 +368,10 @@ def fit_div_block(runs):
                                        [p["vfb"] for p in points], [p["iout"] for p in points])
     freq, (vfb, _) = blocks.read_complex(run.folder / "div_ac.txt", 2)
     pieces = blocks.split_restarts(freq, len(transfers))
-    cdiv, ctap, cfb, rsw = fit.fit_divider_caps(ru, rtrim, [(t["code"], freq[p], vfb[p]) for t, p in zip(transfers, pieces)])
-    return {"ru": ru, "rtrim": rtrim, "cdiv": cdiv, "ctap": ctap, "cfb": cfb, "rsw": rsw}
+    log = []
+    cdiv, ctap, cfb, rsw = fit.fit_divider_caps(ru, rtrim, [(t["code"], freq[p], vfb[p]) for t, p in zip(transfers, pieces)],
+                                                log)
+    return {"ru": ru, "rtrim": rtrim, "cdiv": cdiv, "ctap": ctap, "cfb": cfb, "rsw": rsw, CONVERGENCE: log}
 
 
 # --- Model card ------------------------------------------------------------------------------
@@ -375,7 +388,8 @@ def model_parameters(fits, ut):
     current in each range added where it belongs."""
     keep = {"ut": ut}
     for group in fits:
-        keep.update({key: float(value) for key, value in group.items() if not key.endswith("_rms")})
+        keep.update({key: float(value) for key, value in group.items()
+                     if not key.endswith("_rms") and key != CONVERGENCE})
     keep["hi_iq0"] += keep.pop("hi_boost_iq")
     keep["lo_iq0"] += keep.pop("lo_boost_iq")
     return keep
@@ -539,6 +553,16 @@ def run_jobs(jobs):
     return results, times
 
 
+def convergence_lines(results):
+    """One line a least-squares fit of the card, from the fit jobs' results."""
+    entries = [entry for result in results.values() if isinstance(result, dict)
+               for entry in result.get(CONVERGENCE, ())]
+    if not entries:
+        raise BenchError("no fit reported its convergence")
+    return [f"fit {entry.fit}: converged (status {entry.status}) in {entry.evaluations} of {entry.limit} "
+            f"evaluations, cost {entry.cost:.6g}" for entry in sorted(entries, key=lambda entry: entry.fit)]
+
+
 def job_table(times):
     lines = [f"{'job':<18} {'start_s':>8} {'seconds':>8}"]
     for name, (start, end) in sorted(times.items(), key=lambda item: item[1][0]):
@@ -582,9 +606,11 @@ def main():
     for name in ("step_peak_v", "release_overshoot_mv"):
         model_value = blocks.read_figure(model_run.log, name)
         transistor_value = blocks.read_figure(transistor_run.log, name)
-        if model_value is not None and transistor_value is not None:
-            print(f"model_{name} = {model_value:.5g}")
-            print(f"transistor_{name} = {transistor_value:.5g}")
+        if model_value is None or transistor_value is None:
+            raise BenchError(f"step: no {name} figure in the {'model' if model_value is None else 'transistor'} log")
+        print(f"model_{name} = {model_value:.5g}")
+        print(f"transistor_{name} = {transistor_value:.5g}")
+    print(f"release_overshoot_err_pct = {100 * abs(model_value - transistor_value) / transistor_value:.4g}")
     print(f"model_step_s = {model_run.seconds:.3g}")
     print(f"transistor_step_s = {transistor_run.seconds:.3g}")
     print(f"pass_fit_rms_pct = {100 * results['pass_fit']['hi_pass_rms']:.3g}")
@@ -593,6 +619,8 @@ def main():
     print(f"hold_fit_rms = {results['comp_fit_high']['hi_hold_rms']:.3g}")
     print(f"sink_fit_rms = {results['comp_fit_high']['hi_sink_rms']:.3g}")
     print(f"sink_low_fit_rms = {results['comp_fit_low']['lo_sink_rms']:.3g}")
+    for line in convergence_lines(results):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -90,6 +90,11 @@ module chevlo(VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, RE
     localparam real amp_iref = 1e-3, amp_ifloor = 1e-7, gleak = 1e-12, gmirror = 1e-9, hold_g = 1e-9;
     localparam real pin_w = 0.02;
 
+    // An inner node that leaves its rails meets rail_g, as a junction would
+    // hold it. Where every current on a node saturates, Newton's steps from a
+    // cold start would otherwise throw it kilovolts away.
+    localparam real rail_g = 1e-3, rail_w = 0.015, rail_margin = 0.3, move_margin = 1.0;
+
     real vsg, vsd, x, xk, vsdk, vdsat, ip_hi, ip_lo, ip;
     real sel, level, gm, isrc, isnk, drive, vos, go, vg0, ia, toward_vin, toward_vss, share, amp;
     real us_d, us_u, ic_d, ic_u, id_d, id_u, out_d, out_u, vg, qg_hi, qg_lo, ibound, bound;
@@ -104,6 +109,13 @@ module chevlo(VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, RE
         input z;
         real z;
         softplus = (z > 40.0) ? z : ln(1.0 + exp(z));
+    endfunction
+
+    // current that holds v inside [low, high], rail_g beyond either edge
+    analog function real rail;
+        input v, low, high;
+        real v, low, high;
+        rail = rail_g * rail_w * (softplus((v - high) / rail_w) - softplus((low - v) / rail_w));
     endfunction
 
     // EKV interpolation, weak to strong inversion
@@ -333,6 +345,21 @@ module chevlo(VIN, VSS, VREF, RANGE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, RE
         // thousandth of the dead zone's conductance.
         I(YDN) <+ gmirror * V(YDN);
         I(YUP) <+ gmirror * V(YUP);
+
+        // --- Rails of the inner nodes -------------------------------------------------------------
+        // The rest rails of the gate line, the mirror gates, the hold nodes
+        // and the sink's drive, and a volt either way for the moves of the
+        // sense and diode nodes; inside them each term stays under 1 pA.
+        I(GATE, VSS) <+ rail(vg, -rail_margin, swing + rail_margin);
+        I(YDN) <+ rail(V(YDN), -rail_margin, swing + rail_margin);
+        I(YUP) <+ rail(V(YUP), -rail_margin, swing + rail_margin);
+        I(HDN) <+ rail(V(HDN), -rail_margin, swing + rail_margin);
+        I(HUP) <+ rail(V(HUP), -rail_margin, swing + rail_margin);
+        I(SNK) <+ rail(V(SNK), -rail_margin, swing + rail_margin);
+        I(SDN) <+ rail(V(SDN), -move_margin, move_margin);
+        I(SUP) <+ rail(V(SUP), -move_margin, move_margin);
+        I(DDN) <+ rail(V(DDN), -move_margin, move_margin);
+        I(DUP) <+ rail(V(DUP), -move_margin, move_margin);
 
         // --- Quiescent current ----------------------------------------------------------------------
         iq = sel * (hi_iq0 + hi_kq * ip) + (1 - sel) * (lo_iq0 + lo_kq * ip);

@@ -6,12 +6,11 @@
 Every equation here has its twin in model/chevlo.va, with the same names.
 """
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.integrate import odeint
 from scipy.optimize import brentq, least_squares
+from scipy.special import expit
 
 
 class FitError(RuntimeError):
@@ -44,6 +43,70 @@ def ekv(v, ut, slope):
     return np.logaddexp(0.0, v / (2.0 * slope * ut)) ** 2
 
 
+# --- Converged least squares -------------------------------------------------------------
+# Every fit ends on least_squares' own tests of cost, step and gradient, and a
+# fit that reaches its count of evaluations first is refused. The tolerance is
+# set so that the parameters stand still to about 1e-6 by then, which keeps a
+# rounding difference in the inputs from moving them by more than that.
+FIT_TOLERANCE = 1e-12
+DIFFERENCE_STEP = 1e-7
+PASS_EVALUATIONS = 1000
+SMALL_EVALUATIONS = 400
+
+
+@dataclass(frozen=True)
+class Convergence:
+    fit: str
+    status: int
+    evaluations: int
+    limit: int
+    cost: float
+
+
+def converged(name, fun, start, bounds, limit, log=None, batch=None, **options):
+    """least_squares to its own convergence inside `limit` evaluations, or
+    FitError. With `batch`, a function of rows of parameters that gives their
+    residuals at once, the Jacobian is a forward difference, and every call
+    takes the whole stencil because a batch of a few rows costs little more
+    than one. A step that would pass an upper bound is taken backwards."""
+    if batch is not None:
+        lower, upper = bounds
+        memo = {}
+
+        def stencil(x):
+            key = x.tobytes()
+            if key not in memo:
+                step = DIFFERENCE_STEP * np.maximum(np.abs(x), 1e-2)
+                step = np.where(x + step > upper, -step, step)
+                rows = batch(np.vstack([x, x + np.diag(step)]))
+                memo.clear()
+                memo[key] = rows[0], ((rows[1:] - rows[0]) / step[:, None]).T
+            return memo[key]
+
+        def fun(x):
+            return stencil(x)[0]
+
+        options = dict(options, jac=lambda x: stencil(x)[1], x_scale="jac")
+    result = least_squares(fun, start, bounds=bounds, max_nfev=limit, ftol=FIT_TOLERANCE,
+                           xtol=FIT_TOLERANCE, gtol=FIT_TOLERANCE, **options)
+    if not np.isfinite(result.fun).all():
+        raise FitError(f"{name}: least squares gave a residual that is not finite")
+    if result.status <= 0:
+        raise FitError(f"{name}: not converged in {limit} evaluations ({result.message})")
+    if log is not None:
+        log.append(Convergence(name, int(result.status), int(result.nfev), limit, float(result.cost)))
+    return result
+
+
+def best_start(results):
+    """The result of lowest cost, the earlier start where two agree to rounding."""
+    best = results[0]
+    for result in results[1:]:
+        if result.cost < best.cost * (1.0 - 1e-9):
+            best = result
+    return best
+
+
 # --- Pass array -------------------------------------------------------------------
 # ln I = P(x) + (k0 + k1 x)(vsd - vsd0) + ln tanh(vsd / vdsat), x = (vsg - vc) / vw,
 # with P a sixth-order polynomial inside the fitted span, its tangent below it and
@@ -74,7 +137,7 @@ def pass_current(params, vsg, vsd, ut):
     return np.exp(_poly_extended(coef, x) + (k0 + k1 * xk) * (vsdk - PASS_VSD0)) * np.tanh(vsd / vdsat)
 
 
-def fit_pass(vsg, vsd, current, ut):
+def fit_pass(vsg, vsd, current, ut, log=None):
     """Fit the pass I-V; returns (12 parameters, rms and worst relative error)."""
     vsg, vsd, current = (np.asarray(a, dtype=float) for a in (vsg, vsd, current))
     use = (vsg >= PASS_VSG_LOW) & (vsg <= PASS_VSG_HIGH) & (vsd > 0.15) & (current > 0)
@@ -88,10 +151,8 @@ def fit_pass(vsg, vsd, current, ut):
     def residual(p):
         return np.log(pass_current(p, vsg[use], vsd[use], ut)) - np.log(current[use])
 
-    result = least_squares(residual, start, bounds=(lower, upper))
+    result = converged("pass", residual, start, (lower, upper), PASS_EVALUATIONS, log)
     error = np.abs(result.fun)
-    if not result.success or not np.isfinite(error).all():
-        raise FitError("pass I-V: least squares failed")
     return result.x, float(np.sqrt(np.mean(error ** 2))), float(error.max())
 
 
@@ -103,7 +164,7 @@ def gate_capacitance(params, vsg):
     return c0 + c1 * np.tanh((np.asarray(vsg) - vc) / width)
 
 
-def fit_gate_capacitance(vsg, capacitance):
+def fit_gate_capacitance(vsg, capacitance, log=None):
     """Robust fit: one reading may sit in the switches' notch and is let go."""
     vsg, capacitance = np.asarray(vsg, float), np.asarray(capacitance, float)
     if len(vsg) < 5 or (capacitance <= 0).any():
@@ -112,8 +173,8 @@ def fit_gate_capacitance(vsg, capacitance):
     relative = capacitance / scale
     start = [float(np.median(relative)), max((relative.max() - relative.min()) / 2, 1e-3),
              float(np.median(vsg)), 0.2]
-    result = least_squares(lambda p: gate_capacitance(p, vsg) - relative, start,
-                           bounds=([0, 0, 0, 0.02], [2, 2, 2, 2]), loss="soft_l1", f_scale=0.002)
+    result = converged("gate_capacitance", lambda p: gate_capacitance(p, vsg) - relative, start,
+                       ([0, 0, 0, 0.02], [2, 2, 2, 2]), SMALL_EVALUATIONS, log, loss="soft_l1", f_scale=0.002)
     error = np.sort(np.abs(result.fun))
     if error[-2] > 0.05:
         raise FitError(f"gate capacitance: second worst error {100 * error[-2]:.1f} %")
@@ -131,7 +192,7 @@ def amplifier_current(isource, isink, gm, vos, vd):
     return np.where(drive > 0, isource * np.tanh(drive / isource), isink * np.tanh(drive / isink))
 
 
-def fit_tanh(vd, current):
+def fit_tanh(vd, current, log=None):
     """One load: (Isrc, Isnk, gm, vos) of a tanh through the swept output current."""
     vd, current = np.asarray(vd, float), np.asarray(current, float)
     if len(vd) < 7 or not (current.max() > 0 > current.min()):
@@ -140,8 +201,8 @@ def fit_tanh(vd, current):
     slope = np.polyfit(vd[max(centre - 1, 0):centre + 2], current[max(centre - 1, 0):centre + 2], 1)[0]
     scale = np.abs(current).max()
     start = [current.max() * 1.2, -current.min() * 1.2, max(slope, 1e-9), 0.0]
-    result = least_squares(lambda p: (amplifier_current(*p, vd) - current) / scale, start,
-                           bounds=([1e-10, 1e-10, 1e-9, -0.02], [1e-2, 1e-2, 1.0, 0.02]))
+    result = converged("amplifier", lambda p: (amplifier_current(*p, vd) - current) / scale, start,
+                       ([1e-10, 1e-10, 1e-9, -0.02], [1e-2, 1e-2, 1.0, 0.02]), SMALL_EVALUATIONS, log)
     if np.abs(result.fun).max() > 0.15:
         raise FitError(f"amplifier sweep: worst error {100 * np.abs(result.fun).max():.0f} % of full scale")
     return result.x
@@ -196,8 +257,10 @@ def load_law_value(coef, load):
 
 # The fit varies the dead zone as dz = Idz / 2 I0, which must stay above one:
 # below it the mirror idles on and the half drives the gate line at rest.
-# Its residual has nearby minima, so it starts from each output threshold of
-# BOOST_VTO_STARTS and keeps the better result.
+# Only the pull-down half has the regulating stage, so the pull-up half's A
+# is held at zero and its Vst, which then moves nothing, at its start.
+# The residual has nearby minima, so the fit starts from each output
+# threshold of BOOST_VTO_STARTS and keeps the better result.
 BOOST_NAMES = ("cs", "cx", "ks", "i0", "dz", "cy", "ko", "vto", "m", "a", "cd", "vst")
 BOOST_START = {"cs": 2.4e-12, "cx": 0.3e-12, "ks": 5e-6, "i0": 4e-6, "dz": 1.25,
                "cy": 0.2e-12, "ko": 150e-6, "vto": 0.6, "m": 15.0, "a": 4.0, "cd": 0.2e-12,
@@ -208,7 +271,9 @@ BOOST_LOWER = {"cs": 0.5e-12, "cx": 0.01e-12, "ks": 0.1e-6, "i0": 0.5e-6, "dz": 
 BOOST_UPPER = {"cs": 10e-12, "cx": 5e-12, "ks": 200e-6, "i0": 20e-6, "dz": 3.0,
                "cy": 5e-12, "ko": 10e-3, "vto": 1.0, "m": 60.0, "a": 20.0, "cd": 5e-12,
                "vst": 2.0}
+BOOST_UP_FIXED = {"a": 0.0, "vst": BOOST_START["vst"]}
 BOOST_VTO_STARTS = (0.6, 0.45)
+BOOST_EVALUATIONS = 300
 
 # Hold-off of each half: Ch, Kh and Kc are fitted to the turns, Rh and Irec
 # come from the netlist, and only the high range has turns. The edges never
@@ -227,6 +292,9 @@ HOLD_SPAN = 0.05e-3
 HOLD_CH_STARTS = (40e-15, 20e-15)
 HOLD_WINDOW = 100e-9
 HOLD_LEAK = 1e-9
+HOLD_EVALUATIONS = 100
+TIME_SLACK = 1e-12
+HOLD_STEP = 0.2e-9
 NOMINAL_VIN = 1.8
 
 
@@ -235,15 +303,18 @@ class BoostRange:
     window: float
     bias: float
     sink_window: float
+    step: float
 
 
 # The low range runs the booster at a fifth of its bias against a load step a
 # hundred times slower, so its idle current and the residuals' units scale
-# with the bias, and its runs are read over a window ten times longer.
+# with the bias, and its runs are read over a window ten times longer. The
+# step is the integration's, within 0.1 % of full scale of a tight adaptive
+# solution in the high range's edges and 0.2 % in the low range's.
 BOOST_RANGES = {
-    #                  window  bias  sink_window
-    "high": BoostRange(45e-9,  1.0,  0.5e-6),
-    "low":  BoostRange(450e-9, 0.2,  1.5e-6),
+    #                  window  bias  sink_window  step
+    "high": BoostRange(45e-9,  1.0,  0.5e-6,      0.1e-9),
+    "low":  BoostRange(450e-9, 0.2,  1.5e-6,      0.75e-9),
 }
 
 
@@ -269,7 +340,7 @@ def sense_offset(half, ut):
 
 def regulated(half, u):
     """The stage's move of the common-gate device's gate for a sense node move u."""
-    return half["vst"] * math.tanh(half["a"] * u / half["vst"])
+    return half["vst"] * np.tanh(half["a"] * u / half["vst"])
 
 
 def mirror_idle(half, ut):
@@ -280,91 +351,244 @@ def mirror_idle(half, ut):
                 - half["ko"] * ekv(y - half["vto"], ut, BOOST_SLOPE) / half["m"])
     if balance(0.0) < 0:
         return 0.0
-    return brentq(balance, 0.0, 2.0)
-
-
-def _softplus(x):
-    return x + math.log1p(math.exp(-x)) if x > 0 else math.log1p(math.exp(x))
+    # to rounding, because the fits difference the idle level's effect
+    return brentq(balance, 0.0, 2.0, xtol=1e-15)
 
 
 def idle_output(half, ut):
     return half["ko"] * ekv(mirror_idle(half, ut) - half["vto"], ut, BOOST_SLOPE)
 
 
-def booster_states(down, up, ut, time, rate, vin=NOMINAL_VIN, hold=True):
+# --- Booster integration ------------------------------------------------------------------
+# Fixed steps of the two-stage Rosenbrock method ROS2 (gamma = 1 + 1/sqrt 2),
+# stable on the stiff hold and diode nodes, with every half, run and parameter
+# set integrated at once. Its result is a smooth function of the parameters,
+# so the fits difference it for their Jacobian. odeint's own step choices made
+# that Jacobian noise, and the fits stopped wherever the noise left them.
+# The Jacobian is lower triangular in each half (sense, diode, mirror) but
+# for the hold loop, in which each half's mirror node feeds the other half's
+# hold node, so the linear solve runs in closed form.
+
+ROS2_GAMMA = 1.0 + 1.0 / np.sqrt(2.0)
+HALF_SIGN = np.array([[-1.0], [1.0]])
+BOOST_KEYS = ("cs", "cx", "ks", "i0", "idz", "cy", "ko", "vto", "m", "a", "cd", "vst") + HOLD_KEYS
+
+
+def _softplus_slope(z):
+    """ln(1 + e^z) and its slope, the logistic, from one exponential."""
+    e = np.exp(-np.abs(z))
+    grow = 1.0 / (1.0 + e)
+    return np.maximum(z, 0.0) + np.log1p(e), np.where(z >= 0.0, grow, e * grow)
+
+
+def _hold_loop(ry, ay, rh, ah, cyh, chy):
+    """Mirror and hold increments of both halves from the linear rows
+    ay y - cyh h = ry and ah h - chy y' = rh, y' the other half's mirror.
+    The loop runs pull-down mirror, pull-up hold, pull-up mirror, pull-down
+    hold, so the pull-down hold is solved first and the rest follow."""
+    base = (rh[1] + chy[1] * ry[0] / ay[0]) / ah[1]
+    gain = chy[1] * cyh[0] / (ay[0] * ah[1])
+    y_up = (ry[1] + cyh[1] * base) / ay[1]
+    h_down = (rh[0] + chy[0] * y_up) / (ah[0] - chy[0] * cyh[1] * gain / ay[1])
+    y_down = (ry[0] + cyh[0] * h_down) / ay[0]
+    h_up = (rh[1] + chy[1] * y_down) / ah[1]
+    y_up = (ry[1] + cyh[1] * h_up) / ay[1]
+    return np.array([y_down, y_up]), np.array([h_down, h_up])
+
+
+class BoosterRows:
+    """Both halves for rows of (parameter set, run), each value an array of
+    (half, row) with the pull-down half first."""
+
+    def __init__(self, pairs, runs, ut, vin=NOMINAL_VIN, hold=True):
+        keys = BOOST_KEYS if hold else BOOST_KEYS[:12]
+        self.p = {key: np.array([np.repeat([pair[k][key] for pair in pairs], runs) for k in (0, 1)], float)
+                  for key in keys}
+        p = self.p
+        self.inverse = 1.0 / (2.0 * BOOST_SLOPE * ut)
+        self.offset = 2.0 * BOOST_SLOPE * ut * np.log(np.expm1(np.sqrt(p["i0"] / p["ks"])))
+        self.per_node = 1.0 / (p["cs"] + p["cx"])
+        self.per_diode = 1.0 / p["cd"]
+        self.per_mirror = 1.0 / p["cy"]
+        self.per_count = 1.0 / p["m"]
+        self.gain_swing = p["a"] / p["vst"]
+        self.ks_slope = 2.0 * p["ks"] * self.inverse
+        self.ko_slope = 2.0 * p["ko"] * self.inverse
+        self.sense = HALF_SIGN * p["cs"]
+        self.idle = np.array([np.repeat([mirror_idle(pair[k], ut) for pair in pairs], runs) for k in (0, 1)])
+        self.hold, self.vin = hold, vin
+        if hold:
+            self.per_hold = 1.0 / p["ch"]
+            self.feed_units = p["rh"] * self.per_count[::-1]
+
+    def output(self, y):
+        return self.p["ko"] * np.logaddexp(0.0, (y - self.p["vto"]) * self.inverse) ** 2
+
+    def front(self, s, d, slope):
+        """Sense and diode nodes: derivatives, Jacobian entries and the
+        diode current."""
+        p, inverse = self.p, self.inverse
+        stage = np.tanh(self.gain_swing * s)
+        zc = (s + p["vst"] * stage + self.offset) * inverse
+        zd = (d + self.offset) * inverse
+        soft, slope_of = _softplus_slope(np.array([zc, zd]))
+        ic, idiode = p["ks"] * soft * soft
+        gc, gd = self.ks_slope * soft * slope_of
+        gc = gc * (1.0 + p["a"] * (1.0 - stage * stage))
+        ds = (self.sense * slope - (ic - p["i0"])) * self.per_node
+        dd = (ic - idiode) * self.per_diode
+        return ds, dd, idiode, (-gc * self.per_node, gc * self.per_diode, -gd * self.per_diode, gd)
+
+    def back(self, y, h, diode):
+        """Mirror and hold nodes for the diode currents `diode`: derivatives,
+        Jacobian entries (mirror on itself, mirror on hold, hold on the other
+        mirror, hold on itself) and the output currents."""
+        p, inverse = self.p, self.inverse
+        ty = np.tanh(y / BOOST_VSAT)
+        if h is None:
+            soft, slope_of = _softplus_slope((y - p["vto"]) * inverse)
+            out = p["ko"] * soft * soft
+            gout = self.ko_slope * soft * slope_of
+            held = p["idz"]
+            dy = (2.0 * diode - held * ty - out * self.per_count) * self.per_mirror
+            jy = -(held * (1.0 - ty * ty) / BOOST_VSAT + gout * self.per_count) * self.per_mirror
+            return dy, None, (jy,), out
+        soft, slope_of = _softplus_slope(np.array([(y - p["vto"]) * inverse, (h - p["vh"]) * inverse]))
+        out = p["ko"] * soft[0] * soft[0]
+        gout = self.ko_slope * soft[0] * slope_of[0]
+        held = p["idz"] + p["kh"] * soft[1]
+        dy = (2.0 * diode - held * ty - out * self.per_count) * self.per_mirror
+        feed = self.feed_units * out[::-1]
+        tv, th = np.tanh(np.array([self.vin - h, h]) / BOOST_VSAT)
+        dh = (feed * tv - p["irec"] * th - p["kc"] * soft[1] * soft[1] - HOLD_LEAK * h) * self.per_hold
+        jac = (-(held * (1.0 - ty * ty) / BOOST_VSAT + gout * self.per_count) * self.per_mirror,
+               -p["kh"] * slope_of[1] * inverse * ty * self.per_mirror,
+               self.feed_units * gout[::-1] * tv * self.per_hold,
+               (-feed * (1.0 - tv * tv) / BOOST_VSAT - p["irec"] * (1.0 - th * th) / BOOST_VSAT
+                - 2.0 * p["kc"] * soft[1] * slope_of[1] * inverse - HOLD_LEAK) * self.per_hold)
+        return dy, dh, jac, out
+
+    def back_solve(self, jac, ry, rh, gh):
+        if rh is None:
+            return ry / (1.0 - gh * jac[0]), None
+        return _hold_loop(ry, 1.0 - gh * jac[0], rh, 1.0 - gh * jac[3], gh * jac[1], gh * jac[2])
+
+    def run(self, grid, slopes, keep=False):
+        """Gate and sense-pin currents at every point of `grid` for VSNS
+        slopes of (point, row), from rest; with `keep` the nodes as well,
+        as (point, node, half, row)."""
+        rows = slopes.shape[1]
+        s, d = np.zeros((2, rows)), np.zeros((2, rows))
+        y = self.idle.copy()
+        h = np.zeros((2, rows)) if self.hold else None
+        gate, sense = np.empty_like(slopes), np.empty_like(slopes)
+        nodes = np.zeros((len(grid), 4, 2, rows)) if keep else None
+        cs = self.p["cs"]
+        last = len(grid) - 1
+        for n in range(len(grid)):
+            ds, dd, diode, front = self.front(s, d, slopes[n])
+            dy, dh, back, out = self.back(y, h, diode)
+            gate[n] = out[1] - out[0]
+            sense[n] = cs[0] * (slopes[n] + ds[0]) + cs[1] * (slopes[n] - ds[1])
+            if keep:
+                nodes[n, 0], nodes[n, 1], nodes[n, 2] = s, d, y
+                if h is not None:
+                    nodes[n, 3] = h
+            if n == last:
+                break
+            step = grid[n + 1] - grid[n]
+            gh = ROS2_GAMMA * step
+            ks1 = ds / (1.0 - gh * front[0])
+            kd1 = (dd + gh * front[1] * ks1) / (1.0 - gh * front[2])
+            ky1, kh1 = self.back_solve(back, dy + gh * 2.0 * front[3] * self.per_mirror * kd1, dh, gh)
+            ds2, dd2, diode2, _ = self.front(s + step * ks1, d + step * kd1, slopes[n + 1])
+            dy2, dh2, _, _ = self.back(y + step * ky1, None if h is None else h + step * kh1, diode2)
+            ks2 = (ds2 - 2.0 * ks1) / (1.0 - gh * front[0])
+            kd2 = (dd2 - 2.0 * kd1 + gh * front[1] * ks2) / (1.0 - gh * front[2])
+            ky2, kh2 = self.back_solve(back, dy2 - 2.0 * ky1 + gh * 2.0 * front[3] * self.per_mirror * kd2,
+                                       None if h is None else dh2 - 2.0 * kh1, gh)
+            s = s + step * (1.5 * ks1 + 0.5 * ks2)
+            d = d + step * (1.5 * kd1 + 0.5 * kd2)
+            y = y + step * (1.5 * ky1 + 0.5 * ky2)
+            if h is not None:
+                h = h + step * (1.5 * kh1 + 0.5 * kh2)
+        return gate, sense, nodes
+
+    def run_held(self, grid, diode):
+        """Gate current at every point of `grid` from the mirror and hold
+        nodes alone, driven by diode currents of (point, half, row) from a
+        run of the same halves; the sense and diode nodes do not see the
+        hold, so the hold fit takes them once."""
+        rows = diode.shape[2]
+        y, h = self.idle.copy(), np.zeros((2, rows))
+        gate = np.empty((len(grid), rows))
+        last = len(grid) - 1
+        for n in range(len(grid)):
+            dy, dh, back, out = self.back(y, h, diode[n])
+            gate[n] = out[1] - out[0]
+            if n == last:
+                break
+            step = grid[n + 1] - grid[n]
+            gh = ROS2_GAMMA * step
+            ky1, kh1 = self.back_solve(back, dy, dh, gh)
+            dy2, dh2, _, _ = self.back(y + step * ky1, h + step * kh1, diode[n + 1])
+            ky2, kh2 = self.back_solve(back, dy2 - 2.0 * ky1, dh2 - 2.0 * kh1, gh)
+            y = y + step * (1.5 * ky1 + 0.5 * ky2)
+            h = h + step * (1.5 * kh1 + 0.5 * kh2)
+        return gate
+
+    def diode_current(self, d):
+        """Diode currents of diode-node moves of (point, half, row)."""
+        soft = np.logaddexp(0.0, (d + self.offset) * self.inverse)
+        return self.p["ks"] * soft * soft
+
+
+def in_window(time, window):
+    """Samples from the edge to `window` after it. A sample placed on the
+    edge or the window's end by a breakpoint stays in when rounding moves it
+    by TIME_SLACK, because one sample more or less moves every parameter."""
+    return (time >= -TIME_SLACK) & (time <= window + TIME_SLACK)
+
+
+def uniform_grid(start, stop, step):
+    count = max(int(np.ceil((stop - start) / step - 1e-9)), 1)
+    return np.linspace(start, stop, count + 1)
+
+
+def on_grid(grid, time):
+    """Index and weight of each time between the points of a uniform grid."""
+    place = np.clip((np.asarray(time, float) - grid[0]) / (grid[1] - grid[0]), 0.0, len(grid) - 1.0)
+    index = np.minimum(place.astype(int), len(grid) - 2)
+    return index, place - index
+
+
+def sampled(values, pick):
+    """Rows of `values` (point, ...) at the times that `pick` places."""
+    index, weight = pick
+    weight = weight.reshape((-1,) + (1,) * (values.ndim - 1))
+    return values[index] * (1.0 - weight) + values[index + 1] * weight
+
+
+def booster_states(down, up, ut, time, rate, vin=NOMINAL_VIN, hold=True, step=BOOST_RANGES["high"].step):
     """Both halves' nodes and output currents for a VSNS rate(t), with the
-    gate current (positive into the gate line) and the sense-pin current.
-    Without `hold` the hold nodes stay at rest, which the edges cannot tell
-    apart, and the run takes half the time."""
-    us_down, us_up = float(sense_offset(down, ut)), float(sense_offset(up, ut))
-    inverse = 1.0 / (2.0 * BOOST_SLOPE * ut)
-
-    # Scalar math on Python floats with every parameter bound once, because
-    # the fits spend most of their time in this function: unpacking odeint's
-    # array gave numpy scalars, whose arithmetic took several times longer for
-    # the same IEEE results.
-    softplus, tanh = _softplus, math.tanh
-    ks_d, ks_u, i0_d, i0_u = down["ks"], up["ks"], down["i0"], up["i0"]
-    cs_d, cs_u, cx_d, cx_u = down["cs"], up["cs"], down["cx"], up["cx"]
-    cd_d, cd_u, cy_d, cy_u = down["cd"], up["cd"], down["cy"], up["cy"]
-    ko_d, ko_u, vto_d, vto_u = down["ko"], up["ko"], down["vto"], up["vto"]
-    m_d, m_u, idz_d, idz_u = down["m"], up["m"], down["idz"], up["idz"]
-    kh_d, kh_u, vh_d, vh_u = down["kh"], up["kh"], down["vh"], up["vh"]
-    if hold:
-        kc_d, kc_u, rh_d, rh_u = down["kc"], up["kc"], down["rh"], up["rh"]
-        irec_d, irec_u, ch_d, ch_u = down["irec"], up["irec"], down["ch"], up["ch"]
-
-    def derivative(state, t):
-        u, w, ddown, dup, ydown, yup, *nodes = state.tolist()
-        hdown, hup = nodes if hold else (0.0, 0.0)
-        slope = rate(t)
-        ic_down = ks_d * softplus((u + regulated(down, u) + us_down) * inverse) ** 2
-        ic_up = ks_u * softplus((w + regulated(up, w) + us_up) * inverse) ** 2
-        id_down = ks_d * softplus((ddown + us_down) * inverse) ** 2
-        id_up = ks_u * softplus((dup + us_up) * inverse) ** 2
-        out_down = ko_d * softplus((ydown - vto_d) * inverse) ** 2
-        out_up = ko_u * softplus((yup - vto_u) * inverse) ** 2
-        held_down = idz_d + kh_d * softplus((hdown - vh_d) * inverse)
-        held_up = idz_u + kh_u * softplus((hup - vh_u) * inverse)
-        du = (-cs_d * slope - (ic_down - i0_d)) / (cs_d + cx_d)
-        dw = (cs_u * slope - (ic_up - i0_u)) / (cs_u + cx_u)
-        ddd = (ic_down - id_down) / cd_d
-        ddu = (ic_up - id_up) / cd_u
-        dyd = (2 * id_down - held_down * tanh(ydown / BOOST_VSAT) - out_down / m_d) / cy_d
-        dyu = (2 * id_up - held_up * tanh(yup / BOOST_VSAT) - out_up / m_u) / cy_u
-        if not hold:
-            return [du, dw, ddd, ddu, dyd, dyu]
-        clamp_down = kc_d * softplus((hdown - vh_d) * inverse) ** 2
-        clamp_up = kc_u * softplus((hup - vh_u) * inverse) ** 2
-        dhd = (rh_d * out_up / m_u * tanh((vin - hdown) / BOOST_VSAT)
-               - irec_d * tanh(hdown / BOOST_VSAT) - clamp_down - HOLD_LEAK * hdown) / ch_d
-        dhu = (rh_u * out_down / m_d * tanh((vin - hup) / BOOST_VSAT)
-               - irec_u * tanh(hup / BOOST_VSAT) - clamp_up - HOLD_LEAK * hup) / ch_u
-        return [du, dw, ddd, ddu, dyd, dyu, dhd, dhu]
-
-    # the hold nodes swing rail to rail within a nanosecond, so they take
-    # a ten times looser tolerance than the other nodes
-    count = 8 if hold else 6
-    state0 = [0.0, 0.0, 0.0, 0.0, mirror_idle(down, ut), mirror_idle(up, ut), 0.0, 0.0][:count]
-    states, info = odeint(derivative, state0, time, rtol=([1e-6] * 6 + [1e-5] * 2)[:count],
-                          atol=([1e-7] * 6 + [1e-6] * 2)[:count],
-                          hmax=(time[-1] - time[0]) / 90, full_output=True)
-    if info["message"] != "Integration successful.":
-        raise FitError(f"booster response: {info['message']}")
-    u, w, ddown, dup, ydown, yup = states.T[:6]
-    hdown, hup = states.T[6:] if hold else np.zeros((2, len(time)))
-    slope = np.array([rate(t) for t in time])
-    out_down = down["ko"] * ekv(ydown - down["vto"], ut, BOOST_SLOPE)
-    out_up = up["ko"] * ekv(yup - up["vto"], ut, BOOST_SLOPE)
-    return {"u": u, "w": w, "ddown": ddown, "dup": dup, "ydown": ydown, "yup": yup,
-            "hdown": hdown, "hup": hup,
-            "out_down": out_down, "out_up": out_up, "gate": out_up - out_down,
-            "sense": down["cs"] * (slope + np.gradient(u, time)) + up["cs"] * (slope - np.gradient(w, time))}
+    gate current (positive into the gate line) and the sense-pin current,
+    integrated from rest at time[0] and read at every time. Without `hold`
+    the hold nodes stay at rest, which the edges cannot tell apart."""
+    grid = uniform_grid(time[0], time[-1], step)
+    rows = BoosterRows([(down, up)], 1, ut, vin, hold)
+    gate, sense, nodes = rows.run(grid, np.array([[rate(t)] for t in grid]), keep=True)
+    pick = on_grid(grid, time)
+    nodes = sampled(nodes[..., 0], pick)
+    outputs = rows.output(nodes[:, 2, :, None])[..., 0]
+    return {"u": nodes[:, 0, 0], "w": nodes[:, 0, 1], "ddown": nodes[:, 1, 0], "dup": nodes[:, 1, 1],
+            "ydown": nodes[:, 2, 0], "yup": nodes[:, 2, 1], "hdown": nodes[:, 3, 0], "hup": nodes[:, 3, 1],
+            "out_down": outputs[:, 0], "out_up": outputs[:, 1],
+            "gate": sampled(gate[:, 0], pick), "sense": sampled(sense[:, 0], pick)}
 
 
-def booster_response(down, up, ut, time, rate, vin=NOMINAL_VIN, hold=True):
+def booster_response(down, up, ut, time, rate, vin=NOMINAL_VIN, hold=True, step=BOOST_RANGES["high"].step):
     """Gate current (positive into the gate line) and sense-pin current for a VSNS rate(t)."""
-    states = booster_states(down, up, ut, time, rate, vin, hold)
+    states = booster_states(down, up, ut, time, rate, vin, hold, step)
     return states["gate"], states["sense"]
 
 
@@ -384,7 +608,7 @@ def _halves(vector):
             booster_half(**dict(zip(BOOST_NAMES, vector[count:]))))
 
 
-def fit_booster(runs, ut, sense_capacitance, tag="high", vin=NOMINAL_VIN):
+def fit_booster(runs, ut, sense_capacitance, tag="high", vin=NOMINAL_VIN, log=None):
     """Fit both halves of one range's booster to runs of (acceleration, time,
     gate current, sense current).
 
@@ -397,43 +621,74 @@ def fit_booster(runs, ut, sense_capacitance, tag="high", vin=NOMINAL_VIN):
     """
     if len(runs) < 4 or not any(a < 0 for a, *_ in runs) or not any(a > 0 for a, *_ in runs):
         raise FitError("booster: at least four runs, with droops and rises, are needed")
-    window, bias = BOOST_RANGES[tag].window, BOOST_RANGES[tag].bias
+    setting = BOOST_RANGES[tag]
+    bias = setting.bias
     start_values = dict(BOOST_START, i0=BOOST_START["i0"] * bias)
-    lower_values = dict(BOOST_LOWER, i0=BOOST_LOWER["i0"] * bias)
-    upper_values = dict(BOOST_UPPER, i0=BOOST_UPPER["i0"] * bias)
     scale = np.array([start_values[n] for n in BOOST_NAMES] * 2)
-    lower = np.array([lower_values[n] for n in BOOST_NAMES] * 2) / scale
-    upper = np.array([upper_values[n] for n in BOOST_NAMES] * 2) / scale
+    count = len(BOOST_NAMES)
+    free = np.array([True] * count + [name not in BOOST_UP_FIXED for name in BOOST_NAMES])
+    fixed = np.array([1.0] * count + [BOOST_UP_FIXED.get(name, 1.0) / start_values[name] for name in BOOST_NAMES])
+    bounds = tuple(np.array([dict(values, i0=values["i0"] * bias)[n] for n in BOOST_NAMES] * 2)[free] / scale[free]
+                   for values in (BOOST_LOWER, BOOST_UPPER))
 
-    def residual(coded):
-        down, up = _halves(coded * scale)
-        parts = []
-        for accel, time, gate, sense in runs:
-            use = (time >= 0) & (time <= window)
-            model_gate, model_sense = booster_response(down, up, ut, time[use], vsns_rate(accel), vin, hold=False)
-            parts.append((model_gate - gate[use]) / (1e-3 * bias))
-            parts.append((model_sense - sense[use]) / (20e-6 * bias))
-            parts.append(np.array([(model_gate[0] - gate[use][0]) / (10e-9 * bias)]))
-        parts.append(np.array([idle_output(half, ut) / (10e-9 * bias) for half in (down, up)]))
-        parts.append(np.array([50.0 * (down["cs"] + up["cs"] - sense_capacitance) / sense_capacitance]))
-        return np.concatenate(parts)
+    grid = uniform_grid(0.0, setting.window, setting.step)
+    slopes = np.array([[vsns_rate(accel)(t) for accel, *_ in runs] for t in grid])
+    picks = []
+    for _, time, gate, sense in runs:
+        use = in_window(time, setting.window)
+        picks.append((on_grid(grid, time[use]), gate[use], sense[use]))
+
+    def batch(coded):
+        vectors = np.tile(fixed, (len(coded), 1))
+        vectors[:, free] = coded
+        pairs = [_halves(vector * scale) for vector in vectors]
+        gate, sense, _ = BoosterRows(pairs, len(runs), ut, vin, hold=False).run(grid, np.tile(slopes, len(pairs)))
+        rows = []
+        for k, (down, up) in enumerate(pairs):
+            parts = []
+            for r, (pick, measured_gate, measured_sense) in enumerate(picks):
+                model_gate = sampled(gate[:, k * len(runs) + r], pick)
+                model_sense = sampled(sense[:, k * len(runs) + r], pick)
+                parts.append((model_gate - measured_gate) / (1e-3 * bias))
+                parts.append((model_sense - measured_sense) / (20e-6 * bias))
+                parts.append(np.array([(model_gate[0] - measured_gate[0]) / (10e-9 * bias)]))
+            parts.append(np.array([idle_output(half, ut) / (10e-9 * bias) for half in (down, up)]))
+            parts.append(np.array([50.0 * (down["cs"] + up["cs"] - sense_capacitance) / sense_capacitance]))
+            rows.append(np.concatenate(parts))
+        return np.array(rows)
 
     results = []
-    for vto in BOOST_VTO_STARTS:
+    for number, vto in enumerate(BOOST_VTO_STARTS):
         start = np.ones(len(scale))
-        start[len(BOOST_NAMES)] = 4.3 / 2.4
-        start[[BOOST_NAMES.index("vto"), len(BOOST_NAMES) + BOOST_NAMES.index("vto")]] = vto / BOOST_START["vto"]
-        result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=300)
-        if np.isfinite(result.fun).all():
-            results.append(result)
-    if not results:
-        raise FitError("booster: least squares gave no finite residual")
-    best = min(results, key=lambda result: result.cost)
-    down, up = _halves(best.x * scale)
+        start[count] = 4.3 / 2.4
+        start[[BOOST_NAMES.index("vto"), count + BOOST_NAMES.index("vto")]] = vto / BOOST_START["vto"]
+        results.append(converged(f"booster_{tag}_{number + 1}", None, start[free], bounds, BOOST_EVALUATIONS,
+                                 log, batch=batch))
+    best = best_start(results)
+    vector = fixed.copy()
+    vector[free] = best.x
+    down, up = _halves(vector * scale)
     return down, up, float(np.sqrt(np.mean(best.fun ** 2)))
 
 
-def fit_hold(runs, down, up, ut, vin=NOMINAL_VIN):
+def front_diode(down, up, ut, grid, slopes, vin=NOMINAL_VIN):
+    """Both halves' diode currents of (point, half, run) on `grid`, which the
+    hold does not touch."""
+    front = BoosterRows([(down, up)], slopes.shape[1], ut, vin, hold=False)
+    return front.diode_current(front.run(grid, slopes, keep=True)[2][:, 1])
+
+
+def held_response(down, up, ut, time, rate, vin=NOMINAL_VIN):
+    """Gate current for a VSNS rate(t) as the hold fit integrates it, on a
+    grid of HOLD_STEP from time[0]: the diode currents first, then the mirror
+    and hold nodes alone."""
+    grid = uniform_grid(time[0], time[-1], HOLD_STEP)
+    diode = front_diode(down, up, ut, grid, np.array([[rate(t)] for t in grid]), vin)
+    gate = BoosterRows([(down, up)], 1, ut, vin, hold=True).run_held(grid, diode)
+    return sampled(gate[:, 0], on_grid(grid, time))
+
+
+def fit_hold(runs, down, up, ut, vin=NOMINAL_VIN, log=None):
     """Fit each half's hold node (Ch, Kh, Kc) to high-range turns of
     (acceleration, turn, time, gate current), with the halves as fitted to the
     edges and their Rh and Irec as given. A droop that turns holds the pull-up
@@ -443,32 +698,35 @@ def fit_hold(runs, down, up, ut, vin=NOMINAL_VIN):
     if not any(a < 0 for a, *_ in runs) or not any(a > 0 for a, *_ in runs):
         raise FitError("hold-off: turns of both signs are needed, one for each half's hold")
     scale = np.array([HOLD_START[n] for n in HOLD_NAMES])
-    lower = np.array([HOLD_LOWER[n] for n in HOLD_NAMES]) / scale
-    upper = np.array([HOLD_UPPER[n] for n in HOLD_NAMES]) / scale
+    bounds = tuple(np.array([values[n] for n in HOLD_NAMES]) / scale for values in (HOLD_LOWER, HOLD_UPPER))
+    grid = uniform_grid(0.0, HOLD_WINDOW, HOLD_STEP)
     halves = {"down": dict(down), "up": dict(up)}
     parts = []
     for name, sign in (("up", -1.0), ("down", 1.0)):
         turns = [run for run in runs if run[0] * sign > 0]
+        slopes = np.array([[vsns_rate(accel, turn)(t) for accel, turn, *_ in turns] for t in grid])
+        picks = [(on_grid(grid, time[in_window(time, HOLD_WINDOW)]), gate[in_window(time, HOLD_WINDOW)])
+                 for _, _, time, gate in turns]
+        diode = front_diode(halves["down"], halves["up"], ut, grid, slopes, vin)
 
-        def residual(coded, name=name, turns=turns):
-            trial = dict(halves, **{name: dict(halves[name], **dict(zip(HOLD_NAMES, coded * scale)))})
-            errors = []
-            for accel, turn, time, gate in turns:
-                use = (time >= 0) & (time <= HOLD_WINDOW)
-                model_gate, _ = booster_response(trial["down"], trial["up"], ut, time[use], vsns_rate(accel, turn), vin)
-                errors.append(np.tanh(model_gate / HOLD_SPAN) - np.tanh(gate[use] / HOLD_SPAN))
-            return np.concatenate(errors)
+        def batch(coded, name=name, turns=turns, diode=diode, picks=picks):
+            pairs = []
+            for vector in coded:
+                trial = dict(halves, **{name: dict(halves[name], **dict(zip(HOLD_NAMES, vector * scale)))})
+                pairs.append((trial["down"], trial["up"]))
+            gate = BoosterRows(pairs, len(turns), ut, vin, hold=True).run_held(grid, np.tile(diode, len(pairs)))
+            return np.array([np.concatenate([np.tanh(sampled(gate[:, k * len(turns) + r], pick) / HOLD_SPAN)
+                                             - np.tanh(measured / HOLD_SPAN)
+                                             for r, (pick, measured) in enumerate(picks)])
+                             for k in range(len(pairs))])
 
         results = []
-        for capacitance in HOLD_CH_STARTS:
+        for number, capacitance in enumerate(HOLD_CH_STARTS):
             start = np.ones(len(scale))
             start[HOLD_NAMES.index("ch")] = capacitance / HOLD_START["ch"]
-            result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", diff_step=1e-4, max_nfev=100)
-            if np.isfinite(result.fun).all():
-                results.append(result)
-        if not results:
-            raise FitError(f"hold-off: least squares gave no finite residual for the {name} half")
-        best = min(results, key=lambda result: result.cost)
+            results.append(converged(f"hold_{name}_{number + 1}", None, start, bounds, HOLD_EVALUATIONS, log,
+                                     batch=batch))
+        best = best_start(results)
         halves[name].update(zip(HOLD_NAMES, best.x * scale))
         parts.append(best.fun)
     return halves["down"], halves["up"], float(np.sqrt(np.mean(np.concatenate(parts) ** 2)))
@@ -487,67 +745,95 @@ SINK_START = {"c": 0.3e-12, "kd": 2e-6, "vt": 0.5, "ib": 20e-6, "iz": 1e-6, "n":
 SINK_LOWER = {"c": 0.02e-12, "kd": 0.05e-6, "vt": 0.1, "ib": 1e-6}
 SINK_UPPER = {"c": 10e-12, "kd": 200e-6, "vt": 1.5, "ib": 100e-6}
 SINK_FLOOR = 1e-6
+SINK_EVALUATIONS = 200
 
 
 def output_sink(**values):
     return dict(SINK_START, **values)
 
 
-def sink_response(sink, down, up, ut, time, states):
-    """Sink current from VOUT for the halves' output currents in `states`."""
+def sink_rows(sinks, drive, clear, grid, ut):
+    """Sink current of each sink at every point of `grid`, by ROS2 steps,
+    for the halves' output currents over their mirror counts, drive (pull-up)
+    and clear (pull-down), each of (point, run). Returns (point, sink, run)."""
+    keys = ("c", "kd", "vt", "ib", "iz", "n", "rd", "rk")
+    p = {key: np.array([[sink[key]] for sink in sinks], float) for key in keys}
     inverse = 1.0 / (2.0 * BOOST_SLOPE * ut)
-    drive = sink["rd"] * states["out_up"] / up["m"]
-    clear = sink["rk"] * states["out_down"] / down["m"]
+    feed = p["ib"] * np.tanh(p["rd"] * drive[:, None, :] / p["ib"])
+    off = p["iz"] + p["rk"] * clear[:, None, :]
 
-    def derivative(state, t):
-        s = state[0]
-        feed = sink["ib"] * math.tanh(np.interp(t, time, drive) / sink["ib"])
-        off = (sink["iz"] + np.interp(t, time, clear)) * math.tanh(s / BOOST_VSAT)
-        diode = sink["kd"] * _softplus((s - sink["vt"]) * inverse) ** 2
-        return [(feed - off - diode) / sink["c"]]
+    def field(s, n):
+        z = (s - p["vt"]) * inverse
+        soft = np.logaddexp(0.0, z)
+        ts = np.tanh(s / BOOST_VSAT)
+        diode = p["kd"] * soft * soft
+        slope = -(off[n] * (1.0 - ts * ts) / BOOST_VSAT + 2.0 * p["kd"] * soft * expit(z) * inverse) / p["c"]
+        return (feed[n] - off[n] * ts - diode) / p["c"], slope, diode
 
-    level, info = odeint(derivative, [0.0], time, rtol=1e-9, atol=1e-12,
-                         hmax=(time[-1] - time[0]) / 200, full_output=True)
-    if info["message"] != "Integration successful.":
-        raise FitError(f"sink response: {info['message']}")
-    return sink["n"] * sink["kd"] * ekv(level[:, 0] - sink["vt"], ut, BOOST_SLOPE)
+    level = np.zeros((len(sinks), drive.shape[1]))
+    current = np.empty((len(grid), len(sinks), drive.shape[1]))
+    for n in range(len(grid)):
+        first, slope, diode = field(level, n)
+        current[n] = p["n"] * diode
+        if n == len(grid) - 1:
+            break
+        step = grid[n + 1] - grid[n]
+        gh = ROS2_GAMMA * step
+        k1 = first / (1.0 - gh * slope)
+        k2 = (field(level + step * k1, n + 1)[0] - 2.0 * k1) / (1.0 - gh * slope)
+        level = level + step * (1.5 * k1 + 0.5 * k2)
+    return current
 
 
-def fit_sink(runs, down, up, ut, tag="high", vin=NOMINAL_VIN, **fixed):
+def sink_response(sink, down, up, ut, time, states, step=BOOST_RANGES["high"].step):
+    """Sink current from VOUT at `time` for the halves' output currents in
+    `states` at the same times, taken as straight between them."""
+    time = np.asarray(time, float)
+    grid = uniform_grid(time[0], time[-1], step)
+    drive = np.interp(grid, time, states["out_up"] / up["m"])[:, None]
+    clear = np.interp(grid, time, states["out_down"] / down["m"])[:, None]
+    return sampled(sink_rows([sink], drive, clear, grid, ut)[:, 0, 0], on_grid(grid, time))
+
+
+def fit_sink(runs, down, up, ut, tag="high", vin=NOMINAL_VIN, log=None, **fixed):
     """Fit the sink's (Csk, Kd, Vtd, Ib) to sink runs of (acceleration, turn,
     time, sink current), with the halves as fitted and the netlist's ratios
     and off current in `fixed`. Returns the sink and the rms of the residual,
     whose current part is in units of N Ib at its start."""
     if len(runs) < 2:
         raise FitError("sink: at least two sink runs are needed")
-    window, bias = BOOST_RANGES[tag].sink_window, BOOST_RANGES[tag].bias
+    setting = BOOST_RANGES[tag]
+    bias = setting.bias
     start_values = output_sink(**fixed)
     start_values["ib"] = SINK_START["ib"] * bias
     full_scale = start_values["n"] * start_values["ib"]
     floor = SINK_FLOOR * bias
     scale = np.array([start_values[n] for n in SINK_NAMES])
-    lower = np.array([dict(SINK_LOWER, ib=SINK_LOWER["ib"] * bias)[n] for n in SINK_NAMES]) / scale
-    upper = np.array([dict(SINK_UPPER, ib=SINK_UPPER["ib"] * bias)[n] for n in SINK_NAMES]) / scale
+    bounds = tuple(np.array([dict(values, ib=values["ib"] * bias)[n] for n in SINK_NAMES]) / scale
+                   for values in (SINK_LOWER, SINK_UPPER))
+
     # a sink run never turns, so no half is held in it
-    driven = []
-    for accel, turn, time, current in runs:
-        use = (time >= 0) & (time <= window)
-        states = booster_states(down, up, ut, time[use], vsns_rate(accel, turn, stop=True), vin, hold=False)
-        driven.append((time[use], states, current[use]))
+    grid = uniform_grid(0.0, setting.sink_window, setting.step)
+    slopes = np.array([[vsns_rate(accel, turn, stop=True)(t) for accel, turn, *_ in runs] for t in grid])
+    rows = BoosterRows([(down, up)], len(runs), ut, vin, hold=False)
+    _, _, nodes = rows.run(grid, slopes, keep=True)
+    outputs = rows.output(nodes[:, 2])
+    drive, clear = outputs[:, 1] / up["m"], outputs[:, 0] / down["m"]
+    picks = []
+    for _, _, time, current in runs:
+        use = in_window(time, setting.sink_window)
+        picks.append((on_grid(grid, time[use]), current[use]))
 
-    def residual(coded):
-        sink = dict(start_values, **dict(zip(SINK_NAMES, coded * scale)))
-        parts = []
-        for time, states, current in driven:
-            model = sink_response(sink, down, up, ut, time, states)
-            parts.append((model - current) / full_scale)
-            parts.append(0.1 * np.log((model + floor) / (np.maximum(current, 0.0) + floor)))
-        return np.concatenate(parts)
+    def batch(coded):
+        sinks = [dict(start_values, **dict(zip(SINK_NAMES, vector * scale))) for vector in coded]
+        model = sink_rows(sinks, drive, clear, grid, ut)
+        return np.array([np.concatenate([part for r, (pick, measured) in enumerate(picks)
+                                         for part in ((sampled(model[:, k, r], pick) - measured) / full_scale,
+                                                      0.1 * np.log((sampled(model[:, k, r], pick) + floor)
+                                                                   / (np.maximum(measured, 0.0) + floor)))])
+                         for k in range(len(sinks))])
 
-    result = least_squares(residual, np.ones(len(scale)), bounds=(lower, upper), x_scale="jac",
-                           diff_step=1e-4, max_nfev=200)
-    if not np.isfinite(result.fun).all():
-        raise FitError("sink: least squares gave no finite residual")
+    result = converged(f"sink_{tag}", None, np.ones(len(scale)), bounds, SINK_EVALUATIONS, log, batch=batch)
     sink = dict(start_values, **dict(zip(SINK_NAMES, result.x * scale)))
     return sink, float(np.sqrt(np.mean(result.fun ** 2)))
 
@@ -628,7 +914,7 @@ def divider_transfer(ru, rtrim, code, cdiv, ctap, cfb, rsw, freq):
     return (s * cdiv * tap_self + 1 / (above * rsw)) / (tap_self * fb_self - 1 / rsw ** 2)
 
 
-def fit_divider_caps(ru, rtrim, runs):
+def fit_divider_caps(ru, rtrim, runs, log=None):
     """(Cd, Ct, Cf, Rsw) from the transfer of runs of (code, freq, transfer),
     the string as fitted."""
     if len(runs) < 2:
@@ -642,7 +928,8 @@ def fit_divider_caps(ru, rtrim, runs):
             parts += [diff.real, diff.imag]
         return np.concatenate(parts)
 
-    result = least_squares(residual, [1.0, 0.1, 0.02, 10.0], bounds=([0, 0, 0, 0.01], [20, 20, 20, 1000]))
+    result = converged("divider", residual, [1.0, 0.1, 0.02, 10.0], ([0, 0, 0, 0.01], [20, 20, 20, 1000]),
+                       SMALL_EVALUATIONS, log)
     if np.abs(result.fun).max() > 0.02:
         raise FitError(f"divider: worst transfer error {np.abs(result.fun).max():.3f}")
     return tuple(result.x * scale)

@@ -176,6 +176,7 @@ def divider_log(folder, truth=(0.95e-12, 0.17e-12, 8e-15, 11.7e3)):
 
 def test_the_divider_block_fit_reads_every_code_and_transfer(tmp_path):
     params = bench.fit_div_block({"div": bench.Run(tmp_path, divider_log(tmp_path), 1.0)})
+    assert [entry.fit for entry in params.pop(bench.CONVERGENCE)] == ["divider"]
     assert params == pytest.approx({"ru": 25e3, "rtrim": 314.0, "cdiv": 0.95e-12, "ctap": 0.17e-12,
                                     "cfb": 8e-15, "rsw": 11.7e3}, rel=1e-3)
 
@@ -257,7 +258,7 @@ def onset(time, current, level):
 
 def test_booster_fit_recovers_a_known_booster():
     down = fit.booster_half(cy=0.3e-12, vto=0.5)
-    up = fit.booster_half(cs=4.3e-12, m=8.0)
+    up = fit.booster_half(cs=4.3e-12, a=0.0, m=8.0)
     accel = 100e-6 / 1e-9 / 200.5e-12
     time = np.linspace(-2e-9, 30e-9, 161)
     runs = booster_runs(down, up, accel, time, (-1.0, -2.0, 1.0, 2.0))
@@ -272,7 +273,7 @@ def test_booster_fit_recovers_a_known_booster():
 
 def test_booster_fit_recovers_a_known_low_range_booster():
     down = fit.booster_half(i0=0.8e-6, dz=1.75, cy=0.3e-12, vto=0.65)
-    up = fit.booster_half(i0=0.8e-6, cs=4.3e-12, m=4.0, vto=0.65)
+    up = fit.booster_half(i0=0.8e-6, cs=4.3e-12, a=0.0, m=4.0, vto=0.65)
     assert max(fit.idle_output(down, UT), fit.idle_output(up, UT)) < 1e-9
     accel = 1e-6 / 1e-9 / 200.5e-12
     time = np.linspace(-20e-9, 250e-9, 68)
@@ -300,7 +301,7 @@ def test_booster_fit_turns_off_each_half_at_rest():
     # both halves of this booster idle at tens of nA, which the runs alone
     # cannot tell from zero because the two idle currents cancel
     down = fit.booster_half(vto=0.35)
-    up = fit.booster_half(cs=4.3e-12, m=8.0, vto=0.35)
+    up = fit.booster_half(cs=4.3e-12, a=0.0, m=8.0, vto=0.35)
     assert min(fit.idle_output(down, UT), fit.idle_output(up, UT)) > 30e-9
     runs = booster_runs(down, up, 100e-6 / 1e-9 / 200.5e-12, np.linspace(-2e-9, 30e-9, 65), (-1.0, -2.0, 1.0, 2.0))
     fitted_down, fitted_up, _ = fit.fit_booster(runs, UT, 6.7e-12)
@@ -319,13 +320,12 @@ def test_hold_fit_recovers_a_known_hold_off():
     # loosely, because a stronger hold device can stand in for a slower
     # hold node.
     down = fit.booster_half(cy=0.3e-12, vto=0.5, ch=34e-15, kh=6e-6, kc=0.15e-6)
-    up = fit.booster_half(cs=4.3e-12, m=8.0, ch=30e-15, kh=7e-6, kc=0.08e-6)
+    up = fit.booster_half(cs=4.3e-12, a=0.0, m=8.0, ch=30e-15, kh=7e-6, kc=0.08e-6)
     accel = 100e-6 / 1e-9 / 200.5e-12
     time = np.linspace(-2e-9, fit.HOLD_WINDOW, 206)
     runs = []
     for k in (-1.0, -2.0, 1.0, 2.0):
-        gate, _ = fit.booster_response(down, up, UT, time, fit.vsns_rate(k * accel, 15e-9))
-        runs.append((k * accel, 15e-9, time, gate))
+        runs.append((k * accel, 15e-9, time, fit.held_response(down, up, UT, time, fit.vsns_rate(k * accel, 15e-9))))
     start = [dict(half, **{name: fit.HOLD_START[name] for name in fit.HOLD_NAMES}) for half in (down, up)]
     fitted_down, fitted_up, rms = fit.fit_hold(runs, *start, UT)
     assert rms < 0.005
@@ -333,7 +333,7 @@ def test_hold_fit_recovers_a_known_hold_off():
         for name in fit.HOLD_NAMES:
             assert 0.5 < fitted[name] / truth[name] < 2.0
     for accel_run, turn, _, truth in runs:
-        gate, _ = fit.booster_response(fitted_down, fitted_up, UT, time, fit.vsns_rate(accel_run, turn))
+        gate = fit.held_response(fitted_down, fitted_up, UT, time, fit.vsns_rate(accel_run, turn))
         level = 100e-6 if accel_run < 0 else -100e-6
         late = time > 2 * turn
         assert onset(time[late], gate[late], level) == pytest.approx(onset(time[late], truth[late], level), abs=1e-9)
@@ -348,7 +348,7 @@ def test_hold_fit_refuses_turns_of_one_sign():
 
 def test_sink_fit_recovers_a_known_sink():
     down = fit.booster_half(cy=0.3e-12, vto=0.5)
-    up = fit.booster_half(cs=4.3e-12, m=8.0)
+    up = fit.booster_half(cs=4.3e-12, a=0.0, m=8.0)
     truth = fit.output_sink(c=0.2e-12, kd=1.2e-6, vt=0.6, ib=15e-6)
     accel = 100e-6 / 1e-9 / 200.5e-12
     time = np.linspace(-20e-9, fit.BOOST_RANGES["high"].sink_window, 400)

@@ -2,7 +2,7 @@ Chevlo trim register in Icarus on the TRIM pins of the regulator model
 * ============================================================================
 * trim_logic.sp : trim register shifting codes into the regulator model
 * ============================================================================
-* model/trim_logic.py puts vdd, tstop and tmax before this deck, and the
+* model/trim_logic.py puts vdd, tstop, tmax and vstart before this deck, and the
 * fitted model card, the compiled register and the stimulus beside it.
 
 .control
@@ -45,10 +45,10 @@ cready ready  0      5f
 .include chevlo_fit.inc
 ndut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo_fit
 
-* Newton needs a guess for VOUT, or it can land in a false state with the
-* pull-up half of the booster on, and some cards take more than the default
-* 100 iterations to reach the operating point
-.nodeset v(vout)=1.2
+* model/trim_logic.py sets vstart just below VOUT's level at the code that
+* the bridges hold at the operating point, and some cards take more than the
+* default 100 iterations to reach it
+.nodeset v(vout)={vstart}
 .option itl1=500
 
 .csparam tstop = {tstop}
