@@ -475,17 +475,21 @@ def test_the_agreement_table_reads_each_corners_model_log(tmp_path):
         log = tmp_path / corner / "spec" / "model" / corner / "command.log"
         log.parent.mkdir(parents=True)
         lines = [f"model_undershoot_mv = {120 + number}", f"transistor_undershoot_mv = {130 + number}",
-                 f"undershoot_err_pct = {7.5 + number}", "model_step_s = 0.08", "transistor_step_s = 21.4"]
-        if corner != "ss_cold":
-            lines += [f"model_release_overshoot_mv = {150 + number}",
-                      f"transistor_release_overshoot_mv = {100 + number}"]
+                 f"undershoot_err_pct = {7.5 + number}", "model_step_s = 0.08", "transistor_step_s = 21.4",
+                 f"model_release_overshoot_mv = {150 + number}", f"transistor_release_overshoot_mv = {100 + number}",
+                 f"release_overshoot_err_pct = {50 - number}"]
         log.write_text("a line that is no figure\n" + "\n".join(lines) + "\n")
     table = datasheet.rst_agreement(tmp_path, "abc1234")
     assert "commit abc1234" in table
     assert "   * - ss_hot\n     - 1.6 V, 105 C\n     - 122.0 mV\n     - 132.0 mV\n     - 9.5 %" in table
-    assert "     - 153.0 mV\n     - 103.0 mV\n     - 0.08 s / 21.4 s" in table
-    assert table.count("not printed") == 2
+    assert "     - 152.0 mV\n     - 102.0 mV\n     - 48.0 %\n     - 0.08 s / 21.4 s" in table
 
+    ss_cold = tmp_path / "ss_cold" / "spec" / "model" / "ss_cold" / "command.log"
+    whole = ss_cold.read_text()
+    ss_cold.write_text(whole.replace("release_overshoot_err_pct", "release_error"))
+    with pytest.raises(datasheet.DatasheetError, match="no release_overshoot_err_pct"):
+        datasheet.rst_agreement(tmp_path, "abc1234")
+    ss_cold.write_text(whole)
     (tmp_path / "ff_hot" / "spec" / "model" / "ff_hot" / "command.log").write_text("model_undershoot_mv = 1\n")
     with pytest.raises(datasheet.DatasheetError, match="no transistor_undershoot_mv"):
         datasheet.rst_agreement(tmp_path, "abc1234")
