@@ -55,13 +55,10 @@ SETTLED_STEPS = 0.05
 BAND_V = (1.164, 1.236)
 
 # --- Operating point ---------------------------------------------------------------------
-# The bridges hold TRIM at code 0 until the first event, so the operating point
-# is solved at that code. Newton reaches it from a VOUT a little below its level
-# there; from above, the amplifier drives the gate line to VIN, the array turns
-# off and the load pulls VOUT away, which only gmin stepping recovers.
-VREF = 0.6
-START_CODE = 0
-START_BELOW_V = 5e-3
+# The deck starts with VIN and the load at zero, so every node of the model sits
+# at rest in the operating point and Newton finds it at once; from the full
+# supply it wandered between the rails of the gate line on most cards, and only
+# gmin stepping recovered it. A log that shows either stepping is refused.
 STEPPING = ("gmin stepping", "source stepping")
 
 
@@ -227,27 +224,19 @@ def compile_register(folder):
     return folder / "trim_logic.vvp"
 
 
-def start_level(params):
-    """VOUT's nodeset: the level that the card's divider and high-range offset
-    give at START_CODE, less START_BELOW_V."""
-    ratio = fit.divider_ratio(params["ru"], params["rtrim"], START_CODE)
-    return (VREF + params["hi_vos"]) / ratio - START_BELOW_V
-
-
-def logic_deck(vdd, stop, step, start):
+def logic_deck(vdd, stop, step):
     title, rest = DECK.read_text().split("\n", 1)
-    return (f"{title}\n.param vdd = {vdd}\n.param tstop = {stop:.9g}\n.param tmax = {step:.9g}\n"
-            f".param vstart = {start:.6f}\n{rest}")
+    return f"{title}\n.param vdd = {vdd}\n.param tstop = {stop:.9g}\n.param tmax = {step:.9g}\n{rest}"
 
 
-def run_logic(folder, vdd, card, params, vvp, edges, stop):
+def run_logic(folder, vdd, card, vvp, edges, stop):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(card, folder / "chevlo_fit.inc")
     shutil.copy(bench.OSDI, folder / "chevlo.osdi")
     shutil.copy(vvp, folder / vvp.name)
     (folder / STIMULUS).write_text(pwl_sources(edges, vdd))
     (folder / WAVE).unlink(missing_ok=True)
-    run = bench.run_deck(folder, "trim_logic", logic_deck(vdd, stop, 20e-9, start_level(params)), "trim_logic")
+    run = bench.run_deck(folder, "trim_logic", logic_deck(vdd, stop, 20e-9), "trim_logic")
     for pattern in STEPPING:
         if pattern in run.log.lower():
             raise BenchError(f"trim_logic: the operating point took {pattern}")
@@ -270,8 +259,7 @@ def main():
     jobs = bench.card_jobs(work, header, netlist, corner)
     jobs.append(Job("compile", lambda inputs: compile_register(work / "register")))
     jobs.append(Job("logic", lambda inputs: run_logic(work / "logic", corner["vdd"], work / "chevlo_fit.inc",
-                                                      inputs["card"], inputs["compile"], edges, stop),
-                    ("card", "compile")))
+                                                      inputs["compile"], edges, stop), ("card", "compile")))
     results, times = bench.run_jobs(jobs)
     (work / "jobs.txt").write_text(bench.job_table(times))
 

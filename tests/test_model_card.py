@@ -126,9 +126,9 @@ def test_the_logic_deck_reaches_its_operating_point_on_every_card_of_the_case(ca
         folder = tmp_path / f"card{number}"
         folder.mkdir()
         (folder / "chevlo_fit.inc").write_text(bench.model_card(params))
-        run = trim_logic.run_logic(folder / "logic", CORNER["vdd"], folder / "chevlo_fit.inc", params, vvp, edges,
-                                   2e-6)
+        run = trim_logic.run_logic(folder / "logic", CORNER["vdd"], folder / "chevlo_fit.inc", vvp, edges, 2e-6)
         assert "stepping" not in run.log and "singular" not in run.log
+        assert "Initial Transient Solution" in run.log
 
 
 @pytest.mark.parametrize("note", ["Note: Starting dynamic gmin stepping", "Note: Starting source stepping"])
@@ -140,13 +140,4 @@ def test_an_operating_point_found_by_stepping_is_refused(tmp_path, monkeypatch, 
     vvp.write_text("")
     monkeypatch.setattr(bench, "OSDI", vvp)
     with pytest.raises(BenchError, match="stepping"):
-        trim_logic.run_logic(tmp_path / "logic", 1.8, card_file, {"ru": 25e3, "rtrim": 314.0, "hi_vos": 0.0}, vvp,
-                             trim_logic.schedule([16])[0], 1e-6)
-
-
-def test_the_start_level_sits_below_the_output_at_the_bridges_code():
-    params = {"ru": 25e3, "rtrim": 314.0, "hi_vos": 2e-3}
-    above, below = fit.divider_resistors(25e3, 314.0, trim_logic.START_CODE)
-    level = 0.602 * (above + below) / below
-    assert trim_logic.start_level(params) == pytest.approx(level - trim_logic.START_BELOW_V, abs=1e-9)
-    assert trim_logic.start_level(dict(params, hi_vos=-2e-3)) < trim_logic.start_level(params) - 2e-3
+        trim_logic.run_logic(tmp_path / "logic", 1.8, card_file, vvp, trim_logic.schedule([16])[0], 1e-6)

@@ -2,7 +2,7 @@ Chevlo trim register in Icarus on the TRIM pins of the regulator model
 * ============================================================================
 * trim_logic.sp : trim register shifting codes into the regulator model
 * ============================================================================
-* model/trim_logic.py puts vdd, tstop, tmax and vstart before this deck, and the
+* model/trim_logic.py puts vdd, tstop and tmax before this deck, and the
 * fitted model card, the compiled register and the stimulus beside it.
 
 .control
@@ -10,7 +10,9 @@ pre_osdi chevlo.osdi
 .endc
 
 * --- Supply, reference, RANGE high -----------------------------------------------------
-vsup   vsup   0      {vdd}
+* VIN and the load start at zero, where the operating point is the model at
+* rest; the model has settled 8 us after the ramp, inside the first window.
+vsup   vsup   0      pwl(0 0 1u {vdd})
 rsup   vsup   vin    0.5
 vref0  vref0  0      0.6
 rref   vref0  vref   1k
@@ -19,7 +21,7 @@ rrng   rng0   range  1k
 
 * --- Load: 200 pF and 50 uA, the step bench's before its edge ---------------------------
 cload  vout   0      200p
-iload  vout   0      50u
+iload  vout   0      pwl(0 0 1u 0 2u 50u)
 
 * --- Register: TRIM_CLK, TRIM_DATA, TRIM_LATCH and TRIM_RESET_N from the stimulus ---------
 .include trim_logic_stimulus.sp
@@ -44,12 +46,6 @@ cready ready  0      5f
 
 .include chevlo_fit.inc
 ndut   vin 0 vref range trim4 trim3 trim2 trim1 trim0 vout ready chevlo_fit
-
-* model/trim_logic.py sets vstart just below VOUT's level at the code that
-* the bridges hold at the operating point, and some cards take more than the
-* default 100 iterations to reach it
-.nodeset v(vout)={vstart}
-.option itl1=500
 
 .csparam tstop = {tstop}
 .csparam tmax  = {tmax}
