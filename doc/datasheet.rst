@@ -1178,7 +1178,11 @@ netlist.
 
 The nodeset guides the operating point, which can otherwise land in a false
 state with the booster's pull-up half on, and some cards take more than the
-default 100 Newton iterations to reach it. The parameter card ``chevlo_fit.inc``
+default 100 Newton iterations to reach it. From the full supply ngspice
+usually reaches it only by gmin stepping, because the gate line's high-gain
+loop sends Newton's iterates from one rail to the other. A deck that must
+reach it directly starts VIN and the load at zero, where the model sits at
+rest, and ramps them up; the model settles within 8 us of a 1 us ramp. The parameter card ``chevlo_fit.inc``
 belongs to one corner. The model bench
 writes it, with its parameters as JSON beside it, into its run folder
 (``signoff sim signoff/chevlo.toml model --corner CORNER``). The thermal voltage is
@@ -1258,6 +1262,11 @@ corner of the card, as the table below lists. The block decks are in
      - Iq0 + kq I_pass a range, plus the booster's own current in that range
      - the supply current of the ``chevlo_ea`` runs, and of ``chevlo_comp`` on a
        supply of its own in each range
+
+Each fit ends on its own convergence test inside its count of evaluations, and
+the booster's responses are integrated by fixed steps, so a card depends on its
+block runs alone and not on the machine that fitted it. The pull-up half has no
+regulating stage, so its A is held at zero.
 
 In the card the booster's parameters are named by range
 and half (``hi_d_``, ``hi_u_``, ``lo_d_`` and ``lo_u_`` before cs, cx, ks, i0,

@@ -444,10 +444,27 @@ TRIM4 to TRIM0 are static pins that set the divider's tap. The
 datasheet's section 7 gives the equations, the use in a deck and the agreement at each
 corner.
 
+Every fit of the card ends on least_squares' own tests of cost, step and gradient at a
+tolerance of 1e-12 inside its count of evaluations, and a fit that reaches its count
+first is an error. The bench prints one line a fit with its status and count. The
+booster, hold and sink responses are integrated by fixed steps of the Rosenbrock method
+ROS2, so the card is a smooth function of the block data and does not move with a
+machine's rounding. `tests/test_model_card.py` fits the card on the block runs of a
+model bench run at tt kept in `tests/cases/model_fit` (written by its `generate.py`)
+and on a copy moved by one part in 1e9, and holds every parameter within 1e-3 of the
+first; the largest move is 1.2e-4. It also runs the trim register's logic testbench on
+both cards, whose operating point must come without gmin or source stepping. The
+deck starts with VIN and the load at zero for that reason. The failure notes
+`doc/failures/model-fit-reproducibility.rst` and
+`doc/failures/logic-deck-operating-point.rst` give the causes and attempts. The bench
+prints the release overshoot of the step on the model and on the transistors with its
+error, which no row bounds (release_overshoot_err_pct, 37.8 % at tt in the model bench
+run on the sign-off's block data).
+
 Each booster half's sense node carries the local loop's gain A up to the stage's
 swing, and a diode node of its own, so the regulated pull-down sense and the pull-up
-half's plain diode fit one form (A near zero for the pull-up half); the attempts are in
-`doc/failures/model-booster-regulated-sense.rst`.
+half's plain diode fit one form, with A held at zero for the pull-up half; the attempts
+are in `doc/failures/model-booster-regulated-sense.rst`.
 
 The planted fault `model_sense_pin` (`tests/faults/model_sense_pin.patch`) puts the
 booster's sense pin on FB in the top cell. The block fits cannot see it, the transistor
