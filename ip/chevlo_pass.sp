@@ -18,21 +18,25 @@ xrangebuf_p       rangebuf     rangeb       VIN          VIN  sky130_fd_pr__pfet
 xrangebuf_n       rangebuf     rangeb       VSS          VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
 
 * --- Sequencer ---------------------------------------------------------------
-* Step k starts on late(k-1) and drives the gate switch of segment k
-xstep1            VIN          VSS          ISEQ         nbias        rangebuf     late1        close1       closeb1      release1     chevlo_pass_step
-xstep2            VIN          VSS          ISEQ         nbias        late1        late2        close2       closeb2      release2     chevlo_pass_step
-xstep3            VIN          VSS          ISEQ         nbias        late2        late3        close3       closeb3      release3     chevlo_pass_step
-xstep4            VIN          VSS          ISEQ         nbias        late3        late4        close4       closeb4      release4     chevlo_pass_step
-xstep5            VIN          VSS          ISEQ         nbias        late4        late5        close5       closeb5      release5     chevlo_pass_step
-xstep6            VIN          VSS          ISEQ         nbias        late5        late6        close6       closeb6      release6     chevlo_pass_step
-xstep7            VIN          VSS          ISEQ         nbias        late6        late7        close7       closeb7      release7     chevlo_pass_step
+* Step k follows step k-1 while RANGE is high and step k+1 while it is low.
+* The segments close 1 to 7 and open 7 to 1, and a RANGE edge in mid-sequence
+* turns the chain round from wherever it stands.
+xstep1            VIN          VSS          ISEQ         nbias        rangebuf     VIN          late2        late1        close1       closeb1      release1     chevlo_pass_step
+xstep2            VIN          VSS          ISEQ         nbias        rangebuf     late1        late3        late2        close2       closeb2      release2     chevlo_pass_step
+xstep3            VIN          VSS          ISEQ         nbias        rangebuf     late2        late4        late3        close3       closeb3      release3     chevlo_pass_step
+xstep4            VIN          VSS          ISEQ         nbias        rangebuf     late3        late5        late4        close4       closeb4      release4     chevlo_pass_step
+xstep5            VIN          VSS          ISEQ         nbias        rangebuf     late4        late6        late5        close5       closeb5      release5     chevlo_pass_step
+xstep6            VIN          VSS          ISEQ         nbias        rangebuf     late5        late7        late6        close6       closeb6      release6     chevlo_pass_step
+xstep7            VIN          VSS          ISEQ         nbias        rangebuf     late6        VSS          late7        close7       closeb7      release7     chevlo_pass_step
 
 * --- Tail select -------------------------------------------------------------
-* One more skew ramp holds TAILHI until segment 7 is pulled up
+* Segment 1 is always the last one out, so release1 alone holds the tail.
+* The hold rises at once with release1, before segment 1 can close, and falls
+* one skew ramp after the segment's pull-up returns. A RANGE fall that meets
+* step 1 mid-ramp then keeps the tail on rather than pulsing it later.
 xlastskew_ps      lastskew_p   ISEQ         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=2     nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xlastskew_p       lastskew     late7        lastskew_p   VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xlastskew_n       lastskew     late7        lastskew_n   VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
-xlastskew_ns      lastskew_n   nbias        VSS          VSS  sky130_fd_pr__nfet_01v8  w=1.22   l=2     nf=1   ad=0.3538  as=0.3538  pd=3.02    ps=3.02
+xlastskew_p       lastskew     release1     lastskew_p   VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+xlastskew_n       lastskew     release1     VSS          VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
 xlastskew_c       lastskew     VIN                            sky130_fd_pr__cap_mim_m3_1 w=3      l=3
 xlastoff_p        lastoff      lastskew     VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 xlastoff_n        lastoff      lastskew     VSS          VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
@@ -87,7 +91,7 @@ xsensef           SNSF         segment_gate VIN          VIN  sky130_fd_pr__pfet
 .ends chevlo_pass_segment
 
 * --- Sequencer step ----------------------------------------------------------
-.subckt chevlo_pass_step VIN VSS ISEQ NBIAS START LATE CLOSE CLOSEB RELEASE
+.subckt chevlo_pass_step VIN VSS ISEQ NBIAS RANGE BELOW ABOVE LATE CLOSE CLOSEB RELEASE
 
 * Slow ramp, 175 fF from 0.1 uA. The drawn step adds about 26 fF of wiring
 * here and 14 fF on the skew node, so the capacitor is cut from 231 fF to
@@ -95,9 +99,16 @@ xsensef           SNSF         segment_gate VIN          VIN  sky130_fd_pr__pfet
 * The sinks are 1.22 times the sources because the inverter threshold
 * sits below mid-supply. Rising and falling steps then take equal time.
 * The ramp capacitors return to VIN so the chain powers up disabled.
+* The ramp's gate is ABOVE or (RANGE and BELOW), an AOI21 with the
+* inverter's sizes inside the starved pair, so a reversal turns the ramp
+* round from where it stands and the step keeps its time.
 xslow_ps          slow_p       ISEQ         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=2     nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xslow_p           slow         START        slow_p       VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xslow_n           slow         START        slow_n       VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
+xslow_pa          slow_m       ABOVE        slow_p       VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+xslow_pr          slow         RANGE        slow_m       VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+xslow_pb          slow         BELOW        slow_m       VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+xslow_na          slow         ABOVE        slow_n       VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
+xslow_nr          slow         RANGE        slow_r       VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
+xslow_nb          slow_r       BELOW        slow_n       VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
 xslow_ns          slow_n       NBIAS        VSS          VSS  sky130_fd_pr__nfet_01v8  w=1.22   l=2     nf=1   ad=0.3538  as=0.3538  pd=3.02    ps=3.02
 xslow_c           slow         VIN                            sky130_fd_pr__cap_mim_m3_1 w=9.2    l=9.2
 xearly_p          early        slow         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
