@@ -114,10 +114,16 @@ xslow_c           slow         VIN                            sky130_fd_pr__cap_
 xearly_p          early        slow         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 xearly_n          early        slow         VSS          VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
 
-* Skew ramp, 18 fF, about 0.2 us of break-before-make
+* Skew ramp, 18 fF, about 0.2 us of break-before-make. It moves only while
+* RANGE agrees with early and holds otherwise, so a RANGE edge inside the gap
+* stops it and the switch neither closes nor releases after the turn. A
+* closing of 0.1 us begun after RANGE fell took VOUT to 1.55 V (ss_cold,
+* 1 mA, the other blocks extracted).
 xskew_ps          skew_p       ISEQ         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=2     nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xskew_p           skew         early        skew_p       VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
-xskew_n           skew         early        skew_n       VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
+xskew_pr          skew_q       RANGE        skew_p       VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+xskew_p           skew         early        skew_q       VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+xskew_n           skew         early        skew_r       VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
+xskew_nr          skew_r       RANGE        skew_n       VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
 xskew_ns          skew_n       NBIAS        VSS          VSS  sky130_fd_pr__nfet_01v8  w=1.22   l=2     nf=1   ad=0.3538  as=0.3538  pd=3.02    ps=3.02
 xskew_c           skew         VIN                            sky130_fd_pr__cap_mim_m3_1 w=3      l=3
 xlate_p           LATE         skew         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
