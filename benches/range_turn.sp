@@ -8,13 +8,14 @@ Chevlo RANGE reversed in mid-sequence, both ways, at one load of the overlap
 * --- Timing ------------------------------------------------------------------------
 * The sequence's pace differs by 2.2 times over the corners, so a first run to
 * the end of one complete rise times its step T, and the turns are set from it.
-* Three rising sequences are then turned back 2.5 T, 4.9 T and 6.2 T after
-* RANGE rises, one rise runs to its end, and three falling sequences are
-* turned back as late after RANGE falls. The turns fall halfway through a ramp
-* after two segments have switched, inside the fifth switch's break-before-make
-* gap, and just after the sixth switch. Each case opens with a window of
-* twindow in which the output's level is read, and its excursion is read from
-* its first edge until trange after its second.
+* Four rising sequences are then turned back 0.99 T, 2.5 T, 4.9 T and 6.2 T
+* after RANGE rises, one rise runs to its end, and four falling sequences are
+* turned back as late after RANGE falls. The turns fall as segment 1's switch
+* closes (or segment 7's has just opened), halfway through a ramp after two
+* segments have switched, inside the fifth switch's break-before-make gap, and
+* just after the sixth switch. Each case opens with a window of twindow in
+* which the output's level is read, and its excursion is read from its first
+* edge until trange after its second.
 * The step limit is the dc bench's. A 10 ns limit read the worst excursion at
 * ss_cold and 1 mA as 37.7 mV against 42.5 mV, at 3.6 times the run time, so
 * the figure errs high by up to 5 mV.
@@ -26,17 +27,19 @@ Chevlo RANGE reversed in mid-sequence, both ways, at one load of the overlap
 .param tturn1  = {trange}
 .param tturn2  = {trange}
 .param tturn3  = {trange}
+.param tturn4  = {trange}
 .param tlag    = 100n
 
 .param tfirst = 50u
 .param tup1   = {tfirst + twindow}
 .param tup2   = {tup1 + tturn1 + trange + tquiet}
 .param tup3   = {tup2 + tturn2 + trange + tquiet}
-.param tfull  = {tup3 + tturn3 + trange + tquiet}
+.param tup4   = {tup3 + tturn3 + trange + tquiet}
+.param tfull  = {tup4 + tturn4 + trange + tquiet}
 .param tdown1 = {tfull + trange + tquiet}
 .param tdown2 = {tdown1 + tturn1 + trange + tquiet}
 .param tdown3 = {tdown2 + tturn2 + trange + tquiet}
-.param tend   = {tdown3 + tturn3 + trange}
+.param tdown4 = {tdown3 + tturn3 + trange + tquiet}
 
 * --- Supply and reference ---------------------------------------------------------
 vsup   vsup   0      pwl(0 0 10u {vdd})
@@ -52,13 +55,17 @@ vrng   rng0   0      pwl(0 0
 +                        {tup2+tturn2}   {vdd}  {tup2+tturn2+10n}   0
 +                        {tup3}          0      {tup3+10n}          {vdd}
 +                        {tup3+tturn3}   {vdd}  {tup3+tturn3+10n}   0
++                        {tup4}          0      {tup4+10n}          {vdd}
++                        {tup4+tturn4}   {vdd}  {tup4+tturn4+10n}   0
 +                        {tfull}         0      {tfull+10n}         {vdd}
 +                        {tdown1}        {vdd}  {tdown1+10n}        0
 +                        {tdown1+tturn1} 0      {tdown1+tturn1+10n} {vdd}
 +                        {tdown2}        {vdd}  {tdown2+10n}        0
 +                        {tdown2+tturn2} 0      {tdown2+tturn2+10n} {vdd}
 +                        {tdown3}        {vdd}  {tdown3+10n}        0
-+                        {tdown3+tturn3} 0      {tdown3+tturn3+10n} {vdd})
++                        {tdown3+tturn3} 0      {tdown3+tturn3+10n} {vdd}
++                        {tdown4}        {vdd}  {tdown4+10n}        0
++                        {tdown4+tturn4} 0      {tdown4+tturn4+10n} {vdd})
 rrng   rng0   range  1k
 
 * --- Load: 200 pF and a current source, ramped in with the input ----------------------
@@ -102,13 +109,15 @@ set timed = 0
 if risen gt 0 and closed7 gt risen
   set timed = 1
   let pace = (closed7 - risen) / 7
-  let turn1 = 2.5 * pace
-  let turn2 = 4.9 * pace
-  let turn3 = 6.2 * pace
+  let turn1 = 0.99 * pace
+  let turn2 = 2.5 * pace
+  let turn3 = 4.9 * pace
+  let turn4 = 6.2 * pace
   set pace = "$&pace"
   set turn1 = "$&turn1"
   set turn2 = "$&turn2"
   set turn3 = "$&turn3"
+  set turn4 = "$&turn4"
 else
   echo "range_turn: the timing run's rise did not complete, no figure"
 end
@@ -118,39 +127,33 @@ if $timed
   alterparam tturn1 = $turn1
   alterparam tturn2 = $turn2
   alterparam tturn3 = $turn3
+  alterparam tturn4 = $turn4
   reset
-  let pace = $pace
-  compose turns values $turn1 $turn2 $turn3 $turn1 $turn2 $turn3
-  let tend = tup1 + 3 * (turns[0] + turns[1] + turns[2]) + 7 * trange + 6 * tquiet
+  compose turns values $turn1 $turn2 $turn3 $turn4
+  let tend = tup1 + 2 * (turns[0] + turns[1] + turns[2] + turns[3]) + 9 * trange + 8 * tquiet
   tran 20n $&tend 0 $&tcap
   wrdata range_turn_wave.txt v(vout) v(range) v(xdut.tailhi) v(xdut.xpass.close1) v(xdut.xpass.close2)
 + v(xdut.xpass.close3) v(xdut.xpass.close4) v(xdut.xpass.close5) v(xdut.xpass.close6) v(xdut.xpass.close7)
 end
 
 * --- Cases ----------------------------------------------------------------------------
-* Case k starts at firsts[k]. One whose last edge is a fall ends when the tail
-* is released, one whose last edge is a rise when segment 7 closes. A failed
-* meas keeps the value held before it, so each one starts from -1 and all are
+* Cases 0 to 3 start low and end on a fall, when the tail is released. Cases 4
+* to 7 start high and end on a rise, when segment 7 closes. A failed meas
+* keeps the value held before it, so each one starts from -1 and all are
 * checked.
 let measured = 0
 if $timed
   let pace = $pace
-  compose turns values $turn1 $turn2 $turn3 $turn1 $turn2 $turn3
-  let tend = tup1 + 3 * (turns[0] + turns[1] + turns[2]) + 7 * trange + 6 * tquiet
+  compose turns values $turn1 $turn2 $turn3 $turn4 $turn1 $turn2 $turn3 $turn4
+  let tend = tup1 + 2 * (turns[0] + turns[1] + turns[2] + turns[3]) + 9 * trange + 8 * tquiet
   let measured = time[length(time) - 1] ge tend - 1n
-  let firsts = vector(6)
-  let firsts[0] = tup1
-  let firsts[1] = firsts[0] + turns[0] + trange + tquiet
-  let firsts[2] = firsts[1] + turns[1] + trange + tquiet
-  let full = firsts[2] + turns[2] + trange + tquiet
-  let firsts[3] = full + trange + tquiet
-  let firsts[4] = firsts[3] + turns[0] + trange + tquiet
-  let firsts[5] = firsts[4] + turns[1] + trange + tquiet
-  let swings = vector(6)
-  let ends = vector(6)
+  let ranges = vector(9)
+  let falls = vector(8)
+  let swings = vector(8)
+  let ends = vector(8)
+  let first = tup1
   let case = 0
-  while case lt 6
-    let first = firsts[case]
+  while case lt 8
     let turn = turns[case]
     let second = first + turn
     let before = first - twindow
@@ -164,10 +167,14 @@ if $timed
     meas tran level avg v(vout) from=$&before to=$&first
     meas tran low min v(vout) from=$&first to=$&after
     meas tran high max v(vout) from=$&first to=$&after
-    if case lt 3
+    if case lt 4
+      let ranges[case] = first
+      let falls[case] = second
       meas tran edge when v(range)=$&vhalf fall=1 td=$&search
       meas tran done when v(xdut.tailhi)=$&vhalf fall=last from=$&search to=$&after
     else
+      let ranges[case + 1] = second
+      let falls[case] = first
       meas tran edge when v(range)=$&vhalf rise=1 td=$&search
       meas tran done when v(xdut.xpass.close7)=$&vhalf rise=last from=$&search to=$&after
     end
@@ -182,45 +189,58 @@ if $timed
       let measured = 0
       echo "range_turn: case $&case not measured: level $&level, low $&low, high $&high, edge $&edge, end $&done"
     end
+    let first = after + tquiet
+    if case eq 3
+      let ranges[4] = first
+      let first = first + trange + tquiet
+    end
     let case = case + 1
   end
 end
 
-* --- Tail against the segments ----------------------------------------------------------
+* --- Tail and switches against RANGE ----------------------------------------------------
 * A segment counts as closed from a tenth of the input on its switch's CLOSE,
-* and the tail as held only above nine tenths on TAILHI. A TAILHI rise counts
-* as RANGE's when it comes within tlag of a RANGE rise.
+* and the tail as held only above nine tenths on TAILHI. A TAILHI rise, or a
+* switch's edge, counts as RANGE's when it comes within tlag of a RANGE edge.
+* A switch that closes while RANGE is low or opens while it is high, later
+* than that, has been switched against RANGE.
 if measured
   let points = length(time)
   let later = time[1, points - 1]
   let interval = later - time[0, points - 2]
-  let closed = v(xdut.xpass.close1) gt vclosed
-  let closed = closed or v(xdut.xpass.close2) gt vclosed
-  let closed = closed or v(xdut.xpass.close3) gt vclosed
-  let closed = closed or v(xdut.xpass.close4) gt vclosed
-  let closed = closed or v(xdut.xpass.close5) gt vclosed
-  let closed = closed or v(xdut.xpass.close6) gt vclosed
-  let closed = closed or v(xdut.xpass.close7) gt vclosed
+  let closed = time lt 0
+  foreach segment 1 2 3 4 5 6 7
+    let closed = closed or v(xdut.xpass.close$segment) gt vclosed
+  end
   let bare = closed and v(xdut.tailhi) lt vtailon and time ge tfirst
   let bare_ns = 1e9 * mean(interval * (bare[1, points - 1] + bare[0, points - 2]) / 2) * (points - 1)
 
-  let tail = v(xdut.tailhi) gt vhalf
-  let rises = tail[1, points - 1] gt tail[0, points - 2]
-  let ranges = vector(7)
-  let ranges[0] = firsts[0]
-  let ranges[1] = firsts[1]
-  let ranges[2] = firsts[2]
-  let ranges[3] = full
-  let ranges[4] = firsts[3] + turns[0]
-  let ranges[5] = firsts[4] + turns[1]
-  let ranges[6] = firsts[5] + turns[2]
   let ranged = later lt 0
   let edge = 0
-  while edge lt 7
+  while edge lt 9
     let ranged = ranged or (later ge ranges[edge] and later le ranges[edge] + tlag)
     let edge = edge + 1
   end
+  let dropped = later lt 0
+  let edge = 0
+  while edge lt 8
+    let dropped = dropped or (later ge falls[edge] and later le falls[edge] + tlag)
+    let edge = edge + 1
+  end
+  let tail = v(xdut.tailhi) gt vhalf
+  let rises = tail[1, points - 1] gt tail[0, points - 2]
   let pulses = mean(rises and not ranged and later ge tfirst) * (points - 1)
+
+  let pin = v(range)
+  let rangelow = pin[1, points - 1] lt vhalf
+  let against = 0
+  foreach segment 1 2 3 4 5 6 7
+    let switch = v(xdut.xpass.close$segment) gt vhalf
+    let closing = switch[1, points - 1] gt switch[0, points - 2]
+    let opening = switch[0, points - 2] gt switch[1, points - 1]
+    let against = against + mean(closing and rangelow and not dropped and later ge tfirst) * (points - 1)
+    let against = against + mean(opening and not rangelow and not ranged and later ge tfirst) * (points - 1)
+  end
 end
 
 * --- Figures ---------------------------------------------------------------------------
@@ -233,6 +253,7 @@ if measured
   echo "turn_end_us = $&latest"
   echo "turn_tail_ns = $&bare_ns"
   echo "turn_tail_pulses = $&pulses"
+  echo "turn_switch_against = $&against"
 else
   echo "range_turn: a case was not measured, no figure"
 end
