@@ -101,7 +101,9 @@ xsensef           SNSF         segment_gate VIN          VIN  sky130_fd_pr__pfet
 * The ramp capacitors return to VIN so the chain powers up disabled.
 * The ramp's gate is ABOVE or (RANGE and BELOW), an AOI21 with the
 * inverter's sizes inside the starved pair, so a reversal turns the ramp
-* round from where it stands and the step keeps its time.
+* round from where it stands. The pfet on ABOVE sits on the source side,
+* because beside the ramp it tied the stack's middle node to it while ABOVE
+* is low and slowed the rising sequence by 2.4 % at ss -40 C.
 xslow_ps          slow_p       ISEQ         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=2     nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 xslow_pa          slow_m       ABOVE        slow_p       VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 xslow_pr          slow         RANGE        slow_m       VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
