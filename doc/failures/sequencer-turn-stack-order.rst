@@ -27,7 +27,9 @@ Fix
 The pfet on ABOVE sits next to the starved source and the RANGE and BELOW pfets
 next to the ramp, which then carries two pfet drains while it ramps down. The dc
 bench reads range_up_time 15.16 us at ss_cold, 11.05 us at tt, 10.13 us at
-ss_hot and 7.86 us at ff_hot (schematic). With 26 fF of wiring added on each
+ss_hot and 7.86 us at ff_hot (schematic). Once the skew ramp took its RANGE
+devices (see "Turning sequencer: a switch closed after the turn") it reads
+15.24 us, 10.91 us, 10.03 us and 7.76 us. With 26 fF of wiring added on each
 ramp and 14 fF on each skew node, as the drawn step holds, it reads 17.73 us up
 and 17.37 us down at ss_cold against 17.60 us and 17.25 us for the replaced
 chain with the same wiring.
