@@ -17,8 +17,8 @@ Chevlo RANGE reversed in mid-sequence, both ways, at one load of the overlap
 * which the output's level is read, and its excursion is read from its first
 * edge until trange after its second.
 * The step limit is the dc bench's. A 10 ns limit read the worst excursion at
-* ss_cold and 1 mA as 37.7 mV against 42.5 mV, at 3.6 times the run time, so
-* the figure errs high by up to 5 mV.
+* ss_cold and 1 mA as 38.0 mV against 44.6 mV, at 2.2 times the run time, so
+* the figure errs high by up to 7 mV.
 .param tcap    = 100n
 .param trange  = 20u
 .param tsettle = 4u

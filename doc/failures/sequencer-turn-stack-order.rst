@@ -30,6 +30,8 @@ bench reads range_up_time 15.16 us at ss_cold, 11.05 us at tt, 10.13 us at
 ss_hot and 7.86 us at ff_hot (schematic). Once the skew ramp took its RANGE
 devices (see "Turning sequencer: a switch closed after the turn") it reads
 15.24 us, 10.91 us, 10.03 us and 7.76 us. With 26 fF of wiring added on each
-ramp and 14 fF on each skew node, as the drawn step holds, it reads 17.73 us up
-and 17.37 us down at ss_cold against 17.60 us and 17.25 us for the replaced
-chain with the same wiring.
+ramp and 14 fF on each skew node, as the drawn step holds, and the other four
+blocks' merged extractions around the array, it reads 17.71 us up and
+17.36 us down at ss_cold, against 17.59 us and 17.27 us for the replaced chain
+in the same configuration and 17.47 us and 18.00 us for the replaced chain's
+own extraction.
