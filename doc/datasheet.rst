@@ -191,8 +191,12 @@ The pass array ``chevlo_pass`` holds eight pfet segments of 300 um. Segment 0 is
 always on, and segments 1 to 7 each have a transmission gate to the gate line and
 a pull-up that holds the segment off. Each segment has two sense fingers, one into
 SNST and one into SNSF. The range sequencer is a chain of seven steps starved from
-ISEQ, so a RANGE edge switches the segments in or out one at a time, and TAILHI
-follows RANGE only once segment 7 is pulled up.
+ISEQ, so a RANGE edge switches the segments in or out one at a time. Each step
+follows the step below it while RANGE is high and the step above it while RANGE is
+low, so the segments close 1 to 7 and open 7 to 1, and a RANGE edge in mid-sequence
+turns the chain round from wherever it stands. TAILHI rises with RANGE or with
+segment 1's release and falls only once segment 1 is pulled up again, so the
+high-range tail is on while any segment is closed.
 
 .. list-table::
    :header-rows: 1
@@ -295,10 +299,13 @@ The top cell ``chevlo`` has the ports listed below.
      - high once the bias has started; drives the trim register's reset
 
 After a rising edge on RANGE the pass segments are switched in one at a time.
-After a falling edge they are taken out and the high-range tail of the amplifier
-is released. The switching time t_RANGE is 20 us. From each RANGE edge until
-t_RANGE later the load must stay inside the overlap of the two ranges, 50 uA to
-1 mA, and after t_RANGE it may take any value in the new range.
+After a falling edge they are taken out in the reverse order and the high-range
+tail of the amplifier is released. The switching time t_RANGE is 20 us. From each
+RANGE edge until t_RANGE later the load must stay inside the overlap of the two
+ranges, 50 uA to 1 mA, and after t_RANGE it may take any value in the new range.
+RANGE may be turned back before a sequence ends. The sequence then runs back from
+where it stands, and the load must stay inside the overlap until t_RANGE after the
+last RANGE edge.
 
 3. Operating conditions
 =======================

@@ -49,9 +49,12 @@ The top cell `chevlo` (`ip/chevlo.sp`) has these ports.
 | READY | output    | CMOS at VIN levels | high once the bias has started; holds the trim register in reset while low |
 
 RANGE switches the pass segments in one at a time after a rising edge, and takes them
-out and releases the amplifier's high-range tail after a falling edge. From each RANGE
-edge until t_RANGE = 20 us later, the load must stay inside the overlap of the two
-ranges, 50 uA to 1 mA. After t_RANGE the load may go anywhere in the new range. The
+out in the reverse order and releases the amplifier's high-range tail after a falling
+edge. From each RANGE edge until t_RANGE = 20 us later, the load must stay inside the
+overlap of the two ranges, 50 uA to 1 mA. After t_RANGE the load may go anywhere in the
+new range. RANGE may be turned back before a sequence ends: the sequence runs back from
+where it stands, and the load must then stay inside the overlap until t_RANGE after the
+last RANGE edge (rows `range_turn_end` and `range_turn_glitch`). The
 longest sequence over the corners is 17.4 us after the rise and 18.0 us after the fall,
 both at ss_cold (rows range_up_time and range_down_time). The dc bench moves the load
 to 10 mA exactly t_RANGE after the rise and to 5 uA exactly t_RANGE after the fall.
@@ -66,7 +69,7 @@ beside the device. A group repeated in a block is one subcircuit in the block's 
 | `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up and a kick capacitor that couples the input ramp onto the start node; the amplifier's reference is PTAT plus CTAT, flat over temperature; READY rises once the core carries current, held low through the ramp by a capacitor on its sense node |
 | `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.7 in the low range, with 2.5 % more under the mirror's diode (10 % in the low range) so that the sense loop is negative |
 | `chevlo_comp` | 3.6 pF MIM Miller capacitor; class-B current-mode booster, each half behind a MIM on VSNS (2.5 pF pulling down, 4.4 pF pulling up) with its sense node at 4 uA: the pull-down half's node regulated by a common-gate lvt device into an lvt diode, its gate driven by an inverting stage from the node (gain about 4.7), a copy of 2.06 to 2.19 times the diode against a 12 uA dead-zone sink and x5 onto the gate line; the pull-up half an nfet sense diode, a x2 copy against a 10 uA dead-zone source and x8 onto the gate line; a fifth of that bias in the low range; each half holds the other off until about 25 ns after it stops; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range), and driving a sink on VOUT bounded at 1.2 mA (x60 of a 20 uA unit) |
-| `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um in ten 30 um fingers, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each |
+| `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um in ten 30 um fingers, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each; each step's ramp follows the step below it while RANGE is high and the step above it while RANGE is low (an AOI21 in its starved stage), so the segments close 1 to 7, open 7 to 1 and turn round on a RANGE edge in mid-sequence, and segment 1's release holds the high-range tail |
 | `chevlo_div`  | two strings of six matched 25 kOhm res_high_po units with 32 trim units of 314 Ohm between them, a binary tree of nfet switches that puts tap TRIM[4:0] on FB (`chevlo_div_sel`, placed 31 times), and a 1.2 pF speed-up MIM |
 | `chevlo_trim` | trim register in SystemVerilog (`trim/rtl/chevlo_trim.sv`): a 5-bit shift register on TRIM_CLK and TRIM_DATA, moved to TRIM[4:0] by a clock edge with TRIM_LATCH high, reset to code 16 by TRIM_RESET_N or READY low; hardened by the kit's OpenROAD flow on sky130hd |
 
@@ -344,6 +347,10 @@ rows. Each binds once met; an unmet one stands in `signoff/pending`.
 | release_overshoot | at most 150 mV at every corner, 1.6 V | the falling load step gets the same bound as the rising one, because the pull-up half of the booster faces the same 200 pF |
 | release_low | at least 1.164 V at every corner, 1.6 V | once the booster has lifted the gate line, the light-load amplifier brings it back slowly, and the output must stay inside its band meanwhile |
 | range_up_time, range_down_time | at most 20 us | the load must stay inside the overlap of the ranges for t_RANGE after a RANGE edge, so the sequence must end by then |
+| range_turn_glitch | at most 50 mV at every corner, 50 uA and 1 mA | RANGE turned back at four points of the rising and of the falling sequence (`benches/range_turn.sp`); a host may turn RANGE back at any moment, so a turned sequence keeps the 50 mV that range_glitch allows a complete one, and not the 3 % band, which a complete rise at 1 mA already leaves at ss_cold |
+| range_turn_tail, range_turn_pulses | 0 ns and 0 at every corner, 50 uA and 1 mA | no segment's switch above a tenth of the input while TAILHI is below nine tenths, and no TAILHI rise but RANGE's own, because a segment released under the low range's tail dips the output by about 30 mV |
+| range_turn_against | 0 at every corner, 50 uA and 1 mA | no switch closes while RANGE is low or opens while it is high, later than 100 ns after its edge, because a closing of a fraction of a microsecond kicks the gate line twice |
+| range_turn_end | at most 20 us at every corner, 50 uA and 1 mA | the last RANGE edge of a turned sequence to its end, because the load may leave the overlap only t_RANGE after it |
 | pm_high_10m_mc | at least 45 deg, 30 samples | at 10 mA the folding sinks and the tail are fed by different sense mirrors, so the cascode branches rest on a matched difference |
 | loop_sign_mc | at most 30 deg, 30 samples, 1 mA low and 10 mA high | the sign of the inner sense loop rests on a designed excess in one folding sink against the mismatch of the two sensed sinks; at 5 uA and 50 uA the sensed currents are too small to set it |
 | iq_high_corners | at most 100 uA at every corner, stretch | the quiescent current is specified at tt; the other corners are printed for the figure of merit of the datasheet |
