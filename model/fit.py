@@ -371,7 +371,7 @@ def idle_output(half, ut):
 
 ROS2_GAMMA = 1.0 + 1.0 / np.sqrt(2.0)
 HALF_SIGN = np.array([[-1.0], [1.0]])
-BOOST_KEYS = ("cs", "cx", "ks", "i0", "idz", "cy", "ko", "vto", "m", "a", "cd", "vst") + HOLD_KEYS
+EDGE_KEYS = ("cs", "cx", "ks", "i0", "idz", "cy", "ko", "vto", "m", "a", "cd", "vst")
 
 
 def _softplus_slope(z):
@@ -401,12 +401,12 @@ class BoosterRows:
     (half, row) with the pull-down half first."""
 
     def __init__(self, pairs, runs, ut, vin=NOMINAL_VIN, hold=True):
-        keys = BOOST_KEYS if hold else BOOST_KEYS[:12]
+        keys = EDGE_KEYS + HOLD_KEYS if hold else EDGE_KEYS
         self.p = {key: np.array([np.repeat([pair[k][key] for pair in pairs], runs) for k in (0, 1)], float)
                   for key in keys}
         p = self.p
         self.inverse = 1.0 / (2.0 * BOOST_SLOPE * ut)
-        self.offset = 2.0 * BOOST_SLOPE * ut * np.log(np.expm1(np.sqrt(p["i0"] / p["ks"])))
+        self.offset = sense_offset(p, ut)
         self.per_node = 1.0 / (p["cs"] + p["cx"])
         self.per_diode = 1.0 / p["cd"]
         self.per_mirror = 1.0 / p["cy"]
