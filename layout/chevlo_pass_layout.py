@@ -27,14 +27,14 @@ SEGMENT = [("segment", ["dummy xseg dummy dummy xsenset dummy xsensef dummy dumm
 SWITCH = [("gate switch n", ["xtgn"]),
           ("gate switch p", ["xtgp xpullup"])]
 
-STEP = [("step p", ["xslow_ps xskew_ps xslow_p xearly_p xskew_p xlate_p "
+STEP = [("step p", ["xslow_ps xskew_ps xslow_pa xslow_pr xslow_pb xearly_p xskew_pr xskew_p xlate_p "
                     "xcloseb_pa xcloseb_pb xclose_p xreleaseb_pa xreleaseb_pb xrelease_p"]),
-        ("step n", ["xslow_ns xskew_ns xslow_n xearly_n xskew_n xlate_n "
+        ("step n", ["xslow_ns xskew_ns xslow_na xslow_nr xslow_nb xearly_n xskew_n xskew_nr xlate_n "
                     "xcloseb_na xcloseb_nb xclose_n xreleaseb_na xreleaseb_nb xrelease_n"])]
 
 CONTROL = [("control p", ["xiseq xnbias_p xlastskew_ps "
                           "xrangeb_p xrangebuf_p xlastskew_p xlastoff_p xtailb_pa xtailb_pb xtailhi_p"]),
-           ("control n", ["xnbias_n xlastskew_ns "
+           ("control n", ["xnbias_n "
                           "xrangeb_n xrangebuf_n xlastskew_n xlastoff_n xtailb_na xtailb_nb xtailhi_n"])]
 
 # The segment's outer buses carry the array current to the straps on its
@@ -43,13 +43,13 @@ SEGMENT_BUSES = ["VOUT", "VIN", "SNST", "SNSF", "segment_gate"]
 SWITCH_BUSES = ["segment_gate", "GATE", "VIN", "VSS", "CLOSE", "CLOSEB", "RELEASE"]
 
 # The steps and the control stand in one column with their shared nets at
-# the same places, so that those buses join straight through. Each step's
-# START takes the place beside the LATE of the step below, and the control's
-# rangebuf the place of a LATE.
-STEP_SLOTS = {"VIN": 0, "VSS": 1, "ISEQ": 2, "NBIAS": 3, "START": 4, "LATE": 5, "CLOSE": 6, "CLOSEB": 7,
-              "RELEASE": 8}
-CONTROL_SLOTS = {"VIN": 0, "VSS": 1, "ISEQ": 2, "nbias": 3, "rangebuf": 5}
-JOINED_SLOTS = (0, 1, 2, 3)
+# the same places, so that those buses join straight through, the control's
+# rangebuf in the place of RANGE. LATE sits between BELOW and ABOVE, so that
+# its jogs to the steps on either side never cross.
+STEP_SLOTS = {"VIN": 0, "VSS": 1, "ISEQ": 2, "NBIAS": 3, "RANGE": 4, "BELOW": 5, "LATE": 6, "ABOVE": 7,
+              "CLOSE": 8, "CLOSEB": 9, "RELEASE": 10}
+CONTROL_SLOTS = {"VIN": 0, "VSS": 1, "ISEQ": 2, "nbias": 3, "rangebuf": 4}
+JOINED_SLOTS = (0, 1, 2, 3, 4)
 
 SEGMENT_ROUTING = Routing(wide=frozenset({"VIN", "VOUT"}))
 
@@ -66,6 +66,7 @@ CLEAR4      = 300
 VIA3        = 200
 VIA3_PITCH  = 400
 CHAIN       = 400     # met3 jogs of the sequencer chain
+CHAIN_CLEAR = 400     # jog to the bus ends beside it
 
 
 # =============================================================================
@@ -223,7 +224,7 @@ def draw():
     control = child(top, "chevlo_pass_control")
     control_devices = {name: device for name, device in top_devices.items()
                        if name not in ("xseg0", "xsenset0", "xsensef0")}
-    control_ports = ["VIN", "VSS", "ISEQ", "nbias", "RANGE", "rangebuf", "late7", "TAILHI"]
+    control_ports = ["VIN", "VSS", "ISEQ", "nbias", "RANGE", "rangebuf", "release1", "TAILHI"]
     control_buses, control_box = draw_block(control, control_devices, CONTROL, control_ports, 1000,
                                             slots=CONTROL_SLOTS, mims=("xlastskew_c",))
 
@@ -271,6 +272,8 @@ def draw():
         wiring.met3(vout_strap[0], y - STUB // 2, vout_x + vout_width // 2, y + STUB // 2)
         wiring.via3s(vout_strap[0], y - STUB // 2, vout_strap[1], y + STUB // 2)
         landings = [(vin_x, vin_width), at((step_buses if k else control_buses)["VIN"], step_x)]
+        if k == 1:
+            landings.append(at(step_buses["BELOW"], step_x))
         if k:
             landings.append(at(switch_buses["VIN"], switch_x))
             high = min(high, switches[k][2], column[k][2])
@@ -290,28 +293,34 @@ def draw():
         wiring.link([at(segment_buses["segment_gate"], unit_x), at(switch_buses["segment_gate"], switch_x)],
                     low, min(segments[k][2], switches[k][2]))
         for net in ("CLOSE", "CLOSEB", "RELEASE", "VSS"):
-            wiring.link([at(switch_buses[net], switch_x), at(step_buses[net], step_x)],
-                        low, min(switches[k][2], column[k][2]))
+            landings = [at(switch_buses[net], switch_x), at(step_buses[net], step_x)]
+            if net == "VSS" and k == 7:
+                landings.append(at(step_buses["ABOVE"], step_x))
+            wiring.link(landings, low, min(switches[k][2], column[k][2]))
 
     # step column joins and the chain
     for slot in JOINED_SLOTS:
         x = step_x + 1000 + slot * BUS_PITCH + BUS // 2
         wiring.met3(x - BUS // 2, column[0][1], x + BUS // 2, column[-1][2])
-    start_x = step_x + step_buses["START"].x
-    late_x = step_x + step_buses["LATE"].x
-    for below, above in zip(column, column[1:]):
-        middle = (below[2] + above[1]) // 2
-        wiring.met3(late_x - BUS // 2, below[2], late_x + BUS // 2, middle + CHAIN // 2)
-        wiring.met3(start_x - BUS // 2, middle - CHAIN // 2, late_x + BUS // 2, middle + CHAIN // 2)
-        wiring.met3(start_x - BUS // 2, middle - CHAIN // 2, start_x + BUS // 2, above[1])
+    below_x, late_x, above_x = (step_x + step_buses[net].x for net in ("BELOW", "LATE", "ABOVE"))
+    for lower, upper in zip(column[1:], column[2:]):
+        rise = lower[2] + CHAIN_CLEAR + CHAIN // 2
+        fall = upper[1] - CHAIN_CLEAR - CHAIN // 2
+        wiring.met3(late_x - BUS // 2, lower[2], late_x + BUS // 2, rise + CHAIN // 2)
+        wiring.met3(below_x - BUS // 2, rise - CHAIN // 2, late_x + BUS // 2, rise + CHAIN // 2)
+        wiring.met3(below_x - BUS // 2, rise - CHAIN // 2, below_x + BUS // 2, upper[1])
+        wiring.met3(late_x - BUS // 2, fall - CHAIN // 2, late_x + BUS // 2, upper[1])
+        wiring.met3(late_x - BUS // 2, fall - CHAIN // 2, above_x + BUS // 2, fall + CHAIN // 2)
+        wiring.met3(above_x - BUS // 2, lower[2], above_x + BUS // 2, fall + CHAIN // 2)
 
-    # late7 back to the tail select, down the right side
-    right = step_x + max(step_box.right, control_box.right) + SIDE_CLEAR
-    over = column[-1][2] + ROW_GAP
-    wiring.met3(late_x - BUS // 2, column[-1][2], late_x + BUS // 2, over + CHAIN // 2)
-    wiring.met3(late_x - BUS // 2, over - CHAIN // 2, right + BUS // 2, over + CHAIN // 2)
-    wiring.met3(right - BUS // 2, column[0][1], right + BUS // 2, over + CHAIN // 2)
-    wiring.link([at(control_buses["late7"], step_x), (right, BUS)], column[0][1], column[0][2])
+    # release1 down to the tail select
+    release_x = step_x + step_buses["RELEASE"].x
+    hold_x = step_x + control_buses["release1"].x
+    middle = (column[0][2] + column[1][1]) // 2
+    wiring.met3(release_x - BUS // 2, middle - CHAIN // 2, release_x + BUS // 2, column[1][1])
+    wiring.met3(min(hold_x, release_x) - BUS // 2, middle - CHAIN // 2, max(hold_x, release_x) + BUS // 2,
+                middle + CHAIN // 2)
+    wiring.met3(hold_x - BUS // 2, column[0][2], hold_x + BUS // 2, middle + CHAIN // 2)
 
     # control ports down to the pins
     for net in ("VSS", "ISEQ", "RANGE", "TAILHI"):
