@@ -45,9 +45,11 @@ SWITCH_BUSES = ["segment_gate", "GATE", "VIN", "VSS", "CLOSE", "CLOSEB", "RELEAS
 # The steps and the control stand in one column with their shared nets at
 # the same places, so that those buses join straight through, the control's
 # rangebuf in the place of RANGE. LATE sits between BELOW and ABOVE, so that
-# its jogs to the steps on either side never cross.
+# its jogs to the steps on either side never cross. The skew bus keeps
+# releaseb between it and early, because early's fall after a turn inside the
+# break-before-make gap kicks the held skew node toward LATE's threshold.
 STEP_SLOTS = {"VIN": 0, "VSS": 1, "ISEQ": 2, "NBIAS": 3, "RANGE": 4, "BELOW": 5, "LATE": 6, "ABOVE": 7,
-              "CLOSE": 8, "CLOSEB": 9, "RELEASE": 10}
+              "CLOSE": 8, "CLOSEB": 9, "RELEASE": 10, "early": 11, "slow": 12, "releaseb": 13, "skew": 14}
 CONTROL_SLOTS = {"VIN": 0, "VSS": 1, "ISEQ": 2, "nbias": 3, "rangebuf": 4}
 JOINED_SLOTS = (0, 1, 2, 3, 4)
 
@@ -207,7 +209,7 @@ def at(bus, origin):
 def draw():
     _, top_devices = read_cell(NAME)
     _, segment_devices = read_cell("chevlo_pass_segment", NAME)
-    _, step_devices = read_cell("chevlo_pass_step", NAME)
+    step_ports, step_devices = read_cell("chevlo_pass_step", NAME)
     top = Canvas(NAME)
 
     # cells
@@ -219,7 +221,7 @@ def draw():
     switch_devices = {name: segment_devices[name] for name in ("xtgn", "xtgp", "xpullup")}
     switch_buses, switch_box = draw_block(switch, switch_devices, SWITCH, SWITCH_BUSES, 1000, SWITCH_BUSES)
     step = child(top, "chevlo_pass_step")
-    step_buses, step_box = draw_block(step, step_devices, STEP, list(STEP_SLOTS), 1000, slots=STEP_SLOTS,
+    step_buses, step_box = draw_block(step, step_devices, STEP, step_ports, 1000, slots=STEP_SLOTS,
                                       mims=("xslow_c", "xskew_c"))
     control = child(top, "chevlo_pass_control")
     control_devices = {name: device for name, device in top_devices.items()
