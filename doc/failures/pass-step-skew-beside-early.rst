@@ -19,10 +19,11 @@ Cause
 A turn inside the break-before-make gap holds the skew node where it stands.
 When the reversed slow ramp brings early back down, early's edge couples onto
 the held node and pulls it toward LATE's threshold before the pull-up that
-early turns on can take over. A rerun of the case with the nodes of step 5 saved, its turn
-2 ns earlier, held the node at 0.809 V, and the node fell from 0.795 V to
-0.708 V while early fell, just short of LATE's threshold. In the counted run
-the node crossed it, LATE rose while early was still high, and CLOSE pulsed.
+early turns on can take over. A rerun of the case with the nodes of step 5
+saved, its turn 2 ns earlier, held the node at 0.809 V, and the node fell from
+0.795 V to 0.708 V while early fell, just short of LATE's threshold. In the
+counted run the node crossed it, LATE rose while early was still high, and
+CLOSE pulsed.
 
 Fix
 ===
