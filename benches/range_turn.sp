@@ -17,10 +17,10 @@ Chevlo RANGE reversed in mid-sequence, both ways, at one load of the overlap
 * which the output's level is read, and its excursion is read from its first
 * edge until trange after its second.
 * The step limit is 10 ns. With every block extracted at ss_cold and 1 mA,
-* 100 ns read the turn at 0.99 T after RANGE fell as 2.8 mV against 52.0 mV,
-* because segment 7's pull-up had not yet acted when RANGE rose again, and
-* 30 ns read the rising turns as 45.6 mV against 30.7 mV at 3 ns. 10 ns came
-* within 2.2 mV of 3 ns in every case at a tenth of its run time.
+* 100 ns read the turn at 0.99 T after RANGE fell, where segment 7 opens and
+* closes again within 0.5 us, as 2.8 mV against 52.0 mV, and 30 ns read the
+* rising turns as 45.6 mV against 30.7 mV at 3 ns. 10 ns came within 2.2 mV
+* of 3 ns in every case at a fraction of its run time.
 .param tcap    = 10n
 .param trange  = 20u
 .param tsettle = 4u
