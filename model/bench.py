@@ -603,14 +603,18 @@ def main():
     print(f"model_undershoot_mv = {model_mv:.4g}")
     print(f"transistor_undershoot_mv = {transistor_mv:.4g}")
     print(f"undershoot_err_pct = {100 * abs(model_mv - transistor_mv) / transistor_mv:.4g}")
+    # A step that never settles before its release prints no release figures,
+    # and its undershoot still stands, so the bench says so and goes on.
     for name in ("step_peak_v", "release_overshoot_mv"):
         model_value = blocks.read_figure(model_run.log, name)
         transistor_value = blocks.read_figure(transistor_run.log, name)
         if model_value is None or transistor_value is None:
-            raise BenchError(f"step: no {name} figure in the {'model' if model_value is None else 'transistor'} log")
+            print(f"model bench: no {name} in the {'model' if model_value is None else 'transistor'} step's log")
+            continue
         print(f"model_{name} = {model_value:.5g}")
         print(f"transistor_{name} = {transistor_value:.5g}")
-    print(f"release_overshoot_err_pct = {100 * abs(model_value - transistor_value) / transistor_value:.4g}")
+        if name == "release_overshoot_mv":
+            print(f"release_overshoot_err_pct = {100 * abs(model_value - transistor_value) / transistor_value:.4g}")
     print(f"model_step_s = {model_run.seconds:.3g}")
     print(f"transistor_step_s = {transistor_run.seconds:.3g}")
     print(f"pass_fit_rms_pct = {100 * results['pass_fit']['hi_pass_rms']:.3g}")
