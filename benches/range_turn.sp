@@ -8,19 +8,23 @@ Chevlo RANGE reversed in mid-sequence, both ways, at one load of the overlap
 * --- Timing ------------------------------------------------------------------------
 * The sequence's pace differs by 2.2 times over the corners, so a first run to
 * the end of one complete rise times its step T, and the turns are set from it.
-* Four rising sequences are then turned back 0.99 T, 2.5 T, 4.9 T and 6.2 T
-* after RANGE rises, one rise runs to its end, and four falling sequences are
+* Three rising sequences are then turned back 0.99 T, 4.9 T and 6.2 T after
+* RANGE rises, one rise runs to its end, and three falling sequences are
 * turned back as late after RANGE falls. The turns fall as segment 1's switch
-* closes (or segment 7's has just opened), halfway through a ramp after two
-* segments have switched, inside the fifth switch's break-before-make gap, and
-* just after the sixth switch. Each case opens with a window of twindow in
-* which the output's level is read, and its excursion is read from its first
-* edge until trange after its second.
+* closes (or segment 7's has just opened), inside the fifth switch's
+* break-before-make gap, and just after the sixth switch. Each case opens with
+* a window of twindow in which the output's level is read, and its excursion
+* is read from its first edge until trange after its second. A turn at 2.5 T,
+* halfway through a ramp, never read more than 0.1 mV over the worst of the
+* other turns in any run of the sign-off with every block extracted, and was
+* dropped for run time.
 * The step limit is 10 ns. With every block extracted at ss_cold and 1 mA,
 * 100 ns read the turn at 0.99 T after RANGE fell, where segment 7 opens and
 * closes again within 0.5 us, as 2.8 mV against 52.0 mV, and 30 ns read the
 * rising turns as 45.6 mV against 30.7 mV at 3 ns. 10 ns came within 2.2 mV
-* of 3 ns in every case at a fraction of its run time.
+* of 3 ns in every case at a fraction of its run time. The timing run keeps
+* the same limit, because T read at 100 ns is 0.8 % short at tt and moves
+* each turn by as much as 70 ns against the switches' edges.
 .param tcap    = 10n
 .param trange  = 20u
 .param tsettle = 4u
@@ -29,19 +33,16 @@ Chevlo RANGE reversed in mid-sequence, both ways, at one load of the overlap
 .param tturn1  = {trange}
 .param tturn2  = {trange}
 .param tturn3  = {trange}
-.param tturn4  = {trange}
 .param tlag    = 100n
 
 .param tfirst = 50u
 .param tup1   = {tfirst + twindow}
 .param tup2   = {tup1 + tturn1 + trange + tquiet}
 .param tup3   = {tup2 + tturn2 + trange + tquiet}
-.param tup4   = {tup3 + tturn3 + trange + tquiet}
-.param tfull  = {tup4 + tturn4 + trange + tquiet}
+.param tfull  = {tup3 + tturn3 + trange + tquiet}
 .param tdown1 = {tfull + trange + tquiet}
 .param tdown2 = {tdown1 + tturn1 + trange + tquiet}
 .param tdown3 = {tdown2 + tturn2 + trange + tquiet}
-.param tdown4 = {tdown3 + tturn3 + trange + tquiet}
 
 * --- Supply and reference ---------------------------------------------------------
 vsup   vsup   0      pwl(0 0 10u {vdd})
@@ -57,17 +58,13 @@ vrng   rng0   0      pwl(0 0
 +                        {tup2+tturn2}   {vdd}  {tup2+tturn2+10n}   0
 +                        {tup3}          0      {tup3+10n}          {vdd}
 +                        {tup3+tturn3}   {vdd}  {tup3+tturn3+10n}   0
-+                        {tup4}          0      {tup4+10n}          {vdd}
-+                        {tup4+tturn4}   {vdd}  {tup4+tturn4+10n}   0
 +                        {tfull}         0      {tfull+10n}         {vdd}
 +                        {tdown1}        {vdd}  {tdown1+10n}        0
 +                        {tdown1+tturn1} 0      {tdown1+tturn1+10n} {vdd}
 +                        {tdown2}        {vdd}  {tdown2+10n}        0
 +                        {tdown2+tturn2} 0      {tdown2+tturn2+10n} {vdd}
 +                        {tdown3}        {vdd}  {tdown3+10n}        0
-+                        {tdown3+tturn3} 0      {tdown3+tturn3+10n} {vdd}
-+                        {tdown4}        {vdd}  {tdown4+10n}        0
-+                        {tdown4+tturn4} 0      {tdown4+tturn4+10n} {vdd})
++                        {tdown3+tturn3} 0      {tdown3+tturn3+10n} {vdd})
 rrng   rng0   range  1k
 
 * --- Load: 200 pF and a current source, ramped in with the input ----------------------
@@ -112,14 +109,12 @@ if risen gt 0 and closed7 gt risen
   set timed = 1
   let pace = (closed7 - risen) / 7
   let turn1 = 0.99 * pace
-  let turn2 = 2.5 * pace
-  let turn3 = 4.9 * pace
-  let turn4 = 6.2 * pace
+  let turn2 = 4.9 * pace
+  let turn3 = 6.2 * pace
   set pace = "$&pace"
   set turn1 = "$&turn1"
   set turn2 = "$&turn2"
   set turn3 = "$&turn3"
-  set turn4 = "$&turn4"
 else
   echo "range_turn: the timing run's rise did not complete, no figure"
 end
@@ -129,33 +124,32 @@ if $timed
   alterparam tturn1 = $turn1
   alterparam tturn2 = $turn2
   alterparam tturn3 = $turn3
-  alterparam tturn4 = $turn4
   reset
-  compose turns values $turn1 $turn2 $turn3 $turn4
-  let tend = tup1 + 2 * (turns[0] + turns[1] + turns[2] + turns[3]) + 9 * trange + 8 * tquiet
+  compose turns values $turn1 $turn2 $turn3
+  let tend = tup1 + 2 * (turns[0] + turns[1] + turns[2]) + 7 * trange + 6 * tquiet
   tran 20n $&tend 0 $&tcap
   wrdata range_turn_wave.txt v(vout) v(range) v(xdut.tailhi) v(xdut.xpass.close1) v(xdut.xpass.close2)
 + v(xdut.xpass.close3) v(xdut.xpass.close4) v(xdut.xpass.close5) v(xdut.xpass.close6) v(xdut.xpass.close7)
 end
 
 * --- Cases ----------------------------------------------------------------------------
-* Cases 0 to 3 start low and end on a fall, when the tail is released. Cases 4
-* to 7 start high and end on a rise, when segment 7 closes. A failed meas
+* Cases 0 to 2 start low and end on a fall, when the tail is released. Cases 3
+* to 5 start high and end on a rise, when segment 7 closes. A failed meas
 * keeps the value held before it, so each one starts from -1 and all are
 * checked.
 let measured = 0
 if $timed
   let pace = $pace
-  compose turns values $turn1 $turn2 $turn3 $turn4 $turn1 $turn2 $turn3 $turn4
-  let tend = tup1 + 2 * (turns[0] + turns[1] + turns[2] + turns[3]) + 9 * trange + 8 * tquiet
+  compose turns values $turn1 $turn2 $turn3 $turn1 $turn2 $turn3
+  let tend = tup1 + 2 * (turns[0] + turns[1] + turns[2]) + 7 * trange + 6 * tquiet
   let measured = time[length(time) - 1] ge tend - 1n
-  let ranges = vector(9)
-  let falls = vector(8)
-  let swings = vector(8)
-  let ends = vector(8)
+  let ranges = vector(7)
+  let falls = vector(6)
+  let swings = vector(6)
+  let ends = vector(6)
   let first = tup1
   let case = 0
-  while case lt 8
+  while case lt 6
     let turn = turns[case]
     let second = first + turn
     let before = first - twindow
@@ -169,7 +163,7 @@ if $timed
     meas tran level avg v(vout) from=$&before to=$&first
     meas tran low min v(vout) from=$&first to=$&after
     meas tran high max v(vout) from=$&first to=$&after
-    if case lt 4
+    if case lt 3
       let ranges[case] = first
       let falls[case] = second
       meas tran edge when v(range)=$&vhalf fall=1 td=$&search
@@ -192,8 +186,8 @@ if $timed
       echo "range_turn: case $&case not measured: level $&level, low $&low, high $&high, edge $&edge, end $&done"
     end
     let first = after + tquiet
-    if case eq 3
-      let ranges[4] = first
+    if case eq 2
+      let ranges[3] = first
       let first = first + trange + tquiet
     end
     let case = case + 1
@@ -219,13 +213,13 @@ if measured
 
   let ranged = later lt 0
   let edge = 0
-  while edge lt 9
+  while edge lt 7
     let ranged = ranged or (later ge ranges[edge] and later le ranges[edge] + tlag)
     let edge = edge + 1
   end
   let dropped = later lt 0
   let edge = 0
-  while edge lt 8
+  while edge lt 6
     let dropped = dropped or (later ge falls[edge] and later le falls[edge] + tlag)
     let edge = edge + 1
   end

@@ -347,7 +347,7 @@ rows. Each binds once met; an unmet one stands in `signoff/pending`.
 | release_overshoot | at most 150 mV at every corner, 1.6 V | the falling load step gets the same bound as the rising one, because the pull-up half of the booster faces the same 200 pF |
 | release_low | at least 1.164 V at every corner, 1.6 V | once the booster has lifted the gate line, the light-load amplifier brings it back slowly, and the output must stay inside its band meanwhile |
 | range_up_time, range_down_time | at most 20 us | the load must stay inside the overlap of the ranges for t_RANGE after a RANGE edge, so the sequence must end by then |
-| range_turn_glitch | at most 50 mV at every corner, 50 uA and 1 mA | RANGE turned back at four points of the rising and of the falling sequence (`benches/range_turn.sp`); a host may turn RANGE back at any moment, so a turned sequence keeps the 50 mV that range_glitch allows a complete one, and not the 3 % band, which a complete rise at 1 mA already leaves at ss_cold |
+| range_turn_glitch | at most 50 mV at every corner, 50 uA and 1 mA | RANGE turned back at three points of the rising and of the falling sequence (`benches/range_turn.sp`); a host may turn RANGE back at any moment, so a turned sequence keeps the 50 mV that range_glitch allows a complete one, and not the 3 % band, which a complete rise at 1 mA already leaves at ss_cold |
 | range_turn_tail, range_turn_pulses | 0 ns and 0 at every corner, 50 uA and 1 mA | no segment's switch above a tenth of the input while TAILHI is below nine tenths, and no TAILHI rise but RANGE's own, because a segment released under the low range's tail dips the output by about 30 mV |
 | range_turn_against | 0 at every corner, 50 uA and 1 mA | no switch closes while RANGE is low or opens while it is high, later than 100 ns after its edge, because a closing of a fraction of a microsecond kicks the gate line twice |
 | range_turn_end | at most 20 us at every corner, 50 uA and 1 mA | the last RANGE edge of a turned sequence to its end, because the load may leave the overlap only t_RANGE after it |
