@@ -21,13 +21,13 @@ xrangebuf_n       rangebuf     rangeb       VSS          VSS  sky130_fd_pr__nfet
 * Step k follows step k-1 while RANGE is high and step k+1 while it is low.
 * The segments close 1 to 7 and open 7 to 1, and a RANGE edge in mid-sequence
 * turns the chain round from wherever it stands.
-xstep1            VIN          VSS          ISEQ         nbias        rangebuf     VIN          late2        late1        close1       closeb1      release1     chevlo_pass_step
-xstep2            VIN          VSS          ISEQ         nbias        rangebuf     late1        late3        late2        close2       closeb2      release2     chevlo_pass_step
-xstep3            VIN          VSS          ISEQ         nbias        rangebuf     late2        late4        late3        close3       closeb3      release3     chevlo_pass_step
-xstep4            VIN          VSS          ISEQ         nbias        rangebuf     late3        late5        late4        close4       closeb4      release4     chevlo_pass_step
-xstep5            VIN          VSS          ISEQ         nbias        rangebuf     late4        late6        late5        close5       closeb5      release5     chevlo_pass_step
-xstep6            VIN          VSS          ISEQ         nbias        rangebuf     late5        late7        late6        close6       closeb6      release6     chevlo_pass_step
-xstep7            VIN          VSS          ISEQ         nbias        rangebuf     late6        VSS          late7        close7       closeb7      release7     chevlo_pass_step
+xstep1            VIN          VSS          ISEQ         nbias        rangebuf     rangeb       VIN          late2        late1        close1       closeb1      release1     chevlo_pass_step
+xstep2            VIN          VSS          ISEQ         nbias        rangebuf     rangeb       late1        late3        late2        close2       closeb2      release2     chevlo_pass_step
+xstep3            VIN          VSS          ISEQ         nbias        rangebuf     rangeb       late2        late4        late3        close3       closeb3      release3     chevlo_pass_step
+xstep4            VIN          VSS          ISEQ         nbias        rangebuf     rangeb       late3        late5        late4        close4       closeb4      release4     chevlo_pass_step
+xstep5            VIN          VSS          ISEQ         nbias        rangebuf     rangeb       late4        late6        late5        close5       closeb5      release5     chevlo_pass_step
+xstep6            VIN          VSS          ISEQ         nbias        rangebuf     rangeb       late5        late7        late6        close6       closeb6      release6     chevlo_pass_step
+xstep7            VIN          VSS          ISEQ         nbias        rangebuf     rangeb       late6        VSS          late7        close7       closeb7      release7     chevlo_pass_step
 
 * --- Tail select -------------------------------------------------------------
 * Segment 1 is always the last one out, so release1 alone holds the tail.
@@ -91,7 +91,7 @@ xsensef           SNSF         segment_gate VIN          VIN  sky130_fd_pr__pfet
 .ends chevlo_pass_segment
 
 * --- Sequencer step ----------------------------------------------------------
-.subckt chevlo_pass_step VIN VSS ISEQ NBIAS RANGE BELOW ABOVE LATE CLOSE CLOSEB RELEASE
+.subckt chevlo_pass_step VIN VSS ISEQ NBIAS RANGE RANGEB BELOW ABOVE LATE CLOSE CLOSEB RELEASE
 
 * Slow ramp, 175 fF from 0.1 uA. The drawn step adds about 26 fF of wiring
 * here and 14 fF on the skew node, so the capacitor is cut from 231 fF to
@@ -131,12 +131,25 @@ xskew_c           skew         VIN                            sky130_fd_pr__cap_
 xlate_p           LATE         skew         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 xlate_n           LATE         skew         VSS          VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
 
-* Gate closes on early and late, pull-up returns on neither
+* Gate closes on early and late, pull-up returns on neither.
+* The closing edges are starved, so the segment's gate comes down from VIN
+* through the pfet half while CLOSEB falls and through the nfet half while
+* CLOSE rises, and the loop takes the charge as it arrives. Switched at once,
+* the charge of a segment turned back after its pull-up had returned dropped
+* VOUT by 45 mV at ss -40 C and 1 mA. The opening edges stay fast for
+* break-before-make. Both closing edges move only while RANGE is high, so a
+* RANGE fall in mid-close holds the switch where it stands until early returns.
 xcloseb_pa        CLOSEB       early        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 xcloseb_pb        CLOSEB       LATE         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 xcloseb_na        CLOSEB       early        closeb_n     VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
-xcloseb_nb        closeb_n     LATE         VSS          VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
-xclose_p          CLOSE        CLOSEB       VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+xcloseb_nb        closeb_n     LATE         closeb_r     VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
+xcloseb_nr        closeb_r     RANGE        closeb_s     VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
+* same sink as the ramps', about 0.12 uA into xtgp's gate
+xcloseb_ns        closeb_s     NBIAS        VSS          VSS  sky130_fd_pr__nfet_01v8  w=1.22   l=2     nf=1   ad=0.3538  as=0.3538  pd=3.02    ps=3.02
+* same source as the ramps', about 0.1 uA into xtgn's gate
+xclose_ps         close_p      ISEQ         VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=2     nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+xclose_pr         close_q      RANGEB       close_p      VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+xclose_p          CLOSE        CLOSEB       close_q      VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 xclose_n          CLOSE        CLOSEB       VSS          VSS  sky130_fd_pr__nfet_01v8  w=0.5    l=0.25  nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58
 xreleaseb_pa      releaseb_p   early        VIN          VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 xreleaseb_pb      releaseb     LATE         releaseb_p   VIN  sky130_fd_pr__pfet_01v8  w=1      l=0.25  nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
