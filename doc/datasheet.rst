@@ -194,9 +194,12 @@ SNST and one into SNSF. The range sequencer is a chain of seven steps starved fr
 ISEQ, so a RANGE edge switches the segments in or out one at a time. Each step
 follows the step below it while RANGE is high and the step above it while RANGE is
 low, so the segments close 1 to 7 and open 7 to 1, and a RANGE edge in mid-sequence
-turns the chain round from wherever it stands. TAILHI rises with RANGE or with
-segment 1's release and falls only once segment 1 is pulled up again, so the
-high-range tail is on while any segment is closed.
+turns the chain round from wherever it stands. A segment's gate switch closes on
+starved edges over a few hundred nanoseconds, so the loop takes the segment's gate
+charge as it arrives, and these edges move only while RANGE is high, so a switch
+never closes after RANGE has fallen. The switch opens at once. TAILHI rises with
+RANGE or with segment 1's release and falls only once segment 1 is pulled up
+again, so the high-range tail is on while any segment is closed.
 
 .. list-table::
    :header-rows: 1

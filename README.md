@@ -69,7 +69,7 @@ beside the device. A group repeated in a block is one subcircuit in the block's 
 | `chevlo_bias` | constant-gm beta multiplier (1:4 nfet pair, res_high_po source resistor), cascoded, with a weak-chain start-up and a kick capacitor that couples the input ramp onto the start node; the amplifier's reference is PTAT plus CTAT, flat over temperature; READY rises once the core carries current, held low through the ramp by a capacitor on its sense node |
 | `chevlo_ea`   | PMOS lvt input pair with its n-well on its sources, nfet folding sinks, wide-swing pfet cascode mirror; range-switched tail and sinks; sensed current into the tail, and 0.6 of a second sensed current into each sink, 0.7 in the low range, with 2.5 % more under the mirror's diode (10 % in the low range) so that the sense loop is negative |
 | `chevlo_comp` | 3.6 pF MIM Miller capacitor; class-B current-mode booster, each half behind a MIM on VSNS (2.5 pF pulling down, 4.4 pF pulling up) with its sense node at 4 uA: the pull-down half's node regulated by a common-gate lvt device into an lvt diode, its gate driven by an inverting stage from the node (gain about 4.7), a copy of 2.06 to 2.19 times the diode against a 12 uA dead-zone sink and x5 onto the gate line; the pull-up half an nfet sense diode, a x2 copy against a 10 uA dead-zone source and x8 onto the gate line; a fifth of that bias in the low range; each half holds the other off until about 25 ns after it stops; the pull-up half stopped by a 20 um replica finger of the pass array against 2.2 uA once the array carries less than 264 uA (high range) or 33 uA (low range), and driving a sink on VOUT bounded at 1.2 mA (x60 of a 20 uA unit) |
-| `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um in ten 30 um fingers, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each; each step's ramp follows the step below it while RANGE is high and the step above it while RANGE is low (an AOI21 in its starved stage), so the segments close 1 to 7, open 7 to 1 and turn round on a RANGE edge in mid-sequence, and segment 1's release holds the high-range tail |
+| `chevlo_pass` | eight pfet_01v8 segments of 300 um at L = 0.25 um in ten 30 um fingers, two sense fingers a segment, transmission gates and pull-ups, a current-starved sequencer of seven identical steps (`chevlo_pass_step`) of about 2 us each; each step's ramp follows the step below it while RANGE is high and the step above it while RANGE is low (an AOI21 in its starved stage), so the segments close 1 to 7, open 7 to 1 and turn round on a RANGE edge in mid-sequence; a switch closes over a few hundred nanoseconds on starved edges that move only while RANGE is high, and opens at once; segment 1's release holds the high-range tail |
 | `chevlo_div`  | two strings of six matched 25 kOhm res_high_po units with 32 trim units of 314 Ohm between them, a binary tree of nfet switches that puts tap TRIM[4:0] on FB (`chevlo_div_sel`, placed 31 times), and a 1.2 pF speed-up MIM |
 | `chevlo_trim` | trim register in SystemVerilog (`trim/rtl/chevlo_trim.sv`): a 5-bit shift register on TRIM_CLK and TRIM_DATA, moved to TRIM[4:0] by a clock edge with TRIM_LATCH high, reset to code 16 by TRIM_RESET_N or READY low; hardened by the kit's OpenROAD flow on sky130hd |
 
