@@ -20,17 +20,20 @@ NAME = "chevlo_pass"
 # width. Beside each switched segment stand its gate switch and pull-up, and
 # beside those its sequencer step. Segment 0 has the range input, starving
 # reference and tail select in place of a step, and the gate line in place of
-# a switch.
+# a switch. A row takes 16 units at most, so the step's ramps and its
+# outputs have rows of their own. Each output row ends with the device that
+# CLOSEB drives, which puts CLOSEB's gate track beside releaseb's rather than
+# beside early, LATE or a RANGE net.
 
 SEGMENT = [("segment", ["dummy xseg dummy dummy xsenset dummy xsensef dummy dummy xseg dummy"])]
 
 SWITCH = [("gate switch n", ["xtgn"]),
           ("gate switch p", ["xtgp xpullup"])]
 
-STEP = [("step p", ["xslow_ps xskew_ps xslow_pa xslow_pr xslow_pb xearly_p xskew_pr xskew_p xlate_p "
-                    "xcloseb_pa xcloseb_pb xclose_p xreleaseb_pa xreleaseb_pb xrelease_p"]),
-        ("step n", ["xslow_ns xskew_ns xslow_na xslow_nr xslow_nb xearly_n xskew_n xskew_nr xlate_n "
-                    "xcloseb_na xcloseb_nb xclose_n xreleaseb_na xreleaseb_nb xrelease_n"])]
+STEP = [("step p", ["xslow_ps xskew_ps xslow_pa xslow_pr xslow_pb xearly_p xskew_pr xskew_p xlate_p",
+                    "xclose_ps xclose_pr xcloseb_pa xcloseb_pb xreleaseb_pa xreleaseb_pb xrelease_p xclose_p"]),
+        ("step n", ["xslow_ns xskew_ns xslow_na xslow_nr xslow_nb xearly_n xskew_n xskew_nr xlate_n",
+                    "xcloseb_ns xcloseb_nr xcloseb_nb xcloseb_na xreleaseb_na xreleaseb_nb xrelease_n xclose_n"])]
 
 CONTROL = [("control p", ["xiseq xnbias_p xlastskew_ps "
                           "xrangeb_p xrangebuf_p xlastskew_p xlastoff_p xtailb_pa xtailb_pb xtailhi_p"]),
@@ -44,14 +47,18 @@ SWITCH_BUSES = ["segment_gate", "GATE", "VIN", "VSS", "CLOSE", "CLOSEB", "RELEAS
 
 # The steps and the control stand in one column with their shared nets at
 # the same places, so that those buses join straight through, the control's
-# rangebuf in the place of RANGE. LATE sits between BELOW and ABOVE, so that
-# its jogs to the steps on either side never cross. The skew bus keeps
-# releaseb between it and early, because early's fall after a turn inside the
-# break-before-make gap kicks the held skew node toward LATE's threshold.
-STEP_SLOTS = {"VIN": 0, "VSS": 1, "ISEQ": 2, "NBIAS": 3, "RANGE": 4, "BELOW": 5, "LATE": 6, "ABOVE": 7,
-              "CLOSE": 8, "CLOSEB": 9, "RELEASE": 10, "early": 11, "slow": 12, "releaseb": 13, "skew": 14}
-CONTROL_SLOTS = {"VIN": 0, "VSS": 1, "ISEQ": 2, "nbias": 3, "rangebuf": 4}
-JOINED_SLOTS = (0, 1, 2, 3, 4)
+# rangebuf and rangeb in the places of RANGE and RANGEB. LATE sits between
+# BELOW and ABOVE, so that its jogs to the steps on either side never cross.
+# The skew bus keeps releaseb between it and early, because early's fall after
+# a turn inside the break-before-make gap kicks the held skew node toward
+# LATE's threshold. CLOSE and CLOSEB are starved while they close and can
+# float while RANGE is low, so place 9 stays empty to keep ABOVE off CLOSE,
+# and CLOSEB has RELEASE beside it, which is steady whenever CLOSEB floats.
+STEP_SLOTS = {"VIN": 0, "VSS": 1, "ISEQ": 2, "NBIAS": 3, "RANGE": 4, "RANGEB": 5, "BELOW": 6, "LATE": 7,
+              "ABOVE": 8, "CLOSE": 10, "CLOSEB": 11, "RELEASE": 12, "early": 13, "slow": 14, "releaseb": 15,
+              "skew": 16}
+CONTROL_SLOTS = {"VIN": 0, "VSS": 1, "ISEQ": 2, "nbias": 3, "rangebuf": 4, "rangeb": 5}
+JOINED_SLOTS = (0, 1, 2, 3, 4, 5)
 
 SEGMENT_ROUTING = Routing(wide=frozenset({"VIN", "VOUT"}))
 
@@ -226,7 +233,7 @@ def draw():
     control = child(top, "chevlo_pass_control")
     control_devices = {name: device for name, device in top_devices.items()
                        if name not in ("xseg0", "xsenset0", "xsensef0")}
-    control_ports = ["VIN", "VSS", "ISEQ", "nbias", "RANGE", "rangebuf", "release1", "TAILHI"]
+    control_ports = ["VIN", "VSS", "ISEQ", "nbias", "RANGE", "rangebuf", "rangeb", "release1", "TAILHI"]
     control_buses, control_box = draw_block(control, control_devices, CONTROL, control_ports, 1000,
                                             slots=CONTROL_SLOTS, mims=("xlastskew_c",))
 
