@@ -35,16 +35,34 @@ save i(vg) i(vload) v(gate)
 + v(xpass.xsegment7.segment_gate)
 
 * --- Gate level for 10 mA -----------------------------------------------------------
-* A failed meas keeps the value held before it, so each sentinel marks a
-* failure and the figure is left out.
-dc vg 0 1.2 5m
-let gate_10ma = -1
-meas dc gate_10ma find v(gate) when i(vload)=10m fall=1
-if gate_10ma < 0
+* The array's current falls as its gate rises, so the level is found by
+* halving 0 V to 1.2 V twenty times, one operating point each, to about 1 uV.
+* A dc sweep in 5 mV steps took about 165 Newton iterations a point, 123 s
+* of the bench's 125 s at tt, where the twenty points take a few seconds.
+* Each operating point makes a plot of its own, so the bounds are carried
+* in variables, and a level never bracketed leaves the figure out.
+set lower = 0
+set upper = 1.2
+repeat 20
+  let middle = ($lower + $upper) / 2
+  set middle = "$&middle"
+  alter vg dc = $middle
+  op
+  let carried = i(vload)
+  if carried > 10m
+    set lower = "$middle"
+  else
+    set upper = "$middle"
+  end
+end
+let lower_v = $lower
+let upper_v = $upper
+if lower_v <= 0 | upper_v >= 1.2
   echo "pass: no gate level carries 10 mA, no figure"
   quit 1
 end
-set gate_level = $&gate_10ma
+let gate_10ma = (lower_v + upper_v) / 2
+set gate_level = "$&gate_10ma"
 alter vg dc = $gate_level
 
 * --- Operating point -----------------------------------------------------------------

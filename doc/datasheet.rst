@@ -1689,8 +1689,9 @@ The output against the code at each corner is the last curve of section 5.
 ====================
 
 Twelve rows of the project's own are missed and stand on the pending list. The
-table below gives the figure of each from the sign-off run of section 4, with every
-block extracted, and for the booster's own rows from the run of its configuration.
+table below gives the figure of each from the sign-off run of section 4 (commit
+724151d, every block's merged extraction), and for the booster's own rows from the
+run of its configuration on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -1702,12 +1703,12 @@ block extracted, and for the booster's own rows from the run of its configuratio
      - Reason
    * - ``step_second_min``
      - at least 1.164 V at every corner, 1.6 V input
-     - 1.0590 V at ss_hot (1.0590 V to 1.1614 V over the corners)
+     - 1.0530 V at ff_hot (1.0530 V to 1.0735 V over the corners)
      - The regulated pull-down half's x5 output stops once the first droop
        recovers while the load still rises, and the output droops again.
    * - ``step_settle``
      - within 12 mV of the final value 1 us after each 100 ns edge ends
-     - 35.2 mV at ss_hot (9.1 mV to 35.2 mV over the corners)
+     - 34.6 mV at ss_hot (8.4 mV to 34.6 mV over the corners)
      - After a release the gate line lands where the bound stops the pull-up
        half, and the light-load amplifier corrects the landing. A sink held
        on by the amplifier's net output current set its threshold at 23 mV
@@ -1715,24 +1716,27 @@ block extracted, and for the booster's own rows from the run of its configuratio
        sink held by the amplifier").
    * - ``low_step``, ``low_step_settle``
      - at most 150 mV and 5 us at every corner, 1.6 V input
-     - 161.8 mV at ss_hot and 7.64 us at ff_hot
+     - 162.1 mV at ss_hot and 7.67 us at ff_hot
      - The pull-down half's dead zone, raised to 12 uA for the high-range
        release, slows its low-range answer, and the pull-up half's low-range
        dead zone keeps the sense loop's sign over mismatch.
    * - ``line_low``, ``line_high``
      - 1.164 V to 1.236 V at every corner
-     - 1.1113 V and 1.2384 V at ss_hot, in the low range at 1 mA
-     - The output leaves its band while the input moves in the low range,
-       with the booster's halves off the input's slope; the cause is not
-       found (failure note "Line step: the output in the low range").
-   * - ``start_trim_code``
-     - exactly 16 at every corner and both ramps
-     - 19 at ss_cold on the 100 us ramp, 16 elsewhere
-     - READY rises at a 1.13 V input there, where the register's cells come
-       out of reset with two bits set.
+     - 1.1112 V and 1.2385 V at ss_hot, in the low range at 1 mA
+     - The gate line must follow VIN, and the Miller capacitor asks
+       C_c dVIN/dt for it, which the amplifier gives only from an error at
+       FB (failure notes "Line step: the input's slope fed forward" and
+       "Line step: the output in the low range").
+   * - ``line_light_high``
+     - 1.164 V to 1.236 V at every corner
+     - 1.3956 V at ss_hot (1.3638 V to 1.3956 V over the corners), high
+       range at 50 uA
+     - The widest pass array and the lightest load leave the gate line
+       furthest behind VIN while the input rises.
    * - ``trimmed_error``, ``trimmed_error_mc``
      - at most 6 mV at every corner and in each of 10 trimmed samples
-     - 13.26 mV at ff_hot (8.50 mV at ss_cold); 13.07 mV in one sample
+     - 13.26 mV at ff_hot (8.51 mV at ss_cold); 11.31 mV in one sample, 9
+       of 10 samples over
      - The trim leaves half the spread of the four end loads, and the low
        range's droop from 5 uA to 1 mA, the cost of the sense loop's excess,
        sets that spread (failure note "Trimmed output held back by the
@@ -1744,6 +1748,15 @@ block extracted, and for the booster's own rows from the run of its configuratio
        pull-up half keeps its diode sense, because its regulated sense
        cycled against the pull-down half or cost the release overshoot
        (failure note "Booster: regulated sense node of the pull-up half").
+
+After a 100 ns load step from 50 uA to 10 mA the booster's two halves can settle
+into a cycle that holds the output at 1.55 V to 1.70 V while the load stays at
+10 mA. The pull-down half fires on the output's slope alone, and the output's own
+fall from above its band is steep enough to fire it again. The dc bench at tt
+showed it in no sample of 30 at the sign-off's draw and in 1 of 60 at two other
+draws (failure note "Booster halves cycling after the dc bench's 10 mA step"), so
+vout_high_mc is met at the sign-off's draw while the cycle stays an open fault of
+the booster (pending item ``booster_cycle``).
 
 The model departs from the transistors after a fast load release. On the 100 ns
 release of the step bench it overshoots by 1.5 to 2.0 times the transistors' figure

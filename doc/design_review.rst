@@ -1353,3 +1353,131 @@ every attempt with its run.
        leave the gate line furthest behind VIN.
      - None in the circuit. A row of the project's own now prints it.
      - Row ``line_light_high``, pending.
+
+
+16. The model's fits and the turning sequencer
+==============================================
+
+Sections 13.1 and 13.2 of the plan were built on the drawn regulator. Every
+figure marked extracted comes from ``signoff run signoff/chevlo.toml`` on
+commit 724151d with every block's merged extraction (the pass array redrawn
+for the turning sequencer), and every model figure from that run's model
+bench at tt. The failure notes give every attempt that was not kept, with
+its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - TP-1
+     - high
+     - On another machine's model card the logic deck's operating point met
+       'singular matrix: check node vin', which gmin stepping recovered and
+       the bench refused, so logic_bench gave no value.
+     - The model's inner nodes are held between soft rails (1 mS beyond a
+       15 mV knee, 0.3 V outside the supply, 1 V either side for the sense
+       and diode nodes), so every internal node has a DC path; the logic deck starts from a supply at 0 V that ramps to
+       the corner's in 1 us with the load ramped after it, with no nodeset;
+       the bench refuses gmin and source stepping in the log beside the
+       refusal of 'singular matrix', which stays. Failure notes "Logic
+       testbench's operating point by gmin stepping" and "Model card that
+       moved with the machine's rounding".
+     - Row ``logic_bench``: 0 failures at tt (extracted run above);
+       ``tests/test_model_card.py`` runs the logic deck's operating point
+       on the run's card and on both perturbed cards and fails on any
+       stepping; ``.ci/run`` on a clean clone (README, section 10).
+   * - TP-2
+     - medium
+     - The booster and hold fits stopped at 300 and 100 evaluations while
+       still moving, so another machine's rounding gave another card and
+       model_undershoot 0.94 % against 5.06 %; the model's release
+       overshoot was printed nowhere.
+     - The booster, hold and sink responses are integrated by a fixed-step
+       second-order Rosenbrock rule on a uniform grid, so the residual is
+       smooth in the parameters; every fit ends on least-squares' own
+       tolerance (1e-12) and a fit that reaches its count unconverged is an
+       error. In the run above the booster fits converged in 48 to 60 of
+       300 evaluations, the hold fits in 40 to 55 of 100, the sink fits in
+       22 and 29 of 200, the pass array in 17 and 18 of 1000 and the
+       amplifier, divider and gate-capacitance fits in 8 to 26 of 400. The
+       model bench prints the release overshoot of the model and of the
+       transistors with its error: 136.72 mV against 97.93 mV, 39.6 %,
+       where model_undershoot is 5.99 % (118.0 mV against 125.5 mV). No row
+       holds the release error.
+     - ``tests/test_model_card.py`` on the block runs of
+       ``tests/cases/model_fit``: inputs perturbed by one part in 10^9 move
+       no fitted parameter by more than 10^-3 (largest move 1.2e-4, the
+       booster's hi_d_cd); row ``model_undershoot``; the datasheet's model
+       table with its release column (``make model-agreement``, four
+       corners).
+   * - TP-3
+     - high
+     - RANGE lowered 5 us after it rose: TAILHI fell with RANGE while
+       segments 1 to 3 were closed, each release dipped VOUT by about 30 mV,
+       and TAILHI pulsed high again when the chain's late edge reached the
+       last step.
+     - Step k follows step k-1 while RANGE is high and step k+1 while it
+       is low: the ramp's gate is ABOVE or (RANGE and BELOW), an AOI21
+       inside the starved pair, so a RANGE edge turns the ramp round where
+       it stands, and the segments close 1 to 7 and open 7 to 1. The skew
+       ramp moves only while RANGE agrees with the step's early output,
+       and TAILHI is held by segment 1's release output, which rises before
+       segment 1 can close and falls one skew ramp after its pull-up
+       returns, so the tail stays on while any switch is closed. The
+       switch's closing edges are starved (about 0.1 uA into each half's
+       gate) and move only while RANGE is high, so a switch turned back in
+       mid-close holds where it stands.
+       ``benches/range_turn.sp`` turns RANGE back 0.99 T, 4.9 T and 6.2 T
+       after each edge (T one step of the corner's sequence), rising and
+       falling, at 50 uA and 1 mA. Attempts not kept: failure notes
+       "Turning sequencer: a switch closed after the turn", "Turning
+       sequencer: pull-up stack on the ramp", "Turning sequencer: tail held
+       by segment 1's late edge", "Drawn turning step: the skew bus beside
+       early", "Starved close with RANGE on CLOSEB alone" and "Pull-up
+       held off after the switch opens".
+     - Rows ``range_turn_glitch`` (worst case at each corner: tt 39.1 mV,
+       1 mA, rising turned at 6.2 T; ss_cold 34.3 mV, 1 mA, falling at
+       6.2 T; ss_hot 31.9 mV, 50 uA, rising at 6.2 T; ff_hot 43.8 mV,
+       1 mA, falling at 0.99 T), ``range_turn_tail`` 0 ns,
+       ``range_turn_pulses`` 0 and ``range_turn_against`` 0 at every
+       corner and load, and ``range_turn_end`` 15.64 us at most (ss_cold);
+       ``range_up_time`` 17.79 us and ``range_down_time`` 18.33 us at
+       ss_cold (9.20 us to 17.79 us and 9.34 us to 18.33 us over the
+       corners), all extracted.
+   * - TP-R2
+     - high
+     - A complete rise at 1 mA already leaves the 3 % band at ss_cold
+       (1.1458 V, schematic), so a band on the reversal would be missed
+       with no reversal at all.
+     - The reversal is judged by its excursion from the level settled in
+       the 4 us before its first edge, against range_glitch's 50 mV, with
+       TAILHI high whenever a switch is above a tenth of the input. The
+       README's port section and the datasheet say that after a turn the
+       load stays inside the overlap until t_RANGE after the last RANGE
+       edge.
+     - Rows ``range_turn_glitch`` and ``range_turn_tail`` as above; row
+       ``range_glitch`` 40.7 mV at its worst (ss_hot; 27.7 mV to 40.7 mV
+       over the corners, extracted).
+   * - SO-1
+     - high
+     - In the sign-off run before the redraw, one sample of 30 at tt held
+       VOUT at 1.55 V to 1.70 V after the dc bench's 100 ns step to 10 mA
+       (vout_high_mc 1.4755 V): the pull-down half, which fires on the
+       output's slope alone, fires again on the output's own fall at
+       3 V/us to 5 V/us while VOUT is above its band, every 55 ns to 60 ns.
+     - None in the circuit. On the redrawn array the sign-off's draw and
+       seed 2 cycle in no sample of 30 and seed 3 in one (sample 30015,
+       1.6721 V). A larger dead zone or a x4 output took that sample's
+       cycle out, but a kick of 3 mA for 100 ns into VOUT at 10 mA started
+       the cycle with the x4 output, so the cycle is a second stable state
+       and neither change was kept. A hold of the pull-down half on the
+       output's level is not built.
+     - ``dc`` over 30 samples at tt (row ``vout_high_mc``, met at
+       1.2122 V on the sign-off's draw); failure note "Booster halves
+       cycling after the dc bench's 10 mA step"; pending item
+       ``booster_cycle``.

@@ -273,7 +273,10 @@ BOOST_UPPER = {"cs": 10e-12, "cx": 5e-12, "ks": 200e-6, "i0": 20e-6, "dz": 3.0,
                "vst": 2.0}
 BOOST_UP_FIXED = {"a": 0.0, "vst": BOOST_START["vst"]}
 BOOST_VTO_STARTS = (0.6, 0.45)
-BOOST_EVALUATIONS = 300
+# At tt each start converges in 48 to 60 evaluations, but at ss_cold the
+# low range's second start took 146, and at ff_hot it had not converged at
+# 300, so the count leaves room for the slowest corner.
+BOOST_EVALUATIONS = 1000
 
 # Hold-off of each half: Ch, Kh and Kc are fitted to the turns, Rh and Irec
 # come from the netlist, and only the high range has turns. The edges never
@@ -292,7 +295,9 @@ HOLD_SPAN = 0.05e-3
 HOLD_CH_STARTS = (40e-15, 20e-15)
 HOLD_WINDOW = 100e-9
 HOLD_LEAK = 1e-9
-HOLD_EVALUATIONS = 100
+# 40 to 55 evaluations at tt, 92 at ss_cold, and not converged at 100 at
+# ss_hot
+HOLD_EVALUATIONS = 400
 TIME_SLACK = 1e-12
 HOLD_STEP = 0.2e-9
 NOMINAL_VIN = 1.8

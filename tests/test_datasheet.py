@@ -493,6 +493,12 @@ def test_the_agreement_table_reads_each_corners_model_log(tmp_path):
     (tmp_path / "ff_hot" / "spec" / "model" / "ff_hot" / "command.log").write_text("model_undershoot_mv = 1\n")
     with pytest.raises(datasheet.DatasheetError, match="no transistor_undershoot_mv"):
         datasheet.rst_agreement(tmp_path, "abc1234")
+    (tmp_path / "ff_hot" / "spec" / "model" / "ff_hot" / "command.log").write_text(
+        "model bench: booster_low_2: not converged in 1000 evaluations (The maximum number of function "
+        "evaluations is exceeded.)\n")
+    table = datasheet.rst_agreement(tmp_path, "abc1234")
+    assert ("   * - ff_hot\n     - 1.95 V, 105 C\n" + "     - no figure\n" * 6
+            + "     - refused: booster_low_2 not converged in 1000 evaluations") in table
     (tmp_path / "ff_hot" / "spec" / "model" / "ff_hot" / "command.log").unlink()
     with pytest.raises(datasheet.DatasheetError, match="make model-agreement"):
         datasheet.rst_agreement(tmp_path, "abc1234")

@@ -56,3 +56,11 @@ a parameter was 1.2e-4 (hi_d_cd, at its lower bound). On the sign-off block
 data at tt the model bench gave model_undershoot 7.2 % (117.9 mV against
 127.0 mV), and its block fits took 73 s for the high range and 52 s for the
 low range against 116 s and 111 s before.
+
+The model bench at the four corners on the circuits of 724151d then showed
+the counts too tight away from tt: at ff_hot the low range's booster fit had
+not converged at 300 evaluations, at ss_hot a hold fit had not at 100, and at
+ss_cold the slowest took 146 of 300 and 92 of 100. Each was refused as the
+bench should, so the agreement table had no figure at those corners. The
+counts are now 1000 for the booster and 400 for the hold; a fit that
+converges is not moved by the count, so the runs at tt are the same.

@@ -54,9 +54,10 @@ edge. From each RANGE edge until t_RANGE = 20 us later, the load must stay insid
 overlap of the two ranges, 50 uA to 1 mA. After t_RANGE the load may go anywhere in the
 new range. RANGE may be turned back before a sequence ends: the sequence runs back from
 where it stands, and the load must then stay inside the overlap until t_RANGE after the
-last RANGE edge (rows `range_turn_end` and `range_turn_glitch`). The
-longest sequence over the corners is 17.4 us after the rise and 18.0 us after the fall,
-both at ss_cold (rows range_up_time and range_down_time). The dc bench moves the load
+last RANGE edge (rows `range_turn_end` and `range_turn_glitch`); a turned sequence
+ended at most 15.6 us after its last edge. The longest sequence over the corners is
+17.8 us after the rise and 18.3 us after the fall, both at ss_cold (rows range_up_time
+and range_down_time; sign-off run of 724151d, every block's merged extraction). The dc bench moves the load
 to 10 mA exactly t_RANGE after the rise and to 5 uA exactly t_RANGE after the fall.
 
 ## 2. Blocks
@@ -596,10 +597,24 @@ in place of 1043. The bias start-up fault redraws the bias and merges it again. 
 drawn blocks' own configurations and the top cell's simulate the sign-off's own
 extraction, and the layout fault reaches its LVS there.
 
-`.ci/run` on a clean clone of 88fb89b with an empty HOME took 26 min 45 s on an idle
-8-core machine (55 min 21 s on a6cafac), inside the 30-minute aim. pytest took 562 s
-(531 tests, one listed miss), and the whole circuit's spec stage 1425 s and its faults
-144 s, beside the drawn blocks' configurations.
+`.ci/run` on a clean clone of 2b2b0a3 with an empty HOME took 38 min 24 s on an idle
+8-core machine, over the 30-minute aim (26 min 45 s on 88fb89b, before the turning
+sequencer). pytest took 736 s (539 tests, one listed miss) beside the sign-off, the
+whole circuit's configuration ran from the first to the last minute, and its faults
+took 170 s at the end, of which the model bench of the model_sense_pin fault ran
+alone for 169 s. The machine's 8 cores ran 7.6 processes on average, and one run
+takes 2.5 to 3.5 times as long among seven others as alone (the dc bench at tt:
+42 s alone, 110 s to 156 s in the run). Summed over their runs, the benches that
+took the most were dc (3777 s, 34 runs), range_turn (3471 s, 8 runs, new with the
+turning sequencer), chevlo_comp's boost (2868 s, 8 runs), start (1949 s),
+chevlo_pass's pass (1660 s, 4 runs) and loop_mc (1599 s, 30 runs). The turning
+sequencer also made every dc sweep through the pass array slower: its gate-line
+capacitance bench swept the gate in 5 mV steps at about 165 Newton iterations a
+point, 125 s at tt alone against 19 s before it, and now halves the gate level with
+twenty operating points in about 5 s for the same figure (4.4223 pF at ss_cold
+against 4.4223 pF). The model bench's amplifier and pass-array sweeps, which set its
+169 s, are as slow for the same reason and were not changed. The aim stays unmet
+(pending item ``ci_time``).
 
 ### 10.1 Profile
 
