@@ -1401,10 +1401,16 @@ its run.
        second-order Rosenbrock rule on a uniform grid, so the residual is
        smooth in the parameters; every fit ends on least-squares' own
        tolerance (1e-12) and a fit that reaches its count unconverged is an
-       error. In the run above the booster fits converged in 48 to 60 of
-       300 evaluations, the hold fits in 40 to 55 of 100, the sink fits in
-       22 and 29 of 200, the pass array in 17 and 18 of 1000 and the
-       amplifier, divider and gate-capacitance fits in 8 to 26 of 400. The
+       error. In the run above the booster fits converged in 48 to 60
+       evaluations, the hold fits in 40 to 55, the sink fits in 22 and 29 of
+       200, the pass array in 17 and 18 of 1000 and the amplifier, divider
+       and gate-capacitance fits in 8 to 26 of 400. The model bench at the
+       four corners then needed 146 booster and 92 hold evaluations at
+       ss_cold against counts of 300 and 100, which are now 1000 and 400,
+       and it still refuses ss_hot (a hold fit unconverged at 400) and
+       ff_hot (a low-range booster fit unconverged at 1000): both creep
+       along a shallow valley, and no other start or scaling was tried
+       (pending item ``model_fit_corners``). The
        model bench prints the release overshoot of the model and of the
        transistors with its error: 136.72 mV against 97.93 mV, 39.6 %,
        where model_undershoot is 5.99 % (118.0 mV against 125.5 mV). No row
@@ -1413,8 +1419,9 @@ its run.
        ``tests/cases/model_fit``: inputs perturbed by one part in 10^9 move
        no fitted parameter by more than 10^-3 (largest move 1.2e-4, the
        booster's hi_d_cd); row ``model_undershoot``; the datasheet's model
-       table with its release column (``make model-agreement``, four
-       corners).
+       table with its release column (``make model-agreement`` on cf838d6:
+       release error 39.6 % at tt and 54.7 % at ss_cold, and ss_hot and
+       ff_hot marked as refused).
    * - TP-3
      - high
      - RANGE lowered 5 us after it rose: TAILHI fell with RANGE while

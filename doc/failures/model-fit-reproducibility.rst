@@ -64,3 +64,13 @@ ss_cold the slowest took 146 of 300 and 92 of 100. Each was refused as the
 bench should, so the agreement table had no figure at those corners. The
 counts are now 1000 for the booster and 400 for the hold; a fit that
 converges is not moved by the count, so the runs at tt are the same.
+
+With those counts ss_hot and ff_hot are still refused. At ss_hot the pull-up
+half's hold fit from its first start (hold_up_1) was lowering its cost from
+3.06783 to 3.06779 over its 338th to 340th evaluations, about 2e-5 a step,
+and had not converged at 400; at ff_hot the low range's booster fit from its
+second start (booster_low_2) had not converged at 1000. Both creep along a
+shallow valley of their residual. No other start, scaling or residual was
+tried, so the datasheet's agreement table marks those corners as refused
+and the pending list holds them as ``model_fit_corners``.
+
