@@ -99,12 +99,17 @@ set num_threads=1
 save i(vgate) i(vout) v(xdut.diode_down) v(xdut.sense_up) v(xdut.sense_down) i(vcgd)
 
 * A failed meas keeps the value held before it, so every measure starts
-* from a sentinel and is checked.
+* from a sentinel and is checked. The lag rows run the deck with lag = 1
+* beside the runs at lag = 0 that give these figures, so a lag run skips
+* the droop of both ranges, 12 % of its time.
 let tidle = tdroop - 5u
 let idles = vector(2)
 let sinks = vector(2)
 let tsink = -1
 let range = 1
+if lag
+  let range = -1
+end
 while range >= 0
   alterparam hirange = $&range
   reset
@@ -248,6 +253,9 @@ if lag
   end
 end
 
+if lag
+  echo "boost: the droop, the idle currents and the delay are left to the runs at lag = 0"
+else
 if idles[0] ge 0 and idles[1] ge 0
   let idle_na = 1e9 * vecmax(idles)
   let idle_low_na = 1e9 * idles[0]
@@ -269,6 +277,7 @@ if tsink gt tdroop
   echo "boost_delay_ns = $&delay"
 else
   echo "boost: the booster never sank 100 uA within 40 ns of the droop"
+end
 end
 .endc
 .end

@@ -606,22 +606,24 @@ extraction, and the layout fault reaches its LVS there.
 
 `.ci/run` on a clean clone of 2b2b0a3 with an empty HOME took 38 min 24 s on an idle
 8-core machine, over the 30-minute aim (26 min 45 s on 88fb89b, before the turning
-sequencer). pytest took 736 s (539 tests, one listed miss) beside the sign-off, the
-whole circuit's configuration ran from the first to the last minute, and its faults
-took 170 s at the end, of which the model bench of the model_sense_pin fault ran
-alone for 169 s. The machine's 8 cores ran 7.6 processes on average, and one run
-takes 2.5 to 3.5 times as long among seven others as alone (the dc bench at tt:
-42 s alone, 110 s to 156 s in the run). Summed over their runs, the benches that
-took the most were dc (3777 s, 34 runs), range_turn (3471 s, 8 runs, new with the
-turning sequencer), chevlo_comp's boost (2868 s, 8 runs), start (1949 s),
-chevlo_pass's pass (1660 s, 4 runs) and loop_mc (1599 s, 30 runs). The turning
-sequencer also made every dc sweep through the pass array slower: its gate-line
-capacitance bench swept the gate in 5 mV steps at about 165 Newton iterations a
-point, 125 s at tt alone against 19 s before it, and now halves the gate level with
-twenty operating points in about 5 s for the same figure (4.4223 pF at ss_cold
-against 4.4223 pF). The model bench's amplifier and pass-array sweeps, which set its
-169 s, are as slow for the same reason and were not changed. The aim stays unmet
-(pending item ``ci_time``).
+sequencer). The machine's 8 cores ran 7.6 processes on average, and one run takes 2.5
+to 3.5 times as long among seven others as alone (the dc bench at tt: 42 s alone,
+110 s to 156 s in the run). Summed over their runs, the benches that took the most
+were dc (3777 s, 34 runs), range_turn (3471 s, 8 runs, new with the turning
+sequencer), chevlo_comp's boost (2868 s, 8 runs), start (1949 s), chevlo_pass's pass
+(1660 s, 4 runs) and loop_mc (1599 s, 30 runs). The turning sequencer also made every
+dc sweep through the pass array slower: the gate-line capacitance bench swept the gate
+in 5 mV steps at about 165 Newton iterations a point, 125 s at tt alone against 19 s
+before it, and now halves the gate level with twenty operating points in about 5 s
+for the same figure (4.4223 pF at ss_cold against 4.4223 pF). With that change alone
+`.ci/run` on a clean clone of 05bc282 took 30 min 23 s: pytest 510 s (539 tests, one
+listed miss) beside the sign-off, the whole circuit's spec stage 1664 s, and its
+faults 121 s at the end, of which the model bench of the model_sense_pin fault ran
+alone for 120 s behind its booster fit of the high range (79 s) and the amplifier's
+low-range sweep (103 s). The boost bench's lag runs of `signoff/chevlo_comp.toml`
+then stopped repeating the droop of both ranges, whose figures come from the runs at
+lag = 0 (the same lag figures at tt and ss_hot, 12 % of each lag run).
+
 
 ### 10.1 Profile
 
