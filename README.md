@@ -622,7 +622,11 @@ faults 121 s at the end, of which the model bench of the model_sense_pin fault r
 alone for 120 s behind its booster fit of the high range (79 s) and the amplifier's
 low-range sweep (103 s). The boost bench's lag runs of `signoff/chevlo_comp.toml`
 then stopped repeating the droop of both ranges, whose figures come from the runs at
-lag = 0 (the same lag figures at tt and ss_hot, 12 % of each lag run).
+lag = 0 (the same lag figures at tt and ss_hot, 12 % of each lag run), and
+`.ci/run` on a clean clone of 6fc597d took 34 min 30 s (pytest 537 s, spec stage
+1850 s, faults 171 s) with less work than on 05bc282, so two idle runs differ by
+4 minutes on this machine and the aim is not met with any margin (pending item
+`ci_time`).
 
 
 ### 10.1 Profile
