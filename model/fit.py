@@ -273,9 +273,10 @@ BOOST_UPPER = {"cs": 10e-12, "cx": 5e-12, "ks": 200e-6, "i0": 20e-6, "dz": 3.0,
                "vst": 2.0}
 BOOST_UP_FIXED = {"a": 0.0, "vst": BOOST_START["vst"]}
 BOOST_VTO_STARTS = (0.6, 0.45)
-# At tt each start converges in 48 to 60 evaluations, but at ss_cold the
-# low range's second start took 146, and at ff_hot it had not converged at
-# 300, so the count leaves room for the slowest corner.
+# At tt each start converges in 48 to 60 evaluations and at ss_cold the
+# low range's second start took 146, so the count leaves room above them;
+# at ff_hot that start had not converged at 300 and has not at 1000 either
+# (pending item model_fit_corners).
 BOOST_EVALUATIONS = 1000
 
 # Hold-off of each half: Ch, Kh and Kc are fitted to the turns, Rh and Irec
@@ -295,8 +296,8 @@ HOLD_SPAN = 0.05e-3
 HOLD_CH_STARTS = (40e-15, 20e-15)
 HOLD_WINDOW = 100e-9
 HOLD_LEAK = 1e-9
-# 40 to 55 evaluations at tt, 92 at ss_cold, and not converged at 100 at
-# ss_hot
+# 40 to 55 evaluations at tt and 92 at ss_cold; at ss_hot the pull-up
+# half's first start had not converged at 100 and has not at 400 either
 HOLD_EVALUATIONS = 400
 TIME_SLACK = 1e-12
 HOLD_STEP = 0.2e-9
