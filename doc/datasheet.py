@@ -1040,11 +1040,11 @@ def agreement_rows(runs):
             raise DatasheetError(f"{log}: missing, run make model-agreement first")
         figures = log_figures(log)
         missing = [figure for figure in AGREEMENT_NEEDED if figure not in figures]
-        refused = REFUSED_FIT.search(log.read_text())
-        if missing and refused is None:
-            raise DatasheetError(f"{log}: no {', '.join(missing)}")
         if missing:
             # the bench refused a fit that reached its count, and the row says so
+            refused = REFUSED_FIT.search(log.read_text())
+            if refused is None:
+                raise DatasheetError(f"{log}: no {', '.join(missing)}")
             figures = {"refused": f"{refused.group(1)} not converged in {refused.group(2)} evaluations"}
         corner = corners[name]
         rows.append((name, f"{number_text(corner['vdd'])} V, {number_text(corner['temp'])} C", figures, log))
@@ -1068,14 +1068,12 @@ def rst_agreement(runs, commit):
     for name, where, figures, _ in rows:
         if "refused" in figures:
             cells = [name, where] + ["no figure"] * 6 + [f"refused: {figures['refused']}"]
-            for index, cell in enumerate(cells):
-                lines.append(("   * - " if index == 0 else "     - ") + cell)
-            continue
-        times = f"{figures.get('model_step_s', float('nan')):.2g} s / {figures.get('transistor_step_s', float('nan')):.3g} s"
-        cells = [name, where, f"{figures['model_undershoot_mv']:.1f} mV", f"{figures['transistor_undershoot_mv']:.1f} mV",
-                 f"{figures['undershoot_err_pct']:.1f} %", f"{figures['model_release_overshoot_mv']:.1f} mV",
-                 f"{figures['transistor_release_overshoot_mv']:.1f} mV", f"{figures['release_overshoot_err_pct']:.1f} %",
-                 times]
+        else:
+            times = f"{figures.get('model_step_s', float('nan')):.2g} s / {figures.get('transistor_step_s', float('nan')):.3g} s"
+            cells = [name, where, f"{figures['model_undershoot_mv']:.1f} mV", f"{figures['transistor_undershoot_mv']:.1f} mV",
+                     f"{figures['undershoot_err_pct']:.1f} %", f"{figures['model_release_overshoot_mv']:.1f} mV",
+                     f"{figures['transistor_release_overshoot_mv']:.1f} mV", f"{figures['release_overshoot_err_pct']:.1f} %",
+                     times]
         for index, cell in enumerate(cells):
             lines.append(("   * - " if index == 0 else "     - ") + cell)
     return "\n".join(lines)
