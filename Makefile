@@ -19,7 +19,7 @@ sim: SAMPLES = 0
 mc:  SAMPLES = 30
 endif
 
-.PHONY: deps sim mc quiet layout merged model test pytest signoff $(SIGNOFF_RUNS) pending profile size compare datasheet tables curves model-records model-agreement start-1ms trim-cells clean
+.PHONY: deps sim mc quiet layout merged model test pytest signoff $(SIGNOFF_RUNS) signoff-drawn pending profile size compare datasheet tables curves model-records model-agreement start-1ms trim-cells clean
 
 # --- Python packages ---------------------------------------------------------------------
 # Every target that runs Python installs requirements.txt first, into the
@@ -74,11 +74,18 @@ build/model/chevlo.osdi: model/chevlo.va
 	openvaf model/chevlo.va -o $@
 
 # --- Tests and sign-off ------------------------------------------------------------------
-# test runs pytest and every configuration side by side, because the two drawn
-# cells and pytest take a core or two each while the whole circuit's run keeps
-# the rest busy. Each job's output is printed whole when it ends.
+# test runs pytest, the whole circuit's configuration on every core and the
+# drawn blocks' configurations one after another on DRAWN_JOBS cores, side by
+# side. Every configuration started at once with a job a core ran about 35
+# processes on 8 cores for the first ten minutes, and a run of 24 decks took
+# 28 % more CPU time that way than 8 at a time. Each job's output is printed
+# whole when it ends.
+# the booster's configuration, the longest, goes first
+DRAWN_RUNS := $(filter signoff-chevlo_comp,$(SIGNOFF_RUNS)) $(filter-out signoff-chevlo signoff-chevlo_comp,$(SIGNOFF_RUNS))
+DRAWN_JOBS ?= 2
+
 test:
-	$(MAKE) -j $(words pytest $(SIGNOFF_RUNS)) --output-sync=target pytest signoff
+	$(MAKE) -j 3 --output-sync=target pytest signoff-chevlo signoff-drawn
 
 # pytest exits 5 when it collects nothing, which must fail too
 pytest: deps
@@ -89,6 +96,14 @@ signoff: $(SIGNOFF_RUNS)
 $(SIGNOFF_RUNS): signoff-%: merged model trim-cells
 	@echo "== signoff run signoff/$*.toml"
 	$(SIGNOFF) run signoff/$*.toml
+
+# every drawn configuration runs even after one fails, and the target fails
+# if any did
+signoff-drawn: merged model trim-cells
+	@status=0; for run in $(DRAWN_RUNS:signoff-%=%); do \
+	  echo "== signoff run signoff/$$run.toml"; \
+	  $(SIGNOFF) run signoff/$$run.toml -j $(DRAWN_JOBS) || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"

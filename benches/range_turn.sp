@@ -35,7 +35,10 @@ Chevlo RANGE reversed in mid-sequence, both ways, at one load of the overlap
 .param tturn3  = {trange}
 .param tlag    = 100n
 
-.param tfirst = 50u
+* Start-up at 50 uA and 1 mA settles to 0.02 mV by 25 us at every corner
+* (sign-off run of d421bd8), so the first level window opens at 30 us. Each
+* microsecond costs 100 steps of 10 ns in both runs.
+.param tfirst = 30u
 .param tup1   = {tfirst + twindow}
 .param tup2   = {tup1 + tturn1 + trange + tquiet}
 .param tup3   = {tup2 + tturn2 + trange + tquiet}

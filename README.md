@@ -582,7 +582,7 @@ Other targets:
 | `make model-agreement` | the model bench at tt, ss_cold, ss_hot and ff_hot, one corner at a time, and the datasheet's table of the model against the transistors |
 | `make tables RUN_COMMIT=...` | the results tables of `doc/datasheet.rst` and section 4, and the datasheet's figure of merit, from the reports in `build/signoff/`, naming the commit of the run |
 | `make deps` | the Python packages of `requirements.txt` |
-| `make test` | the tests and `signoff run` on every configuration side by side, without the tool checks of `.ci/run` |
+| `make test` | the tests, `signoff run` on the whole circuit with every core and on the drawn blocks one after another on two, side by side, without the tool checks of `.ci/run` |
 | `make size` | the sizing run (87 minutes on six workers on 2026-12-20, not part of CI) |
 | `make compare` | the sizing method against Nelder-Mead (about 30 minutes on three workers, not part of CI) |
 | `make start-1ms` | the whole circuit's 1 ms input ramp at every corner in both ranges, recorded in `benches/records/start_1ms.csv` (not part of CI) |
