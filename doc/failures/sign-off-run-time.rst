@@ -1,0 +1,79 @@
+=======================================================
+Sign-off over its 30 minutes with the turning sequencer
+=======================================================
+
+Symptom
+=======
+
+``.ci/run`` on a clean clone of d421bd8 with an empty HOME took 37 min 56 s
+on an idle 8-core machine, with 287 min of user CPU time, so the cores were
+busy for 7.6 of 8 on average and the run was bound by its work. The whole
+circuit's spec stage took 33.5 min of it and its faults 2.9 min, where the
+model bench of the model_sense_pin fault ran on few cores. Single decks run
+alone took 352 s for range_turn's second run at tt (29,085 steps, every one at
+the 10 ns limit), 50 s to 58 s for a loop_mc sample (three operating points
+of about 5,600 iterations each) and 22 s for a dc run.
+
+Cause
+=====
+
+Three causes were found.
+
+- Every configuration started at once with a job a core, about 35 processes
+  on 8 cores for the first ten minutes. 24 copies of one amplifier deck took
+  113 s at once and 26.9 s of user time each, against 87.6 s and 21.1 s run
+  eight at a time.
+- range_turn needs its 10 ns limit over all of both runs (below).
+- The sign-off's ngspice start-up file sets ngbehavior=hsa for the kit, and
+  in that mode a dc sweep searches its operating point again from the start
+  at every point. The model bench's low-range amplifier sweep (78 points)
+  took 81 s and 69,176 iterations alone against 13 s and 7,921 iterations in
+  ngspice's default mode, with the same currents to 4e-10 A. Transients are
+  not slower in that mode (the dc deck 22 s against 28 s).
+
+Attempts
+========
+
+The figures below are of single decks of the sign-off runs, run again alone
+or side by side at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Result
+     - Kept
+   * - range_turn at 5, 20, 50 and 100 ns with the turns of the 10 ns run
+       (T = 1.84333 us, 1 mA)
+     - case excursions within 0.5 mV of 10 ns at 5 ns and 1.7 mV at 20 ns,
+       but 7.6 mV over at 50 ns; 223 s at 20 ns against 352 s
+     - no, because 30 ns was 15 mV off at ss_cold before
+   * - gmin stepping skipped (gminsteps=0) in the loop decks, so that
+       source stepping starts at once
+     - one loop_mc sample 33 s against 58 s with the same margins to
+       0.001 degree, but source stepping failed at 5 uA and 50 uA in the
+       loop bench and in 4 of 30 loop_mc samples, which fell back to the
+       transient operating point that the bench refuses
+     - no
+   * - more iterations for each dc sweep point (itl2=500), plain Newton
+       before the stepping, or 5 mV points, in hsa mode
+     - 104 s (88,539 iterations), 137 s and 250 s (201,009 iterations)
+     - no
+   * - the pass array's sweep as a transient staircase of 2 us holds
+     - 9 s against 53 s, but the first point of each row read 1.03 uA
+       against 0.16 uA
+     - no
+   * - the drawn blocks' configurations one after another on 2 cores,
+       beside pytest and the whole circuit on every core
+     - at most 11 processes at once
+     - yes
+   * - range_turn's first window at 30 us in place of 50 us
+     - at tt every case within 0.7 mV of the run before (39.21 mV worst,
+       tail, pulses and switches against RANGE 0), 40 us of the 385 us at
+       the 10 ns limit
+     - yes
+
+The result of the kept changes on a clean clone is in section 10 of the
+README and in the pending list's ``ci_time``. The hsa mode is the sign-off's
+own setting and stays, so the pending list holds it as a ``tool:`` item.
