@@ -63,12 +63,14 @@ class Convergence:
     cost: float
 
 
-def converged(name, fun, start, bounds, limit, log=None, batch=None, **options):
+def converged(name, fun, start, bounds, limit, log=None, batch=None, floor=1e-2, **options):
     """least_squares to its own convergence inside `limit` evaluations, or
     FitError. With `batch`, a function of rows of parameters that gives their
     residuals at once, the Jacobian is a forward difference, and every call
     takes the whole stencil because a batch of a few rows costs little more
-    than one. A step that would pass an upper bound is taken backwards."""
+    than one. The difference step is DIFFERENCE_STEP of each parameter but
+    not below that of `floor`, which is 1 for a logarithm. A step that would
+    pass an upper bound is taken backwards."""
     if batch is not None:
         lower, upper = bounds
         memo = {}
@@ -76,7 +78,7 @@ def converged(name, fun, start, bounds, limit, log=None, batch=None, **options):
         def stencil(x):
             key = x.tobytes()
             if key not in memo:
-                step = DIFFERENCE_STEP * np.maximum(np.abs(x), 1e-2)
+                step = DIFFERENCE_STEP * np.maximum(np.abs(x), floor)
                 step = np.where(x + step > upper, -step, step)
                 rows = batch(np.vstack([x, x + np.diag(step)]))
                 memo.clear()
@@ -273,10 +275,8 @@ BOOST_UPPER = {"cs": 10e-12, "cx": 5e-12, "ks": 200e-6, "i0": 20e-6, "dz": 3.0,
                "vst": 2.0}
 BOOST_UP_FIXED = {"a": 0.0, "vst": BOOST_START["vst"]}
 BOOST_VTO_STARTS = (0.6, 0.45)
-# At tt each start converges in 48 to 60 evaluations and at ss_cold the
-# low range's second start took 146, so the count leaves room above them;
-# at ff_hot that start had not converged at 300 and has not at 1000 either
-# (pending item model_fit_corners).
+# At the four corners each start converges in 25 to 145 evaluations, the
+# slowest being the low range's first start at ff_hot
 BOOST_EVALUATIONS = 1000
 
 # Hold-off of each half: Ch, Kh and Kc are fitted to the turns, Rh and Irec
@@ -287,19 +287,28 @@ BOOST_EVALUATIONS = 1000
 # The turns fix that moment better than the three values, since a stronger
 # hold device can stand in for a slower hold node. Each fit starts from each
 # hold node capacitance of HOLD_CH_STARTS and keeps the better result.
+# The fit takes ln Ch, ln Kh and ln Kc, which span two to four decades
+# between their bounds. In linear units the pull-up half's fit at ss_hot
+# crept along a shallow valley and did not converge.
 HOLD_NAMES = ("ch", "kh", "kc")
 HOLD_START = {"ch": 40e-15, "kh": 5e-6, "kc": 0.1e-6, "rh": 1.0, "irec": 0.4e-6}
 HOLD_KEYS = ("ch", "kh", "kc", "vh", "rh", "irec")
 HOLD_LOWER = {"ch": 5e-15, "kh": 0.05e-6, "kc": 1e-9}
 HOLD_UPPER = {"ch": 0.5e-12, "kh": 500e-6, "kc": 10e-6}
 HOLD_SPAN = 0.05e-3
-HOLD_CH_STARTS = (40e-15, 20e-15)
+# The second start was 20 fF, from which the pull-up half's fit at ss_hot
+# crept toward the lower bound of Kc and did not converge
+HOLD_CH_STARTS = (40e-15, 80e-15)
 HOLD_WINDOW = 100e-9
 HOLD_LEAK = 1e-9
-# 40 to 55 evaluations at tt and 92 at ss_cold; at ss_hot the pull-up
-# half's first start had not converged at 100 and has not at 400 either
+# 25 to 127 evaluations at the four corners, the slowest being the pull-up
+# half's second start at ss_hot
 HOLD_EVALUATIONS = 400
 TIME_SLACK = 1e-12
+# A held half fires within one step, so at 0.2 ns the hold cost ripples with
+# a period of about 2 % in Kh and has small minima of its own. At 0.1 ns it
+# is smooth, but the hold fit takes twice as long and its values at tt move
+# by up to 2 %, so the step stays at 0.2 ns.
 HOLD_STEP = 0.2e-9
 NOMINAL_VIN = 1.8
 
@@ -310,6 +319,7 @@ class BoostRange:
     bias: float
     sink_window: float
     step: float
+    logged: tuple
 
 
 # The low range runs the booster at a fifth of its bias against a load step a
@@ -317,10 +327,16 @@ class BoostRange:
 # with the bias, and its runs are read over a window ten times longer. The
 # step is the integration's, within 0.1 % of full scale of a tight adaptive
 # solution in the high range's edges and 0.2 % in the low range's.
+# The low range's fit takes ln Ko. There Ko rises steeply with Vto along a
+# valley of the residual, and with Ko in linear units the second start at
+# ff_hot crept along it for 1000 evaluations. The high range keeps Ko linear,
+# because with ln Ko its fit at tt stopped elsewhere in a flat valley of the
+# pull-down half's Cd, Cy and Ko, and one part in 1e9 on the inputs moved
+# hi_d_cd by 8.6e-3.
 BOOST_RANGES = {
-    #                  window  bias  sink_window  step
-    "high": BoostRange(45e-9,  1.0,  0.5e-6,      0.1e-9),
-    "low":  BoostRange(450e-9, 0.2,  1.5e-6,      0.75e-9),
+    #                  window  bias  sink_window  step     logged
+    "high": BoostRange(45e-9,  1.0,  0.5e-6,      0.1e-9,  ()),
+    "low":  BoostRange(450e-9, 0.2,  1.5e-6,      0.75e-9, ("ko",)),
 }
 
 
@@ -608,6 +624,19 @@ def booster_half(**values):
     return half
 
 
+def _coded(values, logged):
+    """Values over their scale as the fit takes them, the logarithm where `logged`."""
+    values = np.array(values, float)
+    values[..., logged] = np.log(values[..., logged])
+    return values
+
+
+def _decoded(coded, logged):
+    coded = np.array(coded, float)
+    coded[..., logged] = np.exp(coded[..., logged])
+    return coded
+
+
 def _halves(vector):
     count = len(BOOST_NAMES)
     return (booster_half(**dict(zip(BOOST_NAMES, vector[:count]))),
@@ -634,7 +663,9 @@ def fit_booster(runs, ut, sense_capacitance, tag="high", vin=NOMINAL_VIN, log=No
     count = len(BOOST_NAMES)
     free = np.array([True] * count + [name not in BOOST_UP_FIXED for name in BOOST_NAMES])
     fixed = np.array([1.0] * count + [BOOST_UP_FIXED.get(name, 1.0) / start_values[name] for name in BOOST_NAMES])
-    bounds = tuple(np.array([dict(values, i0=values["i0"] * bias)[n] for n in BOOST_NAMES] * 2)[free] / scale[free]
+    logged = np.array([name in setting.logged for name in BOOST_NAMES] * 2)
+    bounds = tuple(_coded(np.array([dict(values, i0=values["i0"] * bias)[n] for n in BOOST_NAMES] * 2)[free]
+                          / scale[free], logged[free])
                    for values in (BOOST_LOWER, BOOST_UPPER))
 
     grid = uniform_grid(0.0, setting.window, setting.step)
@@ -646,7 +677,7 @@ def fit_booster(runs, ut, sense_capacitance, tag="high", vin=NOMINAL_VIN, log=No
 
     def batch(coded):
         vectors = np.tile(fixed, (len(coded), 1))
-        vectors[:, free] = coded
+        vectors[:, free] = _decoded(coded, logged[free])
         pairs = [_halves(vector * scale) for vector in vectors]
         gate, sense, _ = BoosterRows(pairs, len(runs), ut, vin, hold=False).run(grid, np.tile(slopes, len(pairs)))
         rows = []
@@ -668,11 +699,11 @@ def fit_booster(runs, ut, sense_capacitance, tag="high", vin=NOMINAL_VIN, log=No
         start = np.ones(len(scale))
         start[count] = 4.3 / 2.4
         start[[BOOST_NAMES.index("vto"), count + BOOST_NAMES.index("vto")]] = vto / BOOST_START["vto"]
-        results.append(converged(f"booster_{tag}_{number + 1}", None, start[free], bounds, BOOST_EVALUATIONS,
-                                 log, batch=batch))
+        results.append(converged(f"booster_{tag}_{number + 1}", None, _coded(start, logged)[free], bounds,
+                                 BOOST_EVALUATIONS, log, batch=batch, floor=np.where(logged[free], 1.0, 1e-2)))
     best = best_start(results)
     vector = fixed.copy()
-    vector[free] = best.x
+    vector[free] = _decoded(best.x, logged[free])
     down, up = _halves(vector * scale)
     return down, up, float(np.sqrt(np.mean(best.fun ** 2)))
 
@@ -704,7 +735,7 @@ def fit_hold(runs, down, up, ut, vin=NOMINAL_VIN, log=None):
     if not any(a < 0 for a, *_ in runs) or not any(a > 0 for a, *_ in runs):
         raise FitError("hold-off: turns of both signs are needed, one for each half's hold")
     scale = np.array([HOLD_START[n] for n in HOLD_NAMES])
-    bounds = tuple(np.array([values[n] for n in HOLD_NAMES]) / scale for values in (HOLD_LOWER, HOLD_UPPER))
+    bounds = tuple(np.log(np.array([values[n] for n in HOLD_NAMES]) / scale) for values in (HOLD_LOWER, HOLD_UPPER))
     grid = uniform_grid(0.0, HOLD_WINDOW, HOLD_STEP)
     halves = {"down": dict(down), "up": dict(up)}
     parts = []
@@ -718,7 +749,7 @@ def fit_hold(runs, down, up, ut, vin=NOMINAL_VIN, log=None):
         def batch(coded, name=name, turns=turns, diode=diode, picks=picks):
             pairs = []
             for vector in coded:
-                trial = dict(halves, **{name: dict(halves[name], **dict(zip(HOLD_NAMES, vector * scale)))})
+                trial = dict(halves, **{name: dict(halves[name], **dict(zip(HOLD_NAMES, np.exp(vector) * scale)))})
                 pairs.append((trial["down"], trial["up"]))
             gate = BoosterRows(pairs, len(turns), ut, vin, hold=True).run_held(grid, np.tile(diode, len(pairs)))
             return np.array([np.concatenate([np.tanh(sampled(gate[:, k * len(turns) + r], pick) / HOLD_SPAN)
@@ -728,12 +759,12 @@ def fit_hold(runs, down, up, ut, vin=NOMINAL_VIN, log=None):
 
         results = []
         for number, capacitance in enumerate(HOLD_CH_STARTS):
-            start = np.ones(len(scale))
-            start[HOLD_NAMES.index("ch")] = capacitance / HOLD_START["ch"]
+            start = np.zeros(len(scale))
+            start[HOLD_NAMES.index("ch")] = np.log(capacitance / HOLD_START["ch"])
             results.append(converged(f"hold_{name}_{number + 1}", None, start, bounds, HOLD_EVALUATIONS, log,
-                                     batch=batch))
+                                     batch=batch, floor=1.0))
         best = best_start(results)
-        halves[name].update(zip(HOLD_NAMES, best.x * scale))
+        halves[name].update(zip(HOLD_NAMES, np.exp(best.x) * scale))
         parts.append(best.fun)
     return halves["down"], halves["up"], float(np.sqrt(np.mean(np.concatenate(parts) ** 2)))
 
