@@ -1406,11 +1406,13 @@ its run.
        200, the pass array in 17 and 18 of 1000 and the amplifier, divider
        and gate-capacitance fits in 8 to 26 of 400. The model bench at the
        four corners then needed 146 booster and 92 hold evaluations at
-       ss_cold against counts of 300 and 100, which are now 1000 and 400,
-       and it still refuses ss_hot (a hold fit unconverged at 400) and
-       ff_hot (a low-range booster fit unconverged at 1000): both creep
-       along a shallow valley, and no other start or scaling was tried
-       (pending item ``model_fit_corners``). The
+       ss_cold against counts of 300 and 100, which are now 1000 and 400.
+       It then refused ss_hot (a hold fit unconverged at 400) and ff_hot (a
+       low-range booster fit unconverged at 1000). The low range's booster
+       fit now works in ln Ko, whose bound it creeps towards, and the hold
+       fit in ln Ch, ln Kh and ln Kc with its second start at 80 fF, and on
+       81f5e8b every fit converged at all four corners (booster 25 to 145
+       of 1000, hold 25 to 127 of 400, sink 17 to 41 of 200). The
        model bench prints the release overshoot of the model and of the
        transistors with its error: 136.72 mV against 97.93 mV, 39.6 %,
        where model_undershoot is 5.99 % (118.0 mV against 125.5 mV). No row
@@ -1420,8 +1422,10 @@ its run.
        no fitted parameter by more than 10^-3 (largest move 1.2e-4, the
        booster's hi_d_cd); row ``model_undershoot``; the datasheet's model
        table with its release column (``make model-agreement`` on cf838d6:
-       release error 39.6 % at tt and 54.7 % at ss_cold, and ss_hot and
-       ff_hot marked as refused).
+       release error 39.6 % at tt and 54.7 % at ss_cold, ss_hot and
+       ff_hot marked as refused; on 81f5e8b undershoot error 6.0 %, 14.7 %,
+       0.6 % and 9.9 % and release error 39.6 %, 54.7 %, 80.3 % and 66.8 %
+       at tt, ss_cold, ss_hot and ff_hot).
    * - TP-3
      - high
      - RANGE lowered 5 us after it rose: TAILHI fell with RANGE while
@@ -1488,3 +1492,17 @@ its run.
        1.2122 V on the sign-off's draw); failure note "Booster halves
        cycling after the dc bench's 10 mA step"; pending item
        ``booster_cycle``.
+   * - SO-3
+     - medium
+     - With its step T fixed 0.7 % short (1.82504 us against the 1.84333 us
+       that its timing run reads, tt, 1 mA, 10 ns steps), range_turn turned
+       segment 1 back at 0.882 V on its CLOSE and held it there for 1.0 us;
+       the opening edge's kick then took CLOSE to 0.951 V for about 10 ns,
+       which the row counts as a switch closed against RANGE.
+     - None in the circuit. The hold in mid-close is the design's own, and
+       the output's excursion (22.9 mV) is the bench's own turn's (22.8 mV).
+       A hold that never rests near the threshold is not built.
+     - Failure note "Turning sequencer: a held switch read as closed after
+       the turn"; pending item ``turn_held_close``; row
+       ``range_turn_against`` (0 at the bench's own turns, where CLOSE is
+       held near 0.94 V).

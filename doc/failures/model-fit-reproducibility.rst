@@ -201,7 +201,7 @@ On the sign-off block data at tt the largest change of a card parameter is
 6.8e-6 (lo_d_ko), and the model step on the new card, run on its own
 outside the bench, gave an undershoot of 117.974 mV against 117.967 mV,
 which puts model_undershoot at 5.985 % against 5.99 %. On the test case the largest move
-under the perturbation is 1.23e-4 (hi_d_cd), as before. The bench itself
-has not been run again at ss_hot and ff_hot, so the datasheet's agreement
-table and the pending item ``model_fit_corners`` still stand until the next
-sign-off run.
+under the perturbation is 1.23e-4 (hi_d_cd), as before. ``make
+model-agreement`` on 81f5e8b then wrote a card at all four corners, with
+model_undershoot 5.985 % at tt, 14.66 % at ss_cold, 0.58 % at ss_hot and
+9.93 % at ff_hot.

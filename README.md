@@ -472,9 +472,9 @@ deck starts with VIN and the load at zero for that reason. The failure notes
 `doc/failures/logic-deck-operating-point.rst` give the causes and attempts. The bench
 prints the release overshoot of the step on the model and on the transistors with its
 error, which no row bounds (release_overshoot_err_pct 39.6 % and model_undershoot
-6.0 % at tt in the sign-off run of 724151d). At ss_hot and ff_hot one booster fit does
-not converge inside its count, and the bench refuses those corners (pending item
-`model_fit_corners`).
+6.0 % at tt in the sign-off run of 724151d). `make model-agreement` on 81f5e8b, whose
+low-range booster fit works in the logarithm of the pull-up bound and whose hold fit in
+the logarithms of its three parameters, converged every fit at all four corners.
 
 Each booster half's sense node carries the local loop's gain A up to the stage's
 swing, and a diode node of its own, so the regulated pull-down sense and the pull-up
