@@ -1492,6 +1492,21 @@ its run.
        1.2122 V on the sign-off's draw); failure note "Booster halves
        cycling after the dc bench's 10 mA step"; pending item
        ``booster_cycle``.
+   * - SO-2
+     - medium
+     - ``.ci/run`` on a clean clone of d421bd8 took 37 min 56 s on an idle
+       machine against the 30-minute budget of section 13.6, with the
+       cores busy 7.6 of 8 on average.
+     - The drawn blocks' configurations run one after another on two cores
+       beside the whole circuit on every core, in place of every
+       configuration at once, and range_turn's first window opens at
+       30 us. A coarser range_turn step, source stepping alone in the loop
+       decks and the model's sweeps as transients were tried and not kept.
+       The sign-off's hsa mode makes the model bench's dc sweeps about six
+       times slower (pending item ``tool_dc_sweep_hsa``).
+     - ``.ci/run`` on a clean clone of 783a361: 31 min 11 s, exit 0, the
+       same SIGNOFF lines as before; failure note "Sign-off over its 30
+       minutes with the turning sequencer"; pending item ``ci_time``.
    * - SO-3
      - medium
      - With its step T fixed 0.7 % short (1.82504 us against the 1.84333 us

@@ -74,6 +74,8 @@ or side by side at tt.
        the 10 ns limit
      - yes
 
-The result of the kept changes on a clean clone is in section 10 of the
-README and in the pending list's ``ci_time``. The hsa mode is the sign-off's
-own setting and stays, so the pending list holds it as a ``tool:`` item.
+With the two kept changes ``.ci/run`` on a clean clone of 783a361 took
+31 min 11 s on the same idle machine, with 234 min of user CPU time, and every
+configuration signed off as before. That is still over the 30 minutes, so
+``ci_time`` stays on the pending list. The hsa mode is the sign-off's own
+setting and stays, so the pending list holds it as a ``tool:`` item.
