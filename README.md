@@ -614,7 +614,9 @@ on an idle 8-core machine with 287 min of user CPU time, so the run is bound by 
 work. On a clean clone of 783a361, with the new schedule and range_turn's first window
 at 30 us in place of 50 us, it took 31 min 11 s with 234 min of user CPU time (pytest
 448 s beside the sign-off, the whole circuit's spec stage 1705 s and its faults 130 s,
-the drawn blocks done after 19 min), over the 30-minute aim (pending item `ci_time`).
+the drawn blocks done after 19 min), and on e349a30, with the same circuits and benches,
+35 min 41 s with 259 min (spec stage 1847 s, faults 251 s), over the 30-minute aim
+(pending item `ci_time`).
 Summed over their runs, range_turn (2605 s, 8 runs, 10 ns steps over both of its
 runs), dc (2196 s, 34 runs), start (1801 s), trim (1407 s) and loop_mc (1075 s) take
 most of the spec stage. The sign-off's ngspice start-up file sets ngbehavior=hsa for
