@@ -14,8 +14,8 @@ Chevlo loop gain by Tian's method at four loads
 * and rebuilds the circuit. Four copies in one matrix failed their operating
 * point at ss_cold with the core extracted, while each copy alone converges.
 * Each analysis solves its own operating point. The first of each load is
-* written out and checked, and loop_pm.py refuses a log in which any of them
-* failed to converge.
+* written out from its ac run and checked, and loop_pm.py refuses a log in
+* which any of them failed to converge.
 *
 * The sweeps start at 10 mHz, where loop_pm.py reads the sense of each loop at
 * DC. The load-tracking path can close a positive-feedback loop around the
@@ -47,14 +47,14 @@ while n <= 4
   alterparam vsg = $c
   reset
   set m = "$&n"
-  op
-  wrdata loop_op_{$m}.txt v(vout) v(fbd) v(fbi)
 * run 1, voltage injection
   ac dec 20 10m 1g
   wrdata loop_v_{$m}.txt v(fbd) v(fbi)
   if n = 4
     wrdata loop_gate_{$m}.txt v(xloop.gate) v(fbi)
   end
+  setplot previous
+  wrdata loop_op_{$m}.txt v(vout) v(fbd) v(fbi)
 * run 2, current injection
   alter vinj acmag = 0
   alter iinj acmag = 1

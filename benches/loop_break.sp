@@ -30,13 +30,17 @@ iinj     0         fbd       dc 0 ac 0
 * converge, and more iterations a stepping point help too.
 * The plain Newton run before the stepping failed at every load and corner
 * tried, and with 1000 iterations it took about a third of each operating
-* point, which ngspice solves again before each of the two ac runs, so it is
-* skipped (noopiter): the loop_mc run at tt took 43 s instead of 88 s, and
-* its operating points and both ac runs at 1 mA and 10 mA came out the same
-* to the last printed digit.
+* point, which ngspice solves again before each ac run, so it is skipped
+* (noopiter): the loop_mc run at tt took 43 s instead of 88 s, and its
+* operating points and both ac runs at 1 mA and 10 mA came out the same to
+* the last printed digit.
+* Each ac run keeps its operating point as a plot (keepopinfo), so the decks
+* write the first run's point out in place of solving it once more with op.
+* At 1 mA and tt that point read the same as op to all eleven digits, and an
+* operating point costs 10.5 s and 4,834 iterations there.
 .nodeset v(vout)=1.2 v(fbd)=0.6
 .nodeset v(xloop.gate)={vdd - vsg} v(xloop.snst)=1.2 v(xloop.tailhi)={hirange * vdd}
-.options itl1=1000 noopiter klu
+.options itl1=1000 noopiter klu keepopinfo
 
 * Sequencer steps at the state of their range
 * With the drawn amplifier of 1 um sensed sinks, Newton at ss_cold and 10 mA

@@ -26,10 +26,10 @@ while n <= 2
   alterparam vsg = $c
   reset
   set m = "$&n"
-  op
-  wrdata loop_op_{$m}.txt v(vout) v(fbd) v(fbi)
   ac dec 10 10m 1g
   wrdata loop_v_{$m}.txt v(fbd) v(fbi)
+  setplot previous
+  wrdata loop_op_{$m}.txt v(vout) v(fbd) v(fbi)
   alter vinj acmag = 0
   alter iinj acmag = 1
   ac dec 10 10m 1g

@@ -95,16 +95,6 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
 
 
-def sweep_values(deck, source):
-    """Values of `source` in the deck's first two-source dc line that sweeps it second."""
-    for line in deck.read_text().splitlines():
-        words = line.split()
-        if len(words) == 9 and words[0] == "dc" and words[5] == source:
-            first, last, step = (spice_number(w) for w in words[6:9])
-            return np.arange(first, last + step / 2, step)
-    raise BenchError(f"{deck.name}: no dc line sweeping {source} second")
-
-
 def _parameters(words):
     return dict(word.split("=", 1) for word in words if "=" in word)
 
@@ -173,16 +163,12 @@ GATE_SPAN = (0.5, 1.4)
 
 
 def fit_pass_block(runs, vdd, ut):
-    deck = blocks.DECKS / "pass.sp"
-    vsd_values = sweep_values(deck, "vsd")
     params, fits = {}, []
     for tag, prefix in (("high", "hi"), ("low", "lo")):
-        vsg, (ivsd, _, _) = blocks.read_columns(runs[f"pass_{tag}"].folder / f"pass_dc_{tag}.txt", 3)
+        vsg, (vsd, ivsd, _, _) = blocks.read_staircase(runs[f"pass_{tag}"].folder / f"pass_dc_{tag}.txt", 5)
         if vsg.min() > fit.PASS_VSG_LOW + 1e-6 or vsg.max() < fit.PASS_VSG_HIGH - 1e-6:
             raise BlockLogError(f"pass: the {tag} sweep does not cover the fitted span of V_SG")
-        pieces = blocks.split_restarts(vsg, len(vsd_values))
         current = -ivsd
-        vsd = np.concatenate([np.full(len(p), v) for p, v in zip(pieces, vsd_values)])
         if np.median(current) <= 0:
             raise BlockLogError("pass: the array's current flows the wrong way")
         values, rms, worst = fit.fit_pass(vsg, vsd, current, ut, fits)
@@ -213,7 +199,7 @@ def fit_pass_block(runs, vdd, ut):
 def fit_ea_block(runs):
     params, bounds, log = {}, [], []
     for tag, prefix in (("high", "hi"), ("low", "lo")):
-        vfb, (igate, iload, isupply) = blocks.read_columns(runs[f"ea_dc_{tag}"].folder / f"ea_dc_{tag}.txt", 3)
+        vfb, (igate, iload, isupply) = blocks.read_staircase(runs[f"ea_dc_{tag}"].folder / f"ea_dc_{tag}.txt", 4)
         pieces = blocks.split_restarts(vfb)
         loads, gms, sources, sinks, offsets, quiescent = [], [], [], [], [], []
         for piece in pieces:
@@ -243,7 +229,7 @@ def fit_ea_block(runs):
         # its offset's current, so the rest level is taken net of that drive.
         # Taken as the sweep's zero crossing, it counted the offset twice.
         laws = {name: [params[f"{prefix}_{name}{k}"] for k in range(3)] for name in ("gm", "isrc", "isnk")}
-        vgate, (igate, iload, _) = blocks.read_columns(runs[f"ea_out_{tag}"].folder / f"ea_out_{tag}.txt", 3)
+        vgate, (igate, iload, _) = blocks.read_staircase(runs[f"ea_out_{tag}"].folder / f"ea_out_{tag}.txt", 4)
         conductances, rests, out_loads = [], [], []
         for piece in blocks.split_restarts(vgate):
             use = piece[(vgate[piece] >= GATE_SPAN[0] - 1e-6) & (vgate[piece] <= GATE_SPAN[1] + 1e-6)]

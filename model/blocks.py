@@ -142,6 +142,41 @@ def read_complex(path, vectors):
     return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
 
 
+# A step's source holds its value exactly, so points that differ by less than
+# this lie on one step.
+STEP_TOLERANCE = 1e-9
+
+
+def _runs(time):
+    return np.split(np.arange(len(time)), np.flatnonzero(np.diff(time) < 0) + 1)
+
+
+def step_ends(time, stepped):
+    """Index of the last point of every step in appended staircase runs: each
+    run's last point, and every point that ends a flat stretch of `stepped`
+    before the ramp to the next step, where ngspice puts a point at the ramp's
+    corner."""
+    ends, counts = [], set()
+    for run in _runs(time):
+        moves = np.abs(np.diff(stepped[run])) > STEP_TOLERANCE
+        flat_before = np.r_[False, ~moves[:-1]]
+        found = list(run[:-1][moves & flat_before]) + [run[-1]]
+        counts.add(len(found))
+        ends.extend(found)
+    if len(counts) != 1:
+        raise BlockLogError("staircase runs with different numbers of steps")
+    return np.array(ends, dtype=int)
+
+
+def read_staircase(path, vectors):
+    """A wrdata file of appended staircase runs whose first vector is the
+    stepped source: that source and each other vector at the end of every
+    step, laid out as a two-source dc sweep."""
+    time, columns = read_columns(path, vectors)
+    ends = step_ends(time, columns[0])
+    return columns[0][ends], [column[ends] for column in columns[1:]]
+
+
 def split_restarts(scale, count=None):
     """Cut a two-source DC sweep, or appended transient runs, where the scale restarts."""
     scale = np.asarray(scale)

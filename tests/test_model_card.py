@@ -28,10 +28,12 @@ ECHO_KEYS = ("pass_cap", "pass_drain", "ea_cap", "comp_supply", "comp_cap", "com
 
 # --- Case ------------------------------------------------------------------------------
 # A perturbed copy moves every value of the data files and logs by one part in
-# 1e9, as another machine's rounding would, but no sweep or time column and no
-# whole number (codes, signs of a run). The sign comes from the value's last
-# bit, so that a value given twice, as the divider's VOUT at every code is,
-# moves the same way twice.
+# 1e9, as another machine's rounding would, but no sweep or time column, no
+# column of a source that a staircase sets (the stepped source first, then
+# the pass array's drain voltage) and no whole number (codes, signs of a run).
+# The sign comes from the value's last bit, so that a value given twice, as
+# the divider's VOUT at every code is, moves the same way twice.
+STAIRCASE_SOURCES = {"ea_dc": 1, "ea_out": 1, "pass_dc": 2}
 
 def perturbed(values):
     values = np.asarray(values, float)
@@ -48,6 +50,7 @@ def copy_case(target, perturb):
         elif source.suffix == ".txt":
             data = np.loadtxt(source, ndmin=2)
             scale = np.all(data == data[:, :1], axis=0)
+            scale[1:2 * STAIRCASE_SOURCES.get(source.stem.rsplit("_", 1)[0], 0):2] = True
             np.savetxt(folder / source.name, np.where(scale, data, perturbed(data)), fmt="%.15e")
         elif source.suffix == ".log":
             lines = []

@@ -470,9 +470,35 @@ def test_a_low_range_log_without_its_sink_runs_is_refused(tmp_path):
         bench.fit_comp_range(low_range_run(tmp_path), UT, "low")
 
 
+def staircase(stepped, *others):
+    """wrdata columns of one staircase run with two points on each step, as
+    the case keeps them."""
+    stepped = np.repeat(stepped, 2)
+    time = 1e-6 * np.arange(len(stepped))
+    columns = [stepped] + [other(stepped) for other in others]
+    return np.column_stack([value for column in columns for value in (time, column)])
+
+
+def test_a_staircase_gives_the_last_point_of_each_step(tmp_path):
+    run = staircase(np.array([0.1, 0.2, 0.3]), lambda v: 10 * v)
+    run[1::2, 3] += 1.0
+    np.savetxt(tmp_path / "stairs.txt", np.vstack([run, run]))
+    stepped, (other,) = blocks.read_staircase(tmp_path / "stairs.txt", 2)
+    assert stepped == pytest.approx([0.1, 0.2, 0.3] * 2)
+    assert other == pytest.approx([2.0, 3.0, 4.0] * 2)
+
+
+def test_staircase_runs_of_different_lengths_are_refused(tmp_path):
+    np.savetxt(tmp_path / "stairs.txt", np.vstack([staircase(np.array([0.1, 0.2, 0.3])),
+                                                   staircase(np.array([0.1, 0.2]))]))
+    with pytest.raises(BlockLogError, match="numbers of steps"):
+        blocks.read_staircase(tmp_path / "stairs.txt", 1)
+
+
 def test_a_pass_sweep_short_of_the_fitted_span_is_refused(tmp_path):
-    vsg = np.tile(np.arange(0.5, 1.31, 0.05), 5)
-    rows = np.column_stack([vsg, -1e-3 * vsg, vsg, 1e-6 * vsg, vsg, 1e-6 * vsg])
+    run = staircase(np.arange(0.5, 1.31, 0.05), lambda v: 0.6 + 0 * v, lambda v: -1e-3 * v,
+                    lambda v: 1e-6 * v, lambda v: 1e-6 * v)
+    rows = np.vstack([run] * 5)
     for tag in ("high", "low"):
         np.savetxt(tmp_path / f"pass_dc_{tag}.txt", rows)
     runs = {name: bench.Run(tmp_path, "", 1.0) for name in ("pass_high", "pass_low", "pass_cap")}

@@ -25,36 +25,100 @@ xpass  vin 0 pgate vout range iseq snst snsf tailhi  chevlo_pass
 .csparam vhigh = {vdd}
 
 * The KLU solver, and no plain Newton run before the stepping: every point of
-* the dc sweeps fell back to gmin stepping, and the two together took the
-* high-range sweep at tt from 156 s to 79 s and the output sweep from 65 s to
-* 44 s, with the same currents to 1e-12 A.
+* the sweeps, run as dc sweeps, fell back to gmin stepping, and the two
+* together took the high-range sweep at tt from 156 s to 79 s and the output
+* sweep from 65 s to 44 s, with the same currents to 1e-12 A.
 .options klu noopiter
 
 .control
 set num_threads=1
-save i(vgh) i(vout) i(vfb) i(vsup)
+save v(fb) v(gate) i(vgh) i(vout) i(vfb) i(vsup)
+
+* --- Staircases in place of dc sweeps ------------------------------------------------------
+* The sign-off's HSPICE mode solves every point of a dc sweep from the start,
+* so each row of a sweep runs as a transient staircase from the operating
+* point of its first value, and the bench reads the last point of each step.
+* With 100 us steps the low-range input sweep at tt read within 0.9 nA of
+* the dc sweep's output currents, and within 0.06 nA at 73 of its 78 points,
+* in 22 s against 81 s. Steps of 1 us left 42 nA, and 30 us left 0.34 nA.
+let hold = 100u
+let ramp = 10u
+let fb_values = 0.51 + 0.015 * vector(13)
+let gate_values = 0.5 + 0.1 * vector(10)
+let fb_stairs = vector(4 * length(fb_values) - 2)
+let gate_stairs = vector(4 * length(gate_values) - 2)
+let fb_stairs[1] = fb_values[0]
+let gate_stairs[1] = gate_values[0]
+let k = 1
+while k lt length(fb_values)
+  let fb_stairs[4 * k - 2] = k * hold - ramp
+  let fb_stairs[4 * k - 1] = fb_values[k - 1]
+  let fb_stairs[4 * k] = k * hold
+  let fb_stairs[4 * k + 1] = fb_values[k]
+  if k lt length(gate_values)
+    let gate_stairs[4 * k - 2] = k * hold - ramp
+    let gate_stairs[4 * k - 1] = gate_values[k - 1]
+    let gate_stairs[4 * k] = k * hold
+    let gate_stairs[4 * k + 1] = gate_values[k]
+  end
+  let k = k + 1
+end
+let fb_stop = length(fb_values) * hold
+let gate_stop = length(gate_values) * hold
+let fb_first = fb_values[0]
+let gate_first = gate_values[0]
+let step = hold / 50
+let limit = hold / 10
 
 * part dc_high
 * --- Output current against input, six loads, high range --------------------------------
-dc vfb 0.51 0.69 0.015 vsgp 0.6 1.1 0.1
-wrdata ea_dc_high.txt i(vgh) i(vout) i(vsup)
+unset appendwrite
+foreach vsg_now 0.6 0.7 0.8 0.9 1.0 1.1
+  alter vsgp dc = $vsg_now
+  alter vfb dc = $&const.fb_first
+  alter @vfb[pwl] = const.fb_stairs
+  tran $&const.step $&const.fb_stop 0 $&const.limit
+  wrdata ea_dc_high.txt v(fb) i(vgh) i(vout) i(vsup)
+  set appendwrite
+end
 
 * part out_high
 * --- Output current against the held gate line, three loads, high range ------------------
-dc vgh 0.5 1.4 0.1 vsgp 0.6 1.1 0.25
-wrdata ea_out_high.txt i(vgh) i(vout) i(vsup)
+unset appendwrite
+foreach vsg_now 0.6 0.85 1.1
+  alter vsgp dc = $vsg_now
+  alter vgh dc = $&const.gate_first
+  alter @vgh[pwl] = const.gate_stairs
+  tran $&const.step $&const.gate_stop 0 $&const.limit
+  wrdata ea_out_high.txt v(gate) i(vgh) i(vout) i(vsup)
+  set appendwrite
+end
 
 * part dc_low
 * --- Output current against input, six loads, low range ---------------------------------
 alter vrng dc = 0
-dc vfb 0.51 0.69 0.015 vsgp 0.5 1.0 0.1
-wrdata ea_dc_low.txt i(vgh) i(vout) i(vsup)
+unset appendwrite
+foreach vsg_now 0.5 0.6 0.7 0.8 0.9 1.0
+  alter vsgp dc = $vsg_now
+  alter vfb dc = $&const.fb_first
+  alter @vfb[pwl] = const.fb_stairs
+  tran $&const.step $&const.fb_stop 0 $&const.limit
+  wrdata ea_dc_low.txt v(fb) i(vgh) i(vout) i(vsup)
+  set appendwrite
+end
 
 * part out_low
 * --- Output current against the held gate line, three loads, low range -------------------
 alter vrng dc = 0
-dc vgh 0.5 1.4 0.1 vsgp 0.5 1.0 0.25
-wrdata ea_out_low.txt i(vgh) i(vout) i(vsup)
+unset appendwrite
+foreach vsg_now 0.5 0.75 1.0
+  alter vsgp dc = $vsg_now
+  alter vgh dc = $&const.gate_first
+  alter @vgh[pwl] = const.gate_stairs
+  tran $&const.step $&const.gate_stop 0 $&const.limit
+  wrdata ea_out_low.txt v(gate) i(vgh) i(vout) i(vsup)
+  set appendwrite
+end
 
 * part cap
 * --- Input and output capacitance at 1 MHz, 1 mA -------------------------------------------

@@ -23,18 +23,54 @@ xpass  vin 0 gate vout range iseq snst snsf tailhi   chevlo_pass
 
 .control
 set num_threads=1
-save i(vsd) i(vsg) i(vst) i(vsf) i(vsup)
+save v(vin) v(gate) v(vout) i(vsd) i(vsg) i(vst) i(vsf) i(vsup)
+
+* --- Staircase in place of a dc sweep -------------------------------------------------------
+* As in ea.sp, each row runs as a transient staircase of 100 us steps from the
+* operating point of its first value, because the sign-off's HSPICE mode
+* solves every point of a dc sweep from the start.
+let hold = 100u
+let ramp = 10u
+let sg_values = 0.45 + 0.05 * vector(18)
+let sg_stairs = vector(4 * length(sg_values) - 2)
+let sg_stairs[1] = sg_values[0]
+let k = 1
+while k lt length(sg_values)
+  let sg_stairs[4 * k - 2] = k * hold - ramp
+  let sg_stairs[4 * k - 1] = sg_values[k - 1]
+  let sg_stairs[4 * k] = k * hold
+  let sg_stairs[4 * k + 1] = sg_values[k]
+  let k = k + 1
+end
+let sg_stop = length(sg_values) * hold
+let sg_first = sg_values[0]
+let step = hold / 50
+let limit = hold / 10
 
 * part high
 * --- Current, high range -------------------------------------------------------------
-dc vsg 0.45 1.3 0.05 vsd 0.2 1.0 0.2
-wrdata pass_dc_high.txt i(vsd) i(vst) i(vsf)
+unset appendwrite
+foreach vsd_now 0.2 0.4 0.6 0.8 1.0
+  alter vsd dc = $vsd_now
+  alter vsg dc = $&const.sg_first
+  alter @vsg[pwl] = const.sg_stairs
+  tran $&const.step $&const.sg_stop 0 $&const.limit
+  wrdata pass_dc_high.txt v(vin)-v(gate) v(vin)-v(vout) i(vsd) i(vst) i(vsf)
+  set appendwrite
+end
 
 * part low
 * --- Current, low range --------------------------------------------------------------
 alter vrng dc = 0
-dc vsg 0.45 1.3 0.05 vsd 0.2 1.0 0.2
-wrdata pass_dc_low.txt i(vsd) i(vst) i(vsf)
+unset appendwrite
+foreach vsd_now 0.2 0.4 0.6 0.8 1.0
+  alter vsd dc = $vsd_now
+  alter vsg dc = $&const.sg_first
+  alter @vsg[pwl] = const.sg_stairs
+  tran $&const.step $&const.sg_stop 0 $&const.limit
+  wrdata pass_dc_low.txt v(vin)-v(gate) v(vin)-v(vout) i(vsd) i(vst) i(vsf)
+  set appendwrite
+end
 
 * part cap
 * --- Gate and drain capacitance at 1 MHz, both ranges --------------------------------

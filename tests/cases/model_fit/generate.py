@@ -7,8 +7,10 @@
     python3 tests/cases/model_fit/generate.py build/signoff/chevlo/spec/model/tt
 
 Each job keeps the log lines that the fits read and its data files, the
-booster's runs cut to the points that the fits read, every value rounded to
-seven digits and every time, frequency or swept source to eleven. The files written say so in their first line.
+booster's runs cut to the points that the fits read, the staircases of the
+amplifier and the pass array cut to the last two points of each step, every
+value rounded to seven digits and every time, frequency or swept source to
+eleven. The files written say so in their first line.
 """
 
 import json
@@ -26,6 +28,7 @@ HEADER = "model bench block run, written by tests/cases/model_fit/generate.py"
 ECHO_KEYS = ("pass_cap", "pass_drain", "ea_cap", "comp_supply", "comp_cap", "comp_run", "comp_turn",
              "comp_sink", "div_dc", "div_ac")
 BLOCK_JOBS = [name for name, deck, _ in bench.RUNS if deck != "step"]
+STAIRCASES = ("ea_dc", "ea_out", "pass_dc")
 
 
 def kept_rows(data, log, key, window):
@@ -53,6 +56,9 @@ def write_job(source, target, name, header):
         kind = path.stem.rsplit("_", 1)[0]
         if kind in windows:
             data = kept_rows(data, log, *windows[kind])
+        if kind in STAIRCASES:
+            ends = blocks.step_ends(data[:, 0], data[:, 1])
+            data = data[np.union1d(ends - 1, ends)]
         scale = np.all(data == data[:, :1], axis=0)
         np.savetxt(target / path.name, data, fmt=["%.10e" if column else "%.6e" for column in scale], header=header)
 
