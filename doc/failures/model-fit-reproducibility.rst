@@ -205,3 +205,15 @@ under the perturbation is 1.23e-4 (hi_d_cd), as before. ``make
 model-agreement`` on 81f5e8b then wrote a card at all four corners, with
 model_undershoot 5.985 % at tt, 14.66 % at ss_cold, 0.58 % at ss_hot and
 9.93 % at ff_hot.
+
+The amplifier and pass-array sweeps later became transient staircases (the
+failure note "Sign-off over its 30 minutes with the turning sequencer"), and
+the case was written again from a bench run at tt on 207ecd6. The
+perturbation test keeps every column that a source sets unmoved, the stepped
+source and the pass array's drain voltage as it kept the dc sweeps' scale,
+and its largest move stays 1.23e-4 (hi_d_cd). Moving the pass array's V_SG
+values by one part in 1e9 as well, on the old case and on the new one alike,
+puts the pass fit into another minimum, with a cost of 0.0118 against 0.0252
+and its threshold hi_vt on its 1.2 V bound. The sources hold their values
+exactly on any machine, so this does not reach the card, but the fit's
+minimum is not unique.

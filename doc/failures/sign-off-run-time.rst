@@ -79,3 +79,46 @@ With the two kept changes ``.ci/run`` on a clean clone of 783a361 took
 configuration signed off as before. That is still over the 30 minutes, so
 ``ci_time`` stays on the pending list. The hsa mode is the sign-off's own
 setting and stays, so the pending list holds it as a ``tool:`` item.
+
+A second round of single decks, run alone or two to four side by side at tt
+and ss_cold with 1 mA of load, followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Result
+     - Kept
+   * - range_turn with a tighter truncation error test: 100 ns steps with
+       trtol = 1, 50 ns with trtol = 1, 30 ns with trtol = 2, 20 ns with
+       trtol = 1
+     - at tt 214 s, 192 s, 183 s and 292 s against 352 s (8,899 to 17,190
+       points against 27,269), every case within 1.3 mV of the 10 ns run but
+       one: at 50 ns the turn 0.99 T after RANGE fell read 33.6 mV against
+       3.1 mV; at ss_cold the worst case read 31.13 mV, 33.24 mV and
+       36.17 mV against 33.58 mV
+     - no, because the figures move by up to 2.6 mV either way with the step
+       setting, and ff_hot keeps 5.7 mV of the row's margin
+   * - the loop decks without their op: each first ac run keeps its
+       operating point as a plot (keepopinfo), which is written out and
+       checked in its place
+     - loop at tt with the same four margins and loop sign to the printed
+       digit, 9 operating points against 13; three loop_mc samples the same
+       to the printed digit, 26 s to 33 s each against 50 s to 58 s
+     - yes
+   * - the model bench's amplifier and pass-array sweeps as transient
+       staircases, one run a row from the operating point of its first
+       value, read at the last point of each 100 us step
+     - 345 s of CPU time for the bench against about 600 s, the low-range
+       amplifier sweep 22 s against 81 s; output currents within 0.9 nA of
+       the dc sweeps, amplifier offsets within 0.2 %; model_undershoot
+       5.996 % against 5.985 % and the release overshoot's error 39.62 %
+       against 39.61 %
+     - yes
+   * - every node of a loop_mc operating point given as a nodeset at its
+       solved value, with the plain Newton run
+     - 7 iterations against 4,834, but a partial set of the 23 top-level
+       nodes took 4,839, and the values differ from sample to sample and
+       corner to corner
+     - no, a finding only
