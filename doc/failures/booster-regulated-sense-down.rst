@@ -230,3 +230,184 @@ hold the gate line's ramp. The output count trades boost_delay (14.65 ns
 to 14.98 ns against the 12 ns aim) against the ringing between the halves,
 and that trade stays open, since the pull-up half keeps its diode sense
 (the pull-up half's failure note).
+
+Lag and overshoot of the drawn half
+===================================
+
+Symptom
+-------
+
+With the booster extracted (``signoff run`` of ``signoff/chevlo_comp.toml``)
+the diode node of the half took 8.30 ns to 10.67 ns to reach 63.2 % of its
+move (10.67 ns at ss_hot, 10 ns allowed) and overshot it by 9.06 % to
+10.01 % (10.01 % at tt in the low range, 10 % allowed). The boost bench
+reads the figures below on the schematic and on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - lag_down, schematic
+     - ring high / low, schematic
+     - lag_down, extracted
+     - ring high / low, extracted
+   * - tt
+     - 7.34 ns
+     - 5.28 % / 4.95 %
+     - 8.79 ns
+     - 8.79 % / 10.01 %
+   * - ss_cold
+     - 7.55 ns
+     - 4.58 % / 4.49 %
+     - 9.19 ns
+     - 9.06 % (larger range)
+   * - ss_hot
+     - 8.87 ns
+     - 4.41 % / 4.19 %
+     - 10.67 ns
+     - 9.13 % (larger range)
+   * - ff_hot
+     - 7.03 ns
+     - 5.88 % / 5.28 %
+     - 8.30 ns
+     - 9.99 % (larger range)
+
+On the schematic boost_delay was 15.53 ns to 16.05 ns, boost_idle at most
+1.65 nA (ff_hot) and sink_idle at most 0.55 nA. The diode node's waveform at
+tt on the schematic, high range, does not ring. It peaks at 1.052 of its move
+19 ns after the ramp starts and then falls back over about 200 ns, while
+nfet_ref, which rose by 0.17 mV as copy_down rose by 13.6 mV, settles. The
+extracted node peaks at 1.087 after 20 ns, with the same tail behind it.
+
+Cause
+-----
+
+At rest copy_down sits at 0.06 V, so the dead-zone sinks xd3 and xd3f are in
+triode and their channels couple copy_down to nfet_ref and fixed_ref. The
+0.3 fC that the copy node's rise puts into nfet_ref's 1.8 pF raises xd0's
+sink on the sense node and, through xdb, the stage's own bias, both for the
+time constant of nfet_ref (about 120 ns at tt). A scratch netlist in which
+the gates of xd0 and xdb held their rest voltage from 29.9 us read a ring of
+1.82 % and 2.67 % at tt on the schematic (high and low range), 3.36 % and
+3.82 % with only xd0 held, and 3.67 % and 3.80 % with only xdb held. About
+3.5 % of the 5.3 % is therefore the reference's tail, and the rest is the
+local loop.
+
+By hand, at ss_hot on the schematic's operating point, the common-gate
+device has 88.8 uS (gm and gmbs), the stage input 56.0 uS against 11.7 uS
+of load (a gain of 4.8), the sense capacitor 2.5 pF, and stage_down about
+26 fF. The loop's damping is::
+
+   zeta = (g_load / C_stage + g_cg / C_sense)
+          / (2 sqrt(g_cg (g_load + gm_stage) / (C_sense C_stage)))
+
+which gives a natural frequency of 3.0e8 per second and a damping of about
+0.8. The diode node adds a pole of its own, 46.6 uS against about 120 fF
+(2.6 ns). The drawn layout puts 13.9 fF of wiring on stage_down and 22.1 fF
+on diode_down, which by the same sum lowers the damping to about 0.65, and
+the lag at ss_hot grows by 1.8 ns. In weak inversion every conductance of the
+loop scales with the stage's current, so doubling that current keeps the
+gain and takes the damping to about 1.1.
+
+Attempts
+--------
+
+Each attempt is a change to the committed half, run in scratch copies of the
+boost bench at the four corners (each corner at its own input). The
+estimated extracted figures come from the committed extraction with the
+changed devices edited in, so they hold the existing wiring but none for new
+devices. Ring figures give the high range and then the low range, and
+corners are listed in the order tt, ss_cold, ss_hot and ff_hot. The step
+figures are the whole regulator's step bench at 1.6 V with every block
+extracted. On the committed circuits the same bench on the same machine
+reads an undershoot of 133.33 mV at tt, 125.02 mV at ss_cold, 147.51 mV at
+ss_hot and 145.32 mV at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Change
+     - Result
+     - Reading
+   * - 1. Stage current doubled, xdl 16 um in eight fingers (8 uA at
+       ss_hot)
+     - Schematic lag_down 6.17 ns, 6.27 ns, 7.45 ns and 6.01 ns, ring
+       4.59/4.05 %, 4.01/3.66 %, 3.91/3.60 % and 5.27/4.31 %, boost_delay
+       14.70 ns to 15.46 ns, boost_idle at most 1.65 nA and sink_idle at
+       most 0.55 nA. Estimated extracted lag_down 7.01 ns to 8.87 ns
+       (ss_hot) and ring at most 7.76 % (tt, low range)
+     - the lag falls by 1.4 ns, and the ring only by 0.6 % at ff_hot,
+       because the reference's tail stays
+   * - 2. xd0 and xdb on a reference of their own (1 uA from IBST, 0.2 uA
+       in the low range, with a range switch, an nfet diode of 1 um by 1 um
+       and a pfet MOS capacitor of 256 um2), stage at 4 uA
+     - Schematic lag_down 7.36 ns, 7.57 ns, 8.89 ns and 7.05 ns, ring
+       1.80/2.63 %, 1.95/2.88 %, 1.29/1.93 % and 1.46/2.23 %, boost_delay
+       15.71 ns to 16.27 ns, idle currents as before
+     - the tail goes, but xd0 and the dead-zone sink xd3 then copy two
+       diodes of 1 um by 1 um, each with about 9.3 % of current spread
+       (four separate 1/1 fingers give 4.67 %), against the dead zone's
+       margin of about 30 % at tt
+   * - 3. Changes 1 and 2 together
+     - Schematic lag_down 6.19 ns, 6.28 ns, 7.47 ns and 6.03 ns, ring
+       0.93/1.67 %, 1.30/2.10 %, 0.69/1.31 % and 0.47/1.13 %, boost_delay
+       14.84 ns to 15.69 ns. Estimated extracted lag_down 7.11 ns to
+       8.76 ns and ring 4.66 % to 6.21 % (ss_cold, low range)
+     - both rows met with margin, with the dead-zone spread of change 2
+   * - 4. Change 1, with xdb alone on the reference of change 2, drawn at
+       147.3 um by 259.8 um (145.8 um by 243.4 um before)
+     - Schematic lag_down 6.18 ns, 6.27 ns, 7.46 ns and 6.01 ns, ring
+       2.89/2.83 %, 2.81/2.93 %, 2.35/2.53 % and 3.08/2.52 %, boost_delay
+       14.77 ns to 15.56 ns. Extracted (``signoff run``, with DRC, LVS and
+       extraction passed) lag_down 7.38 ns, 7.63 ns, 8.94 ns and 7.06 ns,
+       ring 5.69/7.41 %, 6.26/7.32 %, 4.95/7.25 % and 4.85/6.36 %,
+       boost_delay 15.05 ns to 15.56 ns, boost_idle 0.056 nA to 1.634 nA,
+       sink_idle at most 0.437 nA. Step, extracted, undershoot 139.72 mV,
+       130.03 mV, 137.42 mV and 152.41 mV, release_overshoot 95.59 mV,
+       79.38 mV, 96.96 mV and 112.96 mV (93.61 mV, 79.35 mV, 92.63 mV and
+       112.84 mV before), release_low 1.1883 V at tt (1.1917 V before) and
+       1.1738 V at ss_cold (1.1760 V before), unchanged at the hot corners,
+       step_settle 15.39 mV at ff_hot (8.40 mV before)
+     - both rows met on the drawn cell, but the rising step loses 5 mV to
+       7 mV at tt, ss_cold and ff_hot, where undershoot_corners fails, and
+       gains 10 mV at ss_hot, so the change is not kept
+   * - The two parts of change 4 apart, step at ff_hot only (scratch step
+       deck on the committed merged extraction with the devices edited in)
+     - 8 uA stage alone, undershoot 154.29 mV and release_overshoot
+       112.10 mV. Own reference alone, 145.66 mV and 113.15 mV
+     - the stage's current costs the step, and the reference does not
+   * - 5. Stage current tripled, xdl 24 um, no own reference (lag runs
+       only)
+     - Schematic lag_down 5.71 ns, 5.75 ns, 6.91 ns and 5.62 ns, ring
+       4.40/3.63 %, 3.78/3.38 %, 3.86/3.39 % and 5.21/3.92 %
+     - 0.5 ns less lag than change 1, and no less ring
+   * - 6. xdb alone on its own reference, stage at 4 uA
+     - Schematic lag_down 7.35 ns, 7.55 ns, 8.88 ns and 7.04 ns, ring
+       3.66/3.77 %, 3.42/3.70 %, 2.87/3.12 % and 3.79/3.54 %, boost_delay
+       15.62 ns to 16.15 ns, idle currents as before. Estimated extracted
+       lag_down 8.35 ns to 10.62 ns (ss_hot) and ring 8.47 % to 9.08 % (tt,
+       low range). Step at ff_hot, extracted, 145.66 mV
+     - neutral on the step, with 0.9 % of margin left on the ring, and
+       the lag is not met
+   * - 7. Change 6 with xdc at 2.5 um (lag runs and the step at ff_hot)
+     - Schematic lag_down 9.24 ns, 9.85 ns, 11.36 ns and 8.61 ns, ring at
+       most 2.40 % (ff_hot). Step at ff_hot, extracted, undershoot
+       163.50 mV and release_overshoot 101.79 mV
+     - the narrower device loses more gm than the stage's pole gains, and
+       the step suffers as well
+
+Outcome
+-------
+
+No change is kept, and lag_down and sense_ring_down stay open at the
+committed figures. Change 4 meets both rows on the drawn cell (8.94 ns at
+ss_hot and 7.41 % at tt), but a faster pull-down half changes how the halves
+take turns through the rising step, and the undershoot at ff_hot rises from
+145.3 mV to 152.4 mV. The own reference of change 6 removes the part of the
+copy node's tail that reaches the stage's bias, at no cost to the step at
+ff_hot. The later dips of the rising step come from the turns of the halves,
+which the pull-down sense kept awake after its first answer is to settle
+(Chevlo architecture, section 12.3), so a higher stage current is left until
+that change is made.
