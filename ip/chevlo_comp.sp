@@ -43,18 +43,14 @@ xdc   diode_down stage_down sense_down VSS        sky130_fd_pr__nfet_01v8_lvt w=
 * L = 0.5 um did. At L = 2 um the diode node alone took 11 ns at ss_hot
 xd1   diode_down diode_down VIN        VIN        sky130_fd_pr__pfet_01v8_lvt w=10   l=1     nf=5   ad=1.45   as=1.74   pd=11.45  ps=13.74
 xd2   copy_down  diode_down VIN        VIN        sky130_fd_pr__pfet_01v8_lvt w=18   l=1     nf=9   ad=2.61   as=2.9    pd=20.61  ps=22.9
-* dead zone, 12 uA against the 8 uA idle of xd2, and 3 uA against 1.6 uA in
-* the low range. At a fifth of the bias the copy's higher drain voltage adds a
-* quarter to its current at ff_hot, so 1.2 uA of the sink is fixed in the high
-* range and 0.84 uA in the low range. With the regulated sense the half fires
-* on slope alone, and at 10.2 uA and 11.1 uA it fired on the output's fall
-* after a release at ff_hot, which left VOUT at 1.146 V and 1.145 V. xd3h is
-* the high range's last 0.36 uA, switched out by EN, because 3.4 uA in the low
-* range slowed the half's answer to the low-range step (162 mV at ss_hot)
+* dead zone, 12 uA against the 8 uA idle of xd2, and 3.4 uA against 1.6 uA
+* in the low range: at a fifth of the bias the copy's higher drain voltage
+* adds a quarter to its current at ff_hot, so 1.2 uA of the sink is fixed.
+* With the regulated sense the half fires on slope alone, and at 10.2 uA
+* and 11.1 uA it fired on the output's fall after a release at ff_hot,
+* which left VOUT at 1.146 V and 1.145 V
 xd3   copy_down  nfet_ref   VSS        VSS        sky130_fd_pr__nfet_01v8     w=10.8 l=1     nf=3   ad=1.305  as=1.74   pd=10.74  ps=13.98
-xd3f  copy_down  fixed_ref  VSS        VSS        sky130_fd_pr__nfet_01v8     w=4.2  l=1     nf=2   ad=0.609  as=1.218  pd=4.78   ps=9.56
-xd3h  copy_down  fixed_ref  zone_high  VSS        sky130_fd_pr__nfet_01v8     w=1.8  l=1     nf=1   ad=0.522  as=0.522  pd=4.18   ps=4.18
-xd3w  zone_high  EN         VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xd3f  copy_down  fixed_ref  VSS        VSS        sky130_fd_pr__nfet_01v8     w=6    l=1     nf=2   ad=0.87   as=1.74   pd=6.58   ps=13.16
 xd4   copy_down  copy_down  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
 * x5 onto the gate line, units of xd4. Behind the regulated sense, x7 and
 * more rang between the halves in the rising step at ss_hot
@@ -96,21 +92,6 @@ xu3   copy_up    pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=
 xu3f  low_fixed  IBST       VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=4     nf=2   m=5   ad=0.29   as=0.58   pd=2.58   ps=5.16
 xu3s  copy_up    EN         low_fixed  VIN        sky130_fd_pr__pfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
 xuof  copy_up    allow      VIN        VIN        sky130_fd_pr__pfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
-* Low-range copy with its own 2 uA of dead zone, joined to copy_up by xu2s.
-* The low-range diode sense lags about 250 ns at ss_hot by hand, and the half
-* fired only at the end of the 1 mA to 5 uA release. The pair doubles the copy
-* and raises the dead zone by as much, which halves the slope threshold and
-* keeps the current margin that holds the sense loop's sign over mismatch.
-* In the high range xu2d holds the pair's gate at VSS, because its gate on
-* sense_up alone took 2 mV off release_low at ss_cold. xu2s sits between the
-* pair and copy_up, so where it starts to open at a low copy_up the copy and
-* its dead zone go together. With xu3l on low_fixed the half fired weaker
-* (148.5 mV of low-range overshoot at tt)
-xu2l  copy_low   up_gate    VSS        VSS        sky130_fd_pr__nfet_01v8     w=40   l=1     nf=2   ad=5.8    as=11.6   pd=40.58  ps=81.16
-xu2g  sense_up   low_range  up_gate    VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xu2d  up_gate    EN         VSS        VSS        sky130_fd_pr__nfet_01v8     w=1    l=0.25  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xu3l  copy_low   pfet_ref   VIN        VIN        sky130_fd_pr__pfet_01v8     w=20   l=1     nf=5   ad=2.9    as=3.48   pd=22.9   ps=26.58
-xu2s  copy_low   EN         copy_up    VIN        sky130_fd_pr__pfet_01v8     w=2    l=0.25  nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
 xu4   copy_up    copy_up    VIN        VIN        sky130_fd_pr__pfet_01v8     w=2    l=0.25  nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
 * x8 onto the gate line, units of xu4 (sized). The output sink slows the
 * rise of VOUT that this half senses, and x4 then left the gate line short

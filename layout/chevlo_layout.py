@@ -874,8 +874,8 @@ EA_GROUPS = [
 # hold timers, their clamps and the sink's bound need no matching.
 COMP_LEFT = [
     ("nfet references",  ["dummy xd3 xd0 xbn xd3 xbp xd0 xd3 dummy",
-                          "dummy xbns xbfn xbns xd3h xd3f dummy",
-                          "xdb xd3w"]),
+                          "dummy xbns xbfn xbns xd3f dummy",
+                          "xdb"]),
     ("pull-down output", ["dummy xd5 xhd1 xd4 xskk xd5 dummy",
                           "xenn xhu3 xhu2 xhuc xhuk"]),
     ("output sink",      ["dummy xsk3 xsk2 xsk3 dummy",
@@ -892,15 +892,13 @@ COMP_LEFT = [
 COMP_RIGHT = [
     ("pfet references",  ["dummy xu3 xu0 xu3 xu0 xu3 dummy",
                           "dummy xu3 xu3 xbpd dummy",
-                          "xu3s xu3f",
-                          "dummy xu3l dummy"]),
+                          "xu3s xu3f"]),
     ("pull-up output",   ["dummy xu5 xhu1 xu4 xsk1 xu5 dummy",
-                          "xenp xuof xbsw xhd3 xu2s",
+                          "xenp xuof xbsw xhd3",
                           "dummy xbnd dummy"]),
     ("hold and sink bias", ["dummy xskl dummy",
                             "xhd2 xhdc xhdk"]),
-    ("pull-up sense",    ["dummy xu2l xu2 xu1 xu2 xu2l dummy",
-                          "xu2g xu2d"]),
+    ("pull-up sense",    ["dummy xu2 xu1 xu2 dummy"]),
 ]
 
 # The references' capacitors need no matching. Each sits on the outer side of
@@ -916,7 +914,7 @@ COMP_MIMS = [["xcc1", "xcc2"], ["xsu1", "xsu2"], ["xsd1", "xsd2"], ["xsu3", "xsu
 # line the middle. A supply bus separates each sense node from its copy output,
 # and that from the biases.
 COMP_BUSES = ["sense_down", "sense_up", "diode_down", "stage_down", "load_down",
-              "VSS", "copy_down", "zone_high", "up_gate", "copy_low", "copy_up", "VIN", "nfet_ref", "pfet_ref", "stage_ref",
+              "VSS", "copy_down", "copy_up", "VIN", "nfet_ref", "pfet_ref", "stage_ref",
               "fixed_ref", "allow", "low_range", "EN", "IBST", "high_bias", "VSNS", "VOUT",
               "GATE"]
 
