@@ -169,8 +169,8 @@ with the booster drawn and extracted, but guard rows lose a little.
 release_low at ss_cold falls from 1.1760 V to 1.1735 V, release_overshoot at
 ff_hot rises from 112.8 mV to 113.0 mV, step_settle at ss_hot from 34.57 mV
 to 34.59 mV and iq_low from 17.0 uA to 18.5 uA at tt. loop_sign_mc was not
-run on it. The circuit is kept in the history of
-this branch (commit 8e49e00), one commit before this note.
+run on it. The circuit is kept in the project's history (commit 3a1765b),
+one commit before this note.
 
 The high range's release at ss_cold moved by 0.5 mV to 3 mV with a few
 femtofarads more on copy_up and sense_up, so that corner has less margin
