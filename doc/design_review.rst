@@ -1500,13 +1500,18 @@ its run.
      - The drawn blocks' configurations run one after another on two cores
        beside the whole circuit on every core, in place of every
        configuration at once, and range_turn's first window opens at
-       30 us. A coarser range_turn step, source stepping alone in the loop
-       decks and the model's sweeps as transients were tried and not kept.
-       The sign-off's hsa mode makes the model bench's dc sweeps about six
-       times slower (pending item ``tool_dc_sweep_hsa``).
-     - ``.ci/run`` on a clean clone of 783a361: 31 min 11 s, exit 0, the
-       same SIGNOFF lines as before; failure note "Sign-off over its 30
-       minutes with the turning sequencer"; pending item ``ci_time``.
+       30 us. The loop decks write the operating point that their first ac
+       run keeps in place of an op, and the model bench's amplifier and
+       pass-array sweeps run as transient staircases, one run a row, since
+       the sign-off's hsa mode solves every point of a dc sweep from the
+       start. A coarser range_turn step, with and without a tighter
+       truncation test, and source stepping alone in the loop decks were
+       tried and not kept.
+     - ``.ci/run`` on clean clones: 31 min 11 s on 783a361 and 35 min 41 s
+       on e349a30, then 29 min 2 s on 4c25627 with 210 min of user CPU
+       time, exit 0, the same SIGNOFF lines as before; failure note
+       "Sign-off over its 30 minutes with the turning sequencer". The
+       margin of 58 s is inside the 4.5 min spread of the runs before.
    * - SO-3
      - medium
      - With its step T fixed 0.7 % short (1.82504 us against the 1.84333 us

@@ -122,3 +122,13 @@ and ss_cold with 1 mA of load, followed.
        nodes took 4,839, and the values differ from sample to sample and
        corner to corner
      - no, a finding only
+
+With the two kept changes of this round ``.ci/run`` on a clean clone of
+4c25627 took 29 min 2 s on the idle machine, with 210 min of user CPU time,
+and every configuration gave the SIGNOFF line it gave before. The whole
+circuit's spec stage took 1555 s against 1705 s and 1847 s, and its faults
+146 s, the model_sense_pin fault now waiting on the booster's fit rather
+than on the amplifier's sweep. The two runs before on the same circuits
+differed by 4.5 min, so the 58 s of margin is inside the run-to-run spread.
+No transistor deck sweeps in dc any more, so the hsa mode no longer costs
+the sign-off time and leaves the pending list.
