@@ -179,9 +179,7 @@ def read_staircase(path, vectors):
 
 def split_restarts(scale, count=None):
     """Cut a two-source DC sweep, or appended transient runs, where the scale restarts."""
-    scale = np.asarray(scale)
-    breaks = np.flatnonzero(np.diff(scale) < 0) + 1
-    pieces = np.split(np.arange(len(scale)), breaks)
+    pieces = _runs(np.asarray(scale))
     if count is not None and len(pieces) != count:
         raise BlockLogError(f"{len(pieces)} sweeps or runs in the file, {count} expected")
     if count is None and (len(pieces) < 2 or len({len(p) for p in pieces}) != 1):
