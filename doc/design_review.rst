@@ -1511,7 +1511,8 @@ its run.
        on e349a30, then 29 min 2 s on 4c25627 with 210 min of user CPU
        time, exit 0, the same SIGNOFF lines as before; failure note
        "Sign-off over its 30 minutes with the turning sequencer". The
-       margin of 58 s is inside the 4.5 min spread of the runs before.
+       next clean clone, of 0c30fcc, took 32 min 14 s (pending item
+       ``ci_time``).
    * - SO-3
      - medium
      - With its step T fixed 0.7 % short (1.82504 us against the 1.84333 us

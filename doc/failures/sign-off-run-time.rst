@@ -129,6 +129,10 @@ and every configuration gave the SIGNOFF line it gave before. The whole
 circuit's spec stage took 1555 s against 1705 s and 1847 s, and its faults
 146 s, the model_sense_pin fault now waiting on the booster's fit rather
 than on the amplifier's sweep. The two runs before on the same circuits
-differed by 4.5 min, so the 58 s of margin is inside the run-to-run spread.
+differed by 4.5 min, so the 58 s of margin is inside the run-to-run spread,
+and the next clean clone, of 0c30fcc, whose only change to the runs is a
+refactored reader, took 32 min 14 s with 235 min of user CPU time (spec
+stage 1741 s, faults 152 s) and the same SIGNOFF lines. ``ci_time`` stays on
+the pending list.
 No transistor deck sweeps in dc any more, so the hsa mode no longer costs
 the sign-off time and leaves the pending list.

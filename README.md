@@ -623,9 +623,10 @@ search again at every point. The model bench then takes 345 s of CPU time agains
 about 600 s, in its row, in the logic bench and in the model_sense_pin fault. On a
 clean clone of 4c25627 `.ci/run` took 29 min 2 s with 210 min of user CPU time
 (pytest 412 s beside the sign-off, the whole circuit's spec stage 1555 s and its faults
-146 s, the drawn blocks done after 16 min), inside the 30-minute aim. The runs before
-spread by 4.5 min on the same circuits, so that margin of 58 s is not assured on
-every run. Summed over their runs, range_turn (2857 s, 8 runs, 10 ns steps over both
+146 s, the drawn blocks done after 16 min), inside the 30-minute aim, but on 0c30fcc,
+whose only change to the runs is a refactored reader, it took 32 min 14 s with
+235 min (spec stage 1741 s, faults 152 s), over it (pending item `ci_time`). The same
+work took 12 % more CPU time in the second run on the same idle machine. Summed over their runs, range_turn (2857 s, 8 runs, 10 ns steps over both
 of its runs), dc (2214 s, 34 runs), start (1618 s), loop_mc (1015 s) and trim
 (875 s) take most of the spec stage. The attempts that were not kept are in
 `doc/failures/sign-off-run-time.rst`.
