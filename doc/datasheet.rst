@@ -282,7 +282,7 @@ The top cell ``chevlo`` has the ports listed below.
      - ground and substrate
    * - VREF
      - input
-     - 0.6 V, MOS gate
+     - 0.6 V, MOS gate, from at most 1 kOhm
      - reference
    * - RANGE
      - input
@@ -351,6 +351,19 @@ The regulator is specified over the conditions below.
      -
      - 0.6 V
      -
+   * - Reference source impedance (VREF)
+     -
+     -
+     - 1 kOhm
+   * - Load step edge (rows ``undershoot``, ``undershoot_corners``,
+       ``undershoot_top`` and ``pulse_undershoot``)
+     -
+     - 100 ns
+     -
+
+The figures of section 4 are taken with VREF through 1 kOhm. With a 10 kOhm
+source the output falls below 1.164 V after the 10 mA to 50 uA release at
+ss_cold, so release_low fails there.
 
 Every figure of section 4 is taken at the four sign-off corners below. Resistors
 and capacitors follow the process corner.
@@ -1815,6 +1828,10 @@ droop from 5 uA to 1 mA, which sets the sense loop's sign at 1 mA, leaves more
 than 15 mV between the four end loads (failure note "Trimmed output held back by
 the sense-loop droop"). The settled output of section 4 is the untrimmed figure
 at code 16.
+
+The undershoot rows hold for a 100 ns load edge. A 50 uA to 10 mA step with an
+edge of 30 ns, 1 us or 3 us undershoots by more than 150 mV at every sign-off
+corner, and one of 300 ns does so at tt and ff_hot.
 
 RANGE must follow t_RANGE. A load outside 50 uA to 1 mA within 20 us of a RANGE
 edge is outside the conditions of section 3 and is not characterised.

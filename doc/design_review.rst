@@ -1527,3 +1527,51 @@ its run.
        the turn"; pending item ``turn_held_close``; row
        ``range_turn_against`` (0 at the bench's own turns, where CLOSE is
        held near 0.94 V).
+
+17. Conditions of use
+=====================
+
+Two conditions that the rows of section 4 depend on were given nowhere in the
+datasheet. No circuit changed. The datasheet and the README now state both,
+and the failure note "Reference source and load edge" gives the cause of each.
+Neither condition has a bench of its own in the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CU-1
+     - medium
+     - Every bench drives VREF through 1 kOhm, and no document bounded the
+       reference's source impedance. In a load step the input pair's gate
+       capacitance couples the tail node's move onto VREF. With a 10 kOhm
+       source, an ordinary RC-filtered reference, the output stays below
+       1.164 V for part of a microsecond after the 10 mA to 50 uA release at
+       ss_cold, so release_low fails there.
+     - The datasheet's operating conditions give VREF a source impedance
+       of at most 1 kOhm, and its port table and the README's give VREF as
+       "0.6 V, MOS gate, from at most 1 kOhm". A sentence under the
+       conditions table says that the figures of section 4 are taken through
+       1 kOhm and that release_low fails at ss_cold from 10 kOhm.
+     - Datasheet sections 2 and 3, README section 1. Row ``release_low``
+       at 1 kOhm. No bench runs another source impedance.
+   * - CU-2
+     - medium
+     - The undershoot rows name a 100 ns edge, and a slower edge is harsher.
+       The booster answers VOUT's slope, so a slow ramp is left to the
+       amplifier, which slews the gate line from its light-load level. A
+       50 uA to 10 mA step with an edge of 30 ns, 1 us or 3 us undershoots by
+       more than 150 mV at every sign-off corner, and one of 300 ns does so
+       at tt and ff_hot.
+     - None in the circuit, because the specification bounds the 100 ns
+       edge only. The datasheet's operating conditions give the load step's
+       edge for the undershoot rows as 100 ns, and its known limitations
+       state how the other edges fare.
+     - Datasheet sections 3 and 9. Rows ``undershoot``,
+       ``undershoot_corners``, ``undershoot_top`` and ``pulse_undershoot``
+       at 100 ns. No bench runs another edge.

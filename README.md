@@ -38,14 +38,14 @@ first tens of nanoseconds of a load step.
 
 The top cell `chevlo` (`ip/chevlo.sp`) has these ports.
 
-| Port  | Direction | Level              | Function                          |
-|-------|-----------|--------------------|-----------------------------------|
-| VIN   | supply    | 1.6 V to 1.95 V    | input and analog supply           |
-| VSS   | ground    | 0 V                | ground and substrate              |
-| VREF  | input     | 0.6 V, MOS gate    | reference                         |
+| Port  | Direction | Level                                | Function                          |
+|-------|-----------|--------------------------------------|-----------------------------------|
+| VIN   | supply    | 1.6 V to 1.95 V                      | input and analog supply           |
+| VSS   | ground    | 0 V                                  | ground and substrate              |
+| VREF  | input     | 0.6 V, MOS gate, from at most 1 kOhm | reference                         |
 | RANGE | input     | CMOS at VIN levels | 0 low range, 1 high range; switching time t_RANGE = 20 us |
 | TRIM4 to TRIM0 | input | CMOS at VIN levels | trim code TRIM[4:0], static; code 16 is the untrimmed output, one code about 2.4 mV |
-| VOUT  | output    | 1.2 V              | regulated output, 200 pF and load |
+| VOUT  | output    | 1.2 V                                | regulated output, 200 pF and load |
 | READY | output    | CMOS at VIN levels | high once the bias has started; holds the trim register in reset while low |
 
 RANGE switches the pass segments in one at a time after a rising edge, and takes them
