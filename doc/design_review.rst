@@ -1547,8 +1547,8 @@ Neither condition has a bench of its own in the sign-off.
      - Covered by
    * - CU-1
      - medium
-     - Every bench drives VREF through 1 kOhm, and no document bounded the
-       reference's source impedance. In a load step the input pair's gate
+     - Every bench that drives VREF does so through 1 kOhm, and no document
+       bounded the reference's source impedance. In a load step the input pair's gate
        capacitance couples the tail node's move onto VREF. With a 10 kOhm
        source, an ordinary RC-filtered reference, the output stays below
        1.164 V for part of a microsecond after the 10 mA to 50 uA release at

@@ -17,8 +17,8 @@ Causes
 ======
 
 The input pair's gate capacitance couples the tail node's move in a load step
-onto VREF. Through 1 kOhm the reference stays put, and through 10 kOhm it dips
-far enough and long enough to pull the output out of its band after the
+onto VREF. Through 1 kOhm the reference moves little, and through 10 kOhm it
+dips far enough and long enough to pull the output out of its band after the
 release.
 
 The booster answers VOUT's slope, so a slow ramp is left to the amplifier,
